@@ -1,0 +1,1 @@
+rload pad fixed 50

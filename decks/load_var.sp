@@ -1,0 +1,1 @@
+rload pad iovdd 50

@@ -1,0 +1,1 @@
+rload pad 0 50

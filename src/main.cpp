@@ -1,0 +1,157 @@
+#include "common/error.h"
+#include "common/files.h"
+#include "spice/runner.h"
+#include "study/figures.h"
+#include "study/jobs.h"
+#include "study/pending.h"
+#include "study/report.h"
+
+#include <CLI/CLI.hpp>
+
+#include <chrono>
+#include <ctime>
+#include <filesystem>
+#include <iostream>
+
+namespace fs = std::filesystem;
+using namespace dd;
+
+namespace {
+
+std::vector<std::string> all_pads(const study::Kit& kit)
+{
+    std::vector<std::string> names;
+    for (const netlist::Pad& pad : kit.pads)
+        names.push_back(pad.name);
+    return names;
+}
+
+std::string run_id()
+{
+    std::time_t now = std::time(nullptr);
+    char text[32];
+    std::strftime(text, sizeof text, "%Y%m%dT%H%M%SZ", std::gmtime(&now));
+    return text;
+}
+
+int command_pads()
+{
+    study::Kit kit = study::load_kit();
+    std::cout << netlist::pads_table(kit.pads);
+    return 0;
+}
+
+int command_netlist(std::vector<std::string> pads, const std::string& build_dir)
+{
+    study::Kit kit = study::load_kit();
+    if (pads.empty())
+        pads = all_pads(kit);
+    study::write_netlists(kit, pads, build_dir);
+    for (const std::string& pad : pads)
+        std::cerr << "wrote " << build_dir << "/netlists/" << pad << ".sp\n";
+    return 0;
+}
+
+int command_run(std::vector<std::string> pads, int workers, const std::string& build_dir)
+{
+    study::Kit kit = study::load_kit();
+    if (pads.empty())
+        pads = all_pads(kit);
+    study::write_netlists(kit, pads, build_dir);
+
+    spice::Options options;
+    options.build_dir = build_dir;
+    options.workers = workers;
+    spice::Runner runner(options);
+    std::vector<study::PadStudy> studies = study::run_vddq(kit, pads, runner, build_dir);
+
+    std::string report_dir = build_dir + "/report";
+    fs::create_directories(report_dir);
+    std::vector<std::string> plots;
+    for (const study::PadStudy& pad_study : studies) {
+        write_file(build_dir + "/models/" + pad_study.pad.name + ".psij.csv", study::psij_csv(pad_study));
+        for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall})
+            plots.push_back(study::plot_vddq(pad_study, edge, report_dir));
+    }
+    write_file(report_dir + "/psij.md", study::psij_report(studies, run_id(), plots));
+    std::cerr << "wrote " << report_dir << "/psij.md and " << plots.size() << " plots\n";
+    return 0;
+}
+
+int command_bench(const std::string& part, const std::string& pad, int workers, const std::string& build_dir)
+{
+    if (part != "vddq")
+        throw Error("part " + part + " is not built yet (built: vddq)");
+    study::Kit kit = study::load_kit();
+    spice::Options options;
+    options.build_dir = build_dir;
+    options.workers = workers;
+    spice::Runner runner(options);
+    std::vector<study::PadStudy> studies = study::run_vddq(kit, {pad}, runner, build_dir);
+    study::print_vddq_figures(std::cout, studies.front().vddq);
+    return 0;
+}
+
+int command_pending(const std::string& path)
+{
+    std::vector<study::PendingRow> rows = study::read_pending(path);
+    std::cout << path << ": " << rows.size() << " rows\n";
+    for (const study::PendingRow& row : rows)
+        std::cout << "  " << row.key << "  " << row.reason << "\n";
+    std::vector<std::string> violations = study::pending_violations(rows);
+    for (const std::string& violation : violations)
+        std::cerr << path << ": " << violation << "\n";
+    return violations.empty() ? 0 : 1;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"delaydroop: power supply induced jitter and IBIS models of the sg13g2_io output pads"};
+    app.require_subcommand(1);
+    std::string build_dir = "build";
+    app.add_option("--build", build_dir, "build folder for netlists, runs and reports");
+
+    std::vector<std::string> pads;
+    int workers = 0;
+
+    CLI::App* pads_command = app.add_subcommand("pads", "list the output and bidirectional pads of the kit");
+
+    CLI::App* netlist_command = app.add_subcommand("netlist", "write build/netlists/<pad>.sp");
+    netlist_command->add_option("--pads", pads, "pads (default: all)");
+
+    CLI::App* run_command = app.add_subcommand("run", "the main job: benches, study and report");
+    run_command->add_option("--pads", pads, "pads (default: all)");
+    run_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
+
+    std::string part;
+    std::string pad;
+    CLI::App* bench_command = app.add_subcommand("bench", "the sign-off bench of one pad, figures as name = value");
+    bench_command->add_option("--part", part, "vddq")->required();
+    bench_command->add_option("--pad", pad, "pad name")->required();
+    bench_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
+
+    std::string pending_path;
+    CLI::App* pending_command = app.add_subcommand("pending", "print the pending list and fail when an accuracy row stands on it");
+    pending_command->add_option("file", pending_path, "signoff/pending")->required();
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (*pads_command)
+            return command_pads();
+        if (*netlist_command)
+            return command_netlist(pads, build_dir);
+        if (*run_command)
+            return command_run(pads, workers, build_dir);
+        if (*bench_command)
+            return command_bench(part, pad, workers, build_dir);
+        if (*pending_command)
+            return command_pending(pending_path);
+    } catch (const std::exception& error) {
+        std::cerr << "delaydroop: " << error.what() << "\n";
+        return 2;
+    }
+    return 0;
+}

@@ -1,0 +1,87 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace dd::spice {
+
+// one ngspice run; the deck names every file it reads by a fixed name inside its run folder
+struct Job {
+    std::string name;                           // e.g. "sg13g2_IOPadOut4mA.vddq.vss", used in messages and folder names
+    std::string deck;                           // deck text, written as deck.sp
+    std::map<std::string, std::string> inputs;  // file name in the run folder -> content (header.spice, netlist.sp, dantenna_tt0.lib)
+    std::vector<std::string> outputs;           // files the deck must write (wrdata), checked after the run
+};
+
+struct Measure {
+    std::string name;
+    double value = 0;
+};
+
+struct Result {
+    std::string job;                 // the job's name, for messages
+    std::string folder;              // the cache folder: deck.sp, inputs, ngspice.log and outputs
+    std::string log;                 // everything ngspice printed
+    std::vector<Measure> measures;   // "name = value" lines of the log, in order
+    bool from_cache = false;
+    double user_seconds = 0;         // of the ngspice process, 0 for a cached result
+    double wall_seconds = 0;
+
+    std::string output(const std::string& file) const { return folder + "/" + file; }
+    bool has(const std::string& name) const;
+    double value(const std::string& name) const;  // throws dd::Error naming the job when absent
+};
+
+struct Outcome {
+    bool ok = false;
+    std::string error;   // why the run failed, with the path of its kept log
+    Result result;
+};
+
+struct Options {
+    std::string build_dir = "build";   // cache in build/cache/<hash>, scratch in build/runs, failed runs in build/failed
+    std::string ngspice = "ngspice";
+    int workers = 0;                   // 0: one a core
+    bool progress = true;              // a line on stderr a finished run
+};
+
+class Runner {
+public:
+    explicit Runner(Options options);
+
+    // runs one job, or takes it from the cache; throws dd::Error when the run fails
+    Result run(const Job& job);
+
+    // runs the jobs on the pool; every job is tried, and the outcomes come back in job order
+    std::vector<Outcome> run_all(const std::vector<Job>& jobs);
+
+    // the content hash that keys the cache: deck, inputs, the files they name by absolute path,
+    // the kit's .spiceinit and the ngspice version line
+    std::string key(const Job& job);
+
+    const Options& options() const { return options_; }
+
+private:
+    Options options_;
+    std::string program_;
+    std::string version_line_;
+    std::string spiceinit_;
+};
+
+// problems that make a run failed: ngspice errors, singular matrices, failed measures, aborted analyses
+std::vector<std::string> log_problems(const std::string& log);
+
+// "name = value" lines as ngspice's meas and print write them; a garbled number fails
+std::vector<Measure> read_measures(const std::string& log);
+
+// {{name}} substitution; an unknown name in the text or a value the text never uses fails
+std::string render(const std::string& text, const std::map<std::string, std::string>& values,
+                   const std::string& template_name);
+
+// template text from <project root>/decks/<name>
+std::string deck_template(const std::string& name);
+
+std::string sha256_hex(const std::string& data);
+
+}

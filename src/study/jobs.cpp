@@ -1,0 +1,72 @@
+#include "study/jobs.h"
+
+#include "common/error.h"
+#include "common/files.h"
+
+#include <cmath>
+#include <cstdlib>
+
+namespace dd::study {
+
+namespace {
+
+void check_signoff_supply(const char* variable, double expected)
+{
+    const char* value = std::getenv(variable);
+    if (!value || !*value)
+        return;
+    double given = std::stod(value);
+    if (std::fabs(given - expected) > 1e-9)
+        throw Error(std::string(variable) + " is " + value + " V but the kit's typical Liberty gives " + std::to_string(expected) + " V");
+}
+
+}
+
+Kit load_kit()
+{
+    Kit kit{netlist::read_library(netlist::kit_io_netlist()), {}, read_supplies(typical_liberty_path())};
+    kit.pads = netlist::find_pads(kit.library);
+    check_signoff_supply("SIGNOFF_VDD", kit.supplies.vdd);
+    check_signoff_supply("SIGNOFF_IOVDD", kit.supplies.iovdd);
+    return kit;
+}
+
+void write_netlists(const Kit& kit, const std::vector<std::string>& pads, const std::string& build_dir)
+{
+    for (const std::string& name : pads) {
+        netlist::find_pad(kit.pads, name);
+        write_file(build_dir + "/netlists/" + name + ".sp", netlist::pad_netlist(kit.library, name));
+    }
+}
+
+std::vector<PadStudy> run_vddq(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+                               const std::string& build_dir)
+{
+    std::vector<PadStudy> studies;
+    std::vector<spice::Job> jobs;
+    for (const std::string& name : pads) {
+        PadStudy study{netlist::find_pad(kit.pads, name), {}};
+        DeckFiles files = deck_files(name, build_dir);
+        for (Load load : vddq_loads)
+            jobs.push_back(vddq_job(study.pad, load, files, kit.supplies));
+        studies.push_back(study);
+    }
+
+    std::vector<spice::Outcome> outcomes = runner.run_all(jobs);
+    std::string failures;
+    for (const spice::Outcome& outcome : outcomes) {
+        if (!outcome.ok)
+            failures += "\n  " + outcome.error;
+    }
+    if (!failures.empty())
+        throw Error("ngspice runs failed:" + failures);
+
+    std::size_t next = 0;
+    for (PadStudy& study : studies) {
+        for (Load load : vddq_loads)
+            study.vddq.push_back(read_vddq(study.pad, load, outcomes[next++].result, kit.supplies));
+    }
+    return studies;
+}
+
+}

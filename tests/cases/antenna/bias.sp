@@ -1,0 +1,27 @@
+antenna diode current and capacitance in reverse bias
+{{antenna_models}}
+.lib {{kit_models}}/cornerDIO.lib dio_tt
+
+{{device}}
+vbias cathode 0 dc 0 ac 1
+
+* the source sees the device's admittance y, so i(vbias) = -y for the 1 V ac
+* amplitude and the capacitance is -imag(i(vbias)) / (2 pi f)
+.control
+set num_threads=1
+compose biases values {{biases}}
+let frequency = 1e6
+let index = 0
+while index < length(biases)
+  let bias = biases[index]
+  alter vbias dc = bias
+  op
+  let current = -i(vbias)
+  echo "current_$&index = $&current"
+  ac lin 1 $&frequency $&frequency
+  let capacitance = -imag(i(vbias)) / (2 * pi * frequency)
+  echo "capacitance_$&index = $&capacitance"
+  let index = index + 1
+end
+.endc
+.end
