@@ -14,3 +14,8 @@ std::string scratch_dir(const std::string& test_name);
 std::string shared_build_dir();
 
 }
+
+// A case that fails and stays in. It is reported as skipped with its key and reason, does not
+// fail CI, and stands in signoff/pending as delaydroop:listed_miss:<key>. Once the product is
+// mended the branch is no longer taken and the case passes as usual.
+#define DD_LISTED_MISS(key, reason) GTEST_SKIP() << "listed miss " << (key) << ": " << reason

@@ -115,7 +115,7 @@ std::string psij_report(const std::vector<PadStudy>& studies, const std::string&
         for (const SweepResult& sweep : study.vddq) {
             if (sweep.load == Load::Var) {
                 LevelFigure level = var_level_figure(sweep);
-                md << "Settled high level into the var load: worst " << fixed(level.worst_mv, 3)
+                md << "Settled high level into the var load: worst " << fixed(level.worst_mv, 5)
                    << " mV from the swept VDDQ, at " << fixed(level.at_iovdd, 2) << " V.\n\n";
             }
         }

@@ -235,12 +235,14 @@ SweepResult read_vddq(const netlist::Pad& pad, Load load, const spice::Result& r
                             + (result_edge.usable ? "used" : "excluded") + " by the own levels");
             }
 
-            std::ostringstream swing;
-            swing << "swing " << spice_number((result_edge.high - result_edge.low) * 1e3) << " mV, threshold at "
-                  << spice_number(result_edge.high > result_edge.low ? measure::swing_fraction(threshold, result_edge.low, result_edge.high) * 100 : 0)
-                  << " %";
+            char swing[96];
+            if (result_edge.high > result_edge.low)
+                std::snprintf(swing, sizeof swing, "swing %.1f mV, threshold at %.1f %%", (result_edge.high - result_edge.low) * 1e3,
+                              measure::swing_fraction(threshold, result_edge.low, result_edge.high) * 100);
+            else
+                std::snprintf(swing, sizeof swing, "swing %.1f mV", (result_edge.high - result_edge.low) * 1e3);
             if (!result_edge.usable) {
-                result_edge.excluded = "threshold outside 20 % to 80 % of the swing (" + swing.str() + ")";
+                result_edge.excluded = std::string("threshold outside 20 % to 80 % of the swing (") + swing + ")";
                 continue;
             }
 
@@ -255,7 +257,7 @@ SweepResult read_vddq(const netlist::Pad& pad, Load load, const spice::Result& r
             result_edge.delay_own = *target - *trigger;
 
             if (!result_edge.settled)
-                result_edge.excluded = "pad not settled before the edge (" + swing.str() + ")";
+                result_edge.excluded = std::string("pad not settled before the edge (") + swing + ")";
         }
         sweep.points.push_back(out);
     }

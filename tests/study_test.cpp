@@ -1,0 +1,252 @@
+#include "common/error.h"
+#include "common/files.h"
+#include "study/corner.h"
+#include "study/figures.h"
+#include "study/pending.h"
+#include "study/vddq.h"
+#include "support.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+
+using namespace dd;
+using namespace dd::study;
+using measure::Edge;
+
+namespace {
+
+std::string replace_all(std::string text, const std::string& from, const std::string& to)
+{
+    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+// a sweep whose delays follow a line in VDDQ, in seconds; every point is usable
+SweepResult linear_sweep(Load load, double slope_measure_ps, double slope_own_ps, int points = 15)
+{
+    SweepResult sweep;
+    sweep.pad = "pad";
+    sweep.load = load;
+    sweep.nominal = 3.3;
+    std::vector<SweepPoint> grid = vddq_points(3.3);
+    for (int i = 0; i < points; ++i) {
+        PointResult point;
+        point.point = grid[i];
+        point.high_level = grid[i].iovdd;
+        for (EdgePoint* edge : {&point.rise, &point.fall}) {
+            edge->usable = true;
+            edge->delay_meas = (500 + slope_measure_ps * (grid[i].iovdd - 3.3)) * 1e-12;
+            edge->delay_own = (500 + slope_own_ps * (grid[i].iovdd - 3.3)) * 1e-12;
+        }
+        sweep.points.push_back(point);
+    }
+    return sweep;
+}
+
+}
+
+// sweep grid
+
+TEST(VddqPoints, FifteenPointsNominalFirst)
+{
+    std::vector<SweepPoint> points = vddq_points(3.3);
+    ASSERT_EQ(points.size(), 15u);
+    EXPECT_DOUBLE_EQ(points[0].iovdd, 3.3);
+    std::vector<double> rest;
+    for (std::size_t i = 1; i < points.size(); ++i) {
+        EXPECT_EQ(points[i].index, static_cast<int>(i));
+        rest.push_back(points[i].iovdd);
+    }
+    EXPECT_TRUE(std::is_sorted(rest.begin(), rest.end()));
+    std::vector<double> expected{2.55, 2.7, 2.85, 3.0, 3.15, 3.2, 3.25, 3.35, 3.4, 3.45, 3.6, 3.75, 3.9, 4.05};
+    ASSERT_EQ(rest.size(), expected.size());
+    for (std::size_t i = 0; i < expected.size(); ++i)
+        EXPECT_NEAR(rest[i], expected[i], 1e-12) << i;
+    EXPECT_NEAR(vddq_span_low(3.3), 2.55, 1e-12);
+    EXPECT_NEAR(vddq_span_high(3.3), 4.05, 1e-12);
+}
+
+TEST(Loads, NamesRoundTripAndUnknownFails)
+{
+    for (Load load : vddq_loads)
+        EXPECT_EQ(parse_load(load_name(load)), load);
+    EXPECT_THROW(parse_load("half"), Error);
+}
+
+// worst-of picks
+
+TEST(WorstIndex, GreatestInBothOrders)
+{
+    EXPECT_EQ(worst_index({1.0, 2.0}), 1u);
+    EXPECT_EQ(worst_index({2.0, 1.0}), 0u);
+    EXPECT_EQ(worst_index({0.5, 3.0, 1.0}), 1u);
+    EXPECT_EQ(worst_index({1.0, 1.0}), 0u);
+    EXPECT_THROW(worst_index({}), Error);
+}
+
+// slope ratio: 5 % of the .measure slope or 2 ps/V, whichever is larger
+
+TEST(SlopeRatio, PercentBranchJustInsideAndPast)
+{
+    EXPECT_NEAR(slope_ratio(100.0, 104.99), 0.998, 1e-9);
+    EXPECT_LT(slope_ratio(100.0, 104.99), 1.0);
+    EXPECT_GT(slope_ratio(100.0, 105.01), 1.0);
+    EXPECT_LT(slope_ratio(-100.0, -95.01), 1.0);
+    EXPECT_GT(slope_ratio(-100.0, -94.99), 1.0);
+}
+
+TEST(SlopeRatio, FloorBranchJustInsideAndPast)
+{
+    EXPECT_LT(slope_ratio(10.0, 11.99), 1.0);
+    EXPECT_GT(slope_ratio(10.0, 12.01), 1.0);
+    EXPECT_LT(slope_ratio(0.0, -1.99), 1.0);
+    EXPECT_GT(slope_ratio(0.0, -2.01), 1.0);
+}
+
+TEST(SlopeRatio, SwappedSenseFails)
+{
+    EXPECT_GT(slope_ratio(100.0, -100.0), 30.0);
+    EXPECT_THROW(slope_ratio(std::nan(""), 1.0), Error);
+}
+
+TEST(SlopeFigure, WorstLoadInBothOrders)
+{
+    SweepResult good = linear_sweep(Load::Vss, 100, 100.5);
+    SweepResult bad = linear_sweep(Load::Fixed, 100, 108);
+    SlopeFigure first = slope_figure({good, bad}, Edge::Rise);
+    SlopeFigure second = slope_figure({bad, good}, Edge::Rise);
+    for (const SlopeFigure& figure : {first, second}) {
+        ASSERT_TRUE(figure.measured);
+        EXPECT_EQ(figure.worst_load, "fixed");
+        EXPECT_NEAR(figure.ratio, 8.0 / 5.0, 1e-9);
+        EXPECT_NEAR(figure.error_ps_per_v, 8.0, 1e-9);
+    }
+}
+
+TEST(SlopeFigure, NotApplicableLoadIsSkippedAndAllMissingIsNotMeasured)
+{
+    SweepResult short_sweep = linear_sweep(Load::Var, 100, 300, 4);
+    SweepResult good = linear_sweep(Load::Vss, 100, 101);
+    SlopeFigure figure = slope_figure({short_sweep, good}, Edge::Fall);
+    ASSERT_TRUE(figure.measured);
+    EXPECT_EQ(figure.worst_load, "vss");
+    EXPECT_FALSE(figure.loads[0].applicable);
+    EXPECT_NE(figure.loads[0].reason.find("4 valid points"), std::string::npos);
+
+    SlopeFigure none = slope_figure({short_sweep}, Edge::Fall);
+    EXPECT_FALSE(none.measured);
+}
+
+TEST(SlopeFigure, ExcludedPointsStayOutOfTheFit)
+{
+    SweepResult sweep = linear_sweep(Load::Vss, 100, 100);
+    sweep.points[3].rise.delay_meas = 1e-6;
+    sweep.points[3].rise.delay_own = 1e-6;
+    sweep.points[3].rise.excluded = "pad not settled before the edge";
+    SlopeFigure figure = slope_figure({sweep}, Edge::Rise);
+    ASSERT_TRUE(figure.measured);
+    EXPECT_NEAR(figure.loads[0].slope_measure, 100, 1e-6);
+}
+
+// var level
+
+TEST(VarLevel, WorstPointInBothOrders)
+{
+    SweepResult sweep = linear_sweep(Load::Var, 0, 0, 3);
+    sweep.points[1].high_level = sweep.points[1].point.iovdd - 0.004;
+    sweep.points[2].high_level = sweep.points[2].point.iovdd + 0.006;
+    LevelFigure level = var_level_figure(sweep);
+    EXPECT_NEAR(level.worst_mv, 6.0, 1e-9);
+    EXPECT_DOUBLE_EQ(level.at_iovdd, sweep.points[2].point.iovdd);
+
+    std::swap(sweep.points[1], sweep.points[2]);
+    level = var_level_figure(sweep);
+    EXPECT_NEAR(level.worst_mv, 6.0, 1e-9);
+}
+
+TEST(VarLevel, OtherLoadOrEmptySweepFails)
+{
+    EXPECT_THROW(var_level_figure(linear_sweep(Load::Fixed, 0, 0, 3)), Error);
+    SweepResult empty;
+    empty.load = Load::Var;
+    EXPECT_THROW(var_level_figure(empty), Error);
+}
+
+// supplies and header
+
+TEST(Supplies, ReadFromTheKitsTypicalLiberty)
+{
+    Supplies supplies = read_supplies(typical_liberty_path());
+    EXPECT_DOUBLE_EQ(supplies.vdd, 1.2);
+    EXPECT_DOUBLE_EQ(supplies.iovdd, 3.3);
+    EXPECT_DOUBLE_EQ(supplies.temp, 25);
+}
+
+TEST(Supplies, MissingOrGarbledLibertyFails)
+{
+    EXPECT_THROW(read_supplies(test::case_path("study/missing.lib")), Error);
+    try {
+        read_supplies(test::case_path("study/no_iovdd.lib"));
+        FAIL() << "a Liberty file without voltage_map (iovdd) was read";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("no_iovdd.lib"), std::string::npos);
+        EXPECT_NE(std::string(error.what()).find("iovdd"), std::string::npos);
+    }
+}
+
+TEST(Header, SameTextAsSignoffWritesForTheTypicalCorner)
+{
+    std::string fixture = read_file(test::case_path("../fixtures/signoff_header_tt.spice"));
+    fixture = replace_all(fixture, "/opt/pdk/", pdk_root() + "/");
+    EXPECT_EQ(typical_header(read_supplies(typical_liberty_path())), fixture);
+}
+
+// pending list
+
+TEST(Pending, AccuracyRowUnderASignoffKeyFails)
+{
+    std::vector<PendingRow> rows = read_pending(test::case_path("study/pending_accuracy"));
+    std::vector<std::string> violations = pending_violations(rows);
+    ASSERT_EQ(violations.size(), 3u);
+    EXPECT_NE(violations[0].find("sg13g2_IOPadOut4mA.slope_a_rise"), std::string::npos);
+    EXPECT_NE(violations[1].find("psij:spec:*"), std::string::npos);
+    EXPECT_NE(violations[2].find("psij_all:spec"), std::string::npos);
+}
+
+TEST(Pending, OwnRowsAndOtherRowsPass)
+{
+    std::vector<PendingRow> rows = read_pending(test::case_path("study/pending_clean"));
+    EXPECT_EQ(rows.size(), 4u);
+    EXPECT_TRUE(pending_violations(rows).empty());
+}
+
+TEST(Pending, AccuracyStems)
+{
+    for (const char* row : {"slope_a_rise", "sg13g2_IOPadOut4mA.slope_b_fall", "solver_rise", "playback_fall",
+                            "unseen_rise", "kit_median_fall_pct", "ibis_pulldown_pct", "ibis_pullup_pct", "k_end_rise"})
+        EXPECT_TRUE(is_accuracy_row(row)) << row;
+    for (const char* row : {"var_level_mv", "sg13g2_IOPadOut4mA.sink_ma", "source_ma", "slopes", "kit_settle"})
+        EXPECT_FALSE(is_accuracy_row(row)) << row;
+}
+
+TEST(Pending, MissingOrGarbledListFails)
+{
+    EXPECT_THROW(read_pending(test::case_path("study/pending_missing")), ParseError);
+    try {
+        read_pending(test::case_path("study/pending_garbled"));
+        FAIL() << "a row without a reason was read";
+    } catch (const ParseError& error) {
+        EXPECT_EQ(error.line(), 2);
+    }
+    EXPECT_THROW(read_pending(test::case_path("study/pending_bad_key")), ParseError);
+}
+
+TEST(Pending, TheProjectsListHoldsNoAccuracyRow)
+{
+    std::vector<PendingRow> rows = read_pending(project_root() + "/signoff/pending");
+    EXPECT_FALSE(rows.empty());
+    EXPECT_TRUE(pending_violations(rows).empty());
+}
