@@ -2,7 +2,7 @@ BUILD ?= build
 JOBS ?= $(shell nproc)
 CI_PADS = sg13g2_IOPadOut4mA sg13g2_IOPadInOut30mA
 
-.PHONY: all build netlists run test signoff-all
+.PHONY: all build netlists run test signoff-all release-check
 
 all: build
 
@@ -25,3 +25,9 @@ test: netlists
 
 signoff-all: netlists
 	signoff run signoff/psij_all.toml
+
+# a release needs an empty pending list and SIGNOFF PASS on every pad
+release-check: netlists
+	$(BUILD)/delaydroop pending --release signoff/pending
+	signoff run signoff/psij_all.toml --release | tee $(BUILD)/release-signoff.txt
+	tail -n 1 $(BUILD)/release-signoff.txt | grep -q '^SIGNOFF PASS'

@@ -73,8 +73,17 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
         for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall})
             plots.push_back(study::plot_vddq(pad_study, edge, report_dir));
     }
-    write_file(report_dir + "/psij.md", study::psij_report(studies, run_id(), plots));
+    std::string id = run_id();
+    write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots));
     std::cerr << "wrote " << report_dir << "/psij.md and " << plots.size() << " plots\n";
+
+    // a run of every pad is the full run whose report is committed
+    if (pads.size() == kit.pads.size()) {
+        std::string committed = project_root() + "/reports/psij.md";
+        std::string plot_folder = fs::relative(fs::absolute(report_dir), project_root() + "/reports").string() + "/";
+        write_file(committed, study::psij_report(studies, id, plots, plot_folder));
+        std::cerr << "wrote " << committed << "\n";
+    }
     return 0;
 }
 
@@ -92,7 +101,7 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
     return 0;
 }
 
-int command_pending(const std::string& path)
+int command_pending(const std::string& path, bool release)
 {
     std::vector<study::PendingRow> rows = study::read_pending(path);
     std::cout << path << ": " << rows.size() << " rows\n";
@@ -101,7 +110,9 @@ int command_pending(const std::string& path)
     std::vector<std::string> violations = study::pending_violations(rows);
     for (const std::string& violation : violations)
         std::cerr << path << ": " << violation << "\n";
-    return violations.empty() ? 0 : 1;
+    if (release && !rows.empty())
+        std::cerr << path << ": no release while " << rows.size() << " rows stand here\n";
+    return violations.empty() && !(release && !rows.empty()) ? 0 : 1;
 }
 
 }
@@ -135,6 +146,8 @@ int main(int argc, char** argv)
     std::string pending_path;
     CLI::App* pending_command = app.add_subcommand("pending", "print the pending list and fail when an accuracy row stands on it");
     pending_command->add_option("file", pending_path, "signoff/pending")->required();
+    bool release = false;
+    pending_command->add_flag("--release", release, "fail on any row, as a release needs an empty list");
 
     CLI11_PARSE(app, argc, argv);
 
@@ -148,7 +161,7 @@ int main(int argc, char** argv)
         if (*bench_command)
             return command_bench(part, pad, workers, build_dir);
         if (*pending_command)
-            return command_pending(pending_path);
+            return command_pending(pending_path, release);
     } catch (const std::exception& error) {
         std::cerr << "delaydroop: " << error.what() << "\n";
         return 2;

@@ -9,6 +9,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <iterator>
 #include <limits>
 #include <map>
 #include <sstream>
@@ -144,12 +145,33 @@ struct Point {
     double difference = 0;
 };
 
+Point make_point(const std::string& quantity, double bias, double kit, double zero_transit)
+{
+    return {quantity, bias, kit, zero_transit, relative_difference(kit, zero_transit)};
+}
+
 const Point& largest_difference(const std::vector<Point>& points)
 {
     if (points.empty())
         throw dd::Error("no points to compare");
     return *std::max_element(points.begin(), points.end(),
                              [](const Point& a, const Point& b) { return a.difference < b.difference; });
+}
+
+// why the capacitance misses its limit, or empty when every point agrees
+std::string capacitance_miss(const std::vector<Point>& points)
+{
+    std::vector<Point> capacitances;
+    std::copy_if(points.begin(), points.end(), std::back_inserter(capacitances),
+                 [](const Point& point) { return point.quantity == "capacitance"; });
+    const Point& worst = largest_difference(capacitances);
+    if (worst.difference <= agreement_limit)
+        return "";
+    std::ostringstream reason;
+    reason << "capacitance differs by up to " << worst.difference * 100 << " % against a limit of "
+           << agreement_limit * 100 << " %, at " << worst.bias << " V: kit " << worst.kit << " F, tt=0 "
+           << worst.zero_transit << " F";
+    return reason.str();
 }
 
 // decks
@@ -197,7 +219,8 @@ Runner make_runner(const std::string& test_name)
     return Runner(options);
 }
 
-void compare_geometry(const std::string& test_name, const std::string& length, const std::string& width)
+void compare_geometry(const std::string& test_name, const std::string& length, const std::string& width,
+                      const std::string& miss_key)
 {
     Runner runner = make_runner(test_name);
     std::string device = "xdiode 0 cathode dantenna l=" + length + " w=" + width;
@@ -205,20 +228,18 @@ void compare_geometry(const std::string& test_name, const std::string& length, c
     Sweep zero = read_sweep(runner.run(bias_job(test_name + ".tt0", device, true)), reverse_biases.size());
 
     std::vector<Point> points;
-    std::printf("dantenna l=%s w=%s\n%8s %14s %14s %14s %14s\n", length.c_str(), width.c_str(), "bias/V",
-                "I kit/A", "I tt=0/A", "C kit/F", "C tt=0/F");
+    std::printf("dantenna l=%s w=%s\n%8s %14s %14s %14s %14s %12s\n", length.c_str(), width.c_str(), "bias/V",
+                "I kit/A", "I tt=0/A", "C kit/F", "C tt=0/F", "C rel. diff");
     for (size_t i = 0; i < reverse_biases.size(); ++i) {
         double bias = reverse_biases[i];
-        std::printf("%8.2f %14.6e %14.6e %14.6e %14.6e\n", bias, kit.currents[i], zero.currents[i],
-                    kit.capacitances[i], zero.capacitances[i]);
         for (double value : {kit.currents[i], zero.currents[i]})
             require_sensible("reverse current at " + std::to_string(bias) + " V", value);
         for (double value : {kit.capacitances[i], zero.capacitances[i]})
             require_sensible("capacitance at " + std::to_string(bias) + " V", value);
-        points.push_back({"current", bias, kit.currents[i], zero.currents[i],
-                          relative_difference(kit.currents[i], zero.currents[i])});
-        points.push_back({"capacitance", bias, kit.capacitances[i], zero.capacitances[i],
-                          relative_difference(kit.capacitances[i], zero.capacitances[i])});
+        points.push_back(make_point("current", bias, kit.currents[i], zero.currents[i]));
+        points.push_back(make_point("capacitance", bias, kit.capacitances[i], zero.capacitances[i]));
+        std::printf("%8.2f %14.6e %14.6e %14.6e %14.6e %12.4e\n", bias, kit.currents[i], zero.currents[i],
+                    kit.capacitances[i], zero.capacitances[i], points.back().difference);
     }
 
     // depletion capacitance falls and leakage rises with reverse bias
@@ -226,13 +247,21 @@ void compare_geometry(const std::string& test_name, const std::string& length, c
     EXPECT_TRUE(strictly_rising(zero.currents));
     EXPECT_TRUE(strictly_falling(zero.capacitances));
 
-    for (const Point& point : points)
+    for (const Point& point : points) {
+        if (point.quantity != "current")
+            continue;
         EXPECT_TRUE(agrees(point.kit, point.zero_transit))
-            << point.quantity << " at " << point.bias << " V: kit " << point.kit << ", tt=0 "
-            << point.zero_transit << ", relative difference " << point.difference;
+            << "current at " << point.bias << " V: kit " << point.kit << ", tt=0 " << point.zero_transit
+            << ", relative difference " << point.difference;
+    }
     const Point& worst = largest_difference(points);
     std::printf("largest relative difference %.4e (%s at %g V)\n", worst.difference, worst.quantity.c_str(),
                 worst.bias);
+
+    // the kit's transit time adds a diffusion capacitance in reverse bias, which the file removes
+    std::string miss = capacitance_miss(points);
+    if (!miss.empty())
+        DD_LISTED_MISS(miss_key, miss);
 }
 
 }
@@ -318,6 +347,35 @@ TEST(AntennaCompare, SensibleValuesArePositiveAndFinite)
     EXPECT_THROW(require_sensible("current", std::numeric_limits<double>::infinity()), dd::Error);
 }
 
+TEST(AntennaCompare, CapacitanceJustPastTheLimitIsAMiss)
+{
+    Point low_inside = make_point("capacitance", 0.1, 1.0, 1.0009);
+    Point high_inside = make_point("capacitance", 6.6, 1.0009, 1.0);
+    Point high_past = make_point("capacitance", 6.6, 1.0011, 1.0);
+    EXPECT_EQ(capacitance_miss({low_inside, high_inside}), "");
+
+    std::string miss = capacitance_miss({low_inside, high_past});
+    EXPECT_TRUE(contains(miss, "at 6.6 V")) << miss;
+    EXPECT_TRUE(contains(miss, "kit 1.0011 F, tt=0 1 F")) << miss;
+}
+
+TEST(AntennaCompare, CapacitanceMissNamesTheWorstPointInEitherOrder)
+{
+    Point small = make_point("capacitance", 0.1, 3.393e-16, 3.170e-16);
+    Point large = make_point("capacitance", 6.6, 3.704e-15, 1.790e-16);
+    EXPECT_TRUE(contains(capacitance_miss({small, large}), "at 6.6 V"));
+    EXPECT_TRUE(contains(capacitance_miss({large, small}), "at 6.6 V"));
+}
+
+TEST(AntennaCompare, CapacitanceMissIgnoresCurrentsAndNeedsCapacitances)
+{
+    Point current = make_point("current", 6.6, 1.0, 2.0);
+    Point capacitance = make_point("capacitance", 0.1, 1.0, 1.0);
+    EXPECT_EQ(capacitance_miss({current, capacitance}), "");
+    EXPECT_THROW(capacitance_miss({current}), dd::Error);
+    EXPECT_THROW(capacitance_miss({}), dd::Error);
+}
+
 TEST(AntennaCompare, LargestDifferenceIsFoundInEitherOrder)
 {
     Point small{"current", 0.1, 1, 1, 1e-4};
@@ -399,10 +457,10 @@ TEST(AntennaBias, KnownResistorAndCapacitorAreRecovered)
 
 TEST(AntennaEquivalence, PadGeometry)
 {
-    compare_geometry("antenna.bias.pad", "0.64um", "0.48um");
+    compare_geometry("antenna.bias.pad", "0.64um", "0.48um", "antenna_capacitance_pad_geometry");
 }
 
 TEST(AntennaEquivalence, SecondaryProtectionGeometry)
 {
-    compare_geometry("antenna.bias.secondary", "3.1um", "0.64um");
+    compare_geometry("antenna.bias.secondary", "3.1um", "0.64um", "antenna_capacitance_secondary_protection");
 }

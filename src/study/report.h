@@ -18,7 +18,7 @@ std::string psij_csv(const PadStudy& study);
 
 // build/report/psij.md with the tables of every pad, the excluded points and the plots' names
 std::string psij_report(const std::vector<PadStudy>& studies, const std::string& run_id,
-                        const std::vector<std::string>& plots);
+                        const std::vector<std::string>& plots, const std::string& plot_folder = "");
 
 // delay against VDDQ for one pad and edge, one curve a load, as a PNG drawn by gnuplot;
 // returns the file name; throws when gnuplot is missing or fails

@@ -63,6 +63,7 @@ struct SweepResult {
     double threshold_fall = 0;
     std::vector<PointResult> points;
     std::string folder;          // run folder in the cache
+    bool from_cache = false;     // the deck's results were taken from the run cache
 };
 
 spice::Job vddq_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies);

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The first plan was worked through by three reviewers, who ran small ngspice decks on the kit where a number settled a question. A second review of the plan, made by reading alone, added three cases, and building the antenna model file added one more. Each row gives the failing case, the fix or the reason it stays open, and the test or run that covers it. A part that is not built yet stands in ``signoff/pending`` under ``delaydroop:unbuilt:``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 1
+     - Out4mA into ``fixed`` swings 17 mV at 2.55 V, so the fixed threshold lies outside the swing, ``.measure`` fails and the whole sweep deck failed; where it ran, a search counted from t = 0 crossed on an overshoot and gave −14 ns.
+     - high
+     - Built. Settled levels are measured first, a delay ``.measure`` is issued only where the threshold lies within 20 % to 80 % of the swing, and every target search starts at the trigger. Excluded points are listed with their swing. A failed ``.measure`` on a usable point still fails the run.
+     - ``Out4mASweep.FixedLoadExcludesTheLowSupplyPoints``, ``Crossing.SkipsOvershootBeforeTrigger``, ``Crossing.SkipsEarlierEdge``, ``Out4mASweep.DeckAndOwnChoiceOfPointsMustAgree``, ``LogProblems.FailedMeasure``
+   * - 2
+     - Kit reference on Out4mA at 7 pF and 10 pF: the pad had not settled when the next edge began, so 14 of 42 points failed and ``kit_median_*`` was never produced.
+     - high
+     - Not built yet. Each kit-reference edge is to be its own transient from the DC operating point of the opposite state, with a stop time of 20 ns doubled at most four times.
+     - ``delaydroop:unbuilt:test.kit_settle_10pf``
+   * - 3
+     - The swapped [Pullup]/[Pulldown] fault cannot fail ``playback_*``, because coefficients solved from the fixtures reproduce the fixtures for any regular pair of tables.
+     - high
+     - Not built yet. The rows ``ibis_pulldown_pct``, ``ibis_pullup_pct`` and ``k_end_<edge>`` read the written tables, and the swap fault is aimed at them.
+     - ``delaydroop:unbuilt:fault.pullup_pulldown_swapped``
+   * - 4
+     - A fault that leaves no crossing in playback made the bench exit non-zero, which signoff counts as no catch.
+     - high
+     - Built for the part that exists: the bench is split into parts (``--part``), and it exits non-zero only when ngspice or the tool fails. The playback window with its lower bound is not built yet.
+     - ``Bench.PrintsEachFigureOnce``, ``Bench.UnbuiltPartFails``; ``delaydroop:unbuilt:fault.vt_time_axis_x1000``
+   * - 5
+     - Nonlinearity taken as the full-span fit's residual inside ±100 mV gave 19 ps to 62 ps, where a line fitted to the band's own points leaves 0.2 ps to 2.2 ps.
+     - medium
+     - Built. Band nonlinearity is the worst residual of a line fitted to the band's own points (5 for ±100 mV, 9 for ±300 mV), and the full-span residual is reported apart as span curvature.
+     - ``BandFit.NarrowBandOfQuadratic``, ``BandFit.WideBandOfQuadratic``, ``BandFit.FullSpanCurvature``
+   * - 6
+     - In the VSS sweep the ``c2p`` reference was fixed at 0.6 V while ``c2p`` moves with ``vss``, adding an 83 ps/V artefact to every VSS-sweep slope.
+     - medium
+     - Not built yet (VSS sweep). The input reference is half the core supply above ``vss`` in the VDDQ sweep already.
+     - ``delaydroop:unbuilt:test.vss_ideal_delay``
+   * - 7
+     - InOut30mA into 5 pF: singular matrix at ``x1.xleveldown.xsecondprot.sub!``, because the receiver's ``rppd`` has a third terminal that the kit leaves open.
+     - high
+     - Built. Every deck declares ``.global sub!`` and ties it to ``iovss``. A log with a singular-matrix warning is a failed run. The 5 pF load comes with the unseen-load check, which is not built yet.
+     - ``LogProblems.SingularMatrix``; the InOut30mA VDDQ sweeps of ``signoff run signoff/psij.toml`` run with no warning
+   * - 8
+     - The budget assumed several threads a run; with one thread InOut30mA takes 4.4 s to 7 s a point, and header paths inside the deck would defeat the cache in every fault copy.
+     - medium
+     - Built. Decks name their header, netlist and model files by fixed names in the run folder, and the tool writes the same header text as signoff, so the cache serves both. One thread a run.
+     - ``Runner.KitTransientUsesOneThread``, ``Header.SameTextAsSignoffWritesForTheTypicalCorner``, ``Runner.KeyFollowsEveryInput``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 9
+     - Seven of the nine pads can be released with failed accuracy rows, because CI runs two pads, ``psij_all.toml`` gates nothing and the leave-out rule names only the IBIS rows.
+     - high
+     - Partly built. ``signoff/psij_all.toml`` holds the same rows for all nine pads, and ``make release-check`` requires an empty pending list and ``SIGNOFF PASS`` from ``signoff run signoff/psij_all.toml --release``. The leave-out rule is to cover every accuracy row once models are written.
+     - ``delaydroop:unbuilt:release.leave_out_rule``, ``delaydroop:unbuilt:release.psij_all_pass``
+   * - 10
+     - One median over 42 delay and 42 transition errors lets a 30 % delay error pass beside 10 % transition errors.
+     - medium
+     - Not built yet. Each edge is to take a delay median and a transition median, and the larger is judged against 25 %.
+     - ``delaydroop:unbuilt:row.kit_median_rise_pct``
+   * - 11
+     - I/O models without Vinl and Vinh leave board tools on their 0.8 V and 2.0 V defaults, which no run produced.
+     - medium
+     - Not built yet. Vinl and Vinh are to be measured by a DC sweep of ``pad`` to ``p2c`` with the driver disabled, and the writer is to fail when either is missing.
+     - ``delaydroop:unbuilt:ibis.vinl_vinh``
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 12
+     - The antenna model file (``tt=0`` in ``darea`` and ``dperim``) was to leave the diode's capacitance unchanged within 0.1 % at reverse biases of 0.1 V to 6.6 V. The DC current is unchanged, but the capacitance is not: ngspice adds a diffusion capacitance of the transit time times the soft-breakdown conductance, which the file removes (about 3.5 fF a small diode at 6.6 V).
+     - medium
+     - Open. The two diode-level cases stay in as listed misses. The effect on the pads is measured and discussed in the antenna section.
+     - ``AntennaEquivalence.PadGeometry``, ``AntennaEquivalence.SecondaryProtectionGeometry``; ``delaydroop:listed_miss:antenna_capacitance_*``

@@ -1,0 +1,64 @@
+# delaydroop
+
+delaydroop measures the power supply induced jitter (PSIJ) of the output and bidirectional pads of the IHP SG13G2 I/O library (sg13g2_io) and will extract an IBIS model for each pad. It reproduces the output buffer PSIJ study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021) on the kit's own netlists and device models. Every number comes from the project's ngspice runs.
+
+The pads are found by reading the kit's `sg13g2_io.spi`. For each pad the tool writes a self-contained netlist, runs a VDDQ sweep deck for each of three 50 Ω loads (`vss`, `fixed`, `var`), measures each delay twice (by ngspice `.measure` and by its own crossing code on the `wrdata` waveforms) and fits the PSIJ slope, band nonlinearity and span curvature. The pull-up edge (pad rising) is called `rise` and the pull-down edge (pad falling) `fall`.
+
+## Set-up
+
+The machine must have ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (with `sg13g2_io`) and the sign-off command `signoff`. The rest comes from Debian's packages.
+
+Main job, all nine pads, with the report and its plots in `build/report/`:
+
+    apt-get install -y cmake g++ make python3 libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make run
+
+Tests, as CI runs them:
+
+    apt-get install -y cmake g++ make patch python3 libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make test
+
+`make test` builds, runs ctest, checks that the generated sign-off rows are current, prints `signoff/pending` and fails when an accuracy row stands on it, and then runs `signoff run signoff/psij.toml`. `.ci/run` installs the packages itself, fails with a clear message when ngspice, signoff or the kit is missing, and calls `make test` with an empty home folder.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (version 1.6c was used), which judges the figures that the bench prints against the specification rows of `signoff/psij.toml` and plants the faults listed there. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+| configuration | pads | where it runs |
+|---|---|---|
+| `signoff/psij.toml` | sg13g2_IOPadOut4mA, sg13g2_IOPadInOut30mA | CI (`make test`) |
+| `signoff/psij_all.toml` | all nine | `make signoff-all`, and before a release |
+
+The benches and rows of each pad are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
+
+A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit.
+
+## Commands
+
+| command | effect |
+|---|---|
+| `delaydroop pads` | lists the pads found in the kit with role, rated drive, gate nets, pre-driver and driver device counts |
+| `delaydroop netlist [--pads …]` | writes `build/netlists/<pad>.sp` |
+| `delaydroop run [--pads …] [-j N]` | the main job: sweeps, PSIJ tables, report and plots |
+| `delaydroop bench --part vddq --pad P` | the sign-off bench of one pad, `name = value` figures on standard output |
+| `delaydroop pending signoff/pending` | prints the pending list and fails when an accuracy row stands on it |
+
+ngspice runs with one thread a run, in a folder of its own, with the kit's `.spiceinit` beside the deck. Results are cached under `build/cache/<hash>/` by the content of the deck, every file it includes, the kit's `.spiceinit` and the ngspice version line. A run with an ngspice error, a singular-matrix warning, a failed `.measure` or a missing waveform file is failed, kept in `build/failed/` and never cached.
+
+## Antenna diode model
+
+The kit's `dantenna` diode (models `darea` and `dperim`) has a transit time of 700 ns and a soft breakdown. With these, ngspice 45 cuts the time step to about 1e-23 s when the diode's reverse bias falls toward zero, so no transient of the kit's pads finishes with the models as shipped. This is the kit issue "SG13G2_IOPad ngspice transient trouble with diode instance". Every transient deck therefore includes `models/dantenna_tt0.lib` ahead of the corner models. The file repeats the kit's two model lines with `tt=0` and nothing else changed, and ngspice keeps the first definition of a model.
+
+The change leaves the DC current unchanged at every bias. It is not free in reverse bias: the soft-breakdown conductance times the transit time is a diffusion capacitance, which the change removes. The measured size and its effect at the pad are in `doc/antenna.rst`, and the failing diode-level equivalence cases stand in `signoff/pending` as listed misses.
+
+Every deck also declares `.global sub!` and ties `sub!` to `iovss`, because the receiver's `rppd` resistor has a third terminal that the kit netlist leaves open.
+
+## Outputs
+
+| file | content |
+|---|---|
+| `build/netlists/<pad>.sp` | the pad's subcircuit and every subcircuit below it, as the kit wrote them |
+| `build/models/<pad>.psij.csv` | PSIJ slope, intercept, span curvature and band nonlinearity per edge, load, method and route |
+| `build/report/psij.md` | tables per pad, the points without a delay and why, and the plots |
+| `build/report/*.png` | delay against VDDQ per pad and edge |
+| `reports/psij.md` | the last full run's report, committed, naming the run that made it |
+
+Waveforms and run folders stay in `build/` and are never committed. The design is described in `doc/`.
