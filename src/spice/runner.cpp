@@ -11,6 +11,7 @@
 #include <cstdio>
 #include <cstring>
 #include <fcntl.h>
+#include <sched.h>
 #include <filesystem>
 #include <iostream>
 #include <mutex>
@@ -28,6 +29,16 @@ namespace fs = std::filesystem;
 namespace dd::spice {
 
 namespace {
+
+// the cores this process may run on, which a CPU affinity mask can make fewer than the machine has
+size_t usable_cores()
+{
+    cpu_set_t set;
+    if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0)
+        return size_t(CPU_COUNT(&set));
+    return std::max(1u, std::thread::hardware_concurrency());
+}
+
 
 const char* const log_name = "ngspice.log";
 const char* const marker_name = "complete";
@@ -462,7 +473,7 @@ std::vector<Outcome> Runner::run_all(const std::vector<Job>& jobs)
         }
     };
 
-    size_t workers = options_.workers > 0 ? size_t(options_.workers) : std::thread::hardware_concurrency();
+    size_t workers = options_.workers > 0 ? size_t(options_.workers) : usable_cores();
     workers = std::max<size_t>(1, std::min(workers, jobs.size()));
     std::vector<std::thread> threads;
     for (size_t i = 0; i < workers && i < jobs.size(); ++i)
