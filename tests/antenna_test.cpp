@@ -1,6 +1,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
+#include "antenna_compare.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -16,6 +17,9 @@
 #include <string>
 #include <vector>
 
+using dd::test::agrees;
+using dd::test::relative_difference;
+
 namespace {
 
 using dd::spice::Job;
@@ -25,7 +29,7 @@ using dd::spice::Runner;
 const std::string kit_transit_time = "tt=7.009E-007";
 const std::string issue_title = "SG13G2_IOPad ngspice transient trouble with diode instance";
 const std::vector<double> reverse_biases = {0.1, 0.2, 0.5, 1, 2, 3.3, 5, 6.6};
-const double agreement_limit = 1e-3;
+const double agreement_limit = dd::test::antenna_agreement_limit;
 
 std::vector<std::string> split_lines(const std::string& text)
 {
@@ -81,20 +85,6 @@ std::string zero_transit_time(const std::string& line)
     std::string result = line;
     result.replace(at + 1, kit_transit_time.size(), "tt=0");
     return result;
-}
-
-// |a - b| relative to the smaller magnitude, so the order of a and b does not matter
-double relative_difference(double a, double b)
-{
-    if (!std::isfinite(a) || !std::isfinite(b) || a == 0 || b == 0)
-        throw dd::Error("cannot compare " + std::to_string(a) + " and " + std::to_string(b)
-                        + ": a value is zero or not finite");
-    return std::abs(a - b) / std::min(std::abs(a), std::abs(b));
-}
-
-bool agrees(double a, double b)
-{
-    return relative_difference(a, b) <= agreement_limit;
 }
 
 // a reverse current or a capacitance must be finite and positive

@@ -1,6 +1,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
+#include "antenna_compare.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -14,6 +15,9 @@
 #include <string>
 #include <vector>
 
+using dd::test::agrees;
+using dd::test::relative_difference;
+
 namespace {
 
 using dd::spice::Job;
@@ -22,7 +26,7 @@ using dd::spice::Result;
 using dd::spice::Runner;
 
 const std::vector<double> pad_biases = {0, 0.825, 1.65, 2.475, 3.3};
-const double agreement_limit = 1e-3;
+const double agreement_limit = dd::test::antenna_agreement_limit;
 const double iovdd = 3.3;
 const double rail_margin = 0.1;
 const double femto = 1e-15;
@@ -45,20 +49,6 @@ struct State {
 };
 
 const std::vector<State> states = {{"low", "0"}, {"high", "1.2"}};
-
-// comparison
-double relative_difference(double a, double b)
-{
-    if (!std::isfinite(a) || !std::isfinite(b) || a == 0 || b == 0)
-        throw dd::Error("cannot compare " + std::to_string(a) + " and " + std::to_string(b)
-                        + ": a value is zero or not finite");
-    return std::abs(a - b) / std::min(std::abs(a), std::abs(b));
-}
-
-bool agrees(double a, double b)
-{
-    return relative_difference(a, b) <= agreement_limit;
-}
 
 void require_capacitance(const std::string& what, double value)
 {

@@ -17,16 +17,7 @@ std::string spice_case(const std::string& name)
     return test::case_path("spice/" + name);
 }
 
-template <typename Call>
-std::string error_of(Call call)
-{
-    try {
-        call();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
+using test::error_of;
 
 }
 

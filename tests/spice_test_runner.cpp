@@ -55,16 +55,7 @@ Options quiet(const std::string& build_dir, int workers = 1)
     return options;
 }
 
-template <typename Call>
-std::string error_of(Call call)
-{
-    try {
-        call();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
+using test::error_of;
 
 bool contains(const std::string& text, const std::string& part)
 {

@@ -1,8 +1,22 @@
 #pragma once
 
+#include "common/error.h"
+
 #include <string>
 
 namespace dd::test {
+
+// the message of the dd::Error that call throws, or "no error"
+template <typename Call>
+std::string error_of(Call call)
+{
+    try {
+        call();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
 
 // <project root>/tests/cases/<name>
 std::string case_path(const std::string& name);

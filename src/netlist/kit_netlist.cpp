@@ -1,6 +1,7 @@
 #include "netlist/kit_netlist.h"
 
 #include "common/error.h"
+#include "common/text.h"
 #include "common/files.h"
 
 #include <algorithm>
@@ -12,13 +13,6 @@
 namespace dd::netlist {
 
 namespace {
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 // device subcircuits and models of the kit that a library may name without defining them
 bool is_kit_device(const std::string& cell)

@@ -1,6 +1,7 @@
 #include "netlist/kit_netlist.h"
 
 #include "common/error.h"
+#include "common/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -12,13 +13,6 @@
 namespace dd::netlist {
 
 namespace {
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 bool has(const std::vector<std::string>& names, const std::string& name)
 {

@@ -1,6 +1,7 @@
 #include "spice/runner.h"
 
 #include "common/error.h"
+#include "common/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -27,12 +28,6 @@ std::vector<std::string> split_lines(const std::string& text)
     if (!line.empty())
         lines.push_back(line);
     return lines;
-}
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
 }
 
 bool contains(const std::string& text, const char* part)

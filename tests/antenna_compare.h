@@ -1,0 +1,27 @@
+#pragma once
+
+#include "common/error.h"
+
+#include <cmath>
+#include <string>
+
+namespace dd::test {
+
+// the agreement that the antenna model file must keep with the kit's models
+constexpr double antenna_agreement_limit = 1e-3;
+
+// |a - b| relative to the smaller magnitude, so the order of a and b does not matter
+inline double relative_difference(double a, double b)
+{
+    if (!std::isfinite(a) || !std::isfinite(b) || a == 0 || b == 0)
+        throw dd::Error("cannot compare " + std::to_string(a) + " and " + std::to_string(b)
+                        + ": a value is zero or not finite");
+    return std::abs(a - b) / std::min(std::abs(a), std::abs(b));
+}
+
+inline bool agrees(double a, double b)
+{
+    return relative_difference(a, b) <= antenna_agreement_limit;
+}
+
+}
