@@ -171,6 +171,47 @@ TEST_F(Out4mASweep, DeckAndOwnChoiceOfPointsMustAgree)
     }
 }
 
+// a pad that still moves in the last nanosecond before an edge gets no delay at that point
+
+TEST_F(Out4mASweep, UnsettledPointIsExcluded)
+{
+    spice::Result result = copy_of(run(Load::Vss), "UnsettledPointIsExcluded");
+    std::string path = result.output("wave_05.txt");
+    std::istringstream in(read_file(path));
+    std::ostringstream out;
+    std::string line;
+    std::getline(in, line);
+    out << line << "\n";
+
+    // lift the pad by 20 mV around 15 ns, leaving the levels at 1 ns, 16 ns and 32 ns alone
+    int lifted = 0;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::vector<double> values;
+        double value;
+        while (fields >> value)
+            values.push_back(value);
+        if (values.size() > 1 && values[0] > 14.9e-9 && values[0] < 15.1e-9) {
+            values[1] += 0.02;
+            ++lifted;
+        }
+        for (std::size_t i = 0; i < values.size(); ++i)
+            out << (i ? " " : "") << number(values[i]);
+        out << "\n";
+    }
+    ASSERT_GT(lifted, 0);
+    write_file(path, out.str());
+
+    SweepResult sweep = read_vddq(*pad, Load::Vss, result, kit->supplies);
+    const PointResult& point = sweep.points[5];
+    EXPECT_FALSE(point.rise.settled);
+    EXPECT_FALSE(point.fall.settled);
+    EXPECT_NE(point.rise.excluded.find("pad not settled before the edge"), std::string::npos) << point.rise.excluded;
+    EXPECT_TRUE(sweep.points[4].rise.excluded.empty());
+    EXPECT_EQ(fit_edge(sweep, Edge::Rise, Route::Own).span.points, fit_edge(sweep, Edge::Rise, Route::Measure).span.points);
+    EXPECT_EQ(fit_edge(sweep, Edge::Rise, Route::Own).span.points, 13u);
+}
+
 // PSIJ slope against two plain runs at nominal -+ 100 mV and a hand calculation
 
 TEST_F(Out4mASweep, SlopeAgainstTwoPlainRuns)
