@@ -29,7 +29,7 @@ The project needs the sign-off command `signoff` (version 1.6c was used), which 
 
 The benches and rows of each pad are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
 
-A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit.
+A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit. `make release-check` runs both.
 
 ## Commands
 
