@@ -1,6 +1,5 @@
 BUILD ?= build
 JOBS ?= $(shell nproc)
-CI_PADS = sg13g2_IOPadOut4mA sg13g2_IOPadInOut30mA
 
 .PHONY: all build netlists run test signoff-all release-check
 

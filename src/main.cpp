@@ -12,6 +12,7 @@
 #include <ctime>
 #include <filesystem>
 #include <iostream>
+#include <set>
 
 namespace fs = std::filesystem;
 using namespace dd;
@@ -78,7 +79,9 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     std::cerr << "wrote " << report_dir << "/psij.md and " << plots.size() << " plots\n";
 
     // a run of every pad is the full run whose report is committed
-    if (pads.size() == kit.pads.size()) {
+    std::set<std::string> chosen(pads.begin(), pads.end());
+    std::vector<std::string> every = all_pads(kit);
+    if (chosen == std::set<std::string>(every.begin(), every.end())) {
         std::string committed = project_root() + "/reports/psij.md";
         std::string plot_folder = fs::relative(fs::absolute(report_dir), project_root() + "/reports").string() + "/";
         write_file(committed, study::psij_report(studies, id, plots, plot_folder));
@@ -110,9 +113,10 @@ int command_pending(const std::string& path, bool release)
     std::vector<std::string> violations = study::pending_violations(rows);
     for (const std::string& violation : violations)
         std::cerr << path << ": " << violation << "\n";
-    if (release && !rows.empty())
+    bool blocks_release = release && !rows.empty();
+    if (blocks_release)
         std::cerr << path << ": no release while " << rows.size() << " rows stand here\n";
-    return violations.empty() && !(release && !rows.empty()) ? 0 : 1;
+    return violations.empty() && !blocks_release ? 0 : 1;
 }
 
 }

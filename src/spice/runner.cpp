@@ -39,7 +39,6 @@ size_t usable_cores()
     return std::max(1u, std::thread::hardware_concurrency());
 }
 
-
 const char* const log_name = "ngspice.log";
 const char* const marker_name = "complete";
 

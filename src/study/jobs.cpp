@@ -63,11 +63,8 @@ std::vector<PadStudy> run_vddq(const Kit& kit, const std::vector<std::string>& p
 
     std::size_t next = 0;
     for (PadStudy& study : studies) {
-        for (Load load : vddq_loads) {
-            const spice::Result& result = outcomes[next++].result;
-            study.vddq.push_back(read_vddq(study.pad, load, result, kit.supplies));
-            study.vddq.back().from_cache = result.from_cache;
-        }
+        for (Load load : vddq_loads)
+            study.vddq.push_back(read_vddq(study.pad, load, outcomes[next++].result, kit.supplies));
     }
     return studies;
 }

@@ -191,6 +191,7 @@ SweepResult read_vddq(const netlist::Pad& pad, Load load, const spice::Result& r
     sweep.load = load;
     sweep.nominal = supplies.iovdd;
     sweep.folder = result.folder;
+    sweep.from_cache = result.from_cache;
 
     for (const SweepPoint& point : vddq_points(supplies.iovdd)) {
         std::string index = two_digits(point.index);
