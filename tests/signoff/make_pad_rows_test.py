@@ -1,0 +1,94 @@
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "signoff" / "make_pad_rows.py"
+
+ROW = '''
+[[spec]]
+name = "{name}"
+figure = "{figure}"
+max = 1
+'''
+
+
+class MakePadRows(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp(prefix="make_pad_rows_"))
+        (self.folder / "signoff").mkdir()
+        for name in ("psij.limits.toml", "psij_all.limits.toml"):
+            shutil.copy(ROOT / "signoff" / name, self.folder / "signoff" / name)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_script(self, *arguments):
+        return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=self.folder,
+                              capture_output=True, text=True)
+
+    def pad_file(self, pad):
+        return (self.folder / "signoff" / "pads" / f"{pad}.toml").read_text()
+
+    def test_committed_files_are_current(self):
+        result = subprocess.run([sys.executable, str(SCRIPT), "--check"], cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_locked_rows_left_out_and_benches_written(self):
+        self.assertEqual(self.run_script().returncode, 0)
+        text = self.pad_file("sg13g2_IOPadOut4mA")
+        self.assertIn('command = "build/delaydroop bench --part vddq --pad sg13g2_IOPadOut4mA"', text)
+        self.assertNotIn("[[spec]]", text)
+
+    def test_unlocked_row_written(self):
+        limits = self.folder / "signoff" / "psij_all.limits.toml"
+        text = limits.read_text().replace('name = "sg13g2_IOPadOut16mA.var_level_mv"', 'name = "dropped"')
+        text = text.replace('figure = "sg13g2_IOPadOut16mA_vddq.var_level_mv"', 'figure = "dropped"')
+        limits.write_text(text)
+        result = self.run_script()
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("locked row dropped (dropped)", result.stderr)
+        self.assertIn('name = "sg13g2_IOPadOut16mA.var_level_mv"', self.pad_file("sg13g2_IOPadOut16mA"))
+        self.assertNotIn("[[spec]]", self.pad_file("sg13g2_IOPadOut30mA"))
+
+    def test_locked_row_of_another_bench_fails(self):
+        limits = self.folder / "signoff" / "psij.limits.toml"
+        limits.write_text(limits.read_text() + ROW.format(name="sg13g2_IOPadOut4mA.sink_ma",
+                                                          figure="sg13g2_IOPadOut4mA_drive.sink_ma"))
+        result = self.run_script()
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("sg13g2_IOPadOut4mA.sink_ma (sg13g2_IOPadOut4mA_drive.sink_ma)", result.stderr)
+
+    def test_stale_file_fails_check(self):
+        self.assertEqual(self.run_script().returncode, 0)
+        path = self.folder / "signoff" / "pads" / "sg13g2_IOPadInOut30mA.toml"
+        path.write_text(path.read_text() + "\n")
+        result = self.run_script("--check")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("sg13g2_IOPadInOut30mA.toml differs", result.stderr)
+
+    def test_missing_pad_file_fails_check(self):
+        self.assertEqual(self.run_script().returncode, 0)
+        (self.folder / "signoff" / "pads" / "sg13g2_IOPadTriOut4mA.toml").unlink()
+        result = self.run_script("--check")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("sg13g2_IOPadTriOut4mA.toml differs", result.stderr)
+
+    def test_missing_limits_fails(self):
+        (self.folder / "signoff" / "psij_all.limits.toml").unlink()
+        result = self.run_script("--check")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("psij_all.limits.toml: cannot read the locked rows", result.stderr)
+
+    def test_garbled_limits_fails(self):
+        (self.folder / "signoff" / "psij.limits.toml").write_text("[[spec]]\nname = \n")
+        result = self.run_script("--check")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("psij.limits.toml: cannot read the locked rows", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
