@@ -76,6 +76,8 @@ figure                                      definition                          
 ``var_level_mv``                            worst \|settled high level into ``var`` − swept VDDQ\|, mV                                                                                     5
 ==========================================  =============================================================================================================================================  =====
 
+The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints.
+
 The faults planted by signoff are patches in ``tests/faults/`` whose first lines say that they are deliberate test bugs.
 
 ===========================  ============================================  ===================================
@@ -87,9 +89,14 @@ variable_load_on_fixed_rail  ``decks/load_var.sp`` tied to the fixed rail  ``sg1
 Runner
 ------
 
-Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. A pool runs one process a core, or as many as ``-j`` gives. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached.
+Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. A pool runs one process a core, or as many as ``-j`` gives. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 (OpenSSL's EVP interface) of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached.
 
 Pending list
 ------------
 
 ``signoff/pending`` holds one row a line, a key and its reason. Rows under ``delaydroop:unbuilt:`` name the parts, rows, tests and faults of the design that are not built yet, rows under ``delaydroop:listed_miss:`` name test cases that fail and stay in (reported by ctest as skipped with the reason), and rows under signoff's keys name built items that fail. ``delaydroop pending`` prints the list and fails when an accuracy row (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) stands under a signoff key, directly, through a wildcard or through a whole check. With ``--release`` it fails on any row.
+
+Report and plots
+----------------
+
+``delaydroop run`` writes ``build/report/psij.md`` and, for each pad and edge, a plot of the ``.measure`` delay against VDDQ with one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising VDDQ, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose VDDQ does not rise, which gnuplot would draw as a false segment. Each plot's title names the run that made it. A run of all nine pads also writes ``reports/psij.md`` and copies its plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds.

@@ -66,26 +66,33 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     spice::Runner runner(options);
     std::vector<study::PadStudy> studies = study::run_vddq(kit, pads, runner, build_dir);
 
+    std::string id = run_id();
     std::string report_dir = build_dir + "/report";
     fs::create_directories(report_dir);
     std::vector<std::string> plots;
     for (const study::PadStudy& pad_study : studies) {
         write_file(build_dir + "/models/" + pad_study.pad.name + ".psij.csv", study::psij_csv(pad_study));
         for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall})
-            plots.push_back(study::plot_vddq(pad_study, edge, report_dir));
+            plots.push_back(study::plot_vddq(pad_study, edge, report_dir, id));
     }
-    std::string id = run_id();
     write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots));
     std::cerr << "wrote " << report_dir << "/psij.md and " << plots.size() << " plots\n";
 
-    // a run of every pad is the full run whose report is committed
+    // a run of every pad is the full run whose report is committed, with its plots beside it
     std::set<std::string> chosen(pads.begin(), pads.end());
     std::vector<std::string> every = all_pads(kit);
     if (chosen == std::set<std::string>(every.begin(), every.end())) {
-        std::string committed = project_root() + "/reports/psij.md";
-        std::string plot_folder = fs::relative(fs::absolute(report_dir), project_root() + "/reports").string() + "/";
-        write_file(committed, study::psij_report(studies, id, plots, plot_folder));
-        std::cerr << "wrote " << committed << "\n";
+        fs::path committed = fs::path(project_root()) / "reports";
+        fs::path plot_folder = committed / "plots";
+        fs::create_directories(plot_folder);
+        for (const fs::directory_entry& entry : fs::directory_iterator(plot_folder)) {
+            if (entry.path().extension() == ".png")
+                fs::remove(entry.path());
+        }
+        for (const std::string& plot : plots)
+            fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
+        write_file((committed / "psij.md").string(), study::psij_report(studies, id, plots, "plots/"));
+        std::cerr << "wrote " << (committed / "psij.md").string() << " and its plots in " << plot_folder.string() << "\n";
     }
     return 0;
 }

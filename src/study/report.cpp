@@ -4,6 +4,7 @@
 #include "common/files.h"
 #include "study/figures.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -27,6 +28,16 @@ std::string fit_cells(const measure::Fit& fit, bool with_line)
     if (!with_line)
         return fixed(fit.worst_residual, 3);
     return fixed(fit.slope, 3) + "," + fixed(fit.intercept, 3) + "," + fixed(fit.worst_residual, 3);
+}
+
+std::vector<const PointResult*> by_supply(const SweepResult& sweep)
+{
+    std::vector<const PointResult*> points;
+    for (const PointResult& point : sweep.points)
+        points.push_back(&point);
+    std::stable_sort(points.begin(), points.end(),
+                     [](const PointResult* a, const PointResult* b) { return a->point.iovdd < b->point.iovdd; });
+    return points;
 }
 
 std::string reason_of(const EdgeFits& fits)
@@ -106,9 +117,9 @@ std::string psij_report(const std::vector<PadStudy>& studies, const std::string&
 
         bool any_excluded = false;
         for (const SweepResult& sweep : study.vddq) {
-            for (const PointResult& point : sweep.points) {
+            for (const PointResult* point : by_supply(sweep)) {
                 for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall}) {
-                    const EdgePoint& edge_point = edge == measure::Edge::Rise ? point.rise : point.fall;
+                    const EdgePoint& edge_point = edge == measure::Edge::Rise ? point->rise : point->fall;
                     if (edge_point.excluded.empty())
                         continue;
                     if (!any_excluded) {
@@ -116,7 +127,7 @@ std::string psij_report(const std::vector<PadStudy>& studies, const std::string&
                         any_excluded = true;
                     }
                     md << "| " << load_name(sweep.load) << " | " << measure::edge_name(edge) << " | "
-                       << fixed(point.point.iovdd, 2) << " | " << edge_point.excluded << " |\n";
+                       << fixed(point->point.iovdd, 2) << " | " << edge_point.excluded << " |\n";
                 }
             }
         }
@@ -142,35 +153,85 @@ std::string psij_report(const std::vector<PadStudy>& studies, const std::string&
     return md.str();
 }
 
-std::string plot_vddq(const PadStudy& study, measure::Edge edge, const std::string& folder)
+std::string plot_data(const PadStudy& study, measure::Edge edge)
 {
-    std::string stem = study.pad.name + "_vddq_" + measure::edge_name(edge);
     std::ostringstream data;
-    std::ostringstream script;
-    script << "set terminal pngcairo size 900,600\n"
-           << "set output '" << folder << "/" << stem << ".png'\n"
-           << "set title '" << study.pad.name << ", " << (edge == measure::Edge::Rise ? "pull-up (rise)" : "pull-down (fall)")
-           << " edge, method (a)' noenhanced\n"
-           << "set xlabel 'VDDQ (V)'\nset ylabel 'delay c2p to pad (ps)'\nset grid\nset key outside right\n"
-           << "set arrow from 3.6, graph 0 to 3.6, graph 1 nohead dashtype 2\n";
-    script << "plot ";
-    for (std::size_t i = 0; i < study.vddq.size(); ++i) {
-        const SweepResult& sweep = study.vddq[i];
+    data.precision(12);
+    for (const SweepResult& sweep : study.vddq) {
+        std::vector<double> supplies;
         data << "# " << load_name(sweep.load) << "\n";
-        for (const PointResult& point : sweep.points) {
-            const EdgePoint& edge_point = edge == measure::Edge::Rise ? point.rise : point.fall;
-            if (edge_point.excluded.empty() && edge_point.delay_meas)
-                data << point.point.iovdd << " " << *edge_point.delay_meas * 1e12 << "\n";
+        for (const PointResult* point : by_supply(sweep)) {
+            const EdgePoint& edge_point = edge == measure::Edge::Rise ? point->rise : point->fall;
+            if (edge_point.excluded.empty() && edge_point.delay_meas) {
+                data << point->point.iovdd << " " << *edge_point.delay_meas * 1e12 << "\n";
+                supplies.push_back(point->point.iovdd);
+            }
         }
         data << "\n\n";
-        EdgeFits fits = fit_edge(sweep, edge, Route::Measure);
-        script << (i ? ", " : "") << "'" << folder << "/" << stem << ".dat' index " << i
-               << " using 1:2 with linespoints title '" << load_name(sweep.load) << "'";
-        if (fits.span.applicable)
-            script << ", " << fits.span.intercept << " + " << fits.span.slope << "*x with lines dashtype 3 notitle";
+
+        // the span fit over the supplies it was fitted on
+        measure::Fit fit = fit_edge(sweep, edge, Route::Measure).span;
+        data << "# " << load_name(sweep.load) << " fit\n";
+        if (fit.applicable) {
+            for (double supply : {supplies.front(), supplies.back()})
+                data << supply << " " << fit.intercept + fit.slope * supply << "\n";
+        }
+        data << "\n\n";
+    }
+    return data.str();
+}
+
+void check_plot_data(const std::string& text, const std::string& name)
+{
+    std::istringstream lines(text);
+    std::string line;
+    int number = 0;
+    bool in_block = false;
+    double last = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos) {
+            in_block = false;
+            continue;
+        }
+        if (line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        double supply = 0;
+        double delay = 0;
+        std::string rest;
+        if (!(fields >> supply >> delay) || (fields >> rest) || !std::isfinite(supply) || !std::isfinite(delay))
+            throw ParseError(name, number, "expected VDDQ and delay, got '" + line + "'");
+        if (in_block && supply <= last)
+            throw ParseError(name, number, "VDDQ " + fixed(supply, 4) + " V follows " + fixed(last, 4) + " V; the points must rise in VDDQ");
+        in_block = true;
+        last = supply;
+    }
+}
+
+std::string plot_vddq(const PadStudy& study, measure::Edge edge, const std::string& folder, const std::string& run_id)
+{
+    std::string stem = study.pad.name + "_vddq_" + measure::edge_name(edge);
+    std::string data = plot_data(study, edge);
+    check_plot_data(data, folder + "/" + stem + ".dat");
+
+    std::ostringstream script;
+    script << "set terminal pngcairo size 800,520 font ',10'\n"
+           << "set output '" << folder << "/" << stem << ".png'\n"
+           << "set title '" << study.pad.name << ", " << (edge == measure::Edge::Rise ? "pull-up (rise)" : "pull-down (fall)")
+           << " edge, method (a), run " << run_id << "' noenhanced\n"
+           << "set xlabel 'VDDQ (V)'\nset ylabel 'delay c2p to pad (ps)'\nset grid\nset key outside right\n"
+           << "set arrow from 3.6, graph 0 to 3.6, graph 1 nohead dashtype 2 linecolor 'gray40'\n"
+           << "set label 'thick-oxide rating' at 3.6, graph 0.97 right offset -0.5, 0 textcolor 'gray40'\n";
+    script << "plot ";
+    for (std::size_t i = 0; i < study.vddq.size(); ++i) {
+        std::string file = "'" + folder + "/" + stem + ".dat'";
+        script << (i ? ", " : "") << file << " index " << 2 * i << " using 1:2 with linespoints linetype " << i + 1
+               << " title '" << load_name(study.vddq[i].load) << "', " << file << " index " << 2 * i + 1
+               << " using 1:2 with lines linetype " << i + 1 << " dashtype 3 notitle";
     }
     script << "\n";
-    write_file(folder + "/" + stem + ".dat", data.str());
+    write_file(folder + "/" + stem + ".dat", data);
     write_file(folder + "/" + stem + ".gp", script.str());
     std::string command = "gnuplot '" + folder + "/" + stem + ".gp' 2>&1";
     if (std::system(("command -v gnuplot >/dev/null 2>&1")) != 0)

@@ -20,8 +20,16 @@ std::string psij_csv(const PadStudy& study);
 std::string psij_report(const std::vector<PadStudy>& studies, const std::string& run_id,
                         const std::vector<std::string>& plots, const std::string& plot_folder = "");
 
-// delay against VDDQ for one pad and edge, one curve a load, as a PNG drawn by gnuplot;
-// returns the file name; throws when gnuplot is missing or fails
-std::string plot_vddq(const PadStudy& study, measure::Edge edge, const std::string& folder);
+// gnuplot data of one pad and edge: for each load a block of VDDQ and the .measure delay in ps,
+// in rising VDDQ, and a block with the ends of its span fit (empty when not applicable)
+std::string plot_data(const PadStudy& study, measure::Edge edge);
+
+// fails with the file and line on a garbled line, or on a block whose VDDQ does not rise
+// strictly, which gnuplot would draw as a false segment
+void check_plot_data(const std::string& text, const std::string& name);
+
+// delay against VDDQ for one pad and edge, one curve a load, as a PNG drawn by gnuplot with the
+// run in its title; returns the file name; throws when gnuplot is missing or fails
+std::string plot_vddq(const PadStudy& study, measure::Edge edge, const std::string& folder, const std::string& run_id);
 
 }

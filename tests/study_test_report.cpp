@@ -1,0 +1,182 @@
+#include "common/error.h"
+#include "common/files.h"
+#include "study/report.h"
+#include "support.h"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace fs = std::filesystem;
+using namespace dd;
+using namespace dd::study;
+using measure::Edge;
+
+namespace {
+
+// a sweep in deck order, nominal first, whose delay differs at every point
+SweepResult sweep_in_deck_order(Load load)
+{
+    SweepResult sweep;
+    sweep.pad = "pad";
+    sweep.load = load;
+    sweep.nominal = 3.3;
+    for (const SweepPoint& grid_point : vddq_points(3.3)) {
+        PointResult point;
+        point.point = grid_point;
+        for (EdgePoint* edge : {&point.rise, &point.fall}) {
+            edge->usable = true;
+            edge->delay_meas = (500 + 100 * (grid_point.iovdd - 3.3)) * 1e-12;
+            edge->delay_own = edge->delay_meas;
+        }
+        point.fall.delay_meas = *point.fall.delay_meas + 7e-12;
+        sweep.points.push_back(point);
+    }
+    return sweep;
+}
+
+std::vector<std::vector<std::pair<double, double>>> blocks_of(const std::string& data)
+{
+    std::vector<std::vector<std::pair<double, double>>> blocks;
+    std::istringstream lines(data);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind("# ", 0) == 0) {
+            blocks.emplace_back();
+            continue;
+        }
+        std::istringstream fields(line);
+        double supply = 0;
+        double delay = 0;
+        if (fields >> supply >> delay)
+            blocks.back().push_back({supply, delay});
+    }
+    return blocks;
+}
+
+}
+
+// plot data
+
+TEST(PlotData, RisingSupplyFromANominalFirstSweep)
+{
+    PadStudy study;
+    study.pad.name = "pad";
+    study.vddq = {sweep_in_deck_order(Load::Vss), sweep_in_deck_order(Load::Fixed)};
+    study.vddq[1].points[3].rise.excluded = "pad not settled before the edge";
+
+    std::string rise = plot_data(study, Edge::Rise);
+    EXPECT_NO_THROW(check_plot_data(rise, "rise.dat"));
+    auto blocks = blocks_of(rise);
+    ASSERT_EQ(blocks.size(), 4u);
+    ASSERT_EQ(blocks[0].size(), 15u);
+    ASSERT_EQ(blocks[1].size(), 2u);
+    ASSERT_EQ(blocks[2].size(), 14u);
+    ASSERT_EQ(blocks[3].size(), 2u);
+    EXPECT_NEAR(blocks[0].front().first, 2.55, 1e-12);
+    EXPECT_NEAR(blocks[0].back().first, 4.05, 1e-12);
+    EXPECT_NEAR(blocks[1].front().first, 2.55, 1e-12);
+    EXPECT_NEAR(blocks[1].back().first, 4.05, 1e-12);
+    for (const auto& block : blocks) {
+        for (std::size_t i = 0; i < block.size(); ++i) {
+            EXPECT_NEAR(block[i].second, 500 + 100 * (block[i].first - 3.3), 1e-6) << block[i].first;
+            if (i) {
+                EXPECT_GT(block[i].first, block[i - 1].first);
+            }
+        }
+    }
+
+    auto fall = blocks_of(plot_data(study, Edge::Fall));
+    EXPECT_NEAR(fall[0][0].second, 500 + 100 * (2.55 - 3.3) + 7, 1e-6);
+    EXPECT_NEAR(fall[1][1].second, 500 + 100 * (4.05 - 3.3) + 7, 1e-6);
+}
+
+TEST(PlotData, NoFitLineWhereTheFitIsNotApplicable)
+{
+    PadStudy study;
+    study.pad.name = "pad";
+    study.vddq = {sweep_in_deck_order(Load::Var)};
+    for (std::size_t i = 4; i < study.vddq[0].points.size(); ++i)
+        study.vddq[0].points[i].rise.excluded = "threshold outside 20 % to 80 % of the swing";
+    auto blocks = blocks_of(plot_data(study, Edge::Rise));
+    ASSERT_EQ(blocks.size(), 2u);
+    EXPECT_EQ(blocks[0].size(), 4u);
+    EXPECT_TRUE(blocks[1].empty());
+}
+
+TEST(CheckPlotData, NominalFirstFileFails)
+{
+    std::string path = test::case_path("study/plot_nominal_first.dat");
+    EXPECT_EQ(test::error_of([&] { check_plot_data(read_file(path), path); }),
+              path + ":3: VDDQ 2.5500 V follows 3.3000 V; the points must rise in VDDQ");
+}
+
+TEST(CheckPlotData, RepeatedSupplyFails)
+{
+    std::string path = test::case_path("study/plot_repeated_supply.dat");
+    EXPECT_EQ(test::error_of([&] { check_plot_data(read_file(path), path); }),
+              path + ":4: VDDQ 3.3000 V follows 3.3000 V; the points must rise in VDDQ");
+}
+
+TEST(CheckPlotData, GarbledLinesFail)
+{
+    std::string path = test::case_path("study/plot_garbled.dat");
+    EXPECT_EQ(test::error_of([&] { check_plot_data(read_file(path), path); }),
+              path + ":3: expected VDDQ and delay, got '3.3 5l2.4'");
+    EXPECT_NE(test::error_of([] { check_plot_data("2.55 640.1 12\n", "x.dat"); }).find("x.dat:1: expected VDDQ and delay"), std::string::npos);
+    EXPECT_NE(test::error_of([] { check_plot_data("2.55\n", "x.dat"); }).find("x.dat:1: expected"), std::string::npos);
+    EXPECT_NE(test::error_of([] { check_plot_data("2.55 nan\n", "x.dat"); }).find("x.dat:1: expected"), std::string::npos);
+}
+
+TEST(CheckPlotData, EachBlockRisesOnItsOwn)
+{
+    EXPECT_NO_THROW(check_plot_data("# vss\n2.55 1\n4.05 2\n\n\n# fixed\n2.55 3\n4.05 4\n", "x.dat"));
+    EXPECT_NO_THROW(check_plot_data("", "x.dat"));
+}
+
+// report tables
+
+TEST(PsijReport, PointsWithoutADelayInRisingSupply)
+{
+    PadStudy study;
+    study.pad.name = "pad";
+    study.vddq = {sweep_in_deck_order(Load::Var)};
+    for (int index : {0, 1, 14}) {
+        study.vddq[0].points[index].rise.excluded = "threshold outside 20 % to 80 % of the swing";
+        study.vddq[0].points[index].rise.delay_meas.reset();
+    }
+    std::string report = psij_report({study}, "test", {});
+    std::size_t low = report.find("| var | rise | 2.55 |");
+    std::size_t nominal = report.find("| var | rise | 3.30 |");
+    std::size_t high = report.find("| var | rise | 4.05 |");
+    ASSERT_NE(low, std::string::npos) << report;
+    ASSERT_NE(nominal, std::string::npos);
+    ASSERT_NE(high, std::string::npos);
+    EXPECT_LT(low, nominal);
+    EXPECT_LT(nominal, high);
+}
+
+// the committed report
+
+TEST(CommittedReport, NamesOnlyFilesTheRepositoryHolds)
+{
+    fs::path reports = fs::path(project_root()) / "reports";
+    std::string text = read_file((reports / "psij.md").string());
+    static const std::regex link(R"(\]\(([^)\s]+)\))");
+    std::set<std::string> linked;
+    for (auto match = std::sregex_iterator(text.begin(), text.end(), link); match != std::sregex_iterator(); ++match) {
+        std::string target = (*match)[1];
+        EXPECT_EQ(target.find(".."), std::string::npos) << target << " leaves reports/";
+        EXPECT_EQ(target.find("build/"), std::string::npos) << target << " is a build output";
+        EXPECT_TRUE(fs::is_regular_file(reports / target)) << target << " is not in the repository";
+        linked.insert(target);
+    }
+    EXPECT_FALSE(linked.empty());
+
+    for (const fs::directory_entry& entry : fs::directory_iterator(reports / "plots"))
+        EXPECT_EQ(linked.count("plots/" + entry.path().filename().string()), 1u) << entry.path() << " is not named by the report";
+    EXPECT_NE(text.find("Generated by `delaydroop run`. Run "), std::string::npos);
+}

@@ -10,11 +10,11 @@ The machine must have ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (with `sg
 
 Main job, all nine pads, with the report and its plots in `build/report/`:
 
-    apt-get install -y cmake g++ make python3 libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make run
+    apt-get install -y cmake g++ make python3 libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make run
 
 Tests, as CI runs them:
 
-    apt-get install -y cmake g++ make patch python3 libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make test
+    apt-get install -y cmake g++ make patch python3 libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make test
 
 `make test` builds, runs ctest, checks that the generated sign-off rows are current, prints `signoff/pending` and fails when an accuracy row stands on it, and then runs `signoff run signoff/psij.toml`. `.ci/run` installs the packages itself, fails with a clear message when ngspice, signoff or the kit is missing, and calls `make test` with an empty home folder.
 
@@ -27,7 +27,7 @@ The project needs the sign-off command `signoff` (version 1.6c was used), which 
 | `signoff/psij.toml` | sg13g2_IOPadOut4mA, sg13g2_IOPadInOut30mA | CI (`make test`) |
 | `signoff/psij_all.toml` | all nine | `make signoff-all`, and before a release |
 
-The benches and rows of each pad are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
+The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. `signoff/psij_common.toml` holds `[models] no_liberty`. `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
 
 A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit. `make release-check` runs both.
 
@@ -41,7 +41,7 @@ A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run 
 | `delaydroop bench --part vddq --pad P` | the sign-off bench of one pad, `name = value` figures on standard output |
 | `delaydroop pending signoff/pending` | prints the pending list and fails when an accuracy row stands on it |
 
-ngspice runs with one thread a run, in a folder of its own, with the kit's `.spiceinit` beside the deck. Results are cached under `build/cache/<hash>/` by the content of the deck, every file it includes, the kit's `.spiceinit` and the ngspice version line. A run with an ngspice error, a singular-matrix warning, a failed `.measure` or a missing waveform file is failed, kept in `build/failed/` and never cached.
+ngspice runs with one thread a run, in a folder of its own, with the kit's `.spiceinit` beside the deck. Results are cached under `build/cache/<hash>/`, keyed by OpenSSL's SHA-256 of the deck, every file it includes, the kit's `.spiceinit` and the ngspice version line. A run with an ngspice error, a singular-matrix warning, a failed `.measure` or a missing waveform file is failed, kept in `build/failed/` and never cached.
 
 ## Antenna diode model
 
@@ -59,6 +59,6 @@ Every deck also declares `.global sub!` and ties `sub!` to `iovss`, because the 
 | `build/models/<pad>.psij.csv` | PSIJ slope, intercept, span curvature and band nonlinearity per edge, load, method and route |
 | `build/report/psij.md` | tables per pad, the points without a delay and why, and the plots |
 | `build/report/*.png` | delay against VDDQ per pad and edge |
-| `reports/psij.md` | the last full run's report, committed, naming the run that made it |
+| `reports/psij.md`, `reports/plots/*.png` | the last full run's report and its plots, committed, naming the run that made them |
 
 Waveforms and run folders stay in `build/` and are never committed. The design is described in `doc/`.
