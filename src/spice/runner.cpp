@@ -33,10 +33,11 @@ namespace {
 // the cores this process may run on, which a CPU affinity mask can make fewer than the machine has
 size_t usable_cores()
 {
+    std::optional<size_t> affinity;
     cpu_set_t set;
     if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0)
-        return size_t(CPU_COUNT(&set));
-    return std::max(1u, std::thread::hardware_concurrency());
+        affinity = size_t(CPU_COUNT(&set));
+    return pool_cores(affinity, std::thread::hardware_concurrency());
 }
 
 const char* const log_name = "ngspice.log";
@@ -299,6 +300,13 @@ std::string seconds_text(double seconds)
     return text;
 }
 
+}
+
+size_t pool_cores(std::optional<size_t> affinity, unsigned hardware)
+{
+    if (affinity && *affinity > 0)
+        return *affinity;
+    return std::max(1u, hardware);
 }
 
 Runner::Runner(Options options) : options_(std::move(options))

@@ -1,6 +1,8 @@
 #pragma once
 
+#include <cstddef>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -68,6 +70,10 @@ private:
     std::string version_line_;
     std::string spiceinit_;
 };
+
+// cores the pool may use: the count of the affinity mask when it could be read, else the hardware
+// concurrency, which is 0 when unknown; at least one
+std::size_t pool_cores(std::optional<std::size_t> affinity, unsigned hardware);
 
 // problems that make a run failed: ngspice errors, singular matrices, failed measures, aborted analyses
 std::vector<std::string> log_problems(const std::string& log);

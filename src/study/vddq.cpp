@@ -170,6 +170,25 @@ spice::Job vddq_job(const netlist::Pad& pad, Load load, const DeckFiles& files, 
     return job;
 }
 
+RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& pad)
+{
+    auto at = [&](double time) { return measure::value_at(t, pad, time); };
+    double before_rise = at(Timing::rise);
+    double before_fall = at(Timing::fall);
+    double at_stop = at(Timing::stop);
+
+    RecordLevels levels;
+    levels.rise.low = before_rise;
+    levels.rise.high = before_fall;
+    levels.rise.settled = measure::settled(at(Timing::rise - Timing::settle_window), before_rise, before_fall - before_rise)
+                          && measure::settled(at(Timing::fall - Timing::settle_window), before_fall, before_fall - before_rise);
+    levels.fall.low = at_stop;
+    levels.fall.high = before_fall;
+    levels.fall.settled = measure::settled(at(Timing::fall - Timing::settle_window), before_fall, before_fall - at_stop)
+                          && measure::settled(at(Timing::stop - Timing::settle_window), at_stop, before_fall - at_stop);
+    return levels;
+}
+
 SweepResult read_vddq(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
 {
     using measure::Edge;
@@ -202,22 +221,18 @@ SweepResult read_vddq(const netlist::Pad& pad, Load load, const spice::Result& r
 
         PointResult out;
         out.point = point;
-        double before_rise = measure::value_at(t, pad_v, Timing::rise);
-        double before_fall = measure::value_at(t, pad_v, Timing::fall);
-        double at_stop = measure::value_at(t, pad_v, Timing::stop);
-        check_level(result, "lo_rise_" + index, before_rise, job);
-        check_level(result, "hi_" + index, before_fall, job);
-        check_level(result, "lo_fall_" + index, at_stop, job);
-        out.high_level = before_fall;
+        RecordLevels levels = record_levels(t, pad_v);
+        check_level(result, "lo_rise_" + index, levels.rise.low, job);
+        check_level(result, "hi_" + index, levels.rise.high, job);
+        check_level(result, "lo_fall_" + index, levels.fall.low, job);
+        out.high_level = levels.rise.high;
 
-        out.rise.low = before_rise;
-        out.rise.high = before_fall;
-        out.rise.settled = measure::settled(measure::value_at(t, pad_v, Timing::rise - Timing::settle_window), before_rise, before_fall - before_rise)
-                           && measure::settled(measure::value_at(t, pad_v, Timing::fall - Timing::settle_window), before_fall, before_fall - before_rise);
-        out.fall.low = at_stop;
-        out.fall.high = before_fall;
-        out.fall.settled = measure::settled(measure::value_at(t, pad_v, Timing::fall - Timing::settle_window), before_fall, before_fall - at_stop)
-                           && measure::settled(measure::value_at(t, pad_v, Timing::stop - Timing::settle_window), at_stop, before_fall - at_stop);
+        out.rise.low = levels.rise.low;
+        out.rise.high = levels.rise.high;
+        out.rise.settled = levels.rise.settled;
+        out.fall.low = levels.fall.low;
+        out.fall.high = levels.fall.high;
+        out.fall.settled = levels.fall.settled;
 
         if (point.index == 0) {
             sweep.threshold_rise = 0.5 * (out.rise.low + out.rise.high);

@@ -48,6 +48,24 @@ struct EdgePoint {
     std::string excluded;               // why the point has no delay
 };
 
+// pad levels of one edge, read where the pad should rest
+struct EdgeLevels {
+    double low = 0;
+    double high = 0;
+    bool settled = true;
+};
+
+struct RecordLevels {
+    EdgeLevels rise;
+    EdgeLevels fall;
+};
+
+// levels of one two-edge record before the rise, before the fall and at the stop. An edge has
+// settled when the pad held both of its levels by measure::settled over the window before each,
+// against the edge's own swing. A record that ends before the stop time or holds a non-finite
+// sample throws dd::Error
+RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& pad);
+
 struct PointResult {
     SweepPoint point;
     EdgePoint rise;
