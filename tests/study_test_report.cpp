@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <regex>
 #include <set>
@@ -105,6 +106,67 @@ TEST(PlotData, NoFitLineWhereTheFitIsNotApplicable)
     ASSERT_EQ(blocks.size(), 2u);
     EXPECT_EQ(blocks[0].size(), 4u);
     EXPECT_TRUE(blocks[1].empty());
+}
+
+// gnuplot skips an empty data set when it counts an index, so a missing fit must not shift the
+// curves after it; the script is run into a table to see which points each curve drew
+TEST(PlotScript, EveryCurveDrawsItsOwnLoad)
+{
+    PadStudy study;
+    study.pad.name = "pad";
+    study.vddq = {sweep_in_deck_order(Load::Vss), sweep_in_deck_order(Load::Fixed), sweep_in_deck_order(Load::Var)};
+    for (std::size_t i = 3; i < 15; ++i)
+        study.vddq[0].points[i].rise.excluded = "threshold outside 20 % to 80 % of the swing";
+    for (PointResult& point : study.vddq[1].points)
+        point.rise.excluded = "threshold outside 20 % to 80 % of the swing";
+    for (PointResult& point : study.vddq[2].points)
+        point.rise.delay_meas = *point.rise.delay_meas + 50e-12;
+
+    std::string folder = test::scratch_dir("PlotScript.EveryCurveDrawsItsOwnLoad");
+    std::string data_file = folder + "/plot.dat";
+    write_file(data_file, plot_data(study, Edge::Rise));
+    std::string script = plot_script(study, Edge::Rise, data_file, folder + "/plot.png", "test");
+    EXPECT_NE(script.find("index 'vss'"), std::string::npos) << script;
+    EXPECT_EQ(script.find("index 'fit vss'"), std::string::npos) << script;
+    EXPECT_EQ(script.find("index 'fixed'"), std::string::npos) << script;
+    EXPECT_NE(script.find("title 'pad, pull-up (rise) edge, method (a), run test'"), std::string::npos) << script;
+
+    std::size_t terminal_end = script.find('\n', script.find("set output"));
+    write_file(folder + "/table.gp", "set table '" + folder + "/table.txt'\n" + script.substr(terminal_end + 1));
+    ASSERT_EQ(std::system(("gnuplot '" + folder + "/table.gp' >/dev/null 2>&1").c_str()), 0) << "gnuplot is missing or failed";
+
+    // curves in script order: vss points, var points, var fit
+    std::vector<std::vector<std::pair<double, double>>> curves;
+    std::istringstream table(read_file(folder + "/table.txt"));
+    std::string line;
+    while (std::getline(table, line)) {
+        if (line.rfind("# Curve ", 0) == 0 && line.find(" of ") != std::string::npos)
+            curves.emplace_back();
+        std::istringstream fields(line);
+        double supply = 0;
+        double delay = 0;
+        if (line[0] != '#' && (fields >> supply >> delay))
+            curves.back().push_back({supply, delay});
+    }
+    ASSERT_EQ(curves.size(), 3u);
+    ASSERT_EQ(curves[0].size(), 3u);
+    EXPECT_NEAR(curves[0][0].second, 500 + 100 * (2.55 - 3.3), 1e-3);
+    ASSERT_EQ(curves[1].size(), 15u);
+    EXPECT_NEAR(curves[1][0].second, 550 + 100 * (2.55 - 3.3), 1e-3);
+    ASSERT_EQ(curves[2].size(), 2u);
+    EXPECT_NEAR(curves[2][1].second, 550 + 100 * (4.05 - 3.3), 1e-3);
+}
+
+TEST(PlotScript, NoPointStillDrawsAnEmptyPlot)
+{
+    PadStudy study;
+    study.pad.name = "pad";
+    study.vddq = {sweep_in_deck_order(Load::Var)};
+    for (PointResult& point : study.vddq[0].points)
+        point.fall.excluded = "threshold outside 20 % to 80 % of the swing";
+    std::string script = plot_script(study, Edge::Fall, "plot.dat", "plot.png", "test");
+    EXPECT_EQ(script.find("plot.dat"), std::string::npos) << script;
+    EXPECT_NE(script.find("no point has a method (a) delay"), std::string::npos) << script;
 }
 
 TEST(CheckPlotData, NominalFirstFileFails)

@@ -171,7 +171,7 @@ std::string plot_data(const PadStudy& study, measure::Edge edge)
 
         // the span fit over the supplies it was fitted on
         measure::Fit fit = fit_edge(sweep, edge, Route::Measure).span;
-        data << "# " << load_name(sweep.load) << " fit\n";
+        data << "# fit " << load_name(sweep.load) << "\n";
         if (fit.applicable) {
             for (double supply : {supplies.front(), supplies.back()})
                 data << supply << " " << fit.intercept + fit.slope * supply << "\n";
@@ -209,33 +209,57 @@ void check_plot_data(const std::string& text, const std::string& name)
     }
 }
 
-std::string plot_vddq(const PadStudy& study, measure::Edge edge, const std::string& folder, const std::string& run_id)
+std::string plot_script(const PadStudy& study, measure::Edge edge, const std::string& data_file, const std::string& png_file,
+                        const std::string& run_id)
 {
-    std::string stem = study.pad.name + "_vddq_" + measure::edge_name(edge);
-    std::string data = plot_data(study, edge);
-    check_plot_data(data, folder + "/" + stem + ".dat");
-
     std::ostringstream script;
     script << "set terminal pngcairo size 800,520 font ',10'\n"
-           << "set output '" << folder << "/" << stem << ".png'\n"
+           << "set output '" << png_file << "'\n"
            << "set title '" << study.pad.name << ", " << (edge == measure::Edge::Rise ? "pull-up (rise)" : "pull-down (fall)")
            << " edge, method (a), run " << run_id << "' noenhanced\n"
            << "set xlabel 'VDDQ (V)'\nset ylabel 'delay c2p to pad (ps)'\nset grid\nset key outside right\n"
            << "set arrow from 3.6, graph 0 to 3.6, graph 1 nohead dashtype 2 linecolor 'gray40'\n"
            << "set label 'thick-oxide rating' at 3.6, graph 0.97 right offset -0.5, 0 textcolor 'gray40'\n";
-    script << "plot ";
+
+    // data sets are picked by name, because gnuplot does not count an empty one in its index
+    std::vector<std::string> terms;
     for (std::size_t i = 0; i < study.vddq.size(); ++i) {
-        std::string file = "'" + folder + "/" + stem + ".dat'";
-        script << (i ? ", " : "") << file << " index " << 2 * i << " using 1:2 with linespoints linetype " << i + 1
-               << " title '" << load_name(study.vddq[i].load) << "', " << file << " index " << 2 * i + 1
-               << " using 1:2 with lines linetype " << i + 1 << " dashtype 3 notitle";
+        const SweepResult& sweep = study.vddq[i];
+        std::string load = load_name(sweep.load);
+        EdgeFits fits = fit_edge(sweep, edge, Route::Measure);
+        if (fits.span.points == 0)
+            continue;
+        terms.push_back("'" + data_file + "' index '" + load + "' using 1:2 with linespoints linetype " + std::to_string(i + 1)
+                        + " title '" + load + "'");
+        if (fits.span.applicable)
+            terms.push_back("'" + data_file + "' index 'fit " + load + "' using 1:2 with lines linetype " + std::to_string(i + 1)
+                            + " dashtype 3 notitle");
     }
+    if (terms.empty()) {
+        double nominal = study.vddq.empty() ? 0 : study.vddq.front().nominal;
+        script << "set label 'no point has a method (a) delay' at graph 0.5, 0.5 center\n"
+               << "plot [" << vddq_span_low(nominal) << ":" << vddq_span_high(nominal) << "] NaN notitle\n";
+        return script.str();
+    }
+    script << "plot ";
+    for (std::size_t i = 0; i < terms.size(); ++i)
+        script << (i ? ", \\\n     " : "") << terms[i];
     script << "\n";
-    write_file(folder + "/" + stem + ".dat", data);
-    write_file(folder + "/" + stem + ".gp", script.str());
-    std::string command = "gnuplot '" + folder + "/" + stem + ".gp' 2>&1";
-    if (std::system(("command -v gnuplot >/dev/null 2>&1")) != 0)
+    return script.str();
+}
+
+std::string plot_vddq(const PadStudy& study, measure::Edge edge, const std::string& folder, const std::string& run_id)
+{
+    std::string stem = study.pad.name + "_vddq_" + measure::edge_name(edge);
+    std::string data_file = folder + "/" + stem + ".dat";
+    std::string data = plot_data(study, edge);
+    check_plot_data(data, data_file);
+    write_file(data_file, data);
+    write_file(folder + "/" + stem + ".gp", plot_script(study, edge, data_file, folder + "/" + stem + ".png", run_id));
+
+    if (std::system("command -v gnuplot >/dev/null 2>&1") != 0)
         throw Error("gnuplot is not installed; the plots of build/report need it (apt-get install gnuplot-nox)");
+    std::string command = "gnuplot '" + folder + "/" + stem + ".gp' 2>&1";
     if (std::system(command.c_str()) != 0)
         throw Error("gnuplot failed on " + folder + "/" + stem + ".gp");
     return stem + ".png";
