@@ -2,8 +2,10 @@
 
 #include "common/error.h"
 
+#include <algorithm>
 #include <cmath>
 #include <string>
+#include <vector>
 
 namespace dd::test {
 
@@ -22,6 +24,16 @@ inline double relative_difference(double a, double b)
 inline bool agrees(double a, double b)
 {
     return relative_difference(a, b) <= antenna_agreement_limit;
+}
+
+// the point whose difference is largest; the first of equals
+template <typename Point>
+const Point& largest_difference(const std::vector<Point>& points)
+{
+    if (points.empty())
+        throw dd::Error("no points to compare");
+    return *std::max_element(points.begin(), points.end(),
+                             [](const Point& a, const Point& b) { return a.difference < b.difference; });
 }
 
 }

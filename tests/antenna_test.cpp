@@ -18,6 +18,7 @@
 #include <vector>
 
 using dd::test::agrees;
+using dd::test::largest_difference;
 using dd::test::relative_difference;
 
 namespace {
@@ -138,14 +139,6 @@ struct Point {
 Point make_point(const std::string& quantity, double bias, double kit, double zero_transit)
 {
     return {quantity, bias, kit, zero_transit, relative_difference(kit, zero_transit)};
-}
-
-const Point& largest_difference(const std::vector<Point>& points)
-{
-    if (points.empty())
-        throw dd::Error("no points to compare");
-    return *std::max_element(points.begin(), points.end(),
-                             [](const Point& a, const Point& b) { return a.difference < b.difference; });
 }
 
 // why the capacitance misses its limit, or empty when every point agrees
@@ -370,9 +363,9 @@ TEST(AntennaCompare, LargestDifferenceIsFoundInEitherOrder)
 {
     Point small{"current", 0.1, 1, 1, 1e-4};
     Point large{"capacitance", 6.6, 1, 1, 2e-3};
-    EXPECT_EQ(largest_difference({small, large}).bias, 6.6);
-    EXPECT_EQ(largest_difference({large, small}).bias, 6.6);
-    EXPECT_THROW(largest_difference({}), dd::Error);
+    EXPECT_EQ(largest_difference<Point>({small, large}).bias, 6.6);
+    EXPECT_EQ(largest_difference<Point>({large, small}).bias, 6.6);
+    EXPECT_THROW(largest_difference<Point>({}), dd::Error);
 }
 
 TEST(AntennaCompare, MonotonicChecks)

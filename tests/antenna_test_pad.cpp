@@ -16,6 +16,7 @@
 #include <vector>
 
 using dd::test::agrees;
+using dd::test::largest_difference;
 using dd::test::relative_difference;
 
 namespace {
@@ -81,14 +82,6 @@ PadPoint make_pad_point(const std::string& pad, const std::string& state, double
                         double zero_transit)
 {
     return {pad, state, bias, kit, zero_transit, relative_difference(kit, zero_transit)};
-}
-
-const PadPoint& largest_difference(const std::vector<PadPoint>& points)
-{
-    if (points.empty())
-        throw dd::Error("no points to compare");
-    return *std::max_element(points.begin(), points.end(),
-                             [](const PadPoint& a, const PadPoint& b) { return a.difference < b.difference; });
 }
 
 // why the pad-node capacitance misses its limit, or empty when every point agrees
