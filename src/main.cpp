@@ -64,7 +64,7 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     options.build_dir = build_dir;
     options.workers = workers;
     spice::Runner runner(options);
-    std::vector<study::PadStudy> studies = study::run_vddq(kit, pads, runner, build_dir);
+    std::vector<study::PadStudy> studies = study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir);
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";
@@ -72,8 +72,8 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     std::vector<std::string> plots;
     for (const study::PadStudy& pad_study : studies) {
         write_file(build_dir + "/models/" + pad_study.pad.name + ".psij.csv", study::psij_csv(pad_study));
-        for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall})
-            plots.push_back(study::plot_vddq(pad_study, edge, report_dir, id));
+        for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss})
+            plots.push_back(study::plot_sweep(pad_study, sweep, report_dir, id));
     }
     write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots));
     std::cerr << "wrote " << report_dir << "/psij.md and " << plots.size() << " plots\n";
@@ -99,15 +99,16 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
 
 int command_bench(const std::string& part, const std::string& pad, int workers, const std::string& build_dir)
 {
-    if (part != "vddq")
-        throw Error("part " + part + " is not built yet (built: vddq)");
+    if (part != "vddq" && part != "vss")
+        throw Error("part " + part + " is not built yet (built: vddq, vss)");
     study::Kit kit = study::load_kit();
     spice::Options options;
     options.build_dir = build_dir;
     options.workers = workers;
     spice::Runner runner(options);
-    std::vector<study::PadStudy> studies = study::run_vddq(kit, {pad}, runner, build_dir);
-    study::print_vddq_figures(std::cout, studies.front().vddq);
+    study::Sweep sweep = part == "vddq" ? study::Sweep::Vddq : study::Sweep::Vss;
+    std::vector<study::PadStudy> studies = study::run_sweeps(kit, {pad}, {sweep}, runner, build_dir);
+    study::print_sweep_figures(std::cout, studies.front().sweeps(sweep));
     return 0;
 }
 
@@ -150,7 +151,7 @@ int main(int argc, char** argv)
     std::string part;
     std::string pad;
     CLI::App* bench_command = app.add_subcommand("bench", "the sign-off bench of one pad, figures as name = value");
-    bench_command->add_option("--part", part, "vddq")->required();
+    bench_command->add_option("--part", part, "vddq or vss")->required();
     bench_command->add_option("--pad", pad, "pad name")->required();
     bench_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
 

@@ -4,7 +4,7 @@
 #include "study/figures.h"
 #include "study/pending.h"
 #include "study/report.h"
-#include "study/vddq.h"
+#include "study/sweep.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -39,9 +39,11 @@ SweepResult linear_sweep(Load load, double slope_measure_ps, double slope_own_ps
         point.point = grid[i];
         point.high_level = grid[i].iovdd;
         for (EdgePoint* edge : {&point.rise, &point.fall}) {
-            edge->usable = true;
-            edge->delay_meas = (500 + slope_measure_ps * (grid[i].iovdd - 3.3)) * 1e-12;
-            edge->delay_own = (500 + slope_own_ps * (grid[i].iovdd - 3.3)) * 1e-12;
+            for (MethodDelay* delay : {&edge->a, &edge->b, &edge->c}) {
+                delay->usable = true;
+                delay->meas = (500 + slope_measure_ps * (grid[i].iovdd - 3.3)) * 1e-12;
+                delay->own = (500 + slope_own_ps * (grid[i].iovdd - 3.3)) * 1e-12;
+            }
         }
         sweep.points.push_back(point);
     }
@@ -69,6 +71,39 @@ TEST(VddqPoints, FifteenPointsNominalFirst)
         EXPECT_NEAR(rest[i], expected[i], 1e-12) << i;
     EXPECT_NEAR(vddq_span_low(3.3), 2.55, 1e-12);
     EXPECT_NEAR(vddq_span_high(3.3), 4.05, 1e-12);
+}
+
+TEST(VssPoints, ElevenPointsNominalFirst)
+{
+    std::vector<SweepPoint> points = vss_points(3.3);
+    ASSERT_EQ(points.size(), 11u);
+    EXPECT_EQ(points[0].vss, 0.0);
+    std::vector<double> expected{-0.25, -0.2, -0.15, -0.1, -0.05, 0.05, 0.1, 0.15, 0.2, 0.25};
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        EXPECT_EQ(points[i].index, static_cast<int>(i));
+        EXPECT_EQ(points[i].iovdd, 3.3) << i;
+        EXPECT_EQ(points[i].swept, points[i].vss) << i;
+        if (i > 0) {
+            EXPECT_NEAR(points[i].vss, expected[i - 1], 1e-12) << i;
+        }
+    }
+    EXPECT_EQ(span_low(Sweep::Vss, 3.3), -0.25);
+    EXPECT_EQ(span_high(Sweep::Vss, 3.3), 0.25);
+}
+
+TEST(VssPoints, TriggerFollowsTheMovedGround)
+{
+    std::vector<SweepPoint> points = vss_points(3.3);
+    EXPECT_NEAR(trigger_level(points[1], 1.2), -0.25 + 0.6, 1e-12);
+    EXPECT_NEAR(trigger_level(points.back(), 1.2), 0.25 + 0.6, 1e-12);
+    EXPECT_NEAR(trigger_level(vddq_points(3.3).back(), 1.2), 0.6, 1e-12);
+}
+
+TEST(Loads, VssSweepHasNoVarLoad)
+{
+    std::vector<Load> vss = sweep_loads(Sweep::Vss);
+    EXPECT_EQ(vss, (std::vector<Load>{Load::Vss, Load::Fixed}));
+    EXPECT_EQ(sweep_loads(Sweep::Vddq).size(), 3u);
 }
 
 TEST(Loads, NamesRoundTripAndUnknownFails)
@@ -118,9 +153,12 @@ TEST(SlopeFigure, WorstLoadInBothOrders)
 {
     SweepResult good = linear_sweep(Load::Vss, 100, 100.5);
     SweepResult bad = linear_sweep(Load::Fixed, 100, 108);
-    SlopeFigure first = slope_figure({good, bad}, Edge::Rise);
-    SlopeFigure second = slope_figure({bad, good}, Edge::Rise);
-    for (const SlopeFigure& figure : {first, second}) {
+    std::vector<SlopeFigure> figures;
+    for (Method method : methods) {
+        figures.push_back(slope_figure({good, bad}, Edge::Rise, method));
+        figures.push_back(slope_figure({bad, good}, Edge::Rise, method));
+    }
+    for (const SlopeFigure& figure : figures) {
         ASSERT_TRUE(figure.measured);
         EXPECT_EQ(figure.worst_load, "fixed");
         EXPECT_NEAR(figure.ratio, 8.0 / 5.0, 1e-9);
@@ -132,25 +170,30 @@ TEST(SlopeFigure, NotApplicableLoadIsSkippedAndAllMissingIsNotMeasured)
 {
     SweepResult short_sweep = linear_sweep(Load::Var, 100, 300, 4);
     SweepResult good = linear_sweep(Load::Vss, 100, 101);
-    SlopeFigure figure = slope_figure({short_sweep, good}, Edge::Fall);
+    SlopeFigure figure = slope_figure({short_sweep, good}, Edge::Fall, Method::B);
     ASSERT_TRUE(figure.measured);
     EXPECT_EQ(figure.worst_load, "vss");
     EXPECT_FALSE(figure.loads[0].applicable);
     EXPECT_NE(figure.loads[0].reason.find("4 valid points"), std::string::npos);
 
-    SlopeFigure none = slope_figure({short_sweep}, Edge::Fall);
+    SlopeFigure none = slope_figure({short_sweep}, Edge::Fall, Method::B);
     EXPECT_FALSE(none.measured);
 }
 
 TEST(SlopeFigure, ExcludedPointsStayOutOfTheFit)
 {
     SweepResult sweep = linear_sweep(Load::Vss, 100, 100);
-    sweep.points[3].rise.delay_meas = 1e-6;
-    sweep.points[3].rise.delay_own = 1e-6;
-    sweep.points[3].rise.excluded = "pad not settled before the edge";
-    SlopeFigure figure = slope_figure({sweep}, Edge::Rise);
+    sweep.points[3].rise.c.meas = 1e-6;
+    sweep.points[3].rise.c.own = 1e-6;
+    sweep.points[3].rise.c.excluded = "pad not settled before the edge";
+    SlopeFigure figure = slope_figure({sweep}, Edge::Rise, Method::C);
     ASSERT_TRUE(figure.measured);
     EXPECT_NEAR(figure.loads[0].slope_measure, 100, 1e-6);
+
+    // the other methods keep that point
+    SlopeFigure other = slope_figure({sweep}, Edge::Rise, Method::A);
+    EXPECT_EQ(other.loads[0].slope_measure, other.loads[0].slope_measure);
+    EXPECT_NEAR(other.loads[0].slope_measure, 100, 1e-6);
 }
 
 // var level
@@ -266,7 +309,7 @@ TEST(PsijCsv, OneRowAnEdgeLoadAndRoute)
     std::vector<std::string> rows;
     while (std::getline(lines, line))
         rows.push_back(line);
-    ASSERT_EQ(rows.size(), 2u + 3 * 2 * 2);
+    ASSERT_EQ(rows.size(), 2u + 3 * 2 * 5 * 2);
     EXPECT_EQ(rows[0].rfind("# generated by delaydroop run", 0), 0u);
     EXPECT_NE(rows[2].find("pad,rise,vddq,vss,a,measure,15,100.000,"), std::string::npos) << rows[2];
     EXPECT_NE(csv.find("pad,fall,vddq,fixed,a,own,15,-40.000,"), std::string::npos);
@@ -278,11 +321,11 @@ TEST(PsijReport, ListsPointsWithoutADelay)
     PadStudy study;
     study.pad.name = "pad";
     study.vddq = {linear_sweep(Load::Var, 100, 100)};
-    study.vddq[0].points[1].fall.delay_meas.reset();
-    study.vddq[0].points[1].fall.delay_own.reset();
-    study.vddq[0].points[1].fall.excluded = "threshold outside 20 % to 80 % of the swing (swing 17.4 mV, threshold at 192.1 %)";
+    study.vddq[0].points[1].fall.a.meas.reset();
+    study.vddq[0].points[1].fall.a.own.reset();
+    study.vddq[0].points[1].fall.a.excluded = "threshold outside 20 % to 80 % of the swing (swing 17.4 mV, threshold at 192.1 %)";
     std::string report = psij_report({study}, "test", {"pad_vddq_rise.png"}, "plots/");
-    EXPECT_NE(report.find("| var | fall | 2.55 | threshold outside 20 % to 80 % of the swing (swing 17.4 mV"), std::string::npos) << report;
+    EXPECT_NE(report.find("| var | fall | (a) | 2.55 | threshold outside 20 % to 80 % of the swing (swing 17.4 mV"), std::string::npos) << report;
     EXPECT_NE(report.find("![pad_vddq_rise.png](plots/pad_vddq_rise.png)"), std::string::npos);
     EXPECT_NE(report.find("Run test of 1 pad, 1 sweep deck, 0 of them taken from the run cache"), std::string::npos);
 }

@@ -29,11 +29,13 @@ SweepResult sweep_in_deck_order(Load load)
         PointResult point;
         point.point = grid_point;
         for (EdgePoint* edge : {&point.rise, &point.fall}) {
-            edge->usable = true;
-            edge->delay_meas = (500 + 100 * (grid_point.iovdd - 3.3)) * 1e-12;
-            edge->delay_own = edge->delay_meas;
+            for (MethodDelay* delay : {&edge->a, &edge->b, &edge->c}) {
+                delay->usable = true;
+                delay->meas = (500 + 100 * (grid_point.iovdd - 3.3)) * 1e-12;
+                delay->own = delay->meas;
+            }
         }
-        point.fall.delay_meas = *point.fall.delay_meas + 7e-12;
+        point.fall.a.meas = *point.fall.a.meas + 7e-12;
         sweep.points.push_back(point);
     }
     return sweep;
@@ -67,9 +69,9 @@ TEST(PlotData, RisingSupplyFromANominalFirstSweep)
     PadStudy study;
     study.pad.name = "pad";
     study.vddq = {sweep_in_deck_order(Load::Vss), sweep_in_deck_order(Load::Fixed)};
-    study.vddq[1].points[3].rise.excluded = "pad not settled before the edge";
+    study.vddq[1].points[3].rise.a.excluded = "pad not settled before the edge";
 
-    std::string rise = plot_data(study, Edge::Rise);
+    std::string rise = plot_data(study.vddq, Edge::Rise, Method::A);
     EXPECT_NO_THROW(check_plot_data(rise, "rise.dat"));
     auto blocks = blocks_of(rise);
     ASSERT_EQ(blocks.size(), 4u);
@@ -90,7 +92,7 @@ TEST(PlotData, RisingSupplyFromANominalFirstSweep)
         }
     }
 
-    auto fall = blocks_of(plot_data(study, Edge::Fall));
+    auto fall = blocks_of(plot_data(study.vddq, Edge::Fall, Method::A));
     EXPECT_NEAR(fall[0][0].second, 500 + 100 * (2.55 - 3.3) + 7, 1e-6);
     EXPECT_NEAR(fall[1][1].second, 500 + 100 * (4.05 - 3.3) + 7, 1e-6);
 }
@@ -101,8 +103,8 @@ TEST(PlotData, NoFitLineWhereTheFitIsNotApplicable)
     study.pad.name = "pad";
     study.vddq = {sweep_in_deck_order(Load::Var)};
     for (std::size_t i = 4; i < study.vddq[0].points.size(); ++i)
-        study.vddq[0].points[i].rise.excluded = "threshold outside 20 % to 80 % of the swing";
-    auto blocks = blocks_of(plot_data(study, Edge::Rise));
+        study.vddq[0].points[i].rise.a.excluded = "threshold outside 20 % to 80 % of the swing";
+    auto blocks = blocks_of(plot_data(study.vddq, Edge::Rise, Method::A));
     ASSERT_EQ(blocks.size(), 2u);
     EXPECT_EQ(blocks[0].size(), 4u);
     EXPECT_TRUE(blocks[1].empty());
@@ -116,23 +118,25 @@ TEST(PlotScript, EveryCurveDrawsItsOwnLoad)
     study.pad.name = "pad";
     study.vddq = {sweep_in_deck_order(Load::Vss), sweep_in_deck_order(Load::Fixed), sweep_in_deck_order(Load::Var)};
     for (std::size_t i = 3; i < 15; ++i)
-        study.vddq[0].points[i].rise.excluded = "threshold outside 20 % to 80 % of the swing";
+        study.vddq[0].points[i].rise.a.excluded = "threshold outside 20 % to 80 % of the swing";
     for (PointResult& point : study.vddq[1].points)
-        point.rise.excluded = "threshold outside 20 % to 80 % of the swing";
+        point.rise.a.excluded = "threshold outside 20 % to 80 % of the swing";
     for (PointResult& point : study.vddq[2].points)
-        point.rise.delay_meas = *point.rise.delay_meas + 50e-12;
+        point.rise.a.meas = *point.rise.a.meas + 50e-12;
 
     std::string folder = test::scratch_dir("PlotScript.EveryCurveDrawsItsOwnLoad");
     std::string data_file = folder + "/plot.dat";
-    write_file(data_file, plot_data(study, Edge::Rise));
-    std::string script = plot_script(study, Edge::Rise, data_file, folder + "/plot.png", "test");
+    write_file(data_file, plot_data(study.vddq, Edge::Rise, Method::A));
+    std::string script = panel_script(study.vddq, Edge::Rise, Method::A, data_file);
     EXPECT_NE(script.find("index 'vss'"), std::string::npos) << script;
     EXPECT_EQ(script.find("index 'fit vss'"), std::string::npos) << script;
     EXPECT_EQ(script.find("index 'fixed'"), std::string::npos) << script;
-    EXPECT_NE(script.find("title 'pad, pull-up (rise) edge, method (a), run test'"), std::string::npos) << script;
+    EXPECT_NE(script.find("set title 'pull-up (rise), method (a)'"), std::string::npos) << script;
 
-    std::size_t terminal_end = script.find('\n', script.find("set output"));
-    write_file(folder + "/table.gp", "set table '" + folder + "/table.txt'\n" + script.substr(terminal_end + 1));
+    std::string whole = plot_script(study, Sweep::Vddq, {{data_file, data_file, data_file}, {data_file, data_file, data_file}},
+                                    folder + "/plot.png", "test");
+    EXPECT_NE(whole.find("title 'pad, VDDQ sweep, run test'"), std::string::npos) << whole;
+    write_file(folder + "/table.gp", "set table '" + folder + "/table.txt'\n" + script);
     ASSERT_EQ(std::system(("gnuplot '" + folder + "/table.gp' >/dev/null 2>&1").c_str()), 0) << "gnuplot is missing or failed";
 
     // curves in script order: vss points, var points, var fit
@@ -163,8 +167,8 @@ TEST(PlotScript, NoPointStillDrawsAnEmptyPlot)
     study.pad.name = "pad";
     study.vddq = {sweep_in_deck_order(Load::Var)};
     for (PointResult& point : study.vddq[0].points)
-        point.fall.excluded = "threshold outside 20 % to 80 % of the swing";
-    std::string script = plot_script(study, Edge::Fall, "plot.dat", "plot.png", "test");
+        point.fall.a.excluded = "threshold outside 20 % to 80 % of the swing";
+    std::string script = panel_script(study.vddq, Edge::Fall, Method::A, "plot.dat");
     EXPECT_EQ(script.find("plot.dat"), std::string::npos) << script;
     EXPECT_NE(script.find("no point has a method (a) delay"), std::string::npos) << script;
 }
@@ -173,22 +177,22 @@ TEST(CheckPlotData, NominalFirstFileFails)
 {
     std::string path = test::case_path("study/plot_nominal_first.dat");
     EXPECT_EQ(test::error_of([&] { check_plot_data(read_file(path), path); }),
-              path + ":3: VDDQ 2.5500 V follows 3.3000 V; the points must rise in VDDQ");
+              path + ":3: supply 2.5500 V follows 3.3000 V; the points must rise in the swept supply");
 }
 
 TEST(CheckPlotData, RepeatedSupplyFails)
 {
     std::string path = test::case_path("study/plot_repeated_supply.dat");
     EXPECT_EQ(test::error_of([&] { check_plot_data(read_file(path), path); }),
-              path + ":4: VDDQ 3.3000 V follows 3.3000 V; the points must rise in VDDQ");
+              path + ":4: supply 3.3000 V follows 3.3000 V; the points must rise in the swept supply");
 }
 
 TEST(CheckPlotData, GarbledLinesFail)
 {
     std::string path = test::case_path("study/plot_garbled.dat");
     EXPECT_EQ(test::error_of([&] { check_plot_data(read_file(path), path); }),
-              path + ":3: expected VDDQ and delay, got '3.3 5l2.4'");
-    EXPECT_NE(test::error_of([] { check_plot_data("2.55 640.1 12\n", "x.dat"); }).find("x.dat:1: expected VDDQ and delay"), std::string::npos);
+              path + ":3: expected a supply and a delay, got '3.3 5l2.4'");
+    EXPECT_NE(test::error_of([] { check_plot_data("2.55 640.1 12\n", "x.dat"); }).find("x.dat:1: expected a supply and a delay"), std::string::npos);
     EXPECT_NE(test::error_of([] { check_plot_data("2.55\n", "x.dat"); }).find("x.dat:1: expected"), std::string::npos);
     EXPECT_NE(test::error_of([] { check_plot_data("2.55 nan\n", "x.dat"); }).find("x.dat:1: expected"), std::string::npos);
 }
@@ -207,13 +211,13 @@ TEST(PsijReport, PointsWithoutADelayInRisingSupply)
     study.pad.name = "pad";
     study.vddq = {sweep_in_deck_order(Load::Var)};
     for (int index : {0, 1, 14}) {
-        study.vddq[0].points[index].rise.excluded = "threshold outside 20 % to 80 % of the swing";
-        study.vddq[0].points[index].rise.delay_meas.reset();
+        study.vddq[0].points[index].rise.a.excluded = "threshold outside 20 % to 80 % of the swing";
+        study.vddq[0].points[index].rise.a.meas.reset();
     }
     std::string report = psij_report({study}, "test", {});
-    std::size_t low = report.find("| var | rise | 2.55 |");
-    std::size_t nominal = report.find("| var | rise | 3.30 |");
-    std::size_t high = report.find("| var | rise | 4.05 |");
+    std::size_t low = report.find("| var | rise | (a) | 2.55 |");
+    std::size_t nominal = report.find("| var | rise | (a) | 3.30 |");
+    std::size_t high = report.find("| var | rise | (a) | 4.05 |");
     ASSERT_NE(low, std::string::npos) << report;
     ASSERT_NE(nominal, std::string::npos);
     ASSERT_NE(high, std::string::npos);

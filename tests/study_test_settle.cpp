@@ -1,5 +1,5 @@
 #include "common/error.h"
-#include "study/vddq.h"
+#include "study/sweep.h"
 
 #include <gtest/gtest.h>
 

@@ -3,7 +3,7 @@
 #include "spice/runner.h"
 #include "study/figures.h"
 #include "study/jobs.h"
-#include "study/vddq.h"
+#include "study/sweep.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -44,7 +44,7 @@ protected:
         pad = &netlist::find_pad(kit->pads, pad_name);
     }
 
-    static spice::Result run(Load load) { return runner->run(vddq_job(*pad, load, *files, kit->supplies)); }
+    static spice::Result run(Load load) { return runner->run(sweep_job(Sweep::Vddq, *pad, load, *files, kit->supplies)); }
 
     // a copy of a cached run that a test may damage
     static spice::Result copy_of(const spice::Result& result, const std::string& test_name)
@@ -93,26 +93,26 @@ std::string number(double value)
 
 TEST_F(Out4mASweep, FixedLoadExcludesTheLowSupplyPoints)
 {
-    SweepResult sweep = read_vddq(*pad, Load::Fixed, run(Load::Fixed), kit->supplies);
+    SweepResult sweep = read_sweep(Sweep::Vddq, *pad, Load::Fixed, run(Load::Fixed), kit->supplies);
     for (double iovdd : {2.55, 2.7}) {
         const PointResult& point = point_at(sweep, iovdd);
         for (const EdgePoint* edge : {&point.rise, &point.fall}) {
-            EXPECT_FALSE(edge->usable) << iovdd;
-            EXPECT_FALSE(edge->delay_meas) << iovdd;
-            EXPECT_FALSE(edge->delay_own) << iovdd;
-            EXPECT_NE(edge->excluded.find("threshold outside 20 % to 80 % of the swing"), std::string::npos) << edge->excluded;
+            EXPECT_FALSE(edge->a.usable) << iovdd;
+            EXPECT_FALSE(edge->a.meas) << iovdd;
+            EXPECT_FALSE(edge->a.own) << iovdd;
+            EXPECT_NE(edge->a.excluded.find("threshold outside 20 % to 80 % of the swing"), std::string::npos) << edge->a.excluded;
         }
     }
-    EXPECT_NE(point_at(sweep, 2.55).rise.excluded.find("swing 17.4 mV"), std::string::npos) << point_at(sweep, 2.55).rise.excluded;
+    EXPECT_NE(point_at(sweep, 2.55).rise.a.excluded.find("swing 17.4 mV"), std::string::npos) << point_at(sweep, 2.55).rise.a.excluded;
 
     const PointResult& nominal = point_at(sweep, 3.3);
     EXPECT_NEAR(nominal.rise.high - nominal.rise.low, 0.199, 0.002);
     for (double iovdd : {2.85, 3.3, 4.05}) {
-        EXPECT_TRUE(point_at(sweep, iovdd).rise.delay_meas) << iovdd;
-        EXPECT_TRUE(point_at(sweep, iovdd).fall.delay_own) << iovdd;
+        EXPECT_TRUE(point_at(sweep, iovdd).rise.a.meas) << iovdd;
+        EXPECT_TRUE(point_at(sweep, iovdd).fall.a.own) << iovdd;
     }
 
-    EdgeFits fits = fit_edge(sweep, Edge::Rise, Route::Measure);
+    EdgeFits fits = fit_edge(sweep, Edge::Rise, Method::A, Route::Measure);
     EXPECT_TRUE(fits.span.applicable);
     EXPECT_EQ(fits.span.points, 13u);
 }
@@ -128,7 +128,7 @@ TEST_F(Out4mASweep, GarbledWaveformFails)
     text.replace(line_start + 1, 4, "1.2.");
     write_file(path, text);
     try {
-        read_vddq(*pad, Load::Vss, result, kit->supplies);
+        read_sweep(Sweep::Vddq, *pad, Load::Vss, result, kit->supplies);
         FAIL() << "a garbled waveform was read";
     } catch (const ParseError& error) {
         EXPECT_NE(error.file().find("wave_03.txt"), std::string::npos);
@@ -140,7 +140,7 @@ TEST_F(Out4mASweep, MissingWaveformFails)
 {
     spice::Result result = copy_of(run(Load::Vss), "MissingWaveformFails");
     fs::remove(result.output("wave_07.txt"));
-    EXPECT_THROW(read_vddq(*pad, Load::Vss, result, kit->supplies), Error);
+    EXPECT_THROW(read_sweep(Sweep::Vddq, *pad, Load::Vss, result, kit->supplies), Error);
 }
 
 TEST_F(Out4mASweep, MissingMeasureFails)
@@ -153,7 +153,7 @@ TEST_F(Out4mASweep, MissingMeasureFails)
     }
     ASSERT_EQ(kept.size() + 1, result.measures.size());
     result.measures = kept;
-    EXPECT_THROW(read_vddq(*pad, Load::Vss, result, kit->supplies), Error);
+    EXPECT_THROW(read_sweep(Sweep::Vddq, *pad, Load::Vss, result, kit->supplies), Error);
 }
 
 TEST_F(Out4mASweep, DeckAndOwnChoiceOfPointsMustAgree)
@@ -164,7 +164,7 @@ TEST_F(Out4mASweep, DeckAndOwnChoiceOfPointsMustAgree)
     ASSERT_NE(at, std::string::npos);
     result.log.erase(at, line.size());
     try {
-        read_vddq(*pad, Load::Fixed, result, kit->supplies);
+        read_sweep(Sweep::Vddq, *pad, Load::Fixed, result, kit->supplies);
         FAIL() << "a point used by the deck and excluded by the own levels was accepted";
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("used by the deck but excluded by the own levels"), std::string::npos) << error.what();
@@ -202,21 +202,21 @@ TEST_F(Out4mASweep, UnsettledPointIsExcluded)
     ASSERT_GT(lifted, 0);
     write_file(path, out.str());
 
-    SweepResult sweep = read_vddq(*pad, Load::Vss, result, kit->supplies);
+    SweepResult sweep = read_sweep(Sweep::Vddq, *pad, Load::Vss, result, kit->supplies);
     const PointResult& point = sweep.points[5];
     EXPECT_FALSE(point.rise.settled);
     EXPECT_FALSE(point.fall.settled);
-    EXPECT_NE(point.rise.excluded.find("pad not settled before the edge"), std::string::npos) << point.rise.excluded;
-    EXPECT_TRUE(sweep.points[4].rise.excluded.empty());
-    EXPECT_EQ(fit_edge(sweep, Edge::Rise, Route::Own).span.points, fit_edge(sweep, Edge::Rise, Route::Measure).span.points);
-    EXPECT_EQ(fit_edge(sweep, Edge::Rise, Route::Own).span.points, 13u);
+    EXPECT_NE(point.rise.a.excluded.find("pad not settled before the edge"), std::string::npos) << point.rise.a.excluded;
+    EXPECT_TRUE(sweep.points[4].rise.a.excluded.empty());
+    EXPECT_EQ(fit_edge(sweep, Edge::Rise, Method::A, Route::Own).span.points, fit_edge(sweep, Edge::Rise, Method::A, Route::Measure).span.points);
+    EXPECT_EQ(fit_edge(sweep, Edge::Rise, Method::A, Route::Own).span.points, 13u);
 }
 
 // PSIJ slope against two plain runs at nominal -+ 100 mV and a hand calculation
 
 TEST_F(Out4mASweep, SlopeAgainstTwoPlainRuns)
 {
-    SweepResult sweep = read_vddq(*pad, Load::Vss, run(Load::Vss), kit->supplies);
+    SweepResult sweep = read_sweep(Sweep::Vddq, *pad, Load::Vss, run(Load::Vss), kit->supplies);
 
     // the threshold of method (a) from a plain run at nominal
     auto plain = [&](double iovdd, double threshold) {
@@ -235,7 +235,7 @@ TEST_F(Out4mASweep, SlopeAgainstTwoPlainRuns)
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
         std::string name = std::string(measure::edge_name(edge)) + "_delay";
         double slope_by_hand = (high.value(name) - low.value(name)) / (3.4 - 3.2) * 1e12;
-        EdgeFits fits = fit_edge(sweep, edge, Route::Measure);
+        EdgeFits fits = fit_edge(sweep, edge, Method::A, Route::Measure);
         ASSERT_TRUE(fits.band100.applicable);
         std::cout << measure::edge_name(edge) << ": plain runs " << slope_by_hand << " ps/V, sweep band fit "
                   << fits.band100.slope << " ps/V, span fit " << fits.span.slope << " ps/V\n";
@@ -245,13 +245,13 @@ TEST_F(Out4mASweep, SlopeAgainstTwoPlainRuns)
         const PointResult& at_high = point_at(sweep, 3.4);
         const EdgePoint& low_edge = edge == Edge::Rise ? at_low.rise : at_low.fall;
         const EdgePoint& high_edge = edge == Edge::Rise ? at_high.rise : at_high.fall;
-        EXPECT_NEAR(*low_edge.delay_meas, low.value(name), 1e-15);
-        EXPECT_NEAR(*high_edge.delay_own, high.value(name), 1e-15);
+        EXPECT_NEAR(*low_edge.a.meas, low.value(name), 1e-15);
+        EXPECT_NEAR(*high_edge.a.own, high.value(name), 1e-15);
 
         // a line through five points and the secant through the outer two differ by the third
         // derivative alone, far under 5 % here; a factor of 2 or the other edge's slope is far outside
         EXPECT_NEAR(fits.band100.slope, slope_by_hand, 0.05 * std::fabs(slope_by_hand));
-        EdgeFits other = fit_edge(sweep, edge == Edge::Rise ? Edge::Fall : Edge::Rise, Route::Own);
+        EdgeFits other = fit_edge(sweep, edge == Edge::Rise ? Edge::Fall : Edge::Rise, Method::A, Route::Own);
         EXPECT_GT(std::fabs(other.band100.slope - slope_by_hand), 0.2 * std::fabs(slope_by_hand));
     }
 }
@@ -260,7 +260,7 @@ TEST_F(Out4mASweep, SlopeAgainstTwoPlainRuns)
 
 TEST_F(Out4mASweep, VarLevelAgainstOperatingPoint)
 {
-    SweepResult sweep = read_vddq(*pad, Load::Var, run(Load::Var), kit->supplies);
+    SweepResult sweep = read_sweep(Sweep::Vddq, *pad, Load::Var, run(Load::Var), kit->supplies);
     spice::Job job;
     job.name = "crosscheck.var_high";
     job.deck = render_case("var_high_op.sp", {{"iovdd", "2.55"}});
@@ -291,7 +291,8 @@ TEST(Bench, PrintsEachFigureOnce)
             ++counts[text.substr(0, equals)];
     }
     EXPECT_EQ(pclose(pipe), 0);
-    for (const char* figure : {"slope_a_rise", "slope_a_fall", "slope_a_rise_error", "slope_a_fall_error", "var_level_mv"})
+    for (const char* figure : {"slope_a_rise", "slope_a_fall", "slope_a_rise_error", "slope_a_fall_error", "slope_b_rise", "slope_b_fall",
+                               "slope_c_rise", "slope_c_fall", "var_level_mv"})
         EXPECT_EQ(counts[figure], 1) << figure;
 }
 

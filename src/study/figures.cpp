@@ -39,20 +39,21 @@ double slope_ratio(double slope_measure, double slope_own)
     return std::fabs(slope_measure - slope_own) / allowed;
 }
 
-SlopeFigure slope_figure(const std::vector<SweepResult>& sweeps, measure::Edge edge)
+SlopeFigure slope_figure(const std::vector<SweepResult>& sweeps, measure::Edge edge, Method method)
 {
     SlopeFigure figure;
     figure.edge = edge;
+    figure.method = method;
     std::vector<double> ratios;
     std::vector<std::size_t> rows;
     for (const SweepResult& sweep : sweeps) {
         SlopeFigure::PerLoad row;
         row.load = sweep.load;
-        measure::Fit by_measure = fit_edge(sweep, edge, Route::Measure).span;
-        measure::Fit by_own = fit_edge(sweep, edge, Route::Own).span;
+        measure::Fit by_measure = fit_edge(sweep, edge, method, Route::Measure).span;
+        measure::Fit by_own = fit_edge(sweep, edge, method, Route::Own).span;
         if (by_measure.applicable != by_own.applicable) {
-            throw Error(sweep.pad + " " + load_name(sweep.load) + " " + measure::edge_name(edge)
-                        + ": the PSIJ fit is applicable by one route only");
+            throw Error(sweep.pad + " " + sweep_name(sweep.sweep) + " " + load_name(sweep.load) + " " + measure::edge_name(edge)
+                        + " method (" + method_name(method) + "): the PSIJ fit is applicable by one route only");
         }
         row.applicable = by_measure.applicable;
         row.reason = by_measure.reason;
@@ -90,30 +91,32 @@ LevelFigure var_level_figure(const SweepResult& var_sweep)
     return {errors[worst], var_sweep.points[worst].point.iovdd};
 }
 
-void print_vddq_figures(std::ostream& out, const std::vector<SweepResult>& sweeps)
+void print_sweep_figures(std::ostream& out, const std::vector<SweepResult>& sweeps)
 {
-    for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall}) {
-        SlopeFigure figure = slope_figure(sweeps, edge);
-        std::string suffix = std::string("_") + measure::edge_name(edge);
-        for (const SlopeFigure::PerLoad& row : figure.loads) {
-            std::string stem = "psij_a" + suffix + "_" + load_name(row.load);
-            if (!row.applicable) {
-                out << "# " << stem << ": not applicable, " << row.reason << "\n";
+    for (Method method : methods) {
+        for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall}) {
+            SlopeFigure figure = slope_figure(sweeps, edge, method);
+            std::string suffix = std::string(method_name(method)) + "_" + measure::edge_name(edge);
+            for (const SlopeFigure::PerLoad& row : figure.loads) {
+                std::string stem = "psij_" + suffix + "_" + load_name(row.load);
+                if (!row.applicable) {
+                    out << "# " << stem << ": not applicable, " << row.reason << "\n";
+                    continue;
+                }
+                out << stem << "_measure = " << number(row.slope_measure) << "\n";
+                out << stem << "_own = " << number(row.slope_own) << "\n";
+            }
+            if (!figure.measured) {
+                out << "# slope_" << suffix << ": not measured, " << figure.reason << "\n";
                 continue;
             }
-            out << stem << "_measure = " << number(row.slope_measure) << "\n";
-            out << stem << "_own = " << number(row.slope_own) << "\n";
+            out << "slope_" << suffix << "_error = " << number(figure.error_ps_per_v) << "\n";
+            out << "slope_" << suffix << " = " << number(figure.ratio) << "\n";
         }
-        if (!figure.measured) {
-            out << "# slope_a" << suffix << ": not measured, " << figure.reason << "\n";
-            continue;
-        }
-        out << "slope_a" << suffix << "_error = " << number(figure.error_ps_per_v) << "\n";
-        out << "slope_a" << suffix << " = " << number(figure.ratio) << "\n";
     }
 
     for (const SweepResult& sweep : sweeps) {
-        if (sweep.load != Load::Var)
+        if (sweep.sweep != Sweep::Vddq || sweep.load != Load::Var)
             continue;
         LevelFigure level = var_level_figure(sweep);
         out << "var_level_mv = " << number(level.worst_mv) << "\n";

@@ -1,7 +1,7 @@
 #pragma once
 
 #include "measure/crossing.h"
-#include "study/vddq.h"
+#include "study/sweep.h"
 
 #include <ostream>
 #include <string>
@@ -20,6 +20,7 @@ double slope_ratio(double slope_measure, double slope_own);
 
 struct SlopeFigure {
     measure::Edge edge = measure::Edge::Rise;
+    Method method = Method::A;
     bool measured = false;
     std::string reason;            // when no load gave a slope by both routes
     double ratio = 0;
@@ -36,7 +37,7 @@ struct SlopeFigure {
     std::vector<PerLoad> loads;
 };
 
-SlopeFigure slope_figure(const std::vector<SweepResult>& sweeps, measure::Edge edge);
+SlopeFigure slope_figure(const std::vector<SweepResult>& sweeps, measure::Edge edge, Method method);
 
 struct LevelFigure {
     double worst_mv = 0;
@@ -46,7 +47,8 @@ struct LevelFigure {
 // the settled high level into the var load against the swept VDDQ, worst over the points
 LevelFigure var_level_figure(const SweepResult& var_sweep);
 
-// the vddq part's figures as signoff reads them, one "name = value" line each
-void print_vddq_figures(std::ostream& out, const std::vector<SweepResult>& sweeps);
+// a sweep part's figures as signoff reads them, one "name = value" line each: the slope figure of
+// each method and edge, and in the VDDQ sweep the var level
+void print_sweep_figures(std::ostream& out, const std::vector<SweepResult>& sweeps);
 
 }

@@ -39,16 +39,18 @@ void write_netlists(const Kit& kit, const std::vector<std::string>& pads, const 
     }
 }
 
-std::vector<PadStudy> run_vddq(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
-                               const std::string& build_dir)
+std::vector<PadStudy> run_sweeps(const Kit& kit, const std::vector<std::string>& pads, const std::vector<Sweep>& sweeps,
+                                 spice::Runner& runner, const std::string& build_dir)
 {
     std::vector<PadStudy> studies;
     std::vector<spice::Job> jobs;
     for (const std::string& name : pads) {
-        PadStudy study{netlist::find_pad(kit.pads, name), {}};
+        PadStudy study{netlist::find_pad(kit.pads, name), {}, {}};
         DeckFiles files = deck_files(name, build_dir);
-        for (Load load : vddq_loads)
-            jobs.push_back(vddq_job(study.pad, load, files, kit.supplies));
+        for (Sweep sweep : sweeps) {
+            for (Load load : sweep_loads(sweep))
+                jobs.push_back(sweep_job(sweep, study.pad, load, files, kit.supplies));
+        }
         studies.push_back(study);
     }
 
@@ -63,8 +65,11 @@ std::vector<PadStudy> run_vddq(const Kit& kit, const std::vector<std::string>& p
 
     std::size_t next = 0;
     for (PadStudy& study : studies) {
-        for (Load load : vddq_loads)
-            study.vddq.push_back(read_vddq(study.pad, load, outcomes[next++].result, kit.supplies));
+        for (Sweep sweep : sweeps) {
+            std::vector<SweepResult>& results = sweep == Sweep::Vddq ? study.vddq : study.vss;
+            for (Load load : sweep_loads(sweep))
+                results.push_back(read_sweep(sweep, study.pad, load, outcomes[next++].result, kit.supplies));
+        }
     }
     return studies;
 }

@@ -21,8 +21,8 @@ Kit load_kit();
 // writes build/netlists/<pad>.sp for each pad
 void write_netlists(const Kit& kit, const std::vector<std::string>& pads, const std::string& build_dir);
 
-// the VDDQ sweeps of the pads, all decks on one pool; throws listing every failed run
-std::vector<PadStudy> run_vddq(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
-                               const std::string& build_dir);
+// the chosen sweeps of the pads, all decks on one pool; throws listing every failed run
+std::vector<PadStudy> run_sweeps(const Kit& kit, const std::vector<std::string>& pads, const std::vector<Sweep>& sweeps,
+                                 spice::Runner& runner, const std::string& build_dir);
 
 }

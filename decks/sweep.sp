@@ -1,4 +1,4 @@
-* vddq sweep of {{pad}} into the {{load}} load
+* {{sweep}} sweep of {{pad}} into the {{load}} load
 .include dantenna_tt0.lib
 .include header.spice
 .include netlist.sp
@@ -7,6 +7,7 @@
 .global sub!
 vsub sub! iovss 0
 
+* the loads and the fixed rail stay on board ground while the pad's grounds move
 viovdd iovdd 0 {{iovdd}}
 viovss iovss 0 0
 vvss vss 0 0

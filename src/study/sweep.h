@@ -1,0 +1,160 @@
+#pragma once
+
+#include "measure/crossing.h"
+#include "measure/fit.h"
+#include "netlist/kit_netlist.h"
+#include "spice/runner.h"
+#include "study/corner.h"
+
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace dd::study {
+
+// stimulus of every transient bench: c2p rises at 1 ns and falls at 16 ns with 100 ps ramps
+struct Timing {
+    static constexpr double rise = 1e-9;
+    static constexpr double ramp = 100e-12;
+    static constexpr double fall = 16e-9;
+    static constexpr double stop = 32e-9;
+    static constexpr double max_step = 10e-12;
+    static constexpr double settle_window = 1e-9;
+};
+
+// VDDQ moves iovdd; VSS moves vss and iovss together, with vdd 1.2 V above them and iovdd,
+// the loads and the fixed rail on board ground
+enum class Sweep { Vddq, Vss };
+const char* sweep_name(Sweep sweep);
+
+enum class Load { Vss, Fixed, Var };
+const char* load_name(Load load);
+Load parse_load(const std::string& name);
+constexpr Load vddq_loads[] = {Load::Vss, Load::Fixed, Load::Var};
+
+// var equals fixed when iovdd does not move
+std::vector<Load> sweep_loads(Sweep sweep);
+
+struct SweepPoint {
+    int index = 0;
+    double iovdd = 0;     // against board ground
+    double vss = 0;       // vss and iovss against board ground
+    double swept = 0;     // iovdd in the VDDQ sweep, vss in the VSS sweep
+};
+
+// 0.85/1.1 to 1.35/1.1 of nominal in 11 steps, plus nominal +-50 mV and +-100 mV; nominal first,
+// then ascending
+std::vector<SweepPoint> vddq_points(double nominal);
+double vddq_span_low(double nominal);
+double vddq_span_high(double nominal);
+
+// -0.25 V to +0.25 V in 50 mV steps with iovdd at nominal; 0 V first, then ascending
+std::vector<SweepPoint> vss_points(double iovdd);
+constexpr double vss_span = 0.25;
+
+std::vector<SweepPoint> sweep_points(Sweep sweep, double nominal_iovdd);
+double span_low(Sweep sweep, double nominal_iovdd);
+double span_high(Sweep sweep, double nominal_iovdd);
+double nominal_swept(Sweep sweep, double nominal_iovdd);
+
+// the c2p trigger level, vss + 0.5 (vdd - vss), with vdd given against vss
+double trigger_level(const SweepPoint& point, double vdd);
+
+// (a) fixed: the nominal point's mid-swing level. (b) percentage: that level's fraction of
+// iovss to iovdd, applied at every point. (c) pre-driver: 50 % of each gate's own swing, the
+// edge's figure being the mean of the ngate and pgate delays
+enum class Method { A, B, C };
+constexpr Method methods[] = {Method::A, Method::B, Method::C};
+const char* method_name(Method method);
+
+struct MethodDelay {
+    double threshold = 0;
+    bool usable = false;                // (a), (b): within 20 % to 80 % of the pad's swing
+    std::optional<double> meas;         // s, from ngspice .measure
+    std::optional<double> own;          // s, from the own crossing code on the wrdata waveform
+    std::string excluded;               // why the point has no delay of this method
+};
+
+struct GateEdge {
+    double before = 0;
+    double after = 0;
+    bool settled = true;
+    MethodDelay delay;
+};
+
+struct EdgePoint {
+    double low = 0;            // settled level nearer iovss (before the rise, after the fall)
+    double high = 0;           // settled high level
+    bool settled = true;
+    MethodDelay a;
+    MethodDelay b;
+    MethodDelay c;             // mean of the two gate delays
+    GateEdge ngate;
+    GateEdge pgate;
+
+    const MethodDelay& method(Method which) const;
+};
+
+// pad levels of one edge, read where the pad should rest
+struct EdgeLevels {
+    double low = 0;
+    double high = 0;
+    bool settled = true;
+};
+
+struct RecordLevels {
+    EdgeLevels rise;
+    EdgeLevels fall;
+};
+
+// levels of one two-edge record before the rise, before the fall and at the stop. An edge has
+// settled when the node held both of its levels by measure::settled over the window before each,
+// against the edge's own swing. For a node that falls first, rise.low is its level before the
+// pad's rise and rise.high its level after it. A record that ends before the stop time or holds
+// a non-finite sample throws dd::Error
+RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& node);
+
+struct PointResult {
+    SweepPoint point;
+    EdgePoint rise;
+    EdgePoint fall;
+    double high_level = 0;    // pad before the falling edge, own waveform
+};
+
+struct SweepResult {
+    Sweep sweep = Sweep::Vddq;
+    std::string pad;
+    Load load = Load::Vss;
+    double nominal = 0;          // nominal iovdd
+    double threshold_rise = 0;   // method (a), own levels at the nominal point
+    double threshold_fall = 0;
+    double fraction_rise = 0;    // method (b), the same levels as a fraction of iovss to iovdd
+    double fraction_fall = 0;
+    std::vector<PointResult> points;
+    std::string folder;          // run folder in the cache
+    bool from_cache = false;     // the deck's results were taken from the run cache
+};
+
+spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies);
+
+// reads the .measure results and the waveforms of one sweep deck and measures each point again with
+// the own crossing code. The deck's and the tool's choice of usable points must agree; a
+// disagreement is a tool failure and throws.
+SweepResult read_sweep(Sweep sweep, const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies);
+
+enum class Route { Measure, Own };
+const char* route_name(Route route);
+
+struct EdgeFits {
+    measure::Fit span;        // every usable point, delay in ps against volts
+    measure::Fit band100;     // nominal +-100 mV, five points
+    measure::Fit band300;     // nominal +-300 mV, nine points; not applicable in the VSS sweep
+};
+
+EdgeFits fit_edge(const SweepResult& sweep, measure::Edge edge, Method method, Route route);
+
+// one gate's delays of method (c) alone
+enum class Gate { N, P };
+EdgeFits fit_gate(const SweepResult& sweep, measure::Edge edge, Gate gate, Route route);
+
+}
