@@ -5,6 +5,7 @@ Run from the project root: python3 signoff/make_pad_rows.py [--check]. With --ch
 written, and the exit status is 1 when a committed file differs from what this script writes.
 """
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -16,16 +17,51 @@ PADS = [
 
 LIMITS = ["signoff/psij.limits.toml", "signoff/psij_all.limits.toml"]
 
-# (part, figure, bound, unit, about)
+SLOPE_ABOUT = {
+    "a": "PSIJ slope of method (a), .measure against the own crossing code, worst over the loads, "
+         "as a ratio of the larger of 5 % and 2 ps/V",
+    "b": "PSIJ slope of method (b), the percentage threshold, .measure against the own crossing code, "
+         "worst over the loads, as a ratio of the larger of 5 % and 2 ps/V",
+    "c": "PSIJ slope of method (c), the mean pre-driver delay at ngate and pgate, .measure against the "
+         "own crossing code, worst over the loads, as a ratio of the larger of 5 % and 2 ps/V",
+}
+
+
+# the rated drive is the number before mA in the pad's name
+def rated(pad):
+    match = re.search(r"(\d+)mA$", pad)
+    if not match:
+        raise SystemExit(f"{pad}: no rated drive in the name")
+    return float(match.group(1))
+
+
+def drive_bounds(pad):
+    return round(0.9 * rated(pad), 6), round(1.1 * rated(pad), 6)
+
+
+# (part, figure, row name, (min, max) or a function of the pad, unit, about); the row name is
+# <pad>.<row name>, kept apart from the vddq rows where the vss bench prints the same figure
 ROWS = [
-    ("vddq", "slope_a_rise", 1, None,
-     "PSIJ slope of method (a), .measure against the own crossing code, worst over the loads, "
-     "as a ratio of the larger of 5 % and 2 ps/V"),
-    ("vddq", "slope_a_fall", 1, None,
-     "PSIJ slope of method (a), .measure against the own crossing code, worst over the loads, "
-     "as a ratio of the larger of 5 % and 2 ps/V"),
-    ("vddq", "var_level_mv", 5, "mV",
+    ("vddq", f"slope_{method}_{edge}", f"slope_{method}_{edge}", (None, 1), None, SLOPE_ABOUT[method])
+    for method in "abc" for edge in ("rise", "fall")
+] + [
+    ("vddq", "var_level_mv", "var_level_mv", (None, 5), "mV",
      "settled high level into the var load against the swept VDDQ, worst over the sweep"),
+] + [
+    ("vss", f"slope_{method}_{edge}", f"vss_slope_{method}_{edge}", (None, 1), None,
+     SLOPE_ABOUT[method].replace("worst over the loads", "VSS sweep, worst over the loads"))
+    for method in "abc" for edge in ("rise", "fall")
+] + [
+    ("drive", "sink_ma", "sink_ma", drive_bounds, "mA",
+     "current into the pad held at VDDQ with the driver low, within 10 % of the rated drive"),
+    ("drive", "source_ma", "source_ma", drive_bounds, "mA",
+     "current out of the pad held at 0 V with the driver high, within 10 % of the rated drive"),
+    ("kit", "kit_median_rise_pct", "kit_median_rise_pct", (None, 25), "%",
+     "median error of the rise delay and of the rise transition against the kit's typical Liberty "
+     "over its slew and load grid, the larger of the two"),
+    ("kit", "kit_median_fall_pct", "kit_median_fall_pct", (None, 25), "%",
+     "median error of the fall delay and of the fall transition against the kit's typical Liberty "
+     "over its slew and load grid, the larger of the two"),
 ]
 
 
@@ -44,7 +80,7 @@ def locked_rows():
 
 # a locked row must name a figure that a bench written here prints, or signoff would find no bench
 def unknown_locked(locked):
-    known = {f"{pad}.{figure}": f"{pad}_{part}.{figure}" for pad in PADS for part, figure, *_ in ROWS}
+    known = {f"{pad}.{row}": f"{pad}_{part}.{figure}" for pad in PADS for part, figure, row, *_ in ROWS}
     return [f"{name} ({figure})" for name, figure in sorted(locked.items()) if known.get(name) != figure]
 
 
@@ -58,11 +94,16 @@ def pad_text(pad, locked):
             f'command = "build/delaydroop bench --part {part} --pad {pad}"',
             "",
         ]
-    for part, figure, bound, unit, about in ROWS:
-        name = f"{pad}.{figure}"
+    for part, figure, row, bounds, unit, about in ROWS:
+        name = f"{pad}.{row}"
         if name in locked:
             continue
-        lines += ["[[spec]]", f'name = "{name}"', f'figure = "{pad}_{part}.{figure}"', f"max = {bound}"]
+        low, high = bounds(pad) if callable(bounds) else bounds
+        lines += ["[[spec]]", f'name = "{name}"', f'figure = "{pad}_{part}.{figure}"']
+        if low is not None:
+            lines.append(f"min = {low:g}")
+        if high is not None:
+            lines.append(f"max = {high:g}")
         if unit:
             lines.append(f'unit = "{unit}"')
         lines += [f'about = "{about}"', ""]

@@ -1,5 +1,6 @@
 #include "common/error.h"
 #include "common/files.h"
+#include "study/drive.h"
 #include "spice/runner.h"
 #include "study/figures.h"
 #include "study/jobs.h"
@@ -65,6 +66,8 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     options.workers = workers;
     spice::Runner runner(options);
     std::vector<study::PadStudy> studies = study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir);
+    std::vector<study::DriveResult> drive = study::run_drive(kit, pads, runner, build_dir);
+    std::string other_parts = study::drive_report(drive) + "\n";
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";
@@ -75,7 +78,7 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
         for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss})
             plots.push_back(study::plot_sweep(pad_study, sweep, report_dir, id));
     }
-    write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots));
+    write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots, "", other_parts));
     std::cerr << "wrote " << report_dir << "/psij.md and " << plots.size() << " plots\n";
 
     // a run of every pad is the full run whose report is committed, with its plots beside it
@@ -91,7 +94,7 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
         }
         for (const std::string& plot : plots)
             fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
-        write_file((committed / "psij.md").string(), study::psij_report(studies, id, plots, "plots/"));
+        write_file((committed / "psij.md").string(), study::psij_report(studies, id, plots, "plots/", other_parts));
         std::cerr << "wrote " << (committed / "psij.md").string() << " and its plots in " << plot_folder.string() << "\n";
     }
     return 0;
@@ -99,13 +102,17 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
 
 int command_bench(const std::string& part, const std::string& pad, int workers, const std::string& build_dir)
 {
-    if (part != "vddq" && part != "vss")
-        throw Error("part " + part + " is not built yet (built: vddq, vss)");
+    if (part != "vddq" && part != "vss" && part != "drive")
+        throw Error("part " + part + " is not built yet (built: vddq, vss, drive)");
     study::Kit kit = study::load_kit();
     spice::Options options;
     options.build_dir = build_dir;
     options.workers = workers;
     spice::Runner runner(options);
+    if (part == "drive") {
+        study::print_drive_figures(std::cout, study::run_drive(kit, {pad}, runner, build_dir).front());
+        return 0;
+    }
     study::Sweep sweep = part == "vddq" ? study::Sweep::Vddq : study::Sweep::Vss;
     std::vector<study::PadStudy> studies = study::run_sweeps(kit, {pad}, {sweep}, runner, build_dir);
     study::print_sweep_figures(std::cout, studies.front().sweeps(sweep));
@@ -151,7 +158,7 @@ int main(int argc, char** argv)
     std::string part;
     std::string pad;
     CLI::App* bench_command = app.add_subcommand("bench", "the sign-off bench of one pad, figures as name = value");
-    bench_command->add_option("--part", part, "vddq or vss")->required();
+    bench_command->add_option("--part", part, "vddq, vss or drive")->required();
     bench_command->add_option("--pad", pad, "pad name")->required();
     bench_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
 

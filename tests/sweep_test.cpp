@@ -299,6 +299,6 @@ TEST(Bench, PrintsEachFigureOnce)
 TEST(Bench, UnbuiltPartFails)
 {
     const char* binary = DELAYDROOP_BIN;
-    std::string command = std::string(binary) + " bench --part drive --pad " + pad_name + " >/dev/null 2>&1";
+    std::string command = std::string(binary) + " bench --part ibis --pad " + pad_name + " >/dev/null 2>&1";
     EXPECT_NE(std::system(command.c_str()), 0);
 }

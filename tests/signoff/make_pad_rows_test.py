@@ -40,8 +40,20 @@ class MakePadRows(unittest.TestCase):
     def test_locked_rows_left_out_and_benches_written(self):
         self.assertEqual(self.run_script().returncode, 0)
         text = self.pad_file("sg13g2_IOPadOut4mA")
-        self.assertIn('command = "build/delaydroop bench --part vddq --pad sg13g2_IOPadOut4mA"', text)
-        self.assertNotIn("[[spec]]", text)
+        for part in ("vddq", "vss", "drive", "kit"):
+            self.assertIn(f'command = "build/delaydroop bench --part {part} --pad sg13g2_IOPadOut4mA"', text)
+        self.assertNotIn('name = "sg13g2_IOPadOut4mA.slope_a_rise"', text)
+        self.assertNotIn('name = "sg13g2_IOPadOut4mA.var_level_mv"', text)
+        self.assertIn('name = "sg13g2_IOPadOut4mA.slope_b_rise"', text)
+        self.assertIn('name = "sg13g2_IOPadOut4mA.vss_slope_a_rise"\nfigure = "sg13g2_IOPadOut4mA_vss.slope_a_rise"', text)
+
+    def test_drive_rows_hold_ten_percent_of_the_rating(self):
+        self.assertEqual(self.run_script().returncode, 0)
+        for pad, low, high in (("sg13g2_IOPadOut4mA", "3.6", "4.4"), ("sg13g2_IOPadInOut30mA", "27", "33"),
+                               ("sg13g2_IOPadTriOut16mA", "14.4", "17.6")):
+            text = self.pad_file(pad)
+            for figure in ("sink_ma", "source_ma"):
+                self.assertIn(f'name = "{pad}.{figure}"\nfigure = "{pad}_drive.{figure}"\nmin = {low}\nmax = {high}\n', text)
 
     def test_unlocked_row_written(self):
         limits = self.folder / "signoff" / "psij_all.limits.toml"
@@ -52,15 +64,23 @@ class MakePadRows(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertIn("locked row dropped (dropped)", result.stderr)
         self.assertIn('name = "sg13g2_IOPadOut16mA.var_level_mv"', self.pad_file("sg13g2_IOPadOut16mA"))
-        self.assertNotIn("[[spec]]", self.pad_file("sg13g2_IOPadOut30mA"))
+        self.assertNotIn('name = "sg13g2_IOPadOut30mA.var_level_mv"', self.pad_file("sg13g2_IOPadOut30mA"))
 
     def test_locked_row_of_another_bench_fails(self):
         limits = self.folder / "signoff" / "psij.limits.toml"
-        limits.write_text(limits.read_text() + ROW.format(name="sg13g2_IOPadOut4mA.sink_ma",
-                                                          figure="sg13g2_IOPadOut4mA_drive.sink_ma"))
+        limits.write_text(limits.read_text() + ROW.format(name="sg13g2_IOPadOut4mA.ibis_pulldown_pct",
+                                                          figure="sg13g2_IOPadOut4mA_ibis.ibis_pulldown_pct"))
         result = self.run_script()
         self.assertEqual(result.returncode, 1)
-        self.assertIn("sg13g2_IOPadOut4mA.sink_ma (sg13g2_IOPadOut4mA_drive.sink_ma)", result.stderr)
+        self.assertIn("sg13g2_IOPadOut4mA.ibis_pulldown_pct (sg13g2_IOPadOut4mA_ibis.ibis_pulldown_pct)", result.stderr)
+
+    def test_locked_vss_row_under_the_vddq_name_fails(self):
+        limits = self.folder / "signoff" / "psij.limits.toml"
+        limits.write_text(limits.read_text() + ROW.format(name="sg13g2_IOPadOut4mA.slope_b_rise",
+                                                          figure="sg13g2_IOPadOut4mA_vss.slope_b_rise"))
+        result = self.run_script()
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("sg13g2_IOPadOut4mA.slope_b_rise (sg13g2_IOPadOut4mA_vss.slope_b_rise)", result.stderr)
 
     def test_stale_file_fails_check(self):
         self.assertEqual(self.run_script().returncode, 0)

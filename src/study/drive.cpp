@@ -1,0 +1,170 @@
+#include "study/drive.h"
+
+#include "common/error.h"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace dd::study {
+
+namespace {
+
+std::string spice_number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+std::string number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string fixed(double value, int digits)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+std::string job_name(const netlist::Pad& pad)
+{
+    return pad.name + ".drive";
+}
+
+bool has_port(const netlist::Pad& pad, const std::string& name)
+{
+    for (const std::string& port : pad.ports) {
+        if (port == name)
+            return true;
+    }
+    return false;
+}
+
+double current(const spice::Result& result, const std::string& name, const std::string& job)
+{
+    if (!result.has(name))
+        throw Error(job + ": the run printed no " + name);
+    double value = result.value(name);
+    if (!std::isfinite(value))
+        throw Error(job + ": " + name + " is not a finite number");
+    return value;
+}
+
+double error_pct(double value, double rated)
+{
+    return 100.0 * (value - rated) / rated;
+}
+
+}
+
+double sink_ma_of(double i_vpad_low)
+{
+    return -1e3 * i_vpad_low;
+}
+
+double source_ma_of(double i_vpad_high)
+{
+    return 1e3 * i_vpad_high;
+}
+
+spice::Job drive_job(const netlist::Pad& pad, const DeckFiles& files, const Supplies& supplies)
+{
+    std::string nodes;
+    for (const std::string& port : pad.ports)
+        nodes += (nodes.empty() ? "" : " ") + port;
+
+    std::string enable;
+    if (has_port(pad, "c2p_en"))
+        enable = "vc2p_en c2p_en vss " + spice_number(supplies.vdd);
+
+    spice::Job job;
+    job.name = job_name(pad);
+    job.deck = spice::render(spice::deck_template("drive.sp"),
+                             {{"pad", pad.name},
+                              {"iovdd", spice_number(supplies.iovdd)},
+                              {"vdd", spice_number(supplies.vdd)},
+                              {"enable", enable},
+                              {"pad_nodes", nodes}},
+                             "drive.sp");
+
+    // DC only, so the kit's antenna diode model is used as shipped
+    job.inputs = {{"header.spice", files.header}, {"netlist.sp", files.netlist}};
+    return job;
+}
+
+DriveResult read_drive(const netlist::Pad& pad, const spice::Result& result)
+{
+    const std::string job = job_name(pad);
+    if (!(pad.rated_ma > 0))
+        throw Error(job + ": the pad has no rated drive");
+
+    DriveResult drive;
+    drive.pad = pad.name;
+    drive.rated_ma = pad.rated_ma;
+    drive.sink_ma = sink_ma_of(current(result, drive_low_current, job));
+    drive.source_ma = source_ma_of(current(result, drive_high_current, job));
+    drive.sink_error_pct = error_pct(drive.sink_ma, drive.rated_ma);
+    drive.source_error_pct = error_pct(drive.source_ma, drive.rated_ma);
+    drive.folder = result.folder;
+    drive.from_cache = result.from_cache;
+    return drive;
+}
+
+std::vector<DriveResult> run_drive(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+                                   const std::string& build_dir)
+{
+    std::vector<const netlist::Pad*> chosen;
+    std::vector<spice::Job> jobs;
+    for (const std::string& name : pads) {
+        const netlist::Pad& pad = netlist::find_pad(kit.pads, name);
+        chosen.push_back(&pad);
+        jobs.push_back(drive_job(pad, deck_files(pad.name, build_dir), kit.supplies));
+    }
+
+    std::vector<spice::Outcome> outcomes = runner.run_all(jobs);
+    std::string failures;
+    for (const spice::Outcome& outcome : outcomes) {
+        if (!outcome.ok)
+            failures += "\n  " + outcome.error;
+    }
+    if (!failures.empty())
+        throw Error("ngspice runs failed:" + failures);
+
+    std::vector<DriveResult> results;
+    for (std::size_t i = 0; i < chosen.size(); ++i)
+        results.push_back(read_drive(*chosen[i], outcomes[i].result));
+    return results;
+}
+
+void print_drive_figures(std::ostream& out, const DriveResult& result)
+{
+    out << "rated_ma = " << number(result.rated_ma) << "\n";
+    out << "sink_ma = " << number(result.sink_ma) << "\n";
+    out << "source_ma = " << number(result.source_ma) << "\n";
+    out << "sink_error_pct = " << number(result.sink_error_pct) << "\n";
+    out << "source_error_pct = " << number(result.source_error_pct) << "\n";
+}
+
+std::string drive_report(const std::vector<DriveResult>& results)
+{
+    std::ostringstream text;
+    text << "## Drive\n\n"
+         << "The sink current is taken with the driver low and the pad held at VDDQ, the source current with the "
+            "driver high and the pad held at 0 V, both at a DC operating point of the typical corner. The errors "
+            "are against the rated drive.\n\n"
+         << "| pad | rated drive (mA) | sink (mA) | source (mA) | sink error (%) | source error (%) |\n"
+         << "|---|---:|---:|---:|---:|---:|\n";
+    for (const DriveResult& result : results) {
+        text << "| " << result.pad << " | " << fixed(result.rated_ma, 1) << " | " << fixed(result.sink_ma, 3) << " | "
+             << fixed(result.source_ma, 3) << " | " << fixed(result.sink_error_pct, 2) << " | "
+             << fixed(result.source_error_pct, 2) << " |\n";
+    }
+    return text.str();
+}
+
+}
