@@ -1,7 +1,7 @@
 BUILD ?= build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build netlists run test signoff-all release-check
+.PHONY: all build venv netlists run test signoff-all release-check
 
 all: build
 
@@ -9,10 +9,24 @@ build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build $(BUILD) -j $(JOBS)
 
+# the Liberty reader's packages, pinned with hashes. liberty-parser comes as a source
+# distribution, so its build backend is installed first from the same list and the build runs
+# without isolation, which would otherwise fetch an unpinned setuptools
+VENV = $(BUILD)/venv
+
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	python3 -m venv --clear $(VENV)
+	sed -n '/^setuptools==/,/[^\\]$$/p' requirements.txt > $(VENV)/build-requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --require-hashes --no-deps -r $(VENV)/build-requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --require-hashes --no-build-isolation -r requirements.txt
+	cp requirements.txt $@
+
 netlists: build
 	$(BUILD)/delaydroop --build $(BUILD) netlist
 
-run: netlists
+run: netlists venv
 	$(BUILD)/delaydroop --build $(BUILD) run -j $(JOBS)
 
 # ctest, the pending list, then signoff, whose last line is the verdict
@@ -22,11 +36,11 @@ test: netlists
 	$(BUILD)/delaydroop pending signoff/pending
 	signoff run signoff/psij.toml
 
-signoff-all: netlists
+signoff-all: netlists venv
 	signoff run signoff/psij_all.toml
 
 # a release needs an empty pending list and SIGNOFF PASS on every pad
-release-check: netlists
+release-check: netlists venv
 	$(BUILD)/delaydroop pending --release signoff/pending
 	signoff run signoff/psij_all.toml --release | tee $(BUILD)/release-signoff.txt
 	tail -n 1 $(BUILD)/release-signoff.txt | grep -q '^SIGNOFF PASS'

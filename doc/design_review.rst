@@ -23,8 +23,8 @@ First review
    * - 2
      - Kit reference on Out4mA at 7 pF and 10 pF: the pad had not settled when the next edge began, so 14 of 42 points failed and ``kit_median_*`` was never produced.
      - high
-     - Not built yet. Each kit-reference edge is to be its own transient from the DC operating point of the opposite state, with a stop time of 20 ns doubled at most four times.
-     - ``delaydroop:unbuilt:test.kit_settle_10pf``
+     - Built. Each kit-reference edge is its own transient from the DC operating point of the opposite state, with a stop time of 20 ns doubled at most four times. On Out4mA the rise edge at 10 pF needs one doubling at six of the seven input transitions, and every point settles by 40 ns. A point that never settles makes its edge's figure fail.
+     - ``KitOut4mA.TenPicofaradsAtSlowestInputSettlesAfterDoubling``, ``KitFigure.UnsettledPointGivesInf``, ``KitSettle.HalfPercentOfALargeSwing``, ``KitSettle.OneMillivoltFloorOfASmallSwing``
    * - 3
      - The swapped [Pullup]/[Pulldown] fault cannot fail ``playback_*``, because coefficients solved from the fixtures reproduce the fixtures for any regular pair of tables.
      - high
@@ -33,7 +33,7 @@ First review
    * - 4
      - A fault that leaves no crossing in playback made the bench exit non-zero, which signoff counts as no catch.
      - high
-     - Built for the part that exists: the bench is split into parts (``--part``), and it exits non-zero only when ngspice or the tool fails. The playback window with its lower bound is not built yet.
+     - Built for the parts that exist: the bench is split into parts (``--part vddq``, ``vss``, ``drive``, ``kit``), and it exits non-zero only when ngspice or the tool fails. The playback window with its lower bound is not built yet.
      - ``Bench.PrintsEachFigureOnce``, ``Bench.UnbuiltPartFails``; ``delaydroop:unbuilt:fault.vt_time_axis_x1000``
    * - 5
      - Nonlinearity taken as the full-span fit's residual inside ±100 mV gave 19 ps to 62 ps, where a line fitted to the band's own points leaves 0.2 ps to 2.2 ps.
@@ -43,8 +43,8 @@ First review
    * - 6
      - In the VSS sweep the ``c2p`` reference was fixed at 0.6 V while ``c2p`` moves with ``vss``, adding an 83 ps/V artefact to every VSS-sweep slope.
      - medium
-     - Not built yet (VSS sweep). The input reference is half the core supply above ``vss`` in the VDDQ sweep already.
-     - ``delaydroop:unbuilt:test.vss_ideal_delay``
+     - Built. The input reference is ``vss + 0.5 (vdd − vss)`` at each point, in the deck and in the crossing code. A VSS sweep of an ideal delay element gives 0 ± 0.5 ps/V by methods (b) and (c) and the hand-computed slope of a fixed threshold by method (a).
+     - ``IdealDelay.VssSweepGivesNoSlope``, ``VssPoints.TriggerFollowsTheMovedGround``, ``Methods.VssSlopesAgainstTwoPlainRuns``
    * - 7
      - InOut30mA into 5 pF: singular matrix at ``x1.xleveldown.xsecondprot.sub!``, because the receiver's ``rppd`` has a third terminal that the kit leaves open.
      - high
@@ -76,8 +76,8 @@ Second review
    * - 10
      - One median over 42 delay and 42 transition errors lets a 30 % delay error pass beside 10 % transition errors.
      - medium
-     - Not built yet. Each edge is to take a delay median and a transition median, and the larger is judged against 25 %.
-     - ``delaydroop:unbuilt:row.kit_median_rise_pct``
+     - Built. Each edge takes a delay median and a transition median, and the larger is judged against 25 %.
+     - ``KitFigure.LargerMedianInBothOrders``, ``KitFigure.DelayMedianDoesNotHideBehindTransition``
    * - 11
      - I/O models without Vinl and Vinh leave board tools on their 0.8 V and 2.0 V defaults, which no run produced.
      - medium

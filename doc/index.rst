@@ -34,57 +34,99 @@ Operating point
 
 The nominal supplies are read from the ``voltage_map`` lines of the kit's typical Liberty (sg13g2_io typical, 1.2 V core, 3.3 V I/O, 25 °C): 1.2 V for ``vdd`` and 3.3 V for ``iovdd``. The corner is ``mos_tt`` for the low- and high-voltage devices, ``res_typ``, ``cap_typ``, ``hbt_typ`` and ``dio_tt`` at 25 °C. Outside signoff the tool writes the same header text that signoff writes for its ``tt`` corner, so both share the run cache.
 
-VDDQ sweep
-----------
+Sweeps
+------
 
-One deck is written for each pad and load from ``decks/vddq_sweep.sp``, with one block of ``decks/vddq_point.sp`` for each point. The deck runs the points in ``.control`` with ``reset`` and ``alter``, nominal point first.
+One deck is written for each pad, sweep and load from ``decks/sweep.sp``, with one block of ``decks/sweep_point.sp`` for each point and, inside it, one block of ``decks/sweep_delay.sp`` for each pad threshold and of ``decks/sweep_gate.sp`` for each gate. The deck runs the points in ``.control`` with ``reset`` and ``alter``, nominal point first.
 
-=========  ==============================================  =======================
-load       connection                                      deck
-=========  ==============================================  =======================
-``vss``    50 Ω from pad to board ground                   ``decks/load_vss.sp``
-``fixed``  50 Ω from pad to a source held at nominal VDDQ  ``decks/load_fixed.sp``
-``var``    50 Ω from pad to the swept ``iovdd``            ``decks/load_var.sp``
-=========  ==============================================  =======================
+=========  ==============================================  =======================  ==========
+load       connection                                      deck                     sweeps
+=========  ==============================================  =======================  ==========
+``vss``    50 Ω from pad to board ground                   ``decks/load_vss.sp``    VDDQ, VSS
+``fixed``  50 Ω from pad to a source held at nominal VDDQ  ``decks/load_fixed.sp``  VDDQ, VSS
+``var``    50 Ω from pad to the swept ``iovdd``            ``decks/load_var.sp``    VDDQ
+=========  ==============================================  =======================  ==========
 
-The 15 points are 2.55 V to 4.05 V in steps of 150 mV, plus 3.20 V, 3.25 V, 3.35 V and 3.40 V. Points above 3.6 V exceed the thick-oxide rating and are simulated as the study did. ``c2p`` rises at 1 ns and falls at 16 ns with 100 ps ramps, the run stops at 32 ns, and the maximum time step is 10 ps. For each point the deck measures the settled levels of ``pad`` at 1 ns, 16 ns and 32 ns, then the delays, and writes ``pad``, ``c2p``, ``ngate`` and ``pgate`` with ``wrdata``.
+======  ===============================  =================================================================================================  ======
+sweep   what moves                       points                                                                                             count
+======  ===============================  =================================================================================================  ======
+VDDQ    ``iovdd``                        2.55 V to 4.05 V in steps of 150 mV, plus 3.20 V, 3.25 V, 3.35 V and 3.40 V                        15
+VSS     ``vss`` and ``iovss`` together   −0.25 V to +0.25 V in steps of 50 mV                                                               11
+======  ===============================  =================================================================================================  ======
+
+In the VSS sweep ``vdd`` stays 1.2 V above the moved ``vss``, ``c2p`` and ``c2p_en`` are driven from ``vss``, and ``iovdd``, the fixed rail and the loads stay on board ground, so ``var`` would equal ``fixed`` and is not run. Points above 3.6 V exceed the thick-oxide rating and are simulated as the study did. ``c2p`` rises at 1 ns and falls at 16 ns with 100 ps ramps, the run stops at 32 ns, and the maximum time step is 10 ps. For each point the deck measures the settled levels of ``pad``, ``ngate`` and ``pgate`` at 1 ns, 16 ns and 32 ns, then the delays, and writes the four nodes with ``wrdata``.
 
 Measurements
 ------------
 
-A delay runs from ``c2p`` crossing half the core supply (measured from ``vss``) to ``pad`` crossing the method (a) threshold, the mid-swing level of that pad, load and edge at the nominal point, held for the whole sweep. The threshold may be used only where it lies within 20 % to 80 % of the swing at that point. The deck issues a delay ``.measure`` only for such points and searches for the target only after the trigger, and it prints ``excluded a_<edge>_<point>`` for the others. The tool then measures every point again from the waveform with its own crossing code, which interpolates linearly between the two samples that bracket the threshold and takes the first crossing in the edge's direction after the trigger. The deck's choice of points and the tool's must agree, and the levels printed by ``.measure`` must equal the waveform's to the printed precision. A disagreement is a tool failure. The pad must also have settled to within 1 mV or 0.5 % of the swing, whichever is larger, over the last nanosecond before each level is taken, or the point gets no delay.
+A delay runs from ``c2p`` crossing ``vss + 0.5 (vdd − vss)`` at that point to the measured node crossing the threshold of its method. The trigger follows ``vss`` because ``c2p`` does in the VSS sweep.
 
-=================  ===============================================================================================================================================================
+======  ===================  =======================================================================================================================================
+method  node                 threshold
+======  ===================  =======================================================================================================================================
+(a)     ``pad``              the mid-swing level of that pad, load and edge at the nominal point, held for the whole sweep
+(b)     ``pad``              ``iovss + p (iovdd − iovss)`` at each point, with ``p`` the fraction that puts the threshold at mid-swing at the nominal point
+(c)     ``ngate``, ``pgate``  50 % of each gate's own swing at that point, in the direction the gate moves; the edge's delay is the mean of the two gate delays
+======  ===================  =======================================================================================================================================
+
+A pad threshold may be used only where it lies within 20 % to 80 % of the swing at that point. The deck issues a delay ``.measure`` only for such points and searches for the target only after the trigger, and it prints ``excluded <method>_<edge>_<point>`` for the others (``ng`` and ``pg`` for a gate that does not move). The tool then measures every point again from the waveform with its own crossing code, which interpolates linearly between the two samples that bracket the threshold and takes the first crossing in the edge's direction after the trigger. The deck's choice of points and the tool's must agree, and the levels printed by ``.measure`` must equal the waveform's to the printed precision. A disagreement is a tool failure. The pad, and for method (c) each gate, must also have settled to within 1 mV or 0.5 % of the swing, whichever is larger, over the last nanosecond before each level is taken, or the point gets no delay.
+
+=================  =================================================================================================================================================================================
 figure             definition
-=================  ===============================================================================================================================================================
-PSIJ               least-squares slope of delay against VDDQ, ps/V, over at least five usable points covering at least half of the span; otherwise not applicable, with the reason
-band nonlinearity  largest residual of a line fitted to the points within nominal ±100 mV (five points) and ±300 mV (nine points); reported against the study's 2 ps and not gated
+=================  =================================================================================================================================================================================
+PSIJ               least-squares slope of delay against the swept voltage, ps/V, over at least five usable points covering at least half of the span; otherwise not applicable, with the reason
+band nonlinearity  largest residual of a line fitted to the points within nominal ±100 mV (five points) and, in the VDDQ sweep, ±300 mV (nine points); reported against the study's 2 ps and not gated
 span curvature     largest residual of the full-span fit
-=================  ===============================================================================================================================================================
+=================  =================================================================================================================================================================================
 
-Sign-off bench
---------------
+Method (b) often has no fit where the swing is small. The 4 mA pad into ``fixed`` swings 17 mV at 2.55 V. Into ``vss`` in the VSS sweep it swings about 0.2 V near board ground, while the threshold of method (b) moves with ``iovss`` by almost the whole step (``1 − p`` of it), so it leaves the swing within a few steps. Such a load is reported as not applicable with its reason, and the slope figure takes the worst of the loads that have a fit.
 
-``delaydroop bench --part vddq --pad P`` runs the three sweep decks of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails.
+An ideal delay element (a transmission line of 500 ps into a source that follows it between the pad's rails, ``tests/cases/study/ideal_delay.sp``) gives a VSS-sweep slope of 0 by methods (b) and (c), and by method (a) the slope of a fixed threshold on a 100 ps ramp between the moved ``iovss`` and ``iovdd``, −15.21 ps/V on the rise and +15.21 ps/V on the fall, which the test computes by hand.
 
-==========================================  =============================================================================================================================================  =====
-figure                                      definition                                                                                                                                     limit
-==========================================  =============================================================================================================================================  =====
-``slope_a_<edge>``                          \|PSIJ by ``.measure`` − PSIJ by own crossings\| over the larger of 5 % of the ``.measure`` slope and 2 ps/V, worst over the loads with a fit  1
-``slope_a_<edge>_error``                    the raw difference of that load, ps/V                                                                                                          none
-``psij_a_<edge>_<load>_measure``, ``_own``  the two slopes of each load, ps/V                                                                                                              none
-``var_level_mv``                            worst \|settled high level into ``var`` − swept VDDQ\|, mV                                                                                     5
-==========================================  =============================================================================================================================================  =====
+Drive
+-----
 
-The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints.
+``decks/drive.sp`` holds the pad's ``pad`` node with a voltage source and takes two DC operating points: the driver low with the pad at VDDQ (sink current, into the pad) and the driver high with the pad at 0 V (source current, out of the pad). This is the bias of the kit's drive strength notebook, whose nominal column gives the rated current of each pad. The deck is DC only, so it uses the kit's antenna diode model as shipped. One value is compared with the settled current of a transient at the same bias (``tests/cases/crosscheck/drive_tran.sp``).
 
-The faults planted by signoff are patches in ``tests/faults/`` whose first lines say that they are deliberate test bugs.
+Kit reference
+-------------
 
-===========================  ============================================  ===================================
-fault                        planted by                                    must fail
-===========================  ============================================  ===================================
-variable_load_on_fixed_rail  ``decks/load_var.sp`` tied to the fixed rail  ``sg13g2_IOPadOut4mA.var_level_mv``
-===========================  ============================================  ===================================
+The kit reference runs the pad into the input-slew and load grid of the ``c2p`` to ``pad`` combinational arc of the kit's typical Liberty, 7 input transitions (0.02 ns to 2.5 ns) by 6 loads (1 pF to 10 pF), and compares its delay and transition with the Liberty's ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. The Liberty is read by ``src/study/liberty_tables.py`` with the PyPI package liberty-parser, pinned in ``requirements.txt`` and installed by ``make venv``. The library's own thresholds are used: delays from 50 % of ``c2p`` to 50 % of ``pad``, transitions between 10 % and 90 %, each against the rails of its pin (``vss`` to ``vdd`` at ``c2p``, ``iovss`` to ``iovdd`` at ``pad``). The input is a straight ramp whose time between the slew thresholds equals the grid's input transition times ``slew_derate_from_library``.
+
+Each edge of each grid point is its own transient into a capacitor from ``pad`` to ground (``decks/kit_edge.sp`` with a block of ``decks/kit_point.sp`` for each point), started from the DC operating point of the opposite state. The pad has settled when it lies within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level that the opposite edge's run starts from. The first stop time is 20 ns with a maximum step of the stop time over 2000. A point that has not settled goes into a second deck with the stop time doubled, at most four times (up to 320 ns). A point that never settles leaves its edge's figure at ``inf``, which fails the row. The delay and transition are measured by ``.measure`` and by the own crossing code, which must agree to 1e-6 of the value.
+
+For each edge the median of the absolute percentage errors is taken over the 42 points separately for the delay table and the transition table, and the edge's figure is the larger of the two, so that a failed delay median cannot hide behind small transition errors. The 25 % limit allows for netlists that are not extracted.
+
+Sign-off benches
+----------------
+
+``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive`` and ``kit``.
+
+=============================================================  ================================================================================================================================================  ==============
+figure                                                         definition                                                                                                                                        limit
+=============================================================  ================================================================================================================================================  ==============
+``slope_<method>_<edge>`` (parts ``vddq`` and ``vss``)         \|PSIJ by ``.measure`` − PSIJ by own crossings\| over the larger of 5 % of the ``.measure`` slope and 2 ps/V, worst over the loads with a fit     1
+``slope_<method>_<edge>_error``                                the raw difference of that load, ps/V                                                                                                             none
+``psij_<method>_<edge>_<load>_measure``, ``_own``              the two slopes of each load, ps/V                                                                                                                 none
+``var_level_mv`` (part ``vddq``)                               worst \|settled high level into ``var`` − swept VDDQ\|, mV                                                                                        5
+``sink_ma``, ``source_ma`` (part ``drive``)                    sink and source current, mA                                                                                                                       rated ±10 %
+``sink_error_pct``, ``source_error_pct``, ``rated_ma``         the same against the rating, and the rating                                                                                                       none
+``kit_median_<edge>_pct`` (part ``kit``)                       the larger of the delay and transition medians of \|error\| against the kit's Liberty, %                                                          25
+``kit_median_<edge>_delay_pct``, ``_transition_pct``            the two medians, %                                                                                                                                none
+``kit_unsettled_<edge>``                                       grid points that never settled                                                                                                                    none
+=============================================================  ================================================================================================================================================  ==============
+
+The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
+
+The faults planted by signoff are patches or build steps in ``tests/faults/`` whose first lines say that they are deliberate test bugs.
+
+===========================  ===============================================================================================  ===================================
+fault                        planted by                                                                                       must fail
+===========================  ===============================================================================================  ===================================
+variable_load_on_fixed_rail  ``decks/load_var.sp`` tied to the fixed rail                                                     ``sg13g2_IOPadOut4mA.var_level_mv``
+pulldown_length_doubled      ``tests/faults/pulldown_length_doubled.py`` doubles ``l`` of the pull-down driver devices in the  ``sg13g2_IOPadOut4mA.sink_ma``
+                             pad's built netlist
+===========================  ===============================================================================================  ===================================
 
 Runner
 ------
@@ -99,4 +141,4 @@ Pending list
 Report and plots
 ----------------
 
-``delaydroop run`` writes ``build/report/psij.md`` and, for each pad and edge, a plot of the ``.measure`` delay against VDDQ with one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising VDDQ, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose VDDQ does not rise, which gnuplot would draw as a false segment. Each plot's title names the run that made it. A run of all nine pads also writes ``reports/psij.md`` and copies its plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds.
+``delaydroop run`` writes ``build/report/psij.md`` and, for each pad and sweep, one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot's title names the run that made it. A run of all nine pads also writes ``reports/psij.md`` and copies its plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds.

@@ -1,6 +1,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "study/drive.h"
+#include "study/kit_reference.h"
 #include "spice/runner.h"
 #include "study/figures.h"
 #include "study/jobs.h"
@@ -67,7 +68,8 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     spice::Runner runner(options);
     std::vector<study::PadStudy> studies = study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir);
     std::vector<study::DriveResult> drive = study::run_drive(kit, pads, runner, build_dir);
-    std::string other_parts = study::drive_report(drive) + "\n";
+    std::vector<study::KitReference> references = study::run_kit(kit, pads, runner, build_dir);
+    std::string other_parts = study::drive_report(drive) + "\n" + study::kit_report(references) + "\n";
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";
@@ -102,8 +104,8 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
 
 int command_bench(const std::string& part, const std::string& pad, int workers, const std::string& build_dir)
 {
-    if (part != "vddq" && part != "vss" && part != "drive")
-        throw Error("part " + part + " is not built yet (built: vddq, vss, drive)");
+    if (part != "vddq" && part != "vss" && part != "drive" && part != "kit")
+        throw Error("part " + part + " is not built yet (built: vddq, vss, drive, kit)");
     study::Kit kit = study::load_kit();
     spice::Options options;
     options.build_dir = build_dir;
@@ -111,6 +113,10 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
     spice::Runner runner(options);
     if (part == "drive") {
         study::print_drive_figures(std::cout, study::run_drive(kit, {pad}, runner, build_dir).front());
+        return 0;
+    }
+    if (part == "kit") {
+        study::print_kit_figures(std::cout, study::run_kit(kit, {pad}, runner, build_dir).front());
         return 0;
     }
     study::Sweep sweep = part == "vddq" ? study::Sweep::Vddq : study::Sweep::Vss;
@@ -158,7 +164,7 @@ int main(int argc, char** argv)
     std::string part;
     std::string pad;
     CLI::App* bench_command = app.add_subcommand("bench", "the sign-off bench of one pad, figures as name = value");
-    bench_command->add_option("--part", part, "vddq, vss or drive")->required();
+    bench_command->add_option("--part", part, "vddq, vss, drive or kit")->required();
     bench_command->add_option("--pad", pad, "pad name")->required();
     bench_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
 

@@ -255,10 +255,11 @@ TEST(Pending, AccuracyRowUnderASignoffKeyFails)
 {
     std::vector<PendingRow> rows = read_pending(test::case_path("study/pending_accuracy"));
     std::vector<std::string> violations = pending_violations(rows);
-    ASSERT_EQ(violations.size(), 3u);
+    ASSERT_EQ(violations.size(), 4u);
     EXPECT_NE(violations[0].find("sg13g2_IOPadOut4mA.slope_a_rise"), std::string::npos);
-    EXPECT_NE(violations[1].find("psij:spec:*"), std::string::npos);
-    EXPECT_NE(violations[2].find("psij_all:spec"), std::string::npos);
+    EXPECT_NE(violations[1].find("sg13g2_IOPadInOut30mA.vss_slope_b_fall"), std::string::npos);
+    EXPECT_NE(violations[2].find("psij:spec:*"), std::string::npos);
+    EXPECT_NE(violations[3].find("psij_all:spec"), std::string::npos);
 }
 
 TEST(Pending, OwnRowsAndOtherRowsPass)
@@ -270,10 +271,12 @@ TEST(Pending, OwnRowsAndOtherRowsPass)
 
 TEST(Pending, AccuracyStems)
 {
-    for (const char* row : {"slope_a_rise", "sg13g2_IOPadOut4mA.slope_b_fall", "solver_rise", "playback_fall",
+    for (const char* row : {"slope_a_rise", "sg13g2_IOPadOut4mA.slope_b_fall", "sg13g2_IOPadOut4mA.vss_slope_c_rise",
+                            "vss_slope_a_fall", "solver_rise", "playback_fall",
                             "unseen_rise", "kit_median_fall_pct", "ibis_pulldown_pct", "ibis_pullup_pct", "k_end_rise"})
         EXPECT_TRUE(is_accuracy_row(row)) << row;
-    for (const char* row : {"var_level_mv", "sg13g2_IOPadOut4mA.sink_ma", "source_ma", "slopes", "kit_settle"})
+    for (const char* row : {"var_level_mv", "sg13g2_IOPadOut4mA.sink_ma", "source_ma", "slopes", "kit_settle", "vss_level",
+                            "sg13g2_IOPadOut4mA.vss_sink_ma"})
         EXPECT_FALSE(is_accuracy_row(row)) << row;
 }
 

@@ -25,8 +25,10 @@ std::string trim(const std::string& text)
 
 bool is_accuracy_row(const std::string& row)
 {
-    // rows are named <pad>.<figure>; a bare figure name counts too
+    // rows are named <pad>.<figure>, or <pad>.vss_<figure> for the VSS sweep; a bare figure name counts too
     std::string figure = row.substr(row.find('.') == std::string::npos ? 0 : row.find('.') + 1);
+    if (figure.rfind("vss_", 0) == 0)
+        figure = figure.substr(4);
     for (const char* stem : accuracy_stems) {
         if (figure.rfind(stem, 0) == 0)
             return true;

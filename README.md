@@ -2,7 +2,16 @@
 
 delaydroop measures the power supply induced jitter (PSIJ) of the output and bidirectional pads of the IHP SG13G2 I/O library (sg13g2_io) and will extract an IBIS model for each pad. It reproduces the output buffer PSIJ study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021) on the kit's own netlists and device models. Every number comes from the project's ngspice runs.
 
-The pads are found by reading the kit's `sg13g2_io.spi`. For each pad the tool writes a self-contained netlist, runs a VDDQ sweep deck for each of three 50 Ω loads (`vss`, `fixed`, `var`), measures each delay twice (by ngspice `.measure` and by its own crossing code on the `wrdata` waveforms) and fits the PSIJ slope, band nonlinearity and span curvature. The pull-up edge (pad rising) is called `rise` and the pull-down edge (pad falling) `fall`.
+The pads are found by reading the kit's `sg13g2_io.spi`. For each pad the tool writes a self-contained netlist and runs four parts at the typical corner:
+
+| part | what it measures |
+|---|---|
+| `vddq` | a VDDQ sweep deck for each of three 50 Ω loads (`vss`, `fixed`, `var`), 2.55 V to 4.05 V |
+| `vss` | a VSS sweep deck for the `vss` and `fixed` loads, `vss` and `iovss` moved together from −0.25 V to +0.25 V |
+| `drive` | the sink and source current at DC against the rated drive |
+| `kit` | the pad in the input-slew and load grid of the kit's typical Liberty, against its delay and transition tables |
+
+In both sweeps each delay is measured by three threshold methods, (a) the nominal mid-swing level, (b) a fixed percentage of the I/O rails and (c) the pre-driver gates `ngate` and `pgate`, and twice, by ngspice `.measure` and by the tool's own crossing code on the `wrdata` waveforms. The PSIJ slope, band nonlinearity and span curvature are fitted from those delays. The pull-up edge (pad rising) is called `rise` and the pull-down edge (pad falling) `fall`.
 
 ## Set-up
 
@@ -10,13 +19,15 @@ The machine must have ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (with `sg
 
 Main job, all nine pads, with the report and its plots in `build/report/`:
 
-    apt-get install -y cmake g++ make python3 libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make run
+    apt-get install -y cmake g++ make python3 python3-venv libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make run
 
 Tests, as CI runs them:
 
-    apt-get install -y cmake g++ make patch python3 libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make test
+    apt-get install -y cmake g++ make patch python3 python3-venv libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make venv && make test
 
-`make test` builds, runs ctest, checks that the generated sign-off rows are current, prints `signoff/pending` and fails when an accuracy row stands on it, and then runs `signoff run signoff/psij.toml`. `.ci/run` installs the packages itself, fails with a clear message when ngspice, signoff or the kit is missing, and calls `make test` with an empty home folder.
+`make venv` installs the Liberty reader of the kit reference, the PyPI package liberty-parser and its dependencies, into `build/venv` from `requirements.txt`, where each is pinned to a version and its hashes. `make run` does the same first.
+
+`make test` installs nothing. It builds, runs ctest, checks that the generated sign-off rows are current, prints `signoff/pending` and fails when an accuracy row stands on it, and then runs `signoff run signoff/psij.toml`. `.ci/run` installs the packages itself, fails with a clear message when ngspice, signoff or the kit is missing, and calls `make test` with an empty home folder.
 
 ## Sign-off
 
@@ -37,8 +48,8 @@ A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run 
 |---|---|
 | `delaydroop pads` | lists the pads found in the kit with role, rated drive, gate nets, pre-driver and driver device counts |
 | `delaydroop netlist [--pads …]` | writes `build/netlists/<pad>.sp` |
-| `delaydroop run [--pads …] [-j N]` | the main job: sweeps, PSIJ tables, report and plots |
-| `delaydroop bench --part vddq --pad P` | the sign-off bench of one pad, `name = value` figures on standard output |
+| `delaydroop run [--pads …] [-j N]` | the main job: sweeps, drive, kit reference, PSIJ tables, report and plots |
+| `delaydroop bench --part PART --pad P` | one part (`vddq`, `vss`, `drive`, `kit`) of the sign-off bench of one pad, `name = value` figures on standard output |
 | `delaydroop pending signoff/pending` | prints the pending list and fails when an accuracy row stands on it |
 
 ngspice runs with one thread a run, in a folder of its own, with the kit's `.spiceinit` beside the deck. Results are cached under `build/cache/<hash>/`, keyed by OpenSSL's SHA-256 of the deck, every file it includes, the kit's `.spiceinit` and the ngspice version line. A run with an ngspice error, a singular-matrix warning, a failed `.measure` or a missing waveform file is failed, kept in `build/failed/` and never cached.
@@ -56,9 +67,9 @@ Every deck also declares `.global sub!` and ties `sub!` to `iovss`, because the 
 | file | content |
 |---|---|
 | `build/netlists/<pad>.sp` | the pad's subcircuit and every subcircuit below it, as the kit wrote them |
-| `build/models/<pad>.psij.csv` | PSIJ slope, intercept, span curvature and band nonlinearity per edge, load, method and route |
-| `build/report/psij.md` | tables per pad, the points without a delay and why, and the plots |
-| `build/report/*.png` | delay against VDDQ per pad and edge |
+| `build/models/<pad>.psij.csv` | PSIJ slope, intercept, span curvature and band nonlinearity per edge, sweep, load, method (and gate) and route |
+| `build/report/psij.md` | tables per pad and sweep, the points without a delay and why, the plots, the drive currents and every kit reference grid point |
+| `build/report/*.png` | delay against the swept voltage per pad and sweep, both edges and the three methods |
 | `reports/psij.md`, `reports/plots/*.png` | the last full run's report and its plots, committed, naming the run that made them |
 
 Waveforms and run folders stay in `build/` and are never committed. The design is described in `doc/`.
