@@ -141,4 +141,4 @@ Pending list
 Report and plots
 ----------------
 
-``delaydroop run`` writes ``build/report/psij.md`` and, for each pad and sweep, one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot's title names the run that made it. A run of all nine pads also writes ``reports/psij.md`` and copies its plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds.
+``delaydroop run`` writes ``build/report/psij.md`` and, for each pad and sweep, one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot is drawn as PNG and as SVG, and its title names the run that made it. A run of all nine pads also writes ``reports/psij.md`` and copies the SVG plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress.

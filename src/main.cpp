@@ -75,10 +75,14 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     std::string report_dir = build_dir + "/report";
     fs::create_directories(report_dir);
     std::vector<std::string> plots;
+    std::vector<std::string> vector_plots;
     for (const study::PadStudy& pad_study : studies) {
         write_file(build_dir + "/models/" + pad_study.pad.name + ".psij.csv", study::psij_csv(pad_study));
-        for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss})
-            plots.push_back(study::plot_sweep(pad_study, sweep, report_dir, id));
+        for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss}) {
+            std::string stem = study::plot_sweep(pad_study, sweep, report_dir, id);
+            plots.push_back(stem + ".png");
+            vector_plots.push_back(stem + ".svg");
+        }
     }
     write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots, "", other_parts));
     std::cerr << "wrote " << report_dir << "/psij.md and " << plots.size() << " plots\n";
@@ -91,12 +95,12 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
         fs::path plot_folder = committed / "plots";
         fs::create_directories(plot_folder);
         for (const fs::directory_entry& entry : fs::directory_iterator(plot_folder)) {
-            if (entry.path().extension() == ".png")
+            if (entry.path().extension() == ".png" || entry.path().extension() == ".svg")
                 fs::remove(entry.path());
         }
-        for (const std::string& plot : plots)
+        for (const std::string& plot : vector_plots)
             fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
-        write_file((committed / "psij.md").string(), study::psij_report(studies, id, plots, "plots/", other_parts));
+        write_file((committed / "psij.md").string(), study::psij_report(studies, id, vector_plots, "plots/", other_parts));
         std::cerr << "wrote " << (committed / "psij.md").string() << " and its plots in " << plot_folder.string() << "\n";
     }
     return 0;

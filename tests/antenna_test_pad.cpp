@@ -161,11 +161,7 @@ Job pad_job(const std::string& name, const Pad& pad, const State& state, bool ze
 
 std::vector<Result> run_jobs(const std::string& test_name, const std::vector<Job>& jobs)
 {
-    dd::spice::Options options;
-    options.build_dir = dd::test::scratch_dir(test_name);
-    options.workers = 2;
-    options.progress = false;
-    Runner runner(options);
+    Runner runner(dd::test::pool_options(dd::test::scratch_dir(test_name)));
 
     std::vector<Result> results;
     for (const Outcome& outcome : runner.run_all(jobs)) {

@@ -91,11 +91,7 @@ void expect_same_operating_point(const Bench& bench)
     std::string netlist = pad_netlist(library, bench.pad);
     std::string antenna = dd::read_file(dd::project_root() + "/models/dantenna_tt0.lib");
 
-    dd::spice::Options options;
-    options.build_dir = dd::test::scratch_dir("NetlistOp." + bench.pad);
-    options.workers = 2;
-    options.progress = false;
-    dd::spice::Runner runner(options);
+    dd::spice::Runner runner(dd::test::pool_options(dd::test::scratch_dir("NetlistOp." + bench.pad)));
 
     std::vector<dd::spice::Job> jobs;
     for (const char* c2p : {"1.2", "0"}) {

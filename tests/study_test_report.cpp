@@ -161,6 +161,23 @@ TEST(PlotScript, EveryCurveDrawsItsOwnLoad)
     EXPECT_NEAR(curves[2][1].second, 550 + 100 * (4.05 - 3.3), 1e-3);
 }
 
+TEST(PlotScript, TerminalFollowsTheImageFile)
+{
+    PadStudy study;
+    study.pad.name = "pad";
+    study.vss = {sweep_in_deck_order(Load::Vss)};
+    std::vector<std::vector<std::string>> files{{"a", "b", "c"}, {"d", "e", "f"}};
+    std::string svg = plot_script(study, Sweep::Vss, files, "out/pad_vss.svg", "test");
+    std::string png = plot_script(study, Sweep::Vss, files, "out/pad_vss.png", "test");
+    EXPECT_EQ(svg.rfind("set terminal svg ", 0), 0u) << svg;
+    EXPECT_EQ(png.rfind("set terminal pngcairo ", 0), 0u) << png;
+    EXPECT_NE(svg.find("set output 'out/pad_vss.svg'"), std::string::npos);
+    EXPECT_NE(svg.find("set xlabel 'VSS (V)'"), std::string::npos);
+    EXPECT_EQ(svg.find("3.6, graph 0"), std::string::npos) << "the thick-oxide mark belongs to the VDDQ sweep alone";
+    for (const char* file : {"'f' index", "'a' index", "'e' index"})
+        EXPECT_NE(svg.find(file), std::string::npos) << file;
+}
+
 TEST(PlotScript, NoPointStillDrawsAnEmptyPlot)
 {
     PadStudy study;

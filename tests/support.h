@@ -1,6 +1,7 @@
 #pragma once
 
 #include "common/error.h"
+#include "spice/runner.h"
 
 #include <string>
 
@@ -26,6 +27,16 @@ std::string scratch_dir(const std::string& test_name);
 
 // the build folder for ngspice caches shared by the tests that simulate the kit
 std::string shared_build_dir();
+
+// a quiet pool of two ngspice workers on a build folder, the shared one unless named
+inline spice::Options pool_options(const std::string& build_dir = shared_build_dir())
+{
+    spice::Options options;
+    options.build_dir = build_dir;
+    options.workers = 2;
+    options.progress = false;
+    return options;
+}
 
 }
 

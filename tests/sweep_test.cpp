@@ -24,22 +24,13 @@ namespace {
 
 const std::string pad_name = "sg13g2_IOPadOut4mA";
 
-spice::Options shared_options()
-{
-    spice::Options options;
-    options.build_dir = test::shared_build_dir();
-    options.workers = 2;
-    options.progress = false;
-    return options;
-}
-
 // the Out4mA sweeps through the shared run cache, as signoff's bench runs them
 class Out4mASweep : public ::testing::Test {
 protected:
     static void SetUpTestSuite()
     {
         kit = new Kit(load_kit());
-        runner = new spice::Runner(shared_options());
+        runner = new spice::Runner(test::pool_options());
         files = new DeckFiles(deck_files(pad_name, test::shared_build_dir()));
         pad = &netlist::find_pad(kit->pads, pad_name);
     }

@@ -23,21 +23,12 @@ namespace {
 const std::string out4ma = "sg13g2_IOPadOut4mA";
 const std::string inout30ma = "sg13g2_IOPadInOut30mA";
 
-spice::Options pool_options(const std::string& build_dir)
-{
-    spice::Options options;
-    options.build_dir = build_dir;
-    options.workers = 2;
-    options.progress = false;
-    return options;
-}
-
 class Drive : public ::testing::Test {
 protected:
     static void SetUpTestSuite()
     {
         kit = new Kit(load_kit());
-        runner = new spice::Runner(pool_options(test::shared_build_dir()));
+        runner = new spice::Runner(test::pool_options());
     }
 
     static DriveResult drive_of(const std::string& name, const DeckFiles& files)
@@ -178,7 +169,7 @@ TEST_F(Drive, EveryFailedRunIsListed)
         write_file(build_dir + "/netlists/" + name + ".sp",
                    ".subckt " + name + ports + "\nxbroken pad iovss nokit_device\n.ends " + name + "\n");
     }
-    spice::Runner scratch_runner(pool_options(build_dir));
+    spice::Runner scratch_runner(test::pool_options(build_dir));
     std::string message = test::error_of([&] { run_drive(*kit, {out4ma, inout30ma}, scratch_runner, build_dir); });
     std::cout << message << "\n";
     EXPECT_EQ(message.rfind("ngspice runs failed:", 0), 0u) << message;

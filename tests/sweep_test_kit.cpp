@@ -21,22 +21,13 @@ namespace {
 
 const std::string pad_name = "sg13g2_IOPadOut4mA";
 
-spice::Options shared_options()
-{
-    spice::Options options;
-    options.build_dir = test::shared_build_dir();
-    options.workers = 2;
-    options.progress = false;
-    return options;
-}
-
 // the Out4mA grid through the shared run cache, as the kit bench runs it
 class KitOut4mA : public ::testing::Test {
 protected:
     static void SetUpTestSuite()
     {
         kit = new Kit(load_kit());
-        runner = new spice::Runner(shared_options());
+        runner = new spice::Runner(test::pool_options());
         reference = new KitReference(run_kit(*kit, {pad_name}, *runner, test::shared_build_dir()).at(0));
         tables = new KitTables(read_kit_tables(kit->supplies.liberty, pad_name, test::shared_build_dir()));
     }

@@ -10,7 +10,10 @@
 
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <iostream>
+#include <sstream>
+#include <vector>
 
 using namespace dd;
 using namespace dd::study;
@@ -27,21 +30,12 @@ std::string number(double value)
     return text;
 }
 
-spice::Options shared_options()
-{
-    spice::Options options;
-    options.build_dir = test::shared_build_dir();
-    options.workers = 2;
-    options.progress = false;
-    return options;
-}
-
 class Methods : public ::testing::Test {
 protected:
     static void SetUpTestSuite()
     {
         kit = new Kit(load_kit());
-        runner = new spice::Runner(shared_options());
+        runner = new spice::Runner(test::pool_options());
         files = new DeckFiles(deck_files(pad_name, test::shared_build_dir()));
         pad = &netlist::find_pad(kit->pads, pad_name);
     }
@@ -195,7 +189,7 @@ TEST(IdealDelay, VssSweepGivesNoSlope)
     files.header = typical_header(kit.supplies);
     files.netlist = read_file(test::case_path("study/ideal_delay.sp"));
     files.antenna = read_file(project_root() + "/models/dantenna_tt0.lib");
-    spice::Runner runner(shared_options());
+    spice::Runner runner(test::pool_options());
     SweepResult result = read_sweep(Sweep::Vss, ideal, Load::Vss,
                                     runner.run(sweep_job(Sweep::Vss, ideal, Load::Vss, files, kit.supplies)), kit.supplies);
 
@@ -228,4 +222,98 @@ TEST(IdealDelay, VssSweepGivesNoSlope)
             EXPECT_NEAR(a.span.slope, by_hand, 0.5) << what;
         }
     }
+}
+
+// damaged results of methods (b) and (c) fail as those of method (a) do
+
+namespace {
+
+spice::Result copy_to_scratch(const spice::Result& result, const std::string& test_name)
+{
+    spice::Result copy = result;
+    copy.folder = test::scratch_dir(test_name) + "/run";
+    std::filesystem::copy(result.folder, copy.folder, std::filesystem::copy_options::recursive);
+    return copy;
+}
+
+}
+
+TEST_F(Methods, MissingGateMeasureFails)
+{
+    spice::Result result = runner->run(sweep_job(Sweep::Vddq, *pad, Load::Vss, *files, kit->supplies));
+    std::vector<spice::Measure> kept;
+    for (const spice::Measure& measure : result.measures) {
+        if (measure.name != "dpg_fall_02")
+            kept.push_back(measure);
+    }
+    ASSERT_EQ(kept.size() + 1, result.measures.size());
+    result.measures = kept;
+    EXPECT_NE(test::error_of([&] { read_sweep(Sweep::Vddq, *pad, Load::Vss, result, kit->supplies); }).find("dpg_fall_02"),
+              std::string::npos);
+}
+
+TEST_F(Methods, MissingGateColumnFails)
+{
+    spice::Result result = copy_to_scratch(runner->run(sweep_job(Sweep::Vss, *pad, Load::Vss, *files, kit->supplies)),
+                                           "Methods.MissingGateColumnFails");
+    std::string path = result.output("wave_04.txt");
+    std::string text = read_file(path);
+    std::size_t at = text.find("v(x1.pgate)");
+    ASSERT_NE(at, std::string::npos);
+    text.replace(at, 11, "v(x1.qgate)");
+    write_file(path, text);
+    EXPECT_THROW(read_sweep(Sweep::Vss, *pad, Load::Vss, result, kit->supplies), Error);
+}
+
+TEST_F(Methods, DeckAndOwnChoiceOfPercentagePointsMustAgree)
+{
+    spice::Result result = runner->run(sweep_job(Sweep::Vddq, *pad, Load::Fixed, *files, kit->supplies));
+    std::string line = "excluded b_fall_01\n";
+    std::size_t at = result.log.find(line);
+    ASSERT_NE(at, std::string::npos);
+    result.log.erase(at, line.size());
+    EXPECT_NE(test::error_of([&] { read_sweep(Sweep::Vddq, *pad, Load::Fixed, result, kit->supplies); })
+                  .find("method (b) fall is used by the deck but excluded by the own levels"),
+              std::string::npos);
+}
+
+// a gate that still moves before the edge takes the point out of method (c) alone
+
+TEST_F(Methods, UnsettledGateIsExcludedFromMethodC)
+{
+    spice::Result result = copy_to_scratch(runner->run(sweep_job(Sweep::Vddq, *pad, Load::Vss, *files, kit->supplies)),
+                                           "Methods.UnsettledGateIsExcludedFromMethodC");
+    std::string path = result.output("wave_06.txt");
+    std::istringstream in(read_file(path));
+    std::ostringstream out;
+    std::string line;
+    std::getline(in, line);
+    out << line << "\n";
+
+    // lift ngate by 50 mV around 15 ns, leaving its levels at 1 ns, 16 ns and 32 ns alone
+    int lifted = 0;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::vector<double> values;
+        double value;
+        while (fields >> value)
+            values.push_back(value);
+        if (values.size() == 5 && values[0] > 14.9e-9 && values[0] < 15.1e-9) {
+            values[3] += 0.05;
+            ++lifted;
+        }
+        for (std::size_t i = 0; i < values.size(); ++i)
+            out << (i ? " " : "") << number(values[i]);
+        out << "\n";
+    }
+    ASSERT_GT(lifted, 0);
+    write_file(path, out.str());
+
+    SweepResult sweep = read_sweep(Sweep::Vddq, *pad, Load::Vss, result, kit->supplies);
+    const PointResult& point = sweep.points[6];
+    EXPECT_FALSE(point.rise.ngate.settled);
+    EXPECT_NE(point.rise.c.excluded.find("ngate not settled before the edge"), std::string::npos) << point.rise.c.excluded;
+    EXPECT_TRUE(point.rise.a.excluded.empty()) << point.rise.a.excluded;
+    EXPECT_TRUE(point.rise.pgate.delay.excluded.empty());
+    EXPECT_EQ(fit_edge(sweep, Edge::Rise, Method::C, Route::Own).span.points, 14u);
 }

@@ -1,6 +1,8 @@
 #pragma once
 
 #include <cctype>
+#include <cmath>
+#include <cstdio>
 #include <string>
 
 namespace dd {
@@ -10,6 +12,40 @@ inline std::string lower(std::string text)
 {
     for (char& c : text)
         c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// a number as decks take it, to twelve digits
+inline std::string spice_number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+// a figure as signoff reads it, to six digits
+inline std::string figure_number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+// a table entry with a fixed count of decimals; n/a for a value that is not a number
+inline std::string fixed(double value, int decimals)
+{
+    if (std::isnan(value))
+        return "n/a";
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    return text;
+}
+
+// the index of a sweep or grid point in the names of a deck, 00 to 99
+inline std::string two_digits(int index)
+{
+    char text[16];
+    std::snprintf(text, sizeof text, "%02d", index);
     return text;
 }
 

@@ -66,6 +66,11 @@ struct Pad {
 std::vector<Pad> find_pads(const Library& library);
 const Pad& find_pad(const std::vector<Pad>& pads, const std::string& name);  // throws listing the known pads
 
+bool has_port(const Pad& pad, const std::string& name);
+
+// the pad's ports in subcircuit order, as the instance line of a bench names them
+std::string port_list(const Pad& pad);
+
 // the table that "delaydroop pads" prints, a header row and one row a pad
 std::string pads_table(const std::vector<Pad>& pads);
 

@@ -243,6 +243,19 @@ const Pad& find_pad(const std::vector<Pad>& pads, const std::string& name)
     throw Error("unknown pad " + name + "; the kit has " + (known.empty() ? std::string("none") : known));
 }
 
+bool has_port(const Pad& pad, const std::string& name)
+{
+    return std::find(pad.ports.begin(), pad.ports.end(), name) != pad.ports.end();
+}
+
+std::string port_list(const Pad& pad)
+{
+    std::string nodes;
+    for (const std::string& port : pad.ports)
+        nodes += (nodes.empty() ? "" : " ") + port;
+    return nodes;
+}
+
 std::string pads_table(const std::vector<Pad>& pads)
 {
     std::vector<std::vector<std::string>> rows;

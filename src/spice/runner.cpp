@@ -490,4 +490,19 @@ std::vector<Outcome> Runner::run_all(const std::vector<Job>& jobs)
     return outcomes;
 }
 
+std::vector<Result> Runner::run_every(const std::vector<Job>& jobs)
+{
+    std::vector<Outcome> outcomes = run_all(jobs);
+    std::vector<Result> results;
+    std::string failures;
+    for (Outcome& outcome : outcomes) {
+        if (!outcome.ok)
+            failures += "\n  " + outcome.error;
+        results.push_back(std::move(outcome.result));
+    }
+    if (!failures.empty())
+        throw Error("ngspice runs failed:" + failures);
+    return results;
+}
+
 }

@@ -58,6 +58,10 @@ public:
     // runs the jobs on the pool; every job is tried, and the outcomes come back in job order
     std::vector<Outcome> run_all(const std::vector<Job>& jobs);
 
+    // runs the jobs on the pool and returns their results in job order; throws listing every
+    // failed run once all have been tried
+    std::vector<Result> run_every(const std::vector<Job>& jobs);
+
     // the content hash that keys the cache: deck, inputs, the files they name by absolute path,
     // the kit's .spiceinit and the ngspice version line
     std::string key(const Job& job);

@@ -1,6 +1,7 @@
 #include "study/drive.h"
 
 #include "common/error.h"
+#include "common/text.h"
 
 #include <cmath>
 #include <cstdio>
@@ -10,39 +11,9 @@ namespace dd::study {
 
 namespace {
 
-std::string spice_number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
-std::string fixed(double value, int digits)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
-
 std::string job_name(const netlist::Pad& pad)
 {
     return pad.name + ".drive";
-}
-
-bool has_port(const netlist::Pad& pad, const std::string& name)
-{
-    for (const std::string& port : pad.ports) {
-        if (port == name)
-            return true;
-    }
-    return false;
 }
 
 double current(const spice::Result& result, const std::string& name, const std::string& job)
@@ -74,12 +45,8 @@ double source_ma_of(double i_vpad_high)
 
 spice::Job drive_job(const netlist::Pad& pad, const DeckFiles& files, const Supplies& supplies)
 {
-    std::string nodes;
-    for (const std::string& port : pad.ports)
-        nodes += (nodes.empty() ? "" : " ") + port;
-
     std::string enable;
-    if (has_port(pad, "c2p_en"))
+    if (netlist::has_port(pad, "c2p_en"))
         enable = "vc2p_en c2p_en vss " + spice_number(supplies.vdd);
 
     spice::Job job;
@@ -89,7 +56,7 @@ spice::Job drive_job(const netlist::Pad& pad, const DeckFiles& files, const Supp
                               {"iovdd", spice_number(supplies.iovdd)},
                               {"vdd", spice_number(supplies.vdd)},
                               {"enable", enable},
-                              {"pad_nodes", nodes}},
+                              {"pad_nodes", netlist::port_list(pad)}},
                              "drive.sp");
 
     // DC only, so the kit's antenna diode model is used as shipped
@@ -126,28 +93,20 @@ std::vector<DriveResult> run_drive(const Kit& kit, const std::vector<std::string
         jobs.push_back(drive_job(pad, deck_files(pad.name, build_dir), kit.supplies));
     }
 
-    std::vector<spice::Outcome> outcomes = runner.run_all(jobs);
-    std::string failures;
-    for (const spice::Outcome& outcome : outcomes) {
-        if (!outcome.ok)
-            failures += "\n  " + outcome.error;
-    }
-    if (!failures.empty())
-        throw Error("ngspice runs failed:" + failures);
-
+    std::vector<spice::Result> outcomes = runner.run_every(jobs);
     std::vector<DriveResult> results;
     for (std::size_t i = 0; i < chosen.size(); ++i)
-        results.push_back(read_drive(*chosen[i], outcomes[i].result));
+        results.push_back(read_drive(*chosen[i], outcomes[i]));
     return results;
 }
 
 void print_drive_figures(std::ostream& out, const DriveResult& result)
 {
-    out << "rated_ma = " << number(result.rated_ma) << "\n";
-    out << "sink_ma = " << number(result.sink_ma) << "\n";
-    out << "source_ma = " << number(result.source_ma) << "\n";
-    out << "sink_error_pct = " << number(result.sink_error_pct) << "\n";
-    out << "source_error_pct = " << number(result.source_error_pct) << "\n";
+    out << "rated_ma = " << figure_number(result.rated_ma) << "\n";
+    out << "sink_ma = " << figure_number(result.sink_ma) << "\n";
+    out << "source_ma = " << figure_number(result.source_ma) << "\n";
+    out << "sink_error_pct = " << figure_number(result.sink_error_pct) << "\n";
+    out << "source_error_pct = " << figure_number(result.source_error_pct) << "\n";
 }
 
 std::string drive_report(const std::vector<DriveResult>& results)

@@ -1,23 +1,13 @@
 #include "study/figures.h"
 
 #include "common/error.h"
+#include "common/text.h"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 
 namespace dd::study {
-
-namespace {
-
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
-}
 
 std::size_t worst_index(const std::vector<double>& values)
 {
@@ -103,15 +93,15 @@ void print_sweep_figures(std::ostream& out, const std::vector<SweepResult>& swee
                     out << "# " << stem << ": not applicable, " << row.reason << "\n";
                     continue;
                 }
-                out << stem << "_measure = " << number(row.slope_measure) << "\n";
-                out << stem << "_own = " << number(row.slope_own) << "\n";
+                out << stem << "_measure = " << figure_number(row.slope_measure) << "\n";
+                out << stem << "_own = " << figure_number(row.slope_own) << "\n";
             }
             if (!figure.measured) {
                 out << "# slope_" << suffix << ": not measured, " << figure.reason << "\n";
                 continue;
             }
-            out << "slope_" << suffix << "_error = " << number(figure.error_ps_per_v) << "\n";
-            out << "slope_" << suffix << " = " << number(figure.ratio) << "\n";
+            out << "slope_" << suffix << "_error = " << figure_number(figure.error_ps_per_v) << "\n";
+            out << "slope_" << suffix << " = " << figure_number(figure.ratio) << "\n";
         }
     }
 
@@ -119,7 +109,7 @@ void print_sweep_figures(std::ostream& out, const std::vector<SweepResult>& swee
         if (sweep.sweep != Sweep::Vddq || sweep.load != Load::Var)
             continue;
         LevelFigure level = var_level_figure(sweep);
-        out << "var_level_mv = " << number(level.worst_mv) << "\n";
+        out << "var_level_mv = " << figure_number(level.worst_mv) << "\n";
     }
 }
 

@@ -54,21 +54,14 @@ std::vector<PadStudy> run_sweeps(const Kit& kit, const std::vector<std::string>&
         studies.push_back(study);
     }
 
-    std::vector<spice::Outcome> outcomes = runner.run_all(jobs);
-    std::string failures;
-    for (const spice::Outcome& outcome : outcomes) {
-        if (!outcome.ok)
-            failures += "\n  " + outcome.error;
-    }
-    if (!failures.empty())
-        throw Error("ngspice runs failed:" + failures);
+    std::vector<spice::Result> runs = runner.run_every(jobs);
 
     std::size_t next = 0;
     for (PadStudy& study : studies) {
         for (Sweep sweep : sweeps) {
             std::vector<SweepResult>& results = sweep == Sweep::Vddq ? study.vddq : study.vss;
             for (Load load : sweep_loads(sweep))
-                results.push_back(read_sweep(sweep, study.pad, load, outcomes[next++].result, kit.supplies));
+                results.push_back(read_sweep(sweep, study.pad, load, runs[next++], kit.supplies));
         }
     }
     return studies;

@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 #include "spice/waveform.h"
 
 #include <algorithm>
@@ -29,36 +30,6 @@ namespace {
 
 const double infinity = std::numeric_limits<double>::infinity();
 const double not_a_number = std::numeric_limits<double>::quiet_NaN();
-
-std::string spice_number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
-std::string figure_number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
-std::string fixed(double value, int decimals)
-{
-    if (std::isnan(value))
-        return "n/a";
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", decimals, value);
-    return text;
-}
-
-std::string two_digits(int index)
-{
-    char text[16];
-    std::snprintf(text, sizeof text, "%02d", index);
-    return text;
-}
 
 Edge other(Edge edge)
 {
@@ -157,19 +128,6 @@ Stimulus stimulus(const KitTables& tables, Edge edge, const Supplies& supplies)
 double max_step(double stop)
 {
     return stop / 2000;
-}
-
-std::string pad_nodes(const netlist::Pad& pad)
-{
-    std::ostringstream nodes;
-    for (std::size_t i = 0; i < pad.ports.size(); ++i)
-        nodes << (i ? " " : "") << pad.ports[i];
-    return nodes.str();
-}
-
-bool has_port(const netlist::Pad& pad, const std::string& name)
-{
-    return std::find(pad.ports.begin(), pad.ports.end(), name) != pad.ports.end();
 }
 
 // .measure prints seven digits, so the two routes agree to a few parts in 1e7
@@ -512,7 +470,7 @@ spice::Job kit_job(const netlist::Pad& pad, const KitTables& tables, Edge edge, 
     }
 
     std::string enable;
-    if (has_port(pad, "c2p_en"))
+    if (netlist::has_port(pad, "c2p_en"))
         enable = "vc2p_en c2p_en vss " + spice_number(supplies.vdd);
     const KitPoint& first = grid.at(indices.empty() ? 0 : indices.front());
     job.deck = spice::render(spice::deck_template("kit_edge.sp"),
@@ -526,7 +484,7 @@ spice::Job kit_job(const netlist::Pad& pad, const KitTables& tables, Edge edge, 
                               {"t_ramp_start", spice_number(kit_ramp_start)},
                               {"t_ramp_end", spice_number(kit_ramp_start + first.input_transition * levels.ramp_scale)},
                               {"enable", enable},
-                              {"pad_nodes", pad_nodes(pad)},
+                              {"pad_nodes", netlist::port_list(pad)},
                               {"points", blocks}},
                              "kit_edge.sp");
     job.inputs = files.inputs();
@@ -642,19 +600,12 @@ std::vector<KitReference> run_kit(const Kit& kit, const std::vector<std::string>
         if (jobs.empty())
             break;
 
-        std::vector<spice::Outcome> outcomes = runner.run_all(jobs);
-        std::string failures;
-        for (const spice::Outcome& outcome : outcomes) {
-            if (!outcome.ok)
-                failures += "\n  " + outcome.error;
-        }
-        if (!failures.empty())
-            throw Error("kit reference runs failed:" + failures);
+        std::vector<spice::Result> results = runner.run_every(jobs);
 
         for (std::size_t i = 0; i < jobs.size(); ++i) {
             PadRun& run = *owners[i].first;
             Edge edge = owners[i].second;
-            const spice::Result& result = outcomes[i].result;
+            const spice::Result& result = results[i];
             ++run.reference.runs;
             run.reference.cached_runs += result.from_cache;
             run.reference.core_seconds += result.user_seconds;
@@ -733,15 +684,15 @@ std::string kit_report(const std::vector<KitReference>& references)
            "kit's over the kit's, and an edge's figure is the larger of the medians of |error| over the delay table "
            "and the transition table. The limit is 25 %.\n\n";
 
-    out << "| pad | edge | median delay error (%) | median transition error (%) | figure (%) | never settled | runs | core s |\n"
-        << "|---|---|---|---|---|---|---|---|\n";
+    out << "| pad | edge | median delay error (%) | median transition error (%) | figure (%) | never settled | runs | from the cache | core s of the other runs |\n"
+        << "|---|---|---|---|---|---|---|---|---|\n";
     for (const KitReference& reference : references) {
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
             const KitEdge& result = reference.edge(edge);
             out << "| " << reference.pad << " | " << measure::edge_name(edge) << " | " << fixed(result.median_delay_pct, 1)
                 << " | " << fixed(result.median_transition_pct, 1) << " | "
                 << (std::isinf(result.figure_pct) ? "inf" : fixed(result.figure_pct, 1)) << " | " << result.unsettled
-                << " | " << reference.runs << " | " << fixed(reference.core_seconds, 0) << " |\n";
+                << " | " << reference.runs << " | " << reference.cached_runs << " | " << fixed(reference.core_seconds, 0) << " |\n";
         }
     }
 

@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 #include "study/figures.h"
 
 #include <algorithm>
@@ -15,13 +16,6 @@ namespace dd::study {
 namespace {
 
 using measure::Edge;
-
-std::string fixed(double value, int digits)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
 
 std::string fit_cells(const measure::Fit& fit, bool with_line)
 {
@@ -304,12 +298,13 @@ std::string panel_script(const std::vector<SweepResult>& sweeps, Edge edge, Meth
 }
 
 std::string plot_script(const PadStudy& study, Sweep sweep, const std::vector<std::vector<std::string>>& data_files,
-                        const std::string& png_file, const std::string& run_id)
+                        const std::string& image_file, const std::string& run_id)
 {
     const std::vector<SweepResult>& sweeps = study.sweeps(sweep);
+    bool svg = image_file.size() > 4 && image_file.compare(image_file.size() - 4, 4, ".svg") == 0;
     std::ostringstream script;
-    script << "set terminal pngcairo size 1200,760 font ',9'\n"
-           << "set output '" << png_file << "'\n"
+    script << (svg ? "set terminal svg size 1200,760 font 'Helvetica,11'\n" : "set terminal pngcairo size 1200,760 font ',9'\n")
+           << "set output '" << image_file << "'\n"
            << "set multiplot layout 2,3 title '" << study.pad.name << ", " << swept_label(sweep) << " sweep, run " << run_id
            << "' noenhanced\n"
            << "set xlabel '" << swept_label(sweep) << " (V)'\nset ylabel 'delay (ps)'\nset grid\nset key top left\n";
@@ -340,14 +335,15 @@ std::string plot_sweep(const PadStudy& study, Sweep sweep, const std::string& fo
             data_files.back().push_back(data_file);
         }
     }
-    write_file(folder + "/" + stem + ".gp", plot_script(study, sweep, data_files, folder + "/" + stem + ".png", run_id));
+    write_file(folder + "/" + stem + ".gp", plot_script(study, sweep, data_files, folder + "/" + stem + ".png", run_id)
+                                                 + plot_script(study, sweep, data_files, folder + "/" + stem + ".svg", run_id));
 
     if (std::system("command -v gnuplot >/dev/null 2>&1") != 0)
         throw Error("gnuplot is not installed; the plots of build/report need it (apt-get install gnuplot-nox)");
     std::string command = "gnuplot '" + folder + "/" + stem + ".gp' 2>&1";
     if (std::system(command.c_str()) != 0)
         throw Error("gnuplot failed on " + folder + "/" + stem + ".gp");
-    return stem + ".png";
+    return stem;
 }
 
 }

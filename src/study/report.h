@@ -39,12 +39,14 @@ void check_plot_data(const std::string& text, const std::string& name);
 std::string panel_script(const std::vector<SweepResult>& sweeps, measure::Edge edge, Method method, const std::string& data_file);
 
 // the whole gnuplot script of one pad and sweep: rise and fall in rows, methods (a), (b), (c) in
-// columns, data_files[edge][method] in that order
+// columns, data_files[edge][method] in that order. An image file ending in .svg is drawn as SVG,
+// any other as PNG
 std::string plot_script(const PadStudy& study, Sweep sweep, const std::vector<std::vector<std::string>>& data_files,
-                        const std::string& png_file, const std::string& run_id);
+                        const std::string& image_file, const std::string& run_id);
 
-// delay against the swept voltage for one pad and sweep, drawn by gnuplot with the run in its
-// title; returns the file name; throws when gnuplot is missing or fails
+// delay against the swept voltage for one pad and sweep, drawn by gnuplot as <stem>.png and
+// <stem>.svg with the run in its title; returns the stem; throws when gnuplot is missing or fails.
+// The committed report takes the SVG, which git stores at a tenth of the PNG's size
 std::string plot_sweep(const PadStudy& study, Sweep sweep, const std::string& folder, const std::string& run_id);
 
 }

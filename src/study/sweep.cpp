@@ -1,6 +1,7 @@
 #include "study/sweep.h"
 
 #include "common/error.h"
+#include "common/text.h"
 #include "spice/waveform.h"
 
 #include <algorithm>
@@ -16,37 +17,9 @@ namespace {
 
 using measure::Edge;
 
-std::string spice_number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
 std::string seconds(double value)
 {
     return spice_number(value * 1e12) + "p";
-}
-
-std::string two_digits(int index)
-{
-    char text[8];
-    std::snprintf(text, sizeof text, "%02d", index);
-    return text;
-}
-
-// the pad's ports mapped to the bench's nets, in subcircuit order
-std::string pad_nodes(const netlist::Pad& pad)
-{
-    std::ostringstream nodes;
-    for (std::size_t i = 0; i < pad.ports.size(); ++i)
-        nodes << (i ? " " : "") << pad.ports[i];
-    return nodes.str();
-}
-
-bool has_port(const netlist::Pad& pad, const std::string& name)
-{
-    return std::find(pad.ports.begin(), pad.ports.end(), name) != pad.ports.end();
 }
 
 // levels the deck printed agree with the waveform's to the printed precision
@@ -370,7 +343,7 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
     }
 
     std::string enable;
-    if (has_port(pad, "c2p_en"))
+    if (netlist::has_port(pad, "c2p_en"))
         enable = "vc2p_en c2p_en vss " + spice_number(supplies.vdd);
     std::string load_template = std::string("load_") + load_name(load) + ".sp";
     std::string load_element = spice::render(spice::deck_template(load_template), {}, load_template);
@@ -391,7 +364,7 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
                               {"t_stop", seconds(Timing::stop)},
                               {"t_max_step", seconds(Timing::max_step)},
                               {"enable", enable},
-                              {"pad_nodes", pad_nodes(pad)},
+                              {"pad_nodes", netlist::port_list(pad)},
                               {"load_element", load_element},
                               {"points", blocks}},
                              "sweep.sp");
