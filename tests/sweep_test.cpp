@@ -5,6 +5,7 @@
 #include "study/jobs.h"
 #include "study/sweep.h"
 #include "support.h"
+#include "sweep_support.h"
 
 #include <gtest/gtest.h>
 
@@ -22,60 +23,17 @@ using measure::Edge;
 
 namespace {
 
-const std::string pad_name = "sg13g2_IOPadOut4mA";
+using test::number;
+using test::point_at;
 
-// the Out4mA sweeps through the shared run cache, as signoff's bench runs them
-class Out4mASweep : public ::testing::Test {
+class Out4mASweep : public test::Out4mAFixture {
 protected:
-    static void SetUpTestSuite()
-    {
-        kit = new Kit(load_kit());
-        runner = new spice::Runner(test::pool_options());
-        files = new DeckFiles(deck_files(pad_name, test::shared_build_dir()));
-        pad = &netlist::find_pad(kit->pads, pad_name);
-    }
-
-    static spice::Result run(Load load) { return runner->run(sweep_job(Sweep::Vddq, *pad, load, *files, kit->supplies)); }
-
-    // a copy of a cached run that a test may damage
-    static spice::Result copy_of(const spice::Result& result, const std::string& test_name)
-    {
-        spice::Result copy = result;
-        copy.folder = test::scratch_dir(test_name) + "/run";
-        fs::copy(result.folder, copy.folder, fs::copy_options::recursive);
-        return copy;
-    }
-
-    static Kit* kit;
-    static spice::Runner* runner;
-    static DeckFiles* files;
-    static const netlist::Pad* pad;
+    static spice::Result run(Load load) { return Out4mAFixture::run(Sweep::Vddq, load); }
 };
-
-Kit* Out4mASweep::kit = nullptr;
-spice::Runner* Out4mASweep::runner = nullptr;
-DeckFiles* Out4mASweep::files = nullptr;
-const netlist::Pad* Out4mASweep::pad = nullptr;
-
-const PointResult& point_at(const SweepResult& sweep, double iovdd)
-{
-    for (const PointResult& point : sweep.points) {
-        if (std::fabs(point.point.iovdd - iovdd) < 1e-9)
-            return point;
-    }
-    throw Error("no sweep point at " + std::to_string(iovdd));
-}
 
 std::string render_case(const std::string& name, const std::map<std::string, std::string>& values)
 {
     return spice::render(read_file(test::case_path("crosscheck/" + name)), values, name);
-}
-
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
 }
 
 }
@@ -167,31 +125,8 @@ TEST_F(Out4mASweep, DeckAndOwnChoiceOfPointsMustAgree)
 TEST_F(Out4mASweep, UnsettledPointIsExcluded)
 {
     spice::Result result = copy_of(run(Load::Vss), "UnsettledPointIsExcluded");
-    std::string path = result.output("wave_05.txt");
-    std::istringstream in(read_file(path));
-    std::ostringstream out;
-    std::string line;
-    std::getline(in, line);
-    out << line << "\n";
-
     // lift the pad by 20 mV around 15 ns, leaving the levels at 1 ns, 16 ns and 32 ns alone
-    int lifted = 0;
-    while (std::getline(in, line)) {
-        std::istringstream fields(line);
-        std::vector<double> values;
-        double value;
-        while (fields >> value)
-            values.push_back(value);
-        if (values.size() > 1 && values[0] > 14.9e-9 && values[0] < 15.1e-9) {
-            values[1] += 0.02;
-            ++lifted;
-        }
-        for (std::size_t i = 0; i < values.size(); ++i)
-            out << (i ? " " : "") << number(values[i]);
-        out << "\n";
-    }
-    ASSERT_GT(lifted, 0);
-    write_file(path, out.str());
+    ASSERT_GT(test::lift_samples(result.output("wave_05.txt"), 1, 14.9e-9, 15.1e-9, 0.02), 0);
 
     SweepResult sweep = read_sweep(Sweep::Vddq, *pad, Load::Vss, result, kit->supplies);
     const PointResult& point = sweep.points[5];
@@ -270,7 +205,7 @@ TEST_F(Out4mASweep, VarLevelAgainstOperatingPoint)
 TEST(Bench, PrintsEachFigureOnce)
 {
     const char* binary = DELAYDROOP_BIN;
-    std::string command = std::string(binary) + " bench --part vddq --pad " + pad_name + " -j 2 2>/dev/null";
+    std::string command = std::string(binary) + " bench --part vddq --pad " + test::out4ma + " -j 2 2>/dev/null";
     FILE* pipe = popen(command.c_str(), "r");
     ASSERT_TRUE(pipe);
     std::map<std::string, int> counts;
@@ -290,6 +225,6 @@ TEST(Bench, PrintsEachFigureOnce)
 TEST(Bench, UnbuiltPartFails)
 {
     const char* binary = DELAYDROOP_BIN;
-    std::string command = std::string(binary) + " bench --part ibis --pad " + pad_name + " >/dev/null 2>&1";
+    std::string command = std::string(binary) + " bench --part ibis --pad " + test::out4ma + " >/dev/null 2>&1";
     EXPECT_NE(std::system(command.c_str()), 0);
 }

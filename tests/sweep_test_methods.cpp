@@ -1,19 +1,11 @@
-#include "common/error.h"
 #include "common/files.h"
-#include "spice/runner.h"
 #include "study/figures.h"
-#include "study/jobs.h"
-#include "study/sweep.h"
-#include "support.h"
+#include "sweep_support.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <cstdio>
-#include <filesystem>
 #include <iostream>
-#include <sstream>
-#include <vector>
 
 using namespace dd;
 using namespace dd::study;
@@ -21,30 +13,11 @@ using measure::Edge;
 
 namespace {
 
-const std::string pad_name = "sg13g2_IOPadOut4mA";
+using test::number;
+using test::point_at;
 
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-class Methods : public ::testing::Test {
+class Methods : public test::Out4mAFixture {
 protected:
-    static void SetUpTestSuite()
-    {
-        kit = new Kit(load_kit());
-        runner = new spice::Runner(test::pool_options());
-        files = new DeckFiles(deck_files(pad_name, test::shared_build_dir()));
-        pad = &netlist::find_pad(kit->pads, pad_name);
-    }
-
-    static SweepResult sweep(Sweep kind, Load load)
-    {
-        return read_sweep(kind, *pad, load, runner->run(sweep_job(kind, *pad, load, *files, kit->supplies)), kit->supplies);
-    }
-
     // one plain transient into 50 ohm to ground (load vss) or to the fixed 3.3 V rail, with the
     // given pad thresholds
     static spice::Result plain(double iovdd, double vss, double rise_threshold, double fall_threshold, Load load = Load::Vss)
@@ -62,26 +35,7 @@ protected:
         job.inputs = files->inputs();
         return runner->run(job);
     }
-
-    static Kit* kit;
-    static spice::Runner* runner;
-    static DeckFiles* files;
-    static const netlist::Pad* pad;
 };
-
-Kit* Methods::kit = nullptr;
-spice::Runner* Methods::runner = nullptr;
-DeckFiles* Methods::files = nullptr;
-const netlist::Pad* Methods::pad = nullptr;
-
-const PointResult& point_at(const SweepResult& sweep, double swept)
-{
-    for (const PointResult& point : sweep.points) {
-        if (std::fabs(point.point.swept - swept) < 1e-9)
-            return point;
-    }
-    throw Error("no sweep point at " + std::to_string(swept));
-}
 
 double gate_mean(const spice::Result& run, Edge edge)
 {
@@ -226,21 +180,9 @@ TEST(IdealDelay, VssSweepGivesNoSlope)
 
 // damaged results of methods (b) and (c) fail as those of method (a) do
 
-namespace {
-
-spice::Result copy_to_scratch(const spice::Result& result, const std::string& test_name)
-{
-    spice::Result copy = result;
-    copy.folder = test::scratch_dir(test_name) + "/run";
-    std::filesystem::copy(result.folder, copy.folder, std::filesystem::copy_options::recursive);
-    return copy;
-}
-
-}
-
 TEST_F(Methods, MissingGateMeasureFails)
 {
-    spice::Result result = runner->run(sweep_job(Sweep::Vddq, *pad, Load::Vss, *files, kit->supplies));
+    spice::Result result = run(Sweep::Vddq, Load::Vss);
     std::vector<spice::Measure> kept;
     for (const spice::Measure& measure : result.measures) {
         if (measure.name != "dpg_fall_02")
@@ -254,7 +196,7 @@ TEST_F(Methods, MissingGateMeasureFails)
 
 TEST_F(Methods, MissingGateColumnFails)
 {
-    spice::Result result = copy_to_scratch(runner->run(sweep_job(Sweep::Vss, *pad, Load::Vss, *files, kit->supplies)),
+    spice::Result result = copy_of(run(Sweep::Vss, Load::Vss),
                                            "Methods.MissingGateColumnFails");
     std::string path = result.output("wave_04.txt");
     std::string text = read_file(path);
@@ -267,7 +209,7 @@ TEST_F(Methods, MissingGateColumnFails)
 
 TEST_F(Methods, DeckAndOwnChoiceOfPercentagePointsMustAgree)
 {
-    spice::Result result = runner->run(sweep_job(Sweep::Vddq, *pad, Load::Fixed, *files, kit->supplies));
+    spice::Result result = run(Sweep::Vddq, Load::Fixed);
     std::string line = "excluded b_fall_01\n";
     std::size_t at = result.log.find(line);
     ASSERT_NE(at, std::string::npos);
@@ -281,33 +223,10 @@ TEST_F(Methods, DeckAndOwnChoiceOfPercentagePointsMustAgree)
 
 TEST_F(Methods, UnsettledGateIsExcludedFromMethodC)
 {
-    spice::Result result = copy_to_scratch(runner->run(sweep_job(Sweep::Vddq, *pad, Load::Vss, *files, kit->supplies)),
+    spice::Result result = copy_of(run(Sweep::Vddq, Load::Vss),
                                            "Methods.UnsettledGateIsExcludedFromMethodC");
-    std::string path = result.output("wave_06.txt");
-    std::istringstream in(read_file(path));
-    std::ostringstream out;
-    std::string line;
-    std::getline(in, line);
-    out << line << "\n";
-
     // lift ngate by 50 mV around 15 ns, leaving its levels at 1 ns, 16 ns and 32 ns alone
-    int lifted = 0;
-    while (std::getline(in, line)) {
-        std::istringstream fields(line);
-        std::vector<double> values;
-        double value;
-        while (fields >> value)
-            values.push_back(value);
-        if (values.size() == 5 && values[0] > 14.9e-9 && values[0] < 15.1e-9) {
-            values[3] += 0.05;
-            ++lifted;
-        }
-        for (std::size_t i = 0; i < values.size(); ++i)
-            out << (i ? " " : "") << number(values[i]);
-        out << "\n";
-    }
-    ASSERT_GT(lifted, 0);
-    write_file(path, out.str());
+    ASSERT_GT(test::lift_samples(result.output("wave_06.txt"), 3, 14.9e-9, 15.1e-9, 0.05), 0);
 
     SweepResult sweep = read_sweep(Sweep::Vddq, *pad, Load::Vss, result, kit->supplies);
     const PointResult& point = sweep.points[6];

@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 #include "netlist/kit_netlist.h"
 
 #include <cstdlib>
@@ -123,6 +124,13 @@ DeckFiles deck_files(const std::string& pad, const std::string& build_dir)
     if (!found)
         throw Error(files.netlist_origin + " has no .subckt " + pad);
     return files;
+}
+
+std::string enable_source(const netlist::Pad& pad, const Supplies& supplies)
+{
+    if (!netlist::has_port(pad, "c2p_en"))
+        return "";
+    return "vc2p_en c2p_en vss " + spice_number(supplies.vdd);
 }
 
 }

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "netlist/kit_netlist.h"
+
 #include <map>
 #include <string>
 
@@ -35,5 +37,9 @@ struct DeckFiles {
 // under signoff: $SIGNOFF_HEADER and the file that $SIGNOFF_NETLIST includes; otherwise the
 // tool's own header and build/netlists/<pad>.sp, written first when missing
 DeckFiles deck_files(const std::string& pad, const std::string& build_dir);
+
+// the source that holds c2p_en at vdd above vss, which enables a three-state or I/O pad's driver;
+// empty for an output pad
+std::string enable_source(const netlist::Pad& pad, const Supplies& supplies);
 
 }

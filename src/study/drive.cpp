@@ -45,9 +45,7 @@ double source_ma_of(double i_vpad_high)
 
 spice::Job drive_job(const netlist::Pad& pad, const DeckFiles& files, const Supplies& supplies)
 {
-    std::string enable;
-    if (netlist::has_port(pad, "c2p_en"))
-        enable = "vc2p_en c2p_en vss " + spice_number(supplies.vdd);
+    std::string enable = enable_source(pad, supplies);
 
     spice::Job job;
     job.name = job_name(pad);

@@ -469,9 +469,7 @@ spice::Job kit_job(const netlist::Pad& pad, const KitTables& tables, Edge edge, 
         job.outputs.push_back("kit_" + name + ".txt");
     }
 
-    std::string enable;
-    if (netlist::has_port(pad, "c2p_en"))
-        enable = "vc2p_en c2p_en vss " + spice_number(supplies.vdd);
+    std::string enable = enable_source(pad, supplies);
     const KitPoint& first = grid.at(indices.empty() ? 0 : indices.front());
     job.deck = spice::render(spice::deck_template("kit_edge.sp"),
                              {{"pad", pad.name},

@@ -342,9 +342,7 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
         job.outputs.push_back("wave_" + index + ".txt");
     }
 
-    std::string enable;
-    if (netlist::has_port(pad, "c2p_en"))
-        enable = "vc2p_en c2p_en vss " + spice_number(supplies.vdd);
+    std::string enable = enable_source(pad, supplies);
     std::string load_template = std::string("load_") + load_name(load) + ".sp";
     std::string load_element = spice::render(spice::deck_template(load_template), {}, load_template);
     while (!load_element.empty() && load_element.back() == '\n')

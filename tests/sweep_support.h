@@ -1,0 +1,109 @@
+#pragma once
+
+#include "common/error.h"
+#include "common/files.h"
+#include "spice/runner.h"
+#include "study/jobs.h"
+#include "study/sweep.h"
+#include "support.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace dd::test {
+
+// the cheaper of the two CI pads, which hosts the faults
+inline const std::string out4ma = "sg13g2_IOPadOut4mA";
+
+// the Out4mA sweeps through the shared run cache, as signoff's bench runs them; the suites that
+// derive from it share one kit, pool and set of deck files
+class Out4mAFixture : public ::testing::Test {
+protected:
+    static void SetUpTestSuite()
+    {
+        if (kit)
+            return;
+        kit = new study::Kit(study::load_kit());
+        runner = new spice::Runner(pool_options());
+        files = new study::DeckFiles(study::deck_files(out4ma, shared_build_dir()));
+        pad = &netlist::find_pad(kit->pads, out4ma);
+    }
+
+    static spice::Result run(study::Sweep sweep, study::Load load)
+    {
+        return runner->run(study::sweep_job(sweep, *pad, load, *files, kit->supplies));
+    }
+
+    static study::SweepResult sweep(study::Sweep sweep, study::Load load)
+    {
+        return study::read_sweep(sweep, *pad, load, run(sweep, load), kit->supplies);
+    }
+
+    // a copy of a cached run that a test may damage
+    static spice::Result copy_of(const spice::Result& result, const std::string& test_name)
+    {
+        spice::Result copy = result;
+        copy.folder = scratch_dir(test_name) + "/run";
+        std::filesystem::copy(result.folder, copy.folder, std::filesystem::copy_options::recursive);
+        return copy;
+    }
+
+    inline static study::Kit* kit = nullptr;
+    inline static spice::Runner* runner = nullptr;
+    inline static study::DeckFiles* files = nullptr;
+    inline static const netlist::Pad* pad = nullptr;
+};
+
+inline const study::PointResult& point_at(const study::SweepResult& sweep, double swept)
+{
+    for (const study::PointResult& point : sweep.points) {
+        if (std::fabs(point.point.swept - swept) < 1e-9)
+            return point;
+    }
+    throw Error("no sweep point at " + std::to_string(swept));
+}
+
+// nine digits, as the case decks and rewritten waveforms take a number
+inline std::string number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+// adds delta to one column of a wrdata file where the time lies inside (from, to) and rewrites
+// the other samples unchanged to nine digits; returns how many samples moved
+inline int lift_samples(const std::string& path, std::size_t column, double from, double to, double delta)
+{
+    std::istringstream in(read_file(path));
+    std::ostringstream out;
+    std::string line;
+    std::getline(in, line);
+    out << line << "\n";
+
+    int lifted = 0;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::vector<double> values;
+        double value;
+        while (fields >> value)
+            values.push_back(value);
+        if (values.size() > column && values[0] > from && values[0] < to) {
+            values[column] += delta;
+            ++lifted;
+        }
+        for (std::size_t i = 0; i < values.size(); ++i)
+            out << (i ? " " : "") << number(values[i]);
+        out << "\n";
+    }
+    write_file(path, out.str());
+    return lifted;
+}
+
+}
