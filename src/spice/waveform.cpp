@@ -1,6 +1,7 @@
 #include "spice/waveform.h"
 
 #include "common/error.h"
+#include "common/text.h"
 
 #include <cmath>
 #include <cstdlib>
@@ -10,16 +11,6 @@
 namespace dd::spice {
 
 namespace {
-
-std::vector<std::string> fields_of(const std::string& line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (in >> field)
-        fields.push_back(field);
-    return fields;
-}
 
 bool parse_number(const std::string& field, double& value)
 {
@@ -55,7 +46,7 @@ Waveform read_wrdata(const std::string& path)
     int rows = 0;
     while (std::getline(in, line)) {
         ++number;
-        std::vector<std::string> fields = fields_of(line);
+        std::vector<std::string> fields = split_words(line);
         if (fields.empty())
             continue;
 

@@ -38,16 +38,6 @@ Edge other(Edge edge)
 
 // line format of liberty_tables.py
 
-std::vector<std::string> split_words(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
 double parse_number(const std::string& word, const std::string& origin, int line)
 {
     errno = 0;
