@@ -1,0 +1,52 @@
+#pragma once
+
+#include "ibis/model.h"
+
+#include <cstddef>
+#include <string>
+
+// The rules that a written .ibs file keeps, shared by the writer, which refuses a File that breaks
+// one, and the parser, which refuses a file that breaks one with its line, so that every file the
+// parser accepts can be written again.
+namespace dd::ibis {
+
+// IBIS Version 5.1, Section 3, General Syntax Rules and Guidelines: a line holds at most 120
+// characters before its line termination
+constexpr std::size_t max_line = 120;
+
+// Section 5, [Component] and [Pin]: a component name, a signal name and a model name hold at most
+// 40 characters, a pin name at most 5
+constexpr std::size_t max_name = 40;
+constexpr std::size_t max_pin = 5;
+
+// Section 6, [Rising Waveform] and [Falling Waveform]: up to 100 of each in one [Model]
+constexpr std::size_t max_waveforms = 100;
+
+// the pins and signals of the supplies that the writer lists beside the pad
+constexpr const char* power_pin = "iovdd";
+constexpr const char* ground_pin = "iovss";
+
+// "" when the text is fine, else what is wrong with it, naming what (e.g. "the model name")
+std::string file_name_problem(const std::string& name);
+std::string name_problem(const std::string& what, const std::string& name, std::size_t max);
+// one line of text after a keyword such as [File Rev] or [Source]
+std::string text_problem(const std::string& what, const std::string& text);
+// one line of [Notes]
+std::string note_problem(const std::string& line);
+// true for Output, 3-state and I/O, as written in the specification
+bool model_type_taken(const std::string& type);
+
+// the value that a reader gets back from the six digits that the writer writes for a finite one;
+// the order of table rows and of Vinl and Vinh is checked on it, as two close doubles can share
+// their six digits
+double as_written(double value);
+
+// case-insensitive compare, for keywords, sub-parameters and reserved words
+bool same_word(const std::string& a, const std::string& b);
+// POWER, GND, NC or NA in any case
+bool reserved_word(const std::string& word);
+
+// throws dd::Error naming the field or table when the File breaks a rule of the writer
+void check_writable(const File& file);
+
+}

@@ -1,0 +1,120 @@
+#pragma once
+
+#include "ibis/model.h"
+
+#include <cmath>
+#include <cstddef>
+#include <string>
+
+namespace dd::test {
+
+// An I/O model with iv_rows rows in each I-V table and waves rising and falling waveforms of
+// vt_rows rows each. The values are smooth curves sampled at uneven doubles, so that almost every
+// written number is a rounding of the double behind it.
+inline ibis::File ibis_file(std::size_t iv_rows = 100, std::size_t waves = 2, std::size_t vt_rows = 1000)
+{
+    ibis::File file;
+    file.file_name = "sg13g2_iopadinout30ma.ibs";
+    file.file_rev = "0.1";
+    file.date = "2026-12-20";
+    file.source = "delaydroop, ngspice 45 runs of the IHP SG13G2 kit, typical corner";
+    file.notes = {"Tables hold the typ column; min and max are NA.",
+                  "Pullup and POWER Clamp voltages are POWER minus the pad voltage."};
+    file.component = "sg13g2_IOPadInOut30mA";
+    file.manufacturer = "IHP";
+    file.pin = "1";
+    file.signal = "pad";
+
+    ibis::Model& model = file.model;
+    model.name = "sg13g2_iopadinout30ma";
+    model.model_type = "I/O";
+    model.c_comp = 1.2345678e-12;
+    model.voltage_range = 3.3;
+    model.vinl = 1.0123456;
+    model.vinh = 2.1987654;
+
+    const double vdd = model.voltage_range;
+    for (std::size_t i = 0; i < iv_rows; ++i) {
+        // -VDDQ to 2 VDDQ, as IBIS asks of the pull tables
+        const double v = -vdd + 3 * vdd * static_cast<double>(i) / static_cast<double>(iv_rows - 1);
+        model.pulldown.push_back({v, 0.061 * std::tanh(v / 0.7) + 1.7e-4 * v});
+        model.pullup.push_back({v, -0.052 * std::tanh(v / 0.9) - 2.3e-4 * v});
+        model.gnd_clamp.push_back({v, v < 0 ? -1e-9 * std::expm1(-v / 0.3) : -3.1e-12 * v});
+        model.power_clamp.push_back({v, v < 0 ? 1e-9 * std::expm1(-v / 0.31) : 2.9e-12 * v});
+    }
+
+    model.ramp = {1.98765, 0.4321e-9, 1.87654, 0.3917e-9, 50};
+    for (std::size_t w = 0; w < waves; ++w) {
+        ibis::Waveform rise;
+        ibis::Waveform fall;
+        rise.r_fixture = fall.r_fixture = 50;
+        rise.v_fixture = w % 2 ? vdd : 0;
+        fall.v_fixture = w % 2 ? vdd : 0;
+        for (std::size_t i = 0; i < vt_rows; ++i) {
+            const double t = 5e-9 * static_cast<double>(i) / static_cast<double>(vt_rows - 1);
+            const double edge = 1 / (1 + std::exp(-(t - 1.3e-9) / (0.17e-9 + 0.01e-9 * static_cast<double>(w))));
+            const double low = rise.v_fixture * 0.0213;
+            const double high = vdd - (vdd - rise.v_fixture) * 0.0187;
+            rise.rows.push_back({t, low + (high - low) * edge});
+            fall.rows.push_back({t, high - (high - low) * edge});
+        }
+        model.rising.push_back(rise);
+        model.falling.push_back(fall);
+    }
+    return file;
+}
+
+// the small model of tests/cases/ibis/pad_small.ibs, an Output model with short tables
+inline ibis::File small_file()
+{
+    ibis::File file;
+    file.file_name = "pad_small.ibs";
+    file.file_rev = "1.0";
+    file.date = "2026-12-20";
+    file.source = "hand-made for the tests of delaydroop";
+    file.notes = {"A small Output model: four rows in each I-V table, six in each V-t table."};
+    file.component = "small_pad";
+    file.manufacturer = "none";
+    file.pin = "1";
+    file.signal = "pad";
+
+    ibis::Model& model = file.model;
+    model.name = "small_out";
+    model.model_type = "Output";
+    model.c_comp = 1.5e-12;
+    model.voltage_range = 3.3;
+    model.pulldown = {{-3.3, -0.04}, {0, 0}, {3.3, 0.0123456}, {6.6, 0.05}};
+    model.pullup = {{-3.3, 0.03}, {0, 0}, {3.3, -0.0123456}, {6.6, -0.045}};
+    model.gnd_clamp = {{-3.3, -0.5}, {-0.5, -1e-6}, {0, 0}, {3.3, 0}};
+    model.power_clamp = {{-3.3, 0.5}, {-0.5, 1e-6}, {0, 0}, {3.3, 0}};
+    model.ramp = {1.98, 0.4e-9, 1.87, 0.39e-9, 50};
+    ibis::Waveform rise;
+    rise.r_fixture = 50;
+    rise.v_fixture = 0;
+    rise.rows = {{0, 0}, {1e-9, 0.1}, {1.5e-9, 1.2}, {2e-9, 2.5}, {3e-9, 2.9}, {5e-9, 2.95}};
+    ibis::Waveform fall = rise;
+    fall.rows = {{0, 2.95}, {1e-9, 2.9}, {1.5e-9, 1.8}, {2e-9, 0.6}, {3e-9, 0.1}, {5e-9, 0.05}};
+    model.rising = {rise};
+    model.falling = {fall};
+    return file;
+}
+
+// an IBIS number with its scaling factor spelled as an E exponent, "12.3456m" as "12.3456e-3",
+// worked out apart from the parser so that the tests can hold it to strtod
+inline std::string e_form(const std::string& number)
+{
+    static const struct {
+        char letter;
+        const char* exponent;
+    } factors[] = {{'T', "e12"}, {'G', "e9"},  {'M', "e6"},   {'k', "e3"},  {'m', "e-3"},
+                   {'u', "e-6"}, {'n', "e-9"}, {'p', "e-12"}, {'f', "e-15"}};
+    if (number.empty())
+        return number;
+    for (const auto& factor : factors) {
+        if (number.back() == factor.letter)
+            return number.substr(0, number.size() - 1) + factor.exponent;
+    }
+    return number;
+}
+
+}
