@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import pathlib
+import shlex
+import subprocess
+import sys
+
+INDEPENDENT = pathlib.Path(__file__).resolve().with_name("independent_read.py")
+TEXT_KEYS = {"model_type"}
+
+# the independent package scales a suffixed mantissa by an inexact power of ten (12.3456m is read
+# as 12.3456 * 1e-3), which can differ from an exact decimal conversion in the last bit or two.
+# A relative 1e-12 is far below the 6 significant digits written, so any real difference shows
+RELATIVE = 1e-12
+
+
+class Mismatch(Exception):
+    pass
+
+
+def run(command, path, who):
+    result = subprocess.run(command + [str(path)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise Mismatch(f"{who} failed with exit {result.returncode}: {result.stderr.strip()}")
+    lines = [line.split(None, 1) for line in result.stdout.splitlines() if line.strip()]
+    if not lines:
+        raise Mismatch(f"{who} printed no values")
+    return [(parts[0], parts[1] if len(parts) > 1 else "") for parts in lines]
+
+
+def groups(lines):
+    runs = []
+    for key, value in lines:
+        if runs and runs[-1][0] == key:
+            runs[-1][1].append(value)
+        else:
+            runs.append((key, [value]))
+    return runs
+
+
+def numbers(text, who, key):
+    try:
+        return [float(field) for field in text.split()]
+    except ValueError:
+        raise Mismatch(f"{key}: {who} printed '{text}', which is not a list of numbers")
+
+
+def same(ours, theirs, key):
+    if key in TEXT_KEYS:
+        return ours == theirs
+    ours_numbers = numbers(ours, "ours", key)
+    their_numbers = numbers(theirs, "eda-ibis-parser", key)
+    return len(ours_numbers) == len(their_numbers) and all(
+        math.isclose(a, b, rel_tol=RELATIVE, abs_tol=0) for a, b in zip(ours_numbers, their_numbers))
+
+
+def compare(ours, theirs):
+    ours_runs, their_runs = groups(ours), groups(theirs)
+    for (ours_key, ours_values), (their_key, their_values) in zip(ours_runs, their_runs):
+        if ours_key != their_key:
+            raise Mismatch(f"key order differs: ours has {ours_key}, eda-ibis-parser has {their_key}")
+        if len(ours_values) != len(their_values):
+            raise Mismatch(f"{ours_key}: ours has {len(ours_values)} rows, "
+                           f"eda-ibis-parser has {len(their_values)}")
+        for row, (ours_value, their_value) in enumerate(zip(ours_values, their_values)):
+            if not same(ours_value, their_value, ours_key):
+                label = f"{ours_key} row {row}" if len(ours_values) > 1 else ours_key
+                raise Mismatch(f"{label}: ours '{ours_value}', eda-ibis-parser '{their_value}'")
+    if len(ours_runs) != len(their_runs):
+        longer, name = (ours_runs, "ours") if len(ours_runs) > len(their_runs) else (their_runs, "eda-ibis-parser")
+        raise Mismatch(f"only {name} has {longer[min(len(ours_runs), len(their_runs))][0]}")
+    return len(ours)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Compare the IBIS tables read by delaydroop and by eda-ibis-parser.")
+    parser.add_argument("--ours", required=True, help="command that prints our tables of FILE")
+    parser.add_argument("--python", required=True, help="python of the venv that holds eda-ibis-parser")
+    parser.add_argument("files", nargs="+", metavar="FILE")
+    arguments = parser.parse_args()
+
+    ours_command = shlex.split(arguments.ours)
+    independent_command = [arguments.python, str(INDEPENDENT)]
+    failed = False
+    for name in arguments.files:
+        path = pathlib.Path(name)
+        try:
+            if not path.is_file():
+                raise Mismatch("no such file")
+            count = compare(run(ours_command, path, "ours"), run(independent_command, path, "eda-ibis-parser"))
+            print(f"{name}: {count} values equal")
+        except Mismatch as mismatch:
+            print(f"{name}: {mismatch}", file=sys.stderr)
+            failed = True
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
