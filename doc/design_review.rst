@@ -28,8 +28,8 @@ First review
    * - 3
      - The swapped [Pullup]/[Pulldown] fault cannot fail ``playback_*``, because coefficients solved from the fixtures reproduce the fixtures for any regular pair of tables.
      - high
-     - Not built yet. The rows ``ibis_pulldown_pct``, ``ibis_pullup_pct`` and ``k_end_<edge>`` read the written tables, and the swap fault is aimed at them.
-     - ``delaydroop:unbuilt:fault.pullup_pulldown_swapped``
+     - Partly built. The ``ibis`` bench reads the written ``[Pulldown]`` and ``[Pullup]`` tables back from the file and judges them at 25 %, 50 % and 75 % of VDDQ against direct DC runs (``ibis_pulldown_pct``, ``ibis_pullup_pct``). The fault ``pullup_pulldown_swapped``, a patch to the extraction that swaps the two tables, is planted on sg13g2_IOPadOut4mA and must fail ``ibis_pulldown_pct``. The rows ``k_end_<edge>`` come with the playback.
+     - fault entry ``pullup_pulldown_swapped`` in ``signoff/psij_faults.toml``, run by ``signoff run signoff/psij.toml --only faults``; ``delaydroop:unbuilt:row.k_end_rise``, ``delaydroop:unbuilt:row.k_end_fall``
    * - 4
      - A fault that leaves no crossing in playback made the bench exit non-zero, which signoff counts as no catch.
      - high
@@ -81,8 +81,8 @@ Second review
    * - 11
      - I/O models without Vinl and Vinh leave board tools on their 0.8 V and 2.0 V defaults, which no run produced.
      - medium
-     - Not built yet. Vinl and Vinh are to be measured by a DC sweep of ``pad`` to ``p2c`` with the driver disabled, and the writer is to fail when either is missing.
-     - ``delaydroop:unbuilt:ibis.vinl_vinh``
+     - Built. Vinl and Vinh are the unity-gain points of a DC sweep of ``pad`` to ``p2c`` with the driver disabled (0 V to VDDQ in 10 mV steps), and the writer refuses an I/O model without them.
+     - ``IbisReceiver.UnityGainOfTanh``, ``IbisWriter.IoModelWithoutVinlRefused``, ``IbisParser.IoModelWithoutVinlOrVinh``; the figures ``vinl`` and ``vinh`` of the ``ibis`` bench of sg13g2_IOPadInOut30mA
 
 Found while building
 --------------------

@@ -97,10 +97,38 @@ Each edge of each grid point is its own transient into a capacitor from ``pad`` 
 
 For each edge the median of the absolute percentage errors is taken over the 42 points separately for the delay table and the transition table, and the edge's figure is the larger of the two, so that a failed delay median cannot hide behind small transition errors. The 25 % limit allows for netlists that are not extracted.
 
+IBIS models
+-----------
+
+One IBIS model is extracted for each pad at the typical corner and written to ``build/models/<pad>.ibs`` with the pad's name in lower case, which is also its ``[File Name]``. The file is IBIS version 5.1 with one ``[Component]`` (the ``pad`` pin and one POWER and one GND pin) and one ``[Model]`` whose ``typ`` columns are filled and whose ``min`` and ``max`` columns are ``NA``. ``Model_type`` is Output, 3-state or I/O from the pad's role, ``[Voltage Range]`` is the nominal VDDQ, and ``[Package]`` is zero because the benches have no package. The format code (model, number syntax, writer and parser) is in ``src/ibis/``. The extraction is in ``src/study/ibis_extraction.cpp`` beside the other benches, whose corner and deck files it shares.
+
+=================================  ================================================================================================================================================
+keyword                            how it is obtained
+=================================  ================================================================================================================================================
+``[Pulldown]``                     pad current with the driver low less the current with the driver off, at the pad voltage
+``[Pullup]``                       pad current with the driver high less the current with the driver off, at VDDQ minus the pad voltage
+``[GND Clamp]``                    the part of the driver-off current that leaves by ``iovss``, at the pad voltage
+``[POWER Clamp]``                  the rest of the driver-off current, at VDDQ minus the pad voltage
+``C_comp``                         mean of the pad's capacitance with the driver low (pad at 0 V), high (pad at VDDQ) and off (pad at VDDQ/2)
+``Vinl``, ``Vinh`` (I/O only)      the two unity-gain points of ``p2c`` against the pad voltage, driver off, pad swept from 0 V to VDDQ in 10 mV steps
+``[Ramp]``                         20 % to 80 % of the swing of the ``vss`` waveform tables, ``R_load`` 50 Ω
+``[Rising Waveform]``, ``[Falling Waveform]``  the pad into the ``vss`` and ``fixed`` loads at nominal supply, from the stimulus edge
+=================================  ================================================================================================================================================
+
+``decks/ibis_dc.sp`` runs once for each driver state. It sweeps the pad from −VDDQ to 2·VDDQ in 99 equal steps (100 rows, 0.1 V at 3.3 V), writes the currents of the pad's source and of the ``iovss`` source, and takes the pad's admittance at 1 MHz at the bias of that state. Currents are positive into the pad, as the IBIS specification defines them (IBIS Version 5.1, section 6, the ``[Pulldown]``, ``[Pullup]``, ``[GND Clamp]`` and ``[POWER Clamp]`` keywords). A three-state or I/O pad is turned off with ``c2p_en`` at ``vss``. An output pad is turned off by voltage sources that hold ``ngate`` at 0 V and ``pgate`` at VDDQ, reached by their flattened names (``x1.ngate``), so the kit text stays as it is. Splitting the driver-off current by the ``iovss`` source makes the two clamp tables add up to it at every voltage, and the pre-driver's own supply current does not flow through ``iovss``. The DC and AC runs use the kit's antenna diode model as shipped. The capacitance of a state is the imaginary part of the admittance over 2πf, and a 1 pF capacitor in place of the pad gives 1 pF through the same deck and code.
+
+The receiver's thresholds are the input levels at which the transfer from ``pad`` to ``p2c`` has a gain of one, the usual definition of an input's low and high levels. They are typical values without margin. The writer refuses an I/O model without them, because board tools would otherwise fall back on 0.8 V and 2.0 V, which no run produced.
+
+``decks/ibis_vt.sp`` runs the pad into the ``vss`` and ``fixed`` loads with the stimulus of the sweeps and the antenna diode file, as every transient does. Each waveform table starts at the start of the ``c2p`` ramp (1 ns for the rise, 16 ns for the fall), so it holds the pad's delay. Its window is 1.5 times the later of the two loads' settle times, rounded up to 0.1 ns, where the pad has settled once it stays within 1 mV or 0.5 % of the swing of its final level. The window holds 1000 equally spaced rows, interpolated linearly between the simulator's samples, the most that the IBIS specification allows.
+
+Numbers are written with six significant digits and an IBIS scaling factor (``12.3456m``). The parser reads the IBIS number syntax and turns each number into one decimal before converting it, so each parsed value equals the written decimal, and writing a parsed file gives the same bytes. ``run`` and the ``ibis`` bench read each model back after writing it and fail when the bytes differ. ``delaydroop ibis check FILE`` reports the first error of a file, and ``delaydroop ibis tables FILE`` prints every value, one a line. A test reads each written model of the two CI pads with the PyPI package eda-ibis-parser, pinned in ``requirements.txt``, and compares its values with the tool's.
+
+The ``ibis`` bench judges the written tables, read back from the file, against direct DC runs of the pad at 25 %, 50 % and 75 % of VDDQ (``decks/ibis_direct.sp``, one operating point a voltage in each driver state). ``[Pulldown]`` is read at the pad voltage and ``[Pullup]`` at VDDQ minus it, linearly between rows, and each is compared with the driver-on current less the driver-off current at that voltage.
+
 Sign-off benches
 ----------------
 
-``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive`` and ``kit``.
+``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive``, ``kit`` and ``ibis`` (the model's extraction, its written file read back, and the direct DC runs).
 
 =============================================================  ================================================================================================================================================  ==============
 figure                                                         definition                                                                                                                                        limit
@@ -114,6 +142,9 @@ figure                                                         definition       
 ``kit_median_<edge>_pct`` (part ``kit``)                       the larger of the delay and transition medians of \|error\| against the kit's Liberty, %                                                          25
 ``kit_median_<edge>_delay_pct``, ``_transition_pct``            the two medians, %                                                                                                                                none
 ``kit_unsettled_<edge>``                                       grid points that never settled                                                                                                                    none
+``ibis_pulldown_pct``, ``ibis_pullup_pct`` (part ``ibis``)     worst \|table − direct\| / \|direct\| of the written table at 25 %, 50 % and 75 % of VDDQ, %                                                  1
+``c_comp_pf``, ``ramp_<edge>_ps``, ``vt_window_<edge>_ns``     C_comp, the [Ramp] dt and the V-t table window                                                                                                    none
+``vinl``, ``vinh``                                             the receiver thresholds of an I/O pad, V                                                                                                          none
 =============================================================  ================================================================================================================================================  ==============
 
 The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
@@ -126,7 +157,11 @@ fault                        planted by                                         
 variable_load_on_fixed_rail  ``decks/load_var.sp`` tied to the fixed rail                                                     ``sg13g2_IOPadOut4mA.var_level_mv``
 pulldown_length_doubled      ``tests/faults/pulldown_length_doubled.py`` doubles ``l`` of the pull-down driver devices in the  ``sg13g2_IOPadOut4mA.sink_ma``
                              pad's built netlist
+pullup_pulldown_swapped      a patch to ``src/study/ibis_extraction.cpp`` that writes the pull-up currents into ``[Pulldown]``  ``sg13g2_IOPadOut4mA.ibis_pulldown_pct``
+                             and the pull-down currents into ``[Pullup]``
 ===========================  ===============================================================================================  ===================================
+
+The swap fault's build step builds the patched tool in a fresh folder of the copy (``build/fault-tool``) and puts it at ``build/delaydroop``, because the copied build folder's CMake cache names the original source tree.
 
 Runner
 ------

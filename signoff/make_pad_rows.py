@@ -62,6 +62,12 @@ ROWS = [
     ("kit", "kit_median_fall_pct", "kit_median_fall_pct", (None, 25), "%",
      "median error of the fall delay and of the fall transition against the kit's typical Liberty "
      "over its slew and load grid, the larger of the two"),
+    ("ibis", "ibis_pulldown_pct", "ibis_pulldown_pct", (None, 1), "%",
+     "written [Pulldown] table at 25 %, 50 % and 75 % of VDDQ against a direct DC run of the pad "
+     "(driver low less driver off), worst"),
+    ("ibis", "ibis_pullup_pct", "ibis_pullup_pct", (None, 1), "%",
+     "written [Pullup] table at 25 %, 50 % and 75 % of VDDQ against a direct DC run of the pad "
+     "(driver high less driver off), worst"),
 ]
 
 

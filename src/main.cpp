@@ -1,6 +1,10 @@
 #include "common/error.h"
 #include "common/files.h"
+#include "ibis/check.h"
+#include "ibis/format.h"
+#include "ibis/listing.h"
 #include "study/drive.h"
+#include "study/ibis_extraction.h"
 #include "study/kit_reference.h"
 #include "spice/runner.h"
 #include "study/figures.h"
@@ -69,7 +73,9 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     std::vector<study::PadStudy> studies = study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir);
     std::vector<study::DriveResult> drive = study::run_drive(kit, pads, runner, build_dir);
     std::vector<study::KitReference> references = study::run_kit(kit, pads, runner, build_dir);
-    std::string other_parts = study::drive_report(drive) + "\n" + study::kit_report(references) + "\n";
+    std::vector<study::IbisResult> models = study::run_ibis(kit, pads, runner, build_dir);
+    std::string other_parts = study::drive_report(drive) + "\n" + study::kit_report(references) + "\n" +
+                              study::ibis_report(models) + "\n";
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";
@@ -108,8 +114,8 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
 
 int command_bench(const std::string& part, const std::string& pad, int workers, const std::string& build_dir)
 {
-    if (part != "vddq" && part != "vss" && part != "drive" && part != "kit")
-        throw Error("part " + part + " is not built yet (built: vddq, vss, drive, kit)");
+    if (part != "vddq" && part != "vss" && part != "drive" && part != "kit" && part != "ibis")
+        throw Error("part " + part + " is not built yet (built: vddq, vss, drive, kit, ibis)");
     study::Kit kit = study::load_kit();
     spice::Options options;
     options.build_dir = build_dir;
@@ -123,9 +129,24 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
         study::print_kit_figures(std::cout, study::run_kit(kit, {pad}, runner, build_dir).front());
         return 0;
     }
+    if (part == "ibis") {
+        study::print_ibis_figures(std::cout, study::run_ibis(kit, {pad}, runner, build_dir).front());
+        return 0;
+    }
     study::Sweep sweep = part == "vddq" ? study::Sweep::Vddq : study::Sweep::Vss;
     std::vector<study::PadStudy> studies = study::run_sweeps(kit, {pad}, {sweep}, runner, build_dir);
     study::print_sweep_figures(std::cout, studies.front().sweeps(sweep));
+    return 0;
+}
+
+int command_ibis_check(const std::string& path)
+{
+    std::string error = ibis::check_ibis_file(path);
+    if (!error.empty()) {
+        std::cerr << error << "\n";
+        return 1;
+    }
+    std::cout << path << ": read, and written again to the same bytes\n";
     return 0;
 }
 
@@ -168,7 +189,7 @@ int main(int argc, char** argv)
     std::string part;
     std::string pad;
     CLI::App* bench_command = app.add_subcommand("bench", "the sign-off bench of one pad, figures as name = value");
-    bench_command->add_option("--part", part, "vddq, vss, drive or kit")->required();
+    bench_command->add_option("--part", part, "vddq, vss, drive, kit or ibis")->required();
     bench_command->add_option("--pad", pad, "pad name")->required();
     bench_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
 
@@ -177,6 +198,14 @@ int main(int argc, char** argv)
     pending_command->add_option("file", pending_path, "signoff/pending")->required();
     bool release = false;
     pending_command->add_flag("--release", release, "fail on any row, as a release needs an empty list");
+
+    std::string model_path;
+    CLI::App* ibis_command = app.add_subcommand("ibis", "read an IBIS file that delaydroop wrote");
+    ibis_command->require_subcommand(1);
+    CLI::App* check_command = ibis_command->add_subcommand("check", "parse the file and report its first error");
+    check_command->add_option("file", model_path, ".ibs file")->required();
+    CLI::App* tables_command = ibis_command->add_subcommand("tables", "print every value of the model, one a line");
+    tables_command->add_option("file", model_path, ".ibs file")->required();
 
     CLI11_PARSE(app, argc, argv);
 
@@ -191,6 +220,12 @@ int main(int argc, char** argv)
             return command_bench(part, pad, workers, build_dir);
         if (*pending_command)
             return command_pending(pending_path, release);
+        if (*check_command)
+            return command_ibis_check(model_path);
+        if (*tables_command) {
+            std::cout << ibis::value_listing(ibis::parse_ibis_file(model_path));
+            return 0;
+        }
     } catch (const std::exception& error) {
         std::cerr << "delaydroop: " << error.what() << "\n";
         return 2;

@@ -33,7 +33,7 @@ const std::vector<double>& Waveform::column(const std::string& name) const
     throw Error(path + " has no column " + name + " (it has " + known + ")");
 }
 
-Waveform read_wrdata(const std::string& path)
+Waveform read_wrdata(const std::string& path, const std::string& scale)
 {
     std::ifstream in(path);
     if (!in)
@@ -51,8 +51,8 @@ Waveform read_wrdata(const std::string& path)
             continue;
 
         if (wave.names.empty()) {
-            if (fields[0] != "time")
-                throw ParseError(path, number, "the header must start with time, not \"" + fields[0] + "\"");
+            if (fields[0] != scale)
+                throw ParseError(path, number, "the header must start with " + scale + ", not \"" + fields[0] + "\"");
             wave.names = fields;
             wave.columns.resize(fields.size());
             continue;
@@ -69,9 +69,9 @@ Waveform read_wrdata(const std::string& path)
         }
 
         // ngspice writes every time point once, breakpoints included
-        const std::vector<double>& time = wave.columns[0];
-        if (time.size() > 1 && !(time.back() > time[time.size() - 2]))
-            throw ParseError(path, number, "time " + fields[0] + " does not increase");
+        const std::vector<double>& swept = wave.columns[0];
+        if (swept.size() > 1 && !(swept.back() > swept[swept.size() - 2]))
+            throw ParseError(path, number, scale + " " + fields[0] + " does not increase");
         ++rows;
     }
 

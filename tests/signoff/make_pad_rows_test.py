@@ -68,11 +68,11 @@ class MakePadRows(unittest.TestCase):
 
     def test_locked_row_of_another_bench_fails(self):
         limits = self.folder / "signoff" / "psij.limits.toml"
-        limits.write_text(limits.read_text() + ROW.format(name="sg13g2_IOPadOut4mA.ibis_pulldown_pct",
-                                                          figure="sg13g2_IOPadOut4mA_ibis.ibis_pulldown_pct"))
+        limits.write_text(limits.read_text() + ROW.format(name="sg13g2_IOPadOut4mA.playback_rise",
+                                                          figure="sg13g2_IOPadOut4mA_playback.playback_rise"))
         result = self.run_script()
         self.assertEqual(result.returncode, 1)
-        self.assertIn("sg13g2_IOPadOut4mA.ibis_pulldown_pct (sg13g2_IOPadOut4mA_ibis.ibis_pulldown_pct)", result.stderr)
+        self.assertIn("sg13g2_IOPadOut4mA.playback_rise (sg13g2_IOPadOut4mA_playback.playback_rise)", result.stderr)
 
     def test_locked_vss_row_under_the_vddq_name_fails(self):
         limits = self.folder / "signoff" / "psij.limits.toml"

@@ -1,0 +1,688 @@
+#include "study/ibis_extraction.h"
+
+#include "common/error.h"
+#include "common/files.h"
+#include "common/text.h"
+#include "ibis/format.h"
+#include "ibis/table.h"
+#include "spice/waveform.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <sstream>
+
+namespace dd::study {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string job_name(const netlist::Pad& pad, const std::string& what)
+{
+    return pad.name + ".ibis." + what;
+}
+
+std::string seconds(double value)
+{
+    return spice_number(value);
+}
+
+double finite_value(const spice::Result& result, const std::string& name, const std::string& job)
+{
+    if (!result.has(name))
+        throw Error(job + ": the run printed no " + name);
+    double value = result.value(name);
+    if (!std::isfinite(value))
+        throw Error(job + ": " + name + " is not a finite number");
+    return value;
+}
+
+std::string load_element(Load load)
+{
+    std::string name = std::string("load_") + load_name(load) + ".sp";
+    std::string element = spice::render(spice::deck_template(name), {}, name);
+    while (!element.empty() && element.back() == '\n')
+        element.pop_back();
+    return element;
+}
+
+std::vector<ibis::IvRow> rows_of(const std::vector<double>& voltage, const std::vector<double>& current)
+{
+    if (current.size() != voltage.size())
+        throw Error("an I-V table has " + std::to_string(voltage.size()) + " voltages and " +
+                    std::to_string(current.size()) + " currents");
+    std::vector<ibis::IvRow> rows;
+    for (std::size_t i = 0; i < voltage.size(); ++i)
+        rows.push_back({voltage[i], current[i]});
+    std::sort(rows.begin(), rows.end(), [](const ibis::IvRow& a, const ibis::IvRow& b) { return a.voltage < b.voltage; });
+    return rows;
+}
+
+void require_same_grid(const StateRun& a, const StateRun& b)
+{
+    for (const StateRun* run : {&a, &b}) {
+        if (run->pad_current.size() != run->voltage.size() || run->gnd_current.size() != run->voltage.size())
+            throw Error(std::string("the I-V sweep of the driver ") + state_name(run->state) +
+                        " state has not one current of each kind for each voltage");
+    }
+    if (a.voltage != b.voltage)
+        throw Error(std::string("the I-V sweeps of the driver ") + state_name(a.state) + " and " + state_name(b.state) +
+                    " states do not share their pad voltages");
+}
+
+// the settled level before the next edge, and the band that counts as settled around it
+double level_before(const VtRecord& record, double time)
+{
+    return measure::value_at(record.time, record.pad, time);
+}
+
+double next_edge(measure::Edge edge)
+{
+    return edge == measure::Edge::Rise ? Timing::fall : Timing::stop;
+}
+
+double interpolate_time(const std::vector<ibis::VtRow>& rows, double level, measure::Edge edge)
+{
+    std::vector<double> t;
+    std::vector<double> v;
+    for (const ibis::VtRow& row : rows) {
+        t.push_back(row.time);
+        v.push_back(row.voltage);
+    }
+    std::optional<double> at = measure::crossing(t, v, level, edge, t.front());
+    if (!at)
+        throw Error("a V-t table never crosses " + spice_number(level) + " V");
+    return *at;
+}
+
+}
+
+const char* state_name(DriverState state)
+{
+    switch (state) {
+    case DriverState::Low: return "low";
+    case DriverState::High: return "high";
+    case DriverState::Off: return "off";
+    }
+    return "";
+}
+
+std::vector<double> iv_voltages(double iovdd)
+{
+    // each voltage from its index, so that no step error adds up along the sweep
+    std::vector<double> voltages;
+    double step = 3 * iovdd / (iv_rows - 1);
+    for (int i = 0; i < iv_rows; ++i)
+        voltages.push_back(std::round((-iovdd + i * step) * 1e9) / 1e9);
+    return voltages;
+}
+
+std::vector<double> judged_voltages(double iovdd)
+{
+    return {0.25 * iovdd, 0.5 * iovdd, 0.75 * iovdd};
+}
+
+double admittance_bias(DriverState state, double iovdd)
+{
+    switch (state) {
+    case DriverState::Low: return 0;
+    case DriverState::High: return iovdd;
+    case DriverState::Off: return iovdd / 2;
+    }
+    return 0;
+}
+
+double capacitance_of(double admittance_imag, double frequency)
+{
+    return admittance_imag / (2 * M_PI * frequency);
+}
+
+double c2p_level(DriverState state, const Supplies& supplies)
+{
+    return state == DriverState::High ? supplies.vdd : 0;
+}
+
+std::string state_sources(const netlist::Pad& pad, DriverState state, const Supplies& supplies)
+{
+    if (netlist::has_port(pad, "c2p_en")) {
+        double enable = state == DriverState::Off ? 0 : supplies.vdd;
+        return "vc2p_en c2p_en vss " + spice_number(enable);
+    }
+    if (state != DriverState::Off)
+        return "";
+    return "vhold_ngate x1." + pad.ngate + " 0 0\nvhold_pgate x1." + pad.pgate + " 0 " + spice_number(supplies.iovdd);
+}
+
+spice::Job dc_job(const netlist::Pad& pad, DriverState state, const DeckFiles& files, const Supplies& supplies)
+{
+    std::vector<double> voltages = iv_voltages(supplies.iovdd);
+    std::string receiver;
+    if (state == DriverState::Off && pad.has_receiver) {
+        receiver = spice::render(spice::deck_template("ibis_receiver.sp"),
+                                 {{"iovdd", spice_number(supplies.iovdd)}, {"receiver_step", spice_number(receiver_step)}},
+                                 "ibis_receiver.sp");
+    }
+
+    spice::Job job;
+    job.name = job_name(pad, std::string("dc_") + state_name(state));
+    job.deck = spice::render(spice::deck_template("ibis_dc.sp"),
+                             {{"pad", pad.name},
+                              {"state", state_name(state)},
+                              {"iovdd", spice_number(supplies.iovdd)},
+                              {"vdd", spice_number(supplies.vdd)},
+                              {"c2p", spice_number(c2p_level(state, supplies))},
+                              {"state_sources", state_sources(pad, state, supplies)},
+                              {"pad_nodes", netlist::port_list(pad)},
+                              {"v_start", spice_number(voltages.front())},
+                              {"v_stop", spice_number(voltages.back())},
+                              {"v_step", spice_number(3 * supplies.iovdd / (iv_rows - 1))},
+                              {"bias", spice_number(admittance_bias(state, supplies.iovdd))},
+                              {"frequency", spice_number(admittance_frequency)},
+                              {"receiver", receiver}},
+                             "ibis_dc.sp");
+
+    // DC and AC only, so the kit's antenna diode model is used as shipped
+    job.inputs = {{"header.spice", files.header}, {"netlist.sp", files.netlist}};
+    job.outputs = {"iv.txt"};
+    if (!receiver.empty())
+        job.outputs.push_back("receiver.txt");
+    return job;
+}
+
+StateRun read_dc(const netlist::Pad& pad, DriverState state, const spice::Result& result, const Supplies& supplies)
+{
+    const std::string job = job_name(pad, std::string("dc_") + state_name(state));
+    StateRun run;
+    run.state = state;
+    run.voltage = iv_voltages(supplies.iovdd);
+
+    spice::Waveform iv = spice::read_wrdata(result.output("iv.txt"), "v-sweep");
+    const std::vector<double>& swept = iv.time();
+    const std::vector<double>& leaving_pad = iv.column("i(vpad)");
+    const std::vector<double>& leaving_iovss = iv.column("i(viovss)");
+    if (swept.size() != run.voltage.size())
+        throw Error(job + ": the I-V sweep has " + std::to_string(swept.size()) + " rows, not " +
+                    std::to_string(run.voltage.size()));
+    for (std::size_t i = 0; i < swept.size(); ++i) {
+        if (std::abs(swept[i] - run.voltage[i]) > 1e-6)
+            throw Error(job + ": row " + std::to_string(i + 1) + " of the I-V sweep is at " + spice_number(swept[i]) +
+                        " V, not " + spice_number(run.voltage[i]) + " V");
+        if (!std::isfinite(leaving_pad[i]) || !std::isfinite(leaving_iovss[i]))
+            throw Error(job + ": row " + std::to_string(i + 1) + " of the I-V sweep holds a current that is not a number");
+        run.pad_current.push_back(-leaving_pad[i]);
+        run.gnd_current.push_back(leaving_iovss[i]);
+    }
+
+    run.bias = admittance_bias(state, supplies.iovdd);
+    run.admittance_real = finite_value(result, "admittance_real", job);
+    run.admittance_imag = finite_value(result, "admittance_imag", job);
+    run.capacitance = capacitance_of(run.admittance_imag, admittance_frequency);
+    if (!(run.capacitance > 0))
+        throw Error(job + ": the pad's capacitance " + spice_number(run.capacitance) + " F is not positive");
+
+    if (state == DriverState::Off && pad.has_receiver) {
+        spice::Waveform receiver = spice::read_wrdata(result.output("receiver.txt"), "v-sweep");
+        run.receiver_pad = receiver.time();
+        run.receiver_p2c = receiver.column("v(p2c)");
+    }
+    return run;
+}
+
+std::vector<ibis::IvRow> pulldown_rows(const StateRun& low, const StateRun& off)
+{
+    require_same_grid(low, off);
+    std::vector<double> current;
+    for (std::size_t i = 0; i < low.voltage.size(); ++i)
+        current.push_back(low.pad_current[i] - off.pad_current[i]);
+    return rows_of(low.voltage, current);
+}
+
+std::vector<ibis::IvRow> pullup_rows(const StateRun& high, const StateRun& off, double iovdd)
+{
+    require_same_grid(high, off);
+    std::vector<double> voltage;
+    std::vector<double> current;
+    for (std::size_t i = 0; i < high.voltage.size(); ++i) {
+        voltage.push_back(std::round((iovdd - high.voltage[i]) * 1e9) / 1e9);
+        current.push_back(high.pad_current[i] - off.pad_current[i]);
+    }
+    return rows_of(voltage, current);
+}
+
+std::vector<ibis::IvRow> gnd_clamp_rows(const StateRun& off)
+{
+    return rows_of(off.voltage, off.gnd_current);
+}
+
+std::vector<ibis::IvRow> power_clamp_rows(const StateRun& off, double iovdd)
+{
+    std::vector<double> voltage;
+    std::vector<double> current;
+    for (std::size_t i = 0; i < off.voltage.size(); ++i) {
+        voltage.push_back(std::round((iovdd - off.voltage[i]) * 1e9) / 1e9);
+        current.push_back(off.pad_current[i] - off.gnd_current[i]);
+    }
+    return rows_of(voltage, current);
+}
+
+double c_comp_of(const StateRun& low, const StateRun& high, const StateRun& off)
+{
+    return (low.capacitance + high.capacitance + off.capacitance) / 3;
+}
+
+ReceiverThresholds receiver_thresholds(const std::vector<double>& pad, const std::vector<double>& p2c, double vdd)
+{
+    if (pad.size() != p2c.size() || pad.size() < 3)
+        throw Error("the receiver transfer needs three or more points of pad and p2c");
+    bool rising = p2c.back() > p2c.front();
+    if (!rising || p2c.front() > vdd / 2 || p2c.back() < vdd / 2)
+        throw Error("p2c does not rise through half the core supply (" + spice_number(p2c.front()) + " V to " +
+                    spice_number(p2c.back()) + " V) as the pad is swept");
+
+    // gain of each interval, placed at its midpoint
+    std::vector<double> middle;
+    std::vector<double> gain;
+    for (std::size_t i = 1; i < pad.size(); ++i) {
+        double step = pad[i] - pad[i - 1];
+        if (!(step > 0))
+            throw Error("the receiver sweep's pad voltages do not increase");
+        middle.push_back((pad[i] + pad[i - 1]) / 2);
+        gain.push_back((p2c[i] - p2c[i - 1]) / step);
+    }
+
+    std::optional<double> vinl;
+    std::optional<double> vinh;
+    for (std::size_t i = 1; i < gain.size(); ++i) {
+        if (!vinl && gain[i - 1] < 1 && gain[i] >= 1)
+            vinl = middle[i - 1] + (1 - gain[i - 1]) / (gain[i] - gain[i - 1]) * (middle[i] - middle[i - 1]);
+        if (gain[i - 1] >= 1 && gain[i] < 1)
+            vinh = middle[i - 1] + (gain[i - 1] - 1) / (gain[i - 1] - gain[i]) * (middle[i] - middle[i - 1]);
+    }
+    if (!vinl || !vinh || !(*vinh > *vinl))
+        throw Error("the receiver transfer has no pair of unity-gain points");
+    return {*vinl, *vinh};
+}
+
+spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
+{
+    spice::Job job;
+    job.name = job_name(pad, std::string("vt_") + load_name(load));
+    job.deck = spice::render(spice::deck_template("ibis_vt.sp"),
+                             {{"pad", pad.name},
+                              {"load", load_name(load)},
+                              {"iovdd", spice_number(supplies.iovdd)},
+                              {"vdd", spice_number(supplies.vdd)},
+                              {"t_rise", seconds(Timing::rise)},
+                              {"t_rise_end", seconds(Timing::rise + Timing::ramp)},
+                              {"t_fall", seconds(Timing::fall)},
+                              {"t_fall_end", seconds(Timing::fall + Timing::ramp)},
+                              {"t_stop", seconds(Timing::stop)},
+                              {"t_max_step", seconds(Timing::max_step)},
+                              {"enable", enable_source(pad, supplies)},
+                              {"pad_nodes", netlist::port_list(pad)},
+                              {"load_element", load_element(load)}},
+                             "ibis_vt.sp");
+    job.inputs = files.inputs();
+    job.outputs = {"vt.txt"};
+    return job;
+}
+
+VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
+{
+    if (load != Load::Vss && load != Load::Fixed)
+        throw Error(job_name(pad, "vt") + ": the V-t fixtures are the vss and fixed loads, not " + load_name(load));
+    spice::Waveform wave = spice::read_wrdata(result.output("vt.txt"));
+
+    VtRecord record;
+    record.load = load;
+    record.r_fixture = 50;
+    record.v_fixture = load == Load::Vss ? 0 : supplies.iovdd;
+    record.time = wave.time();
+    record.pad = wave.column("v(pad)");
+    if (record.time.empty() || record.time.back() < Timing::stop * (1 - 1e-9))
+        throw Error(result.job + ": the V-t record ends before " + seconds(Timing::stop) + " s");
+    return record;
+}
+
+double edge_start(measure::Edge edge)
+{
+    return edge == measure::Edge::Rise ? Timing::rise : Timing::fall;
+}
+
+double settle_time(const VtRecord& record, measure::Edge edge)
+{
+    double start = edge_start(edge);
+    double end = next_edge(edge);
+    double before = level_before(record, start);
+    double after = level_before(record, end);
+    double swing = std::abs(after - before);
+
+    // the last sample in the window outside the band around the final level
+    double last_out = start;
+    for (std::size_t i = 0; i < record.time.size(); ++i) {
+        double t = record.time[i];
+        if (t < start || t > end)
+            continue;
+        if (!measure::settled(after, record.pad[i], swing))
+            last_out = t;
+    }
+    if (last_out >= end - Timing::settle_window)
+        throw Error(std::string("the pad into the ") + load_name(record.load) + " load has not settled " +
+                    seconds(Timing::settle_window) + " s before the edge that follows its " + measure::edge_name(edge) +
+                    " edge");
+    return last_out - start;
+}
+
+double table_window(const std::vector<VtRecord>& records, measure::Edge edge)
+{
+    if (records.empty())
+        throw Error(std::string("no V-t record for the ") + measure::edge_name(edge) + " edge");
+    double longest = 0;
+    for (const VtRecord& record : records)
+        longest = std::max(longest, settle_time(record, edge));
+    if (!(longest > 0))
+        throw Error(std::string("the pad never leaves its level on the ") + measure::edge_name(edge) + " edge");
+    double window = std::ceil(1.5 * longest / 0.1e-9 - 1e-9) * 0.1e-9;
+    return std::min(window, next_edge(edge) - edge_start(edge));
+}
+
+std::vector<ibis::VtRow> vt_rows(const VtRecord& record, measure::Edge edge, double window)
+{
+    double start = edge_start(edge);
+    double step = window / (ibis::max_vt_rows - 1);
+    std::vector<ibis::VtRow> rows;
+    for (std::size_t i = 0; i < ibis::max_vt_rows; ++i) {
+        double time = std::round(i * step * 1e15) / 1e15;
+        rows.push_back({time, measure::value_at(record.time, record.pad, start + time)});
+    }
+    return rows;
+}
+
+ibis::Ramp ramp_of(const std::vector<ibis::VtRow>& rising, const std::vector<ibis::VtRow>& falling, double r_load)
+{
+    auto slew = [](const std::vector<ibis::VtRow>& rows, measure::Edge edge, double& dv, double& dt) {
+        double first = rows.front().voltage;
+        double last = rows.back().voltage;
+        double swing = last - first;
+        if ((edge == measure::Edge::Rise) != (swing > 0))
+            throw Error(std::string("the ") + measure::edge_name(edge) + " V-t table moves the wrong way");
+        double t20 = interpolate_time(rows, first + 0.2 * swing, edge);
+        double t80 = interpolate_time(rows, first + 0.8 * swing, edge);
+        dv = 0.6 * std::abs(swing);
+        dt = t80 - t20;
+    };
+    ibis::Ramp ramp;
+    slew(rising, measure::Edge::Rise, ramp.dv_rise, ramp.dt_rise);
+    slew(falling, measure::Edge::Fall, ramp.dv_fall, ramp.dt_fall);
+    ramp.r_load = r_load;
+    return ramp;
+}
+
+spice::Job direct_job(const netlist::Pad& pad, DriverState state, const DeckFiles& files, const Supplies& supplies)
+{
+    std::string point_template = spice::deck_template("ibis_direct_point.sp");
+    std::string points;
+    std::vector<double> voltages = judged_voltages(supplies.iovdd);
+    for (std::size_t i = 0; i < voltages.size(); ++i) {
+        points += spice::render(point_template, {{"voltage", spice_number(voltages[i])}, {"index", std::to_string(i)}},
+                                "ibis_direct_point.sp");
+    }
+
+    spice::Job job;
+    job.name = job_name(pad, std::string("direct_") + state_name(state));
+    job.deck = spice::render(spice::deck_template("ibis_direct.sp"),
+                             {{"pad", pad.name},
+                              {"state", state_name(state)},
+                              {"iovdd", spice_number(supplies.iovdd)},
+                              {"vdd", spice_number(supplies.vdd)},
+                              {"c2p", spice_number(c2p_level(state, supplies))},
+                              {"state_sources", state_sources(pad, state, supplies)},
+                              {"pad_nodes", netlist::port_list(pad)},
+                              {"points", points}},
+                             "ibis_direct.sp");
+    job.inputs = {{"header.spice", files.header}, {"netlist.sp", files.netlist}};
+    return job;
+}
+
+DirectRun read_direct(const netlist::Pad& pad, DriverState state, const spice::Result& result, const Supplies& supplies)
+{
+    const std::string job = job_name(pad, std::string("direct_") + state_name(state));
+    DirectRun run;
+    run.state = state;
+    run.voltage = judged_voltages(supplies.iovdd);
+    for (std::size_t i = 0; i < run.voltage.size(); ++i)
+        run.pad_current.push_back(-finite_value(result, "pad_current_" + std::to_string(i), job));
+    return run;
+}
+
+double error_pct(double table, double direct)
+{
+    if (!std::isfinite(table) || !std::isfinite(direct))
+        throw Error("a table check holds a current that is not a number");
+    if (direct == 0)
+        return table == 0 ? 0 : INFINITY;
+    return 100 * std::abs(table - direct) / std::abs(direct);
+}
+
+double worst_error_pct(const std::vector<TableCheck>& checks)
+{
+    if (checks.empty())
+        throw Error("no table check to judge");
+    double worst = 0;
+    for (const TableCheck& check : checks) {
+        if (std::isnan(check.error_pct))
+            throw Error("a table check at " + spice_number(check.pad_voltage) + " V has no error figure");
+        worst = std::max(worst, check.error_pct);
+    }
+    return worst;
+}
+
+namespace {
+
+std::vector<TableCheck> check_table(const std::vector<ibis::IvRow>& table, const DirectRun& on, const DirectRun& off,
+                                    bool from_power, double iovdd)
+{
+    if (on.voltage != off.voltage || on.pad_current.size() != on.voltage.size() ||
+        off.pad_current.size() != off.voltage.size())
+        throw Error("the direct DC runs of the two driver states do not share their pad voltages");
+    std::vector<TableCheck> checks;
+    for (std::size_t i = 0; i < on.voltage.size(); ++i) {
+        TableCheck check;
+        check.pad_voltage = on.voltage[i];
+        check.table_voltage = from_power ? iovdd - on.voltage[i] : on.voltage[i];
+        check.table = ibis::current_at(table, check.table_voltage);
+        check.direct = on.pad_current[i] - off.pad_current[i];
+        check.error_pct = error_pct(check.table, check.direct);
+        checks.push_back(check);
+    }
+    return checks;
+}
+
+}
+
+std::vector<TableCheck> check_pulldown(const std::vector<ibis::IvRow>& table, const DirectRun& low, const DirectRun& off)
+{
+    return check_table(table, low, off, false, 0);
+}
+
+std::vector<TableCheck> check_pullup(const std::vector<ibis::IvRow>& table, const DirectRun& high, const DirectRun& off,
+                                     double iovdd)
+{
+    return check_table(table, high, off, true, iovdd);
+}
+
+std::string model_file_name(const std::string& pad)
+{
+    return lower(pad) + ".ibs";
+}
+
+std::string model_type(netlist::Role role)
+{
+    switch (role) {
+    case netlist::Role::Output: return "Output";
+    case netlist::Role::ThreeState: return "3-state";
+    case netlist::Role::InOut: return "I/O";
+    }
+    return "";
+}
+
+ibis::File ibis_file(const netlist::Pad& pad, const Supplies& supplies, const StateRun& low, const StateRun& high,
+                     const StateRun& off, const std::vector<VtRecord>& records)
+{
+    ibis::File file;
+    file.file_name = model_file_name(pad.name);
+    file.file_rev = "1.0";
+    file.date = "";
+    file.source = "delaydroop, from ngspice runs of the kit netlist at the typical corner";
+    file.notes = {"Typical corner only: mos_tt, res_typ, cap_typ, dio_tt, 25 C, VDDQ " + spice_number(supplies.iovdd) +
+                      " V, core supply " + spice_number(supplies.vdd) + " V.",
+                  "The min and max columns are not characterised and are given as NA.",
+                  "No package parasitics: the benches have none."};
+    file.component = pad.name;
+    file.manufacturer = "IHP sg13g2_io (ihp-sg13g2)";
+    file.pin = "pad";
+    file.signal = "pad";
+
+    ibis::Model& model = file.model;
+    model.name = pad.name;
+    model.model_type = model_type(pad.role);
+    model.c_comp = c_comp_of(low, high, off);
+    model.voltage_range = supplies.iovdd;
+    if (pad.has_receiver) {
+        ReceiverThresholds thresholds = receiver_thresholds(off.receiver_pad, off.receiver_p2c, supplies.vdd);
+        model.vinl = thresholds.vinl;
+        model.vinh = thresholds.vinh;
+    }
+
+    model.pulldown = pulldown_rows(low, off);
+    model.pullup = pullup_rows(high, off, supplies.iovdd);
+    model.gnd_clamp = gnd_clamp_rows(off);
+    model.power_clamp = power_clamp_rows(off, supplies.iovdd);
+
+    double window_rise = table_window(records, measure::Edge::Rise);
+    double window_fall = table_window(records, measure::Edge::Fall);
+    for (const VtRecord& record : records) {
+        model.rising.push_back({record.r_fixture, record.v_fixture, vt_rows(record, measure::Edge::Rise, window_rise)});
+        model.falling.push_back({record.r_fixture, record.v_fixture, vt_rows(record, measure::Edge::Fall, window_fall)});
+    }
+    for (std::size_t i = 0; i < records.size(); ++i) {
+        if (records[i].load == Load::Vss)
+            model.ramp = ramp_of(model.rising[i].rows, model.falling[i].rows, records[i].r_fixture);
+    }
+    return file;
+}
+
+std::vector<IbisResult> run_ibis(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+                                 const std::string& build_dir)
+{
+    constexpr Load fixtures[] = {Load::Vss, Load::Fixed};
+    std::vector<const netlist::Pad*> chosen;
+    std::vector<spice::Job> jobs;
+    for (const std::string& name : pads) {
+        const netlist::Pad& pad = netlist::find_pad(kit.pads, name);
+        chosen.push_back(&pad);
+        DeckFiles files = deck_files(pad.name, build_dir);
+        for (DriverState state : driver_states)
+            jobs.push_back(dc_job(pad, state, files, kit.supplies));
+        for (Load load : fixtures)
+            jobs.push_back(vt_job(pad, load, files, kit.supplies));
+        for (DriverState state : driver_states)
+            jobs.push_back(direct_job(pad, state, files, kit.supplies));
+    }
+
+    std::vector<spice::Result> outcomes = runner.run_every(jobs);
+    std::vector<IbisResult> results;
+    fs::create_directories(build_dir + "/models");
+    std::size_t next = 0;
+    for (const netlist::Pad* pad : chosen) {
+        IbisResult result;
+        result.pad = pad->name;
+        result.low = read_dc(*pad, DriverState::Low, outcomes[next++], kit.supplies);
+        result.high = read_dc(*pad, DriverState::High, outcomes[next++], kit.supplies);
+        result.off = read_dc(*pad, DriverState::Off, outcomes[next++], kit.supplies);
+        std::vector<VtRecord> records;
+        for (Load load : fixtures)
+            records.push_back(read_vt(*pad, load, outcomes[next++], kit.supplies));
+        DirectRun direct_low = read_direct(*pad, DriverState::Low, outcomes[next++], kit.supplies);
+        DirectRun direct_high = read_direct(*pad, DriverState::High, outcomes[next++], kit.supplies);
+        DirectRun direct_off = read_direct(*pad, DriverState::Off, outcomes[next++], kit.supplies);
+
+        ibis::File file = ibis_file(*pad, kit.supplies, result.low, result.high, result.off, records);
+        result.path = build_dir + "/models/" + file.file_name;
+        ibis::write_ibis_file(file, result.path);
+
+        // the tables are judged as a reader of the file gets them
+        result.file = ibis::parse_ibis_file(result.path);
+        if (ibis::write_ibis(result.file) != read_file(result.path))
+            throw Error(result.path + ": the model written again from its parse differs from the file");
+        result.window_rise = result.file.model.rising.front().rows.back().time;
+        result.window_fall = result.file.model.falling.front().rows.back().time;
+
+        result.pulldown_checks = check_pulldown(result.file.model.pulldown, direct_low, direct_off);
+        result.pullup_checks = check_pullup(result.file.model.pullup, direct_high, direct_off, kit.supplies.iovdd);
+        result.ibis_pulldown_pct = worst_error_pct(result.pulldown_checks);
+        result.ibis_pullup_pct = worst_error_pct(result.pullup_checks);
+        results.push_back(result);
+    }
+    return results;
+}
+
+void print_ibis_figures(std::ostream& out, const IbisResult& result)
+{
+    const ibis::Model& model = result.file.model;
+    out << "ibis_pulldown_pct = " << figure_number(result.ibis_pulldown_pct) << "\n";
+    out << "ibis_pullup_pct = " << figure_number(result.ibis_pullup_pct) << "\n";
+    out << "c_comp_pf = " << figure_number(model.c_comp * 1e12) << "\n";
+    out << "ramp_rise_ps = " << figure_number(model.ramp.dt_rise * 1e12) << "\n";
+    out << "ramp_fall_ps = " << figure_number(model.ramp.dt_fall * 1e12) << "\n";
+    out << "vt_window_rise_ns = " << figure_number(result.window_rise * 1e9) << "\n";
+    out << "vt_window_fall_ns = " << figure_number(result.window_fall * 1e9) << "\n";
+    if (model.vinl && model.vinh) {
+        out << "vinl = " << figure_number(*model.vinl) << "\n";
+        out << "vinh = " << figure_number(*model.vinh) << "\n";
+    }
+}
+
+std::string ibis_report(const std::vector<IbisResult>& results)
+{
+    std::ostringstream text;
+    text << "## IBIS models\n\n"
+         << "Each model is extracted at the typical corner and written to `build/models/`. C_comp is the mean of the "
+            "pad's capacitance with the driver low (pad at 0 V), high (pad at VDDQ) and off (pad at VDDQ/2), each from "
+            "the imaginary part of the pad admittance at "
+         << fixed(admittance_frequency / 1e6, 0)
+         << " MHz. [Ramp] is the 20 % to 80 % slew into the `vss` load. The V-t tables start at the stimulus edge and "
+            "hold 1000 rows over their window.\n\n"
+         << "| pad | model type | C_comp (pF) | low (pF) | high (pF) | off (pF) | ramp rise (ps) | ramp fall (ps) | "
+            "window rise (ns) | window fall (ns) | Vinl (V) | Vinh (V) |\n"
+         << "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n";
+    for (const IbisResult& result : results) {
+        const ibis::Model& model = result.file.model;
+        text << "| " << result.pad << " | " << model.model_type << " | " << fixed(model.c_comp * 1e12, 3) << " | "
+             << fixed(result.low.capacitance * 1e12, 3) << " | " << fixed(result.high.capacitance * 1e12, 3) << " | "
+             << fixed(result.off.capacitance * 1e12, 3) << " | " << fixed(model.ramp.dt_rise * 1e12, 1) << " | "
+             << fixed(model.ramp.dt_fall * 1e12, 1) << " | " << fixed(result.window_rise * 1e9, 1) << " | "
+             << fixed(result.window_fall * 1e9, 1) << " | " << (model.vinl ? fixed(*model.vinl, 3) : "n/a") << " | "
+             << (model.vinh ? fixed(*model.vinh, 3) : "n/a") << " |\n";
+    }
+
+    text << "\nThe written [Pulldown] and [Pullup] tables, read back from the file and interpolated linearly, are "
+            "judged against direct DC runs of the pad at 25 %, 50 % and 75 % of VDDQ (driver on less driver off). "
+            "The limit is 1 %.\n\n"
+         << "| pad | table | pad voltage (V) | table (mA) | direct (mA) | error (%) |\n"
+         << "|---|---|---:|---:|---:|---:|\n";
+    for (const IbisResult& result : results) {
+        for (const auto& [name, checks] : {std::pair{"[Pulldown]", &result.pulldown_checks},
+                                           std::pair{"[Pullup]", &result.pullup_checks}}) {
+            for (const TableCheck& check : *checks) {
+                text << "| " << result.pad << " | " << name << " | " << fixed(check.pad_voltage, 3) << " | "
+                     << fixed(check.table * 1e3, 4) << " | " << fixed(check.direct * 1e3, 4) << " | "
+                     << fixed(check.error_pct, 4) << " |\n";
+            }
+        }
+    }
+    return text.str();
+}
+
+}

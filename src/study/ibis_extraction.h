@@ -1,0 +1,175 @@
+#pragma once
+
+#include "ibis/model.h"
+#include "measure/crossing.h"
+#include "netlist/kit_netlist.h"
+#include "spice/runner.h"
+#include "study/corner.h"
+#include "study/jobs.h"
+#include "study/sweep.h"
+
+#include <optional>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace dd::study {
+
+enum class DriverState { Low, High, Off };
+constexpr DriverState driver_states[] = {DriverState::Low, DriverState::High, DriverState::Off};
+const char* state_name(DriverState state);
+
+// the I-V sweep: -VDDQ to 2 VDDQ in equal steps, one row a step
+constexpr int iv_rows = 100;
+std::vector<double> iv_voltages(double iovdd);
+
+// the pad voltages at which the written tables are judged against direct DC runs
+std::vector<double> judged_voltages(double iovdd);
+
+constexpr double admittance_frequency = 1e6;
+constexpr double receiver_step = 0.01;
+
+// the pad's admittance is taken at its unloaded level: 0 V low, VDDQ high, VDDQ/2 off
+double admittance_bias(DriverState state, double iovdd);
+
+// F from the imaginary part of the admittance in S
+double capacitance_of(double admittance_imag, double frequency);
+
+// one driver state's DC run; currents in A, positive into the pad (the IBIS sense)
+struct StateRun {
+    DriverState state = DriverState::Low;
+    std::vector<double> voltage;        // pad voltage, iv_voltages
+    std::vector<double> pad_current;
+    std::vector<double> gnd_current;    // the part that leaves by iovss
+    double bias = 0;
+    double admittance_real = 0;         // S
+    double admittance_imag = 0;
+    double capacitance = 0;             // F
+    std::vector<double> receiver_pad;   // off state of a pad with a receiver: pad voltage
+    std::vector<double> receiver_p2c;   // and p2c
+};
+
+// the sources that set the driver state: c2p, and c2p_en where the pad has one. An output pad is
+// turned off by holding its gate nets at their off levels, reached by their flattened names
+std::string state_sources(const netlist::Pad& pad, DriverState state, const Supplies& supplies);
+double c2p_level(DriverState state, const Supplies& supplies);
+
+spice::Job dc_job(const netlist::Pad& pad, DriverState state, const DeckFiles& files, const Supplies& supplies);
+
+// fails naming the job on a missing or garbled file, a row count other than iv_rows or a sweep
+// voltage more than 1 uV from its row
+StateRun read_dc(const netlist::Pad& pad, DriverState state, const spice::Result& result, const Supplies& supplies);
+
+// [Pulldown] and [Pullup] are the driver's currents less the driver-off current, and [Pullup] and
+// [POWER Clamp] are tabulated against VDDQ minus the pad voltage (IBIS Version 5.1, section 6,
+// Model Information, the [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] keywords). The
+// driver-off current is split by the pad's iovss current: what leaves by iovss is the ground
+// clamp, the rest the power clamp, so the two clamps add up to it at every voltage
+std::vector<ibis::IvRow> pulldown_rows(const StateRun& low, const StateRun& off);
+std::vector<ibis::IvRow> pullup_rows(const StateRun& high, const StateRun& off, double iovdd);
+std::vector<ibis::IvRow> gnd_clamp_rows(const StateRun& off);
+std::vector<ibis::IvRow> power_clamp_rows(const StateRun& off, double iovdd);
+
+// the mean of the three states' capacitances
+double c_comp_of(const StateRun& low, const StateRun& high, const StateRun& off);
+
+// the unity-gain points of p2c against the pad voltage, the customary definition of the input
+// low and high levels. Throws when the transfer never reaches a gain of 1 or does not cross the
+// core supply's midpoint
+struct ReceiverThresholds {
+    double vinl = 0;
+    double vinh = 0;
+};
+ReceiverThresholds receiver_thresholds(const std::vector<double>& pad, const std::vector<double>& p2c, double vdd);
+
+// one V-t fixture run at nominal supply
+struct VtRecord {
+    Load load = Load::Vss;
+    double r_fixture = 50;
+    double v_fixture = 0;
+    std::vector<double> time;
+    std::vector<double> pad;
+};
+
+spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies);
+VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies);
+
+// time of the stimulus edge, where the V-t table starts
+double edge_start(measure::Edge edge);
+
+// time from the edge's start until the pad last moved out of the settle band of its level before
+// the next edge; throws when the pad has not settled before the next edge
+double settle_time(const VtRecord& record, measure::Edge edge);
+
+// the table window of an edge: 1.5 times the later settle time of its fixtures, rounded up to
+// 0.1 ns and no longer than the time to the next edge
+double table_window(const std::vector<VtRecord>& records, measure::Edge edge);
+
+// max_vt_rows equally spaced rows over the window, from the stimulus edge, interpolated linearly
+// between the simulator's samples; times are from the edge's start
+std::vector<ibis::VtRow> vt_rows(const VtRecord& record, measure::Edge edge, double window);
+
+// dV and dt of the 20 % to 80 % part of each table's swing, first rows to last
+ibis::Ramp ramp_of(const std::vector<ibis::VtRow>& rising, const std::vector<ibis::VtRow>& falling, double r_load);
+
+// direct DC runs at the judged voltages; currents into the pad
+struct DirectRun {
+    DriverState state = DriverState::Low;
+    std::vector<double> voltage;
+    std::vector<double> pad_current;
+};
+
+spice::Job direct_job(const netlist::Pad& pad, DriverState state, const DeckFiles& files, const Supplies& supplies);
+DirectRun read_direct(const netlist::Pad& pad, DriverState state, const spice::Result& result, const Supplies& supplies);
+
+// one judged voltage: the written table there against the direct runs
+struct TableCheck {
+    double pad_voltage = 0;
+    double table_voltage = 0;   // the pad voltage, or VDDQ minus it for [Pullup]
+    double table = 0;           // A
+    double direct = 0;          // A, driver on less driver off
+    double error_pct = 0;       // |table - direct| / |direct|
+};
+
+// percentage error of a table value; infinite when the direct value is zero and the table is not
+double error_pct(double table, double direct);
+
+// the worst error of the checks; throws when there is none
+double worst_error_pct(const std::vector<TableCheck>& checks);
+
+std::vector<TableCheck> check_pulldown(const std::vector<ibis::IvRow>& table, const DirectRun& low, const DirectRun& off);
+std::vector<TableCheck> check_pullup(const std::vector<ibis::IvRow>& table, const DirectRun& high, const DirectRun& off,
+                                     double iovdd);
+
+struct IbisResult {
+    std::string pad;
+    std::string path;               // the written file
+    ibis::File file;                // as read back from it
+    StateRun low;
+    StateRun high;
+    StateRun off;
+    std::vector<TableCheck> pulldown_checks;
+    std::vector<TableCheck> pullup_checks;
+    double ibis_pulldown_pct = 0;
+    double ibis_pullup_pct = 0;
+    double window_rise = 0;
+    double window_fall = 0;
+};
+
+// lower case, as [File Name] must be
+std::string model_file_name(const std::string& pad);
+std::string model_type(netlist::Role role);
+
+// the model of one pad from its runs
+ibis::File ibis_file(const netlist::Pad& pad, const Supplies& supplies, const StateRun& low, const StateRun& high,
+                     const StateRun& off, const std::vector<VtRecord>& records);
+
+// extracts, writes build/models/<pad>.ibs, reads it back (the bytes written again must equal the
+// file) and judges its tables against direct DC runs; throws listing every failed run
+std::vector<IbisResult> run_ibis(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+                                 const std::string& build_dir);
+
+void print_ibis_figures(std::ostream& out, const IbisResult& result);
+std::string ibis_report(const std::vector<IbisResult>& results);
+
+}
