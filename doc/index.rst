@@ -121,7 +121,7 @@ The receiver's thresholds are the input levels at which the transfer from ``pad`
 
 ``decks/ibis_vt.sp`` runs the pad into the ``vss`` and ``fixed`` loads with the stimulus of the sweeps and the antenna diode file, as every transient does. Each waveform table starts at the start of the ``c2p`` ramp (1 ns for the rise, 16 ns for the fall), so it holds the pad's delay. Its window is 1.5 times the later of the two loads' settle times, rounded up to 0.1 ns, where the pad has settled once it stays within 1 mV or 0.5 % of the swing of its final level. The window holds 1000 equally spaced rows, interpolated linearly between the simulator's samples, the most that the IBIS specification allows.
 
-Numbers are written with six significant digits and an IBIS scaling factor (``12.3456m``). The parser reads the IBIS number syntax and turns each number into one decimal before converting it, so each parsed value equals the written decimal, and writing a parsed file gives the same bytes. ``run`` and the ``ibis`` bench read each model back after writing it and fail when the bytes differ. ``delaydroop ibis check FILE`` reports the first error of a file, and ``delaydroop ibis tables FILE`` prints every value, one a line. A test reads each written model of the two CI pads with the PyPI package eda-ibis-parser, pinned in ``requirements.txt``, and compares its values with the tool's.
+Numbers are written with six significant digits and an IBIS scaling factor (``12.3456m``). The parser reads the IBIS number syntax and turns each number into one decimal before converting it, so each parsed value equals the written decimal, and writing a parsed file gives the same bytes. ``run`` and the ``ibis`` bench read each model back after writing it and fail when the bytes differ. ``delaydroop ibis check FILE`` reports the first error of a file, and ``delaydroop ibis tables FILE`` prints every value, one a line. A test reads each written model of the two CI pads with the PyPI package eda-ibis-parser, pinned in ``requirements.txt``, and compares its values with the tool's within 1e-12, because the package applies a scaling factor by multiplication. The package takes ``k`` and ``T`` for units and drops them, so a value of 1000 or more would show as a difference. No written model holds one.
 
 The ``ibis`` bench judges the written tables, read back from the file, against direct DC runs of the pad at 25 %, 50 % and 75 % of VDDQ (``decks/ibis_direct.sp``, one operating point a voltage in each driver state). ``[Pulldown]`` is read at the pad voltage and ``[Pullup]`` at VDDQ minus it, linearly between rows, and each is compared with the driver-on current less the driver-off current at that voltage.
 

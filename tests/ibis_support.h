@@ -4,9 +4,21 @@
 
 #include <cmath>
 #include <cstddef>
+#include <cstdint>
+#include <cstring>
 #include <string>
 
 namespace dd::test {
+
+// equal to the last bit, so that 0.0 and -0.0 differ
+inline bool same_bits(double a, double b)
+{
+    std::uint64_t x;
+    std::uint64_t y;
+    std::memcpy(&x, &a, sizeof x);
+    std::memcpy(&y, &b, sizeof y);
+    return x == y;
+}
 
 // An I/O model with iv_rows rows in each I-V table and waves rising and falling waveforms of
 // vt_rows rows each. The values are smooth curves sampled at uneven doubles, so that almost every

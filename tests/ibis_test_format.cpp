@@ -20,6 +20,7 @@
 
 using namespace dd;
 using namespace dd::ibis;
+using dd::test::same_bits;
 
 namespace {
 
@@ -121,15 +122,6 @@ void expect_refused(const std::string& text, int line, const std::string& part)
     EXPECT_NE(outcome.message.find(part), std::string::npos) << outcome.message;
     EXPECT_EQ(outcome.message.rfind("pad_small.ibs:" + std::to_string(outcome.line) + ": ", 0), 0u)
         << outcome.message;
-}
-
-bool same_bits(double a, double b)
-{
-    std::uint64_t x;
-    std::uint64_t y;
-    std::memcpy(&x, &a, sizeof x);
-    std::memcpy(&y, &b, sizeof y);
-    return x == y;
 }
 
 // the double a reader must get for a written value: strtod of the decimal written

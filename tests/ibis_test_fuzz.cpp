@@ -1,5 +1,6 @@
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 #include "ibis/format.h"
 #include "ibis_support.h"
 #include "support.h"
@@ -19,20 +20,6 @@ namespace {
 
 constexpr unsigned fuzz_seed = 20261220;
 constexpr int fuzz_count = 2000;
-
-std::vector<std::string> split_lines(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::size_t start = 0;
-    while (start < text.size()) {
-        std::size_t end = text.find('\n', start);
-        if (end == std::string::npos)
-            end = text.size();
-        lines.push_back(text.substr(start, end - start));
-        start = end + 1;
-    }
-    return lines;
-}
 
 std::string join_lines(const std::vector<std::string>& lines)
 {

@@ -14,22 +14,13 @@
 
 using dd::ibis::ibis_number;
 using dd::ibis::parse_ibis_number;
+using dd::test::same_bits;
 
 namespace {
 
 double strtod_of(const std::string& text)
 {
     return std::strtod(text.c_str(), nullptr);
-}
-
-// equal to the last bit, so that 0.0 and -0.0 differ
-bool same_bits(double a, double b)
-{
-    std::uint64_t x;
-    std::uint64_t y;
-    std::memcpy(&x, &a, sizeof x);
-    std::memcpy(&y, &b, sizeof y);
-    return x == y;
 }
 
 }

@@ -17,27 +17,6 @@ using namespace dd::study;
 
 namespace {
 
-netlist::Pad out4ma()
-{
-    netlist::Pad pad;
-    pad.name = "sg13g2_IOPadOut4mA";
-    pad.role = netlist::Role::Output;
-    pad.rated_ma = 4;
-    pad.ports = {"vss", "vdd", "iovss", "iovdd", "c2p", "pad"};
-    return pad;
-}
-
-netlist::Pad inout30ma()
-{
-    netlist::Pad pad;
-    pad.name = "sg13g2_IOPadInOut30mA";
-    pad.role = netlist::Role::InOut;
-    pad.rated_ma = 30;
-    pad.ports = {"vss", "vdd", "iovss", "iovdd", "p2c", "c2p", "c2p_en", "pad"};
-    pad.has_receiver = true;
-    return pad;
-}
-
 // a run result as the runner makes it from a log
 spice::Result result_of_log(const std::string& text)
 {
@@ -98,7 +77,7 @@ DriveResult drive_of(const std::string& pad, double rated, double sink, double s
 
 TEST(DriveRead, CleanLog)
 {
-    DriveResult drive = read_drive(out4ma(), result_of_case("clean.log"));
+    DriveResult drive = read_drive(test::out4ma_pad(), result_of_case("clean.log"));
     EXPECT_EQ(drive.pad, "sg13g2_IOPadOut4mA");
     EXPECT_DOUBLE_EQ(drive.rated_ma, 4);
     EXPECT_NEAR(drive.sink_ma, 4.00218, 1e-12);
@@ -110,20 +89,20 @@ TEST(DriveRead, CleanLog)
 
 TEST(DriveRead, MissingCurrentFails)
 {
-    std::string message = test::error_of([] { read_drive(out4ma(), result_of_case("no_low.log")); });
+    std::string message = test::error_of([] { read_drive(test::out4ma_pad(), result_of_case("no_low.log")); });
     EXPECT_NE(message.find("sg13g2_IOPadOut4mA.drive"), std::string::npos) << message;
     EXPECT_NE(message.find("i_vpad_low"), std::string::npos) << message;
 }
 
 TEST(DriveRead, GarbledCurrentFails)
 {
-    std::string message = test::error_of([] { read_drive(out4ma(), result_of_case("garbled_high.log")); });
+    std::string message = test::error_of([] { read_drive(test::out4ma_pad(), result_of_case("garbled_high.log")); });
     EXPECT_NE(message.find("3.99.6011e-03"), std::string::npos) << message;
 }
 
 TEST(DriveRead, NanInLogFails)
 {
-    EXPECT_NE(test::error_of([] { read_drive(out4ma(), result_of_case("nan_low.log")); }), "no error");
+    EXPECT_NE(test::error_of([] { read_drive(test::out4ma_pad(), result_of_case("nan_low.log")); }), "no error");
 }
 
 TEST(DriveRead, NonFiniteCurrentFails)
@@ -131,14 +110,14 @@ TEST(DriveRead, NonFiniteCurrentFails)
     for (double bad : {std::numeric_limits<double>::quiet_NaN(), std::numeric_limits<double>::infinity()}) {
         spice::Result result = result_of_currents(-4e-3, 4e-3);
         result.measures[1].value = bad;
-        std::string message = test::error_of([&] { read_drive(out4ma(), result); });
+        std::string message = test::error_of([&] { read_drive(test::out4ma_pad(), result); });
         EXPECT_NE(message.find("sg13g2_IOPadOut4mA.drive: i_vpad_high is not a finite number"), std::string::npos) << message;
     }
 }
 
 TEST(DriveRead, PadWithoutRatingFails)
 {
-    netlist::Pad pad = out4ma();
+    netlist::Pad pad = test::out4ma_pad();
     pad.rated_ma = 0;
     EXPECT_NE(test::error_of([&] { read_drive(pad, result_of_case("clean.log")); }), "no error");
 }
@@ -155,10 +134,10 @@ TEST(DriveSense, SinkIsCurrentIntoThePad)
 
 TEST(DriveSense, StatesKeptApartInBothOrders)
 {
-    DriveResult first = read_drive(out4ma(), result_of_currents(-5e-3, 3e-3));
+    DriveResult first = read_drive(test::out4ma_pad(), result_of_currents(-5e-3, 3e-3));
     EXPECT_DOUBLE_EQ(first.sink_ma, 5);
     EXPECT_DOUBLE_EQ(first.source_ma, 3);
-    DriveResult second = read_drive(out4ma(), result_of_currents(-3e-3, 5e-3));
+    DriveResult second = read_drive(test::out4ma_pad(), result_of_currents(-3e-3, 5e-3));
     EXPECT_DOUBLE_EQ(second.sink_ma, 3);
     EXPECT_DOUBLE_EQ(second.source_ma, 5);
 }
@@ -167,7 +146,7 @@ TEST(DriveSense, StatesKeptApartInBothOrders)
 
 TEST(DriveSense, ReversedCurrentIsAFigure)
 {
-    DriveResult drive = read_drive(out4ma(), result_of_currents(1e-3, -2e-3));
+    DriveResult drive = read_drive(test::out4ma_pad(), result_of_currents(1e-3, -2e-3));
     EXPECT_DOUBLE_EQ(drive.sink_ma, -1);
     EXPECT_DOUBLE_EQ(drive.source_ma, -2);
     EXPECT_DOUBLE_EQ(drive.sink_error_pct, -125);
@@ -177,7 +156,7 @@ TEST(DriveSense, ReversedCurrentIsAFigure)
 
 TEST(DriveFigures, EachNameOnceAndParseable)
 {
-    DriveResult drive = read_drive(out4ma(), result_of_case("clean.log"));
+    DriveResult drive = read_drive(test::out4ma_pad(), result_of_case("clean.log"));
     std::ostringstream out;
     print_drive_figures(out, drive);
     std::map<std::string, std::vector<double>> figures = printed_figures(out.str());
@@ -192,10 +171,10 @@ TEST(DriveFigures, EachNameOnceAndParseable)
 
 TEST(DriveFigures, ErrorJustPastTenPercent)
 {
-    DriveResult inside = read_drive(out4ma(), result_of_currents(-4.399e-3, 3.601e-3));
+    DriveResult inside = read_drive(test::out4ma_pad(), result_of_currents(-4.399e-3, 3.601e-3));
     EXPECT_LT(inside.sink_error_pct, 10);
     EXPECT_GT(inside.source_error_pct, -10);
-    DriveResult past = read_drive(out4ma(), result_of_currents(-4.401e-3, 3.599e-3));
+    DriveResult past = read_drive(test::out4ma_pad(), result_of_currents(-4.401e-3, 3.599e-3));
     EXPECT_GT(past.sink_error_pct, 10);
     EXPECT_LT(past.source_error_pct, -10);
     EXPECT_NEAR(past.sink_error_pct, 10.025, 1e-9);
@@ -220,7 +199,7 @@ TEST(DriveDeck, OutputPad)
     files.netlist = "* netlist\n";
     files.antenna = "* antenna\n";
     Supplies supplies{1.2, 3.3, 25, ""};
-    spice::Job job = drive_job(out4ma(), files, supplies);
+    spice::Job job = drive_job(test::out4ma_pad(), files, supplies);
     EXPECT_EQ(job.name, "sg13g2_IOPadOut4mA.drive");
     EXPECT_EQ(job.deck.rfind("* drive strength of sg13g2_IOPadOut4mA", 0), 0u) << job.deck;
     EXPECT_NE(job.deck.find("x1 vss vdd iovss iovdd c2p pad sg13g2_IOPadOut4mA\n"), std::string::npos) << job.deck;
@@ -239,7 +218,7 @@ TEST(DriveDeck, BidirectionalPad)
 {
     DeckFiles files;
     Supplies supplies{1.2, 3.3, 25, ""};
-    spice::Job job = drive_job(inout30ma(), files, supplies);
+    spice::Job job = drive_job(test::inout30ma_pad(), files, supplies);
     EXPECT_NE(job.deck.find("vc2p_en c2p_en vss 1.2\n"), std::string::npos) << job.deck;
     EXPECT_NE(job.deck.find("x1 vss vdd iovss iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut30mA\n"), std::string::npos) << job.deck;
     EXPECT_EQ(job.deck.find("vp2c"), std::string::npos) << job.deck;

@@ -160,33 +160,6 @@ TableCheck check_with(double error)
     return check;
 }
 
-// pads
-
-netlist::Pad inout30ma()
-{
-    netlist::Pad pad;
-    pad.name = "sg13g2_IOPadInOut30mA";
-    pad.role = netlist::Role::InOut;
-    pad.rated_ma = 30;
-    pad.ports = {"vss", "vdd", "iovss", "iovdd", "p2c", "c2p", "c2p_en", "pad"};
-    pad.ngate = "net3";
-    pad.pgate = "net4";
-    pad.has_receiver = true;
-    return pad;
-}
-
-netlist::Pad out4ma()
-{
-    netlist::Pad pad;
-    pad.name = "sg13g2_IOPadOut4mA";
-    pad.role = netlist::Role::Output;
-    pad.rated_ma = 4;
-    pad.ports = {"vss", "vdd", "iovss", "iovdd", "c2p", "pad"};
-    pad.ngate = "net5";
-    pad.pgate = "net12";
-    return pad;
-}
-
 Supplies nominal_supplies()
 {
     Supplies supplies;
@@ -680,7 +653,7 @@ TEST(IbisNames, ModelTypeOfRole)
 
 TEST(IbisStateSources, EnableOfPadWithC2pEn)
 {
-    netlist::Pad pad = inout30ma();
+    netlist::Pad pad = test::inout30ma_pad();
     Supplies supplies = nominal_supplies();
     const std::pair<DriverState, double> cases[] = {
         {DriverState::Off, 0}, {DriverState::Low, 1.2}, {DriverState::High, 1.2}};
@@ -695,7 +668,7 @@ TEST(IbisStateSources, EnableOfPadWithC2pEn)
 
 TEST(IbisStateSources, GateHoldsOfOutputPad)
 {
-    netlist::Pad pad = out4ma();
+    netlist::Pad pad = test::out4ma_pad();
     Supplies supplies = nominal_supplies();
     std::vector<std::vector<std::string>> lines = source_lines(state_sources(pad, DriverState::Off, supplies));
     ASSERT_EQ(lines.size(), 2u);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "common/error.h"
+#include "netlist/kit_netlist.h"
 #include "spice/runner.h"
 
 #include <string>
@@ -17,6 +18,33 @@ std::string error_of(Call call)
         return error.what();
     }
     return "no error";
+}
+
+// hand-made pads as find_pads gives them, with gate nets whose names differ from the kit's, so
+// that a bench taking them from the pad can be told from one that names ngate and pgate itself
+inline netlist::Pad out4ma_pad()
+{
+    netlist::Pad pad;
+    pad.name = "sg13g2_IOPadOut4mA";
+    pad.role = netlist::Role::Output;
+    pad.rated_ma = 4;
+    pad.ports = {"vss", "vdd", "iovss", "iovdd", "c2p", "pad"};
+    pad.ngate = "net5";
+    pad.pgate = "net12";
+    return pad;
+}
+
+inline netlist::Pad inout30ma_pad()
+{
+    netlist::Pad pad;
+    pad.name = "sg13g2_IOPadInOut30mA";
+    pad.role = netlist::Role::InOut;
+    pad.rated_ma = 30;
+    pad.ports = {"vss", "vdd", "iovss", "iovdd", "p2c", "c2p", "c2p_en", "pad"};
+    pad.ngate = "net3";
+    pad.pgate = "net4";
+    pad.has_receiver = true;
+    return pad;
 }
 
 // <project root>/tests/cases/<name>

@@ -28,6 +28,21 @@ inline std::vector<std::string> split_words(const std::string& line)
     return words;
 }
 
+// the lines of a text without their line ends; a last line without one counts
+inline std::vector<std::string> split_lines(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::size_t start = 0;
+    while (start < text.size()) {
+        std::size_t end = text.find('\n', start);
+        if (end == std::string::npos)
+            end = text.size();
+        lines.push_back(text.substr(start, end - start));
+        start = end + 1;
+    }
+    return lines;
+}
+
 // a number as decks take it, to twelve digits
 inline std::string spice_number(double value)
 {

@@ -165,6 +165,16 @@ bool Result::has(const std::string& name) const
     return std::any_of(measures.begin(), measures.end(), [&](const Measure& m) { return m.name == name; });
 }
 
+double Result::finite(const std::string& name) const
+{
+    if (!has(name))
+        throw Error(job + ": the run printed no " + name);
+    double number = value(name);
+    if (!std::isfinite(number))
+        throw Error(job + ": " + name + " is not a finite number");
+    return number;
+}
+
 double Result::value(const std::string& name) const
 {
     for (const Measure& measure : measures) {

@@ -33,6 +33,7 @@ struct Result {
     std::string output(const std::string& file) const { return folder + "/" + file; }
     bool has(const std::string& name) const;
     double value(const std::string& name) const;  // throws dd::Error naming the job when absent
+    double finite(const std::string& name) const; // also throws when the value is not finite
 };
 
 struct Outcome {

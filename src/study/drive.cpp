@@ -16,16 +16,6 @@ std::string job_name(const netlist::Pad& pad)
     return pad.name + ".drive";
 }
 
-double current(const spice::Result& result, const std::string& name, const std::string& job)
-{
-    if (!result.has(name))
-        throw Error(job + ": the run printed no " + name);
-    double value = result.value(name);
-    if (!std::isfinite(value))
-        throw Error(job + ": " + name + " is not a finite number");
-    return value;
-}
-
 double error_pct(double value, double rated)
 {
     return 100.0 * (value - rated) / rated;
@@ -71,8 +61,8 @@ DriveResult read_drive(const netlist::Pad& pad, const spice::Result& result)
     DriveResult drive;
     drive.pad = pad.name;
     drive.rated_ma = pad.rated_ma;
-    drive.sink_ma = sink_ma_of(current(result, drive_low_current, job));
-    drive.source_ma = source_ma_of(current(result, drive_high_current, job));
+    drive.sink_ma = sink_ma_of(result.finite(drive_low_current));
+    drive.source_ma = source_ma_of(result.finite(drive_high_current));
     drive.sink_error_pct = error_pct(drive.sink_ma, drive.rated_ma);
     drive.source_error_pct = error_pct(drive.source_ma, drive.rated_ma);
     drive.folder = result.folder;

@@ -10,6 +10,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <map>
 #include <sstream>
 
 namespace dd::study {
@@ -21,30 +22,6 @@ namespace {
 std::string job_name(const netlist::Pad& pad, const std::string& what)
 {
     return pad.name + ".ibis." + what;
-}
-
-std::string seconds(double value)
-{
-    return spice_number(value);
-}
-
-double finite_value(const spice::Result& result, const std::string& name, const std::string& job)
-{
-    if (!result.has(name))
-        throw Error(job + ": the run printed no " + name);
-    double value = result.value(name);
-    if (!std::isfinite(value))
-        throw Error(job + ": " + name + " is not a finite number");
-    return value;
-}
-
-std::string load_element(Load load)
-{
-    std::string name = std::string("load_") + load_name(load) + ".sp";
-    std::string element = spice::render(spice::deck_template(name), {}, name);
-    while (!element.empty() && element.back() == '\n')
-        element.pop_back();
-    return element;
 }
 
 std::vector<ibis::IvRow> rows_of(const std::vector<double>& voltage, const std::vector<double>& current)
@@ -154,6 +131,22 @@ std::string state_sources(const netlist::Pad& pad, DriverState state, const Supp
     return "vhold_ngate x1." + pad.ngate + " 0 0\nvhold_pgate x1." + pad.pgate + " 0 " + spice_number(supplies.iovdd);
 }
 
+namespace {
+
+// the pad and its sources in one driver state, as the DC decks take them
+std::map<std::string, std::string> state_values(const netlist::Pad& pad, DriverState state, const Supplies& supplies)
+{
+    return {{"pad", pad.name},
+            {"state", state_name(state)},
+            {"iovdd", spice_number(supplies.iovdd)},
+            {"vdd", spice_number(supplies.vdd)},
+            {"c2p", spice_number(c2p_level(state, supplies))},
+            {"state_sources", state_sources(pad, state, supplies)},
+            {"pad_nodes", netlist::port_list(pad)}};
+}
+
+}
+
 spice::Job dc_job(const netlist::Pad& pad, DriverState state, const DeckFiles& files, const Supplies& supplies)
 {
     std::vector<double> voltages = iv_voltages(supplies.iovdd);
@@ -164,23 +157,17 @@ spice::Job dc_job(const netlist::Pad& pad, DriverState state, const DeckFiles& f
                                  "ibis_receiver.sp");
     }
 
+    std::map<std::string, std::string> values = state_values(pad, state, supplies);
+    values.insert({{"v_start", spice_number(voltages.front())},
+                   {"v_stop", spice_number(voltages.back())},
+                   {"v_step", spice_number(3 * supplies.iovdd / (iv_rows - 1))},
+                   {"bias", spice_number(admittance_bias(state, supplies.iovdd))},
+                   {"frequency", spice_number(admittance_frequency)},
+                   {"receiver", receiver}});
+
     spice::Job job;
     job.name = job_name(pad, std::string("dc_") + state_name(state));
-    job.deck = spice::render(spice::deck_template("ibis_dc.sp"),
-                             {{"pad", pad.name},
-                              {"state", state_name(state)},
-                              {"iovdd", spice_number(supplies.iovdd)},
-                              {"vdd", spice_number(supplies.vdd)},
-                              {"c2p", spice_number(c2p_level(state, supplies))},
-                              {"state_sources", state_sources(pad, state, supplies)},
-                              {"pad_nodes", netlist::port_list(pad)},
-                              {"v_start", spice_number(voltages.front())},
-                              {"v_stop", spice_number(voltages.back())},
-                              {"v_step", spice_number(3 * supplies.iovdd / (iv_rows - 1))},
-                              {"bias", spice_number(admittance_bias(state, supplies.iovdd))},
-                              {"frequency", spice_number(admittance_frequency)},
-                              {"receiver", receiver}},
-                             "ibis_dc.sp");
+    job.deck = spice::render(spice::deck_template("ibis_dc.sp"), values, "ibis_dc.sp");
 
     // DC and AC only, so the kit's antenna diode model is used as shipped
     job.inputs = {{"header.spice", files.header}, {"netlist.sp", files.netlist}};
@@ -215,8 +202,8 @@ StateRun read_dc(const netlist::Pad& pad, DriverState state, const spice::Result
     }
 
     run.bias = admittance_bias(state, supplies.iovdd);
-    run.admittance_real = finite_value(result, "admittance_real", job);
-    run.admittance_imag = finite_value(result, "admittance_imag", job);
+    run.admittance_real = result.finite("admittance_real");
+    run.admittance_imag = result.finite("admittance_imag");
     run.capacitance = capacitance_of(run.admittance_imag, admittance_frequency);
     if (!(run.capacitance > 0))
         throw Error(job + ": the pad's capacitance " + spice_number(run.capacitance) + " F is not positive");
@@ -306,23 +293,18 @@ ReceiverThresholds receiver_thresholds(const std::vector<double>& pad, const std
 
 spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
 {
+    std::map<std::string, std::string> values = stimulus_values();
+    values.insert({{"pad", pad.name},
+                   {"load", load_name(load)},
+                   {"iovdd", spice_number(supplies.iovdd)},
+                   {"vdd", spice_number(supplies.vdd)},
+                   {"enable", enable_source(pad, supplies)},
+                   {"pad_nodes", netlist::port_list(pad)},
+                   {"load_element", load_element(load)}});
+
     spice::Job job;
     job.name = job_name(pad, std::string("vt_") + load_name(load));
-    job.deck = spice::render(spice::deck_template("ibis_vt.sp"),
-                             {{"pad", pad.name},
-                              {"load", load_name(load)},
-                              {"iovdd", spice_number(supplies.iovdd)},
-                              {"vdd", spice_number(supplies.vdd)},
-                              {"t_rise", seconds(Timing::rise)},
-                              {"t_rise_end", seconds(Timing::rise + Timing::ramp)},
-                              {"t_fall", seconds(Timing::fall)},
-                              {"t_fall_end", seconds(Timing::fall + Timing::ramp)},
-                              {"t_stop", seconds(Timing::stop)},
-                              {"t_max_step", seconds(Timing::max_step)},
-                              {"enable", enable_source(pad, supplies)},
-                              {"pad_nodes", netlist::port_list(pad)},
-                              {"load_element", load_element(load)}},
-                             "ibis_vt.sp");
+    job.deck = spice::render(spice::deck_template("ibis_vt.sp"), values, "ibis_vt.sp");
     job.inputs = files.inputs();
     job.outputs = {"vt.txt"};
     return job;
@@ -341,7 +323,7 @@ VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result
     record.time = wave.time();
     record.pad = wave.column("v(pad)");
     if (record.time.empty() || record.time.back() < Timing::stop * (1 - 1e-9))
-        throw Error(result.job + ": the V-t record ends before " + seconds(Timing::stop) + " s");
+        throw Error(result.job + ": the V-t record ends before " + spice_number(Timing::stop) + " s");
     return record;
 }
 
@@ -369,7 +351,7 @@ double settle_time(const VtRecord& record, measure::Edge edge)
     }
     if (last_out >= end - Timing::settle_window)
         throw Error(std::string("the pad into the ") + load_name(record.load) + " load has not settled " +
-                    seconds(Timing::settle_window) + " s before the edge that follows its " + measure::edge_name(edge) +
+                    spice_number(Timing::settle_window) + " s before the edge that follows its " + measure::edge_name(edge) +
                     " edge");
     return last_out - start;
 }
@@ -429,30 +411,23 @@ spice::Job direct_job(const netlist::Pad& pad, DriverState state, const DeckFile
                                 "ibis_direct_point.sp");
     }
 
+    std::map<std::string, std::string> values = state_values(pad, state, supplies);
+    values.insert({"points", points});
+
     spice::Job job;
     job.name = job_name(pad, std::string("direct_") + state_name(state));
-    job.deck = spice::render(spice::deck_template("ibis_direct.sp"),
-                             {{"pad", pad.name},
-                              {"state", state_name(state)},
-                              {"iovdd", spice_number(supplies.iovdd)},
-                              {"vdd", spice_number(supplies.vdd)},
-                              {"c2p", spice_number(c2p_level(state, supplies))},
-                              {"state_sources", state_sources(pad, state, supplies)},
-                              {"pad_nodes", netlist::port_list(pad)},
-                              {"points", points}},
-                             "ibis_direct.sp");
+    job.deck = spice::render(spice::deck_template("ibis_direct.sp"), values, "ibis_direct.sp");
     job.inputs = {{"header.spice", files.header}, {"netlist.sp", files.netlist}};
     return job;
 }
 
-DirectRun read_direct(const netlist::Pad& pad, DriverState state, const spice::Result& result, const Supplies& supplies)
+DirectRun read_direct(const netlist::Pad&, DriverState state, const spice::Result& result, const Supplies& supplies)
 {
-    const std::string job = job_name(pad, std::string("direct_") + state_name(state));
     DirectRun run;
     run.state = state;
     run.voltage = judged_voltages(supplies.iovdd);
     for (std::size_t i = 0; i < run.voltage.size(); ++i)
-        run.pad_current.push_back(-finite_value(result, "pad_current_" + std::to_string(i), job));
+        run.pad_current.push_back(-result.finite("pad_current_" + std::to_string(i)));
     return run;
 }
 

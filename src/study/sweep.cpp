@@ -170,6 +170,25 @@ void gate_levels(const RecordLevels& levels, Edge edge, GateEdge& gate)
 
 }
 
+std::string load_element(Load load)
+{
+    std::string name = std::string("load_") + load_name(load) + ".sp";
+    std::string element = spice::render(spice::deck_template(name), {}, name);
+    while (!element.empty() && element.back() == '\n')
+        element.pop_back();
+    return element;
+}
+
+std::map<std::string, std::string> stimulus_values()
+{
+    return {{"t_rise", seconds(Timing::rise)},
+            {"t_rise_end", seconds(Timing::rise + Timing::ramp)},
+            {"t_fall", seconds(Timing::fall)},
+            {"t_fall_end", seconds(Timing::fall + Timing::ramp)},
+            {"t_stop", seconds(Timing::stop)},
+            {"t_max_step", seconds(Timing::max_step)}};
+}
+
 const char* sweep_name(Sweep sweep)
 {
     return sweep == Sweep::Vddq ? "vddq" : "vss";
@@ -342,30 +361,19 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
         job.outputs.push_back("wave_" + index + ".txt");
     }
 
-    std::string enable = enable_source(pad, supplies);
-    std::string load_template = std::string("load_") + load_name(load) + ".sp";
-    std::string load_element = spice::render(spice::deck_template(load_template), {}, load_template);
-    while (!load_element.empty() && load_element.back() == '\n')
-        load_element.pop_back();
+    std::map<std::string, std::string> values = stimulus_values();
+    values.insert({{"sweep", sweep == Sweep::Vddq ? "VDDQ" : "VSS"},
+                   {"pad", pad.name},
+                   {"load", load_name(load)},
+                   {"iovdd", spice_number(supplies.iovdd)},
+                   {"vdd", spice_number(supplies.vdd)},
+                   {"enable", enable_source(pad, supplies)},
+                   {"pad_nodes", netlist::port_list(pad)},
+                   {"load_element", load_element(load)},
+                   {"points", blocks}});
 
     job.name = pad.name + "." + sweep_name(sweep) + "." + load_name(load);
-    job.deck = spice::render(spice::deck_template("sweep.sp"),
-                             {{"sweep", sweep == Sweep::Vddq ? "VDDQ" : "VSS"},
-                              {"pad", pad.name},
-                              {"load", load_name(load)},
-                              {"iovdd", spice_number(supplies.iovdd)},
-                              {"vdd", spice_number(supplies.vdd)},
-                              {"t_rise", seconds(Timing::rise)},
-                              {"t_rise_end", seconds(Timing::rise + Timing::ramp)},
-                              {"t_fall", seconds(Timing::fall)},
-                              {"t_fall_end", seconds(Timing::fall + Timing::ramp)},
-                              {"t_stop", seconds(Timing::stop)},
-                              {"t_max_step", seconds(Timing::max_step)},
-                              {"enable", enable},
-                              {"pad_nodes", netlist::port_list(pad)},
-                              {"load_element", load_element},
-                              {"points", blocks}},
-                             "sweep.sp");
+    job.deck = spice::render(spice::deck_template("sweep.sp"), values, "sweep.sp");
     job.inputs = files.inputs();
     return job;
 }

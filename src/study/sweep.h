@@ -6,6 +6,7 @@
 #include "spice/runner.h"
 #include "study/corner.h"
 
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -34,6 +35,13 @@ constexpr Load vddq_loads[] = {Load::Vss, Load::Fixed, Load::Var};
 
 // var equals fixed when iovdd does not move
 std::vector<Load> sweep_loads(Sweep sweep);
+
+// the load's element from pad to its rail, from decks/load_<load>.sp
+std::string load_element(Load load);
+
+// the c2p edges, stop time and maximum step of Timing as deck values (t_rise, t_rise_end,
+// t_fall, t_fall_end, t_stop, t_max_step)
+std::map<std::string, std::string> stimulus_values();
 
 struct SweepPoint {
     int index = 0;
