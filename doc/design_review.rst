@@ -33,7 +33,7 @@ First review
    * - 4
      - A fault that leaves no crossing in playback made the bench exit non-zero, which signoff counts as no catch.
      - high
-     - Built for the parts that exist: the bench is split into parts (``--part vddq``, ``vss``, ``drive``, ``kit``), and it exits non-zero only when ngspice or the tool fails. The playback window with its lower bound is not built yet.
+     - Built for the parts that exist: the bench is split into parts (``--part vddq``, ``vss``, ``drive``, ``kit``, ``ibis``), and it exits non-zero only when ngspice or the tool fails. The playback window with its lower bound is not built yet.
      - ``Bench.PrintsEachFigureOnce``, ``Bench.UnbuiltPartFails``; ``delaydroop:unbuilt:fault.vt_time_axis_x1000``
    * - 5
      - Nonlinearity taken as the full-span fit's residual inside ±100 mV gave 19 ps to 62 ps, where a line fitted to the band's own points leaves 0.2 ps to 2.2 ps.

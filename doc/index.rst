@@ -1,7 +1,7 @@
 delaydroop reference manual
 ===========================
 
-delaydroop measures the power supply induced jitter (PSIJ) of the sg13g2_io output and bidirectional pads at the typical corner of the IHP SG13G2 kit, and will publish an IBIS model of each pad with per-edge PSIJ figures beside it. It follows the study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021), whose loads, sweeps and measurement choices are repeated here on the kit's own netlists.
+delaydroop measures the power supply induced jitter (PSIJ) of the sg13g2_io output and bidirectional pads at the typical corner of the IHP SG13G2 kit and writes an IBIS model of each pad, which is to be published with per-edge PSIJ figures beside it once the playback is built. It follows the study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021), whose loads, sweeps and measurement choices are repeated here on the kit's own netlists.
 
 .. toctree::
 
