@@ -9,10 +9,12 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <regex>
 
 namespace fs = std::filesystem;
@@ -154,6 +156,80 @@ TEST_F(WrittenModels, CapacitanceByHandFromTheAdmittance)
     double mean = (result_of(out4ma).low.capacitance + result_of(out4ma).high.capacitance +
                    result_of(out4ma).off.capacitance) / 3;
     EXPECT_NEAR(result_of(out4ma).file.model.c_comp, mean, 5e-6 * mean);
+}
+
+// the readers of the extraction's runs on damaged copies of cached ones
+class DamagedRuns : public WrittenModels {
+protected:
+    static spice::Result copy_of(const spice::Job& job, const std::string& test_name)
+    {
+        spice::Result copy = runner->run(job);
+        copy.folder = test::scratch_dir(test_name) + "/run";
+        fs::copy(runner->run(job).folder, copy.folder, fs::copy_options::recursive);
+        return copy;
+    }
+
+    static const netlist::Pad& pad() { return netlist::find_pad(kit->pads, out4ma); }
+    static DeckFiles files() { return deck_files(out4ma, test::shared_build_dir()); }
+
+    static void rewrite(const std::string& path, const std::function<std::string(std::string)>& change)
+    {
+        write_file(path, change(read_file(path)));
+    }
+};
+
+TEST_F(DamagedRuns, IvSweepWithARowMissing)
+{
+    spice::Result run = copy_of(dc_job(pad(), DriverState::Low, files(), kit->supplies), "IvSweepWithARowMissing");
+    rewrite(run.output("iv.txt"), [](std::string text) {
+        std::size_t last = text.rfind('\n', text.size() - 2);
+        return text.substr(0, last + 1);
+    });
+    std::string message = test::error_of([&] { read_dc(pad(), DriverState::Low, run, kit->supplies); });
+    EXPECT_NE(message.find("has 99 rows, not 100"), std::string::npos) << message;
+}
+
+TEST_F(DamagedRuns, IvSweepMissingOrGarbled)
+{
+    spice::Result missing = copy_of(dc_job(pad(), DriverState::Off, files(), kit->supplies), "IvSweepMissing");
+    fs::remove(missing.output("iv.txt"));
+    EXPECT_NE(test::error_of([&] { read_dc(pad(), DriverState::Off, missing, kit->supplies); }), "no error");
+
+    spice::Result garbled = copy_of(dc_job(pad(), DriverState::Off, files(), kit->supplies), "IvSweepGarbled");
+    rewrite(garbled.output("iv.txt"), [](std::string text) {
+        std::size_t at = text.find("e-0", text.find('\n'));
+        return text.replace(at, 3, "x-0");
+    });
+    std::string message = test::error_of([&] { read_dc(pad(), DriverState::Off, garbled, kit->supplies); });
+    EXPECT_NE(message.find("is not a number"), std::string::npos) << message;
+}
+
+TEST_F(DamagedRuns, AdmittanceNotPrinted)
+{
+    spice::Result run = copy_of(dc_job(pad(), DriverState::High, files(), kit->supplies), "AdmittanceNotPrinted");
+    run.measures.erase(std::remove_if(run.measures.begin(), run.measures.end(),
+                                      [](const spice::Measure& m) { return m.name == "admittance_imag"; }),
+                       run.measures.end());
+    std::string message = test::error_of([&] { read_dc(pad(), DriverState::High, run, kit->supplies); });
+    EXPECT_NE(message.find("printed no admittance_imag"), std::string::npos) << message;
+}
+
+TEST_F(DamagedRuns, DirectRunWithAPointMissing)
+{
+    spice::Result run = runner->run(direct_job(pad(), DriverState::Low, files(), kit->supplies));
+    run.measures.erase(std::remove_if(run.measures.begin(), run.measures.end(),
+                                      [](const spice::Measure& m) { return m.name == "pad_current_1"; }),
+                       run.measures.end());
+    std::string message = test::error_of([&] { read_direct(pad(), DriverState::Low, run, kit->supplies); });
+    EXPECT_NE(message.find("printed no pad_current_1"), std::string::npos) << message;
+}
+
+TEST_F(DamagedRuns, VtRecordEndingEarly)
+{
+    spice::Result run = copy_of(vt_job(pad(), Load::Vss, files(), kit->supplies), "VtRecordEndingEarly");
+    rewrite(run.output("vt.txt"), [](std::string text) { return text.substr(0, text.rfind('\n', text.size() / 2) + 1); });
+    std::string message = test::error_of([&] { read_vt(pad(), Load::Vss, run, kit->supplies); });
+    EXPECT_NE(message.find("ends before"), std::string::npos) << message;
 }
 
 // the DC deck and its reader on a stand-in of known current and capacitance

@@ -163,6 +163,13 @@ public:
 private:
     [[noreturn]] void fail(int line, const std::string& message) const { throw ParseError(file_, line, message); }
 
+    // fails with the problem a rule of rules.h found, if any
+    void refuse(int line, const std::string& problem) const
+    {
+        if (!problem.empty())
+            fail(line, problem);
+    }
+
     void keyword(const std::string& content, int line);
     void enter(const KeyInfo& info, int line);
     void start_block(const KeyInfo& info, const std::string& rest, int line);
@@ -336,9 +343,7 @@ void Parser::start_block(const KeyInfo& info, const std::string& rest, int line)
             fail(line, "unexpected text \"" + rest + "\" after " + name);
     };
     auto text = [&](std::string& field) {
-        std::string problem = text_problem(name, rest);
-        if (!problem.empty())
-            fail(line, problem);
+        refuse(line, text_problem(name, rest));
         field = rest;
     };
     auto table = [&](std::vector<IvRow>& rows) {
@@ -362,9 +367,7 @@ void Parser::start_block(const KeyInfo& info, const std::string& rest, int line)
             fail(line, "[IBIS Ver] is \"" + rest + "\"; this reader reads IBIS 5.1 files");
         break;
     case Key::FileName: {
-        std::string problem = file_name_problem(rest);
-        if (!problem.empty())
-            fail(line, problem);
+        refuse(line, file_name_problem(rest));
         out_.file_name = rest;
         file_name_line_ = line;
         break;
@@ -375,17 +378,13 @@ void Parser::start_block(const KeyInfo& info, const std::string& rest, int line)
     case Key::Manufacturer: text(out_.manufacturer); break;
     case Key::Notes:
         if (!rest.empty()) {
-            std::string problem = note_problem(rest);
-            if (!problem.empty())
-                fail(line, problem);
+            refuse(line, note_problem(rest));
             out_.notes.push_back(rest);
         }
         block_ = Block::Notes;
         break;
     case Key::Component: {
-        std::string problem = name_problem("the component name", rest, max_name);
-        if (!problem.empty())
-            fail(line, problem);
+        refuse(line, name_problem("the component name", rest, max_name));
         out_.component = rest;
         break;
     }
@@ -402,9 +401,7 @@ void Parser::start_block(const KeyInfo& info, const std::string& rest, int line)
         break;
     }
     case Key::Model: {
-        std::string problem = name_problem("the model name", rest, max_name);
-        if (!problem.empty())
-            fail(line, problem);
+        refuse(line, name_problem("the model name", rest, max_name));
         if (reserved_word(rest))
             fail(line, "the model name \"" + rest + "\" is a reserved word of IBIS");
         if (rest != pad_model_)
@@ -528,9 +525,7 @@ void Parser::body(const std::string& content, int line)
     case Block::None: fail(line, "unexpected text \"" + trim(content) + "\" after " + block_name_);
     case Block::Notes: {
         const std::string note = trim(content);
-        std::string problem = note_problem(note);
-        if (!problem.empty())
-            fail(line, problem);
+        refuse(line, note_problem(note));
         out_.notes.push_back(note);
         break;
     }
@@ -599,9 +594,7 @@ void Parser::pin_row(const std::string& content, int line)
         fail(line, "a [Pin] row has " + std::to_string(words.size()) +
                        " fields; it takes pin, signal_name and model_name");
     auto check = [&](const std::string& what, const std::string& value, std::size_t max) {
-        std::string problem = name_problem(what, value, max);
-        if (!problem.empty())
-            fail(line, problem);
+        refuse(line, name_problem(what, value, max));
     };
     check("the pin name", words[0], max_pin);
     check("the signal name", words[1], max_name);
