@@ -7,6 +7,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "signoff" / "make_pad_rows.py"
+CASES = ROOT / "tests" / "cases" / "signoff"
 
 ROW = '''
 [[spec]]
@@ -21,7 +22,7 @@ class MakePadRows(unittest.TestCase):
         self.folder = pathlib.Path(tempfile.mkdtemp(prefix="make_pad_rows_"))
         (self.folder / "signoff").mkdir()
         for name in ("psij.limits.toml", "psij_all.limits.toml"):
-            shutil.copy(ROOT / "signoff" / name, self.folder / "signoff" / name)
+            shutil.copy(CASES / name, self.folder / "signoff" / name)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -40,31 +41,44 @@ class MakePadRows(unittest.TestCase):
     def test_locked_rows_left_out_and_benches_written(self):
         self.assertEqual(self.run_script().returncode, 0)
         text = self.pad_file("sg13g2_IOPadOut4mA")
-        for part in ("vddq", "vss", "drive", "kit"):
+        for part in ("vddq", "vss", "drive", "kit", "ibis"):
             self.assertIn(f'command = "build/delaydroop bench --part {part} --pad sg13g2_IOPadOut4mA"', text)
-        self.assertNotIn('name = "sg13g2_IOPadOut4mA.slope_a_rise"', text)
-        self.assertNotIn('name = "sg13g2_IOPadOut4mA.var_level_mv"', text)
-        self.assertIn('name = "sg13g2_IOPadOut4mA.slope_b_rise"', text)
-        self.assertIn('name = "sg13g2_IOPadOut4mA.vss_slope_a_rise"\nfigure = "sg13g2_IOPadOut4mA_vss.slope_a_rise"', text)
+        for row in ("slope_a_rise", "vss_slope_a_rise", "sink_ma"):
+            self.assertNotIn(f'name = "sg13g2_IOPadOut4mA.{row}"', text)
+        self.assertIn('name = "sg13g2_IOPadOut4mA.slope_a_fall"', text)
+        self.assertIn('name = "sg13g2_IOPadOut4mA.var_level_mv"', text)
+        self.assertIn('name = "sg13g2_IOPadOut4mA.vss_slope_a_fall"\nfigure = "sg13g2_IOPadOut4mA_vss.slope_a_fall"', text)
+        self.assertIn('name = "sg13g2_IOPadOut4mA.ibis_pullup_pct"\nfigure = "sg13g2_IOPadOut4mA_ibis.ibis_pullup_pct"', text)
+
+    def test_locked_row_of_another_pad_left_out_there_only(self):
+        self.assertEqual(self.run_script().returncode, 0)
+        text = self.pad_file("sg13g2_IOPadTriOut16mA")
+        self.assertNotIn('name = "sg13g2_IOPadTriOut16mA.kit_median_rise_pct"', text)
+        self.assertIn('name = "sg13g2_IOPadTriOut16mA.kit_median_fall_pct"\nfigure = "sg13g2_IOPadTriOut16mA_kit.kit_median_fall_pct"\nmax = 25\n', text)
+        self.assertIn('name = "sg13g2_IOPadTriOut16mA.slope_a_rise"', text)
+        self.assertIn('name = "sg13g2_IOPadOut16mA.kit_median_rise_pct"', self.pad_file("sg13g2_IOPadOut16mA"))
 
     def test_drive_rows_hold_ten_percent_of_the_rating(self):
         self.assertEqual(self.run_script().returncode, 0)
-        for pad, low, high in (("sg13g2_IOPadOut4mA", "3.6", "4.4"), ("sg13g2_IOPadInOut30mA", "27", "33"),
-                               ("sg13g2_IOPadTriOut16mA", "14.4", "17.6")):
-            text = self.pad_file(pad)
-            for figure in ("sink_ma", "source_ma"):
-                self.assertIn(f'name = "{pad}.{figure}"\nfigure = "{pad}_drive.{figure}"\nmin = {low}\nmax = {high}\n', text)
+        for pad, figure, low, high in (("sg13g2_IOPadOut4mA", "source_ma", "3.6", "4.4"),
+                                       ("sg13g2_IOPadTriOut16mA", "sink_ma", "14.4", "17.6"),
+                                       ("sg13g2_IOPadTriOut16mA", "source_ma", "14.4", "17.6"),
+                                       ("sg13g2_IOPadInOut30mA", "sink_ma", "27", "33"),
+                                       ("sg13g2_IOPadInOut30mA", "source_ma", "27", "33")):
+            self.assertIn(f'name = "{pad}.{figure}"\nfigure = "{pad}_drive.{figure}"\nmin = {low}\nmax = {high}\n',
+                          self.pad_file(pad))
 
     def test_unlocked_row_written(self):
-        limits = self.folder / "signoff" / "psij_all.limits.toml"
-        text = limits.read_text().replace('name = "sg13g2_IOPadOut16mA.var_level_mv"', 'name = "dropped"')
-        text = text.replace('figure = "sg13g2_IOPadOut16mA_vddq.var_level_mv"', 'figure = "dropped"')
+        limits = self.folder / "signoff" / "psij.limits.toml"
+        text = limits.read_text().replace('name = "sg13g2_IOPadOut4mA.sink_ma"', 'name = "dropped"')
+        text = text.replace('figure = "sg13g2_IOPadOut4mA_drive.sink_ma"', 'figure = "dropped"')
         limits.write_text(text)
         result = self.run_script()
         self.assertEqual(result.returncode, 1)
         self.assertIn("locked row dropped (dropped)", result.stderr)
-        self.assertIn('name = "sg13g2_IOPadOut16mA.var_level_mv"', self.pad_file("sg13g2_IOPadOut16mA"))
-        self.assertNotIn('name = "sg13g2_IOPadOut30mA.var_level_mv"', self.pad_file("sg13g2_IOPadOut30mA"))
+        self.assertIn('name = "sg13g2_IOPadOut4mA.sink_ma"\nfigure = "sg13g2_IOPadOut4mA_drive.sink_ma"\nmin = 3.6\nmax = 4.4\n',
+                      self.pad_file("sg13g2_IOPadOut4mA"))
+        self.assertNotIn('name = "sg13g2_IOPadOut4mA.slope_a_rise"', self.pad_file("sg13g2_IOPadOut4mA"))
 
     def test_locked_row_of_another_bench_fails(self):
         limits = self.folder / "signoff" / "psij.limits.toml"
