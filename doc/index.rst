@@ -125,6 +125,8 @@ Numbers are written with six significant digits and an IBIS scaling factor (``12
 
 The ``ibis`` bench judges the written tables, read back from the file, against direct DC runs of the pad at 25 %, 50 % and 75 % of VDDQ (``decks/ibis_direct.sp``, one operating point a voltage in each driver state). ``[Pulldown]`` is read at the pad voltage and ``[Pullup]`` at VDDQ minus it, linearly between rows, and each is compared with the driver-on current less the driver-off current at that voltage.
 
+The format rules are cited in ``src/ibis/`` by the specification's title and section only. The text of IBIS Version 5.1 itself could not be read while the format code was written, so no rule was checked against it. The 120-character line, the 40- and 5-character names and the 1000 rows of a V-t table were read in the BIRDs that set them (78.1, 93.1 and 67.1). The case rule, that the content of a file is case sensitive except for keywords, sub-parameters and reserved words, was read in BIRD 22, which quotes the first general syntax rule of an earlier version. The limit of 100 ``[Rising Waveform]`` and 100 ``[Falling Waveform]`` tables in one ``[Model]`` was not read in any text. It matters little here, because each written model holds two of each.
+
 Sign-off benches
 ----------------
 

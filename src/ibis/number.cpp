@@ -13,9 +13,9 @@
 // the rule on numerical data: a number may be written as a plain decimal, in scientific notation
 // (1.23e-3 or 1.23E-3) or with one of the scaling factors
 //     T = e12, G = e9, M = e6, k = e3, m = e-3, u = e-6, n = e-9, p = e-12, f = e-15
-// right after it. The scaling factors are case sensitive, so M is mega and m is milli (Section 3,
-// rule 1: the content of the file is case sensitive except for keywords, sub-parameters and
-// reserved words), and nothing else, not K, Meg or a, is a scaling factor. When no scaling factor
+// right after it. The scaling factors are case sensitive, so M is mega and m is milli (Section 3:
+// the content of the file is case sensitive except for keywords, sub-parameters and reserved
+// words), and nothing else, not K, Meg or a, is a scaling factor. When no scaling factor
 // is given the base units are meant (volts, amperes, ohms, henries, farads, seconds), and letters
 // naming the unit may follow the number or its scaling factor without changing its value, as in
 // the specification's own examples "C_comp 2.0pF", "Vinl = 0.75v" and "R_load = 300ohms". This

@@ -19,7 +19,8 @@ constexpr std::size_t max_line = 120;
 constexpr std::size_t max_name = 40;
 constexpr std::size_t max_pin = 5;
 
-// Section 6, [Rising Waveform] and [Falling Waveform]: up to 100 of each in one [Model]
+// Section 6, [Rising Waveform] and [Falling Waveform]. The count of 100 of each in one [Model] was
+// not read in the specification's text, and the reference manual says so
 constexpr std::size_t max_waveforms = 100;
 
 // the pins and signals of the supplies that the writer lists beside the pad
