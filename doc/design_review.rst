@@ -101,3 +101,23 @@ Found while building
      - medium
      - Open. The two diode-level cases stay in as listed misses. The effect on the pads is measured and discussed in the antenna section.
      - ``AntennaEquivalence.PadGeometry``, ``AntennaEquivalence.SecondaryProtectionGeometry``; ``delaydroop:listed_miss:antenna_capacitance_*``
+
+Review of the corners plan
+--------------------------
+
+A review of the plan for the slow and fast corners worked cases through the playback that those corners touch. Its finding C1 holds at the typical corner and changed the playback design. Its other findings (C2 to C4) belong to the corners, which are not part of the design yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - C1
+     - Out4mA into the unseen 5 pF ``cap`` load crosses mid-swing about 3.1 ns after the edge at the typical corner, while its V-t tables end at 2.0 ns (rise) and 1.6 ns (fall) in run 20261219T225858Z. A playback window that ends with the table never sees the crossing, so ``unseen_*`` would fail whatever the model's accuracy.
+     - high
+     - Not built yet. After a V-t table ends, Ku and Kd hold their last values, and every playback runs for the transistor bench's half period (15 ns). The table length stays 1.5 times the settle time. The playback is to be built to this rule.
+     - ``unseen_rise`` and ``unseen_fall`` of sg13g2_IOPadOut4mA, and a test that plays back past the end of a table, both to come with the playback: ``delaydroop:unbuilt:test.playback_past_table_end``, ``delaydroop:unbuilt:row.unseen_rise``

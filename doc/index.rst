@@ -149,7 +149,7 @@ figure                                                         definition       
 ``vinl``, ``vinh``                                             the receiver thresholds of an I/O pad, V                                                                                                          none
 =============================================================  ================================================================================================================================================  ==============
 
-The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
+The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds every row of the five built parts, so today the pad files hold the benches alone. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
 
 The faults planted by signoff are patches or build steps in ``tests/faults/`` whose first lines say that they are deliberate test bugs.
 
