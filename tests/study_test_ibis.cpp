@@ -375,6 +375,22 @@ TEST(IbisReceiver, TooFewPointsRefused)
     EXPECT_NE(error_of([] { receiver_thresholds({}, {}, core_vdd); }), "no error");
 }
 
+// the transfer is flat at 3 V, so a repeated point there gives a gain of 0 / 0 and leaves both
+// unity-gain points in place
+TEST(IbisReceiver, RepeatedPadVoltageRefused)
+{
+    std::vector<double> pad = receiver_sweep();
+    pad.insert(pad.begin() + 301, pad[300]);
+    std::vector<double> p2c = transfer_of(pad, tanh_transfer);
+    EXPECT_EQ(error_of([&] { receiver_thresholds(pad, p2c, core_vdd); }), "the receiver sweep's pad voltages do not increase");
+
+    pad[301] = std::nextafter(pad[300], 4.0);
+    p2c = transfer_of(pad, tanh_transfer);
+    ReceiverThresholds thresholds = receiver_thresholds(pad, p2c, core_vdd);
+    EXPECT_NEAR(thresholds.vinl, 0.5043, 2e-3);
+    EXPECT_NEAR(thresholds.vinh, 0.6957, 2e-3);
+}
+
 // settling and V-t tables
 
 TEST(IbisWaveform, EdgeStarts)
@@ -427,6 +443,19 @@ TEST(IbisWaveform, UnsettledRefused)
     VtRecord slow_fall = settling_record(Load::Fixed, 3.2, 3.3, 0.6e-9, 10e-9);
     EXPECT_NE(error_of([&] { settle_time(slow_fall, Edge::Fall); }), "no error");
     EXPECT_NE(error_of([&] { table_window({slow_fall, vss_record()}, Edge::Fall); }), "no error");
+}
+
+TEST(IbisWaveform, PadThatNeverMovesRefused)
+{
+    VtRecord still = settling_record(Load::Vss, 0, 0, 0.4e-9, 0.35e-9);
+    EXPECT_EQ(settle_time(still, Edge::Rise), 0);
+    EXPECT_EQ(error_of([&] { table_window({still}, Edge::Rise); }), "the pad never leaves its level on the rise edge");
+
+    // out of the 1 mV band for the one sample 10 ps after the edge: 1.5 times 10 ps rounds up to 0.1 ns
+    VtRecord blip = still;
+    blip.pad[101] = 0.5;
+    EXPECT_NEAR(settle_time(blip, Edge::Rise), 10e-12, 1e-18);
+    EXPECT_NEAR(table_window({blip}, Edge::Rise), 0.1e-9, 1e-18);
 }
 
 TEST(IbisWaveform, RowsSpanWindow)

@@ -7,6 +7,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <map>
 #include <sstream>
@@ -63,6 +64,68 @@ KitReference reference_of(std::vector<KitPoint> rise, std::vector<KitPoint> fall
     summarize(reference.rise);
     summarize(reference.fall);
     return reference;
+}
+
+// a positive-unate arc at 50 % with 10 % to 90 % slew thresholds and no derate
+KitTables plain_tables()
+{
+    KitTables tables;
+    tables.cell = "plain_pad";
+    tables.timing_sense = "positive_unate";
+    tables.input_threshold_pct_rise = 50;
+    tables.input_threshold_pct_fall = 50;
+    tables.output_threshold_pct_rise = 50;
+    tables.output_threshold_pct_fall = 50;
+    tables.slew_lower_threshold_pct_rise = 10;
+    tables.slew_upper_threshold_pct_rise = 90;
+    tables.slew_lower_threshold_pct_fall = 10;
+    tables.slew_upper_threshold_pct_fall = 90;
+    tables.slew_derate_from_library = 1;
+    return tables;
+}
+
+Supplies plain_supplies()
+{
+    Supplies supplies;
+    supplies.vdd = 1.2;
+    supplies.iovdd = 3.3;
+    return supplies;
+}
+
+// c2p ramps from 1 to 2 ns and the pad from 2 to 3 ns, then holds pad_end until end_time. The
+// times carry 17 digits so that the last one reads back as exactly the double given. c2p crosses
+// at 1.5 ns and the pad 1 ns later, with 0.8 ns between its slew thresholds
+KitPoint read_plain_point(const std::string& test_name, Edge edge, double pad_end, double last_by_measure,
+                          double end_time)
+{
+    std::string folder = test::scratch_dir(test_name);
+    bool rise = edge == Edge::Rise;
+    double pad_start = rise ? 0 : 3.3;
+    double c2p_start = rise ? 0 : 1.2;
+    double c2p_end = rise ? 1.2 : 0;
+    std::vector<double> time{0, 1e-9, 2e-9, 3e-9, end_time};
+    std::vector<double> pad{pad_start, pad_start, pad_start, pad_end, pad_end};
+    std::vector<double> c2p{c2p_start, c2p_start, c2p_end, c2p_end, c2p_end};
+
+    std::string text = "time v(pad) v(c2p)\n";
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        char line[128];
+        std::snprintf(line, sizeof line, "%.17g %.17g %.17g\n", time[i], pad[i], c2p[i]);
+        text += line;
+    }
+    write_file(folder + "/kit_00.txt", text);
+
+    spice::Result result;
+    result.job = "plain_pad.kit." + std::string(measure::edge_name(edge)) + ".20ns";
+    result.folder = folder;
+    result.measures = {{"last_00", last_by_measure}, {"trig_00", 1.5e-9}, {"delay_00", 1e-9}, {"slew_00", 0.8e-9}};
+
+    KitPoint grid_point;
+    grid_point.input_transition = 1e-9;
+    grid_point.load = 1e-12;
+    grid_point.kit_delay = 1e-9;
+    grid_point.kit_transition = 0.8e-9;
+    return read_kit_point(result, plain_tables(), edge, grid_point, kit_first_stop, plain_supplies());
 }
 
 std::map<std::string, std::string> figures_of(const std::string& printed, std::vector<std::string>& comments)
@@ -411,6 +474,52 @@ TEST(KitDeck, RampFollowsTheLibraryThresholdsAndDerate)
     EXPECT_TRUE(contains(fall.deck, "when v(c2p)=0.48 fall=1"));
     EXPECT_TRUE(contains(fall.deck, "trig v(pad) val=2.31 fall=1"));
     EXPECT_THROW(kit_job(pad, tables, Edge::Fall, {6}, 20e-9, files, kit.supplies), Error);
+}
+
+// reading a point
+
+TEST(KitPoint, EqualZerosAgree)
+{
+    KitPoint point = read_plain_point("EqualZerosAgree", Edge::Fall, 0, 0, kit_first_stop);
+    EXPECT_EQ(point.start_level, 3.3);
+    EXPECT_EQ(point.at_stop, 0);
+    EXPECT_EQ(point.stop, kit_first_stop);
+    ASSERT_TRUE(point.delay);
+    EXPECT_NEAR(*point.delay, 1e-9, 1e-18);
+    EXPECT_NEAR(point.delay_error_pct, 0, 1e-6);
+    ASSERT_TRUE(point.transition);
+    EXPECT_NEAR(*point.transition, 0.8e-9, 1e-18);
+}
+
+TEST(KitPoint, StopLevelWithinTheAbsoluteFloor)
+{
+    KitPoint point = read_plain_point("StopLevelWithinTheAbsoluteFloor", Edge::Fall, 0.5e-15, 0, kit_first_stop);
+    EXPECT_EQ(point.at_stop, 0.5e-15);
+    std::string error = test::error_of(
+        [] { read_plain_point("StopLevelWithinTheAbsoluteFloor", Edge::Fall, 2e-15, 0, kit_first_stop); });
+    EXPECT_TRUE(contains(error, "the pad at the stop time is 0 by .measure but 2e-15 by the own crossing code")) << error;
+}
+
+// 1e-6 of 3.3 V is 3.3 uV
+TEST(KitPoint, StopLevelWithinTheRelativeLimit)
+{
+    KitPoint point = read_plain_point("StopLevelWithinTheRelativeLimit", Edge::Rise, 3.3, 3.3 * (1 + 0.9e-6), kit_first_stop);
+    EXPECT_EQ(point.at_stop, 3.3);
+    std::string error = test::error_of(
+        [] { read_plain_point("StopLevelWithinTheRelativeLimit", Edge::Rise, 3.3, 3.3 * (1 + 1.1e-6), kit_first_stop); });
+    EXPECT_TRUE(contains(error, "the pad at the stop time is")) << error;
+}
+
+// the record may end short of the stop time by 1e-9 of it
+TEST(KitPoint, RecordEndingAtTheStopLimit)
+{
+    double limit = kit_first_stop * (1 - 1e-9);
+    KitPoint point = read_plain_point("RecordEndingAtTheStopLimit", Edge::Fall, 0, 0, limit);
+    EXPECT_EQ(point.at_stop, 0);
+    std::string error = test::error_of([limit] {
+        read_plain_point("RecordEndingAtTheStopLimit", Edge::Fall, 0, 0, std::nextafter(limit, 0.0));
+    });
+    EXPECT_TRUE(contains(error, "point 00 (1 ns, 1 pF): the waveform ends before the stop time 2e-08 s")) << error;
 }
 
 // report
