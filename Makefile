@@ -36,8 +36,11 @@ test: netlists
 	$(BUILD)/delaydroop pending signoff/pending
 	signoff run signoff/psij.toml
 
+# the release rule runs after a failing sign-off too, and the target keeps the sign-off's exit status.
+# The old report is removed first, so that a sign-off that never starts leaves the rule nothing to read
 signoff-all: netlists venv
-	signoff run signoff/psij_all.toml
+	rm -f build/signoff/psij_all/report.json
+	signoff run signoff/psij_all.toml; status=$$?; python3 signoff/release_rule.py || exit $$?; exit $$status
 
 # a release needs an empty pending list and SIGNOFF PASS on every pad
 release-check: netlists venv

@@ -28,13 +28,13 @@ First review
    * - 3
      - The swapped [Pullup]/[Pulldown] fault cannot fail ``playback_*``, because coefficients solved from the fixtures reproduce the fixtures for any regular pair of tables.
      - high
-     - Partly built. The ``ibis`` bench reads the written ``[Pulldown]`` and ``[Pullup]`` tables back from the file and judges them at 25 %, 50 % and 75 % of VDDQ against direct DC runs (``ibis_pulldown_pct``, ``ibis_pullup_pct``). The fault ``pullup_pulldown_swapped``, a patch to the extraction that swaps the two tables, is planted on sg13g2_IOPadOut4mA and must fail ``ibis_pulldown_pct``. The rows ``k_end_<edge>`` come with the playback.
-     - fault entry ``pullup_pulldown_swapped`` in ``signoff/psij_faults.toml``, run by ``signoff run signoff/psij.toml --only faults``; ``delaydroop:unbuilt:row.k_end_rise``, ``delaydroop:unbuilt:row.k_end_fall``
+     - Built. The ``ibis`` bench reads the written ``[Pulldown]`` and ``[Pullup]`` tables back from the file and judges them at 25 %, 50 % and 75 % of VDDQ against direct DC runs (``ibis_pulldown_pct``, ``ibis_pullup_pct``). The fault ``pullup_pulldown_swapped``, a patch to the extraction that swaps the two tables, is planted on sg13g2_IOPadOut4mA and must fail ``ibis_pulldown_pct``. The ``playback`` bench judges the settled coefficients against their end states (``k_end_<edge>``), and the accuracy of the playback rests on the unseen loads (``unseen_<edge>``).
+     - fault entry ``pullup_pulldown_swapped`` in ``signoff/psij_faults.toml``, run by ``signoff run signoff/psij.toml --only faults``; rows ``k_end_rise``, ``k_end_fall``, ``unseen_rise`` and ``unseen_fall`` of the ``playback`` part
    * - 4
      - A fault that leaves no crossing in playback made the bench exit non-zero, which signoff counts as no catch.
      - high
-     - Built for the parts that exist: the bench is split into parts (``--part vddq``, ``vss``, ``drive``, ``kit``, ``ibis``), and it exits non-zero only when ngspice or the tool fails. The playback window with its lower bound is not built yet.
-     - ``Bench.PrintsEachFigureOnce``, ``Bench.UnbuiltPartFails``; ``delaydroop:unbuilt:fault.vt_time_axis_x1000``
+     - Built. The bench is split into parts (``--part vddq``, ``vss``, ``drive``, ``kit``, ``ibis``, ``playback``), and it exits non-zero only when ngspice or the tool fails. A playback delay that does not come within the edge's 15 ns run is missing with its reason, and its row takes the run's end as a lower bound, so the time-axis fault fails ``playback_rise`` as a value.
+     - ``Bench.PrintsEachFigureOnce``, ``Bench.PlaybackPrintsEachFigureOnce``, ``Bench.UnbuiltPartFails``, ``PlaybackDeckPastTableEnd.CrossingAfterTheRunIsALowerBound``, ``PlaybackDeckTimeAxis.ThousandfoldSlowTablesGiveALowerBound``; fault entry ``vt_time_axis_x1000`` in ``signoff/psij_faults.toml``
    * - 5
      - Nonlinearity taken as the full-span fit's residual inside ±100 mV gave 19 ps to 62 ps, where a line fitted to the band's own points leaves 0.2 ps to 2.2 ps.
      - medium
@@ -48,8 +48,8 @@ First review
    * - 7
      - InOut30mA into 5 pF: singular matrix at ``x1.xleveldown.xsecondprot.sub!``, because the receiver's ``rppd`` has a third terminal that the kit leaves open.
      - high
-     - Built. Every deck declares ``.global sub!`` and ties it to ``iovss``. A log with a singular-matrix warning is a failed run. The 5 pF load comes with the unseen-load check, which is not built yet.
-     - ``LogProblems.SingularMatrix``; the InOut30mA VDDQ sweeps of ``signoff run signoff/psij.toml`` run with no warning
+     - Built. Every deck declares ``.global sub!`` and ties it to ``iovss``. A log with a singular-matrix warning is a failed run. InOut30mA runs into the 5 pF ``cap`` load at nominal supply in the ``playback`` bench.
+     - ``LogProblems.SingularMatrix``; the InOut30mA VDDQ sweeps and its ``cap`` run in ``signoff run signoff/psij.toml`` run with no warning
    * - 8
      - The budget assumed several threads a run; with one thread InOut30mA takes 4.4 s to 7 s a point, and header paths inside the deck would defeat the cache in every fault copy.
      - medium
@@ -71,8 +71,8 @@ Second review
    * - 9
      - Seven of the nine pads can be released with failed accuracy rows, because CI runs two pads, ``psij_all.toml`` gates nothing and the leave-out rule names only the IBIS rows.
      - high
-     - Partly built. ``signoff/psij_all.toml`` holds the same rows for all nine pads, and ``make release-check`` requires an empty pending list and ``SIGNOFF PASS`` from ``signoff run signoff/psij_all.toml --release``. The leave-out rule is to cover every accuracy row once models are written.
-     - ``delaydroop:unbuilt:release.leave_out_rule``, ``delaydroop:unbuilt:release.psij_all_pass``
+     - Built. ``signoff/psij_all.toml`` holds the same rows for all nine pads, and ``make release-check`` requires an empty pending list and ``SIGNOFF PASS`` from ``signoff run signoff/psij_all.toml --release``. After ``make signoff-all``, ``signoff/release_rule.py`` leaves every pad with an accuracy row that did not pass out of ``build/models/`` and lists it in ``signoff/pending`` as ``delaydroop:left_out:<pad>``.
+     - ``tests/signoff/release_rule_test.py`` (one failing pad, each limit just inside and just past, failing rows in both orders, missing, garbled and truncated reports); ``delaydroop:unbuilt:release.psij_all_pass``
    * - 10
      - One median over 42 delay and 42 transition errors lets a 30 % delay error pass beside 10 % transition errors.
      - medium
@@ -105,7 +105,7 @@ Found while building
 Review of the corners plan
 --------------------------
 
-A review of the plan for the slow and fast corners worked cases through the playback that those corners touch. Its finding C1 holds at the typical corner and changed the playback design. Its other findings (C2 to C4) belong to the corners, which are not part of the design yet.
+A review of the plan for the slow and fast corners worked cases through the playback that those corners touch. Its finding C1 holds at the typical corner and changed the playback design, which was built to it. Its other findings (C2 to C4) belong to the corners, which are not part of the design yet.
 
 .. list-table::
    :header-rows: 1
@@ -119,5 +119,5 @@ A review of the plan for the slow and fast corners worked cases through the play
    * - C1
      - Out4mA into the unseen 5 pF ``cap`` load crosses mid-swing about 3.1 ns after the edge at the typical corner, while its V-t tables end at 2.0 ns (rise) and 1.6 ns (fall) in run 20261219T225858Z. A playback window that ends with the table never sees the crossing, so ``unseen_*`` would fail whatever the model's accuracy.
      - high
-     - Not built yet. After a V-t table ends, Ku and Kd hold their last values, and every playback runs for the transistor bench's half period (15 ns). The table length stays 1.5 times the settle time. The playback is to be built to this rule.
-     - ``unseen_rise`` and ``unseen_fall`` of sg13g2_IOPadOut4mA, and a test that plays back past the end of a table, both to come with the playback: ``delaydroop:unbuilt:test.playback_past_table_end``, ``delaydroop:unbuilt:row.unseen_rise``
+     - Built. After a V-t table ends, Ku and Kd hold their last values, and every playback runs for the transistor bench's half period (15 ns). The table length stays 1.5 times the settle time.
+     - ``unseen_rise`` and ``unseen_fall`` of sg13g2_IOPadOut4mA, ``Out4mAPlayback.CapLoadCrossesPastTheTableEnd``, ``PlaybackDeckPastTableEnd.CrossingAfterTheTableEnds``

@@ -1,7 +1,7 @@
 delaydroop reference manual
 ===========================
 
-delaydroop measures the power supply induced jitter (PSIJ) of the sg13g2_io output and bidirectional pads at the typical corner of the IHP SG13G2 kit and writes an IBIS model of each pad, which is to be published with per-edge PSIJ figures beside it once the playback is built. It follows the study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021), whose loads, sweeps and measurement choices are repeated here on the kit's own netlists.
+delaydroop measures the power supply induced jitter (PSIJ) of the sg13g2_io output and bidirectional pads at the typical corner of the IHP SG13G2 kit and writes an IBIS model of each pad, which it plays back in ngspice against the transistor-level pad on the study's loads and on two loads that no model was built from. It follows the study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021), whose loads, sweeps and measurement choices are repeated here on the kit's own netlists.
 
 .. toctree::
 
@@ -47,12 +47,12 @@ load       connection                                      deck                 
 ``var``    50 Ω from pad to the swept ``iovdd``            ``decks/load_var.sp``    VDDQ
 =========  ==============================================  =======================  ==========
 
-======  ===============================  =================================================================================================  ======
-sweep   what moves                       points                                                                                             count
-======  ===============================  =================================================================================================  ======
-VDDQ    ``iovdd``                        2.55 V to 4.05 V in steps of 150 mV, plus 3.20 V, 3.25 V, 3.35 V and 3.40 V                        15
-VSS     ``vss`` and ``iovss`` together   −0.25 V to +0.25 V in steps of 50 mV                                                               11
-======  ===============================  =================================================================================================  ======
+=====  ==============================  ===========================================================================  ======
+sweep  what moves                      points                                                                       count
+=====  ==============================  ===========================================================================  ======
+VDDQ   ``iovdd``                       2.55 V to 4.05 V in steps of 150 mV, plus 3.20 V, 3.25 V, 3.35 V and 3.40 V  15
+VSS    ``vss`` and ``iovss`` together  −0.25 V to +0.25 V in steps of 50 mV                                         11
+=====  ==============================  ===========================================================================  ======
 
 In the VSS sweep ``vdd`` stays 1.2 V above the moved ``vss``, ``c2p`` and ``c2p_en`` are driven from ``vss``, and ``iovdd``, the fixed rail and the loads stay on board ground, so ``var`` would equal ``fixed`` and is not run. Points above 3.6 V exceed the thick-oxide rating and are simulated as the study did. ``c2p`` rises at 1 ns and falls at 16 ns with 100 ps ramps, the run stops at 32 ns, and the maximum time step is 10 ps. For each point the deck measures the settled levels of ``pad``, ``ngate`` and ``pgate`` at 1 ns, 16 ns and 32 ns, then the delays, and writes the four nodes with ``wrdata``.
 
@@ -61,23 +61,23 @@ Measurements
 
 A delay runs from ``c2p`` crossing ``vss + 0.5 (vdd − vss)`` at that point to the measured node crossing the threshold of its method. The trigger follows ``vss`` because ``c2p`` does in the VSS sweep.
 
-======  ===================  =======================================================================================================================================
-method  node                 threshold
-======  ===================  =======================================================================================================================================
-(a)     ``pad``              the mid-swing level of that pad, load and edge at the nominal point, held for the whole sweep
-(b)     ``pad``              ``iovss + p (iovdd − iovss)`` at each point, with ``p`` the fraction that puts the threshold at mid-swing at the nominal point
+======  ====================  =======================================================================================================================================
+method  node                  threshold
+======  ====================  =======================================================================================================================================
+(a)     ``pad``               the mid-swing level of that pad, load and edge at the nominal point, held for the whole sweep
+(b)     ``pad``               ``iovss + p (iovdd − iovss)`` at each point, with ``p`` the fraction that puts the threshold at mid-swing at the nominal point
 (c)     ``ngate``, ``pgate``  50 % of each gate's own swing at that point, in the direction the gate moves; the edge's delay is the mean of the two gate delays
-======  ===================  =======================================================================================================================================
+======  ====================  =======================================================================================================================================
 
 A pad threshold may be used only where it lies within 20 % to 80 % of the swing at that point. The deck issues a delay ``.measure`` only for such points and searches for the target only after the trigger, and it prints ``excluded <method>_<edge>_<point>`` for the others (``ng`` and ``pg`` for a gate that does not move). The tool then measures every point again from the waveform with its own crossing code, which interpolates linearly between the two samples that bracket the threshold and takes the first crossing in the edge's direction after the trigger. The deck's choice of points and the tool's must agree, and the levels printed by ``.measure`` must equal the waveform's to the printed precision. A disagreement is a tool failure. The pad, and for method (c) each gate, must also have settled to within 1 mV or 0.5 % of the swing, whichever is larger, over the last nanosecond before each level is taken, or the point gets no delay.
 
-=================  =================================================================================================================================================================================
+=================  ===================================================================================================================================================================================
 figure             definition
-=================  =================================================================================================================================================================================
+=================  ===================================================================================================================================================================================
 PSIJ               least-squares slope of delay against the swept voltage, ps/V, over at least five usable points covering at least half of the span; otherwise not applicable, with the reason
 band nonlinearity  largest residual of a line fitted to the points within nominal ±100 mV (five points) and, in the VDDQ sweep, ±300 mV (nine points); reported against the study's 2 ps and not gated
 span curvature     largest residual of the full-span fit
-=================  =================================================================================================================================================================================
+=================  ===================================================================================================================================================================================
 
 Method (b) often has no fit where the swing is small. The 4 mA pad into ``fixed`` swings 17 mV at 2.55 V. Into ``vss`` in the VSS sweep it swings about 0.2 V near board ground, while the threshold of method (b) moves with ``iovss`` by almost the whole step (``1 − p`` of it), so it leaves the swing within a few steps. Such a load is reported as not applicable with its reason, and the slope figure takes the worst of the loads that have a fit.
 
@@ -102,18 +102,18 @@ IBIS models
 
 One IBIS model is extracted for each pad at the typical corner and written to ``build/models/<pad>.ibs`` with the pad's name in lower case, which is also its ``[File Name]``. The file is IBIS version 5.1 with one ``[Component]`` (the ``pad`` pin and one POWER and one GND pin) and one ``[Model]`` whose ``typ`` columns are filled and whose ``min`` and ``max`` columns are ``NA``. ``Model_type`` is Output, 3-state or I/O from the pad's role, ``[Voltage Range]`` is the nominal VDDQ, and ``[Package]`` is zero because the benches have no package. The format code (model, number syntax, writer and parser) is in ``src/ibis/``. The extraction is in ``src/study/ibis_extraction.cpp`` beside the other benches, whose corner and deck files it shares.
 
-=================================  ================================================================================================================================================
-keyword                            how it is obtained
-=================================  ================================================================================================================================================
-``[Pulldown]``                     pad current with the driver low less the current with the driver off, at the pad voltage
-``[Pullup]``                       pad current with the driver high less the current with the driver off, at VDDQ minus the pad voltage
-``[GND Clamp]``                    the part of the driver-off current that leaves by ``iovss``, at the pad voltage
-``[POWER Clamp]``                  the rest of the driver-off current, at VDDQ minus the pad voltage
-``C_comp``                         mean of the pad's capacitance with the driver low (pad at 0 V), high (pad at VDDQ) and off (pad at VDDQ/2)
-``Vinl``, ``Vinh`` (I/O only)      the two unity-gain points of ``p2c`` against the pad voltage, driver off, pad swept from 0 V to VDDQ in 10 mV steps
-``[Ramp]``                         20 % to 80 % of the swing of the ``vss`` waveform tables, ``R_load`` 50 Ω
+=============================================  ================================================================================================================================================
+keyword                                        how it is obtained
+=============================================  ================================================================================================================================================
+``[Pulldown]``                                 pad current with the driver low less the current with the driver off, at the pad voltage
+``[Pullup]``                                   pad current with the driver high less the current with the driver off, at VDDQ minus the pad voltage
+``[GND Clamp]``                                the part of the driver-off current that leaves by ``iovss``, at the pad voltage
+``[POWER Clamp]``                              the rest of the driver-off current, at VDDQ minus the pad voltage
+``C_comp``                                     mean of the pad's capacitance with the driver low (pad at 0 V), high (pad at VDDQ) and off (pad at VDDQ/2)
+``Vinl``, ``Vinh`` (I/O only)                  the two unity-gain points of ``p2c`` against the pad voltage, driver off, pad swept from 0 V to VDDQ in 10 mV steps
+``[Ramp]``                                     20 % to 80 % of the swing of the ``vss`` waveform tables, ``R_load`` 50 Ω
 ``[Rising Waveform]``, ``[Falling Waveform]``  the pad into the ``vss`` and ``fixed`` loads at nominal supply, from the stimulus edge
-=================================  ================================================================================================================================================
+=============================================  ================================================================================================================================================
 
 ``decks/ibis_dc.sp`` runs once for each driver state. It sweeps the pad from −VDDQ to 2·VDDQ in 99 equal steps (100 rows, 0.1 V at 3.3 V), writes the currents of the pad's source and of the ``iovss`` source, and takes the pad's admittance at 1 MHz at the bias of that state. Currents are positive into the pad, as the IBIS specification defines them (IBIS Version 5.1, section 6, the ``[Pulldown]``, ``[Pullup]``, ``[GND Clamp]`` and ``[POWER Clamp]`` keywords). A three-state or I/O pad is turned off with ``c2p_en`` at ``vss``. An output pad is turned off by voltage sources that hold ``ngate`` at 0 V and ``pgate`` at VDDQ, reached by their flattened names (``x1.ngate``), so the kit text stays as it is. Splitting the driver-off current by the ``iovss`` source makes the two clamp tables add up to it at every voltage, and the pre-driver's own supply current does not flow through ``iovss``. The DC and AC runs use the kit's antenna diode model as shipped. The capacitance of a state is the imaginary part of the admittance over 2πf, and a 1 pF capacitor in place of the pad gives 1 pF through the same deck and code.
 
@@ -127,43 +127,83 @@ The ``ibis`` bench judges the written tables, read back from the file, against d
 
 The format rules are cited in ``src/ibis/`` by the specification's title and section only. The text of IBIS Version 5.1 itself could not be read while the format code was written, so no rule was checked against it. The 120-character line, the 40- and 5-character names and the 1000 rows of a V-t table were read in the BIRDs that set them (78.1, 93.1 and 67.1). The case rule, that the content of a file is case sensitive except for keywords, sub-parameters and reserved words, was read in BIRD 22, which quotes the first general syntax rule of an earlier version. The limit of 100 ``[Rising Waveform]`` and 100 ``[Falling Waveform]`` tables in one ``[Model]`` was not read in any text. It matters little here, because each written model holds two of each.
 
+IBIS playback
+-------------
+
+Each written model is read back from its file and played back in ngspice (``src/playback/``). The switching coefficients Ku(t) and Kd(t) of an edge are solved at each row of its two V-t tables, which share one time grid, from the current balance at the die node in both fixtures:
+
+.. math::
+
+   K_u I_{pu}(V_{DDQ} - V) + K_d I_{pd}(V) = \frac{V_{fixture} - V}{R_{fixture}} - I_{gc}(V) - I_{pc}(V_{DDQ} - V) - C_{comp} \frac{dV}{dt}
+
+Every table current is positive into the pad and is read linearly between rows and on the end segments past either end. dV/dt is a central difference inside the table and a one-sided one at its ends. The 2×2 system is solved with Eigen. A point whose system is singular, or whose condition number exceeds 1000, is an error naming the pad, the edge and the time. The written numbers carry six significant digits, so a condition number of 1000 can move Ku or Kd by about 0.01, a fifth of the ``k_end`` limit. The nine pads' worst condition numbers lie between 1.25 and 2.42 in run 20261220T042618Z.
+
+``decks/playback.sp`` is the playback circuit: ``ccomp`` and the four I-V tables as B sources of ``pwl()`` on node ``pad``, ``[Pulldown]`` and ``[GND Clamp]`` referenced to ``iovss`` and ``[Pullup]`` and ``[POWER Clamp]`` to ``iovdd``, with the pull-up and pull-down currents multiplied by ``v(ku)`` and ``v(kd)``. Ku and Kd are PWL voltage sources in time. The rising edge's coefficients start at the rising stimulus edge (1 ns), their last values are held until 1 ps before the falling edge, and the falling edge's coefficients start at 16 ns. A rising table that runs up to the falling edge is cut there at its interpolated value. ``pwl()`` extends its end segments linearly, as the IBIS tables are read in the solve. A 1 pS resistor from ``pad`` to ``iovss`` keeps the die node regular at the operating point, because a model whose clamp tables carry no current leaves ``pad`` with no conductance while Ku and Kd are still zero in the first Newton iteration. It draws 3.3 pA at 3.3 V. The ``c2p`` stimulus of the transistor bench is kept as the delay's trigger only.
+
+One deck is written for each pad and load and loops over the points in ``.control`` as the sweep decks do, nominal first: the 15 VDDQ points for the ``vss``, ``fixed`` and ``var`` loads, and the nominal point alone for the unseen loads.
+
+========  ===================================  =============================
+load      connection                           deck
+========  ===================================  =============================
+``half``  50 Ω from pad to a source at VDDQ/2  ``decks/load_half.sp``
+``cap``   5 pF from pad to board ground        ``decks/load_cap.sp``
+========  ===================================  =============================
+
+The pad itself runs into the unseen loads at nominal supply from the sweep templates (``nominal_job``), with the same cache as the sweeps. Each edge plays back for 15 ns, the transistor bench's half period, so that a slow load still crosses after its V-t table has ended: Out4mA into ``cap`` crosses mid-swing about 3.1 ns after the edge, beyond its 2.0 ns and 1.6 ns tables.
+
+The playback delays are taken at the transistor run's own thresholds of the same load, method (a)'s level and method (b)'s fraction of the point's rails, by ``.measure`` and by the own crossing code. A delay is measured only when the pad starts on the near side of its threshold at the edge and reaches it within the edge's 15 ns (``decks/playback_delay.sp``). The own code applies the same rule and must agree with the deck on which delays exist. A delay that does not come within the run is reported as missing with its reason, and its row takes the run's end as a lower bound of the playback delay, so a planted fault that stops the pad fails a row and does not crash the bench. The IBIS PSIJ slopes of the VDDQ sweep are fitted as the transistor slopes are and reported, for method (d).
+
+At nominal supply the ``vss``, ``fixed`` and ``var`` loads are the V-t fixtures themselves, so their rows check that the coefficients and the deck reproduce the tables. The accuracy of a model rests on the unseen loads. Two cross-checks tie the part to hand calculations. A hand solution of the 2×2 system at one row of a trimmed Out4mA model is compared with the solve. A playback of linear pull-up and pull-down tables into the ``cap`` load is compared with the closed-form RC charge and discharge (R (C_load + C_comp) ln 2), within 1 %, which tells twice the resistance, a missing C_comp and the other edge's resistance apart. The same circuit with tables that end 0.5 ns after the edge crosses about 2 ns after it, in agreement with the closed form.
+
+In run 20261220T042618Z of the nine pads, every fixture-load playback delay by ``.measure`` came within 0.05 ps of the transistor delay. The worst unseen-load error was that of Out30mA's falling edge into ``half``, −40.5 ps or −3.45 % (ratio 0.690), and every ``cap`` error was within 2.3 %. The 4 mA pads' rising edge into ``half`` came 22 ps to 25 ps late (3.1 % to 3.3 %), and no ``k_end`` figure exceeded 0.00072. No pad was left out. The report of that run gives every pad, edge and load.
+
+A pad whose playback, unseen, ``k_end``, ``ibis_pulldown_pct`` or ``ibis_pullup_pct`` figure misses its limit in ``delaydroop run`` keeps no ``.ibs`` or ``.psij.csv`` in ``build/models/``, and the report names it with the figures that miss. After ``make signoff-all``, ``signoff/release_rule.py`` applies the release rule to the sign-off's ``report.json``: a pad with any accuracy row that did not pass (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) loses its model files and stands in ``signoff/pending`` as ``delaydroop:left_out:<pad>`` with each failing row and its value, and the row is removed by the first run in which the pad passes. The rule fails without changing anything when the report is missing, unreadable or truncated, or lacks an accuracy row that the configuration holds.
+
 Sign-off benches
 ----------------
 
-``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive``, ``kit`` and ``ibis`` (the model's extraction, its written file read back, and the direct DC runs).
+``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive``, ``kit`` ``ibis`` (the model's extraction, its written file read back, and the direct DC runs) and ``playback`` (the VDDQ sweeps and the model from the cache, the pad into the unseen loads, and the playback decks).
 
-=============================================================  ================================================================================================================================================  ==============
-figure                                                         definition                                                                                                                                        limit
-=============================================================  ================================================================================================================================================  ==============
-``slope_<method>_<edge>`` (parts ``vddq`` and ``vss``)         \|PSIJ by ``.measure`` − PSIJ by own crossings\| over the larger of 5 % of the ``.measure`` slope and 2 ps/V, worst over the loads with a fit     1
-``slope_<method>_<edge>_error``                                the raw difference of that load, ps/V                                                                                                             none
-``psij_<method>_<edge>_<load>_measure``, ``_own``              the two slopes of each load, ps/V                                                                                                                 none
-``var_level_mv`` (part ``vddq``)                               worst \|settled high level into ``var`` − swept VDDQ\|, mV                                                                                        5
-``sink_ma``, ``source_ma`` (part ``drive``)                    sink and source current, mA                                                                                                                       rated ±10 %
-``sink_error_pct``, ``source_error_pct``, ``rated_ma``         the same against the rating, and the rating                                                                                                       none
-``kit_median_<edge>_pct`` (part ``kit``)                       the larger of the delay and transition medians of \|error\| against the kit's Liberty, %                                                          25
-``kit_median_<edge>_delay_pct``, ``_transition_pct``            the two medians, %                                                                                                                                none
-``kit_unsettled_<edge>``                                       grid points that never settled                                                                                                                    none
-``ibis_pulldown_pct``, ``ibis_pullup_pct`` (part ``ibis``)     worst \|table − direct\| / \|direct\| of the written table at 25 %, 50 % and 75 % of VDDQ, %                                                  1
-``c_comp_pf``, ``ramp_<edge>_ps``, ``vt_window_<edge>_ns``     C_comp, the [Ramp] dt and the V-t table window                                                                                                    none
-``vinl``, ``vinh``                                             the receiver thresholds of an I/O pad, V                                                                                                          none
-=============================================================  ================================================================================================================================================  ==============
+================================================================  =============================================================================================================================================  ==============
+figure                                                            definition                                                                                                                                     limit
+================================================================  =============================================================================================================================================  ==============
+``slope_<method>_<edge>`` (parts ``vddq`` and ``vss``)            \|PSIJ by ``.measure`` − PSIJ by own crossings\| over the larger of 5 % of the ``.measure`` slope and 2 ps/V, worst over the loads with a fit  1
+``slope_<method>_<edge>_error``                                   the raw difference of that load, ps/V                                                                                                          none
+``psij_<method>_<edge>_<load>_measure``, ``_own``                 the two slopes of each load, ps/V                                                                                                              none
+``var_level_mv`` (part ``vddq``)                                  worst \|settled high level into ``var`` − swept VDDQ\|, mV                                                                                     5
+``sink_ma``, ``source_ma`` (part ``drive``)                       sink and source current, mA                                                                                                                    rated ±10 %
+``sink_error_pct``, ``source_error_pct``, ``rated_ma``            the same against the rating, and the rating                                                                                                    none
+``kit_median_<edge>_pct`` (part ``kit``)                          the larger of the delay and transition medians of \|error\| against the kit's Liberty, %                                                       25
+``kit_median_<edge>_delay_pct``, ``_transition_pct``              the two medians, %                                                                                                                             none
+``kit_unsettled_<edge>``                                          grid points that never settled                                                                                                                 none
+``ibis_pulldown_pct``, ``ibis_pullup_pct`` (part ``ibis``)        worst \|table − direct\| / \|direct\| of the written table at 25 %, 50 % and 75 % of VDDQ, %                                                   1
+``c_comp_pf``, ``ramp_<edge>_ps``, ``vt_window_<edge>_ns``        C_comp, the [Ramp] dt and the V-t table window                                                                                                 none
+``vinl``, ``vinh``                                                the receiver thresholds of an I/O pad, V                                                                                                       none
+``playback_<edge>`` (part ``playback``)                           \|playback − transistor delay\| at nominal over the larger of 5 % of the transistor delay and 2 ps, worst over ``vss``, ``fixed``, ``var``     1
+``unseen_<edge>``                                                 the same on ``half`` and ``cap``                                                                                                               1
+``playback_<edge>_ps``, ``_pct``, ``unseen_<edge>_ps``, ``_pct``  the raw error of the worst case, playback less transistor, ps and % of the transistor delay                                                    none
+``k_end_<edge>``                                                  the larger of \|Ku − end state\| and \|Kd − end state\| at the table's last row                                                                0.05
+================================================================  =============================================================================================================================================  ==============
 
-The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds every row of the five built parts, so today the pad files hold the benches alone. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
+The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds every row of the five parts built before the playback, so the pad files hold the benches and the six rows of the ``playback`` part until the lock takes them. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
 
 The faults planted by signoff are patches or build steps in ``tests/faults/`` whose first lines say that they are deliberate test bugs.
 
-===========================  ===============================================================================================  ===================================
-fault                        planted by                                                                                       must fail
-===========================  ===============================================================================================  ===================================
-variable_load_on_fixed_rail  ``decks/load_var.sp`` tied to the fixed rail                                                     ``sg13g2_IOPadOut4mA.var_level_mv``
-pulldown_length_doubled      ``tests/faults/pulldown_length_doubled.py`` doubles ``l`` of the pull-down driver devices in the  ``sg13g2_IOPadOut4mA.sink_ma``
+===========================  =================================================================================================  ========================================
+fault                        planted by                                                                                         must fail
+===========================  =================================================================================================  ========================================
+variable_load_on_fixed_rail  ``decks/load_var.sp`` tied to the fixed rail                                                       ``sg13g2_IOPadOut4mA.var_level_mv``
+pulldown_length_doubled      ``tests/faults/pulldown_length_doubled.py`` doubles ``l`` of the pull-down driver devices in the   ``sg13g2_IOPadOut4mA.sink_ma``
                              pad's built netlist
 pullup_pulldown_swapped      a patch to ``src/study/ibis_extraction.cpp`` that writes the pull-up currents into ``[Pulldown]``  ``sg13g2_IOPadOut4mA.ibis_pulldown_pct``
                              and the pull-down currents into ``[Pullup]``
-===========================  ===============================================================================================  ===================================
+vt_time_axis_x1000           a patch to ``src/ibis/writer.cpp`` that multiplies every V-t table time by 1000 as the file is     ``sg13g2_IOPadOut4mA.playback_rise``
+                             written
+===========================  =================================================================================================  ========================================
 
-The swap fault's build step builds the patched tool in a fresh folder of the copy (``build/fault-tool``) and puts it at ``build/delaydroop``, because the copied build folder's CMake cache names the original source tree.
+Under the time-axis fault no playback delay comes within its run, and ``playback_rise`` of Out4mA is a lower bound of 443.6 (14.3 ns against an allowed 32 ps), measured by the patched tool on the cached runs.
+
+The build steps of the swap and time-axis faults build the patched tool in a fresh folder of the copy (``build/fault-tool``) and put it at ``build/delaydroop``, because the copied build folder's CMake cache names the original source tree.
 
 Runner
 ------
@@ -173,7 +213,7 @@ Each ngspice run has its own folder, with the deck, the header, the pad netlist 
 Pending list
 ------------
 
-``signoff/pending`` holds one row a line, a key and its reason. Rows under ``delaydroop:unbuilt:`` name the parts, rows, tests and faults of the design that are not built yet, rows under ``delaydroop:listed_miss:`` name test cases that fail and stay in (reported by ctest as skipped with the reason), and rows under signoff's keys name built items that fail. ``delaydroop pending`` prints the list and fails when an accuracy row (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) stands under a signoff key, directly, through a wildcard or through a whole check. With ``--release`` it fails on any row.
+``signoff/pending`` holds one row a line, a key and its reason. Rows under ``delaydroop:unbuilt:`` name the parts, rows, tests and faults of the design that are not built yet, rows under ``delaydroop:listed_miss:`` name test cases that fail and stay in (reported by ctest as skipped with the reason), rows under ``delaydroop:left_out:`` name pads left out of the models by the release rule, and rows under signoff's keys name built items that fail. ``delaydroop pending`` prints the list and fails when an accuracy row (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) stands under a signoff key, directly, through a wildcard or through a whole check. With ``--release`` it fails on any row.
 
 Report and plots
 ----------------

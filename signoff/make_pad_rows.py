@@ -68,6 +68,21 @@ ROWS = [
     ("ibis", "ibis_pullup_pct", "ibis_pullup_pct", (None, 1), "%",
      "written [Pullup] table at 25 %, 50 % and 75 % of VDDQ against a direct DC run of the pad "
      "(driver high less driver off), worst"),
+] + [
+    ("playback", f"playback_{edge}", f"playback_{edge}", (None, 1), None,
+     f"IBIS playback against the transistor {edge} delay at nominal supply, worst over the vss, fixed "
+     "and var loads and both measurements, as a ratio of the larger of 5 % and 2 ps")
+    for edge in ("rise", "fall")
+] + [
+    ("playback", f"unseen_{edge}", f"unseen_{edge}", (None, 1), None,
+     f"IBIS playback against the transistor {edge} delay at nominal supply into the unseen half and cap "
+     "loads, worst of the two and of both measurements, as a ratio of the larger of 5 % and 2 ps")
+    for edge in ("rise", "fall")
+] + [
+    ("playback", f"k_end_{edge}", f"k_end_{edge}", (None, 0.05), None,
+     f"settled Ku and Kd of the {edge} edge against their end states "
+     f"({'1 and 0' if edge == 'rise' else '0 and 1'}), the larger deviation")
+    for edge in ("rise", "fall")
 ]
 
 

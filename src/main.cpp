@@ -3,6 +3,7 @@
 #include "ibis/check.h"
 #include "ibis/format.h"
 #include "ibis/listing.h"
+#include "playback/playback.h"
 #include "study/drive.h"
 #include "study/ibis_extraction.h"
 #include "study/kit_reference.h"
@@ -74,8 +75,24 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     std::vector<study::DriveResult> drive = study::run_drive(kit, pads, runner, build_dir);
     std::vector<study::KitReference> references = study::run_kit(kit, pads, runner, build_dir);
     std::vector<study::IbisResult> models = study::run_ibis(kit, pads, runner, build_dir);
+    std::vector<playback::PlaybackResult> playbacks = playback::run_playback(kit, studies, models, runner, build_dir);
+
+    // a pad that misses a limit of the IBIS part keeps no model
+    std::vector<std::pair<std::string, std::vector<std::string>>> left_out;
+    std::set<std::string> left_out_pads;
+    for (std::size_t i = 0; i < playbacks.size(); ++i) {
+        std::vector<std::string> misses = playback::ibis_part_misses(models[i], playbacks[i]);
+        if (misses.empty())
+            continue;
+        fs::remove(models[i].path);
+        fs::remove(build_dir + "/models/" + playbacks[i].pad + ".psij.csv");
+        left_out.push_back({playbacks[i].pad, misses});
+        left_out_pads.insert(playbacks[i].pad);
+        std::cerr << playbacks[i].pad << " left out of " << build_dir << "/models: " << misses.front()
+                  << (misses.size() > 1 ? " and more" : "") << "\n";
+    }
     std::string other_parts = study::drive_report(drive) + "\n" + study::kit_report(references) + "\n" +
-                              study::ibis_report(models) + "\n";
+                              study::ibis_report(models) + "\n" + playback::playback_report(playbacks, left_out) + "\n";
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";
@@ -83,7 +100,8 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     std::vector<std::string> plots;
     std::vector<std::string> vector_plots;
     for (const study::PadStudy& pad_study : studies) {
-        write_file(build_dir + "/models/" + pad_study.pad.name + ".psij.csv", study::psij_csv(pad_study));
+        if (!left_out_pads.count(pad_study.pad.name))
+            write_file(build_dir + "/models/" + pad_study.pad.name + ".psij.csv", study::psij_csv(pad_study));
         for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss}) {
             std::string stem = study::plot_sweep(pad_study, sweep, report_dir, id);
             plots.push_back(stem + ".png");
@@ -114,8 +132,8 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
 
 int command_bench(const std::string& part, const std::string& pad, int workers, const std::string& build_dir)
 {
-    if (part != "vddq" && part != "vss" && part != "drive" && part != "kit" && part != "ibis")
-        throw Error("part " + part + " is not built yet (built: vddq, vss, drive, kit, ibis)");
+    if (part != "vddq" && part != "vss" && part != "drive" && part != "kit" && part != "ibis" && part != "playback")
+        throw Error("part " + part + " is not built yet (built: vddq, vss, drive, kit, ibis, playback)");
     study::Kit kit = study::load_kit();
     spice::Options options;
     options.build_dir = build_dir;
@@ -131,6 +149,12 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
     }
     if (part == "ibis") {
         study::print_ibis_figures(std::cout, study::run_ibis(kit, {pad}, runner, build_dir).front());
+        return 0;
+    }
+    if (part == "playback") {
+        std::vector<study::PadStudy> studies = study::run_sweeps(kit, {pad}, {study::Sweep::Vddq}, runner, build_dir);
+        std::vector<study::IbisResult> models = study::run_ibis(kit, {pad}, runner, build_dir);
+        playback::print_playback_figures(std::cout, playback::run_playback(kit, studies, models, runner, build_dir).front());
         return 0;
     }
     study::Sweep sweep = part == "vddq" ? study::Sweep::Vddq : study::Sweep::Vss;
@@ -189,7 +213,7 @@ int main(int argc, char** argv)
     std::string part;
     std::string pad;
     CLI::App* bench_command = app.add_subcommand("bench", "the sign-off bench of one pad, figures as name = value");
-    bench_command->add_option("--part", part, "vddq, vss, drive, kit or ibis")->required();
+    bench_command->add_option("--part", part, "vddq, vss, drive, kit, ibis or playback")->required();
     bench_command->add_option("--pad", pad, "pad name")->required();
     bench_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
 

@@ -110,7 +110,7 @@ TEST(Loads, NamesRoundTripAndUnknownFails)
 {
     for (Load load : vddq_loads)
         EXPECT_EQ(parse_load(load_name(load)), load);
-    EXPECT_THROW(parse_load("half"), Error);
+    EXPECT_THROW(parse_load("quarter"), Error);
 }
 
 // worst-of picks

@@ -225,6 +225,6 @@ TEST(Bench, PrintsEachFigureOnce)
 TEST(Bench, UnbuiltPartFails)
 {
     const char* binary = DELAYDROOP_BIN;
-    std::string command = std::string(binary) + " bench --part playback --pad " + test::out4ma + " >/dev/null 2>&1";
+    std::string command = std::string(binary) + " bench --part solver --pad " + test::out4ma + " >/dev/null 2>&1";
     EXPECT_NE(std::system(command.c_str()), 0);
 }

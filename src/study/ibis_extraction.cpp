@@ -300,7 +300,7 @@ spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, co
                    {"vdd", spice_number(supplies.vdd)},
                    {"enable", enable_source(pad, supplies)},
                    {"pad_nodes", netlist::port_list(pad)},
-                   {"load_element", load_element(load)}});
+                   {"load_element", load_element(load, supplies.iovdd)}});
 
     spice::Job job;
     job.name = job_name(pad, std::string("vt_") + load_name(load));

@@ -170,10 +170,13 @@ void gate_levels(const RecordLevels& levels, Edge edge, GateEdge& gate)
 
 }
 
-std::string load_element(Load load)
+std::string load_element(Load load, double nominal_iovdd)
 {
     std::string name = std::string("load_") + load_name(load) + ".sp";
-    std::string element = spice::render(spice::deck_template(name), {}, name);
+    std::map<std::string, std::string> values;
+    if (load == Load::Half)
+        values["half"] = spice_number(nominal_iovdd / 2);
+    std::string element = spice::render(spice::deck_template(name), values, name);
     while (!element.empty() && element.back() == '\n')
         element.pop_back();
     return element;
@@ -200,17 +203,19 @@ const char* load_name(Load load)
     case Load::Vss: return "vss";
     case Load::Fixed: return "fixed";
     case Load::Var: return "var";
+    case Load::Half: return "half";
+    case Load::Cap: return "cap";
     }
     return "?";
 }
 
 Load parse_load(const std::string& name)
 {
-    for (Load load : vddq_loads) {
+    for (Load load : {Load::Vss, Load::Fixed, Load::Var, Load::Half, Load::Cap}) {
         if (name == load_name(load))
             return load;
     }
-    throw Error("unknown load " + name + " (vss, fixed or var)");
+    throw Error("unknown load " + name + " (vss, fixed, var, half or cap)");
 }
 
 std::vector<Load> sweep_loads(Sweep sweep)
@@ -293,12 +298,11 @@ const char* route_name(Route route)
     return route == Route::Measure ? "measure" : "own";
 }
 
-spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
-{
-    std::vector<Load> loads = sweep_loads(sweep);
-    if (std::find(loads.begin(), loads.end(), load) == loads.end())
-        throw Error(std::string("the ") + sweep_name(sweep) + " sweep has no " + load_name(load) + " load");
+namespace {
 
+spice::Job points_job(Sweep sweep, const std::vector<SweepPoint>& points, const std::string& title, const std::string& name,
+                      const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
+{
     std::string point_template = spice::deck_template("sweep_point.sp");
     std::string nominal_template = spice::deck_template("sweep_nominal.sp");
     std::string delay_template = spice::deck_template("sweep_delay.sp");
@@ -306,7 +310,7 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
 
     std::string blocks;
     spice::Job job;
-    for (const SweepPoint& point : sweep_points(sweep, supplies.iovdd)) {
+    for (const SweepPoint& point : points) {
         std::string index = two_digits(point.index);
         std::string vref = spice_number(trigger_level(point, supplies.vdd));
         std::string nominal;
@@ -362,20 +366,38 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
     }
 
     std::map<std::string, std::string> values = stimulus_values();
-    values.insert({{"sweep", sweep == Sweep::Vddq ? "VDDQ" : "VSS"},
+    values.insert({{"sweep", title},
                    {"pad", pad.name},
                    {"load", load_name(load)},
                    {"iovdd", spice_number(supplies.iovdd)},
                    {"vdd", spice_number(supplies.vdd)},
                    {"enable", enable_source(pad, supplies)},
                    {"pad_nodes", netlist::port_list(pad)},
-                   {"load_element", load_element(load)},
+                   {"load_element", load_element(load, supplies.iovdd)},
                    {"points", blocks}});
 
-    job.name = pad.name + "." + sweep_name(sweep) + "." + load_name(load);
+    job.name = name;
     job.deck = spice::render(spice::deck_template("sweep.sp"), values, "sweep.sp");
     job.inputs = files.inputs();
     return job;
+}
+
+}
+
+spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
+{
+    std::vector<Load> loads = sweep_loads(sweep);
+    if (std::find(loads.begin(), loads.end(), load) == loads.end())
+        throw Error(std::string("the ") + sweep_name(sweep) + " sweep has no " + load_name(load) + " load");
+    return points_job(sweep, sweep_points(sweep, supplies.iovdd), sweep == Sweep::Vddq ? "VDDQ" : "VSS",
+                      pad.name + "." + sweep_name(sweep) + "." + load_name(load), pad, load, files, supplies);
+}
+
+spice::Job nominal_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
+{
+    std::vector<SweepPoint> nominal{vddq_points(supplies.iovdd).front()};
+    return points_job(Sweep::Vddq, nominal, "nominal-point", pad.name + ".nominal." + load_name(load), pad, load, files,
+                      supplies);
 }
 
 RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& node)
@@ -397,9 +419,11 @@ RecordLevels record_levels(const std::vector<double>& t, const std::vector<doubl
     return levels;
 }
 
-SweepResult read_sweep(Sweep sweep_kind, const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
+namespace {
+
+SweepResult read_points(Sweep sweep_kind, const std::vector<SweepPoint>& points, const std::string& job,
+                        const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
 {
-    const std::string job = pad.name + "." + sweep_name(sweep_kind) + "." + load_name(load);
     std::set<std::string> excluded = excluded_names(result.log);
 
     SweepResult sweep;
@@ -410,7 +434,7 @@ SweepResult read_sweep(Sweep sweep_kind, const netlist::Pad& pad, Load load, con
     sweep.folder = result.folder;
     sweep.from_cache = result.from_cache;
 
-    for (const SweepPoint& point : sweep_points(sweep_kind, supplies.iovdd)) {
+    for (const SweepPoint& point : points) {
         std::string index = two_digits(point.index);
         spice::Waveform wave = spice::read_wrdata(result.output("wave_" + index + ".txt"));
         const auto& t = wave.time();
@@ -489,6 +513,20 @@ SweepResult read_sweep(Sweep sweep_kind, const netlist::Pad& pad, Load load, con
         sweep.points.push_back(out);
     }
     return sweep;
+}
+
+}
+
+SweepResult read_sweep(Sweep sweep_kind, const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
+{
+    return read_points(sweep_kind, sweep_points(sweep_kind, supplies.iovdd),
+                       pad.name + "." + sweep_name(sweep_kind) + "." + load_name(load), pad, load, result, supplies);
+}
+
+SweepResult read_nominal(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
+{
+    std::vector<SweepPoint> nominal{vddq_points(supplies.iovdd).front()};
+    return read_points(Sweep::Vddq, nominal, pad.name + ".nominal." + load_name(load), pad, load, result, supplies);
 }
 
 namespace {

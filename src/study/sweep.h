@@ -28,16 +28,20 @@ struct Timing {
 enum class Sweep { Vddq, Vss };
 const char* sweep_name(Sweep sweep);
 
-enum class Load { Vss, Fixed, Var };
+// half (50 ohm to nominal VDDQ/2) and cap (5 pF to board ground) are the unseen loads, run at the
+// nominal point alone and never used to build a model
+enum class Load { Vss, Fixed, Var, Half, Cap };
 const char* load_name(Load load);
 Load parse_load(const std::string& name);
 constexpr Load vddq_loads[] = {Load::Vss, Load::Fixed, Load::Var};
+constexpr Load unseen_loads[] = {Load::Half, Load::Cap};
 
 // var equals fixed when iovdd does not move
 std::vector<Load> sweep_loads(Sweep sweep);
 
-// the load's element from pad to its rail, from decks/load_<load>.sp
-std::string load_element(Load load);
+// the load's element from pad to its rail, from decks/load_<load>.sp, with the half load's own
+// source at nominal VDDQ/2
+std::string load_element(Load load, double nominal_iovdd);
 
 // the c2p edges, stop time and maximum step of Timing as deck values (t_rise, t_rise_end,
 // t_fall, t_fall_end, t_stop, t_max_step)
@@ -149,6 +153,11 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
 // the own crossing code. The deck's and the tool's choice of usable points must agree; a
 // disagreement is a tool failure and throws.
 SweepResult read_sweep(Sweep sweep, const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies);
+
+// the pad into one load at the nominal point alone, from the sweep templates; the unseen loads are
+// run only this way. The result is a VDDQ sweep of one point
+spice::Job nominal_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies);
+SweepResult read_nominal(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies);
 
 enum class Route { Measure, Own };
 const char* route_name(Route route);

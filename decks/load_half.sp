@@ -1,0 +1,2 @@
+rload pad half 50
+vhalf half 0 {{half}}

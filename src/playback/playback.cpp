@@ -1,0 +1,577 @@
+#include "playback/playback.h"
+
+#include "common/error.h"
+#include "common/text.h"
+#include "measure/crossing.h"
+#include "spice/waveform.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace dd::playback {
+
+namespace {
+
+using measure::Edge;
+using study::Load;
+using study::Method;
+using study::Route;
+using study::SweepPoint;
+using study::SweepResult;
+using study::Timing;
+
+std::string seconds(double value)
+{
+    return spice_number(value * 1e12) + "p";
+}
+
+// pwl() pairs of an I-V table, one row a continuation line
+std::string table_pairs(const std::vector<ibis::IvRow>& rows)
+{
+    std::string text;
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+        text += "+ " + spice_number(rows[i].voltage) + ", " + spice_number(rows[i].current);
+        if (i + 1 < rows.size())
+            text += ",\n";
+    }
+    return text;
+}
+
+std::string pwl_pairs(const Pwl& pwl)
+{
+    std::string text;
+    for (std::size_t i = 0; i < pwl.time.size(); ++i) {
+        text += "+ " + spice_number(pwl.time[i]) + " " + spice_number(pwl.value[i]);
+        if (i + 1 < pwl.time.size())
+            text += "\n";
+    }
+    return text;
+}
+
+std::set<std::string> missing_names(const std::string& log)
+{
+    std::set<std::string> names;
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind("no crossing ", 0) == 0)
+            names.insert(line.substr(12));
+    }
+    return names;
+}
+
+// as the deck decides: the pad starts on the near side of the threshold at the edge's start and
+// reaches it within the run
+bool crosses_within_run(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge)
+{
+    double begin = edge_start(edge);
+    double end = run_end(edge);
+    bool rise = edge == Edge::Rise;
+    double start = measure::value_at(t, pad_v, begin);
+    double reach = std::max(start, measure::value_at(t, pad_v, end), [rise](double a, double b) { return rise ? a < b : a > b; });
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        if (t[i] >= begin && t[i] <= end)
+            reach = rise ? std::max(reach, pad_v[i]) : std::min(reach, pad_v[i]);
+    }
+    return rise ? start < threshold && reach >= threshold : start > threshold && reach <= threshold;
+}
+
+double threshold_at(const Thresholds& thresholds, Method method, Edge edge, const SweepPoint& point)
+{
+    bool rise = edge == Edge::Rise;
+    if (method == Method::A)
+        return rise ? thresholds.level_rise : thresholds.level_fall;
+    double fraction = rise ? thresholds.fraction_rise : thresholds.fraction_fall;
+    return point.vss + fraction * (point.iovdd - point.vss);
+}
+
+const SweepResult& find_load(const std::vector<SweepResult>& runs, Load load, const std::string& what)
+{
+    for (const SweepResult& run : runs) {
+        if (run.load == load)
+            return run;
+    }
+    throw Error(what + " has no " + study::load_name(load) + " load");
+}
+
+}
+
+double edge_start(Edge edge)
+{
+    return edge == Edge::Rise ? Timing::rise : Timing::fall;
+}
+
+double run_end(Edge edge)
+{
+    return edge_start(edge) + run_length;
+}
+
+Thresholds thresholds_of(const SweepResult& transistor)
+{
+    return {transistor.threshold_rise, transistor.threshold_fall, transistor.fraction_rise, transistor.fraction_fall};
+}
+
+Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up)
+{
+    if (rise.edge != Edge::Rise || fall.edge != Edge::Fall)
+        throw Error("Ku and Kd are given for the wrong edges");
+    const std::vector<double>& rise_values = pull_up ? rise.ku : rise.kd;
+    const std::vector<double>& fall_values = pull_up ? fall.ku : fall.kd;
+    if (rise_values.empty() || fall_values.empty())
+        throw Error("no switching coefficients to play back");
+    if (rise_values.size() != rise.time.size() || fall_values.size() != fall.time.size())
+        throw Error("the switching coefficients and their times differ in length");
+
+    Pwl pwl;
+    pwl.time.push_back(0);
+    pwl.value.push_back(rise_values.front());
+    // a rising table that reaches the falling edge is cut there, at its value interpolated
+    double hold_until = Timing::fall - hold_gap;
+    double held = rise_values.back();
+    for (std::size_t i = 0; i < rise.time.size(); ++i) {
+        double time = Timing::rise + rise.time[i];
+        if (time >= hold_until) {
+            double before = pwl.time.back();
+            held = pwl.value.back() + (rise_values[i] - pwl.value.back()) * (hold_until - before) / (time - before);
+            break;
+        }
+        if (!(time > pwl.time.back()))
+            throw Error("the rising V-t table's times do not increase from the rising edge");
+        pwl.time.push_back(time);
+        pwl.value.push_back(rise_values[i]);
+    }
+    pwl.time.push_back(hold_until);
+    pwl.value.push_back(held);
+    for (std::size_t i = 0; i < fall.time.size(); ++i) {
+        double time = Timing::fall + fall.time[i];
+        if (time <= pwl.time.back())
+            throw Error("the falling V-t table's times do not increase from the falling edge");
+        pwl.time.push_back(time);
+        pwl.value.push_back(fall_values[i]);
+    }
+    return pwl;
+}
+
+spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
+                        Load load, const std::vector<SweepPoint>& points, const Thresholds& thresholds,
+                        const study::Supplies& supplies)
+{
+    if (points.empty())
+        throw Error(pad + " playback into the " + study::load_name(load) + " load has no point");
+    std::string point_template = spice::deck_template("playback_point.sp");
+    std::string delay_template = spice::deck_template("playback_delay.sp");
+
+    spice::Job job;
+    std::string blocks;
+    for (const SweepPoint& point : points) {
+        if (point.vss != 0)
+            throw Error(pad + " playback: the VSS sweep is not played back");
+        std::string index = two_digits(point.index);
+        std::string vref = spice_number(study::trigger_level(point, supplies.vdd));
+        std::string delays;
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            bool rise = edge == Edge::Rise;
+            for (Method method : {Method::A, Method::B}) {
+                delays += "\n* method (" + std::string(study::method_name(method)) + "), " + measure::edge_name(edge) + "\n";
+                delays += spice::render(delay_template,
+                                        {{"method", study::method_name(method)},
+                                         {"edge", measure::edge_name(edge)},
+                                         {"index", index},
+                                         {"vref", vref},
+                                         {"start", rise ? "lo_rise_" + index : "hi_" + index},
+                                         {"before", rise ? "<" : ">"},
+                                         {"reached", rise ? ">=" : "<="},
+                                         {"threshold", spice_number(threshold_at(thresholds, method, edge, point))}},
+                                        "playback_delay.sp");
+            }
+        }
+        blocks += spice::render(point_template,
+                                {{"index", index},
+                                 {"iovdd", spice_number(point.iovdd)},
+                                 {"alter", "alter viovdd dc=" + spice_number(point.iovdd)},
+                                 {"t_rise", seconds(Timing::rise)},
+                                 {"t_fall", seconds(Timing::fall)},
+                                 {"t_stop", seconds(Timing::stop)},
+                                 {"t_rise_run_end", seconds(run_end(Edge::Rise))},
+                                 {"t_fall_run_end", seconds(run_end(Edge::Fall))},
+                                 {"vref", vref},
+                                 {"delays", delays}},
+                                "playback_point.sp");
+        blocks += "\n";
+        job.outputs.push_back("wave_" + index + ".txt");
+    }
+
+    std::string points_text = points.size() == 1 ? "nominal point" : std::to_string(points.size()) + " points of the VDDQ sweep";
+    std::map<std::string, std::string> values = study::stimulus_values();
+    values.insert({{"pad", pad},
+                   {"load", study::load_name(load)},
+                   {"points_text", points_text},
+                   {"iovdd", spice_number(supplies.iovdd)},
+                   {"vdd", spice_number(supplies.vdd)},
+                   {"c_comp", spice_number(model.c_comp)},
+                   {"pulldown", table_pairs(model.pulldown)},
+                   {"pullup", table_pairs(model.pullup)},
+                   {"gnd_clamp", table_pairs(model.gnd_clamp)},
+                   {"power_clamp", table_pairs(model.power_clamp)},
+                   {"ku", pwl_pairs(coefficient_pwl(rise, fall, true))},
+                   {"kd", pwl_pairs(coefficient_pwl(rise, fall, false))},
+                   {"load_element", study::load_element(load, supplies.iovdd)},
+                   {"points", blocks}});
+    job.name = pad + ".playback." + study::load_name(load);
+    job.deck = spice::render(spice::deck_template("playback.sp"), values, "playback.sp");
+    return job;
+}
+
+SweepResult read_playback(const std::string& pad, Load load, const std::vector<SweepPoint>& points,
+                          const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies)
+{
+    const std::string job = pad + ".playback." + study::load_name(load);
+    std::set<std::string> missing = missing_names(result.log);
+
+    SweepResult sweep;
+    sweep.sweep = study::Sweep::Vddq;
+    sweep.pad = pad;
+    sweep.load = load;
+    sweep.nominal = supplies.iovdd;
+    sweep.threshold_rise = thresholds.level_rise;
+    sweep.threshold_fall = thresholds.level_fall;
+    sweep.fraction_rise = thresholds.fraction_rise;
+    sweep.fraction_fall = thresholds.fraction_fall;
+    sweep.folder = result.folder;
+    sweep.from_cache = result.from_cache;
+
+    for (const SweepPoint& point : points) {
+        std::string index = two_digits(point.index);
+        spice::Waveform wave = spice::read_wrdata(result.output("wave_" + index + ".txt"));
+        const auto& t = wave.time();
+        const auto& pad_v = wave.column("v(pad)");
+        const auto& c2p = wave.column("v(c2p)");
+
+        study::PointResult out;
+        out.point = point;
+        study::RecordLevels levels = study::record_levels(t, pad_v);
+        out.high_level = levels.rise.high;
+        out.rise.low = levels.rise.low;
+        out.rise.high = levels.rise.high;
+        out.rise.settled = levels.rise.settled;
+        out.fall.low = levels.fall.low;
+        out.fall.high = levels.fall.high;
+        out.fall.settled = levels.fall.settled;
+
+        double vref = study::trigger_level(point, supplies.vdd);
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            study::EdgePoint& edge_point = edge == Edge::Rise ? out.rise : out.fall;
+            auto trigger = measure::crossing(t, c2p, vref, edge, 0.0);
+            if (!trigger)
+                throw Error(job + ": c2p never crosses " + spice_number(vref) + " V at point " + index);
+
+            for (Method method : {Method::A, Method::B}) {
+                study::MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
+                std::string name = "d" + std::string(study::method_name(method)) + "_" + measure::edge_name(edge) + "_" + index;
+                delay.threshold = threshold_at(thresholds, method, edge, point);
+
+                bool own_crosses = crosses_within_run(t, pad_v, delay.threshold, edge);
+                auto target = measure::crossing(t, pad_v, delay.threshold, edge, *trigger);
+                if (own_crosses && !(target && *target <= run_end(edge)))
+                    throw Error(job + ": point " + index + " method (" + study::method_name(method) + ") "
+                                + measure::edge_name(edge) + " reaches its threshold within the run but has no crossing there");
+                bool deck_crosses = missing.count(name) == 0;
+                if (own_crosses != deck_crosses)
+                    throw Error(job + ": point " + index + " method (" + study::method_name(method) + ") " + measure::edge_name(edge)
+                                + (deck_crosses ? " crosses" : " does not cross") + " its threshold within the run by the deck, but"
+                                + (own_crosses ? " crosses" : " not") + " by the own crossing code");
+                if (!own_crosses) {
+                    delay.excluded = "no crossing of " + spice_number(delay.threshold) + " V within the " + fixed(run_length * 1e9, 0)
+                                     + " ns run";
+                    continue;
+                }
+                delay.meas = result.value(name);
+                delay.own = *target - *trigger;
+                if (*delay.meas + *trigger > run_end(edge) + 1e-12)
+                    throw Error(job + ": " + name + " is " + spice_number(*delay.meas) + " s by .measure, past the run's end");
+
+                delay.usable = measure::threshold_usable(delay.threshold, edge_point.low, edge_point.high);
+                if (!delay.usable)
+                    delay.excluded = "threshold outside 20 % to 80 % of the playback's swing";
+                else if (!edge_point.settled)
+                    delay.excluded = "pad not settled before the edge";
+            }
+            edge_point.c.excluded = "an IBIS model holds no pre-driver";
+            edge_point.ngate.delay.excluded = edge_point.c.excluded;
+            edge_point.pgate.delay.excluded = edge_point.c.excluded;
+        }
+        sweep.points.push_back(out);
+    }
+    return sweep;
+}
+
+double allowed_error(double transistor)
+{
+    return std::max(playback_error_pct / 100.0 * std::fabs(transistor), playback_error_ps * 1e-12);
+}
+
+double playback_ratio(double transistor, double playback)
+{
+    if (!std::isfinite(transistor) || !std::isfinite(playback))
+        throw Error("a delay is not a finite number");
+    return std::fabs(playback - transistor) / allowed_error(transistor);
+}
+
+Comparison compare(Load load, Edge edge, Route route, double transistor, std::optional<double> playback, double trigger_time)
+{
+    Comparison out;
+    out.load = load;
+    out.edge = edge;
+    out.route = route;
+    out.transistor = transistor;
+    out.playback = playback;
+    double delay = playback ? *playback : run_end(edge) - trigger_time;
+    out.lower_bound = !playback;
+    if (!std::isfinite(transistor) || !std::isfinite(delay))
+        throw Error("a delay is not a finite number");
+    out.error = delay - transistor;
+    out.error_pct = transistor != 0 ? 100.0 * out.error / std::fabs(transistor) : INFINITY;
+    out.ratio = std::fabs(out.error) / allowed_error(transistor);
+    return out;
+}
+
+RowFigure worst_comparison(const std::vector<Comparison>& comparisons)
+{
+    if (comparisons.empty())
+        throw Error("no playback delay to compare");
+    std::size_t worst = 0;
+    for (std::size_t i = 1; i < comparisons.size(); ++i) {
+        if (comparisons[i].ratio > comparisons[worst].ratio)
+            worst = i;
+    }
+    return {true, comparisons[worst]};
+}
+
+std::vector<Comparison> nominal_comparisons(const std::vector<SweepResult>& transistor, const std::vector<SweepResult>& playback)
+{
+    std::vector<Comparison> out;
+    for (const SweepResult& played : playback) {
+        const SweepResult& bench = find_load(transistor, played.load, played.pad + " transistor runs");
+        if (played.points.empty() || bench.points.empty() || played.points.front().point.index != 0
+            || bench.points.front().point.index != 0)
+            throw Error(played.pad + " " + study::load_name(played.load) + ": no nominal point to compare");
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            const study::EdgePoint& bench_edge = edge == Edge::Rise ? bench.points.front().rise : bench.points.front().fall;
+            const study::EdgePoint& played_edge = edge == Edge::Rise ? played.points.front().rise : played.points.front().fall;
+            double trigger_time = edge_start(edge) + 0.5 * Timing::ramp;
+            for (Route route : {Route::Measure, Route::Own}) {
+                const std::optional<double>& bench_delay = route == Route::Measure ? bench_edge.a.meas : bench_edge.a.own;
+                const std::optional<double>& played_delay = route == Route::Measure ? played_edge.a.meas : played_edge.a.own;
+                if (!bench_delay || !bench_edge.a.excluded.empty())
+                    throw Error(played.pad + " " + study::load_name(played.load) + " " + measure::edge_name(edge)
+                                + ": the transistor run has no usable delay at the nominal point (" + bench_edge.a.excluded + ")");
+                out.push_back(compare(played.load, edge, route, *bench_delay, played_delay, trigger_time));
+            }
+        }
+    }
+    return out;
+}
+
+RowFigure row_figure(const std::vector<Comparison>& comparisons, Edge edge, bool unseen)
+{
+    std::vector<Comparison> chosen;
+    for (const Comparison& comparison : comparisons) {
+        bool is_unseen = comparison.load == Load::Half || comparison.load == Load::Cap;
+        if (comparison.edge == edge && is_unseen == unseen)
+            chosen.push_back(comparison);
+    }
+    return worst_comparison(chosen);
+}
+
+std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
+                                         const std::vector<study::IbisResult>& models, spice::Runner& runner,
+                                         const std::string& build_dir)
+{
+    if (studies.size() != models.size())
+        throw Error("playback needs the sweeps and the model of each pad");
+
+    // the pad itself into the unseen loads
+    std::vector<spice::Job> bench_jobs;
+    for (const study::PadStudy& pad_study : studies) {
+        study::DeckFiles files = study::deck_files(pad_study.pad.name, build_dir);
+        for (Load load : study::unseen_loads)
+            bench_jobs.push_back(study::nominal_job(pad_study.pad, load, files, kit.supplies));
+    }
+    std::vector<spice::Result> bench_results = runner.run_every(bench_jobs);
+
+    std::vector<PlaybackResult> results;
+    std::vector<spice::Job> jobs;
+    std::vector<std::vector<SweepPoint>> job_points;
+    std::vector<Thresholds> job_thresholds;
+    std::size_t next = 0;
+    for (std::size_t p = 0; p < studies.size(); ++p) {
+        const study::PadStudy& pad_study = studies[p];
+        const study::IbisResult& model = models[p];
+        if (model.pad != pad_study.pad.name)
+            throw Error("playback of " + pad_study.pad.name + " was given the model of " + model.pad);
+
+        PlaybackResult result;
+        result.pad = pad_study.pad.name;
+        result.model_path = model.path;
+        result.rise = switching_coefficients(model.file.model, Edge::Rise, result.pad);
+        result.fall = switching_coefficients(model.file.model, Edge::Fall, result.pad);
+        result.k_end_rise = k_end(result.rise);
+        result.k_end_fall = k_end(result.fall);
+        for (Load load : study::vddq_loads)
+            result.transistor.push_back(find_load(pad_study.vddq, load, result.pad + " VDDQ sweeps"));
+        for (Load load : study::unseen_loads)
+            result.transistor.push_back(study::read_nominal(pad_study.pad, load, bench_results[next++], kit.supplies));
+
+        for (const SweepResult& bench : result.transistor) {
+            std::vector<SweepPoint> points;
+            for (const study::PointResult& point : bench.points)
+                points.push_back(point.point);
+            Thresholds thresholds = thresholds_of(bench);
+            jobs.push_back(playback_job(result.pad, model.file.model, result.rise, result.fall, bench.load, points, thresholds,
+                                        kit.supplies));
+            job_points.push_back(points);
+            job_thresholds.push_back(thresholds);
+        }
+        results.push_back(result);
+    }
+
+    std::vector<spice::Result> outcomes = runner.run_every(jobs);
+    std::size_t job = 0;
+    for (PlaybackResult& result : results) {
+        for (const SweepResult& bench : result.transistor) {
+            result.playback.push_back(
+                read_playback(result.pad, bench.load, job_points[job], job_thresholds[job], outcomes[job], kit.supplies));
+            ++job;
+        }
+        result.comparisons = nominal_comparisons(result.transistor, result.playback);
+        result.playback_rise = row_figure(result.comparisons, Edge::Rise, false);
+        result.playback_fall = row_figure(result.comparisons, Edge::Fall, false);
+        result.unseen_rise = row_figure(result.comparisons, Edge::Rise, true);
+        result.unseen_fall = row_figure(result.comparisons, Edge::Fall, true);
+    }
+    return results;
+}
+
+namespace {
+
+void print_row(std::ostream& out, const std::string& name, const RowFigure& row)
+{
+    const Comparison& worst = row.worst;
+    out << name << " = " << figure_number(worst.ratio) << "\n";
+    out << name << "_ps = " << figure_number(worst.error * 1e12) << "\n";
+    out << name << "_pct = " << figure_number(worst.error_pct) << "\n";
+    std::cerr << name << ": worst into the " << study::load_name(worst.load) << " load by " << study::route_name(worst.route)
+              << ", transistor " << fixed(worst.transistor * 1e12, 1) << " ps, playback "
+              << (worst.playback ? fixed(*worst.playback * 1e12, 1) + " ps" : "no crossing within the run") << ", error "
+              << (worst.lower_bound ? "at least " : "") << fixed(worst.error * 1e12, 1) << " ps\n";
+}
+
+}
+
+void print_playback_figures(std::ostream& out, const PlaybackResult& result)
+{
+    print_row(out, "playback_rise", result.playback_rise);
+    print_row(out, "playback_fall", result.playback_fall);
+    print_row(out, "unseen_rise", result.unseen_rise);
+    print_row(out, "unseen_fall", result.unseen_fall);
+    out << "k_end_rise = " << figure_number(result.k_end_rise) << "\n";
+    out << "k_end_fall = " << figure_number(result.k_end_fall) << "\n";
+}
+
+std::vector<std::string> ibis_part_misses(const study::IbisResult& model, const PlaybackResult& result)
+{
+    if (model.pad != result.pad)
+        throw Error("the IBIS figures of " + model.pad + " were given with the playback of " + result.pad);
+    std::vector<std::string> misses;
+    auto judge = [&misses](const std::string& name, double value, double limit) {
+        if (!(value <= limit))
+            misses.push_back(name + " = " + figure_number(value) + " (at most " + figure_number(limit) + ")");
+    };
+    judge("playback_rise", result.playback_rise.worst.ratio, 1);
+    judge("playback_fall", result.playback_fall.worst.ratio, 1);
+    judge("unseen_rise", result.unseen_rise.worst.ratio, 1);
+    judge("unseen_fall", result.unseen_fall.worst.ratio, 1);
+    judge("k_end_rise", result.k_end_rise, k_end_limit);
+    judge("k_end_fall", result.k_end_fall, k_end_limit);
+    judge("ibis_pulldown_pct", model.ibis_pulldown_pct, ibis_table_limit_pct);
+    judge("ibis_pullup_pct", model.ibis_pullup_pct, ibis_table_limit_pct);
+    return misses;
+}
+
+std::string playback_report(const std::vector<PlaybackResult>& results,
+                            const std::vector<std::pair<std::string, std::vector<std::string>>>& left_out)
+{
+    std::ostringstream out;
+    out << "## IBIS playback\n\n"
+           "Each written model is played back in ngspice: C_comp and the four I-V tables as behavioural sources, the "
+           "pull-up and pull-down tables scaled by Ku and Kd solved from the two V-t tables of each edge, which hold their "
+           "last values after the table ends. Each edge runs for 15 ns. The delays are taken at method (a)'s level of the "
+           "transistor run of the same load and compared at the nominal point by .measure and by the own crossing code; the "
+           "error is a ratio of the larger of 5 % and 2 ps. The loads vss, fixed and var are the V-t fixtures at nominal "
+           "supply, so their rows check consistency; half (50 ohm to VDDQ/2) and cap (5 pF) were never used to build a model.\n\n";
+    out << "| pad | edge | load | transistor (ps) | playback (ps) | error (ps) | error (%) | ratio |\n"
+           "|---|---|---|---|---|---|---|---|\n";
+    for (const PlaybackResult& result : results) {
+        for (const Comparison& comparison : result.comparisons) {
+            if (comparison.route != Route::Measure)
+                continue;
+            out << "| " << result.pad << " | " << measure::edge_name(comparison.edge) << " | "
+                << study::load_name(comparison.load) << " | " << fixed(comparison.transistor * 1e12, 1) << " | "
+                << (comparison.playback ? fixed(*comparison.playback * 1e12, 1) : "no crossing") << " | "
+                << (comparison.lower_bound ? "at least " : "") << fixed(comparison.error * 1e12, 1) << " | "
+                << fixed(comparison.error_pct, 2) << " | " << fixed(comparison.ratio, 3) << " |\n";
+        }
+    }
+    out << "\nThe table gives the .measure delays; the own crossing code's are compared too, and the rows take the worse "
+           "of the two.\n\n";
+    out << "| pad | playback rise | playback fall | unseen rise | unseen fall | k_end rise | k_end fall | worst condition number |\n"
+           "|---|---|---|---|---|---|---|---|\n";
+    for (const PlaybackResult& result : results) {
+        out << "| " << result.pad << " | " << fixed(result.playback_rise.worst.ratio, 3) << " | "
+            << fixed(result.playback_fall.worst.ratio, 3) << " | " << fixed(result.unseen_rise.worst.ratio, 3) << " | "
+            << fixed(result.unseen_fall.worst.ratio, 3) << " | " << fixed(result.k_end_rise, 5) << " | "
+            << fixed(result.k_end_fall, 5) << " | "
+            << fixed(std::max(result.rise.worst_condition, result.fall.worst_condition), 2) << " |\n";
+    }
+    out << "\n";
+
+    if (left_out.empty()) {
+        out << "No pad was left out of the written models: every pad's playback, unseen, k_end and table figures are "
+               "within their limits in this run.\n\n";
+    } else {
+        out << "Pads left out of the written models, with the figures that miss their limits:\n\n";
+        for (const auto& [pad, misses] : left_out) {
+            out << "- " << pad << ":";
+            for (std::size_t i = 0; i < misses.size(); ++i)
+                out << (i ? "; " : " ") << misses[i];
+            out << "\n";
+        }
+        out << "\n";
+    }
+
+    // the IBIS PSIJ slopes over the VDDQ sweep, for method (d)
+    out << "IBIS PSIJ slopes of the playback over the VDDQ sweep (ps/V, by .measure), fitted as the transistor slopes are:\n\n"
+           "| pad | load | (a) rise | (a) fall | (b) rise | (b) fall |\n|---|---|---|---|---|---|\n";
+    for (const PlaybackResult& result : results) {
+        for (const SweepResult& played : result.playback) {
+            if (played.points.size() < 2)
+                continue;
+            out << "| " << result.pad << " | " << study::load_name(played.load);
+            for (Method method : {Method::A, Method::B}) {
+                for (Edge edge : {Edge::Rise, Edge::Fall}) {
+                    measure::Fit fit = study::fit_edge(played, edge, method, Route::Measure).span;
+                    out << " | " << (fit.applicable ? fixed(fit.slope, 2) : "n/a (" + fit.reason + ")");
+                }
+            }
+            out << " |\n";
+        }
+    }
+    out << "\n";
+    return out.str();
+}
+
+}

@@ -1,0 +1,130 @@
+#pragma once
+
+#include "ibis/model.h"
+#include "playback/coefficients.h"
+#include "spice/runner.h"
+#include "study/ibis_extraction.h"
+#include "study/jobs.h"
+#include "study/sweep.h"
+
+#include <optional>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace dd::playback {
+
+// each edge plays back for the transistor bench's half period, Ku and Kd holding their last
+// values once a V-t table ends
+constexpr double run_length = study::Timing::fall - study::Timing::rise;
+double edge_start(measure::Edge edge);
+double run_end(measure::Edge edge);
+
+// the delay thresholds of one load, taken from the transistor run of the same pad and load so
+// that both delays are measured at the same level: method (a)'s level and method (b)'s fraction
+struct Thresholds {
+    double level_rise = 0;
+    double level_fall = 0;
+    double fraction_rise = 0;
+    double fraction_fall = 0;
+};
+Thresholds thresholds_of(const study::SweepResult& transistor);
+
+// Ku and Kd of both edges as PWL values in the bench's time: the rising edge from its stimulus,
+// its last values held until just before the falling edge (a table that runs that far is cut there
+// at its interpolated value), then the falling edge's own
+struct Pwl {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+constexpr double hold_gap = 1e-12;
+Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up);
+
+// the behavioural deck of one pad and load over the given points of the VDDQ sweep
+spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
+                        study::Load load, const std::vector<study::SweepPoint>& points, const Thresholds& thresholds,
+                        const study::Supplies& supplies);
+
+// a playback deck's delays by .measure and by the own crossing code, as a sweep of its points.
+// Method (c) has no delay, because the model holds no pre-driver. A delay whose pad does not cross
+// its threshold within the run is absent with its reason, and the deck and the own code must agree
+// on which delays exist
+study::SweepResult read_playback(const std::string& pad, study::Load load, const std::vector<study::SweepPoint>& points,
+                                 const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies);
+
+// playback against transistor delay: |error| over the larger of 5 % of the transistor delay and 2 ps
+constexpr double playback_error_pct = 5.0;
+constexpr double playback_error_ps = 2.0;
+double allowed_error(double transistor);
+double playback_ratio(double transistor, double playback);
+
+// one delay of the nominal point compared, for one load, edge and route. Without a playback
+// crossing the error is a lower bound: the crossing comes no earlier than the run's end
+struct Comparison {
+    study::Load load = study::Load::Vss;
+    measure::Edge edge = measure::Edge::Rise;
+    study::Route route = study::Route::Measure;
+    double transistor = 0;             // s
+    std::optional<double> playback;    // s
+    bool lower_bound = false;
+    double error = 0;                  // s, playback less transistor
+    double error_pct = 0;              // of the transistor delay, signed as error
+    double ratio = 0;
+};
+
+Comparison compare(study::Load load, measure::Edge edge, study::Route route, double transistor,
+                   std::optional<double> playback, double trigger_time);
+
+// the worst of a row's comparisons by ratio, the first of equal ones; throws on none
+struct RowFigure {
+    bool measured = false;
+    Comparison worst;
+};
+RowFigure worst_comparison(const std::vector<Comparison>& comparisons);
+
+struct PlaybackResult {
+    std::string pad;
+    std::string model_path;
+    Coefficients rise;
+    Coefficients fall;
+    double k_end_rise = 0;
+    double k_end_fall = 0;
+    std::vector<study::SweepResult> transistor;   // vss, fixed, var over the sweep; half and cap at nominal
+    std::vector<study::SweepResult> playback;     // the same loads and points
+    std::vector<Comparison> comparisons;
+    RowFigure playback_rise;
+    RowFigure playback_fall;
+    RowFigure unseen_rise;
+    RowFigure unseen_fall;
+};
+
+// the comparisons of one pad's transistor and playback runs at the nominal point, method (a)'s
+// level, both routes
+std::vector<Comparison> nominal_comparisons(const std::vector<study::SweepResult>& transistor,
+                                            const std::vector<study::SweepResult>& playback);
+
+// the playback rows of the comparisons: the loads vss, fixed and var, or the unseen half and cap
+RowFigure row_figure(const std::vector<Comparison>& comparisons, measure::Edge edge, bool unseen);
+
+// the transistor runs on the unseen loads and every playback deck of the pads, on one pool, from
+// the pads' VDDQ sweeps and written models; throws listing every failed run
+std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
+                                         const std::vector<study::IbisResult>& models, spice::Runner& runner,
+                                         const std::string& build_dir);
+
+void print_playback_figures(std::ostream& out, const PlaybackResult& result);
+
+// the specification's limits of the IBIS part: every ratio row at most 1, k_end at most 0.05 and
+// the [Pulldown] and [Pullup] tables within 1 % of the direct DC runs
+constexpr double k_end_limit = 0.05;
+constexpr double ibis_table_limit_pct = 1.0;
+
+// the IBIS part's figures of one pad that miss their limits, each named with its value. A pad
+// with any is left out of the written models
+std::vector<std::string> ibis_part_misses(const study::IbisResult& model, const PlaybackResult& result);
+
+// the playback section of the report, with the pads left out and their misses
+std::string playback_report(const std::vector<PlaybackResult>& results,
+                            const std::vector<std::pair<std::string, std::vector<std::string>>>& left_out);
+
+}

@@ -1,0 +1,141 @@
+#include "playback/playback.h"
+#include "study/ibis_extraction.h"
+#include "sweep_support.h"
+
+#include <array>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+
+using namespace dd;
+using namespace dd::study;
+using measure::Edge;
+
+namespace {
+
+// Out4mA's VDDQ sweeps, written model and playback through the shared run cache
+class Out4mAPlayback : public test::Out4mAFixture {
+protected:
+    static void SetUpTestSuite()
+    {
+        Out4mAFixture::SetUpTestSuite();
+        if (result)
+            return;
+        std::vector<PadStudy> studies = run_sweeps(*kit, {test::out4ma}, {Sweep::Vddq}, *runner, test::shared_build_dir());
+        std::vector<IbisResult> models = run_ibis(*kit, {test::out4ma}, *runner, test::shared_build_dir());
+        result = new playback::PlaybackResult(
+            playback::run_playback(*kit, studies, models, *runner, test::shared_build_dir()).front());
+    }
+
+    static const SweepResult& played(Load load)
+    {
+        for (const SweepResult& sweep : result->playback) {
+            if (sweep.load == load)
+                return sweep;
+        }
+        throw Error("no playback into the " + std::string(load_name(load)) + " load");
+    }
+
+    inline static playback::PlaybackResult* result = nullptr;
+};
+
+}
+
+// coefficients solved from the fixtures give the fixtures back, so the nominal rows check consistency
+
+TEST_F(Out4mAPlayback, FixtureLoadsReproduceTheTransistorDelay)
+{
+    int compared = 0;
+    for (const playback::Comparison& comparison : result->comparisons) {
+        if (comparison.load == Load::Half || comparison.load == Load::Cap)
+            continue;
+        ASSERT_TRUE(comparison.playback) << load_name(comparison.load);
+        EXPECT_LT(std::fabs(comparison.error), 0.5e-12) << load_name(comparison.load) << " " << measure::edge_name(comparison.edge);
+        ++compared;
+    }
+    EXPECT_EQ(compared, 3 * 2 * 2);
+}
+
+TEST_F(Out4mAPlayback, RowsWithinTheirLimits)
+{
+    for (const playback::RowFigure* row : {&result->playback_rise, &result->playback_fall, &result->unseen_rise, &result->unseen_fall}) {
+        ASSERT_TRUE(row->measured);
+        EXPECT_LT(row->worst.ratio, 1.0) << load_name(row->worst.load);
+    }
+    EXPECT_LT(result->k_end_rise, 0.05);
+    EXPECT_LT(result->k_end_fall, 0.05);
+    std::cout << "unseen rise ratio " << result->unseen_rise.worst.ratio << " into " << load_name(result->unseen_rise.worst.load)
+              << ", unseen fall ratio " << result->unseen_fall.worst.ratio << " into " << load_name(result->unseen_fall.worst.load)
+              << "\n";
+}
+
+// the 5 pF load: the 4 mA pad crosses mid-swing about 3 ns after the edge, well past its V-t tables
+
+TEST_F(Out4mAPlayback, CapLoadCrossesPastTheTableEnd)
+{
+    const SweepResult& cap = played(Load::Cap);
+    ASSERT_EQ(cap.points.size(), 1u);
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        const EdgePoint& point = edge == Edge::Rise ? cap.points.front().rise : cap.points.front().fall;
+        const playback::Coefficients& k = edge == Edge::Rise ? result->rise : result->fall;
+        ASSERT_TRUE(point.a.meas) << measure::edge_name(edge);
+        ASSERT_TRUE(point.a.own);
+        EXPECT_GT(*point.a.meas + 0.5 * Timing::ramp, k.time.back()) << measure::edge_name(edge);
+        EXPECT_NEAR(*point.a.meas, *point.a.own, 0.5e-12);
+    }
+}
+
+TEST_F(Out4mAPlayback, UnseenDecksHoldTheirLoads)
+{
+    std::string cap = nominal_job(*pad, Load::Cap, *files, kit->supplies).deck;
+    std::string half = nominal_job(*pad, Load::Half, *files, kit->supplies).deck;
+    EXPECT_NE(cap.find("\ncload pad 0 5p\n"), std::string::npos);
+    EXPECT_NE(half.find("\nrload pad half 50\nvhalf half 0 1.65\n"), std::string::npos);
+    EXPECT_EQ(cap.find("* point 01"), std::string::npos);
+
+    for (Load load : unseen_loads) {
+        const SweepResult& bench = result->transistor.at(load == Load::Half ? 3 : 4);
+        ASSERT_EQ(bench.load, load);
+        ASSERT_EQ(bench.points.size(), 1u);
+        EXPECT_EQ(bench.points.front().point.index, 0);
+        EXPECT_TRUE(bench.points.front().rise.a.meas);
+        EXPECT_TRUE(bench.points.front().fall.a.meas);
+    }
+}
+
+// the playback deck names the written model's numbers and plays back every VDDQ point
+
+TEST_F(Out4mAPlayback, DeckLoopsOverTheSweep)
+{
+    const SweepResult& vss = played(Load::Vss);
+    EXPECT_EQ(vss.points.size(), vddq_points(kit->supplies.iovdd).size());
+    std::string deck = read_file(vss.folder + "/deck.sp");
+    EXPECT_NE(deck.find("alter viovdd dc=2.55"), std::string::npos);
+    EXPECT_NE(deck.find("alter viovdd dc=4.05"), std::string::npos);
+    EXPECT_NE(deck.find("ccomp pad iovss "), std::string::npos);
+}
+
+TEST(Bench, PlaybackPrintsEachFigureOnce)
+{
+    const char* binary = DELAYDROOP_BIN;
+    std::string command = std::string(binary) + " bench --part playback --pad " + test::out4ma + " -j 2 2>/dev/null";
+    FILE* pipe = popen(command.c_str(), "r");
+    ASSERT_TRUE(pipe);
+    std::map<std::string, int> counts;
+    std::array<char, 512> line{};
+    while (std::fgets(line.data(), line.size(), pipe)) {
+        std::string text(line.data());
+        std::size_t equals = text.find(" = ");
+        if (equals != std::string::npos)
+            ++counts[text.substr(0, equals)];
+    }
+    EXPECT_EQ(pclose(pipe), 0);
+    for (const char* row : {"playback_rise", "playback_fall", "unseen_rise", "unseen_fall"}) {
+        EXPECT_EQ(counts[row], 1) << row;
+        EXPECT_EQ(counts[std::string(row) + "_ps"], 1) << row;
+        EXPECT_EQ(counts[std::string(row) + "_pct"], 1) << row;
+    }
+    EXPECT_EQ(counts["k_end_rise"], 1);
+    EXPECT_EQ(counts["k_end_fall"], 1);
+}
