@@ -156,9 +156,13 @@ spice::Job cap_job(const ibis::Model& model, const Coefficients& rise, const Coe
     return playback::playback_job(pad, model, rise, fall, Load::Cap, nominal_point(), half_swing(), supplies());
 }
 
+// ctest runs each test in a process of its own, and scratch_dir empties its folder, so the tests
+// that share one run each get a folder named after the test
 study::PointResult play(const std::string& folder, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall)
 {
-    spice::Runner runner(test::pool_options(test::scratch_dir(folder)));
+    const ::testing::TestInfo* info = ::testing::UnitTest::GetInstance()->current_test_info();
+    std::string name = folder + (info ? std::string("_") + info->test_suite_name() + "_" + info->name() : "");
+    spice::Runner runner(test::pool_options(test::scratch_dir(name)));
     spice::Result result = runner.run(cap_job(model, rise, fall));
     study::SweepResult sweep = playback::read_playback(pad, Load::Cap, nominal_point(), half_swing(), result, supplies());
     if (sweep.points.size() != 1)

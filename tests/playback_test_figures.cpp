@@ -394,3 +394,92 @@ TEST(NominalComparisons, FirstPointNotNominalThrows)
     std::string message = error_of([&] { nominal_comparisons(transistor, playback); });
     EXPECT_NE(message.find("no nominal point"), std::string::npos) << message;
 }
+
+// the IBIS part's limits, each judged just inside and just past
+
+namespace {
+
+struct PassingPad {
+    study::IbisResult model;
+    PlaybackResult result;
+};
+
+PassingPad passing_pad()
+{
+    PassingPad pad;
+    pad.model.pad = pad_name;
+    pad.model.ibis_pulldown_pct = 0.2;
+    pad.model.ibis_pullup_pct = 0.3;
+    pad.result.pad = pad_name;
+    for (RowFigure* row : {&pad.result.playback_rise, &pad.result.playback_fall, &pad.result.unseen_rise, &pad.result.unseen_fall}) {
+        row->measured = true;
+        row->worst.ratio = 0.5;
+    }
+    pad.result.k_end_rise = 0.001;
+    pad.result.k_end_fall = 0.002;
+    return pad;
+}
+
+}
+
+TEST(IbisPartMisses, PassingPadHasNone)
+{
+    PassingPad pad = passing_pad();
+    EXPECT_TRUE(ibis_part_misses(pad.model, pad.result).empty());
+}
+
+TEST(IbisPartMisses, EachLimitJustInsideAndJustPast)
+{
+    struct Case {
+        const char* name;
+        double limit;
+        double* (*field)(PassingPad&);
+    };
+    const Case cases[] = {
+        {"playback_rise", 1, [](PassingPad& pad) { return &pad.result.playback_rise.worst.ratio; }},
+        {"playback_fall", 1, [](PassingPad& pad) { return &pad.result.playback_fall.worst.ratio; }},
+        {"unseen_rise", 1, [](PassingPad& pad) { return &pad.result.unseen_rise.worst.ratio; }},
+        {"unseen_fall", 1, [](PassingPad& pad) { return &pad.result.unseen_fall.worst.ratio; }},
+        {"k_end_rise", 0.05, [](PassingPad& pad) { return &pad.result.k_end_rise; }},
+        {"k_end_fall", 0.05, [](PassingPad& pad) { return &pad.result.k_end_fall; }},
+        {"ibis_pulldown_pct", 1, [](PassingPad& pad) { return &pad.model.ibis_pulldown_pct; }},
+        {"ibis_pullup_pct", 1, [](PassingPad& pad) { return &pad.model.ibis_pullup_pct; }},
+    };
+    for (const Case& row : cases) {
+        PassingPad inside = passing_pad();
+        *row.field(inside) = row.limit * (1 - 1e-6);
+        EXPECT_TRUE(ibis_part_misses(inside.model, inside.result).empty()) << row.name;
+
+        PassingPad past = passing_pad();
+        *row.field(past) = row.limit * (1 + 1e-6);
+        std::vector<std::string> misses = ibis_part_misses(past.model, past.result);
+        ASSERT_EQ(misses.size(), 1u) << row.name;
+        EXPECT_EQ(misses.front().rfind(std::string(row.name) + " = ", 0), 0u) << misses.front();
+    }
+}
+
+TEST(IbisPartMisses, NotANumberMisses)
+{
+    PassingPad pad = passing_pad();
+    pad.result.k_end_fall = std::numeric_limits<double>::quiet_NaN();
+    std::vector<std::string> misses = ibis_part_misses(pad.model, pad.result);
+    ASSERT_EQ(misses.size(), 1u);
+    EXPECT_EQ(misses.front().rfind("k_end_fall = ", 0), 0u);
+}
+
+TEST(IbisPartMisses, ModelOfAnotherPadThrows)
+{
+    PassingPad pad = passing_pad();
+    pad.model.pad = "sg13g2_IOPadInOut30mA";
+    EXPECT_NE(error_of([&] { ibis_part_misses(pad.model, pad.result); }).find("sg13g2_IOPadInOut30mA"), std::string::npos);
+}
+
+TEST(PlaybackReport, NamesThePadsLeftOut)
+{
+    PassingPad pad = passing_pad();
+    std::string kept = playback_report({pad.result}, {});
+    EXPECT_NE(kept.find("No pad was left out"), std::string::npos);
+    std::string left = playback_report({pad.result}, {{pad_name, {"unseen_fall = 1.2 (at most 1)"}}});
+    EXPECT_NE(left.find("- " + pad_name + ": unseen_fall = 1.2 (at most 1)"), std::string::npos) << left;
+    EXPECT_EQ(left.find("No pad was left out"), std::string::npos);
+}

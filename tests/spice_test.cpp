@@ -246,3 +246,11 @@ TEST_F(Wrdata, TooLittleData)
     expect_failure(write("one_row.txt", " time v(pad)\n 0 0\n"), 2);
     expect_failure(write("no_time.txt", " v(pad) time\n 0 0\n 1 1\n"), 1);
 }
+
+TEST(EchoedNames, TakesTheRestOfLinesStartingWithThePrefix)
+{
+    std::string log = "excluded da_rise_00\n  excluded db_rise_00\nno crossing da_fall_03\nexcluded dc_fall_01\nexcluded \n";
+    EXPECT_EQ(spice::echoed_names(log, "excluded "), (std::set<std::string>{"da_rise_00", "dc_fall_01", ""}));
+    EXPECT_EQ(spice::echoed_names(log, "no crossing "), (std::set<std::string>{"da_fall_03"}));
+    EXPECT_TRUE(spice::echoed_names("", "excluded ").empty());
+}

@@ -9,9 +9,11 @@
 
 #include <gtest/gtest.h>
 
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -59,6 +61,28 @@ protected:
     inline static study::DeckFiles* files = nullptr;
     inline static const netlist::Pad* pad = nullptr;
 };
+
+// how often each figure name is printed by one part of the bench of Out4mA; the exit status of the
+// bench goes to status
+inline std::map<std::string, int> bench_figure_counts(const std::string& part, int& status)
+{
+    std::string command = std::string(DELAYDROOP_BIN) + " bench --part " + part + " --pad " + out4ma + " -j 2 2>/dev/null";
+    std::map<std::string, int> counts;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) {
+        status = -1;
+        return counts;
+    }
+    std::array<char, 512> line{};
+    while (std::fgets(line.data(), line.size(), pipe)) {
+        std::string text(line.data());
+        std::size_t equals = text.find(" = ");
+        if (text[0] != '#' && equals != std::string::npos)
+            ++counts[text.substr(0, equals)];
+    }
+    status = pclose(pipe);
+    return counts;
+}
 
 inline const study::PointResult& point_at(const study::SweepResult& sweep, double swept)
 {

@@ -204,19 +204,9 @@ TEST_F(Out4mASweep, VarLevelAgainstOperatingPoint)
 
 TEST(Bench, PrintsEachFigureOnce)
 {
-    const char* binary = DELAYDROOP_BIN;
-    std::string command = std::string(binary) + " bench --part vddq --pad " + test::out4ma + " -j 2 2>/dev/null";
-    FILE* pipe = popen(command.c_str(), "r");
-    ASSERT_TRUE(pipe);
-    std::map<std::string, int> counts;
-    std::array<char, 512> line{};
-    while (std::fgets(line.data(), line.size(), pipe)) {
-        std::string text(line.data());
-        std::size_t equals = text.find(" = ");
-        if (text[0] != '#' && equals != std::string::npos)
-            ++counts[text.substr(0, equals)];
-    }
-    EXPECT_EQ(pclose(pipe), 0);
+    int status = 0;
+    std::map<std::string, int> counts = test::bench_figure_counts("vddq", status);
+    EXPECT_EQ(status, 0);
     for (const char* figure : {"slope_a_rise", "slope_a_fall", "slope_a_rise_error", "slope_a_fall_error", "slope_b_rise", "slope_b_fall",
                                "slope_c_rise", "slope_c_fall", "var_level_mv"})
         EXPECT_EQ(counts[figure], 1) << figure;

@@ -2,9 +2,6 @@
 #include "study/ibis_extraction.h"
 #include "sweep_support.h"
 
-#include <array>
-#include <cstdio>
-#include <cstdlib>
 #include <iostream>
 #include <map>
 
@@ -118,19 +115,9 @@ TEST_F(Out4mAPlayback, DeckLoopsOverTheSweep)
 
 TEST(Bench, PlaybackPrintsEachFigureOnce)
 {
-    const char* binary = DELAYDROOP_BIN;
-    std::string command = std::string(binary) + " bench --part playback --pad " + test::out4ma + " -j 2 2>/dev/null";
-    FILE* pipe = popen(command.c_str(), "r");
-    ASSERT_TRUE(pipe);
-    std::map<std::string, int> counts;
-    std::array<char, 512> line{};
-    while (std::fgets(line.data(), line.size(), pipe)) {
-        std::string text(line.data());
-        std::size_t equals = text.find(" = ");
-        if (equals != std::string::npos)
-            ++counts[text.substr(0, equals)];
-    }
-    EXPECT_EQ(pclose(pipe), 0);
+    int status = 0;
+    std::map<std::string, int> counts = test::bench_figure_counts("playback", status);
+    EXPECT_EQ(status, 0);
     for (const char* row : {"playback_rise", "playback_fall", "unseen_rise", "unseen_fall"}) {
         EXPECT_EQ(counts[row], 1) << row;
         EXPECT_EQ(counts[std::string(row) + "_ps"], 1) << row;

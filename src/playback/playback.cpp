@@ -52,18 +52,6 @@ std::string pwl_pairs(const Pwl& pwl)
     return text;
 }
 
-std::set<std::string> missing_names(const std::string& log)
-{
-    std::set<std::string> names;
-    std::istringstream lines(log);
-    std::string line;
-    while (std::getline(lines, line)) {
-        if (line.rfind("no crossing ", 0) == 0)
-            names.insert(line.substr(12));
-    }
-    return names;
-}
-
 // as the deck decides: the pad starts on the near side of the threshold at the edge's start and
 // reaches it within the run
 bool crosses_within_run(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge)
@@ -230,7 +218,7 @@ SweepResult read_playback(const std::string& pad, Load load, const std::vector<S
                           const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies)
 {
     const std::string job = pad + ".playback." + study::load_name(load);
-    std::set<std::string> missing = missing_names(result.log);
+    std::set<std::string> missing = spice::echoed_names(result.log, "no crossing ");
 
     SweepResult sweep;
     sweep.sweep = study::Sweep::Vddq;

@@ -135,6 +135,16 @@ std::vector<std::string> log_problems(const std::string& log)
     return problems;
 }
 
+std::set<std::string> echoed_names(const std::string& log, const std::string& prefix)
+{
+    std::set<std::string> names;
+    for (const std::string& line : split_lines(log)) {
+        if (line.rfind(prefix, 0) == 0)
+            names.insert(line.substr(prefix.size()));
+    }
+    return names;
+}
+
 std::vector<Measure> read_measures(const std::string& log)
 {
     std::vector<Measure> measures;

@@ -3,6 +3,7 @@
 #include <cstddef>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -82,6 +83,9 @@ std::size_t pool_cores(std::optional<std::size_t> affinity, unsigned hardware);
 
 // problems that make a run failed: ngspice errors, singular matrices, failed measures, aborted analyses
 std::vector<std::string> log_problems(const std::string& log);
+
+// the rest of each log line that starts with prefix, as a deck's echo writes it ("excluded da_rise_00")
+std::set<std::string> echoed_names(const std::string& log, const std::string& prefix);
 
 // "name = value" lines as ngspice's meas and print write them; a garbled number fails
 std::vector<Measure> read_measures(const std::string& log);

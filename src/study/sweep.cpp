@@ -70,18 +70,6 @@ std::string alter_lines(Sweep sweep, const SweepPoint& point)
     return "alter vvss dc=" + spice_number(point.vss) + "\nalter viovss dc=" + spice_number(point.vss);
 }
 
-std::set<std::string> excluded_names(const std::string& log)
-{
-    std::set<std::string> names;
-    std::istringstream lines(log);
-    std::string line;
-    while (std::getline(lines, line)) {
-        if (line.rfind("excluded ", 0) == 0)
-            names.insert(line.substr(9));
-    }
-    return names;
-}
-
 std::string swing_text(double threshold, double low, double high)
 {
     char text[96];
@@ -424,7 +412,7 @@ namespace {
 SweepResult read_points(Sweep sweep_kind, const std::vector<SweepPoint>& points, const std::string& job,
                         const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
 {
-    std::set<std::string> excluded = excluded_names(result.log);
+    std::set<std::string> excluded = spice::echoed_names(result.log, "excluded ");
 
     SweepResult sweep;
     sweep.sweep = sweep_kind;
