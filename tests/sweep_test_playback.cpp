@@ -34,9 +34,78 @@ protected:
         throw Error("no playback into the " + std::string(load_name(load)) + " load");
     }
 
+    // a copy of the cached run of one playback deck that a test may damage
+    static spice::Result damaged_copy(Load load, const std::string& test_name)
+    {
+        spice::Result cached;
+        cached.job = test::out4ma + ".playback." + load_name(load);
+        cached.folder = played(load).folder;
+        spice::Result copy = copy_of(cached, test_name);
+        copy.log = read_file(copy.folder + "/ngspice.log");
+        copy.measures = spice::read_measures(copy.log);
+        return copy;
+    }
+
+    static SweepResult read_again(Load load, const spice::Result& run)
+    {
+        std::vector<SweepPoint> points;
+        for (const PointResult& point : played(load).points)
+            points.push_back(point.point);
+        const SweepResult& bench = result->transistor.at(load == Load::Cap ? 4 : 0);
+        return playback::read_playback(test::out4ma, load, points, playback::thresholds_of(bench), run, kit->supplies);
+    }
+
     inline static playback::PlaybackResult* result = nullptr;
 };
 
+}
+
+// damaged runs of the playback decks fail, naming what is wrong
+
+TEST_F(Out4mAPlayback, UndamagedCopyReadsTheSameDelays)
+{
+    SweepResult again = read_again(Load::Cap, damaged_copy(Load::Cap, "playback_undamaged"));
+    EXPECT_EQ(*again.points.front().rise.a.meas, *played(Load::Cap).points.front().rise.a.meas);
+    EXPECT_EQ(*again.points.front().fall.a.own, *played(Load::Cap).points.front().fall.a.own);
+}
+
+TEST_F(Out4mAPlayback, MissingWaveformFails)
+{
+    spice::Result run = damaged_copy(Load::Vss, "playback_missing_wave");
+    std::filesystem::remove(run.folder + "/wave_07.txt");
+    EXPECT_NE(test::error_of([&] { read_again(Load::Vss, run); }).find("wave_07.txt"), std::string::npos);
+}
+
+TEST_F(Out4mAPlayback, GarbledWaveformFails)
+{
+    spice::Result run = damaged_copy(Load::Cap, "playback_garbled_wave");
+    std::string text = read_file(run.folder + "/wave_00.txt");
+    std::size_t line = text.find('\n', text.size() / 2);
+    write_file(run.folder + "/wave_00.txt", text.substr(0, line + 1) + "1.5e-09 garbled 1.2\n" + text.substr(line + 1));
+    std::string message = test::error_of([&] { read_again(Load::Cap, run); });
+    EXPECT_NE(message.find("wave_00.txt"), std::string::npos) << message;
+}
+
+TEST_F(Out4mAPlayback, MissingMeasureFails)
+{
+    spice::Result run = damaged_copy(Load::Cap, "playback_missing_measure");
+    std::vector<spice::Measure> kept;
+    for (const spice::Measure& measure : run.measures) {
+        if (measure.name != "da_fall_00")
+            kept.push_back(measure);
+    }
+    ASSERT_EQ(kept.size() + 1, run.measures.size());
+    run.measures = kept;
+    EXPECT_NE(test::error_of([&] { read_again(Load::Cap, run); }).find("da_fall_00"), std::string::npos);
+}
+
+TEST_F(Out4mAPlayback, DeckAndOwnCodeMustAgreeOnACrossing)
+{
+    spice::Result run = damaged_copy(Load::Cap, "playback_disagree");
+    run.log += "no crossing db_rise_00\n";
+    std::string message = test::error_of([&] { read_again(Load::Cap, run); });
+    EXPECT_NE(message.find("point 00 method (b) rise does not cross its threshold within the run by the deck"), std::string::npos)
+        << message;
 }
 
 // coefficients solved from the fixtures give the fixtures back, so the nominal rows check consistency
