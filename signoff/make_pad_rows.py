@@ -83,6 +83,11 @@ ROWS = [
      f"settled Ku and Kd of the {edge} edge against their end states "
      f"({'1 and 0' if edge == 'rise' else '0 and 1'}), the larger deviation")
     for edge in ("rise", "fall")
+] + [
+    ("playback", f"solver_{edge}", f"solver_{edge}", (None, 1), None,
+     f"own solver against the ngspice playback on identical tables, {edge} delays of methods (a) and (b), "
+     "worst over every sweep point and load and both ngspice measurements, as a ratio of the larger of 1 % and 1 ps")
+    for edge in ("rise", "fall")
 ]
 
 

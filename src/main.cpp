@@ -1,9 +1,11 @@
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 #include "ibis/check.h"
 #include "ibis/format.h"
 #include "ibis/listing.h"
 #include "playback/playback.h"
+#include "playback/solver_playback.h"
 #include "study/drive.h"
 #include "study/ibis_extraction.h"
 #include "study/kit_reference.h"
@@ -91,8 +93,14 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
         std::cerr << playbacks[i].pad << " left out of " << build_dir << "/models: " << misses.front()
                   << (misses.size() > 1 ? " and more" : "") << "\n";
     }
+    // the own solver's speed on the first pad, both simulators run afresh
+    std::cerr << "timing ngspice and the own solver on every playback point of " << playbacks.front().pad << "\n";
+    playback::SolverSpeed speed = playback::measure_speed(playbacks.front(), models.front().file.model, kit.supplies, build_dir);
+    std::cerr << "own solver " << fixed(speed.ratio(), 1) << " times faster than ngspice\n";
+
     std::string other_parts = study::drive_report(drive) + "\n" + study::kit_report(references) + "\n" +
-                              study::ibis_report(models) + "\n" + playback::playback_report(playbacks, left_out) + "\n";
+                              study::ibis_report(models) + "\n" + playback::playback_report(playbacks, left_out) + "\n" +
+                              playback::solver_report(playbacks, speed) + "\n";
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";
@@ -163,6 +171,25 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
     return 0;
 }
 
+int command_benchmark(const std::string& pad, const std::string& build_dir)
+{
+    study::Kit kit = study::load_kit();
+    spice::Options options;
+    options.build_dir = build_dir;
+    spice::Runner runner(options);
+    std::vector<study::PadStudy> studies = study::run_sweeps(kit, {pad}, {study::Sweep::Vddq}, runner, build_dir);
+    std::vector<study::IbisResult> models = study::run_ibis(kit, {pad}, runner, build_dir);
+    std::vector<playback::PlaybackResult> playbacks = playback::run_playback(kit, studies, models, runner, build_dir);
+    playback::SolverSpeed speed = playback::measure_speed(playbacks.front(), models.front().file.model, kit.supplies, build_dir);
+    std::cout << "points = " << speed.points << "\n"
+              << "ngspice_cpu_s = " << figure_number(speed.ngspice_cpu) << "\n"
+              << "ngspice_wall_s = " << figure_number(speed.ngspice_wall) << "\n"
+              << "solver_cpu_s = " << figure_number(speed.solver_cpu) << "\n"
+              << "solver_wall_s = " << figure_number(speed.solver_wall) << "\n"
+              << "speed_ratio = " << figure_number(speed.ratio()) << "\n";
+    return 0;
+}
+
 int command_ibis_check(const std::string& path)
 {
     std::string error = ibis::check_ibis_file(path);
@@ -217,6 +244,10 @@ int main(int argc, char** argv)
     bench_command->add_option("--pad", pad, "pad name")->required();
     bench_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
 
+    CLI::App* benchmark_command =
+        app.add_subcommand("benchmark", "time ngspice and the own solver on every playback point of one pad");
+    benchmark_command->add_option("--pad", pad, "pad name")->required();
+
     std::string pending_path;
     CLI::App* pending_command = app.add_subcommand("pending", "print the pending list and fail when an accuracy row stands on it");
     pending_command->add_option("file", pending_path, "signoff/pending")->required();
@@ -242,6 +273,8 @@ int main(int argc, char** argv)
             return command_run(pads, workers, build_dir);
         if (*bench_command)
             return command_bench(part, pad, workers, build_dir);
+        if (*benchmark_command)
+            return command_benchmark(pad, build_dir);
         if (*pending_command)
             return command_pending(pending_path, release);
         if (*check_command)

@@ -93,6 +93,28 @@ TEST(Runner, SecondRunComesFromCache)
     EXPECT_TRUE(fs::is_empty(fs::path(build) / "runs"));
 }
 
+TEST(Runner, CachePassedByRunsAfreshAndReplacesTheEntry)
+{
+    std::string build = test::scratch_dir("spice_runner_no_cache");
+    Job job = rc_job("rc.1k", "1k");
+    Result cached = Runner(quiet(build)).run(job);
+    ASSERT_FALSE(cached.from_cache);
+    fs::remove(cached.output("out.txt"));
+
+    Options options = quiet(build);
+    options.use_cache = false;
+    Runner fresh(options);
+    for (int run = 0; run < 2; ++run) {
+        Result again = fresh.run(job);
+        EXPECT_FALSE(again.from_cache);
+        EXPECT_GT(again.user_seconds + again.wall_seconds, 0);
+        EXPECT_EQ(again.folder, cached.folder);
+        EXPECT_TRUE(file_exists(again.output("out.txt")));
+        EXPECT_EQ(again.value("delay"), cached.value("delay"));
+    }
+    EXPECT_TRUE(fs::is_empty(fs::path(build) / "runs"));
+}
+
 TEST(Runner, KeyFollowsEveryInput)
 {
     std::string build = test::scratch_dir("spice_runner_key");

@@ -3,10 +3,12 @@
 #include "common/error.h"
 #include "common/text.h"
 #include "measure/crossing.h"
+#include "playback/solver_playback.h"
 #include "spice/waveform.h"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <iostream>
 #include <map>
 #include <set>
@@ -88,6 +90,20 @@ const SweepResult& find_load(const std::vector<SweepResult>& runs, Load load, co
 
 }
 
+SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& thresholds, const study::Supplies& supplies)
+{
+    SweepResult sweep;
+    sweep.sweep = study::Sweep::Vddq;
+    sweep.pad = pad;
+    sweep.load = load;
+    sweep.nominal = supplies.iovdd;
+    sweep.threshold_rise = thresholds.level_rise;
+    sweep.threshold_fall = thresholds.level_fall;
+    sweep.fraction_rise = thresholds.fraction_rise;
+    sweep.fraction_fall = thresholds.fraction_fall;
+    return sweep;
+}
+
 double edge_start(Edge edge)
 {
     return edge == Edge::Rise ? Timing::rise : Timing::fall;
@@ -144,12 +160,53 @@ Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pul
     return pwl;
 }
 
+namespace {
+
+double as_written(double value)
+{
+    return std::strtod(spice_number(value).c_str(), nullptr);
+}
+
+std::vector<ibis::IvRow> as_written(const std::vector<ibis::IvRow>& rows)
+{
+    std::vector<ibis::IvRow> out;
+    for (const ibis::IvRow& row : rows)
+        out.push_back({as_written(row.voltage), as_written(row.current)});
+    return out;
+}
+
+Pwl as_written(const Pwl& pwl)
+{
+    Pwl out;
+    for (std::size_t i = 0; i < pwl.time.size(); ++i) {
+        out.time.push_back(as_written(pwl.time[i]));
+        out.value.push_back(as_written(pwl.value[i]));
+    }
+    return out;
+}
+
+}
+
+DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const Coefficients& fall)
+{
+    DeckTables tables;
+    tables.c_comp = as_written(model.c_comp);
+    tables.pulldown = as_written(model.pulldown);
+    tables.pullup = as_written(model.pullup);
+    tables.gnd_clamp = as_written(model.gnd_clamp);
+    tables.power_clamp = as_written(model.power_clamp);
+    tables.ku = as_written(coefficient_pwl(rise, fall, true));
+    tables.kd = as_written(coefficient_pwl(rise, fall, false));
+    return tables;
+}
+
 spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
                         Load load, const std::vector<SweepPoint>& points, const Thresholds& thresholds,
                         const study::Supplies& supplies)
 {
     if (points.empty())
         throw Error(pad + " playback into the " + study::load_name(load) + " load has no point");
+    DeckTables tables = deck_tables(model, rise, fall);
     std::string point_template = spice::deck_template("playback_point.sp");
     std::string delay_template = spice::deck_template("playback_delay.sp");
 
@@ -200,18 +257,67 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
                    {"points_text", points_text},
                    {"iovdd", spice_number(supplies.iovdd)},
                    {"vdd", spice_number(supplies.vdd)},
-                   {"c_comp", spice_number(model.c_comp)},
-                   {"pulldown", table_pairs(model.pulldown)},
-                   {"pullup", table_pairs(model.pullup)},
-                   {"gnd_clamp", table_pairs(model.gnd_clamp)},
-                   {"power_clamp", table_pairs(model.power_clamp)},
-                   {"ku", pwl_pairs(coefficient_pwl(rise, fall, true))},
-                   {"kd", pwl_pairs(coefficient_pwl(rise, fall, false))},
+                   {"c_comp", spice_number(tables.c_comp)},
+                   {"pulldown", table_pairs(tables.pulldown)},
+                   {"pullup", table_pairs(tables.pullup)},
+                   {"gnd_clamp", table_pairs(tables.gnd_clamp)},
+                   {"power_clamp", table_pairs(tables.power_clamp)},
+                   {"ku", pwl_pairs(tables.ku)},
+                   {"kd", pwl_pairs(tables.kd)},
                    {"load_element", study::load_element(load, supplies.iovdd)},
                    {"points", blocks}});
     job.name = pad + ".playback." + study::load_name(load);
     job.deck = spice::render(spice::deck_template("playback.sp"), values, "playback.sp");
     return job;
+}
+
+study::PointResult own_point(const std::string& what, const std::vector<double>& t, const std::vector<double>& pad_v,
+                             const std::vector<double>& c2p, const SweepPoint& point, const Thresholds& thresholds,
+                             const study::Supplies& supplies)
+{
+    std::string index = two_digits(point.index);
+    study::PointResult out;
+    out.point = point;
+    study::RecordLevels levels = study::record_levels(t, pad_v);
+    out.high_level = levels.rise.high;
+    out.rise.low = levels.rise.low;
+    out.rise.high = levels.rise.high;
+    out.rise.settled = levels.rise.settled;
+    out.fall.low = levels.fall.low;
+    out.fall.high = levels.fall.high;
+    out.fall.settled = levels.fall.settled;
+
+    double vref = study::trigger_level(point, supplies.vdd);
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        study::EdgePoint& edge_point = edge == Edge::Rise ? out.rise : out.fall;
+        auto trigger = measure::crossing(t, c2p, vref, edge, 0.0);
+        if (!trigger)
+            throw Error(what + ": c2p never crosses " + spice_number(vref) + " V at point " + index);
+
+        for (Method method : {Method::A, Method::B}) {
+            study::MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
+            delay.threshold = threshold_at(thresholds, method, edge, point);
+            auto target = measure::crossing(t, pad_v, delay.threshold, edge, *trigger);
+            if (!crosses_within_run(t, pad_v, delay.threshold, edge)) {
+                delay.excluded = "no crossing of " + spice_number(delay.threshold) + " V within the " + fixed(run_length * 1e9, 0)
+                                 + " ns run";
+                continue;
+            }
+            if (!(target && *target <= run_end(edge)))
+                throw Error(what + ": point " + index + " method (" + study::method_name(method) + ") " + measure::edge_name(edge)
+                            + " reaches its threshold within the run but has no crossing there");
+            delay.own = *target - *trigger;
+            delay.usable = measure::threshold_usable(delay.threshold, edge_point.low, edge_point.high);
+            if (!delay.usable)
+                delay.excluded = "threshold outside 20 % to 80 % of the playback's swing";
+            else if (!edge_point.settled)
+                delay.excluded = "pad not settled before the edge";
+        }
+        edge_point.c.excluded = "an IBIS model holds no pre-driver";
+        edge_point.ngate.delay.excluded = edge_point.c.excluded;
+        edge_point.pgate.delay.excluded = edge_point.c.excluded;
+    }
+    return out;
 }
 
 SweepResult read_playback(const std::string& pad, Load load, const std::vector<SweepPoint>& points,
@@ -220,77 +326,34 @@ SweepResult read_playback(const std::string& pad, Load load, const std::vector<S
     const std::string job = pad + ".playback." + study::load_name(load);
     std::set<std::string> missing = spice::echoed_names(result.log, "no crossing ");
 
-    SweepResult sweep;
-    sweep.sweep = study::Sweep::Vddq;
-    sweep.pad = pad;
-    sweep.load = load;
-    sweep.nominal = supplies.iovdd;
-    sweep.threshold_rise = thresholds.level_rise;
-    sweep.threshold_fall = thresholds.level_fall;
-    sweep.fraction_rise = thresholds.fraction_rise;
-    sweep.fraction_fall = thresholds.fraction_fall;
+    SweepResult sweep = playback_sweep(pad, load, thresholds, supplies);
     sweep.folder = result.folder;
     sweep.from_cache = result.from_cache;
 
     for (const SweepPoint& point : points) {
         std::string index = two_digits(point.index);
         spice::Waveform wave = spice::read_wrdata(result.output("wave_" + index + ".txt"));
-        const auto& t = wave.time();
-        const auto& pad_v = wave.column("v(pad)");
-        const auto& c2p = wave.column("v(c2p)");
-
-        study::PointResult out;
-        out.point = point;
-        study::RecordLevels levels = study::record_levels(t, pad_v);
-        out.high_level = levels.rise.high;
-        out.rise.low = levels.rise.low;
-        out.rise.high = levels.rise.high;
-        out.rise.settled = levels.rise.settled;
-        out.fall.low = levels.fall.low;
-        out.fall.high = levels.fall.high;
-        out.fall.settled = levels.fall.settled;
+        study::PointResult out = own_point(job, wave.time(), wave.column("v(pad)"), wave.column("v(c2p)"), point, thresholds, supplies);
 
         double vref = study::trigger_level(point, supplies.vdd);
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
             study::EdgePoint& edge_point = edge == Edge::Rise ? out.rise : out.fall;
-            auto trigger = measure::crossing(t, c2p, vref, edge, 0.0);
-            if (!trigger)
-                throw Error(job + ": c2p never crosses " + spice_number(vref) + " V at point " + index);
-
+            double trigger = *measure::crossing(wave.time(), wave.column("v(c2p)"), vref, edge, 0.0);
             for (Method method : {Method::A, Method::B}) {
                 study::MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
                 std::string name = "d" + std::string(study::method_name(method)) + "_" + measure::edge_name(edge) + "_" + index;
-                delay.threshold = threshold_at(thresholds, method, edge, point);
-
-                bool own_crosses = crosses_within_run(t, pad_v, delay.threshold, edge);
-                auto target = measure::crossing(t, pad_v, delay.threshold, edge, *trigger);
-                if (own_crosses && !(target && *target <= run_end(edge)))
-                    throw Error(job + ": point " + index + " method (" + study::method_name(method) + ") "
-                                + measure::edge_name(edge) + " reaches its threshold within the run but has no crossing there");
+                bool own_crosses = delay.own.has_value();
                 bool deck_crosses = missing.count(name) == 0;
                 if (own_crosses != deck_crosses)
                     throw Error(job + ": point " + index + " method (" + study::method_name(method) + ") " + measure::edge_name(edge)
                                 + (deck_crosses ? " crosses" : " does not cross") + " its threshold within the run by the deck, but"
                                 + (own_crosses ? " crosses" : " not") + " by the own crossing code");
-                if (!own_crosses) {
-                    delay.excluded = "no crossing of " + spice_number(delay.threshold) + " V within the " + fixed(run_length * 1e9, 0)
-                                     + " ns run";
+                if (!own_crosses)
                     continue;
-                }
                 delay.meas = result.value(name);
-                delay.own = *target - *trigger;
-                if (*delay.meas + *trigger > run_end(edge) + 1e-12)
+                if (*delay.meas + trigger > run_end(edge) + 1e-12)
                     throw Error(job + ": " + name + " is " + spice_number(*delay.meas) + " s by .measure, past the run's end");
-
-                delay.usable = measure::threshold_usable(delay.threshold, edge_point.low, edge_point.high);
-                if (!delay.usable)
-                    delay.excluded = "threshold outside 20 % to 80 % of the playback's swing";
-                else if (!edge_point.settled)
-                    delay.excluded = "pad not settled before the edge";
             }
-            edge_point.c.excluded = "an IBIS model holds no pre-driver";
-            edge_point.ngate.delay.excluded = edge_point.c.excluded;
-            edge_point.pgate.delay.excluded = edge_point.c.excluded;
         }
         sweep.points.push_back(out);
     }
@@ -409,6 +472,8 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
         result.fall = switching_coefficients(model.file.model, Edge::Fall, result.pad);
         result.k_end_rise = k_end(result.rise);
         result.k_end_fall = k_end(result.fall);
+        result.tables = deck_tables(model.file.model, result.rise, result.fall);
+        result.solver_step = solver_step(model.file.model);
         for (Load load : study::vddq_loads)
             result.transistor.push_back(find_load(pad_study.vddq, load, result.pad + " VDDQ sweeps"));
         for (Load load : study::unseen_loads)
@@ -441,6 +506,10 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
         result.unseen_rise = row_figure(result.comparisons, Edge::Rise, true);
         result.unseen_fall = row_figure(result.comparisons, Edge::Fall, true);
     }
+
+    // the own solver on the very same tables, loads and points
+    int workers = runner.options().workers;
+    run_solver(results, kit.supplies, workers > 0 ? static_cast<std::size_t>(workers) : spice::usable_cores());
     return results;
 }
 
@@ -468,6 +537,7 @@ void print_playback_figures(std::ostream& out, const PlaybackResult& result)
     print_row(out, "unseen_fall", result.unseen_fall);
     out << "k_end_rise = " << figure_number(result.k_end_rise) << "\n";
     out << "k_end_fall = " << figure_number(result.k_end_fall) << "\n";
+    print_solver_figures(out, result);
 }
 
 std::vector<std::string> ibis_part_misses(const study::IbisResult& model, const PlaybackResult& result)

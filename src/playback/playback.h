@@ -40,10 +40,34 @@ struct Pwl {
 constexpr double hold_gap = 1e-12;
 Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up);
 
+// the values of a pad's playback decks as the deck writes them, to twelve significant digits, so
+// that ngspice and the own solver get the very same numbers
+struct DeckTables {
+    double c_comp = 0;
+    std::vector<ibis::IvRow> pulldown;
+    std::vector<ibis::IvRow> pullup;
+    std::vector<ibis::IvRow> gnd_clamp;
+    std::vector<ibis::IvRow> power_clamp;
+    Pwl ku;
+    Pwl kd;
+};
+DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const Coefficients& fall);
+
 // the behavioural deck of one pad and load over the given points of the VDDQ sweep
 spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
                         study::Load load, const std::vector<study::SweepPoint>& points, const Thresholds& thresholds,
                         const study::Supplies& supplies);
+
+// an empty VDDQ sweep of one playback load, with its thresholds
+study::SweepResult playback_sweep(const std::string& pad, study::Load load, const Thresholds& thresholds,
+                                  const study::Supplies& supplies);
+
+// the levels and the own crossing code's delays of one playback point from its waveform. A delay
+// whose pad does not reach its threshold within the run is absent with its reason; what names the
+// run in errors
+study::PointResult own_point(const std::string& what, const std::vector<double>& t, const std::vector<double>& pad_v,
+                             const std::vector<double>& c2p, const study::SweepPoint& point, const Thresholds& thresholds,
+                             const study::Supplies& supplies);
 
 // a playback deck's delays by .measure and by the own crossing code, as a sweep of its points.
 // Method (c) has no delay, because the model holds no pre-driver. A delay whose pad does not cross
@@ -82,6 +106,21 @@ struct RowFigure {
 };
 RowFigure worst_comparison(const std::vector<Comparison>& comparisons);
 
+// one delay of one point, load, edge, method and ngspice route. A delay that only one of the two
+// has within the run gives a lower bound, the other taken at the run's end
+struct SolverComparison {
+    study::Load load = study::Load::Vss;
+    int point = 0;
+    measure::Edge edge = measure::Edge::Rise;
+    study::Method method = study::Method::A;
+    study::Route route = study::Route::Measure;
+    std::optional<double> ngspice;   // s
+    std::optional<double> solver;    // s
+    bool lower_bound = false;
+    double error = 0;                // s, solver less ngspice
+    double ratio = 0;
+};
+
 struct PlaybackResult {
     std::string pad;
     std::string model_path;
@@ -96,6 +135,17 @@ struct PlaybackResult {
     RowFigure playback_fall;
     RowFigure unseen_rise;
     RowFigure unseen_fall;
+
+    // the own solver on the same tables, loads and points
+    DeckTables tables;
+    double solver_step = 0;
+    std::vector<study::SweepResult> solver;
+    std::vector<SolverComparison> solver_comparisons;
+    SolverComparison solver_rise;
+    SolverComparison solver_fall;
+    double solver_cpu_seconds = 0;
+    std::size_t solver_steps = 0;
+    int solver_most_iterations = 0;
 };
 
 // the comparisons of one pad's transistor and playback runs at the nominal point, method (a)'s

@@ -28,9 +28,6 @@ namespace fs = std::filesystem;
 
 namespace dd::spice {
 
-namespace {
-
-// the cores this process may run on, which a CPU affinity mask can make fewer than the machine has
 size_t usable_cores()
 {
     std::optional<size_t> affinity;
@@ -39,6 +36,8 @@ size_t usable_cores()
         affinity = size_t(CPU_COUNT(&set));
     return pool_cores(affinity, std::thread::hardware_concurrency());
 }
+
+namespace {
 
 const char* const log_name = "ngspice.log";
 const char* const marker_name = "complete";
@@ -363,7 +362,7 @@ Result Runner::run(const Job& job)
     Result result;
     result.job = job.name;
     result.folder = cached.string();
-    if (usable(cached, job)) {
+    if (options_.use_cache && usable(cached, job)) {
         result.log = read_file((cached / log_name).string());
         result.measures = read_measures(result.log);
         result.from_cache = true;
@@ -436,7 +435,7 @@ Result Runner::run(const Job& job)
     fs::create_directories(cached.parent_path());
     fs::rename(scratch, cached, code);
     if (code) {
-        if (usable(cached, job)) {
+        if (options_.use_cache && usable(cached, job)) {
             fs::remove_all(scratch);
         } else {
             fs::remove_all(cached);

@@ -48,6 +48,7 @@ struct Options {
     std::string ngspice = "ngspice";
     int workers = 0;                   // 0: one a core
     bool progress = true;              // a line on stderr a finished run
+    bool use_cache = true;             // false: every job runs afresh and replaces its cache entry
 };
 
 class Runner {
@@ -80,6 +81,9 @@ private:
 // cores the pool may use: the count of the affinity mask when it could be read, else the hardware
 // concurrency, which is 0 when unknown; at least one
 std::size_t pool_cores(std::optional<std::size_t> affinity, unsigned hardware);
+
+// the cores this process may run on, which a CPU affinity mask can make fewer than the machine has
+std::size_t usable_cores();
 
 // problems that make a run failed: ngspice errors, singular matrices, failed measures, aborted analyses
 std::vector<std::string> log_problems(const std::string& log);

@@ -83,10 +83,10 @@ class MakePadRows(unittest.TestCase):
     def test_locked_row_of_another_bench_fails(self):
         limits = self.folder / "signoff" / "psij.limits.toml"
         limits.write_text(limits.read_text() + ROW.format(name="sg13g2_IOPadOut4mA.solver_rise",
-                                                          figure="sg13g2_IOPadOut4mA_playback.solver_rise"))
+                                                          figure="sg13g2_IOPadOut4mA_vddq.solver_rise"))
         result = self.run_script()
         self.assertEqual(result.returncode, 1)
-        self.assertIn("sg13g2_IOPadOut4mA.solver_rise (sg13g2_IOPadOut4mA_playback.solver_rise)", result.stderr)
+        self.assertIn("sg13g2_IOPadOut4mA.solver_rise (sg13g2_IOPadOut4mA_vddq.solver_rise)", result.stderr)
 
     def test_locked_vss_row_under_the_vddq_name_fails(self):
         limits = self.folder / "signoff" / "psij.limits.toml"
