@@ -136,7 +136,7 @@ Each written model is read back from its file and played back in ngspice (``src/
 
    K_u I_{pu}(V_{DDQ} - V) + K_d I_{pd}(V) = \frac{V_{fixture} - V}{R_{fixture}} - I_{gc}(V) - I_{pc}(V_{DDQ} - V) - C_{comp} \frac{dV}{dt}
 
-Every table current is positive into the pad and is read linearly between rows and on the end segments past either end. dV/dt is a central difference inside the table and a one-sided one at its ends. The 2×2 system is solved with Eigen. A point whose system is singular, or whose condition number exceeds 1000, is an error naming the pad, the edge and the time. The written numbers carry six significant digits, so a condition number of 1000 can move Ku or Kd by about 0.01, a fifth of the ``k_end`` limit. The nine pads' worst condition numbers lie between 1.25 and 2.42 in run 20261220T042618Z.
+Every table current is positive into the pad and is read linearly between rows and on the end segments past either end. dV/dt is a central difference inside the table and a one-sided one at its ends. The 2×2 system is solved with Eigen. A point whose system is singular, or whose condition number exceeds 1000, is an error naming the pad, the edge and the time. The written numbers carry six significant digits, so a condition number of 1000 can move Ku or Kd by about 0.01, a fifth of the ``k_end`` limit. The nine pads' worst condition numbers lie between 1.25 and 2.42 in run 20261220T053207Z.
 
 ``decks/playback.sp`` is the playback circuit: ``ccomp`` and the four I-V tables as B sources of ``pwl()`` on node ``pad``, ``[Pulldown]`` and ``[GND Clamp]`` referenced to ``iovss`` and ``[Pullup]`` and ``[POWER Clamp]`` to ``iovdd``, with the pull-up and pull-down currents multiplied by ``v(ku)`` and ``v(kd)``. Ku and Kd are PWL voltage sources in time. The rising edge's coefficients start at the rising stimulus edge (1 ns), their last values are held until 1 ps before the falling edge, and the falling edge's coefficients start at 16 ns. A rising table that runs up to the falling edge is cut there at its interpolated value. ``pwl()`` extends its end segments linearly, as the IBIS tables are read in the solve. A 1 pS resistor from ``pad`` to ``iovss`` keeps the die node regular at the operating point, because a model whose clamp tables carry no current leaves ``pad`` with no conductance while Ku and Kd are still zero in the first Newton iteration. It draws 3.3 pA at 3.3 V. The ``c2p`` stimulus of the transistor bench is kept as the delay's trigger only.
 
@@ -155,14 +155,31 @@ The playback delays are taken at the transistor run's own thresholds of the same
 
 At nominal supply the ``vss``, ``fixed`` and ``var`` loads are the V-t fixtures themselves, so their rows check that the coefficients and the deck reproduce the tables. The accuracy of a model rests on the unseen loads. Two cross-checks tie the part to hand calculations. A hand solution of the 2×2 system at one row of a trimmed Out4mA model is compared with the solve. A playback of linear pull-up and pull-down tables into the ``cap`` load is compared with the closed-form RC charge and discharge (R (C_load + C_comp) ln 2), within 1 %, which tells twice the resistance, a missing C_comp and the other edge's resistance apart. The same circuit with tables that end 0.5 ns after the edge crosses about 2 ns after it, in agreement with the closed form.
 
-In run 20261220T042618Z of the nine pads, every fixture-load playback delay by ``.measure`` came within 0.05 ps of the transistor delay. The worst unseen-load error was that of Out30mA's falling edge into ``half``, −40.5 ps or −3.45 % (ratio 0.690), and every ``cap`` error was within 2.3 %. The 4 mA pads' rising edge into ``half`` came 22 ps to 25 ps late (3.1 % to 3.3 %), and no ``k_end`` figure exceeded 0.00072. No pad was left out. The report of that run gives every pad, edge and load.
+In run 20261220T053207Z of the nine pads, every fixture-load playback delay by ``.measure`` came within 0.05 ps of the transistor delay. The worst unseen-load error was that of Out30mA's falling edge into ``half``, −40.5 ps or −3.45 % (ratio 0.690), and every ``cap`` error was within 2.3 %. The 4 mA pads' rising edge into ``half`` came 22 ps to 25 ps late (3.1 % to 3.3 %), and no ``k_end`` figure exceeded 0.00072. No pad was left out. The report of that run gives every pad, edge and load.
+
+Own solver
+----------
+
+The same circuit is solved a second time by the tool's own transient solver (``src/playback/solver.*``), on every point of every load that ngspice plays back: the 15 VDDQ points of ``vss``, ``fixed`` and ``var`` and the nominal point of ``half`` and ``cap``. Both get the very same numbers, because the deck's tables, C_comp and the Ku and Kd sources are taken as the deck prints them (twelve significant digits) and the solver reads those values, and the load element is read from the same ``decks/load_<load>.sp``. The supplies, the ``c2p`` stimulus and the 1 pS shunt are those of ``decks/playback.sp``.
+
+The solver is modified nodal analysis with Eigen. A node that a voltage source ties to ground, or to a node already known, is known at every time and leaves the matrix with its source, so the playback circuit is solved for ``pad`` alone. The I-V tables are read as ngspice's ``pwl()`` reads them, linearly between rows and on the end segments beyond either end, and a source or scale in time holds its end values, as a PWL source does. The run starts at the operating point with every capacitor open and takes one backward Euler step, then trapezoidal steps. At each time point Newton iterates until the last update of every node voltage is at most 1 nV and every node's current balance is at most 1 pA or 1e-12 of the largest current at that node, whichever is larger. The second bound covers the rounding of large companion currents. A point that has not converged after 50 solves is an error that names the pad, the load, the point, the edge and the time, and a matrix whose condition estimate is below 1e-15 is an error too.
+
+The step is fixed at half the smallest row spacing of the model's V-t tables (1.0 ps for a 1000-row table of 2.0 ns). Every breakpoint of Ku, Kd and ``c2p`` is placed on a step, and a stretch between two breakpoints is cut into equal steps of at most that size. Breakpoints closer than 5e-5 of a step are merged, as ngspice merges its own, because ``c2p``'s 1.1 ns and a Ku row at the same time differ by rounding and a step of that size would give C_comp a conductance that swamps the node. Two steps to a row were chosen by measurement on the two CI pads (playback benches, three step sizes). With one step to a row the worst error against ngspice was 0.369 ps (Out4mA, falling, ``var`` at point 09). With two and with four steps to a row, no worst figure differed from ngspice by more than 0.016 ps.
+
+Each delay of methods (a) and (b) is taken by the own crossing code at the thresholds of the ngspice playback, with the same rule for a crossing that does not come within the run. It is compared with the ngspice delay by ``.measure`` and by the own crossing code. The error is a ratio of the larger of 1 % of the ngspice delay and 1 ps, worst over every point, load, method and both measurements. A delay that only one of the two finds takes the run's end as a lower bound of the other's. The ``playback`` bench prints ``solver_<edge>`` with the raw error ``solver_<edge>_ps``.
+
+In run 20261220T053207Z of the nine pads the worst ratio was 0.0036, TriOut4mA's falling edge into ``var`` at point 09 (1428.30 ps against 1428.35 ps), and no worst case of a pad and edge differed from ngspice by more than 0.051 ps. Newton took at most six solves at any time point. The report of that run gives the worst case of every pad and edge.
+
+``delaydroop run`` also times both simulators on every playback point of its first pad: ngspice runs the pad's five decks again one after another with its cache passed by, and the solver runs the same 47 points on one thread. In run 20261220T053207Z the own solver took 1.05 s of CPU time for Out4mA against 4.09 s of ngspice, 3.9 times faster. ngspice's time includes its start, reading the deck, its ``.measure`` lines and writing the waveforms. ``delaydroop benchmark --pad P`` measures the same for one pad and prints it as ``name = value`` lines. It is a benchmark, not a test, and gates nothing.
+
+The solver's tests compare an RC ramp response with its closed form (twice the resistance falls outside the bound), the operating point of a two-segment table resistor with a Newton iteration worked by hand, and a step into a capacitor with a step a hundred times its time constant, where the trapezoidal rule alone overshoots to 1.96 V and rings while the backward Euler start keeps every sample within 1 % of the final value. A run of the hand-made RC model of the playback tests by ngspice and by the solver agrees within the specification's limit.
 
 A pad whose playback, unseen, ``k_end``, ``ibis_pulldown_pct`` or ``ibis_pullup_pct`` figure misses its limit in ``delaydroop run`` keeps no ``.ibs`` or ``.psij.csv`` in ``build/models/``, and the report names it with the figures that miss. After ``make signoff-all``, ``signoff/release_rule.py`` applies the release rule to the sign-off's ``report.json``: a pad with any accuracy row that did not pass (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) loses its model files and stands in ``signoff/pending`` as ``delaydroop:left_out:<pad>`` with each failing row and its value, and the row is removed by the first run in which the pad passes. The rule fails without changing anything when the report is missing, unreadable or truncated, or lacks an accuracy row that the configuration holds.
 
 Sign-off benches
 ----------------
 
-``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive``, ``kit`` ``ibis`` (the model's extraction, its written file read back, and the direct DC runs) and ``playback`` (the VDDQ sweeps and the model from the cache, the pad into the unseen loads, and the playback decks).
+``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive``, ``kit`` ``ibis`` (the model's extraction, its written file read back, and the direct DC runs) and ``playback`` (the VDDQ sweeps and the model from the cache, the pad into the unseen loads, the playback decks and the own solver).
 
 ================================================================  =============================================================================================================================================  ==============
 figure                                                            definition                                                                                                                                     limit
@@ -183,9 +200,11 @@ figure                                                            definition    
 ``unseen_<edge>``                                                 the same on ``half`` and ``cap``                                                                                                               1
 ``playback_<edge>_ps``, ``_pct``, ``unseen_<edge>_ps``, ``_pct``  the raw error of the worst case, playback less transistor, ps and % of the transistor delay                                                    none
 ``k_end_<edge>``                                                  the larger of \|Ku − end state\| and \|Kd − end state\| at the table's last row                                                                0.05
+``solver_<edge>``                                                 \|own solver − ngspice playback delay\| over the larger of 1 % of the ngspice delay and 1 ps, worst over every point and load            1
+``solver_<edge>_ps``                                              the raw error of the worst case, own solver less ngspice, ps                                                                                   none
 ================================================================  =============================================================================================================================================  ==============
 
-The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds every row of the five parts built before the playback, so the pad files hold the benches and the six rows of the ``playback`` part until the lock takes them. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
+The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds every row of the five parts built before the playback, so the pad files hold the benches and the eight rows of the ``playback`` part until the lock takes them. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
 
 The faults planted by signoff are patches or build steps in ``tests/faults/`` whose first lines say that they are deliberate test bugs.
 

@@ -16,6 +16,7 @@
 #include <iostream>
 #include <map>
 #include <optional>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -1209,6 +1210,30 @@ TEST(WorstSolver, OfRealComparisons)
     EXPECT_EQ(rise.load, Load::Cap);
     EXPECT_EQ(rise.point, 1);
     EXPECT_NEAR(rise.ratio, 0.1, 1e-9);
+}
+
+// a fault that stops the pad leaves neither simulator a delay of an edge; that edge's row then has
+// no figure, and the other figures of the part are still printed
+TEST(SolverRows, EdgeWithoutComparisonsPrintsNoFigure)
+{
+    playback::PlaybackResult result;
+    result.solver_comparisons = {ranked(Edge::Rise, 0, 0.25), ranked(Edge::Rise, 1, 0.5)};
+    playback::solver_rows(result);
+    ASSERT_TRUE(result.solver_rise.has_value());
+    EXPECT_EQ(result.solver_rise->point, 1);
+    EXPECT_FALSE(result.solver_fall.has_value());
+
+    std::ostringstream out;
+    playback::print_playback_figures(out, result);
+    EXPECT_TRUE(contains(out.str(), "solver_rise = 0.5\n")) << out.str();
+    EXPECT_FALSE(contains(out.str(), "solver_fall")) << out.str();
+    EXPECT_TRUE(contains(out.str(), "playback_rise = ")) << out.str();
+    EXPECT_TRUE(contains(out.str(), "k_end_fall = ")) << out.str();
+
+    result.solver_comparisons.clear();
+    playback::solver_rows(result);
+    EXPECT_FALSE(result.solver_rise.has_value());
+    EXPECT_FALSE(result.solver_fall.has_value());
 }
 
 // no convergence names where

@@ -141,8 +141,10 @@ struct PlaybackResult {
     double solver_step = 0;
     std::vector<study::SweepResult> solver;
     std::vector<SolverComparison> solver_comparisons;
-    SolverComparison solver_rise;
-    SolverComparison solver_fall;
+    // absent when neither simulator has a delay of that edge within the run, as under a fault that
+    // stops the pad; the row then has no figure and fails
+    std::optional<SolverComparison> solver_rise;
+    std::optional<SolverComparison> solver_fall;
     double solver_cpu_seconds = 0;
     std::size_t solver_steps = 0;
     int solver_most_iterations = 0;

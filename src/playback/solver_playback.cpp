@@ -268,6 +268,18 @@ SolverComparison worst_solver(const std::vector<SolverComparison>& comparisons, 
     return *worst;
 }
 
+void solver_rows(PlaybackResult& result)
+{
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        bool any = std::any_of(result.solver_comparisons.begin(), result.solver_comparisons.end(),
+                               [edge](const SolverComparison& comparison) { return comparison.edge == edge; });
+        std::optional<SolverComparison>& row = edge == Edge::Rise ? result.solver_rise : result.solver_fall;
+        row.reset();
+        if (any)
+            row = worst_solver(result.solver_comparisons, edge);
+    }
+}
+
 void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& supplies, std::size_t threads)
 {
     struct Task {
@@ -335,15 +347,21 @@ void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& sup
     }
     for (PlaybackResult& result : results) {
         result.solver_comparisons = solver_comparisons(result.playback, result.solver, supplies);
-        result.solver_rise = worst_solver(result.solver_comparisons, Edge::Rise);
-        result.solver_fall = worst_solver(result.solver_comparisons, Edge::Fall);
+        solver_rows(result);
     }
 }
 
 void print_solver_figures(std::ostream& out, const PlaybackResult& result)
 {
-    for (const SolverComparison* worst : {&result.solver_rise, &result.solver_fall}) {
-        std::string name = std::string("solver_") + measure::edge_name(worst->edge);
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        const std::optional<SolverComparison>& row = edge == Edge::Rise ? result.solver_rise : result.solver_fall;
+        std::string name = std::string("solver_") + measure::edge_name(edge);
+        if (!row) {
+            std::cerr << name << ": neither ngspice nor the own solver has a " << measure::edge_name(edge)
+                      << " delay within the run at any point, so there is nothing to compare and no figure\n";
+            continue;
+        }
+        const SolverComparison* worst = &*row;
         out << name << " = " << figure_number(worst->ratio) << "\n";
         out << name << "_ps = " << figure_number(worst->error * 1e12) << "\n";
         std::cerr << name << ": worst into the " << study::load_name(worst->load) << " load at point " << two_digits(worst->point)
@@ -408,7 +426,15 @@ std::string solver_report(const std::vector<PlaybackResult>& results, const std:
     out << "| pad | edge | worst load | point | method | ngspice (ps) | own solver (ps) | error (ps) | ratio | steps | most Newton solves |\n"
            "|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const PlaybackResult& result : results) {
-        for (const SolverComparison* worst : {&result.solver_rise, &result.solver_fall}) {
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            const std::optional<SolverComparison>& row = edge == Edge::Rise ? result.solver_rise : result.solver_fall;
+            if (!row) {
+                out << "| " << result.pad << " | " << measure::edge_name(edge)
+                    << " | no delay in either simulator | | | | | | | " << result.solver_steps << " | "
+                    << result.solver_most_iterations << " |\n";
+                continue;
+            }
+            const SolverComparison* worst = &*row;
             out << "| " << result.pad << " | " << measure::edge_name(worst->edge) << " | " << study::load_name(worst->load) << " | "
                 << two_digits(worst->point) << " | (" << study::method_name(worst->method) << ") | "
                 << (worst->ngspice ? fixed(*worst->ngspice * 1e12, 2) : "no crossing") << " | "

@@ -52,6 +52,9 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<study::SweepR
 // the worst comparison of an edge by ratio, the first of equal ones; throws on none
 SolverComparison worst_solver(const std::vector<SolverComparison>& comparisons, measure::Edge edge);
 
+// solver_rise and solver_fall from the comparisons; an edge without any is left without a row
+void solver_rows(PlaybackResult& result);
+
 // the own solver over every load and point of each pad's ngspice playback, on the given number of
 // threads; fills solver, solver_comparisons, solver_rise, solver_fall and the solver's time, and
 // throws listing every point that failed

@@ -11,7 +11,7 @@ The pads are found by reading the kit's `sg13g2_io.spi`. For each pad the tool w
 | `drive` | the sink and source current at DC against the rated drive |
 | `kit` | the pad in the input-slew and load grid of the kit's typical Liberty, against its delay and transition tables |
 | `ibis` | the IBIS model: I-V tables, C_comp, V-t tables and [Ramp], written to `build/models/`, read back, and its [Pulldown] and [Pullup] tables against direct DC runs |
-| `playback` | the written model played back in ngspice with Ku and Kd solved from its V-t tables, against the pad itself into the three sweep loads at nominal supply and into two loads no model was built from, 50 Ω to VDDQ/2 (`half`) and 5 pF (`cap`) |
+| `playback` | the written model played back in ngspice with Ku and Kd solved from its V-t tables, against the pad itself into the three sweep loads at nominal supply and into two loads no model was built from, 50 Ω to VDDQ/2 (`half`) and 5 pF (`cap`), and the same playback by the tool's own transient solver against ngspice |
 
 In both sweeps each delay is measured by three threshold methods, (a) the nominal mid-swing level, (b) a fixed percentage of the I/O rails and (c) the pre-driver gates `ngate` and `pgate`, and twice, by ngspice `.measure` and by the tool's own crossing code on the `wrdata` waveforms. The PSIJ slope, band nonlinearity and span curvature are fitted from those delays. The pull-up edge (pad rising) is called `rise` and the pull-down edge (pad falling) `fall`.
 
@@ -40,7 +40,7 @@ The project needs the sign-off command `signoff` (version 1.6c was used), which 
 | `signoff/psij.toml` | sg13g2_IOPadOut4mA, sg13g2_IOPadInOut30mA | CI (`make test`) |
 | `signoff/psij_all.toml` | all nine | `make signoff-all`, and before a release |
 
-The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. The lock holds every row of the five parts built before the playback (38 rows of the CI pads and 133 of the other seven), so these files hold the benches and the six rows of the `playback` part until the lock takes them. `signoff/psij_common.toml` holds `[models] no_liberty`, and `signoff/psij_faults.toml` the planted faults whose rows are not locked yet (today `pulldown_length_doubled` on `sg13g2_IOPadOut4mA.sink_ma`, `pullup_pulldown_swapped` on `sg13g2_IOPadOut4mA.ibis_pulldown_pct` and `vt_time_axis_x1000` on `sg13g2_IOPadOut4mA.playback_rise`). `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, pads left out of the models under `delaydroop:left_out:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
+The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. The lock holds every row of the five parts built before the playback (38 rows of the CI pads and 133 of the other seven), so these files hold the benches and the eight rows of the `playback` part until the lock takes them. `signoff/psij_common.toml` holds `[models] no_liberty`, and `signoff/psij_faults.toml` the planted faults whose rows are not locked yet (today `pulldown_length_doubled` on `sg13g2_IOPadOut4mA.sink_ma`, `pullup_pulldown_swapped` on `sg13g2_IOPadOut4mA.ibis_pulldown_pct` and `vt_time_axis_x1000` on `sg13g2_IOPadOut4mA.playback_rise`). `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, pads left out of the models under `delaydroop:left_out:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
 
 `make signoff-all` runs `signoff/psij_all.toml` and then `signoff/release_rule.py`, which reads the sign-off's `report.json`, removes the model files of every pad with an accuracy row that did not pass and lists that pad in `signoff/pending` as `delaydroop:left_out:<pad>` with the failing rows. A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit. `make release-check` runs both.
 
@@ -52,6 +52,7 @@ The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corne
 | `delaydroop netlist [--pads …]` | writes `build/netlists/<pad>.sp` |
 | `delaydroop run [--pads …] [-j N]` | the main job: sweeps, drive, kit reference, IBIS models and their playback, PSIJ tables, report and plots |
 | `delaydroop bench --part PART --pad P` | one part (`vddq`, `vss`, `drive`, `kit`, `ibis`, `playback`) of the sign-off bench of one pad, `name = value` figures on standard output |
+| `delaydroop benchmark --pad P` | times ngspice (cache passed by) and the own solver on every playback point of one pad, on one thread each |
 | `delaydroop ibis check FILE` | reads an IBIS file, writes it again and reports the first error or difference |
 | `delaydroop ibis tables FILE` | prints every value of an IBIS file's model, one a line |
 | `delaydroop pending signoff/pending` | prints the pending list and fails when an accuracy row stands on it |
@@ -73,7 +74,7 @@ Every deck also declares `.global sub!` and ties `sub!` to `iovss`, because the 
 | `build/netlists/<pad>.sp` | the pad's subcircuit and every subcircuit below it, as the kit wrote them |
 | `build/models/<pad>.ibs` | the IBIS 5.1 model of the pad, with the pad's name in lower case, written only when its playback, unseen, `k_end` and table figures meet their limits |
 | `build/models/<pad>.psij.csv` | PSIJ slope, intercept, span curvature and band nonlinearity per edge, sweep, load, method (and gate) and route |
-| `build/report/psij.md` | tables per pad and sweep, the points without a delay and why, the plots, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, and the pads left out |
+| `build/report/psij.md` | tables per pad and sweep, the points without a delay and why, the plots, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, the pads left out, the own solver's worst error of every pad and edge, and its speed against ngspice |
 | `build/report/*.png` | delay against the swept voltage per pad and sweep, both edges and the three methods |
 | `reports/psij.md`, `reports/plots/*.svg` | the last full run's report and its plots, committed, naming the run that made them |
 
