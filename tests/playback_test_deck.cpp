@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 #include "common/text.h"
+#include "playback_support.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -62,31 +63,9 @@ playback::Thresholds half_swing()
     return thresholds;
 }
 
-// -3.3 V to 6.6 V in 0.33 V steps, the current linear in the voltage
-std::vector<ibis::IvRow> linear_table(double siemens)
-{
-    std::vector<ibis::IvRow> rows;
-    for (int i = -10; i <= 20; ++i) {
-        double voltage = 0.33 * i;
-        rows.push_back({voltage, siemens * voltage});
-    }
-    return rows;
-}
-
-// resistors as pull-up and pull-down; the pull-up's current is negative because it flows out of
-// the pad while the pad is below VDDQ
 ibis::Model resistor_model(double pullup_ohm, double pulldown_ohm, double comp = c_comp, double clamp_siemens = leak)
 {
-    ibis::Model model;
-    model.name = pad;
-    model.model_type = "Output";
-    model.c_comp = comp;
-    model.voltage_range = vddq;
-    model.pulldown = linear_table(1 / pulldown_ohm);
-    model.pullup = linear_table(-1 / pullup_ohm);
-    model.gnd_clamp = linear_table(clamp_siemens);
-    model.power_clamp = linear_table(-2 * clamp_siemens);
-    return model;
+    return test::resistor_model(pad, pullup_ohm, pulldown_ohm, comp, clamp_siemens);
 }
 
 // on is how far the edge's own driver is turned on; the other driver is off by as much

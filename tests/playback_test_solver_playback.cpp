@@ -4,6 +4,7 @@
 #include "common/files.h"
 #include "common/text.h"
 #include "ibis/format.h"
+#include "playback_support.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -211,17 +212,6 @@ constexpr double r_down = 200;
 // the clamps leak 1 pS, far below the drivers
 constexpr double leak = 1e-12;
 
-// -3.3 V to 6.6 V in 0.33 V steps, the current linear in the voltage
-std::vector<ibis::IvRow> linear_table(double siemens)
-{
-    std::vector<ibis::IvRow> rows;
-    for (int i = -10; i <= 20; ++i) {
-        double voltage = 0.33 * i;
-        rows.push_back({voltage, siemens * voltage});
-    }
-    return rows;
-}
-
 ibis::Waveform waveform(double v_fixture, const std::vector<double>& times)
 {
     ibis::Waveform out;
@@ -236,15 +226,7 @@ ibis::Waveform waveform(double v_fixture, const std::vector<double>& times)
 // model of these tables would get
 ibis::Model resistor_model(double pullup_ohm, double pulldown_ohm, double switch_at = step_at)
 {
-    ibis::Model model;
-    model.name = rc_pad;
-    model.model_type = "Output";
-    model.c_comp = c_comp;
-    model.voltage_range = vddq;
-    model.pulldown = linear_table(1 / pulldown_ohm);
-    model.pullup = linear_table(-1 / pullup_ohm);
-    model.gnd_clamp = linear_table(leak);
-    model.power_clamp = linear_table(-2 * leak);
+    ibis::Model model = test::resistor_model(rc_pad, pullup_ohm, pulldown_ohm, c_comp, leak);
     std::vector<double> times{0, switch_at, switch_at + step_width, table_end};
     model.rising = {waveform(0, times), waveform(vddq, times)};
     model.falling = {waveform(0, times), waveform(vddq, times)};
@@ -1138,6 +1120,18 @@ TEST(SolverComparisons, MismatchesThrow)
             EXPECT_THROW(playback::solver_comparisons(ngspice, other_threshold, supplies()), Error)
                 << measure::edge_name(edge) << " (" << study::method_name(method) << ")";
         }
+    }
+}
+
+// c2p ramps 100 ps from vss to vss + vdd, so its midpoint comes 50 ps into the ramp at any vss
+TEST(TriggerTime, MidRampOnEitherEdgeAndAnyVss)
+{
+    study::SweepPoint point;
+    point.iovdd = 3.3;
+    for (double vss : {0.0, -0.25, 0.25}) {
+        point.vss = vss;
+        EXPECT_NEAR(playback::trigger_time(Edge::Rise, point, supplies()), 1.05e-9, 1e-21) << vss;
+        EXPECT_NEAR(playback::trigger_time(Edge::Fall, point, supplies()), 16.05e-9, 1e-21) << vss;
     }
 }
 

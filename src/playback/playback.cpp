@@ -81,11 +81,10 @@ double threshold_at(const Thresholds& thresholds, Method method, Edge edge, cons
 
 const SweepResult& find_load(const std::vector<SweepResult>& runs, Load load, const std::string& what)
 {
-    for (const SweepResult& run : runs) {
-        if (run.load == load)
-            return run;
-    }
-    throw Error(what + " has no " + study::load_name(load) + " load");
+    const SweepResult* run = run_of(runs, load);
+    if (!run)
+        throw Error(what + " has no " + study::load_name(load) + " load");
+    return *run;
 }
 
 }
@@ -102,6 +101,24 @@ SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& 
     sweep.fraction_rise = thresholds.fraction_rise;
     sweep.fraction_fall = thresholds.fraction_fall;
     return sweep;
+}
+
+const SweepResult* run_of(const std::vector<SweepResult>& runs, Load load)
+{
+    for (const SweepResult& run : runs) {
+        if (run.load == load)
+            return &run;
+    }
+    return nullptr;
+}
+
+double trigger_time(Edge edge, const SweepPoint& point, const study::Supplies& supplies)
+{
+    double low = point.vss;
+    double high = point.vss + supplies.vdd;
+    double from = edge == Edge::Rise ? low : high;
+    double to = edge == Edge::Rise ? high : low;
+    return edge_start(edge) + Timing::ramp * (study::trigger_level(point, supplies.vdd) - from) / (to - from);
 }
 
 double edge_start(Edge edge)
@@ -278,14 +295,7 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
     std::string index = two_digits(point.index);
     study::PointResult out;
     out.point = point;
-    study::RecordLevels levels = study::record_levels(t, pad_v);
-    out.high_level = levels.rise.high;
-    out.rise.low = levels.rise.low;
-    out.rise.high = levels.rise.high;
-    out.rise.settled = levels.rise.settled;
-    out.fall.low = levels.fall.low;
-    out.fall.high = levels.fall.high;
-    out.fall.settled = levels.fall.settled;
+    study::take_levels(out, study::record_levels(t, pad_v));
 
     double vref = study::trigger_level(point, supplies.vdd);
     for (Edge edge : {Edge::Rise, Edge::Fall}) {

@@ -20,6 +20,12 @@ constexpr double run_length = study::Timing::fall - study::Timing::rise;
 double edge_start(measure::Edge edge);
 double run_end(measure::Edge edge);
 
+// where c2p crosses its trigger level on its ramp at a point
+double trigger_time(measure::Edge edge, const study::SweepPoint& point, const study::Supplies& supplies);
+
+// the run of a load, or none
+const study::SweepResult* run_of(const std::vector<study::SweepResult>& runs, study::Load load);
+
 // the delay thresholds of one load, taken from the transistor run of the same pad and load so
 // that both delays are measured at the same level: method (a)'s level and method (b)'s fraction
 struct Thresholds {

@@ -56,15 +56,6 @@ std::string edge_at(double time)
     return time < Timing::fall ? "rising edge" : "falling edge";
 }
 
-const SweepResult* find_run(const std::vector<SweepResult>& runs, Load load)
-{
-    for (const SweepResult& run : runs) {
-        if (run.load == load)
-            return &run;
-    }
-    return nullptr;
-}
-
 }
 
 double solver_step(const ibis::Model& model)
@@ -194,7 +185,7 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
 {
     std::vector<SolverComparison> out;
     for (const SweepResult& played : ngspice) {
-        const SweepResult* own = find_run(solver, played.load);
+        const SweepResult* own = run_of(solver, played.load);
         std::string what = played.pad + " " + study::load_name(played.load);
         if (!own)
             throw Error(what + ": the own solver has no run of this load");
@@ -207,16 +198,11 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
             if (deck.point.index != mine.point.index || deck.point.iovdd != mine.point.iovdd)
                 throw Error(what + ": point " + two_digits(deck.point.index) + " of ngspice meets point "
                             + two_digits(mine.point.index) + " of the own solver");
-            double vref = study::trigger_level(deck.point, supplies.vdd);
             for (Edge edge : {Edge::Rise, Edge::Fall}) {
                 const study::EdgePoint& deck_edge = edge == Edge::Rise ? deck.rise : deck.fall;
                 const study::EdgePoint& mine_edge = edge == Edge::Rise ? mine.rise : mine.fall;
                 // c2p is the same ramp in both, so its crossing bounds a missing delay alike
-                double ramp_start = edge_start(edge);
-                double target = deck.point.vss + (edge == Edge::Rise ? supplies.vdd : 0.0);
-                double from = deck.point.vss + (edge == Edge::Rise ? 0.0 : supplies.vdd);
-                double trigger = ramp_start + Timing::ramp * (vref - from) / (target - from);
-                double bound = run_end(edge) - trigger;
+                double bound = run_end(edge) - trigger_time(edge, deck.point, supplies);
                 for (Method method : {Method::A, Method::B}) {
                     const study::MethodDelay& deck_delay = deck_edge.method(method);
                     const study::MethodDelay& mine_delay = mine_edge.method(method);
@@ -248,7 +234,7 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
         }
     }
     for (const SweepResult& own : solver) {
-        if (!find_run(ngspice, own.load))
+        if (!run_of(ngspice, own.load))
             throw Error(own.pad + " " + study::load_name(own.load) + ": the ngspice playback has no run of this load");
     }
     if (solver.size() != ngspice.size())

@@ -388,6 +388,17 @@ spice::Job nominal_job(const netlist::Pad& pad, Load load, const DeckFiles& file
                       supplies);
 }
 
+void take_levels(PointResult& point, const RecordLevels& levels)
+{
+    point.high_level = levels.rise.high;
+    point.rise.low = levels.rise.low;
+    point.rise.high = levels.rise.high;
+    point.rise.settled = levels.rise.settled;
+    point.fall.low = levels.fall.low;
+    point.fall.high = levels.fall.high;
+    point.fall.settled = levels.fall.settled;
+}
+
 RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& node)
 {
     auto at = [&](double time) { return measure::value_at(t, node, time); };
@@ -437,7 +448,6 @@ SweepResult read_points(Sweep sweep_kind, const std::vector<SweepPoint>& points,
         check_level(result, "lo_rise_" + index, levels.rise.low, job);
         check_level(result, "hi_" + index, levels.rise.high, job);
         check_level(result, "lo_fall_" + index, levels.fall.low, job);
-        out.high_level = levels.rise.high;
 
         RecordLevels ngate_levels = record_levels(t, ngate_v);
         RecordLevels pgate_levels = record_levels(t, pgate_v);
@@ -447,12 +457,7 @@ SweepResult read_points(Sweep sweep_kind, const std::vector<SweepPoint>& points,
             check_level(result, key + "_s_" + index, gate->fall.low, job);
         }
 
-        out.rise.low = levels.rise.low;
-        out.rise.high = levels.rise.high;
-        out.rise.settled = levels.rise.settled;
-        out.fall.low = levels.fall.low;
-        out.fall.high = levels.fall.high;
-        out.fall.settled = levels.fall.settled;
+        take_levels(out, levels);
 
         if (point.index == 0) {
             sweep.threshold_rise = 0.5 * (out.rise.low + out.rise.high);

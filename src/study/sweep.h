@@ -133,6 +133,10 @@ struct PointResult {
     double high_level = 0;    // pad before the falling edge, own waveform
 };
 
+// the pad's levels of a record into a point: both edges' levels and whether they settled, and the
+// high level before the fall
+void take_levels(PointResult& point, const RecordLevels& levels);
+
 struct SweepResult {
     Sweep sweep = Sweep::Vddq;
     std::string pad;
