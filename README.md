@@ -40,7 +40,7 @@ The project needs the sign-off command `signoff` (version 1.6c was used), which 
 | `signoff/psij.toml` | sg13g2_IOPadOut4mA, sg13g2_IOPadInOut30mA | CI (`make test`) |
 | `signoff/psij_all.toml` | all nine | `make signoff-all`, and before a release |
 
-The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. The lock holds every row of the five parts built before the playback (38 rows of the CI pads and 133 of the other seven), so these files hold the benches and the eight rows of the `playback` part until the lock takes them. `signoff/psij_common.toml` holds `[models] no_liberty`, and `signoff/psij_faults.toml` the planted faults whose rows are not locked yet (today `pulldown_length_doubled` on `sg13g2_IOPadOut4mA.sink_ma`, `pullup_pulldown_swapped` on `sg13g2_IOPadOut4mA.ibis_pulldown_pct` and `vt_time_axis_x1000` on `sg13g2_IOPadOut4mA.playback_rise`). `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, pads left out of the models under `delaydroop:left_out:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
+The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. The lock holds every row of the six parts built so far, the `playback` part included (54 rows of the CI pads and 189 of the other seven), so these files hold the benches alone; the rows of a part built later stay in them until the lock takes them. `signoff/psij_common.toml` holds `[models] no_liberty`, and `signoff/psij_faults.toml` the planted faults whose rows are not locked yet (today `pulldown_length_doubled` on `sg13g2_IOPadOut4mA.sink_ma`, `pullup_pulldown_swapped` on `sg13g2_IOPadOut4mA.ibis_pulldown_pct` and `vt_time_axis_x1000` on `sg13g2_IOPadOut4mA.playback_rise`). `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, pads left out of the models under `delaydroop:left_out:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
 
 `make signoff-all` runs `signoff/psij_all.toml` and then `signoff/release_rule.py`, which reads the sign-off's `report.json`, removes the model files of every pad with an accuracy row that did not pass and lists that pad in `signoff/pending` as `delaydroop:left_out:<pad>` with the failing rows. A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit. `make release-check` runs both.
 
