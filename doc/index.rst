@@ -91,7 +91,7 @@ Drive
 Kit reference
 -------------
 
-The kit reference runs the pad into the input-slew and load grid of the ``c2p`` to ``pad`` combinational arc of the kit's typical Liberty, 7 input transitions (0.02 ns to 2.5 ns) by 6 loads (1 pF to 10 pF), and compares its delay and transition with the Liberty's ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. The Liberty is read by ``src/study/liberty_tables.py`` with the PyPI package liberty-parser, pinned in ``requirements.txt`` and installed by ``make venv``. The library's own thresholds are used: delays from 50 % of ``c2p`` to 50 % of ``pad``, transitions between 10 % and 90 %, each against the rails of its pin (``vss`` to ``vdd`` at ``c2p``, ``iovss`` to ``iovdd`` at ``pad``). The input is a straight ramp whose time between the slew thresholds equals the grid's input transition times ``slew_derate_from_library``.
+The kit reference runs the pad into the input-slew and load grid of the ``c2p`` to ``pad`` combinational arc of the kit's typical Liberty, 7 input transitions (0.02 ns to 2.5 ns) by 6 loads (1 pF to 10 pF), and compares its delay and transition with the Liberty's ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. The Liberty is read by ``src/study/liberty_tables.py`` with the PyPI package liberty-parser, pinned in ``requirements.txt`` and installed by ``make venv``. Its output for each cell is kept in ``build/kit/cache/`` under the SHA-256 of the Liberty text, the reader, the pinned packages and the cell, because parsing the file takes the reader about a second a cell; a kept file that does not read back is read again. The library's own thresholds are used: delays from 50 % of ``c2p`` to 50 % of ``pad``, transitions between 10 % and 90 %, each against the rails of its pin (``vss`` to ``vdd`` at ``c2p``, ``iovss`` to ``iovdd`` at ``pad``). The input is a straight ramp whose time between the slew thresholds equals the grid's input transition times ``slew_derate_from_library``.
 
 Each edge of each grid point is its own transient into a capacitor from ``pad`` to ground (``decks/kit_edge.sp`` with a block of ``decks/kit_point.sp`` for each point), started from the DC operating point of the opposite state. The pad has settled when it lies within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level that the opposite edge's run starts from. The first stop time is 20 ns with a maximum step of the stop time over 2000. A point that has not settled goes into a second deck with the stop time doubled, at most four times (up to 320 ns). A point that never settles leaves its edge's figure at ``inf``, which fails the row. The delay and transition are measured by ``.measure`` and by the own crossing code, which must agree to 1e-6 of the value.
 
@@ -151,7 +151,7 @@ load      connection                           deck
 
 The pad itself runs into the unseen loads at nominal supply from the sweep templates (``nominal_job``), with the same cache as the sweeps. Each edge plays back for 15 ns, the transistor bench's half period, so that a slow load still crosses after its V-t table has ended: Out4mA into ``cap`` crosses mid-swing about 3.1 ns after the edge, beyond its 2.0 ns and 1.6 ns tables.
 
-The playback delays are taken at the transistor run's own thresholds of the same load, method (a)'s level and method (b)'s fraction of the point's rails, by ``.measure`` and by the own crossing code. A delay is measured only when the pad starts on the near side of its threshold at the edge and reaches it within the edge's 15 ns (``decks/playback_delay.sp``). The own code applies the same rule and must agree with the deck on which delays exist. A delay that does not come within the run is reported as missing with its reason, and its row takes the run's end as a lower bound of the playback delay, so a planted fault that stops the pad fails a row and does not crash the bench. The IBIS PSIJ slopes of the VDDQ sweep are fitted as the transistor slopes are and reported, for method (d).
+The playback delays are taken at the transistor run's own thresholds of the same load, method (a)'s level and method (b)'s fraction of the point's rails, by ``.measure`` and by the own crossing code. A delay is measured only when the pad starts on the near side of its threshold at the edge and reaches it within the edge's 15 ns (``decks/playback_delay.sp``). The own code applies the same rule and must agree with the deck on which delays exist. A delay that does not come within the run is reported as missing with its reason, which says how the pad moved: in the wrong direction ("the pad moved up by 0.150 V within the run; a fall was expected"), short of the threshold, or from a start already past it. Its row takes the run's end as a lower bound of the playback delay, so a planted fault that stops the pad fails a row and does not crash the bench. The IBIS PSIJ slopes of the VDDQ sweep are fitted as the transistor slopes are and reported, for method (d).
 
 At nominal supply the ``vss``, ``fixed`` and ``var`` loads are the V-t fixtures themselves, so their rows check that the coefficients and the deck reproduce the tables. The accuracy of a model rests on the unseen loads. Two cross-checks tie the part to hand calculations. A hand solution of the 2×2 system at one row of a trimmed Out4mA model is compared with the solve. A playback of linear pull-up and pull-down tables into the ``cap`` load is compared with the closed-form RC charge and discharge (R (C_load + C_comp) ln 2), within 1 %, which tells twice the resistance, a missing C_comp and the other edge's resistance apart. The same circuit with tables that end 0.5 ns after the edge crosses about 2 ns after it, in agreement with the closed form.
 
@@ -170,7 +170,9 @@ Each delay of methods (a) and (b) is taken by the own crossing code at the thres
 
 In run 20261220T053207Z of the nine pads the worst ratio was 0.0036, TriOut4mA's falling edge into ``var`` at point 09 (1428.30 ps against 1428.35 ps), and no worst case of a pad and edge differed from ngspice by more than 0.051 ps. Newton took at most six solves at any time point. The report of that run gives the worst case of every pad and edge.
 
-``delaydroop run`` also times both simulators on every playback point of its first pad: ngspice runs the pad's five decks again one after another with its cache passed by, and the solver runs the same 47 points on one thread. In run 20261220T053207Z the own solver took 1.05 s of CPU time for Out4mA against 4.09 s of ngspice, 3.9 times faster. ngspice's time includes its start, reading the deck, its ``.measure`` lines and writing the waveforms. ``delaydroop benchmark --pad P`` measures the same for one pad and prints it as ``name = value`` lines. It is a benchmark, not a test, and gates nothing.
+``delaydroop benchmark --pad P`` times both simulators on every playback point of one pad: ngspice runs the pad's five decks one after another with its cache passed by, and the solver runs the same 47 points on one thread. It prints the times as ``name = value`` lines and writes them to ``reports/benchmark.md`` with its run and processor. In run 20261220T122120Z the own solver took 2.18 s of CPU time for Out4mA against 8.44 s of ngspice, 3.9 times less. ngspice's time includes its start, reading the deck, its ``.measure`` lines and writing the waveforms. It is a benchmark, not a test, and gates nothing, and ``delaydroop run`` does not run it.
+
+The solver's results are cached in ``build/solver_cache/``, one file a point, keyed by the SHA-256 of the deck's table numbers, the load element, the point, the thresholds, the supplies, the step, the Newton limits and the ``delaydroop`` executable itself, so a rebuilt solver runs afresh. A cached entry holds every field of the point's result with numbers to 17 significant digits, and an entry that does not read back whole is solved again and replaced.
 
 The solver's tests compare an RC ramp response with its closed form (twice the resistance falls outside the bound), the operating point of a two-segment table resistor with a Newton iteration worked by hand, and a step into a capacitor with a step a hundred times its time constant, where the trapezoidal rule alone overshoots to 1.96 V and rings while the backward Euler start keeps every sample within 1 % of the final value. A run of the hand-made RC model of the playback tests by ngspice and by the solver agrees within the specification's limit.
 
@@ -232,7 +234,7 @@ Each ngspice run has its own folder, with the deck, the header, the pad netlist 
 Pending list
 ------------
 
-``signoff/pending`` holds one row a line, a key and its reason. Rows under ``delaydroop:unbuilt:`` name the parts, rows, tests and faults of the design that are not built yet, rows under ``delaydroop:listed_miss:`` name test cases that fail and stay in (reported by ctest as skipped with the reason), rows under ``delaydroop:left_out:`` name pads left out of the models by the release rule, and rows under signoff's keys name built items that fail. ``delaydroop pending`` prints the list and fails when an accuracy row (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) stands under a signoff key, directly, through a wildcard or through a whole check. With ``--release`` it fails on any row.
+``signoff/pending`` holds one row a line, a key and its reason. Rows under ``delaydroop:unbuilt:`` name the parts, rows, tests and faults of the design that are not built yet, rows under ``delaydroop:listed_miss:`` name test cases that fail and stay in (reported by ctest as skipped with the reason), rows under ``delaydroop:left_out:`` name pads left out of the models by the release rule, and rows under signoff's keys name built items that fail. ``delaydroop pending`` prints the list and fails when an accuracy row (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) stands under a signoff key, directly, through a wildcard or through a whole check. With ``--release`` it fails on any row. The report's last section, "Not built yet", is written from the ``delaydroop:unbuilt:`` rows of the list at the time of the run, each by its name and reason, so it changes when the list does; ``delaydroop run`` fails when the list is missing or does not read.
 
 Report and plots
 ----------------

@@ -20,8 +20,10 @@
 #include <chrono>
 #include <ctime>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <set>
+#include <sys/resource.h>
 
 namespace fs = std::filesystem;
 using namespace dd;
@@ -44,6 +46,38 @@ std::string run_id()
     return text;
 }
 
+// the time of the whole command, wall clock and the CPU time of this process and the ngspice
+// processes it waited for
+void print_run_time(std::ostream& out, const std::string& what, std::chrono::steady_clock::time_point wall_begin,
+                    std::clock_t cpu_begin)
+{
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_begin).count();
+    double own = static_cast<double>(std::clock() - cpu_begin) / CLOCKS_PER_SEC;
+    rusage children{};
+    getrusage(RUSAGE_CHILDREN, &children);
+    double spice = static_cast<double>(children.ru_utime.tv_sec) + 1e-6 * static_cast<double>(children.ru_utime.tv_usec)
+                   + static_cast<double>(children.ru_stime.tv_sec) + 1e-6 * static_cast<double>(children.ru_stime.tv_usec);
+    out << what << " took " << fixed(wall, 1) << " s wall, " << fixed(own + spice, 1) << " s CPU (" << fixed(own, 1)
+        << " s in delaydroop, " << fixed(spice, 1) << " s in child processes), " << fixed((own + spice) / wall, 2)
+        << " CPU seconds a wall second\n";
+}
+
+// the processor as /proc/cpuinfo names it, for the benchmark's report
+std::string processor_name()
+{
+    std::ifstream in("/proc/cpuinfo");
+    for (std::string line; std::getline(in, line);) {
+        if (line.rfind("model name", 0) == 0 && line.find(':') != std::string::npos) {
+            std::string name = line.substr(line.find(':') + 1);
+            std::size_t first = name.find_first_not_of(" \t");
+            std::size_t last = name.find_last_not_of(" \t\r");
+            if (first != std::string::npos)
+                return name.substr(first, last - first + 1);
+        }
+    }
+    return "a processor that /proc/cpuinfo does not name";
+}
+
 int command_pads()
 {
     study::Kit kit = study::load_kit();
@@ -64,6 +98,13 @@ int command_netlist(std::vector<std::string> pads, const std::string& build_dir)
 
 int command_run(std::vector<std::string> pads, int workers, const std::string& build_dir)
 {
+    auto wall_begin = std::chrono::steady_clock::now();
+    std::clock_t cpu_begin = std::clock();
+
+    // the list is read first, so that a run never ends on a missing one
+    std::string pending_path = (fs::path(project_root()) / "signoff" / "pending").string();
+    study::read_pending(pending_path);
+
     study::Kit kit = study::load_kit();
     if (pads.empty())
         pads = all_pads(kit);
@@ -93,14 +134,10 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
         std::cerr << playbacks[i].pad << " left out of " << build_dir << "/models: " << misses.front()
                   << (misses.size() > 1 ? " and more" : "") << "\n";
     }
-    // the own solver's speed on the first pad, both simulators run afresh
-    std::cerr << "timing ngspice and the own solver on every playback point of " << playbacks.front().pad << "\n";
-    playback::SolverSpeed speed = playback::measure_speed(playbacks.front(), models.front().file.model, kit.supplies, build_dir);
-    std::cerr << "own solver " << fixed(speed.ratio(), 1) << " times faster than ngspice\n";
-
     std::string other_parts = study::drive_report(drive) + "\n" + study::kit_report(references) + "\n" +
                               study::ibis_report(models) + "\n" + playback::playback_report(playbacks, left_out) + "\n" +
-                              playback::solver_report(playbacks, speed) + "\n";
+                              playback::solver_report(playbacks, "reports/benchmark.md") + "\n" +
+                              study::unbuilt_section(study::read_pending(pending_path), "signoff/pending");
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";
@@ -135,6 +172,7 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
         write_file((committed / "psij.md").string(), study::psij_report(studies, id, vector_plots, "plots/", other_parts));
         std::cerr << "wrote " << (committed / "psij.md").string() << " and its plots in " << plot_folder.string() << "\n";
     }
+    print_run_time(std::cerr, "run " + id, wall_begin, cpu_begin);
     return 0;
 }
 
@@ -173,6 +211,7 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
 
 int command_benchmark(const std::string& pad, const std::string& build_dir)
 {
+    std::string id = run_id();
     study::Kit kit = study::load_kit();
     spice::Options options;
     options.build_dir = build_dir;
@@ -187,6 +226,9 @@ int command_benchmark(const std::string& pad, const std::string& build_dir)
               << "solver_cpu_s = " << figure_number(speed.solver_cpu) << "\n"
               << "solver_wall_s = " << figure_number(speed.solver_wall) << "\n"
               << "speed_ratio = " << figure_number(speed.ratio()) << "\n";
+    fs::path report = fs::path(project_root()) / "reports" / "benchmark.md";
+    write_file(report.string(), playback::benchmark_report(speed, id, processor_name()));
+    std::cerr << "wrote " << report.string() << "\n";
     return 0;
 }
 

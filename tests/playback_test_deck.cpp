@@ -262,11 +262,14 @@ TEST(PlaybackDeckPastTableEnd, CrossingAfterTheRunIsALowerBound)
                                  step(Edge::Fall, 0.5e-9)));
     EXPECT_FALSE(point.rise.a.meas);
     EXPECT_FALSE(point.rise.a.own);
-    EXPECT_EQ(point.rise.a.excluded, "no crossing of 1.65 V within the 15 ns run");
+    EXPECT_EQ(point.rise.a.excluded.rfind("no crossing of 1.65 V within the 15 ns run: the pad rose by ", 0), 0u) << point.rise.a.excluded;
+    EXPECT_NE(point.rise.a.excluded.find(" from 0.000 V and stayed below it"), std::string::npos) << point.rise.a.excluded;
 
     // the pad is still below the level when the fall begins
     EXPECT_FALSE(point.fall.a.meas);
-    EXPECT_EQ(point.fall.a.excluded, "no crossing of 1.65 V within the 15 ns run");
+    EXPECT_EQ(point.fall.a.excluded.rfind("no crossing of 1.65 V within the 15 ns run: the pad started at ", 0), 0u)
+        << point.fall.a.excluded;
+    EXPECT_NE(point.fall.a.excluded.find(" V, already below it"), std::string::npos) << point.fall.a.excluded;
 
     constexpr double transistor = 1e-9;
     playback::Comparison comparison =
@@ -293,7 +296,7 @@ TEST(PlaybackDeckTimeAxis, ThousandfoldSlowTablesGiveALowerBound)
     ASSERT_NO_THROW(slow = play("playback_deck_time_axis_x1000", model, scaled(rise, 1000), scaled(fall, 1000)));
     EXPECT_FALSE(slow.rise.a.meas);
     EXPECT_FALSE(slow.rise.a.own);
-    EXPECT_EQ(slow.rise.a.excluded, "no crossing of 1.65 V within the 15 ns run");
+    EXPECT_EQ(slow.rise.a.excluded.rfind("no crossing of 1.65 V within the 15 ns run: the pad rose by ", 0), 0u) << slow.rise.a.excluded;
     EXPECT_FALSE(slow.fall.a.meas);
 
     playback::Comparison comparison = playback::compare(Load::Cap, Edge::Rise, study::Route::Measure, *working.rise.a.meas,

@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <optional>
@@ -482,4 +483,116 @@ TEST(PlaybackReport, NamesThePadsLeftOut)
     std::string left = playback_report({pad.result}, {{pad_name, {"unseen_fall = 1.2 (at most 1)"}}});
     EXPECT_NE(left.find("- " + pad_name + ": unseen_fall = 1.2 (at most 1)"), std::string::npos) << left;
     EXPECT_EQ(left.find("No pad was left out"), std::string::npos);
+}
+
+// the reason of a missing playback crossing names the way the pad moved
+
+namespace {
+
+// a pad record from 0 to 32 ns on a 10 ps grid, linear between the given (time, volt) corners
+std::vector<double> record_time()
+{
+    std::vector<double> t;
+    for (int i = 0; i < 3200; ++i)
+        t.push_back(i * 10e-12);
+    t.push_back(study::Timing::stop);
+    return t;
+}
+
+std::vector<double> record_of(const std::vector<double>& t, const std::vector<std::pair<double, double>>& corners)
+{
+    std::vector<double> v;
+    for (double time : t) {
+        std::size_t i = 1;
+        while (i + 1 < corners.size() && corners[i].first < time)
+            ++i;
+        const auto& [t0, v0] = corners[i - 1];
+        const auto& [t1, v1] = corners[i];
+        double share = std::clamp((time - t0) / (t1 - t0), 0.0, 1.0);
+        v.push_back(v0 + share * (v1 - v0));
+    }
+    return v;
+}
+
+// c2p steps up at 1 ns and down at 16 ns over the bench's 100 ps ramp
+std::vector<double> c2p_record(const std::vector<double>& t)
+{
+    return record_of(t, {{0, 0}, {1e-9, 0}, {1.1e-9, 1.2}, {16e-9, 1.2}, {16.1e-9, 0}, {32e-9, 0}});
+}
+
+}
+
+TEST(NoCrossingReason, RiseThatMovesDownNamesTheDirection)
+{
+    std::vector<double> t = record_time();
+    std::vector<double> pad = record_of(t, {{0, 0.2}, {1e-9, 0.2}, {16e-9, 0.05}, {32e-9, 0.05}});
+    EXPECT_EQ(no_crossing_reason(t, pad, 1.65, Edge::Rise),
+              "no crossing of 1.65 V within the 15 ns run: the pad moved down by 0.150 V within the run; a rise was expected");
+}
+
+TEST(NoCrossingReason, FallThatMovesUpNamesTheDirection)
+{
+    std::vector<double> t = record_time();
+    std::vector<double> pad = record_of(t, {{0, 3.3}, {16e-9, 3.1}, {31e-9, 3.25}, {32e-9, 3.25}});
+    EXPECT_EQ(no_crossing_reason(t, pad, 1.65, Edge::Fall),
+              "no crossing of 1.65 V within the 15 ns run: the pad moved up by 0.150 V within the run; a fall was expected");
+}
+
+TEST(NoCrossingReason, RiseThatStopsShortSaysHowFar)
+{
+    std::vector<double> t = record_time();
+    std::vector<double> pad = record_of(t, {{0, 0}, {1e-9, 0}, {10e-9, 1.2}, {16e-9, 1.0}, {32e-9, 1.0}});
+    EXPECT_EQ(no_crossing_reason(t, pad, 1.65, Edge::Rise),
+              "no crossing of 1.65 V within the 15 ns run: the pad rose by 1.200 V from 0.000 V and stayed below it");
+}
+
+TEST(NoCrossingReason, FallThatStartsBelowTheThreshold)
+{
+    std::vector<double> t = record_time();
+    std::vector<double> pad = record_of(t, {{0, 1.0}, {16e-9, 1.0}, {31e-9, 0.2}, {32e-9, 0.2}});
+    EXPECT_EQ(no_crossing_reason(t, pad, 1.65, Edge::Fall),
+              "no crossing of 1.65 V within the 15 ns run: the pad started at 1.000 V, already below it");
+}
+
+// the same reasons through the own crossing code of a playback point, one edge of each kind
+TEST(NoCrossingReason, OwnPointGivesTheWrongWayOfEachEdge)
+{
+    std::vector<double> t = record_time();
+    std::vector<double> pad = record_of(t, {{0, 0.2}, {1e-9, 0.2}, {16e-9, 0.05}, {31e-9, 0.5}, {32e-9, 0.5}});
+    study::Supplies supplies;
+    supplies.vdd = 1.2;
+    supplies.iovdd = 3.3;
+    study::SweepPoint point;
+    point.iovdd = 3.3;
+    point.swept = 3.3;
+    Thresholds thresholds{1.65, 1.65, 0.5, 0.5};
+
+    study::PointResult result = own_point("hand record", t, pad, c2p_record(t), point, thresholds, supplies);
+    for (study::Method method : {study::Method::A, study::Method::B}) {
+        EXPECT_FALSE(result.rise.method(method).own);
+        EXPECT_EQ(result.rise.method(method).excluded,
+                  "no crossing of 1.65 V within the 15 ns run: the pad moved down by 0.150 V within the run; a rise was expected");
+        EXPECT_FALSE(result.fall.method(method).own);
+        EXPECT_EQ(result.fall.method(method).excluded,
+                  "no crossing of 1.65 V within the 15 ns run: the pad moved up by 0.450 V within the run; a fall was expected");
+    }
+}
+
+// a point built without levels has not settled, so its delays are left out with the reason
+TEST(LevelExclusion, PointWithoutLevelsIsLeftOut)
+{
+    study::PointResult unread;
+    unread.rise.a.own = 300e-12;
+    unread.fall.a.own = 250e-12;
+    EXPECT_FALSE(unread.rise.settled);
+    EXPECT_FALSE(unread.fall.ngate.settled);
+    EXPECT_EQ(study::level_exclusion(unread.rise), "pad not settled before the edge");
+    EXPECT_EQ(study::level_exclusion(unread.fall), "pad not settled before the edge");
+
+    study::RecordLevels levels;
+    levels.rise = {0.0, 3.3, true};
+    levels.fall = {0.0, 3.3, false};
+    study::take_levels(unread, levels);
+    EXPECT_EQ(study::level_exclusion(unread.rise), "");
+    EXPECT_EQ(study::level_exclusion(unread.fall), "pad not settled before the edge");
 }

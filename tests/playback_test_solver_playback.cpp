@@ -1315,3 +1315,44 @@ TEST(SolverStep, ModelWithoutRowsThrows)
 }
 
 }
+
+// the solver's report section and the benchmark's report
+
+TEST(SolverReport, CitesTheBenchmarkAndCountsCachedPoints)
+{
+    playback::PlaybackResult first;
+    first.pad = "pad_one";
+    first.solver_points = 47;
+    first.solver_from_cache = 40;
+    playback::PlaybackResult second;
+    second.pad = "pad_two";
+    second.solver_points = 47;
+    second.solver_from_cache = 7;
+    std::string report = playback::solver_report({first, second}, "reports/benchmark.md");
+    EXPECT_TRUE(contains(report, "Of the 94 solved points, 47 were taken from the solver cache")) << report;
+    EXPECT_TRUE(contains(report, "`delaydroop benchmark` times it against ngspice on one pad and writes reports/benchmark.md"))
+        << report;
+    EXPECT_TRUE(contains(report, "| pad_one | rise | no delay in either simulator |")) << report;
+    EXPECT_FALSE(contains(report, "times faster")) << report;
+}
+
+TEST(BenchmarkReport, TimesAndShareByHand)
+{
+    playback::SolverSpeed speed;
+    speed.pad = "sg13g2_IOPadOut4mA";
+    speed.decks = 5;
+    speed.points = 47;
+    speed.ngspice_cpu = 8.0;
+    speed.ngspice_wall = 9.5;
+    speed.solver_cpu = 2.0;
+    speed.solver_wall = 2.25;
+    std::string report = playback::benchmark_report(speed, "20261220T000000Z", "a test processor");
+    EXPECT_TRUE(starts_with(report, "# Own solver against ngspice, speed\n")) << report;
+    EXPECT_TRUE(contains(report, "`delaydroop benchmark --pad sg13g2_IOPadOut4mA`, run 20261220T000000Z on a test processor"))
+        << report;
+    EXPECT_TRUE(contains(report, "5 playback decks")) << report;
+    EXPECT_TRUE(contains(report, "the same 47 points")) << report;
+    EXPECT_TRUE(contains(report, "| ngspice | 8.00 | 9.50 |")) << report;
+    EXPECT_TRUE(contains(report, "| own solver | 2.00 | 2.25 |")) << report;
+    EXPECT_TRUE(contains(report, "took 25.0 % of ngspice's CPU time, 4.0 times less")) << report;
+}

@@ -254,3 +254,30 @@ TEST(EchoedNames, TakesTheRestOfLinesStartingWithThePrefix)
     EXPECT_EQ(spice::echoed_names(log, "no crossing "), (std::set<std::string>{"da_fall_03"}));
     EXPECT_TRUE(spice::echoed_names("", "excluded ").empty());
 }
+
+// numbers that the fast parser hands on to strtod, and numbers that are not finite
+TEST_F(Wrdata, PlusSignAndSubnormalValuesRead)
+{
+    Waveform wave = read_wrdata(write("plus.txt", " time v(pad)\n 0 +1.5\n 1e-12 4.9e-320\n 2e-12 -0.25e+01\n"));
+    ASSERT_EQ(wave.column("v(pad)").size(), 3u);
+    EXPECT_EQ(wave.column("v(pad)")[0], 1.5);
+    EXPECT_GT(wave.column("v(pad)")[1], 0.0);
+    EXPECT_LT(wave.column("v(pad)")[1], 1e-319);
+    EXPECT_EQ(wave.column("v(pad)")[2], -2.5);
+}
+
+TEST_F(Wrdata, NonFiniteOrTrailingTextFails)
+{
+    expect_failure(write("inf.txt", " time v(pad)\n 0 0\n 1e-12 1e999\n"), 3);
+    expect_failure(write("nan.txt", " time v(pad)\n 0 nan\n 1e-12 1\n"), 2);
+    expect_failure(write("tail.txt", " time v(pad)\n 0 0\n 1e-12 1V\n"), 3);
+    expect_failure(write("plus_only.txt", " time v(pad)\n 0 0\n 1e-12 +\n"), 3);
+}
+
+TEST_F(Wrdata, CrlfLinesAndNoFinalLineEndRead)
+{
+    Waveform wave = read_wrdata(write("crlf.txt", " time v(pad)\r\n 0 0\r\n 1e-12 1\r\n 2e-12 2"));
+    EXPECT_EQ(wave.names, (std::vector<std::string>{"time", "v(pad)"}));
+    ASSERT_EQ(wave.time().size(), 3u);
+    EXPECT_EQ(wave.column("v(pad)").back(), 2.0);
+}

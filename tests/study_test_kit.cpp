@@ -6,6 +6,8 @@
 
 #include <gtest/gtest.h>
 
+#include <filesystem>
+
 #include <cmath>
 #include <cstdio>
 #include <limits>
@@ -261,6 +263,40 @@ TEST(KitTables, MissingVenvNamesMakeVenv)
     std::string folder = test::scratch_dir("MissingVenvNamesMakeVenv");
     std::string message = test::error_of([&] { read_kit_tables(kit_liberty(), "sg13g2_IOPadOut4mA", folder); });
     EXPECT_TRUE(contains(message, "make venv")) << message;
+}
+
+// the reader's output is kept under the hash of its inputs, and a kept file that cannot be read is
+// replaced by a fresh read
+TEST(KitTables, KeptTablesServeTheNextReadAndAGarbledOneIsReadAgain)
+{
+    std::string folder = test::scratch_dir("KitTables.KeptTablesServeTheNextReadAndAGarbledOneIsReadAgain");
+    std::filesystem::create_directory_symlink(std::filesystem::absolute(test::shared_build_dir() + "/venv"), folder + "/venv");
+    std::string liberty = test::case_path("kit/small.lib");
+
+    KitTables first = read_kit_tables(liberty, "small_pad", folder);
+    std::vector<std::string> kept;
+    for (const auto& entry : std::filesystem::directory_iterator(folder + "/kit/cache"))
+        kept.push_back(entry.path().string());
+    ASSERT_EQ(kept.size(), 1u);
+
+    // a changed value in the kept file shows that the next read takes it
+    std::string text = read_file(kept.front());
+    std::size_t at = text.find("values 101.5 ");
+    ASSERT_NE(at, std::string::npos) << text;
+    std::string changed = text;
+    changed.replace(at, 13, "values 201.5 ");
+    write_file(kept.front(), changed);
+    KitTables second = read_kit_tables(liberty, "small_pad", folder);
+    EXPECT_DOUBLE_EQ(second.cell_rise.values.at(0).at(0), 201.5);
+    EXPECT_DOUBLE_EQ(first.cell_rise.values.at(0).at(0), 101.5);
+
+    write_file(kept.front(), text.substr(0, text.size() / 2));
+    KitTables third = read_kit_tables(liberty, "small_pad", folder);
+    EXPECT_DOUBLE_EQ(third.cell_rise.values.at(0).at(0), 101.5);
+    EXPECT_EQ(read_file(kept.front()), text);
+
+    // another cell of the same file is kept apart
+    EXPECT_THROW(read_kit_tables(liberty, "other_pad", folder), Error);
 }
 
 // reader of the line format

@@ -1,4 +1,5 @@
 #include "study/pending.h"
+#include "common/error.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -20,4 +21,28 @@ TEST(Pending, BlanksAroundKeyAndReasonAreDropped)
     EXPECT_EQ(rows[1].key, "delaydroop:unbuilt:row.slope_b_rise");
     EXPECT_EQ(rows[1].reason, "not built yet");
     EXPECT_TRUE(rows[1].own);
+}
+
+TEST(UnbuiltSection, ListsEachUnbuiltRowByNameAndReasonInOrder)
+{
+    std::string section = unbuilt_section(read_pending(test::case_path("study/pending_unbuilt")), "signoff/pending");
+    EXPECT_EQ(section,
+              "## Not built yet\n\n"
+              "These 2 rows of signoff/pending name the parts of the design that this run did not measure because they are not "
+              "built yet, each with what will build it.\n\n"
+              "| row | reason |\n|---|---|\n"
+              "| corner.ss | every part at the slow corner; the corners issue builds it |\n"
+              "| report.linearity_claim | the band nonlinearity against 2 ps \\| 10 ps; the study issue builds it |\n");
+}
+
+TEST(UnbuiltSection, ListWithoutUnbuiltRowSaysSo)
+{
+    std::string section = unbuilt_section(read_pending(test::case_path("study/pending_none_unbuilt")), "signoff/pending");
+    EXPECT_EQ(section, "## Not built yet\n\nsignoff/pending holds no row of a part that is not built.\n");
+    EXPECT_EQ(section.find("|"), std::string::npos);
+}
+
+TEST(UnbuiltSection, MissingListFails)
+{
+    EXPECT_THROW(unbuilt_section(read_pending(test::case_path("study/pending_nonexistent")), "signoff/pending"), Error);
 }

@@ -41,6 +41,28 @@ SweepResult sweep_in_deck_order(Load load)
     return sweep;
 }
 
+// a sweep whose delay differs between the edges and between the methods at every point
+SweepResult sweep_by_edge_and_method(Load load)
+{
+    SweepResult sweep = sweep_in_deck_order(load);
+    for (PointResult& point : sweep.points) {
+        double step = point.point.iovdd - 3.3;
+        double offset = 0;
+        for (MethodDelay* delay : {&point.rise.a, &point.rise.b, &point.rise.c}) {
+            delay->meas = (500 + 100 * step + offset) * 1e-12;
+            delay->own = delay->meas;
+            offset += 10;
+        }
+        offset = 0;
+        for (MethodDelay* delay : {&point.fall.a, &point.fall.b, &point.fall.c}) {
+            delay->meas = (300 - 40 * step + offset) * 1e-12;
+            delay->own = delay->meas;
+            offset += 10;
+        }
+    }
+    return sweep;
+}
+
 std::vector<std::vector<std::pair<double, double>>> blocks_of(const std::string& data)
 {
     std::vector<std::vector<std::pair<double, double>>> blocks;
@@ -176,6 +198,75 @@ TEST(PlotScript, TerminalFollowsTheImageFile)
     EXPECT_EQ(svg.find("3.6, graph 0"), std::string::npos) << "the thick-oxide mark belongs to the VDDQ sweep alone";
     for (const char* file : {"'f' index", "'a' index", "'e' index"})
         EXPECT_NE(svg.find(file), std::string::npos) << file;
+}
+
+TEST(PlotScript, EachPanelDrawsItsOwnEdgeAndMethod)
+{
+    PadStudy study;
+    study.pad.name = "pad";
+    study.vddq = {sweep_by_edge_and_method(Load::Vss)};
+
+    // rise in the first row, fall in the second, methods (a) to (c) across
+    struct Panel {
+        Edge edge;
+        Method method;
+        const char* title;
+        const char* data_file;
+        double delay_at_nominal;
+    };
+    const Panel panels[] = {
+        {Edge::Rise, Method::A, "set title 'pull-up (rise), method (a)'", "pad_vddq_rise_a.dat", 500},
+        {Edge::Rise, Method::B, "set title 'pull-up (rise), method (b)'", "pad_vddq_rise_b.dat", 510},
+        {Edge::Rise, Method::C, "set title 'pull-up (rise), method (c)'", "pad_vddq_rise_c.dat", 520},
+        {Edge::Fall, Method::A, "set title 'pull-down (fall), method (a)'", "pad_vddq_fall_a.dat", 300},
+        {Edge::Fall, Method::B, "set title 'pull-down (fall), method (b)'", "pad_vddq_fall_b.dat", 310},
+        {Edge::Fall, Method::C, "set title 'pull-down (fall), method (c)'", "pad_vddq_fall_c.dat", 320},
+    };
+    std::vector<std::vector<std::string>> data_files(2);
+    for (std::size_t i = 0; i < 6; ++i)
+        data_files[i / 3].push_back(panels[i].data_file);
+
+    // each plot command joined onto one line
+    std::string script = plot_script(study, Sweep::Vddq, data_files, "pad_vddq.png", "test");
+    std::vector<std::string> titles;
+    std::vector<std::string> plots;
+    std::istringstream lines(script);
+    std::string line;
+    bool continued = false;
+    while (std::getline(lines, line)) {
+        bool continues = !line.empty() && line.back() == '\\';
+        if (continues)
+            line.pop_back();
+        if (continued)
+            plots.back() += line;
+        else if (line.rfind("set title ", 0) == 0)
+            titles.push_back(line);
+        else if (line.rfind("plot ", 0) == 0)
+            plots.push_back(line);
+        continued = continues && !plots.empty();
+    }
+    ASSERT_EQ(titles.size(), 6u) << script;
+    ASSERT_EQ(plots.size(), 6u) << script;
+
+    static const std::regex quoted_file(R"('([^']*)' index)");
+    for (std::size_t i = 0; i < 6; ++i) {
+        const Panel& panel = panels[i];
+        SCOPED_TRACE(std::string("panel ") + std::to_string(i + 1) + ", " + panel.data_file);
+        EXPECT_EQ(titles[i], panel.title);
+
+        // the curve and its fit, both from the panel's own file
+        std::vector<std::string> read;
+        for (auto match = std::sregex_iterator(plots[i].begin(), plots[i].end(), quoted_file); match != std::sregex_iterator(); ++match)
+            read.push_back((*match)[1]);
+        EXPECT_EQ(read, (std::vector<std::string>{panel.data_file, panel.data_file})) << plots[i];
+
+        auto blocks = blocks_of(plot_data(study.vddq, panel.edge, panel.method));
+        ASSERT_EQ(blocks.size(), 2u);
+        ASSERT_EQ(blocks[0].size(), 15u);
+        double slope = panel.edge == Edge::Rise ? 100 : -40;
+        for (const auto& [supply, delay] : blocks[0])
+            EXPECT_NEAR(delay, panel.delay_at_nominal + slope * (supply - 3.3), 1e-6) << supply;
+    }
 }
 
 TEST(PlotScript, NoPointStillDrawsAnEmptyPlot)

@@ -54,7 +54,8 @@ std::vector<PhysicalLine> split_lines(const std::string& data)
 
 std::string trim_left(const std::string& text)
 {
-    std::size_t start = text.find_first_not_of(" \t");
+    // every kind of white space, so that a line of a stray carriage return or a form feed is blank
+    std::size_t start = text.find_first_not_of(" \t\r\f\v");
     return start == std::string::npos ? std::string() : text.substr(start);
 }
 

@@ -1,5 +1,7 @@
 #include "playback/playback.h"
 
+#include "playback/solver_cache.h"
+
 #include "common/error.h"
 #include "common/text.h"
 #include "measure/crossing.h"
@@ -69,6 +71,31 @@ bool crosses_within_run(const std::vector<double>& t, const std::vector<double>&
     }
     return rise ? start < threshold && reach >= threshold : start > threshold && reach <= threshold;
 }
+
+}
+
+std::string no_crossing_reason(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge)
+{
+    bool rise = edge == Edge::Rise;
+    double start = measure::value_at(t, pad_v, edge_start(edge));
+    double end = measure::value_at(t, pad_v, run_end(edge));
+    double reach = rise ? std::max(start, end) : std::min(start, end);
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        if (t[i] >= edge_start(edge) && t[i] <= run_end(edge))
+            reach = rise ? std::max(reach, pad_v[i]) : std::min(reach, pad_v[i]);
+    }
+
+    std::string reason = "no crossing of " + spice_number(threshold) + " V within the " + fixed(run_length * 1e9, 0) + " ns run: ";
+    if (rise ? end < start : end > start)
+        return reason + "the pad moved " + (rise ? "down" : "up") + " by " + fixed(std::fabs(end - start), 3) + " V within the run; a "
+               + measure::edge_name(edge) + " was expected";
+    if (rise ? start >= threshold : start <= threshold)
+        return reason + "the pad started at " + fixed(start, 3) + " V, already " + (rise ? "above" : "below") + " it";
+    return reason + "the pad " + (rise ? "rose" : "fell") + " by " + fixed(std::fabs(reach - start), 3) + " V from "
+           + fixed(start, 3) + " V and stayed " + (rise ? "below" : "above") + " it";
+}
+
+namespace {
 
 double threshold_at(const Thresholds& thresholds, Method method, Edge edge, const SweepPoint& point)
 {
@@ -309,8 +336,7 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
             delay.threshold = threshold_at(thresholds, method, edge, point);
             auto target = measure::crossing(t, pad_v, delay.threshold, edge, *trigger);
             if (!crosses_within_run(t, pad_v, delay.threshold, edge)) {
-                delay.excluded = "no crossing of " + spice_number(delay.threshold) + " V within the " + fixed(run_length * 1e9, 0)
-                                 + " ns run";
+                delay.excluded = no_crossing_reason(t, pad_v, delay.threshold, edge);
                 continue;
             }
             if (!(target && *target <= run_end(edge)))
@@ -320,8 +346,8 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
             delay.usable = measure::threshold_usable(delay.threshold, edge_point.low, edge_point.high);
             if (!delay.usable)
                 delay.excluded = "threshold outside 20 % to 80 % of the playback's swing";
-            else if (!edge_point.settled)
-                delay.excluded = "pad not settled before the edge";
+            else
+                delay.excluded = study::level_exclusion(edge_point);
         }
         edge_point.c.excluded = "an IBIS model holds no pre-driver";
         edge_point.ngate.delay.excluded = edge_point.c.excluded;
@@ -519,7 +545,11 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
 
     // the own solver on the very same tables, loads and points
     int workers = runner.options().workers;
-    run_solver(results, kit.supplies, workers > 0 ? static_cast<std::size_t>(workers) : spice::usable_cores());
+    std::optional<SolverCache> cache;
+    if (runner.options().use_cache)
+        cache.emplace(build_dir + "/solver_cache");
+    run_solver(results, kit.supplies, workers > 0 ? static_cast<std::size_t>(workers) : spice::usable_cores(),
+               cache ? &*cache : nullptr);
     return results;
 }
 

@@ -68,6 +68,11 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
 study::SweepResult playback_sweep(const std::string& pad, study::Load load, const Thresholds& thresholds,
                                   const study::Supplies& supplies);
 
+// why the pad has no crossing of a threshold within an edge's run: the direction it moved in when
+// that was the wrong one, else how far it went towards the threshold or that it started past it
+std::string no_crossing_reason(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold,
+                               measure::Edge edge);
+
 // the levels and the own crossing code's delays of one playback point from its waveform. A delay
 // whose pad does not reach its threshold within the run is absent with its reason; what names the
 // run in errors
@@ -153,6 +158,8 @@ struct PlaybackResult {
     std::optional<SolverComparison> solver_fall;
     double solver_cpu_seconds = 0;
     std::size_t solver_steps = 0;
+    std::size_t solver_points = 0;
+    std::size_t solver_from_cache = 0;   // points taken from the solver cache
     int solver_most_iterations = 0;
 };
 

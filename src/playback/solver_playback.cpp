@@ -1,5 +1,7 @@
 #include "playback/solver_playback.h"
 
+#include "playback/solver_cache.h"
+
 #include "common/error.h"
 #include "common/text.h"
 
@@ -266,7 +268,8 @@ void solver_rows(PlaybackResult& result)
     }
 }
 
-void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& supplies, std::size_t threads)
+void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& supplies, std::size_t threads,
+                const SolverCache* cache)
 {
     struct Task {
         std::size_t result = 0;
@@ -287,22 +290,48 @@ void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& sup
         }
         result.solver_cpu_seconds = 0;
         result.solver_steps = 0;
+        result.solver_points = 0;
+        result.solver_from_cache = 0;
         result.solver_most_iterations = 0;
     }
+    const std::string executable = cache ? own_executable_hash() : "";
+    std::vector<std::string> digests;
+    for (const PlaybackResult& result : results)
+        digests.push_back(cache ? tables_digest(result.tables) : "");
 
     std::atomic<std::size_t> next{0};
     std::mutex mutex;
     std::vector<std::string> failures;
     std::size_t done = 0;
+    std::size_t taken = 0;
     auto work = [&] {
         for (std::size_t index = next++; index < tasks.size(); index = next++) {
             const Task& task = tasks[index];
             PlaybackResult& result = results[task.result];
             const SweepResult& played = result.playback[task.load];
             try {
-                SolvedPoint solved = solve_playback_point(result.pad, result.tables, played.load, played.points[task.point].point,
-                                                          thresholds_of(played), supplies, result.solver_step);
+                const SweepPoint& point = played.points[task.point].point;
+                Thresholds thresholds = thresholds_of(played);
+                std::string key;
+                std::optional<SolvedPoint> cached;
+                if (cache) {
+                    key = solver_key(executable, result.pad, digests[task.result], played.load, point, thresholds, supplies,
+                                     result.solver_step, NewtonLimits{});
+                    cached = cache->find(key);
+                }
+                SolvedPoint solved = cached ? *cached
+                                            : solve_playback_point(result.pad, result.tables, played.load, point, thresholds,
+                                                                   supplies, result.solver_step);
+                if (cache && !cached)
+                    cache->store(key, solved);
+                if (solved.result.point.index != point.index || solved.result.point.iovdd != point.iovdd
+                    || solved.result.point.vss != point.vss)
+                    throw Error(result.pad + " " + study::load_name(played.load) + ": the solved point "
+                                + two_digits(solved.result.point.index) + " is not the asked point " + two_digits(point.index));
                 std::lock_guard<std::mutex> lock(mutex);
+                result.solver_points += 1;
+                result.solver_from_cache += cached ? 1 : 0;
+                taken += cached ? 1 : 0;
                 result.solver[task.load].points[task.point] = solved.result;
                 result.solver_cpu_seconds += solved.cpu_seconds;
                 result.solver_steps += solved.steps;
@@ -314,7 +343,7 @@ void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& sup
             std::lock_guard<std::mutex> lock(mutex);
             ++done;
             if (done % 50 == 0 || done == tasks.size())
-                std::cerr << "own solver: " << done << "/" << tasks.size() << " points\n";
+                std::cerr << "own solver: " << done << "/" << tasks.size() << " points, " << taken << " from the solver cache\n";
         }
     };
     std::size_t count = std::max<std::size_t>(1, std::min(threads, tasks.size()));
@@ -401,7 +430,7 @@ SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model
     return speed;
 }
 
-std::string solver_report(const std::vector<PlaybackResult>& results, const std::optional<SolverSpeed>& speed)
+std::string solver_report(const std::vector<PlaybackResult>& results, const std::string& benchmark_file)
 {
     std::ostringstream out;
     out << "## Own solver\n\n"
@@ -411,7 +440,11 @@ std::string solver_report(const std::vector<PlaybackResult>& results, const std:
            "crossing code; the error is a ratio of the larger of 1 % and 1 ps.\n\n";
     out << "| pad | edge | worst load | point | method | ngspice (ps) | own solver (ps) | error (ps) | ratio | steps | most Newton solves |\n"
            "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    std::size_t points = 0;
+    std::size_t from_cache = 0;
     for (const PlaybackResult& result : results) {
+        points += result.solver_points;
+        from_cache += result.solver_from_cache;
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
             const std::optional<SolverComparison>& row = edge == Edge::Rise ? result.solver_rise : result.solver_fall;
             if (!row) {
@@ -429,17 +462,27 @@ std::string solver_report(const std::vector<PlaybackResult>& results, const std:
                 << " | " << result.solver_steps << " | " << result.solver_most_iterations << " |\n";
         }
     }
-    out << "\nSteps are summed over the pad's points.\n\n";
-    if (speed) {
-        out << "Speed, measured in this run on one thread each for the " << speed->points << " points (" << speed->decks
-            << " decks) of " << speed->pad << ": ngspice " << fixed(speed->ngspice_cpu, 2) << " s of CPU time ("
-            << fixed(speed->ngspice_wall, 2) << " s wall), own solver " << fixed(speed->solver_cpu, 2) << " s ("
-            << fixed(speed->solver_wall, 2) << " s wall). The own solver is " << fixed(speed->ratio(), 1)
-            << " times faster; ngspice's time includes its start, reading the deck, the .measure lines and writing the "
-               "waveforms.\n\n";
-    } else {
-        out << "The speed of the own solver against ngspice was not measured in this run.\n\n";
-    }
+    out << "\nSteps are summed over the pad's points. Of the " << points << " solved points, " << from_cache
+        << " were taken from the solver cache, which is keyed by the deck's table numbers, the load, the point, the "
+           "thresholds, the step and the tool's own executable.\n\n";
+    out << "This run does not time the solver. `delaydroop benchmark` times it against ngspice on one pad and writes "
+        << benchmark_file << ".\n\n";
+    return out.str();
+}
+
+std::string benchmark_report(const SolverSpeed& speed, const std::string& run_id, const std::string& processor)
+{
+    std::ostringstream out;
+    out << "# Own solver against ngspice, speed\n\n"
+        << "Generated by `delaydroop benchmark --pad " << speed.pad << "`, run " << run_id << " on " << processor << ". ngspice ran the pad's "
+        << speed.decks << " playback decks one after another with its cache passed by, and the own solver solved the same "
+        << speed.points << " points, each on one thread. ngspice's time includes its start, reading the deck, the .measure "
+           "lines and writing the waveforms. It is a benchmark, not a test, and gates nothing.\n\n"
+        << "| simulator | CPU time (s) | wall time (s) |\n|---|---|---|\n"
+        << "| ngspice | " << fixed(speed.ngspice_cpu, 2) << " | " << fixed(speed.ngspice_wall, 2) << " |\n"
+        << "| own solver | " << fixed(speed.solver_cpu, 2) << " | " << fixed(speed.solver_wall, 2) << " |\n\n"
+        << "The own solver took " << fixed(1 / speed.ratio() * 100, 1) << " % of ngspice's CPU time, "
+        << fixed(speed.ratio(), 1) << " times less.\n";
     return out.str();
 }
 

@@ -55,10 +55,14 @@ SolverComparison worst_solver(const std::vector<SolverComparison>& comparisons, 
 // solver_rise and solver_fall from the comparisons; an edge without any is left without a row
 void solver_rows(PlaybackResult& result);
 
+class SolverCache;
+
 // the own solver over every load and point of each pad's ngspice playback, on the given number of
 // threads; fills solver, solver_comparisons, solver_rise, solver_fall and the solver's time, and
-// throws listing every point that failed
-void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& supplies, std::size_t threads);
+// throws listing every point that failed. With a cache, a point solved before on the same inputs
+// by the same executable is taken from it, and every point solved here is stored
+void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& supplies, std::size_t threads,
+                const SolverCache* cache = nullptr);
 
 void print_solver_figures(std::ostream& out, const PlaybackResult& result);
 
@@ -78,7 +82,11 @@ struct SolverSpeed {
 SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model, const study::Supplies& supplies,
                           const std::string& build_dir);
 
-// the solver section of the report: the worst error of every pad and edge, and the speed
-std::string solver_report(const std::vector<PlaybackResult>& results, const std::optional<SolverSpeed>& speed);
+// the solver section of the report: the worst error of every pad and edge. The speed is measured
+// by delaydroop benchmark alone, and the section cites the file it writes
+std::string solver_report(const std::vector<PlaybackResult>& results, const std::string& benchmark_file);
+
+// the benchmark's short report: the run, the processor, the pad and both simulators' times
+std::string benchmark_report(const SolverSpeed& speed, const std::string& run_id, const std::string& processor);
 
 }

@@ -3,6 +3,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "common/text.h"
+#include "spice/runner.h"
 #include "spice/waveform.h"
 
 #include <algorithm>
@@ -13,6 +14,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <iostream>
 #include <limits>
 #include <map>
 #include <set>
@@ -308,11 +310,28 @@ KitTables read_kit_tables(const std::string& liberty, const std::string& cell, c
     // a name of its own for each call, because tests and benches read the same cell at once
     static std::atomic<int> calls{0};
     fs::path folder = fs::path(build_dir) / "kit";
-    fs::create_directories(folder);
+    fs::create_directories(folder / "cache");
     std::string stem = (folder / cell).string();
     std::string unique = "." + std::to_string(getpid()) + "." + std::to_string(calls++);
     std::string output = stem + unique + ".out";
     std::string errors = stem + unique + ".err";
+
+    // the reader takes about a second a cell to parse the Liberty file, so its output is kept
+    // under the hash of the Liberty text, the reader, the pinned packages and the cell
+    std::string requirements = build_dir + "/venv/requirements.txt";
+    std::string framed = "liberty\n" + read_file(liberty) + "\nreader\n" + read_file(script) + "\npackages\n"
+                         + (file_exists(requirements) ? read_file(requirements) : std::string("none")) + "\ncell\n" + cell + "\n";
+    std::string cached = (folder / "cache" / spice::sha256_hex(framed)).string();
+    if (file_exists(cached)) {
+        try {
+            KitTables tables = parse_kit_tables(read_file(cached), cached);
+            if (tables.cell == cell)
+                return tables;
+            std::cerr << cached << " holds cell " << tables.cell << ", not " << cell << ", so the Liberty file is read again\n";
+        } catch (const Error& error) {
+            std::cerr << "the kept Liberty tables cannot be read, so the Liberty file is read again: " << error.what() << "\n";
+        }
+    }
 
     std::string command = shell_quote(python) + " " + shell_quote(script) + " " + shell_quote(liberty) + " "
                           + shell_quote(cell) + " >" + shell_quote(output) + " 2>" + shell_quote(errors);
@@ -326,11 +345,10 @@ KitTables read_kit_tables(const std::string& liberty, const std::string& cell, c
                     + (message.empty() ? "liberty_tables.py exited with status " + std::to_string(status) : message));
     }
 
-    std::string kept = stem + ".tables";
-    fs::rename(output, kept);
-    KitTables tables = parse_kit_tables(read_file(kept), kept);
+    KitTables tables = parse_kit_tables(read_file(output), output);
     if (tables.cell != cell)
-        throw Error(kept + " holds cell " + tables.cell + ", not " + cell);
+        throw Error(output + " holds cell " + tables.cell + ", not " + cell);
+    fs::rename(output, cached);
     return tables;
 }
 

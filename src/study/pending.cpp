@@ -88,4 +88,30 @@ std::vector<std::string> pending_violations(const std::vector<PendingRow>& rows)
     return violations;
 }
 
+std::string unbuilt_section(const std::vector<PendingRow>& rows, const std::string& list_name)
+{
+    static const std::string prefix = "delaydroop:unbuilt:";
+    std::ostringstream md;
+    md << "## Not built yet\n\n";
+    std::size_t count = 0;
+    for (const PendingRow& row : rows)
+        count += row.key.rfind(prefix, 0) == 0 ? 1 : 0;
+    if (count == 0) {
+        md << list_name << " holds no row of a part that is not built.\n";
+        return md.str();
+    }
+    md << "These " << count << (count == 1 ? " row" : " rows") << " of " << list_name
+       << " name the parts of the design that this run did not measure because they are not built yet, each with what will build it.\n\n"
+          "| row | reason |\n|---|---|\n";
+    for (const PendingRow& row : rows) {
+        if (row.key.rfind(prefix, 0) != 0)
+            continue;
+        std::string reason;
+        for (char c : row.reason)
+            reason += c == '|' ? std::string("\\|") : std::string(1, c);
+        md << "| " << row.key.substr(prefix.size()) << " | " << reason << " |\n";
+    }
+    return md.str();
+}
+
 }

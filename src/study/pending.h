@@ -22,4 +22,8 @@ std::vector<std::string> pending_violations(const std::vector<PendingRow>& rows)
 
 bool is_accuracy_row(const std::string& row);
 
+// the report's section of what is not built yet: every delaydroop:unbuilt row of the list by its
+// name and reason, in the list's order
+std::string unbuilt_section(const std::vector<PendingRow>& rows, const std::string& list_name);
+
 }

@@ -203,8 +203,6 @@ std::string psij_report(const std::vector<PadStudy>& studies, const std::string&
     }
 
     md << other_parts;
-    md << "## Not measured in this run\n\n"
-          "Threshold method (d), the IBIS models and their playback are not built yet and stand in signoff/pending.\n";
     return md.str();
 }
 

@@ -115,8 +115,9 @@ void pad_delay(const PointContext& context, Method method, Edge edge, const std:
         throw Error(context.job + ": pad never crosses " + spice_number(delay.threshold) + " V after the trigger at point "
                     + context.index + ", though .measure found a crossing");
     delay.own = *target - context.trigger;
-    if (!levels.settled)
-        delay.excluded = "pad not settled before the edge (" + swing + ")";
+    std::string unsettled = level_exclusion(levels);
+    if (!unsettled.empty())
+        delay.excluded = unsettled + " (" + swing + ")";
 }
 
 // (c): one pre-driver gate through 50 % of its own swing at this point
@@ -388,6 +389,11 @@ spice::Job nominal_job(const netlist::Pad& pad, Load load, const DeckFiles& file
                       supplies);
 }
 
+std::string level_exclusion(const EdgePoint& edge_point)
+{
+    return edge_point.settled ? "" : "pad not settled before the edge";
+}
+
 void take_levels(PointResult& point, const RecordLevels& levels)
 {
     point.high_level = levels.rise.high;
@@ -500,8 +506,8 @@ SweepResult read_points(Sweep sweep_kind, const std::vector<SweepPoint>& points,
                 c.excluded = n.excluded;
             else if (!p.excluded.empty())
                 c.excluded = p.excluded;
-            else if (!edge_point.settled)
-                c.excluded = "pad not settled before the edge";
+            else
+                c.excluded = level_exclusion(edge_point);
         }
         sweep.points.push_back(out);
     }

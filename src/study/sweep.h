@@ -87,17 +87,19 @@ struct MethodDelay {
     std::string excluded;               // why the point has no delay of this method
 };
 
+// an edge counts as settled only once its levels have been read and held, so a point that was
+// never measured is left out
 struct GateEdge {
     double before = 0;
     double after = 0;
-    bool settled = true;
+    bool settled = false;
     MethodDelay delay;
 };
 
 struct EdgePoint {
     double low = 0;            // settled level nearer iovss (before the rise, after the fall)
     double high = 0;           // settled high level
-    bool settled = true;
+    bool settled = false;
     MethodDelay a;
     MethodDelay b;
     MethodDelay c;             // mean of the two gate delays
@@ -111,7 +113,7 @@ struct EdgePoint {
 struct EdgeLevels {
     double low = 0;
     double high = 0;
-    bool settled = true;
+    bool settled = false;
 };
 
 struct RecordLevels {
@@ -132,6 +134,10 @@ struct PointResult {
     EdgePoint fall;
     double high_level = 0;    // pad before the falling edge, own waveform
 };
+
+// why the delays of an edge are left out for its levels, or "" when they settled; an edge whose
+// levels were never read has not settled
+std::string level_exclusion(const EdgePoint& edge_point);
 
 // the pad's levels of a record into a point: both edges' levels and whether they settled, and the
 // high level before the fall

@@ -52,12 +52,12 @@ The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corne
 | `delaydroop netlist [--pads …]` | writes `build/netlists/<pad>.sp` |
 | `delaydroop run [--pads …] [-j N]` | the main job: sweeps, drive, kit reference, IBIS models and their playback, PSIJ tables, report and plots |
 | `delaydroop bench --part PART --pad P` | one part (`vddq`, `vss`, `drive`, `kit`, `ibis`, `playback`) of the sign-off bench of one pad, `name = value` figures on standard output |
-| `delaydroop benchmark --pad P` | times ngspice (cache passed by) and the own solver on every playback point of one pad, on one thread each |
+| `delaydroop benchmark --pad P` | times ngspice (cache passed by) and the own solver on every playback point of one pad, on one thread each, and writes `reports/benchmark.md` |
 | `delaydroop ibis check FILE` | reads an IBIS file, writes it again and reports the first error or difference |
 | `delaydroop ibis tables FILE` | prints every value of an IBIS file's model, one a line |
 | `delaydroop pending signoff/pending` | prints the pending list and fails when an accuracy row stands on it |
 
-ngspice runs with one thread a run, in a folder of its own, with the kit's `.spiceinit` beside the deck. Results are cached under `build/cache/<hash>/`, keyed by OpenSSL's SHA-256 of the deck, every file it includes, the kit's `.spiceinit` and the ngspice version line. A run with an ngspice error, a singular-matrix warning, a failed `.measure` or a missing waveform file is failed, kept in `build/failed/` and never cached.
+ngspice runs with one thread a run, in a folder of its own, with the kit's `.spiceinit` beside the deck. Results are cached under `build/cache/<hash>/`, keyed by OpenSSL's SHA-256 of the deck, every file it includes, the kit's `.spiceinit` and the ngspice version line. A run with an ngspice error, a singular-matrix warning, a failed `.measure` or a missing waveform file is failed, kept in `build/failed/` and never cached. The own solver's results are cached in `build/solver_cache/`, keyed by the deck's table numbers, the load, the point, the thresholds, the step and the SHA-256 of the `delaydroop` executable, so a rebuilt tool solves every point again. The Liberty reader's tables are kept in `build/kit/cache/`, keyed by the Liberty text, the reader and its pinned packages. `delaydroop run` ends with its wall and CPU time.
 
 ## Antenna diode model
 
@@ -74,7 +74,8 @@ Every deck also declares `.global sub!` and ties `sub!` to `iovss`, because the 
 | `build/netlists/<pad>.sp` | the pad's subcircuit and every subcircuit below it, as the kit wrote them |
 | `build/models/<pad>.ibs` | the IBIS 5.1 model of the pad, with the pad's name in lower case, written only when its playback, unseen, `k_end` and table figures meet their limits |
 | `build/models/<pad>.psij.csv` | PSIJ slope, intercept, span curvature and band nonlinearity per edge, sweep, load, method (and gate) and route |
-| `build/report/psij.md` | tables per pad and sweep, the points without a delay and why, the plots, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, the pads left out, the own solver's worst error of every pad and edge, and its speed against ngspice |
+| `build/report/psij.md` | tables per pad and sweep, the points without a delay and why, the plots, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, the pads left out, the own solver's worst error of every pad and edge, and the parts not built yet as `signoff/pending` lists them |
+| `reports/benchmark.md` | the own solver's speed against ngspice on one pad, written by `delaydroop benchmark` |
 | `build/report/*.png` | delay against the swept voltage per pad and sweep, both edges and the three methods |
 | `reports/psij.md`, `reports/plots/*.svg` | the last full run's report and its plots, committed, naming the run that made them |
 
