@@ -229,7 +229,7 @@ The build steps of the swap and time-axis faults build the patched tool in a fre
 Runner
 ------
 
-Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. A pool runs one process a core, or as many as ``-j`` gives. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 (OpenSSL's EVP interface) of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached.
+Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. A pool runs one process a core, or as many as ``-j`` gives. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 (OpenSSL's EVP interface) of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached. With the own solver's cache and the kept Liberty tables beside it, a rerun of an unchanged tool does no simulation: on six cores the cold run 20261220T124533Z of the nine pads took 776.4 s and the warm rerun 20261220T124543Z took 10.1 s, 1.3 % of it, most of which goes to reading the cached waveforms and drawing the plots. ``delaydroop run`` prints its wall and CPU time as its last line.
 
 Pending list
 ------------

@@ -46,8 +46,8 @@ std::string run_id()
     return text;
 }
 
-// the time of the whole command, wall clock and the CPU time of this process and the ngspice
-// processes it waited for
+// the time of the whole command, wall clock and the CPU time of this process and of the child
+// processes it waited for (ngspice, gnuplot and the Liberty reader)
 void print_run_time(std::ostream& out, const std::string& what, std::chrono::steady_clock::time_point wall_begin,
                     std::clock_t cpu_begin)
 {
@@ -103,7 +103,7 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
 
     // the list is read first, so that a run never ends on a missing one
     std::string pending_path = (fs::path(project_root()) / "signoff" / "pending").string();
-    study::read_pending(pending_path);
+    std::vector<study::PendingRow> pending = study::read_pending(pending_path);
 
     study::Kit kit = study::load_kit();
     if (pads.empty())
@@ -137,7 +137,7 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     std::string other_parts = study::drive_report(drive) + "\n" + study::kit_report(references) + "\n" +
                               study::ibis_report(models) + "\n" + playback::playback_report(playbacks, left_out) + "\n" +
                               playback::solver_report(playbacks, "reports/benchmark.md") + "\n" +
-                              study::unbuilt_section(study::read_pending(pending_path), "signoff/pending");
+                              study::unbuilt_section(pending, "signoff/pending");
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";

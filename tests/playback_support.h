@@ -1,11 +1,22 @@
 #pragma once
 
 #include "ibis/model.h"
+#include "study/corner.h"
 
 #include <string>
 #include <vector>
 
 namespace dd::test {
+
+// the typical corner's rails as the playback tests use them
+inline study::Supplies typical_supplies()
+{
+    study::Supplies out;
+    out.vdd = 1.2;
+    out.iovdd = 3.3;
+    out.temp = 25;
+    return out;
+}
 
 // -3.3 V to 6.6 V in 0.33 V steps, the current linear in the voltage
 inline std::vector<ibis::IvRow> linear_table(double siemens)

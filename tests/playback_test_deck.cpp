@@ -41,11 +41,7 @@ const std::string pad = "rc_model";
 
 study::Supplies supplies()
 {
-    study::Supplies out;
-    out.vdd = 1.2;
-    out.iovdd = vddq;
-    out.temp = 25;
-    return out;
+    return test::typical_supplies();
 }
 
 std::vector<study::SweepPoint> nominal_point()

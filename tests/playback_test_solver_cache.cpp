@@ -25,11 +25,7 @@ constexpr double vddq = 3.3;
 
 study::Supplies supplies()
 {
-    study::Supplies out;
-    out.vdd = 1.2;
-    out.iovdd = vddq;
-    out.temp = 25;
-    return out;
+    return test::typical_supplies();
 }
 
 std::vector<std::string> lines_of(const std::string& text)

@@ -39,11 +39,7 @@ constexpr Load every_load[] = {Load::Vss, Load::Fixed, Load::Var, Load::Half, Lo
 
 study::Supplies supplies()
 {
-    study::Supplies out;
-    out.vdd = 1.2;
-    out.iovdd = vddq;
-    out.temp = 25;
-    return out;
+    return test::typical_supplies();
 }
 
 bool contains(const std::string& text, const std::string& part)
