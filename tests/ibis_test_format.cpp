@@ -20,31 +20,15 @@
 
 using namespace dd;
 using namespace dd::ibis;
+using dd::test::lines_of;
 using dd::test::same_bits;
+using dd::test::text_of;
 
 namespace {
 
 std::string small_text()
 {
     return read_file(test::case_path("ibis/pad_small.ibs"));
-}
-
-std::vector<std::string> lines_of(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    std::string line;
-    while (std::getline(in, line))
-        lines.push_back(line);
-    return lines;
-}
-
-std::string text_of(const std::vector<std::string>& lines)
-{
-    std::string text;
-    for (const std::string& line : lines)
-        text += line + "\n";
-    return text;
 }
 
 // the 1-based number of the first line starting with start, at or after line from

@@ -28,23 +28,6 @@ study::Supplies supplies()
     return test::typical_supplies();
 }
 
-std::vector<std::string> lines_of(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    for (std::string line; std::getline(in, line);)
-        lines.push_back(line);
-    return lines;
-}
-
-std::string joined(const std::vector<std::string>& lines)
-{
-    std::string text;
-    for (const std::string& line : lines)
-        text += line + "\n";
-    return text;
-}
-
 // every field differs from its neighbours, and the numbers need all 17 digits
 SolvedPoint sample_point()
 {
@@ -112,26 +95,26 @@ TEST(SolvedText, ReadsBackEveryFieldExactly)
 
 TEST(SolvedText, EachMissingLineFails)
 {
-    std::vector<std::string> lines = lines_of(playback::solved_text(sample_point()));
+    std::vector<std::string> lines = test::lines_of(playback::solved_text(sample_point()));
     ASSERT_GT(lines.size(), 50u);
     for (std::size_t drop = 0; drop < lines.size(); ++drop) {
         std::vector<std::string> cut = lines;
         cut.erase(cut.begin() + static_cast<std::ptrdiff_t>(drop));
-        EXPECT_THROW(playback::read_solved(joined(cut), "cut"), ParseError) << "without line " << drop + 1 << ": " << lines[drop];
+        EXPECT_THROW(playback::read_solved(test::text_of(cut), "cut"), ParseError) << "without line " << drop + 1 << ": " << lines[drop];
     }
 }
 
 TEST(SolvedText, GarbledValuesFail)
 {
     std::string text = playback::solved_text(sample_point());
-    std::vector<std::string> lines = lines_of(text);
+    std::vector<std::string> lines = test::lines_of(text);
     auto with_line = [&](const std::string& name, const std::string& value) {
         std::vector<std::string> changed = lines;
         for (std::string& line : changed) {
             if (line.rfind(name + " ", 0) == 0 || line == name)
                 line = name + (value.empty() ? "" : " " + value);
         }
-        return joined(changed);
+        return test::text_of(changed);
     };
     for (const char* value : {"abc", "nan", "inf", "1.5x", "", "1e999"})
         EXPECT_THROW(playback::read_solved(with_line("point.iovdd", value), "garbled"), ParseError) << '"' << value << '"';
@@ -150,19 +133,19 @@ TEST(SolvedText, GarbledValuesFail)
 TEST(SolvedText, ExtraSwappedCutOrForeignTextFails)
 {
     std::string text = playback::solved_text(sample_point());
-    std::vector<std::string> lines = lines_of(text);
+    std::vector<std::string> lines = test::lines_of(text);
 
     EXPECT_THROW(playback::read_solved(text + "steps 1\n", "extra"), ParseError);
     EXPECT_THROW(playback::read_solved(text.substr(0, text.size() - 1), "no line end"), ParseError);
     EXPECT_THROW(playback::read_solved("", "empty"), ParseError);
-    EXPECT_THROW(playback::read_solved("delaydroop solved point 2\n" + joined({lines.begin() + 1, lines.end()}), "format"),
+    EXPECT_THROW(playback::read_solved("delaydroop solved point 2\n" + test::text_of({lines.begin() + 1, lines.end()}), "format"),
                  ParseError);
 
     std::vector<std::string> swapped = lines;
     std::swap(swapped[2], swapped[3]);
-    EXPECT_THROW(playback::read_solved(joined(swapped), "swapped"), ParseError);
+    EXPECT_THROW(playback::read_solved(test::text_of(swapped), "swapped"), ParseError);
 
-    std::string message = test::error_of([&] { playback::read_solved(joined(swapped), "entry"); });
+    std::string message = test::error_of([&] { playback::read_solved(test::text_of(swapped), "entry"); });
     EXPECT_EQ(message.rfind("entry:3: expected the field ", 0), 0u) << message;
 }
 

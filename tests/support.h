@@ -4,7 +4,9 @@
 #include "netlist/kit_netlist.h"
 #include "spice/runner.h"
 
+#include <sstream>
 #include <string>
+#include <vector>
 
 namespace dd::test {
 
@@ -48,6 +50,24 @@ inline netlist::Pad inout30ma_pad()
 }
 
 // <project root>/tests/cases/<name>
+// a text's lines without their line ends, and lines joined again with a line end each
+inline std::vector<std::string> lines_of(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);)
+        lines.push_back(line);
+    return lines;
+}
+
+inline std::string text_of(const std::vector<std::string>& lines)
+{
+    std::string text;
+    for (const std::string& line : lines)
+        text += line + "\n";
+    return text;
+}
+
 std::string case_path(const std::string& name);
 
 // a fresh folder under the build tree for one test, emptied first

@@ -56,20 +56,37 @@ std::string pwl_pairs(const Pwl& pwl)
     return text;
 }
 
+// where the pad starts at an edge, where it ends the run and how far it gets towards the edge's
+// direction on the way
+struct Travel {
+    double start = 0;
+    double end = 0;
+    double reach = 0;
+};
+
+Travel travel_of(const std::vector<double>& t, const std::vector<double>& pad_v, Edge edge)
+{
+    double begin = edge_start(edge);
+    double stop = run_end(edge);
+    bool rise = edge == Edge::Rise;
+    Travel travel;
+    travel.start = measure::value_at(t, pad_v, begin);
+    travel.end = measure::value_at(t, pad_v, stop);
+    travel.reach = rise ? std::max(travel.start, travel.end) : std::min(travel.start, travel.end);
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        if (t[i] >= begin && t[i] <= stop)
+            travel.reach = rise ? std::max(travel.reach, pad_v[i]) : std::min(travel.reach, pad_v[i]);
+    }
+    return travel;
+}
+
 // as the deck decides: the pad starts on the near side of the threshold at the edge's start and
 // reaches it within the run
 bool crosses_within_run(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge)
 {
-    double begin = edge_start(edge);
-    double end = run_end(edge);
-    bool rise = edge == Edge::Rise;
-    double start = measure::value_at(t, pad_v, begin);
-    double reach = std::max(start, measure::value_at(t, pad_v, end), [rise](double a, double b) { return rise ? a < b : a > b; });
-    for (std::size_t i = 0; i < t.size(); ++i) {
-        if (t[i] >= begin && t[i] <= end)
-            reach = rise ? std::max(reach, pad_v[i]) : std::min(reach, pad_v[i]);
-    }
-    return rise ? start < threshold && reach >= threshold : start > threshold && reach <= threshold;
+    Travel travel = travel_of(t, pad_v, edge);
+    return edge == Edge::Rise ? travel.start < threshold && travel.reach >= threshold
+                              : travel.start > threshold && travel.reach <= threshold;
 }
 
 }
@@ -77,13 +94,7 @@ bool crosses_within_run(const std::vector<double>& t, const std::vector<double>&
 std::string no_crossing_reason(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge)
 {
     bool rise = edge == Edge::Rise;
-    double start = measure::value_at(t, pad_v, edge_start(edge));
-    double end = measure::value_at(t, pad_v, run_end(edge));
-    double reach = rise ? std::max(start, end) : std::min(start, end);
-    for (std::size_t i = 0; i < t.size(); ++i) {
-        if (t[i] >= edge_start(edge) && t[i] <= run_end(edge))
-            reach = rise ? std::max(reach, pad_v[i]) : std::min(reach, pad_v[i]);
-    }
+    auto [start, end, reach] = travel_of(t, pad_v, edge);
 
     std::string reason = "no crossing of " + spice_number(threshold) + " V within the " + fixed(run_length * 1e9, 0) + " ns run: ";
     if (rise ? end < start : end > start)
