@@ -1,4 +1,4 @@
-* point {{index}}, iovdd {{iovdd}} V
+* point {{index}}, {{where}}
 reset
 {{alter}}
 run

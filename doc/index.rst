@@ -140,7 +140,7 @@ Every table current is positive into the pad and is read linearly between rows a
 
 ``decks/playback.sp`` is the playback circuit: ``ccomp`` and the four I-V tables as B sources of ``pwl()`` on node ``pad``, ``[Pulldown]`` and ``[GND Clamp]`` referenced to ``iovss`` and ``[Pullup]`` and ``[POWER Clamp]`` to ``iovdd``, with the pull-up and pull-down currents multiplied by ``v(ku)`` and ``v(kd)``. Ku and Kd are PWL voltage sources in time. The rising edge's coefficients start at the rising stimulus edge (1 ns), their last values are held until 1 ps before the falling edge, and the falling edge's coefficients start at 16 ns. A rising table that runs up to the falling edge is cut there at its interpolated value. ``pwl()`` extends its end segments linearly, as the IBIS tables are read in the solve. A 1 pS resistor from ``pad`` to ``iovss`` keeps the die node regular at the operating point, because a model whose clamp tables carry no current leaves ``pad`` with no conductance while Ku and Kd are still zero in the first Newton iteration. It draws 3.3 pA at 3.3 V. The ``c2p`` stimulus of the transistor bench is kept as the delay's trigger only.
 
-One deck is written for each pad and load and loops over the points in ``.control`` as the sweep decks do, nominal first: the 15 VDDQ points for the ``vss``, ``fixed`` and ``var`` loads, and the nominal point alone for the unseen loads.
+One deck is written for each pad, sweep and load and loops over the points in ``.control`` as the sweep decks do, nominal first: the 15 VDDQ points for the ``vss``, ``fixed`` and ``var`` loads, the 11 VSS points for the ``vss`` and ``fixed`` loads, and the nominal point alone for the unseen loads. The VSS decks move ``vss`` and ``iovss`` together with ``alter`` and leave ``iovdd``, the loads and the fixed rail on board ground, as the transistor bench does. The tables stay on their own rails, so ``[Pulldown]``, ``[GND Clamp]`` and C_comp move with ``iovss``.
 
 ========  ===================================  =============================
 load      connection                           deck
@@ -151,7 +151,7 @@ load      connection                           deck
 
 The pad itself runs into the unseen loads at nominal supply from the sweep templates (``nominal_job``), with the same cache as the sweeps. Each edge plays back for 15 ns, the transistor bench's half period, so that a slow load still crosses after its V-t table has ended: Out4mA into ``cap`` crosses mid-swing about 3.1 ns after the edge, beyond its 2.0 ns and 1.6 ns tables.
 
-The playback delays are taken at the transistor run's own thresholds of the same load, method (a)'s level and method (b)'s fraction of the point's rails, by ``.measure`` and by the own crossing code. A delay is measured only when the pad starts on the near side of its threshold at the edge and reaches it within the edge's 15 ns (``decks/playback_delay.sp``). The own code applies the same rule and must agree with the deck on which delays exist. A delay that does not come within the run is reported as missing with its reason, which says how the pad moved: in the wrong direction ("the pad moved up by 0.150 V within the run; a fall was expected"), short of the threshold, or from a start already past it. Its row takes the run's end as a lower bound of the playback delay, so a planted fault that stops the pad fails a row and does not crash the bench. The IBIS PSIJ slopes of the VDDQ sweep are fitted as the transistor slopes are and reported, for method (d).
+The playback delays are taken at the transistor run's own thresholds of the same load, method (a)'s level and method (b)'s fraction of the point's rails, by ``.measure`` and by the own crossing code. A delay is measured only when the pad starts on the near side of its threshold at the edge and reaches it within the edge's 15 ns (``decks/playback_delay.sp``). The own code applies the same rule and must agree with the deck on which delays exist. A delay that does not come within the run is reported as missing with its reason, which says how the pad moved: in the wrong direction ("the pad moved up by 0.150 V within the run; a fall was expected"), short of the threshold, or from a start already past it. Its row takes the run's end as a lower bound of the playback delay, so a planted fault that stops the pad fails a row and does not crash the bench. Method (d) is taken from these delays (see "Method (d)" below).
 
 At nominal supply the ``vss``, ``fixed`` and ``var`` loads are the V-t fixtures themselves, so their rows check that the coefficients and the deck reproduce the tables. The accuracy of a model rests on the unseen loads. Two cross-checks tie the part to hand calculations. A hand solution of the 2×2 system at one row of a trimmed Out4mA model is compared with the solve. A playback of linear pull-up and pull-down tables into the ``cap`` load is compared with the closed-form RC charge and discharge (R (C_load + C_comp) ln 2), within 1 %, which tells twice the resistance, a missing C_comp and the other edge's resistance apart. The same circuit with tables that end 0.5 ns after the edge crosses about 2 ns after it, in agreement with the closed form.
 
@@ -160,7 +160,7 @@ In run 20261220T053207Z of the nine pads, every fixture-load playback delay by `
 Own solver
 ----------
 
-The same circuit is solved a second time by the tool's own transient solver (``src/playback/solver.*``), on every point of every load that ngspice plays back: the 15 VDDQ points of ``vss``, ``fixed`` and ``var`` and the nominal point of ``half`` and ``cap``. Both get the very same numbers, because the deck's tables, C_comp and the Ku and Kd sources are taken as the deck prints them (twelve significant digits) and the solver reads those values, and the load element is read from the same ``decks/load_<load>.sp``. The supplies, the ``c2p`` stimulus and the 1 pS shunt are those of ``decks/playback.sp``.
+The same circuit is solved a second time by the tool's own transient solver (``src/playback/solver.*``), on every point of every load that ngspice plays back: the 15 VDDQ points of ``vss``, ``fixed`` and ``var``, the 11 VSS points of ``vss`` and ``fixed``, and the nominal point of ``half`` and ``cap``. Both get the very same numbers, because the deck's tables, C_comp and the Ku and Kd sources are taken as the deck prints them (twelve significant digits) and the solver reads those values, and the load element is read from the same ``decks/load_<load>.sp``. The supplies, the ``c2p`` stimulus and the 1 pS shunt are those of ``decks/playback.sp``.
 
 The solver is modified nodal analysis with Eigen. A node that a voltage source ties to ground, or to a node already known, is known at every time and leaves the matrix with its source, so the playback circuit is solved for ``pad`` alone. The I-V tables are read as ngspice's ``pwl()`` reads them, linearly between rows and on the end segments beyond either end, and a source or scale in time holds its end values, as a PWL source does. The run starts at the operating point with every capacitor open and takes one backward Euler step, then trapezoidal steps. At each time point Newton iterates until the last update of every node voltage is at most 1 nV and every node's current balance is at most 1 pA or 1e-12 of the largest current at that node, whichever is larger. The second bound covers the rounding of large companion currents. A point that has not converged after 50 solves is an error that names the pad, the load, the point, the edge and the time, and a matrix whose condition estimate is below 1e-15 is an error too.
 
@@ -181,7 +181,7 @@ A pad whose playback, unseen, ``k_end``, ``ibis_pulldown_pct`` or ``ibis_pullup_
 Sign-off benches
 ----------------
 
-``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive``, ``kit`` ``ibis`` (the model's extraction, its written file read back, and the direct DC runs) and ``playback`` (the VDDQ sweeps and the model from the cache, the pad into the unseen loads, the playback decks and the own solver).
+``delaydroop bench --part PART --pad P`` runs one part of one pad and prints its figures as ``name = value`` lines. It uses ``$SIGNOFF_HEADER`` and the netlist that ``$SIGNOFF_NETLIST`` includes when signoff sets them, and exits non-zero only when ngspice or the tool fails. The parts are ``vddq`` (three sweep decks), ``vss`` (two sweep decks), ``drive``, ``kit`` ``ibis`` (the model's extraction, its written file read back, and the direct DC runs) and ``playback`` (both sweeps and the model from the cache, the pad into the unseen loads, the playback decks of both sweeps, the own solver and method (d)).
 
 ================================================================  =============================================================================================================================================  ==============
 figure                                                            definition                                                                                                                                     limit
@@ -204,9 +204,11 @@ figure                                                            definition    
 ``k_end_<edge>``                                                  the larger of \|Ku − end state\| and \|Kd − end state\| at the table's last row                                                                0.05
 ``solver_<edge>``                                                 \|own solver − ngspice playback delay\| over the larger of 1 % of the ngspice delay and 1 ps, worst over every point and load            1
 ``solver_<edge>_ps``                                              the raw error of the worst case, own solver less ngspice, ps                                                                                   none
+``slope_d_<edge>``, ``vss_slope_d_<edge>``                        \|(d) PSIJ by ``.measure`` − (d) PSIJ by own crossings\| over the larger of 5 % and 2 ps/V, worst over the loads and both thresholds           1
+``slope_d_<edge>_error``, ``psij_d<a|b>_<edge>_<load>_*``         the raw difference of the worst case, and each load's two (d) slopes at each threshold                                                         none
 ================================================================  =============================================================================================================================================  ==============
 
-The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds every row of the five parts built before the playback, so the pad files hold the benches and the eight rows of the ``playback`` part until the lock takes them. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
+The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds every row of the six parts except the four (d) slope rows of the ``playback`` part, so the pad files hold the benches and those four rows until the lock takes them. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
 
 The faults planted by signoff are patches or build steps in ``tests/faults/`` whose first lines say that they are deliberate test bugs.
 

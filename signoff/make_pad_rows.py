@@ -88,6 +88,12 @@ ROWS = [
      f"own solver against the ngspice playback on identical tables, {edge} delays of methods (a) and (b), "
      "worst over every sweep point and load and both ngspice measurements, as a ratio of the larger of 1 % and 1 ps")
     for edge in ("rise", "fall")
+] + [
+    ("playback", f"{prefix}slope_d_{edge}", f"{prefix}slope_d_{edge}", (None, 1), None,
+     f"PSIJ slope of method (d), transistor-level less IBIS playback delay, {sweep} sweep, .measure against "
+     "the own crossing code, worst over the loads and the thresholds of (a) and (b), as a ratio of the larger "
+     "of 5 % and 2 ps/V")
+    for prefix, sweep in (("", "VDDQ"), ("vss_", "VSS")) for edge in ("rise", "fall")
 ]
 
 

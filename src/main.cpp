@@ -6,22 +6,30 @@
 #include "ibis/listing.h"
 #include "playback/playback.h"
 #include "playback/solver_playback.h"
+#include "study/difference.h"
 #include "study/drive.h"
+#include "study/histogram.h"
 #include "study/ibis_extraction.h"
 #include "study/kit_reference.h"
 #include "spice/runner.h"
 #include "study/figures.h"
 #include "study/jobs.h"
 #include "study/pending.h"
+#include "study/psij_csv.h"
 #include "study/report.h"
+#include "study/tracking.h"
 
 #include <CLI/CLI.hpp>
 
+#include <algorithm>
 #include <chrono>
 #include <ctime>
+#include <exception>
 #include <filesystem>
 #include <fstream>
+#include <future>
 #include <iostream>
+#include <mutex>
 #include <set>
 #include <sys/resource.h>
 
@@ -61,6 +69,65 @@ void print_run_time(std::ostream& out, const std::string& what, std::chrono::ste
         << " s in delaydroop, " << fixed(spice, 1) << " s in child processes), " << fixed((own + spice) / wall, 2)
         << " CPU seconds a wall second\n";
 }
+
+// the wall time against the ideal, which is the user time of the fresh ngspice runs spread
+// evenly over the cores the runner used
+void print_queue_figures(std::ostream& out, const std::string& what, std::chrono::steady_clock::time_point wall_begin,
+                         const spice::Runner& runner)
+{
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_begin).count();
+    double cpu = runner.cpu_seconds();
+    std::size_t cores = std::min(runner.workers(), spice::usable_cores());
+    out << what << ": " << fixed(wall, 1) << " s wall, " << fixed(cpu, 1) << " s ngspice CPU in fresh runs on " << cores
+        << (cores == 1 ? " core" : " cores");
+    if (cpu > 0)
+        out << ", " << fixed(wall / (cpu / static_cast<double>(cores)), 2) << " times the ideal of "
+            << fixed(cpu / static_cast<double>(cores), 1) << " s\n";
+    else
+        out << ", no ideal without a fresh run\n";
+}
+
+// the parts of a run on threads of their own. The first part to fail gives the run its error,
+// which is thrown once every part that was started has ended
+class Parts {
+public:
+    template <typename Part>
+    auto start(Part part)
+    {
+        return std::async(std::launch::async, [this, part] {
+            try {
+                return part();
+            } catch (...) {
+                note(std::current_exception());
+                throw;
+            }
+        });
+    }
+
+    void note(std::exception_ptr failure)
+    {
+        std::lock_guard<std::mutex> lock(mutex_);
+        if (!first_)
+            first_ = failure;
+    }
+
+    bool failed()
+    {
+        std::lock_guard<std::mutex> lock(mutex_);
+        return first_ != nullptr;
+    }
+
+    void throw_first()
+    {
+        std::lock_guard<std::mutex> lock(mutex_);
+        if (first_)
+            std::rethrow_exception(first_);
+    }
+
+private:
+    std::mutex mutex_;
+    std::exception_ptr first_;
+};
 
 // the processor as /proc/cpuinfo names it, for the benchmark's report
 std::string processor_name()
@@ -114,11 +181,38 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     options.build_dir = build_dir;
     options.workers = workers;
     spice::Runner runner(options);
-    std::vector<study::PadStudy> studies = study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir);
-    std::vector<study::DriveResult> drive = study::run_drive(kit, pads, runner, build_dir);
-    std::vector<study::KitReference> references = study::run_kit(kit, pads, runner, build_dir);
-    std::vector<study::IbisResult> models = study::run_ibis(kit, pads, runner, build_dir);
-    std::vector<playback::PlaybackResult> playbacks = playback::run_playback(kit, studies, models, runner, build_dir);
+
+    // every part at once on the runner's queue, and the playback once the sweeps and models are in
+    Parts parts;
+    auto sweeps_part = parts.start(
+        [&] { return study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir); });
+    auto drive_part = parts.start([&] { return study::run_drive(kit, pads, runner, build_dir); });
+    auto kit_part = parts.start([&] { return study::run_kit(kit, pads, runner, build_dir); });
+    auto ibis_part = parts.start([&] { return study::run_ibis(kit, pads, runner, build_dir); });
+    auto unseen_part = parts.start([&] { return playback::run_unseen(kit, pads, runner, build_dir); });
+    sweeps_part.wait();
+    ibis_part.wait();
+    unseen_part.wait();
+    std::vector<study::PadStudy> studies;
+    std::vector<study::IbisResult> models;
+    std::vector<playback::PlaybackResult> playbacks;
+    if (!parts.failed()) {
+        studies = sweeps_part.get();
+        models = ibis_part.get();
+        std::vector<spice::Result> unseen = unseen_part.get();
+        try {
+            playbacks = playback::run_playback(kit, studies, models, unseen, runner, build_dir);
+            for (std::size_t i = 0; i < playbacks.size(); ++i)
+                playback::add_playback(studies[i], playbacks[i]);
+        } catch (...) {
+            parts.note(std::current_exception());
+        }
+    }
+    drive_part.wait();
+    kit_part.wait();
+    parts.throw_first();
+    std::vector<study::DriveResult> drive = drive_part.get();
+    std::vector<study::KitReference> references = kit_part.get();
 
     // a pad that misses a limit of the IBIS part keeps no model
     std::vector<std::pair<std::string, std::vector<std::string>>> left_out;
@@ -145,16 +239,33 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     std::vector<std::string> plots;
     std::vector<std::string> vector_plots;
     for (const study::PadStudy& pad_study : studies) {
-        if (!left_out_pads.count(pad_study.pad.name))
-            write_file(build_dir + "/models/" + pad_study.pad.name + ".psij.csv", study::psij_csv(pad_study));
+        // the model's PSIJ is read back as a tool reads it, so a file that does not read is never left
+        if (!left_out_pads.count(pad_study.pad.name)) {
+            std::string csv = build_dir + "/models/" + pad_study.pad.name + ".psij.csv";
+            write_file(csv, study::psij_csv(pad_study, id));
+            study::read_psij_csv(csv);
+        }
+        write_file(report_dir + "/" + pad_study.pad.name + ".residuals.csv", study::residuals_csv(pad_study, id));
         for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss}) {
             std::string stem = study::plot_sweep(pad_study, sweep, report_dir, id);
             plots.push_back(stem + ".png");
             vector_plots.push_back(stem + ".svg");
+            for (const std::string& playback_stem : study::plot_playback(pad_study, sweep, report_dir, id)) {
+                plots.push_back(playback_stem + ".png");
+                vector_plots.push_back(playback_stem + ".svg");
+            }
         }
     }
-    write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots, "", other_parts));
-    std::cerr << "wrote " << report_dir << "/psij.md and " << plots.size() << " plots\n";
+
+    // the study's answer across pads, which gates nothing
+    std::vector<study::TrackingFigure> tracking = study::tracking_figures(studies);
+    std::vector<std::string> histograms = study::plot_tracking(tracking, report_dir, id);
+    std::string linearity = study::linearity_section(studies);
+    auto study_parts = [&](const std::string& plot_folder) {
+        return study::tracking_section(tracking, histograms, plot_folder) + "\n" + linearity + "\n" + other_parts;
+    };
+    write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots, "", study_parts("")));
+    std::cerr << "wrote " << report_dir << "/psij.md, " << plots.size() << " plots and " << histograms.size() << " histograms\n";
 
     // a run of every pad is the full run whose report is committed, with its plots beside it
     std::set<std::string> chosen(pads.begin(), pads.end());
@@ -169,10 +280,14 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
         }
         for (const std::string& plot : vector_plots)
             fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
-        write_file((committed / "psij.md").string(), study::psij_report(studies, id, vector_plots, "plots/", other_parts));
+        for (const std::string& histogram : histograms)
+            fs::copy_file(fs::path(report_dir) / histogram, plot_folder / histogram, fs::copy_options::overwrite_existing);
+        write_file((committed / "psij.md").string(),
+                   study::psij_report(studies, id, vector_plots, "plots/", study_parts("plots/")));
         std::cerr << "wrote " << (committed / "psij.md").string() << " and its plots in " << plot_folder.string() << "\n";
     }
     print_run_time(std::cerr, "run " + id, wall_begin, cpu_begin);
+    print_queue_figures(std::cerr, "run " + id, wall_begin, runner);
     return 0;
 }
 
@@ -198,9 +313,13 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
         return 0;
     }
     if (part == "playback") {
-        std::vector<study::PadStudy> studies = study::run_sweeps(kit, {pad}, {study::Sweep::Vddq}, runner, build_dir);
+        std::vector<study::PadStudy> studies =
+            study::run_sweeps(kit, {pad}, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir);
         std::vector<study::IbisResult> models = study::run_ibis(kit, {pad}, runner, build_dir);
-        playback::print_playback_figures(std::cout, playback::run_playback(kit, studies, models, runner, build_dir).front());
+        playback::PlaybackResult result = playback::run_playback(kit, studies, models, runner, build_dir).front();
+        playback::add_playback(studies.front(), result);
+        playback::print_playback_figures(std::cout, result);
+        study::print_difference_figures(std::cout, studies.front());
         return 0;
     }
     study::Sweep sweep = part == "vddq" ? study::Sweep::Vddq : study::Sweep::Vss;

@@ -858,14 +858,14 @@ TEST(PlaybackCircuitLoads, TablesExtendAndCoefficientsHold)
     EXPECT_EQ(kd.value(-1e-9), kd.y().front());
 }
 
-TEST(PlaybackCircuitLoads, VssSweepPointThrows)
+// the VSS sweep is played back too; where its grounds sit is checked in VssPlaybackCircuit
+TEST(PlaybackCircuitLoads, VssSweepPointIsBuilt)
 {
     const playback::DeckTables& tables = trimmed().tables;
     std::vector<study::SweepPoint> points = study::vss_points(vddq);
     ASSERT_NE(points[1].vss, 0.0);
     for (Load load : every_load)
-        EXPECT_THROW(playback::playback_circuit(tables, load, points[1], supplies()), Error) << study::load_name(load);
-    EXPECT_NO_THROW(playback::playback_circuit(tables, Load::Cap, points[0], supplies()));
+        EXPECT_NO_THROW(playback::playback_circuit(tables, load, points[1], supplies())) << study::load_name(load);
 }
 
 // solver_comparisons and worst_solver

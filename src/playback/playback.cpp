@@ -6,6 +6,7 @@
 #include "common/text.h"
 #include "measure/crossing.h"
 #include "playback/solver_playback.h"
+#include "study/difference.h"
 #include "spice/waveform.h"
 
 #include <algorithm>
@@ -108,6 +109,13 @@ std::string no_crossing_reason(const std::vector<double>& t, const std::vector<d
 
 namespace {
 
+// the VDDQ decks keep their earlier names, so that their folders and messages read as before
+std::string playback_job_name(const std::string& pad, study::Sweep sweep, Load load)
+{
+    std::string part = sweep == study::Sweep::Vddq ? ".playback." : ".playback_vss.";
+    return pad + part + study::load_name(load);
+}
+
 double threshold_at(const Thresholds& thresholds, Method method, Edge edge, const SweepPoint& point)
 {
     bool rise = edge == Edge::Rise;
@@ -117,20 +125,21 @@ double threshold_at(const Thresholds& thresholds, Method method, Edge edge, cons
     return point.vss + fraction * (point.iovdd - point.vss);
 }
 
-const SweepResult& find_load(const std::vector<SweepResult>& runs, Load load, const std::string& what)
+const SweepResult& find_load(const std::vector<SweepResult>& runs, study::Sweep sweep, Load load, const std::string& what)
 {
-    const SweepResult* run = run_of(runs, load);
+    const SweepResult* run = run_of(runs, sweep, load);
     if (!run)
-        throw Error(what + " has no " + study::load_name(load) + " load");
+        throw Error(what + " has no " + study::load_name(load) + " load in the " + study::sweep_name(sweep) + " sweep");
     return *run;
 }
 
 }
 
-SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& thresholds, const study::Supplies& supplies)
+SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& thresholds, const study::Supplies& supplies,
+                           study::Sweep swept)
 {
     SweepResult sweep;
-    sweep.sweep = study::Sweep::Vddq;
+    sweep.sweep = swept;
     sweep.pad = pad;
     sweep.load = load;
     sweep.nominal = supplies.iovdd;
@@ -141,10 +150,10 @@ SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& 
     return sweep;
 }
 
-const SweepResult* run_of(const std::vector<SweepResult>& runs, Load load)
+const SweepResult* run_of(const std::vector<SweepResult>& runs, study::Sweep sweep, Load load)
 {
     for (const SweepResult& run : runs) {
-        if (run.load == load)
+        if (run.sweep == sweep && run.load == load)
             return &run;
     }
     return nullptr;
@@ -257,10 +266,12 @@ DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const
 
 spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
                         Load load, const std::vector<SweepPoint>& points, const Thresholds& thresholds,
-                        const study::Supplies& supplies)
+                        const study::Supplies& supplies, study::Sweep sweep)
 {
     if (points.empty())
         throw Error(pad + " playback into the " + study::load_name(load) + " load has no point");
+    if (sweep == study::Sweep::Vss && load == Load::Var)
+        throw Error(pad + " playback: the var load is not part of the VSS sweep");
     DeckTables tables = deck_tables(model, rise, fall);
     std::string point_template = spice::deck_template("playback_point.sp");
     std::string delay_template = spice::deck_template("playback_delay.sp");
@@ -268,8 +279,10 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
     spice::Job job;
     std::string blocks;
     for (const SweepPoint& point : points) {
-        if (point.vss != 0)
-            throw Error(pad + " playback: the VSS sweep is not played back");
+        bool on_sweep = sweep == study::Sweep::Vddq ? point.vss == 0 : point.iovdd == supplies.iovdd;
+        if (!on_sweep)
+            throw Error(pad + " playback: point " + two_digits(point.index) + " is not a point of the " + study::sweep_name(sweep)
+                        + " sweep");
         std::string index = two_digits(point.index);
         std::string vref = spice_number(study::trigger_level(point, supplies.vdd));
         std::string delays;
@@ -289,10 +302,15 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
                                         "playback_delay.sp");
             }
         }
+        std::string where = sweep == study::Sweep::Vddq ? "iovdd " + spice_number(point.iovdd) + " V"
+                                                        : "vss and iovss " + spice_number(point.vss) + " V";
+        std::string alter = sweep == study::Sweep::Vddq
+                                ? "alter viovdd dc=" + spice_number(point.iovdd)
+                                : "alter vvss dc=" + spice_number(point.vss) + "\nalter viovss dc=" + spice_number(point.vss);
         blocks += spice::render(point_template,
                                 {{"index", index},
-                                 {"iovdd", spice_number(point.iovdd)},
-                                 {"alter", "alter viovdd dc=" + spice_number(point.iovdd)},
+                                 {"where", where},
+                                 {"alter", alter},
                                  {"t_rise", seconds(Timing::rise)},
                                  {"t_fall", seconds(Timing::fall)},
                                  {"t_stop", seconds(Timing::stop)},
@@ -305,7 +323,11 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
         job.outputs.push_back("wave_" + index + ".txt");
     }
 
-    std::string points_text = points.size() == 1 ? "nominal point" : std::to_string(points.size()) + " points of the VDDQ sweep";
+    std::string points_text = std::to_string(points.size()) + " points of the " + study::sweep_name(sweep) + " sweep";
+    if (points.size() == 1)
+        points_text = points.front().index == 0 ? "nominal point"
+                                                : "point " + two_digits(points.front().index) + " of the " + study::sweep_name(sweep)
+                                                      + " sweep";
     std::map<std::string, std::string> values = study::stimulus_values();
     values.insert({{"pad", pad},
                    {"load", study::load_name(load)},
@@ -321,7 +343,9 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
                    {"kd", pwl_pairs(tables.kd)},
                    {"load_element", study::load_element(load, supplies.iovdd)},
                    {"points", blocks}});
-    job.name = pad + ".playback." + study::load_name(load);
+    job.name = playback_job_name(pad, sweep, load);
+    // behavioural decks run about 0.2 s a point
+    job.cost = 0.2 * static_cast<double>(points.size());
     job.deck = spice::render(spice::deck_template("playback.sp"), values, "playback.sp");
     return job;
 }
@@ -368,12 +392,13 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
 }
 
 SweepResult read_playback(const std::string& pad, Load load, const std::vector<SweepPoint>& points,
-                          const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies)
+                          const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies,
+                          study::Sweep swept)
 {
-    const std::string job = pad + ".playback." + study::load_name(load);
+    const std::string job = playback_job_name(pad, swept, load);
     std::set<std::string> missing = spice::echoed_names(result.log, "no crossing ");
 
-    SweepResult sweep = playback_sweep(pad, load, thresholds, supplies);
+    SweepResult sweep = playback_sweep(pad, load, thresholds, supplies, swept);
     sweep.folder = result.folder;
     sweep.from_cache = result.from_cache;
 
@@ -453,7 +478,9 @@ std::vector<Comparison> nominal_comparisons(const std::vector<SweepResult>& tran
 {
     std::vector<Comparison> out;
     for (const SweepResult& played : playback) {
-        const SweepResult& bench = find_load(transistor, played.load, played.pad + " transistor runs");
+        if (played.sweep != study::Sweep::Vddq)
+            continue;
+        const SweepResult& bench = find_load(transistor, played.sweep, played.load, played.pad + " transistor runs");
         if (played.points.empty() || bench.points.empty() || played.points.front().point.index != 0
             || bench.points.front().point.index != 0)
             throw Error(played.pad + " " + study::load_name(played.load) + ": no nominal point to compare");
@@ -485,21 +512,38 @@ RowFigure row_figure(const std::vector<Comparison>& comparisons, Edge edge, bool
     return worst_comparison(chosen);
 }
 
+std::vector<spice::Result> run_unseen(const study::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+                                      const std::string& build_dir)
+{
+    std::vector<spice::Job> jobs;
+    for (const std::string& name : pads) {
+        study::DeckFiles files = study::deck_files(name, build_dir);
+        for (Load load : study::unseen_loads)
+            jobs.push_back(study::nominal_job(netlist::find_pad(kit.pads, name), load, files, kit.supplies));
+    }
+    return runner.run_every(jobs);
+}
+
 std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
                                          const std::vector<study::IbisResult>& models, spice::Runner& runner,
                                          const std::string& build_dir)
 {
+    std::vector<std::string> pads;
+    for (const study::PadStudy& pad_study : studies)
+        pads.push_back(pad_study.pad.name);
+    return run_playback(kit, studies, models, run_unseen(kit, pads, runner, build_dir), runner, build_dir);
+}
+
+std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
+                                         const std::vector<study::IbisResult>& models,
+                                         const std::vector<spice::Result>& bench_results, spice::Runner& runner,
+                                         const std::string& build_dir)
+{
     if (studies.size() != models.size())
         throw Error("playback needs the sweeps and the model of each pad");
-
-    // the pad itself into the unseen loads
-    std::vector<spice::Job> bench_jobs;
-    for (const study::PadStudy& pad_study : studies) {
-        study::DeckFiles files = study::deck_files(pad_study.pad.name, build_dir);
-        for (Load load : study::unseen_loads)
-            bench_jobs.push_back(study::nominal_job(pad_study.pad, load, files, kit.supplies));
-    }
-    std::vector<spice::Result> bench_results = runner.run_every(bench_jobs);
+    std::size_t unseen_count = sizeof study::unseen_loads / sizeof study::unseen_loads[0];
+    if (bench_results.size() != studies.size() * unseen_count)
+        throw Error("playback needs the unseen-load runs of each pad");
 
     std::vector<PlaybackResult> results;
     std::vector<spice::Job> jobs;
@@ -522,9 +566,13 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
         result.tables = deck_tables(model.file.model, result.rise, result.fall);
         result.solver_step = solver_step(model.file.model);
         for (Load load : study::vddq_loads)
-            result.transistor.push_back(find_load(pad_study.vddq, load, result.pad + " VDDQ sweeps"));
+            result.transistor.push_back(find_load(pad_study.vddq, study::Sweep::Vddq, load, result.pad + " VDDQ sweeps"));
         for (Load load : study::unseen_loads)
             result.transistor.push_back(study::read_nominal(pad_study.pad, load, bench_results[next++], kit.supplies));
+        if (!pad_study.vss.empty()) {
+            for (Load load : study::sweep_loads(study::Sweep::Vss))
+                result.transistor.push_back(find_load(pad_study.vss, study::Sweep::Vss, load, result.pad + " VSS sweeps"));
+        }
 
         for (const SweepResult& bench : result.transistor) {
             std::vector<SweepPoint> points;
@@ -532,7 +580,7 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
                 points.push_back(point.point);
             Thresholds thresholds = thresholds_of(bench);
             jobs.push_back(playback_job(result.pad, model.file.model, result.rise, result.fall, bench.load, points, thresholds,
-                                        kit.supplies));
+                                        kit.supplies, bench.sweep));
             job_points.push_back(points);
             job_thresholds.push_back(thresholds);
         }
@@ -543,8 +591,8 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
     std::size_t job = 0;
     for (PlaybackResult& result : results) {
         for (const SweepResult& bench : result.transistor) {
-            result.playback.push_back(
-                read_playback(result.pad, bench.load, job_points[job], job_thresholds[job], outcomes[job], kit.supplies));
+            result.playback.push_back(read_playback(result.pad, bench.load, job_points[job], job_thresholds[job], outcomes[job],
+                                                    kit.supplies, bench.sweep));
             ++job;
         }
         result.comparisons = nominal_comparisons(result.transistor, result.playback);
@@ -578,6 +626,33 @@ void print_row(std::ostream& out, const std::string& name, const RowFigure& row)
               << (worst.lower_bound ? "at least " : "") << fixed(worst.error * 1e12, 1) << " ps\n";
 }
 
+}
+
+void add_playback(study::PadStudy& study, const PlaybackResult& result)
+{
+    if (study.pad.name != result.pad)
+        throw Error("the playback of " + result.pad + " was given to the study of " + study.pad.name);
+    study.ibis_vddq.clear();
+    study.ibis_vss.clear();
+    study.difference_vddq.clear();
+    study.difference_vss.clear();
+    for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss}) {
+        std::vector<SweepResult>& ibis = sweep == study::Sweep::Vddq ? study.ibis_vddq : study.ibis_vss;
+        std::vector<SweepResult>& difference = sweep == study::Sweep::Vddq ? study.difference_vddq : study.difference_vss;
+        bool played_back = false;
+        for (const SweepResult& played : result.playback)
+            played_back = played_back || played.sweep == sweep;
+        if (!played_back)
+            continue;
+        for (const SweepResult& bench : study.sweeps(sweep)) {
+            const SweepResult* played = run_of(result.playback, sweep, bench.load);
+            if (!played)
+                throw Error(result.pad + ": the " + study::sweep_name(sweep) + " sweep into the " + study::load_name(bench.load)
+                            + " load was not played back");
+            ibis.push_back(*played);
+            difference.push_back(study::difference_sweep(bench, *played));
+        }
+    }
 }
 
 void print_playback_figures(std::ostream& out, const PlaybackResult& result)

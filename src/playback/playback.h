@@ -23,8 +23,8 @@ double run_end(measure::Edge edge);
 // where c2p crosses its trigger level on its ramp at a point
 double trigger_time(measure::Edge edge, const study::SweepPoint& point, const study::Supplies& supplies);
 
-// the run of a load, or none
-const study::SweepResult* run_of(const std::vector<study::SweepResult>& runs, study::Load load);
+// the run of a sweep and load, or none
+const study::SweepResult* run_of(const std::vector<study::SweepResult>& runs, study::Sweep sweep, study::Load load);
 
 // the delay thresholds of one load, taken from the transistor run of the same pad and load so
 // that both delays are measured at the same level: method (a)'s level and method (b)'s fraction
@@ -59,14 +59,16 @@ struct DeckTables {
 };
 DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const Coefficients& fall);
 
-// the behavioural deck of one pad and load over the given points of the VDDQ sweep
+// the behavioural deck of one pad and load over the given points of a sweep. In the VSS sweep
+// vss and iovss move together, and iovdd, the loads and the fixed rail stay on board ground, as
+// in the transistor bench; the tables stay on their own rails
 spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
                         study::Load load, const std::vector<study::SweepPoint>& points, const Thresholds& thresholds,
-                        const study::Supplies& supplies);
+                        const study::Supplies& supplies, study::Sweep sweep = study::Sweep::Vddq);
 
-// an empty VDDQ sweep of one playback load, with its thresholds
+// an empty sweep of one playback load, with its thresholds
 study::SweepResult playback_sweep(const std::string& pad, study::Load load, const Thresholds& thresholds,
-                                  const study::Supplies& supplies);
+                                  const study::Supplies& supplies, study::Sweep sweep = study::Sweep::Vddq);
 
 // why the pad has no crossing of a threshold within an edge's run: the direction it moved in when
 // that was the wrong one, else how far it went towards the threshold or that it started past it
@@ -85,7 +87,8 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
 // its threshold within the run is absent with its reason, and the deck and the own code must agree
 // on which delays exist
 study::SweepResult read_playback(const std::string& pad, study::Load load, const std::vector<study::SweepPoint>& points,
-                                 const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies);
+                                 const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies,
+                                 study::Sweep sweep = study::Sweep::Vddq);
 
 // playback against transistor delay: |error| over the larger of 5 % of the transistor delay and 2 ps
 constexpr double playback_error_pct = 5.0;
@@ -120,6 +123,7 @@ RowFigure worst_comparison(const std::vector<Comparison>& comparisons);
 // one delay of one point, load, edge, method and ngspice route. A delay that only one of the two
 // has within the run gives a lower bound, the other taken at the run's end
 struct SolverComparison {
+    study::Sweep sweep = study::Sweep::Vddq;
     study::Load load = study::Load::Vss;
     int point = 0;
     measure::Edge edge = measure::Edge::Rise;
@@ -139,8 +143,10 @@ struct PlaybackResult {
     Coefficients fall;
     double k_end_rise = 0;
     double k_end_fall = 0;
-    std::vector<study::SweepResult> transistor;   // vss, fixed, var over the sweep; half and cap at nominal
-    std::vector<study::SweepResult> playback;     // the same loads and points
+    // vss, fixed and var over the VDDQ sweep, half and cap at nominal, then vss and fixed over the
+    // VSS sweep when the pad's VSS sweeps were given
+    std::vector<study::SweepResult> transistor;
+    std::vector<study::SweepResult> playback;     // the same sweeps, loads and points
     std::vector<Comparison> comparisons;
     RowFigure playback_rise;
     RowFigure playback_fall;
@@ -172,12 +178,27 @@ std::vector<Comparison> nominal_comparisons(const std::vector<study::SweepResult
 RowFigure row_figure(const std::vector<Comparison>& comparisons, measure::Edge edge, bool unseen);
 
 // the transistor runs on the unseen loads and every playback deck of the pads, on one pool, from
-// the pads' VDDQ sweeps and written models; throws listing every failed run
+// the pads' sweeps and written models. The VSS sweep is played back when the pad study holds it;
+// throws listing every failed run
 std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
                                          const std::vector<study::IbisResult>& models, spice::Runner& runner,
                                          const std::string& build_dir);
 
+// the pads into the unseen loads at nominal supply, half then cap for each pad, which need
+// neither the sweeps nor the models and so can run beside them
+std::vector<spice::Result> run_unseen(const study::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+                                      const std::string& build_dir);
+
+// the same with the unseen-load runs of run_unseen for the same pads in the same order
+std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
+                                         const std::vector<study::IbisResult>& models,
+                                         const std::vector<spice::Result>& unseen, spice::Runner& runner,
+                                         const std::string& build_dir);
+
 void print_playback_figures(std::ostream& out, const PlaybackResult& result);
+
+// the IBIS playback of a pad's VDDQ and VSS sweeps into its study, and method (d) from them
+void add_playback(study::PadStudy& study, const PlaybackResult& result);
 
 // the specification's limits of the IBIS part: every ratio row at most 1, k_end at most 0.05 and
 // the [Pulldown] and [Pullup] tables within 1 % of the direct DC runs

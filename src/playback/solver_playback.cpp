@@ -126,12 +126,10 @@ void add_elements(Circuit& circuit, const std::string& text, const std::string& 
 
 Circuit playback_circuit(const DeckTables& tables, Load load, const SweepPoint& point, const study::Supplies& supplies)
 {
-    if (point.vss != 0)
-        throw Error("the own solver plays back the VDDQ sweep only");
     Circuit circuit;
     circuit.voltage_source("iovdd", "0", point.iovdd);
-    circuit.voltage_source("iovss", "0", 0.0);
-    circuit.voltage_source("vss", "0", 0.0);
+    circuit.voltage_source("iovss", "0", point.vss);
+    circuit.voltage_source("vss", "0", point.vss);
     circuit.voltage_source("fixed", "0", supplies.iovdd);
     circuit.voltage_source("c2p", "vss",
                            PwlTable({0, Timing::rise, Timing::rise + Timing::ramp, Timing::fall, Timing::fall + Timing::ramp},
@@ -187,8 +185,8 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
 {
     std::vector<SolverComparison> out;
     for (const SweepResult& played : ngspice) {
-        const SweepResult* own = run_of(solver, played.load);
-        std::string what = played.pad + " " + study::load_name(played.load);
+        const SweepResult* own = run_of(solver, played.sweep, played.load);
+        std::string what = played.pad + " " + study::sweep_name(played.sweep) + " " + study::load_name(played.load);
         if (!own)
             throw Error(what + ": the own solver has no run of this load");
         if (own->points.size() != played.points.size())
@@ -197,7 +195,7 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
         for (std::size_t i = 0; i < played.points.size(); ++i) {
             const study::PointResult& deck = played.points[i];
             const study::PointResult& mine = own->points[i];
-            if (deck.point.index != mine.point.index || deck.point.iovdd != mine.point.iovdd)
+            if (deck.point.index != mine.point.index || deck.point.iovdd != mine.point.iovdd || deck.point.vss != mine.point.vss)
                 throw Error(what + ": point " + two_digits(deck.point.index) + " of ngspice meets point "
                             + two_digits(mine.point.index) + " of the own solver");
             for (Edge edge : {Edge::Rise, Edge::Fall}) {
@@ -215,6 +213,7 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
                         if (!reference && !mine_delay.own)
                             continue;
                         SolverComparison comparison;
+                        comparison.sweep = played.sweep;
                         comparison.load = played.load;
                         comparison.point = deck.point.index;
                         comparison.edge = edge;
@@ -236,8 +235,9 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
         }
     }
     for (const SweepResult& own : solver) {
-        if (!run_of(ngspice, own.load))
-            throw Error(own.pad + " " + study::load_name(own.load) + ": the ngspice playback has no run of this load");
+        if (!run_of(ngspice, own.sweep, own.load))
+            throw Error(own.pad + " " + study::sweep_name(own.sweep) + " " + study::load_name(own.load)
+                        + ": the ngspice playback has no run of this load");
     }
     if (solver.size() != ngspice.size())
         throw Error("the own solver has " + std::to_string(solver.size()) + " runs against ngspice's " + std::to_string(ngspice.size()));
@@ -282,7 +282,7 @@ void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& sup
         result.solver.clear();
         for (std::size_t l = 0; l < result.playback.size(); ++l) {
             const SweepResult& played = result.playback[l];
-            SweepResult own = playback_sweep(result.pad, played.load, thresholds_of(played), supplies);
+            SweepResult own = playback_sweep(result.pad, played.load, thresholds_of(played), supplies, played.sweep);
             own.points.resize(played.points.size());
             result.solver.push_back(own);
             for (std::size_t p = 0; p < played.points.size(); ++p)
@@ -379,7 +379,8 @@ void print_solver_figures(std::ostream& out, const PlaybackResult& result)
         const SolverComparison* worst = &*row;
         out << name << " = " << figure_number(worst->ratio) << "\n";
         out << name << "_ps = " << figure_number(worst->error * 1e12) << "\n";
-        std::cerr << name << ": worst into the " << study::load_name(worst->load) << " load at point " << two_digits(worst->point)
+        std::cerr << name << ": worst into the " << study::load_name(worst->load) << " load of the " << study::sweep_name(worst->sweep)
+                  << " sweep at point " << two_digits(worst->point)
                   << ", method (" << study::method_name(worst->method) << ") against ngspice by "
                   << study::route_name(worst->route) << ": ngspice "
                   << (worst->ngspice ? fixed(*worst->ngspice * 1e12, 2) + " ps" : "no crossing within the run") << ", own solver "
@@ -399,7 +400,8 @@ SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model
         std::vector<SweepPoint> points;
         for (const study::PointResult& point : played.points)
             points.push_back(point.point);
-        jobs.push_back(playback_job(result.pad, model, result.rise, result.fall, played.load, points, thresholds_of(played), supplies));
+        jobs.push_back(playback_job(result.pad, model, result.rise, result.fall, played.load, points, thresholds_of(played), supplies,
+                                    played.sweep));
         speed.points += points.size();
     }
     speed.decks = jobs.size();
@@ -434,12 +436,12 @@ std::string solver_report(const std::vector<PlaybackResult>& results, const std:
 {
     std::ostringstream out;
     out << "## Own solver\n\n"
-           "Every playback point of every load is run again by the own solver on the same table values as the ngspice "
+           "Every playback point of every load and both sweeps is run again by the own solver on the same table values as the ngspice "
            "deck, with a fixed step of half the V-t row spacing. Its delays, taken by the own crossing code at the same "
            "thresholds for methods (a) and (b), are compared with the ngspice playback's by .measure and by the own "
            "crossing code; the error is a ratio of the larger of 1 % and 1 ps.\n\n";
-    out << "| pad | edge | worst load | point | method | ngspice (ps) | own solver (ps) | error (ps) | ratio | steps | most Newton solves |\n"
-           "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    out << "| pad | edge | sweep | worst load | point | method | ngspice (ps) | own solver (ps) | error (ps) | ratio | steps | most Newton solves |\n"
+           "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     std::size_t points = 0;
     std::size_t from_cache = 0;
     for (const PlaybackResult& result : results) {
@@ -449,12 +451,13 @@ std::string solver_report(const std::vector<PlaybackResult>& results, const std:
             const std::optional<SolverComparison>& row = edge == Edge::Rise ? result.solver_rise : result.solver_fall;
             if (!row) {
                 out << "| " << result.pad << " | " << measure::edge_name(edge)
-                    << " | no delay in either simulator | | | | | | | " << result.solver_steps << " | "
+                    << " | no delay in either simulator | | | | | | | | " << result.solver_steps << " | "
                     << result.solver_most_iterations << " |\n";
                 continue;
             }
             const SolverComparison* worst = &*row;
-            out << "| " << result.pad << " | " << measure::edge_name(worst->edge) << " | " << study::load_name(worst->load) << " | "
+            out << "| " << result.pad << " | " << measure::edge_name(worst->edge) << " | " << study::sweep_name(worst->sweep) << " | "
+                << study::load_name(worst->load) << " | "
                 << two_digits(worst->point) << " | (" << study::method_name(worst->method) << ") | "
                 << (worst->ngspice ? fixed(*worst->ngspice * 1e12, 2) : "no crossing") << " | "
                 << (worst->solver ? fixed(*worst->solver * 1e12, 2) : "no crossing") << " | "

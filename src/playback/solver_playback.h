@@ -21,7 +21,7 @@ double spice_value(const std::string& text);
 // lines are skipped, and any other line fails naming what
 void add_elements(Circuit& circuit, const std::string& text, const std::string& what);
 
-// the playback deck's circuit at one point of the VDDQ sweep: the supplies, c2p, C_comp, the
+// the playback deck's circuit at one point of either sweep: the supplies, c2p, C_comp, the
 // shunt, the four tables (the pull-up and pull-down scaled by Ku and Kd) and the load element
 Circuit playback_circuit(const DeckTables& tables, study::Load load, const study::SweepPoint& point,
                          const study::Supplies& supplies);

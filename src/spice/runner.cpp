@@ -8,13 +8,18 @@
 #include <cctype>
 #include <cerrno>
 #include <chrono>
+#include <cmath>
+#include <condition_variable>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <fcntl.h>
 #include <sched.h>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <mutex>
+#include <queue>
 #include <spawn.h>
 #include <sstream>
 #include <sys/resource.h>
@@ -41,6 +46,7 @@ namespace {
 
 const char* const log_name = "ngspice.log";
 const char* const marker_name = "complete";
+const char* const costs_name = "costs";
 
 // a failed run, with the short reason that the progress line shows
 class RunFailed : public Error {
@@ -287,9 +293,52 @@ bool complete(const fs::path& folder, const Job& job)
 }
 
 // a cache entry is used only when it is whole and its log still passes the checks
+std::optional<Result> cached_result(const fs::path& folder, const Job& job)
+{
+    if (!complete(folder, job))
+        return std::nullopt;
+    Result result;
+    result.job = job.name;
+    result.folder = folder.string();
+    result.log = read_file((folder / log_name).string());
+    if (!log_problems(result.log).empty())
+        return std::nullopt;
+    result.measures = read_measures(result.log);
+    result.from_cache = true;
+    return result;
+}
+
 bool usable(const fs::path& folder, const Job& job)
 {
     return complete(folder, job) && log_problems(read_file((folder / log_name).string())).empty();
+}
+
+fs::path cost_record_path(const std::string& build_dir, const std::string& job_name)
+{
+    return fs::absolute(build_dir) / costs_name / folder_name(job_name);
+}
+
+// written under a name of its own and renamed, so that a reader never sees half a record. A record
+// that cannot be written only leaves the job at its estimate next time, so it fails nothing
+void write_cost_record(const fs::path& path, double user_seconds)
+{
+    std::error_code code;
+    fs::create_directories(path.parent_path(), code);
+    fs::path scratch = path;
+    scratch += "." + std::to_string(getpid()) + "." + std::to_string(run_counter++) + ".part";
+    {
+        std::ofstream out(scratch);
+        char text[32];
+        std::snprintf(text, sizeof text, "%.3f\n", user_seconds);
+        out << text;
+        if (!out) {
+            fs::remove(scratch, code);
+            return;
+        }
+    }
+    fs::rename(scratch, path, code);
+    if (code)
+        fs::remove(scratch, code);
 }
 
 std::string seconds_text(double seconds)
@@ -301,6 +350,20 @@ std::string seconds_text(double seconds)
 
 }
 
+std::optional<double> parse_cost_record(const std::string& text)
+{
+    size_t end = text.find_last_not_of(" \t\r\n");
+    if (end == std::string::npos || std::isspace(static_cast<unsigned char>(text.front())))
+        return std::nullopt;
+    std::string number = text.substr(0, end + 1);
+    errno = 0;
+    char* stop = nullptr;
+    double seconds = std::strtod(number.c_str(), &stop);
+    if (stop != number.c_str() + number.size() || errno == ERANGE || !std::isfinite(seconds) || seconds < 0)
+        return std::nullopt;
+    return seconds;
+}
+
 size_t pool_cores(std::optional<size_t> affinity, unsigned hardware)
 {
     if (affinity && *affinity > 0)
@@ -308,7 +371,54 @@ size_t pool_cores(std::optional<size_t> affinity, unsigned hardware)
     return std::max(1u, hardware);
 }
 
-Runner::Runner(Options options) : options_(std::move(options))
+namespace {
+
+// one submitted job, ordered by cost and among equal costs by submission
+struct Task {
+    const Job* job = nullptr;
+    Outcome* outcome = nullptr;
+    size_t* left = nullptr;      // jobs of the caller's call still to finish
+    std::string hash;            // empty when the key could not be taken, which the run reports
+    double cost = 0;
+    unsigned long serial = 0;
+};
+
+struct Sooner {
+    bool operator()(const Task& a, const Task& b) const
+    {
+        if (a.cost != b.cost)
+            return a.cost < b.cost;
+        return a.serial > b.serial;
+    }
+};
+
+}
+
+struct Runner::Queue {
+    std::mutex mutex;
+    std::condition_variable work;   // a task came in, or the runner stops
+    std::condition_variable done;   // a call may have all its jobs back
+    std::priority_queue<Task, std::vector<Task>, Sooner> tasks;
+    std::vector<std::thread> threads;
+    bool stopping = false;
+    unsigned long serial = 0;
+
+    // the progress count, restarted whenever every submitted job has finished
+    size_t submitted = 0;
+    size_t finished = 0;
+
+    // with mutex held
+    void report(const std::string& job, const std::string& status, bool progress)
+    {
+        ++finished;
+        if (progress)
+            std::cerr << "[" << finished << "/" << submitted << "] " << job << ": " << status << std::endl;
+        if (finished == submitted)
+            finished = submitted = 0;
+    }
+};
+
+Runner::Runner(Options options) : options_(std::move(options)), queue_(std::make_unique<Queue>())
 {
     program_ = find_program(options_.ngspice);
     if (program_.empty())
@@ -348,26 +458,61 @@ std::string Runner::key(const Job& job)
     return sha256_hex(framed);
 }
 
+Runner::~Runner()
+{
+    {
+        std::lock_guard<std::mutex> lock(queue_->mutex);
+        queue_->stopping = true;
+    }
+    queue_->work.notify_all();
+    for (std::thread& thread : queue_->threads)
+        thread.join();
+}
+
+size_t Runner::workers() const
+{
+    return options_.workers > 0 ? size_t(options_.workers) : usable_cores();
+}
+
+double Runner::cpu_seconds() const
+{
+    std::lock_guard<std::mutex> lock(cpu_mutex_);
+    return cpu_seconds_;
+}
+
+double Runner::queue_cost(const Job& job) const
+{
+    double estimate = std::isfinite(job.cost) ? job.cost : 0;
+    double waiting = std::isfinite(job.waiting) ? job.waiting : 0;
+    std::ifstream in(cost_record_path(options_.build_dir, job.name), std::ios::binary);
+    if (!in)
+        return estimate + waiting;
+    std::ostringstream text;
+    text << in.rdbuf();
+    return parse_cost_record(text.str()).value_or(estimate) + waiting;
+}
+
 Result Runner::run(const Job& job)
 {
     for (const auto& [name, content] : job.inputs)
         check_file_name(job, name, "input");
     for (const std::string& output : job.outputs)
         check_file_name(job, output, "output");
+    return run_keyed(job, key(job));
+}
 
+Result Runner::run_keyed(const Job& job, const std::string& hash)
+{
     fs::path build = fs::absolute(options_.build_dir);
-    std::string hash = key(job);
     fs::path cached = build / "cache" / hash;
+    if (options_.use_cache) {
+        if (std::optional<Result> result = cached_result(cached, job))
+            return *result;
+    }
 
     Result result;
     result.job = job.name;
     result.folder = cached.string();
-    if (options_.use_cache && usable(cached, job)) {
-        result.log = read_file((cached / log_name).string());
-        result.measures = read_measures(result.log);
-        result.from_cache = true;
-        return result;
-    }
 
     // fresh run folder
     std::string scratch_name =
@@ -386,6 +531,10 @@ Result Runner::run(const Job& job)
     Exit exit = finish(pid);
     result.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
     result.user_seconds = exit.user_seconds;
+    {
+        std::lock_guard<std::mutex> lock(cpu_mutex_);
+        cpu_seconds_ += exit.user_seconds;
+    }
     std::string log = read_file((scratch / log_name).string());
 
     // verdict
@@ -443,6 +592,8 @@ Result Runner::run(const Job& job)
         }
     }
 
+    write_cost_record(cost_record_path(options_.build_dir, job.name), exit.user_seconds);
+
     result.log = read_file((cached / log_name).string());
     result.measures = result.log == log ? measures : read_measures(result.log);
     return result;
@@ -451,42 +602,103 @@ Result Runner::run(const Job& job)
 std::vector<Outcome> Runner::run_all(const std::vector<Job>& jobs)
 {
     std::vector<Outcome> outcomes(jobs.size());
-    std::atomic<size_t> next{0};
-    size_t finished = 0;
-    std::mutex progress_mutex;
-
-    auto work = [&] {
-        for (size_t index = next++; index < jobs.size(); index = next++) {
-            Outcome& outcome = outcomes[index];
-            std::string status;
-            try {
-                outcome.result = run(jobs[index]);
-                outcome.ok = true;
-                status = outcome.result.from_cache ? "cached" : seconds_text(outcome.result.wall_seconds);
-            } catch (const RunFailed& failure) {
-                outcome.error = failure.what();
-                status = "FAILED (" + failure.reason + ")";
-            } catch (const std::exception& failure) {
-                outcome.error = failure.what();
-                status = "FAILED (" + outcome.error + ")";
-            }
-
-            std::lock_guard<std::mutex> lock(progress_mutex);
-            ++finished;
-            if (options_.progress)
-                std::cerr << "[" << finished << "/" << jobs.size() << "] " << jobs[index].name << ": " << status
-                          << std::endl;
+    size_t left = 0;
+    std::vector<Task> tasks;
+    for (size_t index = 0; index < jobs.size(); ++index) {
+        Task task;
+        task.job = &jobs[index];
+        task.outcome = &outcomes[index];
+        task.left = &left;
+        task.cost = queue_cost(jobs[index]);
+        try {
+            for (const auto& [name, content] : jobs[index].inputs)
+                check_file_name(jobs[index], name, "input");
+            for (const std::string& output : jobs[index].outputs)
+                check_file_name(jobs[index], output, "output");
+            task.hash = key(jobs[index]);
+        } catch (const std::exception&) {
+            // the worker's run gives the same error at once, so the job goes ahead of the others
+            task.cost = HUGE_VAL;
         }
-    };
+        tasks.push_back(task);
+    }
 
-    size_t workers = options_.workers > 0 ? size_t(options_.workers) : usable_cores();
-    workers = std::max<size_t>(1, std::min(workers, jobs.size()));
-    std::vector<std::thread> threads;
-    for (size_t i = 0; i < workers && i < jobs.size(); ++i)
-        threads.emplace_back(work);
-    for (std::thread& thread : threads)
-        thread.join();
+    {
+        std::lock_guard<std::mutex> lock(queue_->mutex);
+        queue_->submitted += jobs.size();
+    }
+
+    // a cached result needs no worker, so it is read here at once and may let the caller's next
+    // round of jobs in early
+    std::vector<Task> fresh;
+    for (Task& task : tasks) {
+        std::optional<Result> result;
+        if (options_.use_cache && !task.hash.empty()) {
+            try {
+                result = cached_result(fs::absolute(options_.build_dir) / "cache" / task.hash, *task.job);
+            } catch (const std::exception&) {
+                // an entry that cannot be read is the worker's to run again
+            }
+        }
+        if (!result) {
+            fresh.push_back(task);
+            continue;
+        }
+        task.outcome->ok = true;
+        task.outcome->result = std::move(*result);
+        std::lock_guard<std::mutex> lock(queue_->mutex);
+        queue_->report(task.job->name, "cached", options_.progress);
+    }
+    if (fresh.empty())
+        return outcomes;
+
+    std::unique_lock<std::mutex> lock(queue_->mutex);
+    while (queue_->threads.size() < workers())
+        queue_->threads.emplace_back([this] { serve(); });
+    left = fresh.size();
+    for (Task& task : fresh) {
+        task.serial = queue_->serial++;
+        queue_->tasks.push(std::move(task));
+    }
+    queue_->work.notify_all();
+    queue_->done.wait(lock, [&] { return left == 0; });
     return outcomes;
+}
+
+void Runner::serve()
+{
+    Queue& queue = *queue_;
+    for (;;) {
+        Task task;
+        {
+            std::unique_lock<std::mutex> lock(queue.mutex);
+            queue.work.wait(lock, [&] { return queue.stopping || !queue.tasks.empty(); });
+            if (queue.tasks.empty())
+                return;
+            task = queue.tasks.top();
+            queue.tasks.pop();
+        }
+
+        Outcome outcome;
+        std::string status;
+        try {
+            outcome.result = task.hash.empty() ? run(*task.job) : run_keyed(*task.job, task.hash);
+            outcome.ok = true;
+            status = outcome.result.from_cache ? "cached" : seconds_text(outcome.result.wall_seconds);
+        } catch (const RunFailed& failure) {
+            outcome.error = failure.what();
+            status = "FAILED (" + failure.reason + ")";
+        } catch (const std::exception& failure) {
+            outcome.error = failure.what();
+            status = "FAILED (" + outcome.error + ")";
+        }
+
+        std::lock_guard<std::mutex> lock(queue.mutex);
+        *task.outcome = std::move(outcome);
+        queue.report(task.job->name, status, options_.progress);
+        if (--*task.left == 0)
+            queue.done.notify_all();
+    }
 }
 
 std::vector<Result> Runner::run_every(const std::vector<Job>& jobs)

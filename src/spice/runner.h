@@ -2,6 +2,8 @@
 
 #include <cstddef>
 #include <map>
+#include <memory>
+#include <mutex>
 #include <optional>
 #include <set>
 #include <string>
@@ -15,6 +17,8 @@ struct Job {
     std::string deck;                           // deck text, written as deck.sp
     std::map<std::string, std::string> inputs;  // file name in the run folder -> content (header.spice, netlist.sp, dantenna_tt0.lib)
     std::vector<std::string> outputs;           // files the deck must write (wrdata), checked after the run
+    double cost = 0;                            // estimated core seconds, which orders the queue
+    double waiting = 0;                         // core seconds of later work that needs this job's result
 };
 
 struct Measure {
@@ -51,32 +55,60 @@ struct Options {
     bool use_cache = true;             // false: every job runs afresh and replaces its cache entry
 };
 
+// one queue and one set of workers for every caller; run_all and run_every may be called from
+// several threads at once, and each call blocks until its own jobs are done
 class Runner {
 public:
     explicit Runner(Options options);
+    ~Runner();
+    Runner(const Runner&) = delete;
+    Runner& operator=(const Runner&) = delete;
 
-    // runs one job, or takes it from the cache; throws dd::Error when the run fails
+    // runs one job in the calling thread, or takes it from the cache; throws dd::Error when the run fails
     Result run(const Job& job);
 
-    // runs the jobs on the pool; every job is tried, and the outcomes come back in job order
+    // runs the jobs on the queue, longest first, and reads a cached result at once without a
+    // worker; every job is tried, and the outcomes come back in job order
     std::vector<Outcome> run_all(const std::vector<Job>& jobs);
 
-    // runs the jobs on the pool and returns their results in job order; throws listing every
-    // failed run once all have been tried
+    // runs the jobs on the queue and returns their results in job order; throws listing every
+    // failed run of this call once all of its jobs have been tried
     std::vector<Result> run_every(const std::vector<Job>& jobs);
 
     // the content hash that keys the cache: deck, inputs, the files they name by absolute path,
     // the kit's .spiceinit and the ngspice version line
     std::string key(const Job& job);
 
+    // the core seconds that place the job in the queue: the user seconds of its last fresh run as
+    // kept in build/costs/<job name>, else the job's own estimate, plus the work waiting for it
+    double queue_cost(const Job& job) const;
+
+    // user seconds of every fresh ngspice run of this runner so far, failed ones included
+    double cpu_seconds() const;
+
+    // threads that serve the queue
+    std::size_t workers() const;
+
     const Options& options() const { return options_; }
 
 private:
+    struct Queue;
+
+    Result run_keyed(const Job& job, const std::string& hash);
+    void serve();
+
     Options options_;
     std::string program_;
     std::string version_line_;
     std::string spiceinit_;
+    std::unique_ptr<Queue> queue_;
+    mutable std::mutex cpu_mutex_;
+    double cpu_seconds_ = 0;
 };
+
+// the user seconds that a cost record holds, or nothing when the text is not one number of seconds.
+// A garbled record is no error, because it only orders the queue
+std::optional<double> parse_cost_record(const std::string& text);
 
 // cores the pool may use: the count of the affinity mask when it could be read, else the hardware
 // concurrency, which is 0 when unknown; at least one

@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 #include "common/text.h"
+#include "study/costs.h"
 
 #include <cmath>
 #include <cstdio>
@@ -49,6 +50,7 @@ spice::Job drive_job(const netlist::Pad& pad, const DeckFiles& files, const Supp
 
     // DC only, so the kit's antenna diode model is used as shipped
     job.inputs = {{"header.spice", files.header}, {"netlist.sp", files.netlist}};
+    job.cost = dc_run_seconds;
     return job;
 }
 

@@ -6,6 +6,7 @@
 #include "ibis/format.h"
 #include "ibis/table.h"
 #include "spice/waveform.h"
+#include "study/costs.h"
 
 #include <algorithm>
 #include <cmath>
@@ -172,8 +173,11 @@ spice::Job dc_job(const netlist::Pad& pad, DriverState state, const DeckFiles& f
     // DC and AC only, so the kit's antenna diode model is used as shipped
     job.inputs = {{"header.spice", files.header}, {"netlist.sp", files.netlist}};
     job.outputs = {"iv.txt"};
-    if (!receiver.empty())
+    job.cost = dc_run_seconds;
+    if (!receiver.empty()) {
         job.outputs.push_back("receiver.txt");
+        job.cost += dc_run_seconds;
+    }
     return job;
 }
 
@@ -307,6 +311,7 @@ spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, co
     job.deck = spice::render(spice::deck_template("ibis_vt.sp"), values, "ibis_vt.sp");
     job.inputs = files.inputs();
     job.outputs = {"vt.txt"};
+    job.cost = transient_setup_seconds + pad_costs(pad).point;
     return job;
 }
 
@@ -418,6 +423,7 @@ spice::Job direct_job(const netlist::Pad& pad, DriverState state, const DeckFile
     job.name = job_name(pad, std::string("direct_") + state_name(state));
     job.deck = spice::render(spice::deck_template("ibis_direct.sp"), values, "ibis_direct.sp");
     job.inputs = {{"header.spice", files.header}, {"netlist.sp", files.netlist}};
+    job.cost = dc_run_seconds;
     return job;
 }
 
@@ -566,6 +572,8 @@ std::vector<IbisResult> run_ibis(const Kit& kit, const std::vector<std::string>&
             jobs.push_back(direct_job(pad, state, files, kit.supplies));
     }
 
+    for (spice::Job& job : jobs)
+        job.waiting = playback_seconds * static_cast<double>(pads.size());
     std::vector<spice::Result> outcomes = runner.run_every(jobs);
     std::vector<IbisResult> results;
     fs::create_directories(build_dir + "/models");

@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "study/costs.h"
 
 #include <cmath>
 #include <cstdlib>
@@ -45,7 +46,8 @@ std::vector<PadStudy> run_sweeps(const Kit& kit, const std::vector<std::string>&
     std::vector<PadStudy> studies;
     std::vector<spice::Job> jobs;
     for (const std::string& name : pads) {
-        PadStudy study{netlist::find_pad(kit.pads, name), {}, {}};
+        PadStudy study;
+        study.pad = netlist::find_pad(kit.pads, name);
         DeckFiles files = deck_files(name, build_dir);
         for (Sweep sweep : sweeps) {
             for (Load load : sweep_loads(sweep))
@@ -54,6 +56,8 @@ std::vector<PadStudy> run_sweeps(const Kit& kit, const std::vector<std::string>&
         studies.push_back(study);
     }
 
+    for (spice::Job& job : jobs)
+        job.waiting = playback_seconds * static_cast<double>(pads.size());
     std::vector<spice::Result> runs = runner.run_every(jobs);
 
     std::size_t next = 0;

@@ -5,6 +5,7 @@
 #include "common/text.h"
 #include "spice/runner.h"
 #include "spice/waveform.h"
+#include "study/costs.h"
 
 #include <algorithm>
 #include <atomic>
@@ -14,6 +15,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <future>
 #include <iostream>
 #include <limits>
 #include <map>
@@ -494,6 +496,12 @@ spice::Job kit_job(const netlist::Pad& pad, const KitTables& tables, Edge edge, 
                               {"points", blocks}},
                              "kit_edge.sp");
     job.inputs = files.inputs();
+
+    // the maximum step follows the stop time, so a doubled round costs only about 15 % more a
+    // point, as the 40 ns rounds of the 4 mA pads took
+    double rounds_doubled = std::max(0.0, std::log2(stop / kit_first_stop));
+    job.cost = transient_setup_seconds
+               + static_cast<double>(indices.size()) * pad_costs(pad).kit_edge * (1 + 0.15 * rounds_doubled);
     return job;
 }
 
@@ -555,53 +563,43 @@ KitPoint read_kit_point(const spice::Result& result, const KitTables& tables, Ed
 
 // rounds
 
-std::vector<KitReference> run_kit(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
-                                  const std::string& build_dir)
-{
-    struct PadRun {
-        const netlist::Pad* pad = nullptr;
-        KitTables tables;
-        DeckFiles files;
-        KitReference reference;
-        std::vector<int> pending[2];
-    };
-    auto slot = [](Edge edge) { return edge == Edge::Rise ? 0 : 1; };
+namespace {
 
-    std::vector<PadRun> runs;
-    for (const std::string& name : pads) {
-        PadRun run;
-        run.pad = &netlist::find_pad(kit.pads, name);
-        run.tables = read_kit_tables(kit.supplies.liberty, name, build_dir);
-        run.files = deck_files(name, build_dir);
-        run.reference.pad = name;
-        run.reference.liberty = kit.supplies.liberty;
-        for (Edge edge : {Edge::Rise, Edge::Fall}) {
-            KitEdge& result = edge == Edge::Rise ? run.reference.rise : run.reference.fall;
-            result.edge = edge;
-            result.points = kit_grid(run.tables, edge);
-            for (const KitPoint& point : result.points)
-                run.pending[slot(edge)].push_back(point.index);
-        }
-        const std::vector<KitPoint>& rise = run.reference.rise.points;
-        const std::vector<KitPoint>& fall = run.reference.fall.points;
-        for (std::size_t i = 0; i < rise.size(); ++i) {
-            if (rise.size() != fall.size() || rise[i].input_transition != fall[i].input_transition || rise[i].load != fall[i].load)
-                throw Error(name + ": the rise and fall tables of the c2p to pad arc have different indices");
-        }
-        runs.push_back(std::move(run));
+// the doubling rounds of one pad; rise and fall share a round, because the first round gives each
+// edge the level the other one starts from
+KitReference run_kit_pad(const Kit& kit, const std::string& name, spice::Runner& runner, const std::string& build_dir)
+{
+    auto slot = [](Edge edge) { return edge == Edge::Rise ? 0 : 1; };
+    const netlist::Pad& pad = netlist::find_pad(kit.pads, name);
+    KitTables tables = read_kit_tables(kit.supplies.liberty, name, build_dir);
+    DeckFiles files = deck_files(name, build_dir);
+    KitReference reference;
+    reference.pad = name;
+    reference.liberty = kit.supplies.liberty;
+    std::vector<int> pending[2];
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        KitEdge& result = edge == Edge::Rise ? reference.rise : reference.fall;
+        result.edge = edge;
+        result.points = kit_grid(tables, edge);
+        for (const KitPoint& point : result.points)
+            pending[slot(edge)].push_back(point.index);
+    }
+    const std::vector<KitPoint>& rise = reference.rise.points;
+    const std::vector<KitPoint>& fall = reference.fall.points;
+    for (std::size_t i = 0; i < rise.size(); ++i) {
+        if (rise.size() != fall.size() || rise[i].input_transition != fall[i].input_transition || rise[i].load != fall[i].load)
+            throw Error(name + ": the rise and fall tables of the c2p to pad arc have different indices");
     }
 
     double stop = kit_first_stop;
     for (int round = 0; round < kit_rounds; ++round, stop *= 2) {
         std::vector<spice::Job> jobs;
-        std::vector<std::pair<PadRun*, Edge>> owners;
-        for (PadRun& run : runs) {
-            for (Edge edge : {Edge::Rise, Edge::Fall}) {
-                if (run.pending[slot(edge)].empty())
-                    continue;
-                jobs.push_back(kit_job(*run.pad, run.tables, edge, run.pending[slot(edge)], stop, run.files, kit.supplies));
-                owners.emplace_back(&run, edge);
-            }
+        std::vector<Edge> edges;
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            if (pending[slot(edge)].empty())
+                continue;
+            jobs.push_back(kit_job(pad, tables, edge, pending[slot(edge)], stop, files, kit.supplies));
+            edges.push_back(edge);
         }
         if (jobs.empty())
             break;
@@ -609,45 +607,75 @@ std::vector<KitReference> run_kit(const Kit& kit, const std::vector<std::string>
         std::vector<spice::Result> results = runner.run_every(jobs);
 
         for (std::size_t i = 0; i < jobs.size(); ++i) {
-            PadRun& run = *owners[i].first;
-            Edge edge = owners[i].second;
             const spice::Result& result = results[i];
-            ++run.reference.runs;
-            run.reference.cached_runs += result.from_cache;
-            run.reference.core_seconds += result.user_seconds;
-            KitEdge& edge_result = edge == Edge::Rise ? run.reference.rise : run.reference.fall;
-            for (int index : run.pending[slot(edge)])
-                edge_result.points[index] = read_kit_point(result, run.tables, edge, edge_result.points[index], stop, kit.supplies);
+            ++reference.runs;
+            reference.cached_runs += result.from_cache;
+            reference.core_seconds += result.user_seconds;
+            KitEdge& edge_result = edges[i] == Edge::Rise ? reference.rise : reference.fall;
+            for (int index : pending[slot(edges[i])])
+                edge_result.points[index] = read_kit_point(result, tables, edges[i], edge_result.points[index], stop, kit.supplies);
         }
 
         // each edge ends at the level the opposite edge's run starts from
-        for (PadRun& run : runs) {
-            if (round == 0) {
-                for (std::size_t i = 0; i < run.reference.rise.points.size(); ++i) {
-                    run.reference.rise.points[i].end_level = run.reference.fall.points[i].start_level;
-                    run.reference.fall.points[i].end_level = run.reference.rise.points[i].start_level;
-                }
+        if (round == 0) {
+            for (std::size_t i = 0; i < reference.rise.points.size(); ++i) {
+                reference.rise.points[i].end_level = reference.fall.points[i].start_level;
+                reference.fall.points[i].end_level = reference.rise.points[i].start_level;
             }
-            for (Edge edge : {Edge::Rise, Edge::Fall}) {
-                KitEdge& edge_result = edge == Edge::Rise ? run.reference.rise : run.reference.fall;
-                std::vector<int> still;
-                for (int index : run.pending[slot(edge)]) {
-                    KitPoint& point = edge_result.points[index];
-                    point.settled = kit_settled(point.at_stop, point.start_level, point.end_level);
-                    if (!point.settled)
-                        still.push_back(index);
-                }
-                run.pending[slot(edge)] = still;
+        }
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            KitEdge& edge_result = edge == Edge::Rise ? reference.rise : reference.fall;
+            std::vector<int> still;
+            for (int index : pending[slot(edge)]) {
+                KitPoint& point = edge_result.points[index];
+                point.settled = kit_settled(point.at_stop, point.start_level, point.end_level);
+                if (!point.settled)
+                    still.push_back(index);
             }
+            pending[slot(edge)] = still;
         }
     }
 
-    std::vector<KitReference> references;
-    for (PadRun& run : runs) {
-        summarize(run.reference.rise);
-        summarize(run.reference.fall);
-        references.push_back(run.reference);
+    summarize(reference.rise);
+    summarize(reference.fall);
+    return reference;
+}
+
+}
+
+std::vector<KitReference> run_kit(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+                                  const std::string& build_dir)
+{
+    for (const std::string& name : pads)
+        netlist::find_pad(kit.pads, name);
+
+    // one thread a pad, so that a pad's next round joins the runner's queue as soon as its own
+    // round is in, whatever the other pads are doing
+    std::vector<std::future<KitReference>> pad_runs;
+    for (const std::string& name : pads) {
+        pad_runs.push_back(std::async(std::launch::async,
+                                      [&kit, &runner, &build_dir, name] { return run_kit_pad(kit, name, runner, build_dir); }));
     }
+
+    // every pad ends before a failure is thrown, and the failures of all pads are named
+    std::vector<KitReference> references;
+    std::exception_ptr first;
+    std::string failures;
+    int failed = 0;
+    for (std::future<KitReference>& pad_run : pad_runs) {
+        try {
+            references.push_back(pad_run.get());
+        } catch (const std::exception& error) {
+            if (!first)
+                first = std::current_exception();
+            failures += std::string("\n  ") + error.what();
+            ++failed;
+        }
+    }
+    if (failed == 1)
+        std::rethrow_exception(first);
+    if (failed > 1)
+        throw Error("the kit reference failed for " + std::to_string(failed) + " pads:" + failures);
     return references;
 }
 

@@ -3,6 +3,7 @@
 #include "common/error.h"
 #include "common/text.h"
 #include "spice/waveform.h"
+#include "study/costs.h"
 
 #include <algorithm>
 #include <cmath>
@@ -368,6 +369,7 @@ spice::Job points_job(Sweep sweep, const std::vector<SweepPoint>& points, const 
     job.name = name;
     job.deck = spice::render(spice::deck_template("sweep.sp"), values, "sweep.sp");
     job.inputs = files.inputs();
+    job.cost = transient_setup_seconds + static_cast<double>(points.size()) * pad_costs(pad).point;
     return job;
 }
 

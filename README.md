@@ -73,10 +73,11 @@ Every deck also declares `.global sub!` and ties `sub!` to `iovss`, because the 
 |---|---|
 | `build/netlists/<pad>.sp` | the pad's subcircuit and every subcircuit below it, as the kit wrote them |
 | `build/models/<pad>.ibs` | the IBIS 5.1 model of the pad, with the pad's name in lower case, written only when its playback, unseen, `k_end` and table figures meet their limits |
-| `build/models/<pad>.psij.csv` | PSIJ slope, intercept, span curvature and band nonlinearity per edge, sweep, load, method (and gate) and route |
-| `build/report/psij.md` | tables per pad and sweep, the points without a delay and why, the plots, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, the pads left out, the own solver's worst error of every pad and edge, and the parts not built yet as `signoff/pending` lists them |
+| `build/models/<pad>.psij.csv` | beside each written `.ibs`: PSIJ slope, intercept, worst residual of the span fit, band nonlinearity within ±100 mV and ±300 mV, points used and the run, for each sweep, edge, load and method (a), (b), (c), (d-a) and (d-b), by `.measure` |
+| `build/report/<pad>.residuals.csv` | each point's delay and its residual from the span fit, for the same sweeps, edges, loads and methods |
+| `build/report/psij.md` | tables per pad and sweep with methods (a) to (d), the points without a delay and why, the plots, the tracking of (a), (b) and (d) against (c) with its histograms, the linearity counts against the study's 2 ps, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, the pads left out, the own solver's worst error of every pad and edge, and the parts not built yet as `signoff/pending` lists them |
 | `reports/benchmark.md` | the own solver's speed against ngspice on one pad, written by `delaydroop benchmark` |
-| `build/report/*.png` | delay against the swept voltage per pad and sweep, both edges and the three methods |
+| `build/report/*.png`, `*.svg` | delay against the swept voltage per pad and sweep, both edges and methods (a), (b) and (c); per pad, sweep and edge, transistor-level against IBIS playback and their difference (d) beside the pre-driver delay (c); the tracking histograms |
 | `reports/psij.md`, `reports/plots/*.svg` | the last full run's report and its plots, committed, naming the run that made them |
 
 Waveforms and run folders stay in `build/` and are never committed. The design is described in `doc/`.
