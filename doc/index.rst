@@ -231,7 +231,7 @@ The build steps of the swap and time-axis faults build the patched tool in a fre
 Runner
 ------
 
-Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. A pool runs one process a core, or as many as ``-j`` gives. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 (OpenSSL's EVP interface) of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached. With the own solver's cache and the kept Liberty tables beside it, a rerun of an unchanged tool does no simulation: on six cores the cold run 20261220T124533Z of the nine pads took 776.4 s and the warm rerun 20261220T124543Z took 10.1 s, 1.3 % of it, most of which goes to reading the cached waveforms and drawing the plots. ``delaydroop run`` prints its wall and CPU time as its last line.
+Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. One queue serves every part of a run, with one worker a core, or as many as ``-j`` gives. ``delaydroop run`` starts the sweeps, the drive runs, the kit reference, the IBIS extraction and the unseen-load runs at once, each on its own thread, and the playback once the sweeps, the models and the unseen-load runs are in. The kit reference moves each pad through its doubling rounds on its own, so a pad's doubled edges enter the queue as soon as its previous round is in. The queue takes the job with the largest cost first. The cost is the user time of the job's last fresh run, kept in ``build/costs/<job>``, or else an estimate from its part and pad (points times a per-point time that grows linearly with the rated drive, with an intercept for each role, fitted to a cold run of the nine pads). The IBIS and sweep jobs also carry the time of the playback that waits for them, because the models' DC runs are the cheapest jobs of a run and would otherwise run last. A job whose result is in the cache is read at once by its caller and takes no worker. A cost record that is missing or does not read falls back to the estimate, because it only orders the queue. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 (OpenSSL's EVP interface) of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached. With the own solver's cache and the kept Liberty tables beside it, a rerun of an unchanged tool does no simulation: on eight cores the cold run 20261220T150943Z of the nine pads took 560.4 s and the warm rerun 20261220T151552Z took 13.6 s, 2.4 % of it, most of which goes to reading the cached waveforms and drawing the plots. ``delaydroop run`` ends with two lines: its wall and CPU time, and the wall time against the ideal, which is the user time of its fresh ngspice runs over the cores used. The cold run 20261220T150943Z gave 1.05 (4260.9 s of ngspice CPU time on eight cores). Before the parts shared one queue, a cold run on six cores took 806.6 s for 4088.7 s of CPU time in its child processes, 1.18 times the ideal.
 
 Pending list
 ------------
@@ -242,3 +242,18 @@ Report and plots
 ----------------
 
 ``delaydroop run`` writes ``build/report/psij.md`` and, for each pad and sweep, one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot is drawn as PNG and as SVG, and its title names the run that made it. A run of all nine pads also writes ``reports/psij.md`` and copies the SVG plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress.
+
+For each pad, sweep and edge two more plots follow the study's slides "PSIJ Plots, VDDQ Sweep" and "PSIJ Plots, VDDQ Sweep, Subtracting IBIS Sim Jitter". The first draws the method (a) delay of every load of the sweep, transistor level and IBIS playback side by side on one delay scale. The second draws (d-a) of every load with the pre-driver delay (c) of the ``vss`` load and its span fit. (c) is drawn less its fit's value at the nominal point, as the legend states, because (d) is near zero there (the V-t tables hold the nominal delay) and the slopes are then read on one scale. The tracking histograms are drawn as SVG beside them.
+
+``build/models/<pad>.psij.csv`` is written beside each written ``.ibs``: a comment line, a header that names the columns, and one line for each sweep, edge, load and method ((a), (b), (c), (d-a), (d-b)) by ``.measure``, with the slope in ps/V, the intercept, the worst residual of the span fit, the band nonlinearity within ±100 mV and ±300 mV, the points used and the run. A figure that is not applicable is ``n/a`` with its reason in the last column. The tool reads each file back with its own reader after writing it, and the reader fails with the file and line on a missing or wrong header, a wrong column count, a number that is not plain decimal, an unknown method, edge, sweep or load, a repeated row or a row of another pad or run. Each point's delay and residual from the span fit are written to ``build/report/<pad>.residuals.csv``.
+
+The study
+---------
+
+Method (d) is the transistor-level delay less the IBIS playback delay at the same threshold, point by point, at the thresholds of (a) and of (b) (``src/study/difference.*``). A point where either delay is missing or left out gets no (d) delay, and the report lists it with the reason of the run that lacks it. The (d) slopes are fitted as the others are, by ``.measure`` and by the own crossing code, and the ``playback`` bench prints ``slope_d_<edge>`` and ``vss_slope_d_<edge>``, the two routes' difference worst over the loads and both thresholds, as a ratio of the larger of 5 % and 2 ps/V. These four rows are accuracy rows in the pad files until the lock takes them. On the two CI pads the worst of them is 0.00036 (Out4mA, ``vss_slope_d_rise``). A cross-check recomputes (d) of Out4mA into ``vss`` from two plain transistor runs and two single-point playbacks at 3.2 V and 3.4 V and compares it with the ±100 mV band slope of (d): −180.21 ps/V by hand against −180.39 ps/V for the rise and 243.37 ps/V against 243.34 ps/V for the fall, within the 0.2 ps/V bound, with a factor of two and the other edge far outside.
+
+Tracking is each slope of (a), (b), (d-a) and (d-b) less the slope of (c) for the same pad, sweep, load and edge, in ps/V and as a percentage of the (c) slope (``src/study/tracking.*``). A slope that is not applicable makes its tracking figure not applicable, with the reason. The report gives, per method and edge, the median and the worst absolute error over the nine pads, their loads and both sweeps, names the method with the smallest median, and draws one histogram per method and edge in bins of 25 ps/V from −750 ps/V to +750 ps/V, the outside values counted in the end bins. A value on a bin edge is counted in the bin above it. One test counts the bins of a data file again with awk, and one recomputes a tracking figure of each method from the slopes in the pad tables of the committed report.
+
+In run 20261220T151532Z of the nine pads, which repeats every figure of the cold run 20261220T150943Z, method (b) tracks (c) most closely on both edges, with a median error of 111.45 ps/V on the rising edge and 73.99 ps/V on the falling edge. Method (d) does not take the final stage's part out as the study expected. The medians of (d-a) are 185.39 ps/V for the rise and 109.94 ps/V for the fall, against 184.85 ps/V and 164.18 ps/V for (a), so (d) gains on the falling edge alone. The IBIS playback's own slopes are small (for Out4mA into ``vss``, −3.33 ps/V for the rise against −173.24 ps/V at transistor level), because the tables are taken at nominal supply and hold no gate modulation, so most of the final stage's PSIJ stays in (d). The design states this limit of an IBIS model (section "Playback"), and these figures measure it.
+
+The study states that the delay is linear within 2 ps over ±100 mV of VDDQ (slide "Conclusions"). Over every pad, edge, load, sweep and method, 361 of the 414 applicable cases within ±100 mV have a band nonlinearity under 2 ps (87.2 %), and every one of the 90 cases of (c). The worst is 10.736 ps (Out16mA, VDDQ sweep, ``fixed`` load, falling edge, method (b)). Within ±300 mV, counted in the VDDQ sweep only, 42 of 222 are under 2 ps and the worst is 113.192 ps. The report lists every case and the counts per method. Tracking and linearity gate nothing.

@@ -221,3 +221,48 @@ TEST(TrackingHistograms, GnuplotWithoutAnImageFails)
     PathFor path(folder + ":" + std::getenv("PATH"));
     EXPECT_EQ(error_of([&] { plot_tracking({}, folder, "run"); }), "gnuplot left no image from " + folder + "/tracking_a_rise.gp");
 }
+
+// the bin counts of a .dat file against a count of the same values by awk, with values on bin
+// edges, on both ends of the range and past them, and a spread over the whole range
+TEST(TrackingHistograms, AwkCountsTheSameBins)
+{
+    std::vector<double> values = {-760, -750, -749.5, -725, -0.5, 0, 25, 24.999, 310, 725, 749.999, 750, 812};
+    for (int i = 0; i < 97; ++i)
+        values.push_back(-740 + 15.3 * i);
+    Histogram histogram = bin_values(values, tracking_low, tracking_bin_width, tracking_bins);
+
+    std::string folder = test::scratch_dir("histogram_awk");
+    std::string data = folder + "/tracking.dat";
+    write_file(data, histogram_data(histogram, "awk check"));
+    std::ostringstream listed;
+    listed.precision(17);
+    for (double value : values)
+        listed << value << "\n";
+    write_file(folder + "/values.txt", listed.str());
+
+    // awk bins each value by itself, folding the outside ones into the end bins
+    std::string counted = folder + "/awk.txt";
+    std::string command = "awk -v low=-750 -v width=25 -v bins=60 "
+                          "'{ i = int((($1 - low) / width) + 1e9) - 1e9; if (i < 0) i = 0; if (i >= bins) i = bins - 1; n[i]++ } "
+                          "END { for (i = 0; i < bins; i++) print i, n[i] + 0 }' "
+                          + folder + "/values.txt > " + counted;
+    ASSERT_EQ(std::system(command.c_str()), 0) << command;
+
+    std::vector<Bin> bins = read_bins(data);
+    ASSERT_EQ(bins.size(), tracking_bins);
+    std::istringstream lines(read_file(counted));
+    std::size_t index = 0;
+    std::size_t count = 0;
+    std::size_t rows = 0;
+    std::size_t total = 0;
+    while (lines >> index >> count) {
+        ASSERT_LT(index, bins.size());
+        EXPECT_EQ(bins[index].count, count) << "bin " << index << " from " << bins[index].low << " ps/V";
+        total += count;
+        ++rows;
+    }
+    EXPECT_EQ(rows, tracking_bins);
+    EXPECT_EQ(total, values.size());
+    EXPECT_EQ(bins.front().count, 4u);   // -760 (under), -750, -749.5 and -740 of the spread
+    EXPECT_EQ(bins.back().count, 5u);    // 725, 749.999, 750 and 812 (over), and 728.8 of the spread
+}

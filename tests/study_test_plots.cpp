@@ -1,6 +1,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "study/report.h"
+#include "common/text.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -214,16 +215,18 @@ TEST(DifferencePlot, EachLoadLessItsPlaybackWithThePreDriver)
         for (const auto& [iovdd, delay] : curves[i].points)
             EXPECT_NEAR(delay, transistor_ps(load, Edge::Rise, Method::A, iovdd) - ibis_ps(load, Edge::Rise, Method::A, iovdd), 1e-3);
     }
-    EXPECT_EQ(curves[2].title, "pre-driver (c), vss load");
+    // (c) and its fit are drawn less the fit's value at the nominal 3.3 V, so the fit passes through zero there
+    measure::Fit fit = fit_edge(study.vddq[0], Edge::Rise, Method::C, Route::Measure).span;
+    double at_nominal = fit.intercept + fit.slope * 3.3;
+    EXPECT_EQ(curves[2].title, "pre-driver (c), vss load, less " + fixed(at_nominal, 1) + " ps");
     ASSERT_EQ(curves[2].points.size(), 15u);
     for (const auto& [iovdd, delay] : curves[2].points)
-        EXPECT_NEAR(delay, transistor_ps(Load::Vss, Edge::Rise, Method::C, iovdd), 1e-3) << iovdd;
+        EXPECT_NEAR(delay, transistor_ps(Load::Vss, Edge::Rise, Method::C, iovdd) - at_nominal, 1e-3) << iovdd;
 
-    measure::Fit fit = fit_edge(study.vddq[0], Edge::Rise, Method::C, Route::Measure).span;
     EXPECT_EQ(curves[3].title, "linear fit of (c)");
     ASSERT_EQ(curves[3].points.size(), 2u);
-    EXPECT_NEAR(curves[3].points[0].second, fit.intercept + fit.slope * 2.55, 1e-3);
-    EXPECT_NEAR(curves[3].points[1].second, fit.intercept + fit.slope * 4.05, 1e-3);
+    EXPECT_NEAR(curves[3].points[0].second, fit.slope * (2.55 - 3.3), 1e-3);
+    EXPECT_NEAR(curves[3].points[1].second, fit.slope * (4.05 - 3.3), 1e-3);
 }
 
 TEST(DifferencePlot, VssSweepHasNoThickOxideMark)

@@ -482,12 +482,23 @@ std::string difference_plot_script(const PadStudy& study, Sweep sweep, Edge edge
             continue;
         std::string load = load_name(result.load);
         EdgeFits fits = fit_edge(result, edge, Method::C, Route::Measure);
+
+        // (c) is drawn less its fit at the nominal point, so that it shares the scale of (d), which
+        // is near zero there because the V-t tables hold the nominal delay
+        std::string shift;
+        std::string title = "pre-driver (c), " + load + " load";
+        if (fits.span.applicable) {
+            double at_nominal = fits.span.intercept + fits.span.slope * nominal_swept(sweep, result.nominal);
+            shift = spice_number(at_nominal);
+            title += ", less " + fixed(at_nominal, 1) + " ps";
+        }
+        std::string using_columns = shift.empty() ? "using 1:2" : "using 1:($2 - " + shift + ")";
         if (fits.span.points > 0)
-            terms.push_back("'" + files.pre_driver + "' index '" + load + "' using 1:2 with linespoints linecolor 'black' pointtype 6 title "
-                            "'pre-driver (c), " + load + " load'");
+            terms.push_back("'" + files.pre_driver + "' index '" + load + "' " + using_columns
+                            + " with linespoints linecolor 'black' pointtype 6 title '" + title + "'");
         if (fits.span.applicable)
-            terms.push_back("'" + files.pre_driver + "' index 'fit " + load + "' using 1:2 with lines linecolor 'black' dashtype 2 title "
-                            "'linear fit of (c)'");
+            terms.push_back("'" + files.pre_driver + "' index 'fit " + load + "' " + using_columns
+                            + " with lines linecolor 'black' dashtype 2 title 'linear fit of (c)'");
     }
     script << plot_command(terms, sweep, nominal, "no point has a (d-a) or (c) delay");
     return script.str();
