@@ -1,6 +1,8 @@
 #pragma once
 
 #include "ibis/model.h"
+#include "measure/crossing.h"
+#include "playback/coefficients.h"
 #include "study/corner.h"
 
 #include <string>
@@ -27,6 +29,20 @@ inline std::vector<ibis::IvRow> linear_table(double siemens)
         rows.push_back({voltage, siemens * voltage});
     }
     return rows;
+}
+
+// the edge's own driver switched fully on between two times, and the other driver off by as much,
+// held to the table's end
+inline playback::Coefficients step_coefficients(measure::Edge edge, double on_from, double on_at, double table_end)
+{
+    playback::Coefficients out;
+    out.edge = edge;
+    out.time = {0, on_from, on_at, table_end};
+    for (double on : {0.0, 0.0, 1.0, 1.0}) {
+        out.ku.push_back(edge == measure::Edge::Rise ? on : 1 - on);
+        out.kd.push_back(edge == measure::Edge::Rise ? 1 - on : on);
+    }
+    return out;
 }
 
 // resistors as pull-up and pull-down of a 3.3 V output model without V-t tables; the pull-up's

@@ -719,14 +719,7 @@ ibis::Model rc_model()
 
 playback::Coefficients step(Edge edge)
 {
-    playback::Coefficients out;
-    out.edge = edge;
-    out.time = {0, 100e-12, 101e-12, 2e-9};
-    for (double on : {0.0, 0.0, 1.0, 1.0}) {
-        out.ku.push_back(edge == Edge::Rise ? on : 1 - on);
-        out.kd.push_back(edge == Edge::Rise ? 1 - on : on);
-    }
-    return out;
+    return test::step_coefficients(edge, 100e-12, 101e-12, 2e-9);
 }
 
 playback::Thresholds half_swing()

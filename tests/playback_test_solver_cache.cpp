@@ -284,14 +284,7 @@ namespace {
 // a step of the pull-up at 120 ps after each edge's start
 playback::Coefficients switched(Edge edge)
 {
-    playback::Coefficients out;
-    out.edge = edge;
-    out.time = {0, 120e-12, 121e-12, 1e-9};
-    for (double on : {0.0, 0.0, 1.0, 1.0}) {
-        out.ku.push_back(edge == Edge::Rise ? on : 1 - on);
-        out.kd.push_back(edge == Edge::Rise ? 1 - on : on);
-    }
-    return out;
+    return test::step_coefficients(edge, 120e-12, 121e-12, 1e-9);
 }
 
 playback::PlaybackResult hand_playback()

@@ -232,14 +232,7 @@ ibis::Model resistor_model(double pullup_ohm, double pulldown_ohm, double switch
 // on is how far the edge's own driver is turned on; the other driver is off by as much
 Coefficients step(Edge edge, double switch_at = step_at)
 {
-    Coefficients out;
-    out.edge = edge;
-    out.time = {0, switch_at, switch_at + step_width, table_end};
-    for (double on : {0.0, 0.0, 1.0, 1.0}) {
-        out.ku.push_back(edge == Edge::Rise ? on : 1 - on);
-        out.kd.push_back(edge == Edge::Rise ? 1 - on : on);
-    }
-    return out;
+    return test::step_coefficients(edge, switch_at, switch_at + step_width, table_end);
 }
 
 // the rail of a load's resistor, none for the cap load

@@ -95,8 +95,6 @@ const char* study_method_name(StudyMethod method)
     throw Error("unknown study method");
 }
 
-namespace {
-
 Method delay_method(StudyMethod method)
 {
     switch (method) {
@@ -108,6 +106,8 @@ Method delay_method(StudyMethod method)
     }
     throw Error("unknown study method");
 }
+
+namespace {
 
 bool is_difference(StudyMethod method)
 {

@@ -21,6 +21,9 @@ enum class StudyMethod { A, B, C, DA, DB };
 constexpr StudyMethod study_methods[] = {StudyMethod::A, StudyMethod::B, StudyMethod::C, StudyMethod::DA, StudyMethod::DB};
 const char* study_method_name(StudyMethod method);   // a, b, c, d-a, d-b
 
+// the delay of a sweep that holds a study method: (a) for (a) and (d-a), (b) for (b) and (d-b)
+Method delay_method(StudyMethod method);
+
 // the methods that track (c)
 constexpr StudyMethod tracking_methods[] = {StudyMethod::A, StudyMethod::B, StudyMethod::DA, StudyMethod::DB};
 

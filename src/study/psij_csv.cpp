@@ -23,18 +23,6 @@ constexpr std::size_t psij_columns = 13;
 
 const char* const residuals_header = "pad,sweep,edge,load,method,swept_v,delay_ps,residual_ps,run,not_applicable";
 
-Method delay_method(StudyMethod method)
-{
-    switch (method) {
-    case StudyMethod::A:
-    case StudyMethod::DA: return Method::A;
-    case StudyMethod::B:
-    case StudyMethod::DB: return Method::B;
-    case StudyMethod::C: return Method::C;
-    }
-    throw Error("unknown study method");
-}
-
 std::string quoted(const std::string& text)
 {
     std::string out = "\"";
