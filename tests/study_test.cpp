@@ -314,3 +314,35 @@ TEST(PsijReport, ListsPointsWithoutADelay)
     EXPECT_NE(report.find("![pad_vddq_rise.png](plots/pad_vddq_rise.png)"), std::string::npos);
     EXPECT_NE(report.find("Run test of 1 pad, 1 sweep deck, 0 of them taken from the run cache"), std::string::npos);
 }
+
+// the wider band is the study's +-300 mV scaled to the corner's nominal, nine points at every
+// corner; a fixed 300 mV would hold seven points at 3.6 V
+TEST(FitEdge, WiderBandScalesWithTheNominal)
+{
+    for (double nominal : {3.0, 3.3, 3.6}) {
+        SCOPED_TRACE(nominal);
+        SweepResult sweep;
+        sweep.pad = "pad";
+        sweep.load = Load::Vss;
+        sweep.nominal = nominal;
+        for (const SweepPoint& grid_point : vddq_points(nominal)) {
+            PointResult point;
+            point.point = grid_point;
+            point.rise.settled = true;
+            point.rise.a.usable = true;
+            double offset = grid_point.iovdd - nominal;
+            point.rise.a.meas = (500 + 100 * offset + 40 * offset * offset) * 1e-12;
+            point.rise.a.own = point.rise.a.meas;
+            sweep.points.push_back(point);
+        }
+        EdgeFits fits = fit_edge(sweep, Edge::Rise, Method::A, Route::Measure);
+        ASSERT_TRUE(fits.band300.applicable) << fits.band300.reason;
+        EXPECT_EQ(fits.band300.points, 9u);
+
+        // a parabola's band residual grows with the square of the band's width
+        double half = 0.3 * nominal / 3.3;
+        EXPECT_GT(fits.band300.worst_residual, 0.5 * 40 * half * half * 0.5);
+        EXPECT_TRUE(fits.band100.applicable);
+        EXPECT_EQ(fits.band100.points, 5u);
+    }
+}

@@ -553,7 +553,10 @@ EdgeFits fits_of(const SweepResult& sweep, Edge edge, Route route, Pick pick)
     fits.span = measure::psij_fit(x, y, span_low(sweep.sweep, sweep.nominal), span_high(sweep.sweep, sweep.nominal));
     fits.band100 = measure::band_fit(x, y, nominal, 0.1, 5);
     if (sweep.sweep == Sweep::Vddq) {
-        fits.band300 = measure::band_fit(x, y, nominal, 0.3, 9);
+        // the study's band scaled to the corner's nominal, two grid steps on each side at every
+        // corner. The grid is rounded to 0.1 mV, which can put the outer steps up to 0.05 mV
+        // past the band's edge (3.2727 V at the ff nominal of 3.6 V), so the band takes that too
+        fits.band300 = measure::band_fit(x, y, nominal, 0.3 * nominal / 3.3 + 0.05e-3, 9);
     } else {
         fits.band300.applicable = false;
         fits.band300.reason = "the VSS sweep spans only +-250 mV";

@@ -175,7 +175,7 @@ const char* route_name(Route route);
 struct EdgeFits {
     measure::Fit span;        // every usable point, delay in ps against volts
     measure::Fit band100;     // nominal +-100 mV, five points
-    measure::Fit band300;     // nominal +-300 mV, nine points; not applicable in the VSS sweep
+    measure::Fit band300;     // nominal +-300 mV x nominal/3.3 V, nine points; not applicable in the VSS sweep
 };
 
 EdgeFits fit_edge(const SweepResult& sweep, measure::Edge edge, Method method, Route route);
