@@ -75,7 +75,7 @@ A pad threshold may be used only where it lies within 20 % to 80 % of the swing 
 figure             definition
 =================  ===================================================================================================================================================================================
 PSIJ               least-squares slope of delay against the swept voltage, ps/V, over at least five usable points covering at least half of the span; otherwise not applicable, with the reason
-band nonlinearity  largest residual of a line fitted to the points within nominal ±100 mV (five points) and, in the VDDQ sweep, ±300 mV (nine points); reported against the study's 2 ps and not gated
+band nonlinearity  largest residual of a line fitted to the points within nominal ±100 mV (five points) and, in the VDDQ sweep, ±300 mV × VDDQ/3.3 V (nine points, two grid steps on each side, with 0.05 mV more for the grid's 0.1 mV rounding); reported against the study's 2 ps and not gated
 span curvature     largest residual of the full-span fit
 =================  ===================================================================================================================================================================================
 
