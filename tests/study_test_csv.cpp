@@ -4,6 +4,7 @@
 #include "study/difference.h"
 #include "study/psij_csv.h"
 #include "study/report.h"
+#include "study_support.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -68,27 +69,6 @@ SweepResult line_sweep(const std::string& pad, Sweep sweep, Load load, double ba
     return result;
 }
 
-// method (d) by hand: (a) and (b) of the transistor run less those of the playback
-SweepResult hand_difference(const SweepResult& transistor, const SweepResult& ibis)
-{
-    SweepResult out = transistor;
-    for (std::size_t i = 0; i < out.points.size(); ++i) {
-        for (Edge edge : {Edge::Rise, Edge::Fall}) {
-            EdgePoint& edge_point = edge == Edge::Rise ? out.points[i].rise : out.points[i].fall;
-            const EdgePoint& played = edge == Edge::Rise ? ibis.points[i].rise : ibis.points[i].fall;
-            for (Method method : {Method::A, Method::B}) {
-                MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
-                const MethodDelay& other = played.method(method);
-                delay.meas = *delay.meas - *other.meas;
-                delay.own = *delay.own - *other.own;
-            }
-            edge_point.c = MethodDelay();
-            edge_point.c.excluded = "method (d) is taken at the pad thresholds of (a) and (b) alone";
-        }
-    }
-    return out;
-}
-
 // the transistor sweeps of both sweeps and, when asked, their playback and (d)
 PadStudy hand_study(const std::string& pad, bool played_back)
 {
@@ -100,7 +80,7 @@ PadStudy hand_study(const std::string& pad, bool played_back)
             if (played_back) {
                 SweepResult ibis = line_sweep(pad, sweep, load, 470, 3, ibis_slope);
                 (sweep == Sweep::Vddq ? study.ibis_vddq : study.ibis_vss).push_back(ibis);
-                (sweep == Sweep::Vddq ? study.difference_vddq : study.difference_vss).push_back(hand_difference(transistor, ibis));
+                (sweep == Sweep::Vddq ? study.difference_vddq : study.difference_vss).push_back(test::hand_difference(transistor, ibis));
             }
             (sweep == Sweep::Vddq ? study.vddq : study.vss).push_back(transistor);
         }

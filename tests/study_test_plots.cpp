@@ -2,6 +2,7 @@
 #include "common/files.h"
 #include "study/report.h"
 #include "common/text.h"
+#include "study_support.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -53,25 +54,6 @@ SweepResult vddq_sweep(Load load, double (*delay_ps)(Load, Edge, Method, double)
     return sweep;
 }
 
-// transistor less playback at (a) and (b), by hand
-SweepResult difference_of(const SweepResult& transistor, const SweepResult& ibis)
-{
-    SweepResult out = transistor;
-    for (std::size_t i = 0; i < out.points.size(); ++i) {
-        for (Edge edge : {Edge::Rise, Edge::Fall}) {
-            EdgePoint& edge_point = edge == Edge::Rise ? out.points[i].rise : out.points[i].fall;
-            const EdgePoint& played = edge == Edge::Rise ? ibis.points[i].rise : ibis.points[i].fall;
-            edge_point.a.meas = *edge_point.a.meas - *played.a.meas;
-            edge_point.b.meas = *edge_point.b.meas - *played.b.meas;
-            edge_point.a.own = edge_point.a.meas;
-            edge_point.b.own = edge_point.b.meas;
-            edge_point.c = MethodDelay();
-            edge_point.c.excluded = "method (d) is taken at the pad thresholds of (a) and (b) alone";
-        }
-    }
-    return out;
-}
-
 PadStudy played_study()
 {
     PadStudy study;
@@ -79,7 +61,7 @@ PadStudy played_study()
     for (Load load : vddq_loads) {
         study.vddq.push_back(vddq_sweep(load, transistor_ps));
         study.ibis_vddq.push_back(vddq_sweep(load, ibis_ps));
-        study.difference_vddq.push_back(difference_of(study.vddq.back(), study.ibis_vddq.back()));
+        study.difference_vddq.push_back(test::hand_difference(study.vddq.back(), study.ibis_vddq.back()));
     }
     return study;
 }
