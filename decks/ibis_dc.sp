@@ -26,7 +26,7 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 
-* pad swept from {{v_start}} V to {{v_stop}} V
+* pad swept from {{v_start}} V in steps of {{v_step}} V, stopping half a step past the last row
 dc vpad {{v_start}} {{v_stop}} {{v_step}}
 wrdata iv.txt i(vpad) i(viovss)
 

@@ -26,5 +26,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata vt.txt v(pad) v(c2p)
+{{levels}}
 .endc
 .end

@@ -44,7 +44,7 @@ Diode level
 -----------
 
 The tests ``AntennaEquivalence.PadGeometry`` and ``AntennaEquivalence.SecondaryProtectionGeometry`` bias one
-``dantenna`` in reverse from 0.1 V to 6.6 V, with ``cornerDIO.lib dio_tt`` at 25 °C. Each point has an operating point for the DC current and a 1 V AC analysis at 1 MHz for the capacitance. The
+``dantenna`` in reverse from 0.1 V to 6.6 V at each corner, with the corner's header (``dio_tt`` at 25 °C, ``dio_ss`` at 125 °C, ``dio_ff`` at −40 °C) placed after the file. The tables below are those of tt. Each point has an operating point for the DC current and a 1 V AC analysis at 1 MHz for the capacitance. The
 limit is 0.1 % between the kit's models and the file, taken relative to the smaller value.
 
 The DC current agrees exactly at every bias (all printed digits), and the check on it still fails the test normally.
@@ -69,9 +69,9 @@ Pad level
 ---------
 
 The test ``AntennaPad.PadNodeCapacitance`` measures sg13g2_IOPadOut4mA and sg13g2_IOPadInOut30mA from the kit's
-netlist, unchanged, at the typical corner (``mos_tt`` low and high voltage, ``res_typ``, ``cap_typ``, ``dio_tt``) and
-25 °C, with ``vdd`` at 1.2 V, ``iovdd`` at 3.3 V and ``sub!`` tied to ``iovss``. The pad is held by a DC source at
-0, 0.825, 1.65, 2.475 and 3.3 V with 1 V AC at 1 MHz, and the pad capacitance is the imaginary part of the source's
+netlist, unchanged, at each corner with that corner's header and supplies, and ``sub!`` tied to ``iovss``. The text and
+tables below give tt (``vdd`` at 1.2 V, ``iovdd`` at 3.3 V, 25 °C). The pad is held by a DC source at 0, ¼, ½, ¾ and
+all of the corner's ``iovdd`` (0, 0.825, 1.65, 2.475 and 3.3 V at tt) with 1 V AC at 1 MHz, and the pad capacitance is the imaginary part of the source's
 admittance over 2πf. ``c2p`` is held at 0 V (pad driven low) or 1.2 V (pad driven high), and the InOut30mA pad has
 ``c2p_en`` at 1.2 V. At every point the gate nets must sit within 0.1 V of the rails that the driven level calls for.
 
@@ -154,13 +154,20 @@ Listed misses
 The three failing cases stay in the tests. When their capacitance comparison fails they are reported as skipped
 with the reason, the worst bias and both values, and the DC and sanity checks in them still fail normally.
 
-============================================  ==================================================  ==========================
-key                                           test                                                worst point
-============================================  ==================================================  ==========================
-``antenna_capacitance_pad_geometry``          ``AntennaEquivalence.PadGeometry``                  6.6 V, 1929 %
-``antenna_capacitance_secondary_protection``  ``AntennaEquivalence.SecondaryProtectionGeometry``  6.6 V, 335 %
-``antenna_capacitance_pad_node``              ``AntennaPad.PadNodeCapacitance``                   Out4mA low, 3.3 V, 0.387 %
-============================================  ==================================================  ==========================
+Each test runs at the three corners (``AntennaPad.PadNodeCapacitance/ss`` and so on). The removed capacitance grows
+with temperature, because the soft-breakdown conductance does.
 
-Not covered: transients with the kit's models, pads other than these two, other corners and temperatures, pad-level
-supplies other than 3.3 V, and analysis frequencies other than 1 MHz.
+============================================  ==================================================  ==========================  =========================  ==========================
+key                                           test                                                worst at tt (25 °C)         worst at ss (125 °C)       worst at ff (−40 °C)
+============================================  ==================================================  ==========================  =========================  ==========================
+``antenna_capacitance_pad_geometry``          ``AntennaEquivalence.PadGeometry``                  6.6 V, 1929 %               6.6 V, 4166 %              6.6 V, 769 %
+``antenna_capacitance_secondary_protection``  ``AntennaEquivalence.SecondaryProtectionGeometry``  6.6 V, 335 %                6.6 V, 728 %               6.6 V, 133 %
+``antenna_capacitance_pad_node``              ``AntennaPad.PadNodeCapacitance``                   Out4mA low, 3.3 V, 0.387 %  Out4mA low, 3.0 V, 1.25 %  Out4mA low, 3.6 V, 0.107 %
+============================================  ==================================================  ==========================  =========================  ==========================
+
+At ss the small diode has 7.59 fF at 6.6 V with the kit's model and 0.178 fF with the file, against 3.63 fF and 0.179 fF at tt, and the largest pad-node drop
+is 2.67 fF (InOut30mA at 3.0 V), so the first-order delay effect into 50 Ω is at most 0.13 ps. At ff the pad node
+misses the 0.1 % limit narrowly.
+
+Not covered: transients with the kit's models, pads other than these two, pad-level supplies other than the corner's
+fractions of ``iovdd``, and analysis frequencies other than 1 MHz.

@@ -105,7 +105,7 @@ Found while building
 Review of the corners plan
 --------------------------
 
-A review of the plan for the slow and fast corners worked cases through the playback that those corners touch. Its finding C1 holds at the typical corner and changed the playback design, which was built to it. Its other findings (C2 to C4) belong to the corners, which are not part of the design yet.
+Two reviews of the plan for the slow and fast corners worked cases through the corners and the playback that they touch. Finding C1 holds at the typical corner and changed the playback design. The others belong to the corners, which are built, except C6, which belongs to the joined IBIS file of the next release. The figures are those of run RUNID of the nine pads at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -120,4 +120,44 @@ A review of the plan for the slow and fast corners worked cases through the play
      - Out4mA into the unseen 5 pF ``cap`` load crosses mid-swing about 3.1 ns after the edge at the typical corner, while its V-t tables end at 2.0 ns (rise) and 1.6 ns (fall) in run 20261219T225858Z. A playback window that ends with the table never sees the crossing, so ``unseen_*`` would fail whatever the model's accuracy.
      - high
      - Built. After a V-t table ends, Ku and Kd hold their last values, and every playback runs for the transistor bench's half period (15 ns). The table length stays 1.5 times the settle time.
-     - ``unseen_rise`` and ``unseen_fall`` of sg13g2_IOPadOut4mA, ``Out4mAPlayback.CapLoadCrossesPastTheTableEnd``, ``PlaybackDeckPastTableEnd.CrossingAfterTheTableEnds``
+     - ``unseen_rise`` and ``unseen_fall`` of sg13g2_IOPadOut4mA at tt, ss and ff, ``Out4mAPlayback.CapLoadCrossesPastTheTableEnd``, ``PlaybackDeckPastTableEnd.CrossingAfterTheTableEnds``
+   * - C2
+     - At ss the 4 mA pad into 5 pF is 23.5 mV short of the 3.0 V rail when the 16 ns falling edge starts, where 15 mV is allowed. The old settle test, the change over the last nanosecond, did not see it.
+     - medium
+     - Built. Every transient of the ``ibis`` and ``playback`` parts is timed by the kit reference's doubling rule against the DC level of the state its edge ends in, and an edge that never settles prints its row as ``inf``. At ss the three 4 mA pads into ``cap`` settle at a spacing of 30 ns (0.02 mV short); every other edge settles at 15 ns.
+     - ``RunDoubling.*``, ``RunSettle.*``, ``EdgeTiming.*``, ``Out4mADoubling.*``, ``UnsettledEdges.*``, ``SolverDoubledSpacing.CapLoadAtThirtyNanoseconds``; the ss ``ibis`` and ``playback`` benches of sg13g2_IOPadOut4mA (``settle_doublings_cap = 1``)
+   * - C3
+     - C_comp of Out4mA is larger at ss than at tt and smaller at ff (137 fF, 129 fF and 124 fF in the run), so a joined file with ss in ``min`` and ff in ``max`` would put min above typ above max.
+     - medium
+     - Built for the corner files: each corner's model holds its own C_comp in ``typ``, and its coefficients and playback use it. Writing the joined file's columns sorted comes with that file.
+     - the IBIS table of each corner section of the report; ``delaydroop:unbuilt:ibis.joined_corner_columns``
+   * - C4
+     - The budget tripled only the main sign-off run, where faults at three corners, their builds and ctest add up to 65 to 77 core minutes.
+     - medium
+     - Measured. The CI time on two cores is stated in the closing note of the corners issue.
+     - CI on a clean clone with the three corners
+   * - C5
+     - A project file cannot narrow a locked row, and the drive rows held at every corner, where Out4mA sinks 2.37 mA at ss and 6.07 mA at ff against 3.6 mA to 4.4 mA.
+     - high
+     - Built in the lock: ``sink_ma`` and ``source_ma`` hold at tt alone, with the reason, and the other corners' currents are printed and reported.
+     - ``report.json`` of ``signoff run signoff/psij.toml``; fault ``pulldown_length_doubled`` caught with three corners
+   * - C6
+     - The joined IBIS file would write one V_fixture of 3.3 V for the ``fixed`` fixture in every column, and its ``min`` and ``max`` columns would be published without being judged.
+     - high
+     - Open, for the joined file of the next release.
+     - ``delaydroop:unbuilt:ibis.joined_corner_columns``
+   * - C7
+     - The antenna diode file removes more capacitance at 125 °C than at 25 °C, so listed misses taken at tt understate the slow corner's deviation threefold.
+     - medium
+     - Built. The antenna tests run at every corner's header and temperature, and each listed miss gives each corner's worst case (pad node of Out4mA driven low: 0.387 % at tt, 1.25 % at ss, 0.107 % at ff).
+     - ``AntennaEquivalence.*/tt``, ``/ss``, ``/ff``, ``AntennaPad.PadNodeCapacitance/ss``, ``AntennaModelCorner.DiodeSectionKeepsTheKitModels``
+   * - C8
+     - signoff writes ``.param iovdd=3.0`` for ``params = {iovdd = 3.0}`` while the tool prints ``3``, so every ss deck would be simulated twice.
+     - medium
+     - Built. ``signoff/psij_corners.toml`` writes each number as the tool prints it, and the tool's header is compared with the ``header.spice`` that signoff wrote at each corner.
+     - ``Corners.HeaderIsTheTextSignoffWritesAtEveryCorner``, ``Corners.SlowHeaderWritesTheWholeVolt``, ``Corners.ConfigurationMatchesTheLibertyFiles``
+   * - C9
+     - The ff grid step is 163.6 mV, so nominal ±300 mV held seven points and the wider band was not applicable at ff.
+     - medium
+     - Built. The wider band is ±300 mV × VDDQ/3.3 V with 0.05 mV for the grid's rounding, nine points at every corner.
+     - ``FitEdge.WiderBandScalesWithTheNominal``; the linearity section of the report at each corner

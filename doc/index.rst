@@ -1,7 +1,7 @@
 delaydroop reference manual
 ===========================
 
-delaydroop measures the power supply induced jitter (PSIJ) of the sg13g2_io output and bidirectional pads at the typical corner of the IHP SG13G2 kit and writes an IBIS model of each pad, which it plays back in ngspice against the transistor-level pad on the study's loads and on two loads that no model was built from. It follows the study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021), whose loads, sweeps and measurement choices are repeated here on the kit's own netlists.
+delaydroop measures the power supply induced jitter (PSIJ) of the sg13g2_io output and bidirectional pads at the slow, typical and fast corners of the IHP SG13G2 kit and writes an IBIS model of each pad at each corner, which it plays back in ngspice against the transistor-level pad on the study's loads and on two loads that no model was built from. It follows the study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021), whose loads, sweeps and measurement choices are repeated here on the kit's own netlists.
 
 .. toctree::
 
@@ -29,10 +29,22 @@ sg13g2_IOPadInOut30mA   I/O      30 mA  sg13g2_GateDecode      15         30
 
 The table is the output of ``delaydroop pads`` on the kit installed here. ``build/netlists/<pad>.sp`` holds the pad's subcircuit and every subcircuit below it, copied from the kit text unchanged. Every bench and the sign-off configuration simulate that file.
 
-Operating point
----------------
+Corners
+-------
 
-The nominal supplies are read from the ``voltage_map`` lines of the kit's typical Liberty (sg13g2_io typical, 1.2 V core, 3.3 V I/O, 25 °C): 1.2 V for ``vdd`` and 3.3 V for ``iovdd``. The corner is ``mos_tt`` for the low- and high-voltage devices, ``res_typ``, ``cap_typ``, ``hbt_typ`` and ``dio_tt`` at 25 °C. Outside signoff the tool writes the same header text that signoff writes for its ``tt`` corner, so both share the run cache.
+Every part runs at three corners, the operating points for which the kit ships an sg13g2_io Liberty file with the 1.2 V core. The supplies and the temperature of a corner are read from its file's ``voltage_map (iovdd, …)``, ``voltage_map (vdd, …)`` and ``nom_temperature`` lines, and a file that lacks one or holds a garbled number is an error naming the file.
+
+======  ==============================  =========================================  ======  ======  =======
+corner  Liberty file                    models (MOS lv and hv, RES, CAP, HBT, DIO)  temp    vdd     iovdd
+======  ==============================  =========================================  ======  ======  =======
+tt      sg13g2_io_typ_1p2V_3p3V_25C     mos_tt, res_typ, cap_typ, hbt_typ, dio_tt   25 °C   1.2 V   3.3 V
+ss      sg13g2_io_slow_1p08V_3p0V_125C  mos_ss, res_wcs, cap_wcs, hbt_wcs, dio_ss   125 °C  1.08 V  3.0 V
+ff      sg13g2_io_fast_1p32V_3p6V_m40C  mos_ff, res_bcs, cap_bcs, hbt_bcs, dio_ff   −40 °C  1.32 V  3.6 V
+======  ==============================  =========================================  ======  ======  =======
+
+The header of a corner holds the six ``.lib`` lines, the bondpad include, ``.option seed=1``, ``.temp`` and the ``vdd`` and ``iovdd`` parameters. Outside signoff the tool writes exactly the text that signoff writes into ``$SIGNOFF_HEADER`` for that corner, so both share the run cache. This holds only while the configuration writes each number as the tool prints it: ``params = {iovdd = 3.0}`` makes signoff write ``.param iovdd=3.0`` where the tool writes ``3``, and every slow deck would be simulated twice. ``signoff/psij_corners.toml`` therefore writes ``iovdd = 3``, and a test compares the tool's header of each corner with a ``header.spice`` that signoff wrote, byte for byte. Under signoff the corner is the one ``SIGNOFF_CORNER`` names, and a ``SIGNOFF_VDD``, ``SIGNOFF_IOVDD`` or ``SIGNOFF_TEMP`` more than 1e-6 from the corner's Liberty file is an error that names both values.
+
+``delaydroop run --corners tt,ss,ff`` runs the chosen corners at once on one queue, and each job's name begins with its corner (``ss:sg13g2_IOPadOut4mA.vddq.vss``), so the progress lines, cost records and failed runs name it. The VDDQ sweep spans the study's relative span of each corner's nominal, so the slow sweep runs from 2.318 V to 3.682 V and the fast one from 2.782 V to 4.418 V. The drive rows hold at tt alone, because the kit rates the drive at its typical corner. The other corners' currents are printed and reported. Out4mA sinks 2.366 mA at ss and 6.066 mA at ff against its rated 4 mA in run RUNID.
 
 Sweeps
 ------
@@ -91,7 +103,7 @@ Drive
 Kit reference
 -------------
 
-The kit reference runs the pad into the input-slew and load grid of the ``c2p`` to ``pad`` combinational arc of the kit's typical Liberty, 7 input transitions (0.02 ns to 2.5 ns) by 6 loads (1 pF to 10 pF), and compares its delay and transition with the Liberty's ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. The Liberty is read by ``src/study/liberty_tables.py`` with the PyPI package liberty-parser, pinned in ``requirements.txt`` and installed by ``make venv``. Its output for each cell is kept in ``build/kit/cache/`` under the SHA-256 of the Liberty text, the reader, the pinned packages and the cell, because parsing the file takes the reader about a second a cell; a kept file that does not read back is read again. The library's own thresholds are used: delays from 50 % of ``c2p`` to 50 % of ``pad``, transitions between 10 % and 90 %, each against the rails of its pin (``vss`` to ``vdd`` at ``c2p``, ``iovss`` to ``iovdd`` at ``pad``). The input is a straight ramp whose time between the slew thresholds equals the grid's input transition times ``slew_derate_from_library``.
+The kit reference runs the pad into the input-slew and load grid of the ``c2p`` to ``pad`` combinational arc of the corner's Liberty file, 7 input transitions (0.02 ns to 2.5 ns) by 6 loads (1 pF to 10 pF), and compares its delay and transition with the Liberty's ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. The Liberty is read by ``src/study/liberty_tables.py`` with the PyPI package liberty-parser, pinned in ``requirements.txt`` and installed by ``make venv``. Its output for each cell is kept in ``build/kit/cache/`` under the SHA-256 of the Liberty text, the reader, the pinned packages and the cell, because parsing the file takes the reader about a second a cell; a kept file that does not read back is read again. The library's own thresholds are used: delays from 50 % of ``c2p`` to 50 % of ``pad``, transitions between 10 % and 90 %, each against the rails of its pin (``vss`` to ``vdd`` at ``c2p``, ``iovss`` to ``iovdd`` at ``pad``). The input is a straight ramp whose time between the slew thresholds equals the grid's input transition times ``slew_derate_from_library``.
 
 Each edge of each grid point is its own transient into a capacitor from ``pad`` to ground (``decks/kit_edge.sp`` with a block of ``decks/kit_point.sp`` for each point), started from the DC operating point of the opposite state. The pad has settled when it lies within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level that the opposite edge's run starts from. The first stop time is 20 ns with a maximum step of the stop time over 2000. A point that has not settled goes into a second deck with the stop time doubled, at most four times (up to 320 ns). A point that never settles leaves its edge's figure at ``inf``, which fails the row. The delay and transition are measured by ``.measure`` and by the own crossing code, which must agree to 1e-6 of the value.
 
@@ -100,7 +112,7 @@ For each edge the median of the absolute percentage errors is taken over the 42 
 IBIS models
 -----------
 
-One IBIS model is extracted for each pad at the typical corner and written to ``build/models/<pad>.ibs`` with the pad's name in lower case, which is also its ``[File Name]``. The file is IBIS version 5.1 with one ``[Component]`` (the ``pad`` pin and one POWER and one GND pin) and one ``[Model]`` whose ``typ`` columns are filled and whose ``min`` and ``max`` columns are ``NA``. ``Model_type`` is Output, 3-state or I/O from the pad's role, ``[Voltage Range]`` is the nominal VDDQ, and ``[Package]`` is zero because the benches have no package. The format code (model, number syntax, writer and parser) is in ``src/ibis/``. The extraction is in ``src/study/ibis_extraction.cpp`` beside the other benches, whose corner and deck files it shares.
+One IBIS model is extracted for each pad at each corner and written to ``build/models/<corner>/<pad>.ibs`` with the pad's name in lower case, which is also its ``[File Name]``. The file is IBIS version 5.1 with one ``[Component]`` (the ``pad`` pin and one POWER and one GND pin) and one ``[Model]`` whose ``typ`` columns are filled and whose ``min`` and ``max`` columns are ``NA``. ``Model_type`` is Output, 3-state or I/O from the pad's role, ``[Voltage Range]`` is the corner's nominal VDDQ, ``[Temperature Range]`` its temperature, and ``[Package]`` is zero because the benches have no package. The format code (model, number syntax, writer and parser) is in ``src/ibis/``. The extraction is in ``src/study/ibis_extraction.cpp`` beside the other benches, whose corner and deck files it shares.
 
 =============================================  ================================================================================================================================================
 keyword                                        how it is obtained
@@ -119,7 +131,7 @@ keyword                                        how it is obtained
 
 The receiver's thresholds are the input levels at which the transfer from ``pad`` to ``p2c`` has a gain of one, the usual definition of an input's low and high levels. They are typical values without margin. The writer refuses an I/O model without them, because board tools would otherwise fall back on 0.8 V and 2.0 V, which no run produced.
 
-``decks/ibis_vt.sp`` runs the pad into the ``vss`` and ``fixed`` loads with the stimulus of the sweeps and the antenna diode file, as every transient does. Each waveform table starts at the start of the ``c2p`` ramp (1 ns for the rise, 16 ns for the fall), so it holds the pad's delay. Its window is 1.5 times the later of the two loads' settle times, rounded up to 0.1 ns, where the pad has settled once it stays within 1 mV or 0.5 % of the swing of its final level. The window holds 1000 equally spaced rows, interpolated linearly between the simulator's samples, the most that the IBIS specification allows.
+``decks/ibis_vt.sp`` runs the pad into the ``vss`` and ``fixed`` loads with the stimulus of the sweeps and the antenna diode file, as every transient does. Each waveform table starts at the start of the ``c2p`` ramp (1 ns for the rise and, at the first spacing, 16 ns for the fall), so it holds the pad's delay. Its window is 1.5 times the later of the two loads' settle times, rounded up to 0.1 ns, where the pad has settled once it stays within 1 mV or 0.5 % of the swing of its final level. The window holds 1000 equally spaced rows, interpolated linearly between the simulator's samples, the most that the IBIS specification allows.
 
 Numbers are written with six significant digits and an IBIS scaling factor (``12.3456m``). The parser reads the IBIS number syntax and turns each number into one decimal before converting it, so each parsed value equals the written decimal, and writing a parsed file gives the same bytes. ``run`` and the ``ibis`` bench read each model back after writing it and fail when the bytes differ. ``delaydroop ibis check FILE`` reports the first error of a file, and ``delaydroop ibis tables FILE`` prints every value, one a line. A test reads each written model of the two CI pads with the PyPI package eda-ibis-parser, pinned in ``requirements.txt``, and compares its values with the tool's within 1e-12, because the package applies a scaling factor by multiplication. The package takes ``k`` and ``T`` for units and drops them, so a value of 1000 or more would show as a difference. No written model holds one.
 
@@ -149,13 +161,20 @@ load      connection                           deck
 ``cap``   5 pF from pad to board ground        ``decks/load_cap.sp``
 ========  ===================================  =============================
 
-The pad itself runs into the unseen loads at nominal supply from the sweep templates (``nominal_job``), with the same cache as the sweeps. Each edge plays back for 15 ns, the transistor bench's half period, so that a slow load still crosses after its V-t table has ended: Out4mA into ``cap`` crosses mid-swing about 3.1 ns after the edge, beyond its 2.0 ns and 1.6 ns tables.
+The pad itself runs into the unseen loads at nominal supply from the sweep templates (``nominal_job``), with the same cache as the sweeps. Each edge plays back for the transistor run's half period, so that a slow load still crosses after its V-t table has ended: Out4mA into ``cap`` crosses mid-swing about 3.1 ns after the edge at tt, beyond its 2.0 ns and 1.6 ns tables.
+
+Settling of the edges
+---------------------
+
+Every transient of the ``ibis`` and ``playback`` parts, the V-t fixtures and the pad into the unseen loads, is timed by the kit reference's rule. Its ``c2p`` edges start 15 ns apart, and an edge has settled when the pad, at the start of the next edge (or at the stop, after the fall), lies within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level of the state the edge ends in. The low level is the run's first point, which is the DC operating point with ``c2p`` low, and the high level comes from an operating point with ``c2p`` held high that the deck takes after the transient (``decks/dc_high.sp``). While an edge has not settled, the run is repeated with the spacing doubled, at most four times (30, 60, 120 and 240 ns), and the two V-t fixtures of a pad are repeated together, so that their tables share one window. An edge still short after the fourth doubling prints its ``unseen_<edge>`` or ``playback_<edge>`` row as ``inf``, and the report names the edge and its distance from the DC level. The playback of an unseen load, in ngspice and in the own solver, takes the spacing of its transistor run, so both fall edges start from the same settled state. The sweeps and their playbacks keep the first spacing and their deck text. The ``ibis`` bench prints ``vt_settle_doublings`` and ``vt_settle_<load>_<edge>_mv``, and the ``playback`` bench ``settle_doublings_<load>`` and ``settle_<load>_<edge>_mv``.
+
+At ss the three 4 mA pads into ``cap`` are 23.4 mV short of the 3.0 V rail when the falling edge starts at 16 ns, where 15 mV is allowed, and settle to within 0.02 mV at a spacing of 30 ns. Every other transient of the two parts settles at the first spacing at every corner in run RUNID.
 
 The playback delays are taken at the transistor run's own thresholds of the same load, method (a)'s level and method (b)'s fraction of the point's rails, by ``.measure`` and by the own crossing code. A delay is measured only when the pad starts on the near side of its threshold at the edge and reaches it within the edge's 15 ns (``decks/playback_delay.sp``). The own code applies the same rule and must agree with the deck on which delays exist. A delay that does not come within the run is reported as missing with its reason, which says how the pad moved: in the wrong direction ("the pad moved up by 0.150 V within the run; a fall was expected"), short of the threshold, or from a start already past it. Its row takes the run's end as a lower bound of the playback delay, so a planted fault that stops the pad fails a row and does not crash the bench. Method (d) is taken from these delays (see "Method (d)" below).
 
 At nominal supply the ``vss``, ``fixed`` and ``var`` loads are the V-t fixtures themselves, so their rows check that the coefficients and the deck reproduce the tables. The accuracy of a model rests on the unseen loads. Two cross-checks tie the part to hand calculations. A hand solution of the 2×2 system at one row of a trimmed Out4mA model is compared with the solve. A playback of linear pull-up and pull-down tables into the ``cap`` load is compared with the closed-form RC charge and discharge (R (C_load + C_comp) ln 2), within 1 %, which tells twice the resistance, a missing C_comp and the other edge's resistance apart. The same circuit with tables that end 0.5 ns after the edge crosses about 2 ns after it, in agreement with the closed form.
 
-In run 20261220T053207Z of the nine pads, every fixture-load playback delay by ``.measure`` came within 0.05 ps of the transistor delay. The worst unseen-load error was that of Out30mA's falling edge into ``half``, −40.5 ps or −3.45 % (ratio 0.690), and every ``cap`` error was within 2.3 %. The 4 mA pads' rising edge into ``half`` came 22 ps to 25 ps late (3.1 % to 3.3 %), and no ``k_end`` figure exceeded 0.00072. No pad was left out. The report of that run gives every pad, edge and load.
+In run RUNID of the nine pads at the three corners, the worst unseen-load ratio was that of Out30mA's falling edge at every corner: 0.690 at tt, 0.649 at ss and 0.843 at ff. No ``k_end`` figure exceeded 0.00072, and no pad was left out at any corner. The report of that run gives every pad, edge, load and corner.
 
 Own solver
 ----------
@@ -168,7 +187,7 @@ The step is fixed at half the smallest row spacing of the model's V-t tables (1.
 
 Each delay of methods (a) and (b) is taken by the own crossing code at the thresholds of the ngspice playback, with the same rule for a crossing that does not come within the run. It is compared with the ngspice delay by ``.measure`` and by the own crossing code. The error is a ratio of the larger of 1 % of the ngspice delay and 1 ps, worst over every point, load, method and both measurements. A delay that only one of the two finds takes the run's end as a lower bound of the other's. The ``playback`` bench prints ``solver_<edge>`` with the raw error ``solver_<edge>_ps``.
 
-In run 20261220T053207Z of the nine pads the worst ratio was 0.0036, TriOut4mA's falling edge into ``var`` at point 09 (1428.30 ps against 1428.35 ps), and no worst case of a pad and edge differed from ngspice by more than 0.051 ps. Newton took at most six solves at any time point. The report of that run gives the worst case of every pad and edge.
+In run RUNID of the nine pads at the three corners the worst ratio was 0.0036 at tt, TriOut4mA's falling edge into ``var`` at point 09 (1428.30 ps against 1428.35 ps), 0.0011 at ss and 0.0008 at ff, and no worst case of a pad and edge differed from ngspice by more than 0.051 ps. Newton took at most six solves at any time point. The report of that run gives the worst case of every pad and edge.
 
 ``delaydroop benchmark --pad P`` times both simulators on every playback point of one pad: ngspice runs the pad's five decks one after another with its cache passed by, and the solver runs the same 47 points on one thread. It prints the times as ``name = value`` lines and writes them to ``reports/benchmark.md`` with its run and processor. In run 20261220T122120Z the own solver took 2.18 s of CPU time for Out4mA against 8.44 s of ngspice, 3.9 times less. ngspice's time includes its start, reading the deck, its ``.measure`` lines and writing the waveforms. It is a benchmark, not a test, and gates nothing, and ``delaydroop run`` does not run it.
 
@@ -176,7 +195,7 @@ The solver's results are cached in ``build/solver_cache/``, one file a point, ke
 
 The solver's tests compare an RC ramp response with its closed form (twice the resistance falls outside the bound), the operating point of a two-segment table resistor with a Newton iteration worked by hand, and a step into a capacitor with a step a hundred times its time constant, where the trapezoidal rule alone overshoots to 1.96 V and rings while the backward Euler start keeps every sample within 1 % of the final value. A run of the hand-made RC model of the playback tests by ngspice and by the solver agrees within the specification's limit.
 
-A pad whose playback, unseen, ``k_end``, ``ibis_pulldown_pct`` or ``ibis_pullup_pct`` figure misses its limit in ``delaydroop run`` keeps no ``.ibs`` or ``.psij.csv`` in ``build/models/``, and the report names it with the figures that miss. After ``make signoff-all``, ``signoff/release_rule.py`` applies the release rule to the sign-off's ``report.json``: a pad with any accuracy row that did not pass (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) loses its model files and stands in ``signoff/pending`` as ``delaydroop:left_out:<pad>`` with each failing row and its value, and the row is removed by the first run in which the pad passes. The rule fails without changing anything when the report is missing, unreadable or truncated, or lacks an accuracy row that the configuration holds.
+A pad whose playback, unseen, ``k_end``, ``ibis_pulldown_pct`` or ``ibis_pullup_pct`` figure misses its limit at a corner in ``delaydroop run`` keeps no ``.ibs`` or ``.psij.csv`` in ``build/models/<corner>/``, and the report's section of that corner names it as ``delaydroop:left_out:<pad>:<corner>`` with the figures that miss. After ``make signoff-all``, ``signoff/release_rule.py`` applies the release rule to the sign-off's ``report.json``: a pad with any accuracy row that did not pass (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) loses its model files at the corner that the row's text names and stands in ``signoff/pending`` as ``delaydroop:left_out:<pad>:<corner>`` with each failing row and its value, and the row is removed by the first run in which the pad passes. The rule fails without changing anything when the report is missing, unreadable or truncated, or lacks an accuracy row that the configuration holds. signoff reports the worst corner of a row alone, so a row that misses at two corners leaves the model out at the worse one, and a row whose text names no corner leaves it out at every corner.
 
 Sign-off benches
 ----------------
@@ -241,11 +260,11 @@ Pending list
 Report and plots
 ----------------
 
-``delaydroop run`` writes ``build/report/psij.md`` and, for each pad and sweep, one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot is drawn as PNG and as SVG, and its title names the run that made it. A run of all nine pads also writes ``reports/psij.md`` and copies the SVG plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress.
+``delaydroop run`` writes ``build/report/psij.md``: a table of the ``vss`` load's PSIJ per pad, sweep, edge and method with one column a corner, the tracking and linearity sections per corner, and one section a corner, headed by its Liberty file and supplies, with the tables below and the points above the 3.6 V thick-oxide rating of that corner. For each corner, pad and sweep it draws one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot is drawn as PNG and as SVG, its file name begins with the corner (``ss_sg13g2_IOPadOut4mA_vddq.svg``), and its title names the corner and the run that made it. A run of all nine pads at the three corners also writes ``reports/psij.md`` and copies the SVG plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress.
 
 For each pad, sweep and edge two more plots follow the study's slides "PSIJ Plots, VDDQ Sweep" and "PSIJ Plots, VDDQ Sweep, Subtracting IBIS Sim Jitter". The first draws the method (a) delay of every load of the sweep, transistor level and IBIS playback side by side on one delay scale. The second draws (d-a) of every load with the pre-driver delay (c) of the ``vss`` load and its span fit. (c) is drawn less its fit's value at the nominal point, as the legend states, because (d) is near zero there (the V-t tables hold the nominal delay) and the slopes are then read on one scale. The tracking histograms are drawn as SVG beside them.
 
-``build/models/<pad>.psij.csv`` is written beside each written ``.ibs``: a comment line, a header that names the columns, and one line for each sweep, edge, load and method ((a), (b), (c), (d-a), (d-b)) by ``.measure``, with the slope in ps/V, the intercept, the worst residual of the span fit, the band nonlinearity within ±100 mV and ±300 mV, the points used and the run. A figure that is not applicable is ``n/a`` with its reason in the last column. The tool reads each file back with its own reader after writing it, and the reader fails with the file and line on a missing or wrong header, a wrong column count, a number that is not plain decimal, an unknown method, edge, sweep or load, a repeated row or a row of another pad or run. Each point's delay and residual from the span fit are written to ``build/report/<pad>.residuals.csv``.
+``build/models/<corner>/<pad>.psij.csv`` is written beside each written ``.ibs``: a comment line, a header that names the columns, and one line for each sweep, edge, load and method ((a), (b), (c), (d-a), (d-b)) by ``.measure``, with the slope in ps/V, the intercept, the worst residual of the span fit, the band nonlinearity within ±100 mV and ±300 mV, the points used and the run. A figure that is not applicable is ``n/a`` with its reason in the last column. The tool reads each file back with its own reader after writing it, and the reader fails with the file and line on a missing or wrong header, a wrong column count, a number that is not plain decimal, an unknown method, edge, sweep or load, a repeated row or a row of another pad or run. Each point's delay and residual from the span fit are written to ``build/report/<corner>_<pad>.residuals.csv``.
 
 The study
 ---------
@@ -254,6 +273,6 @@ Method (d) is the transistor-level delay less the IBIS playback delay at the sam
 
 Tracking is each slope of (a), (b), (d-a) and (d-b) less the slope of (c) for the same pad, sweep, load and edge, in ps/V and as a percentage of the (c) slope (``src/study/tracking.*``). A slope that is not applicable makes its tracking figure not applicable, with the reason. The report gives, per method and edge, the median and the worst absolute error over the nine pads, their loads and both sweeps, names the method with the smallest median, and draws one histogram per method and edge in bins of 25 ps/V from −750 ps/V to +750 ps/V, the outside values counted in the end bins. A value on a bin edge is counted in the bin above it. One test counts the bins of a data file again with awk, and one recomputes a tracking figure of each method from the slopes in the pad tables of the committed report.
 
-In run 20261220T151532Z of the nine pads, which repeats every figure of the cold run 20261220T150943Z, method (b) tracks (c) most closely on both edges, with a median error of 111.45 ps/V on the rising edge and 73.99 ps/V on the falling edge. Method (d) does not take the final stage's part out as the study expected. The medians of (d-a) are 185.39 ps/V for the rise and 109.94 ps/V for the fall, against 184.85 ps/V and 164.18 ps/V for (a), so (d) gains on the falling edge alone. The IBIS playback's own slopes are small (for Out4mA into ``vss``, −3.33 ps/V for the rise against −173.24 ps/V at transistor level), because the tables are taken at nominal supply and hold no gate modulation, so most of the final stage's PSIJ stays in (d). The design states this limit of an IBIS model (section "Playback"), and these figures measure it.
+In run RUNID of the nine pads at the three corners, method (b) tracks (c) most closely on both edges at every corner. Its median errors are 111.45 ps/V (rise) and 73.99 ps/V (fall) at tt, 238.98 ps/V and 194.56 ps/V at ss, and 55.04 ps/V and 22.52 ps/V at ff, so the slow corner doubles the spread between the methods and the fast corner narrows it. Method (d) does not take the final stage's part out as the study expected. At tt the medians of (d-a) are 185.39 ps/V for the rise and 109.94 ps/V for the fall, against 184.85 ps/V and 164.18 ps/V for (a), so (d) gains on the falling edge alone, and the same holds at ss (204.89 ps/V against 254.03 ps/V for the fall) and at ff (92.14 ps/V against 104.52 ps/V). The IBIS playback's own slopes are small (for Out4mA into ``vss`` at tt, −3.33 ps/V for the rise against −173.24 ps/V at transistor level), because the tables are taken at nominal supply and hold no gate modulation, so most of the final stage's PSIJ stays in (d). The design states this limit of an IBIS model (section "Playback"), and these figures measure it. The sign of a slope can change between corners: Out4mA's rising edge into ``vss`` in the VDDQ sweep has −173.24 ps/V at tt and −124.10 ps/V at ff, but +162.31 ps/V at ss, where its pre-driver (c) has +270.84 ps/V. The report's first table gives every pad, edge and method at the three corners side by side, and its histograms draw the corners as bar series of one image.
 
-The study states that the delay is linear within 2 ps over ±100 mV of VDDQ (slide "Conclusions"). Over every pad, edge, load, sweep and method, 361 of the 414 applicable cases within ±100 mV have a band nonlinearity under 2 ps (87.2 %), and every one of the 90 cases of (c). The worst is 10.736 ps (Out16mA, VDDQ sweep, ``fixed`` load, falling edge, method (b)). Within ±300 mV, counted in the VDDQ sweep only, 42 of 222 are under 2 ps and the worst is 113.192 ps. The report lists every case and the counts per method. Tracking and linearity gate nothing.
+The study states that the delay is linear within 2 ps over ±100 mV of VDDQ (slide "Conclusions"). Counted over every pad, edge, load, sweep and method of one corner, 361 of the 414 applicable cases within ±100 mV have a band nonlinearity under 2 ps at tt (87.2 %), 164 of 414 at ss (39.6 %) and 399 of 414 at ff (96.4 %). The worst case is Out16mA's falling edge into ``fixed`` in the VDDQ sweep by method (b) at every corner: 10.736 ps at tt, 39.209 ps at ss and 3.998 ps at ff. The claim therefore holds best at the fast corner and worst at the slow one. The wider band is ±300 mV at tt, ±273 mV at ss and ±327 mV at ff, nine points at each, and it is counted in the VDDQ sweep only. The report lists every case and the counts per corner and method. Tracking and linearity gate nothing.

@@ -4,6 +4,7 @@
 #include "ibis/check.h"
 #include "ibis/format.h"
 #include "ibis/listing.h"
+#include "playback/corners.h"
 #include "playback/playback.h"
 #include "playback/solver_playback.h"
 #include "study/difference.h"
@@ -163,7 +164,47 @@ int command_netlist(std::vector<std::string> pads, const std::string& build_dir)
     return 0;
 }
 
-int command_run(std::vector<std::string> pads, int workers, const std::string& build_dir)
+// every part of the pads at one corner, all on the runner's queue at once, and the playback once
+// the sweeps and models are in; the first failure gives the corner's error, naming the corner
+playback::CornerRun run_corner(const study::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+                               const std::string& build_dir)
+{
+    playback::CornerRun run{kit, {}, {}, {}, {}, {}, {}};
+    try {
+        Parts parts;
+        auto sweeps_part = parts.start(
+            [&] { return study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir); });
+        auto drive_part = parts.start([&] { return study::run_drive(kit, pads, runner, build_dir); });
+        auto kit_part = parts.start([&] { return study::run_kit(kit, pads, runner, build_dir); });
+        auto ibis_part = parts.start([&] { return study::run_ibis(kit, pads, runner, build_dir); });
+        auto unseen_part = parts.start([&] { return playback::run_unseen(kit, pads, runner, build_dir); });
+        sweeps_part.wait();
+        ibis_part.wait();
+        unseen_part.wait();
+        if (!parts.failed()) {
+            run.studies = sweeps_part.get();
+            run.models = ibis_part.get();
+            std::vector<spice::Result> unseen = unseen_part.get();
+            try {
+                run.playbacks = playback::run_playback(kit, run.studies, run.models, unseen, runner, build_dir);
+                for (std::size_t i = 0; i < run.playbacks.size(); ++i)
+                    playback::add_playback(run.studies[i], run.playbacks[i]);
+            } catch (...) {
+                parts.note(std::current_exception());
+            }
+        }
+        drive_part.wait();
+        kit_part.wait();
+        parts.throw_first();
+        run.drive = drive_part.get();
+        run.references = kit_part.get();
+    } catch (const std::exception& error) {
+        throw Error("corner " + kit.corner.name + ": " + error.what());
+    }
+    return run;
+}
+
+int command_run(std::vector<std::string> pads, const std::string& corner_list, int workers, const std::string& build_dir)
 {
     auto wall_begin = std::chrono::steady_clock::now();
     std::clock_t cpu_begin = std::clock();
@@ -171,6 +212,7 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     // the list is read first, so that a run never ends on a missing one
     std::string pending_path = (fs::path(project_root()) / "signoff" / "pending").string();
     std::vector<study::PendingRow> pending = study::read_pending(pending_path);
+    std::vector<std::string> corners = study::parse_corner_list(corner_list);
 
     study::Kit kit = study::load_kit();
     if (pads.empty())
@@ -182,95 +224,56 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
     options.workers = workers;
     spice::Runner runner(options);
 
-    // every part at once on the runner's queue, and the playback once the sweeps and models are in
+    // the corners at once on the runner's queue
     Parts parts;
-    auto sweeps_part = parts.start(
-        [&] { return study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir); });
-    auto drive_part = parts.start([&] { return study::run_drive(kit, pads, runner, build_dir); });
-    auto kit_part = parts.start([&] { return study::run_kit(kit, pads, runner, build_dir); });
-    auto ibis_part = parts.start([&] { return study::run_ibis(kit, pads, runner, build_dir); });
-    auto unseen_part = parts.start([&] { return playback::run_unseen(kit, pads, runner, build_dir); });
-    sweeps_part.wait();
-    ibis_part.wait();
-    unseen_part.wait();
-    std::vector<study::PadStudy> studies;
-    std::vector<study::IbisResult> models;
-    std::vector<playback::PlaybackResult> playbacks;
-    if (!parts.failed()) {
-        studies = sweeps_part.get();
-        models = ibis_part.get();
-        std::vector<spice::Result> unseen = unseen_part.get();
-        try {
-            playbacks = playback::run_playback(kit, studies, models, unseen, runner, build_dir);
-            for (std::size_t i = 0; i < playbacks.size(); ++i)
-                playback::add_playback(studies[i], playbacks[i]);
-        } catch (...) {
-            parts.note(std::current_exception());
-        }
+    std::vector<std::future<playback::CornerRun>> started;
+    for (const std::string& corner : corners) {
+        study::Kit at_corner = study::kit_at_corner(kit, corner);
+        std::cerr << "corner " << corner << ": " << at_corner.corner.liberty << ", vdd " << figure_number(at_corner.supplies.vdd)
+                  << " V, iovdd " << figure_number(at_corner.supplies.iovdd) << " V, " << figure_number(at_corner.supplies.temp)
+                  << " C\n";
+        started.push_back(parts.start([&runner, &pads, &build_dir, at_corner] {
+            return run_corner(at_corner, pads, runner, build_dir);
+        }));
     }
-    drive_part.wait();
-    kit_part.wait();
+    for (auto& corner_run : started)
+        corner_run.wait();
     parts.throw_first();
-    std::vector<study::DriveResult> drive = drive_part.get();
-    std::vector<study::KitReference> references = kit_part.get();
+    std::vector<playback::CornerRun> runs;
+    for (auto& corner_run : started)
+        runs.push_back(corner_run.get());
 
-    // a pad that misses a limit of the IBIS part keeps no model
-    std::vector<std::pair<std::string, std::vector<std::string>>> left_out;
-    std::set<std::string> left_out_pads;
-    for (std::size_t i = 0; i < playbacks.size(); ++i) {
-        std::vector<std::string> misses = playback::ibis_part_misses(models[i], playbacks[i]);
-        if (misses.empty())
-            continue;
-        fs::remove(models[i].path);
-        fs::remove(build_dir + "/models/" + playbacks[i].pad + ".psij.csv");
-        left_out.push_back({playbacks[i].pad, misses});
-        left_out_pads.insert(playbacks[i].pad);
-        std::cerr << playbacks[i].pad << " left out of " << build_dir << "/models: " << misses.front()
-                  << (misses.size() > 1 ? " and more" : "") << "\n";
+    // a pad that misses a limit of the IBIS part at a corner keeps no model at that corner
+    for (playback::CornerRun& run : runs) {
+        run.left_out = playback::leave_out_missing_models(run, build_dir);
+        for (const playback::LeftOut& out : run.left_out)
+            std::cerr << out.pad << " left out of " << study::models_dir(build_dir, run.corner()) << ": "
+                      << out.misses.front() << (out.misses.size() > 1 ? " and more" : "") << "\n";
     }
-    std::string other_parts = study::drive_report(drive) + "\n" + study::kit_report(references) + "\n" +
-                              study::ibis_report(models) + "\n" + playback::playback_report(playbacks, left_out) + "\n" +
-                              playback::solver_report(playbacks, "reports/benchmark.md") + "\n" +
-                              study::unbuilt_section(pending, "signoff/pending");
 
     std::string id = run_id();
     std::string report_dir = build_dir + "/report";
     fs::create_directories(report_dir);
-    std::vector<std::string> plots;
-    std::vector<std::string> vector_plots;
-    for (const study::PadStudy& pad_study : studies) {
-        // the model's PSIJ is read back as a tool reads it, so a file that does not read is never left
-        if (!left_out_pads.count(pad_study.pad.name)) {
-            std::string csv = build_dir + "/models/" + pad_study.pad.name + ".psij.csv";
-            write_file(csv, study::psij_csv(pad_study, id));
-            study::read_psij_csv(csv);
-        }
-        write_file(report_dir + "/" + pad_study.pad.name + ".residuals.csv", study::residuals_csv(pad_study, id));
-        for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss}) {
-            std::string stem = study::plot_sweep(pad_study, sweep, report_dir, id);
-            plots.push_back(stem + ".png");
-            vector_plots.push_back(stem + ".svg");
-            for (const std::string& playback_stem : study::plot_playback(pad_study, sweep, report_dir, id)) {
-                plots.push_back(playback_stem + ".png");
-                vector_plots.push_back(playback_stem + ".svg");
-            }
-        }
+    std::vector<study::CornerReport> reports;
+    std::size_t plot_count = 0;
+    for (const playback::CornerRun& run : runs) {
+        reports.push_back(playback::write_corner_report(run, build_dir, report_dir, id));
+        plot_count += reports.back().plots.size();
     }
 
-    // the study's answer across pads, which gates nothing
-    std::vector<study::TrackingFigure> tracking = study::tracking_figures(studies);
-    std::vector<std::string> histograms = study::plot_tracking(tracking, report_dir, id);
-    std::string linearity = study::linearity_section(studies);
-    auto study_parts = [&](const std::string& plot_folder) {
-        return study::tracking_section(tracking, histograms, plot_folder) + "\n" + linearity + "\n" + other_parts;
-    };
-    write_file(report_dir + "/psij.md", study::psij_report(studies, id, plots, "", study_parts("")));
-    std::cerr << "wrote " << report_dir << "/psij.md, " << plots.size() << " plots and " << histograms.size() << " histograms\n";
+    // the study's answer across pads and corners, which gates nothing
+    std::vector<std::string> histograms = study::plot_tracking(study::tracking_figures(reports), report_dir, id);
+    std::string closing = study::unbuilt_section(pending, "signoff/pending");
+    write_file(report_dir + "/psij.md", study::corners_report(reports, id, histograms, "", closing));
+    std::cerr << "wrote " << report_dir << "/psij.md, " << plot_count << " plots and " << histograms.size() << " histograms\n";
 
-    // a run of every pad is the full run whose report is committed, with its plots beside it
+    // a run of every pad at every corner is the full run whose report is committed, with its SVG plots beside it
     std::set<std::string> chosen(pads.begin(), pads.end());
     std::vector<std::string> every = all_pads(kit);
-    if (chosen == std::set<std::string>(every.begin(), every.end())) {
+    std::set<std::string> corners_run(corners.begin(), corners.end());
+    const std::vector<std::string>& every_corner = study::corner_names();
+    if (chosen == std::set<std::string>(every.begin(), every.end())
+        && corners_run == std::set<std::string>(every_corner.begin(), every_corner.end())) {
         fs::path committed = fs::path(project_root()) / "reports";
         fs::path plot_folder = committed / "plots";
         fs::create_directories(plot_folder);
@@ -278,12 +281,15 @@ int command_run(std::vector<std::string> pads, int workers, const std::string& b
             if (entry.path().extension() == ".png" || entry.path().extension() == ".svg")
                 fs::remove(entry.path());
         }
-        for (const std::string& plot : vector_plots)
-            fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
+        for (study::CornerReport& report : reports) {
+            for (std::string& plot : report.plots) {
+                plot = fs::path(plot).replace_extension(".svg").string();
+                fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
+            }
+        }
         for (const std::string& histogram : histograms)
             fs::copy_file(fs::path(report_dir) / histogram, plot_folder / histogram, fs::copy_options::overwrite_existing);
-        write_file((committed / "psij.md").string(),
-                   study::psij_report(studies, id, vector_plots, "plots/", study_parts("plots/")));
+        write_file((committed / "psij.md").string(), study::corners_report(reports, id, histograms, "plots/", closing));
         std::cerr << "wrote " << (committed / "psij.md").string() << " and its plots in " << plot_folder.string() << "\n";
     }
     print_run_time(std::cerr, "run " + id, wall_begin, cpu_begin);
@@ -397,6 +403,8 @@ int main(int argc, char** argv)
     CLI::App* run_command = app.add_subcommand("run", "the main job: benches, study and report");
     run_command->add_option("--pads", pads, "pads (default: all)");
     run_command->add_option("-j,--jobs", workers, "ngspice runs at once (default: one a core)");
+    std::string corner_list = "tt,ss,ff";
+    run_command->add_option("--corners", corner_list, "corners, from tt, ss and ff (default: tt,ss,ff)");
 
     std::string part;
     std::string pad;
@@ -431,7 +439,7 @@ int main(int argc, char** argv)
         if (*netlist_command)
             return command_netlist(pads, build_dir);
         if (*run_command)
-            return command_run(pads, workers, build_dir);
+            return command_run(pads, corner_list, workers, build_dir);
         if (*bench_command)
             return command_bench(part, pad, workers, build_dir);
         if (*benchmark_command)

@@ -1,9 +1,13 @@
 #pragma once
 
 #include "common/error.h"
+#include "study/corner.h"
+
+#include <gtest/gtest.h>
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -36,4 +40,27 @@ const Point& largest_difference(const std::vector<Point>& points)
                              [](const Point& a, const Point& b) { return a.difference < b.difference; });
 }
 
+// a test that runs once a corner, named by the corner
+class CornerTest : public testing::TestWithParam<std::string> {
+protected:
+    dd::study::Corner corner() const { return dd::study::load_corner(GetParam()); }
+};
+
+inline std::string corner_test_name(const testing::TestParamInfo<std::string>& info)
+{
+    return info.param;
 }
+
+// "ss (125 C)", ahead of a miss
+inline std::string corner_label(const dd::study::Corner& corner)
+{
+    std::ostringstream label;
+    label << corner.name << " (" << corner.supplies.temp << " C)";
+    return label.str();
+}
+
+}
+
+#define DD_CORNER_TESTS(suite)                                                                                       \
+    class suite : public dd::test::CornerTest {};                                                                    \
+    INSTANTIATE_TEST_SUITE_P(, suite, testing::ValuesIn(dd::study::corner_names()), dd::test::corner_test_name)

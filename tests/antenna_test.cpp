@@ -1,6 +1,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
+#include "study/corner.h"
 #include "antenna_compare.h"
 #include "support.h"
 
@@ -17,7 +18,9 @@
 #include <string>
 #include <vector>
 
+using dd::study::Corner;
 using dd::test::agrees;
+using dd::test::corner_label;
 using dd::test::largest_difference;
 using dd::test::relative_difference;
 
@@ -57,8 +60,7 @@ bool contains(const std::string& text, const std::string& part)
     return text.find(part) != std::string::npos;
 }
 
-// the single ".model <name>" line of a model file
-std::string model_line(const std::string& text, const std::string& name, const std::string& source)
+std::vector<std::string> model_lines(const std::string& text, const std::string& name)
 {
     std::vector<std::string> found;
     for (const std::string& line : split_lines(text)) {
@@ -68,10 +70,53 @@ std::string model_line(const std::string& text, const std::string& name, const s
         if (lower(keyword) == ".model" && lower(model) == lower(name))
             found.push_back(line);
     }
+    return found;
+}
+
+// the single ".model <name>" line of a model file
+std::string model_line(const std::string& text, const std::string& name, const std::string& source)
+{
+    std::vector<std::string> found = model_lines(text, name);
     if (found.size() != 1)
         throw dd::Error(source + " holds " + std::to_string(found.size()) + " .model lines for " + name
                         + ", expected exactly one");
     return found.front();
+}
+
+// the lines between ".lib <section>" and ".endl <section>" of a corner library
+std::vector<std::string> library_section(const std::string& text, const std::string& section,
+                                         const std::string& source)
+{
+    std::vector<std::string> lines = split_lines(text);
+    auto marks = [&](const std::string& line, const std::string& keyword) {
+        std::istringstream words(line);
+        std::string first, name;
+        words >> first >> name;
+        return lower(first) == keyword && lower(name) == lower(section);
+    };
+    auto begin = std::find_if(lines.begin(), lines.end(), [&](const std::string& line) { return marks(line, ".lib"); });
+    if (begin == lines.end())
+        throw dd::Error(source + " has no section " + section);
+    if (std::find_if(std::next(begin), lines.end(), [&](const std::string& line) { return marks(line, ".lib"); })
+        != lines.end())
+        throw dd::Error(source + " holds section " + section + " twice");
+    auto end = std::find_if(begin, lines.end(), [&](const std::string& line) { return marks(line, ".endl"); });
+    if (end == lines.end())
+        throw dd::Error(source + ": section " + section + " has no .endl");
+    return {std::next(begin), end};
+}
+
+// the section's .include lines that name the file, with or without quotes and folder
+size_t includes_of(const std::vector<std::string>& section, const std::string& file)
+{
+    return std::count_if(section.begin(), section.end(), [&](const std::string& line) {
+        std::istringstream words(line);
+        std::string keyword, path;
+        words >> keyword >> path;
+        path.erase(std::remove(path.begin(), path.end(), '"'), path.end());
+        size_t slash = path.find_last_of('/');
+        return lower(keyword) == ".include" && path.substr(slash == std::string::npos ? 0 : slash + 1) == file;
+    });
 }
 
 // the kit's line with its transit time set to zero
@@ -168,12 +213,12 @@ std::string antenna_file()
     return dd::project_root() + "/models/dantenna_tt0.lib";
 }
 
-Job antenna_job(const std::string& name, const std::string& case_name, std::map<std::string, std::string> values,
-                bool zero_transit)
+Job antenna_job(const std::string& name, const std::string& case_name, const Corner& corner,
+                std::map<std::string, std::string> values, bool zero_transit)
 {
     Job job;
-    job.name = name;
-    values["kit_models"] = kit_models();
+    job.name = dd::study::corner_job_name(corner, name);
+    values["corner_header"] = dd::study::corner_header(corner);
     if (zero_transit) {
         values["antenna_models"] = ".include dantenna_tt0.lib";
         job.inputs["dantenna_tt0.lib"] = dd::read_file(antenna_file());
@@ -185,12 +230,12 @@ Job antenna_job(const std::string& name, const std::string& case_name, std::map<
     return job;
 }
 
-Job bias_job(const std::string& name, const std::string& device, bool zero_transit)
+Job bias_job(const std::string& name, const Corner& corner, const std::string& device, bool zero_transit)
 {
     std::ostringstream biases;
     for (double bias : reverse_biases)
         biases << (biases.tellp() > 0 ? " " : "") << bias;
-    return antenna_job(name, "bias.sp", {{"device", device}, {"biases", biases.str()}}, zero_transit);
+    return antenna_job(name, "bias.sp", corner, {{"device", device}, {"biases", biases.str()}}, zero_transit);
 }
 
 Runner make_runner(const std::string& test_name)
@@ -202,17 +247,17 @@ Runner make_runner(const std::string& test_name)
     return Runner(options);
 }
 
-void compare_geometry(const std::string& test_name, const std::string& length, const std::string& width,
-                      const std::string& miss_key)
+void compare_geometry(const std::string& test_name, const Corner& corner, const std::string& length,
+                      const std::string& width, const std::string& miss_key)
 {
-    Runner runner = make_runner(test_name);
+    Runner runner = make_runner(test_name + "." + corner.name);
     std::string device = "xdiode 0 cathode dantenna l=" + length + " w=" + width;
-    Sweep kit = read_sweep(runner.run(bias_job(test_name + ".kit", device, false)), reverse_biases.size());
-    Sweep zero = read_sweep(runner.run(bias_job(test_name + ".tt0", device, true)), reverse_biases.size());
+    Sweep kit = read_sweep(runner.run(bias_job(test_name + ".kit", corner, device, false)), reverse_biases.size());
+    Sweep zero = read_sweep(runner.run(bias_job(test_name + ".tt0", corner, device, true)), reverse_biases.size());
 
     std::vector<Point> points;
-    std::printf("dantenna l=%s w=%s\n%8s %14s %14s %14s %14s %12s\n", length.c_str(), width.c_str(), "bias/V",
-                "I kit/A", "I tt=0/A", "C kit/F", "C tt=0/F", "C rel. diff");
+    std::printf("dantenna l=%s w=%s at %s\n%8s %14s %14s %14s %14s %12s\n", length.c_str(), width.c_str(),
+                corner_label(corner).c_str(), "bias/V", "I kit/A", "I tt=0/A", "C kit/F", "C tt=0/F", "C rel. diff");
     for (size_t i = 0; i < reverse_biases.size(); ++i) {
         double bias = reverse_biases[i];
         for (double value : {kit.currents[i], zero.currents[i]})
@@ -244,10 +289,15 @@ void compare_geometry(const std::string& test_name, const std::string& length, c
     // the kit's transit time adds a diffusion capacitance in reverse bias, which the file removes
     std::string miss = capacitance_miss(points);
     if (!miss.empty())
-        DD_LISTED_MISS(miss_key, miss);
+        DD_LISTED_MISS(miss_key, corner_label(corner) + ": " + miss);
 }
 
 }
+
+DD_CORNER_TESTS(AntennaModelCorner);
+DD_CORNER_TESTS(AntennaStall);
+DD_CORNER_TESTS(AntennaBias);
+DD_CORNER_TESTS(AntennaEquivalence);
 
 // model file
 TEST(AntennaModelFile, RepeatsKitModelsWithZeroTransitTime)
@@ -261,6 +311,39 @@ TEST(AntennaModelFile, RepeatsKitModelsWithZeroTransitTime)
     EXPECT_TRUE(contains(lines[0], issue_title));
     EXPECT_EQ(lines[1], zero_transit_time(model_line(kit, "darea", kit_path)));
     EXPECT_EQ(lines[2], zero_transit_time(model_line(kit, "dperim", kit_path)));
+}
+
+// the diode corner takes darea and dperim from diodes.lib unchanged, so the file's lines hold at every corner
+TEST_P(AntennaModelCorner, DiodeSectionKeepsTheKitModels)
+{
+    std::string path = kit_models() + "/cornerDIO.lib";
+    std::vector<std::string> section = library_section(dd::read_file(path), corner().dio, path);
+    EXPECT_EQ(includes_of(section, "diodes.lib"), 1u);
+    for (const char* name : {"darea", "dperim"}) {
+        EXPECT_TRUE(model_lines(dd::test::text_of(section), name).empty()) << name;
+        EXPECT_FALSE(contains(model_line(dd::read_file(kit_models() + "/diodes.lib"), name, "diodes.lib"), "{"))
+            << name << " takes a parameter that a corner could set";
+    }
+}
+
+TEST(AntennaModelFile, LibrarySectionIsFoundWhateverItsCase)
+{
+    std::string text = ".LIB dio_tt\n  .include \"diodes.lib\"\n.ENDL dio_tt\n"
+                       ".lib dio_ss\n.param a = 1\n.endl dio_ss\n";
+    EXPECT_EQ(library_section(text, "dio_ss", "text"), std::vector<std::string>{".param a = 1"});
+    EXPECT_EQ(includes_of(library_section(text, "dio_tt", "text"), "diodes.lib"), 1u);
+    EXPECT_EQ(includes_of(library_section(text, "dio_tt", "text"), "odes.lib"), 0u);
+    EXPECT_EQ(includes_of({".include /kit/models/diodes.lib", ".lib diodes.lib x"}, "diodes.lib"), 1u);
+}
+
+TEST(AntennaModelFile, MissingRepeatedOrOpenSectionFails)
+{
+    EXPECT_THROW(library_section(".lib dio_tt\n.endl dio_tt\n", "dio_ss", "text"), dd::Error);
+    EXPECT_THROW(library_section("", "dio_ss", "text"), dd::Error);
+    EXPECT_THROW(library_section(".lib dio_ss\n.endl dio_ss\n.lib dio_ss\n.endl dio_ss\n", "dio_ss", "text"),
+                 dd::Error);
+    EXPECT_THROW(library_section(".lib dio_ss\n.include \"diodes.lib\"\n.endl dio_tt\n", "dio_ss", "text"),
+                 dd::Error);
 }
 
 TEST(AntennaModelFile, ModelLineIsFoundWhateverItsCase)
@@ -392,10 +475,11 @@ TEST(AntennaCompare, MissingOrExtraSweepPointFails)
 }
 
 // stall of the kit's models
-TEST(AntennaStall, KitModelsStopWithTimestepTooSmall)
+TEST_P(AntennaStall, KitModelsStopWithTimestepTooSmall)
 {
-    Runner runner = make_runner("antenna.stall.kit");
-    Job job = antenna_job("antenna.stall.kit", "stall.sp", {}, false);
+    Corner corner = this->corner();
+    Runner runner = make_runner("antenna.stall.kit." + corner.name);
+    Job job = antenna_job("antenna.stall.kit", "stall.sp", corner, {}, false);
     std::string message;
     try {
         runner.run(job);
@@ -412,25 +496,27 @@ TEST(AntennaStall, KitModelsStopWithTimestepTooSmall)
         << "the run failed for another reason: " << message;
 }
 
-TEST(AntennaStall, ZeroTransitTimeFinishes)
+TEST_P(AntennaStall, ZeroTransitTimeFinishes)
 {
-    Runner runner = make_runner("antenna.stall.tt0");
-    Result result = runner.run(antenna_job("antenna.stall.tt0", "stall.sp", {}, true));
+    Corner corner = this->corner();
+    Runner runner = make_runner("antenna.stall.tt0." + corner.name);
+    Result result = runner.run(antenna_job("antenna.stall.tt0", "stall.sp", corner, {}, true));
     EXPECT_TRUE(dd::spice::log_problems(result.log).empty());
     EXPECT_FALSE(contains(result.log, "Timestep too small"));
 
     // the source has been at 0 V for 1 ns, so the cathode must have discharged
     double end_voltage = result.value("end_voltage");
-    std::printf("cathode at 2 ns: %.6e V\n", end_voltage);
+    std::printf("cathode at 2 ns, %s: %.6e V\n", corner_label(corner).c_str(), end_voltage);
     EXPECT_TRUE(std::isfinite(end_voltage));
     EXPECT_LT(std::abs(end_voltage), 0.01);
 }
 
 // bias sweeps
-TEST(AntennaBias, KnownResistorAndCapacitorAreRecovered)
+TEST_P(AntennaBias, KnownResistorAndCapacitorAreRecovered)
 {
-    Runner runner = make_runner("antenna.bias.known");
-    Job job = bias_job("antenna.bias.known", "rknown cathode 0 1g\ncknown cathode 0 1f", false);
+    Corner corner = this->corner();
+    Runner runner = make_runner("antenna.bias.known." + corner.name);
+    Job job = bias_job("antenna.bias.known", corner, "rknown cathode 0 1g\ncknown cathode 0 1f", false);
     Sweep sweep = read_sweep(runner.run(job), reverse_biases.size());
     for (size_t i = 0; i < reverse_biases.size(); ++i) {
         EXPECT_LE(relative_difference(sweep.currents[i], reverse_biases[i] / 1e9), 1e-4) << reverse_biases[i];
@@ -438,12 +524,30 @@ TEST(AntennaBias, KnownResistorAndCapacitorAreRecovered)
     }
 }
 
-TEST(AntennaEquivalence, PadGeometry)
+// ngspice keeps the first .model of a name, so the file must come ahead of the corner header
+TEST_P(AntennaBias, DecksPlaceTheFileAheadOfTheCornerHeader)
 {
-    compare_geometry("antenna.bias.pad", "0.64um", "0.48um", "antenna_capacitance_pad_geometry");
+    Corner corner = this->corner();
+    std::string header = dd::study::corner_header(corner);
+    for (const Job& job : {bias_job("deck", corner, "rknown cathode 0 1g", true),
+                           antenna_job("deck", "stall.sp", corner, {}, true)}) {
+        size_t file = job.deck.find(".include dantenna_tt0.lib");
+        size_t header_at = job.deck.find(header);
+        ASSERT_NE(file, std::string::npos) << job.deck;
+        ASSERT_NE(header_at, std::string::npos) << job.deck;
+        EXPECT_LT(file, header_at);
+        EXPECT_EQ(job.deck.find(".temp"), job.deck.find(".temp", header_at)) << job.deck;
+        EXPECT_EQ(job.deck.find(".temp", job.deck.find(".temp") + 1), std::string::npos) << job.deck;
+        EXPECT_EQ(job.name, corner.name + ":deck");
+    }
 }
 
-TEST(AntennaEquivalence, SecondaryProtectionGeometry)
+TEST_P(AntennaEquivalence, PadGeometry)
 {
-    compare_geometry("antenna.bias.secondary", "3.1um", "0.64um", "antenna_capacitance_secondary_protection");
+    compare_geometry("antenna.bias.pad", corner(), "0.64um", "0.48um", "antenna_capacitance_pad_geometry");
+}
+
+TEST_P(AntennaEquivalence, SecondaryProtectionGeometry)
+{
+    compare_geometry("antenna.bias.secondary", corner(), "3.1um", "0.64um", "antenna_capacitance_secondary_protection");
 }

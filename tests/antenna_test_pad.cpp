@@ -1,6 +1,8 @@
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 #include "spice/runner.h"
+#include "study/corner.h"
 #include "antenna_compare.h"
 #include "support.h"
 
@@ -15,7 +17,10 @@
 #include <string>
 #include <vector>
 
+using dd::study::Corner;
+using dd::study::Supplies;
 using dd::test::agrees;
+using dd::test::corner_label;
 using dd::test::largest_difference;
 using dd::test::relative_difference;
 
@@ -26,30 +31,50 @@ using dd::spice::Outcome;
 using dd::spice::Result;
 using dd::spice::Runner;
 
-const std::vector<double> pad_biases = {0, 0.825, 1.65, 2.475, 3.3};
 const double agreement_limit = dd::test::antenna_agreement_limit;
-const double iovdd = 3.3;
 const double rail_margin = 0.1;
 const double femto = 1e-15;
 
+// the pad held at 0, 1/4, 1/2, 3/4 and all of iovdd
+std::vector<double> pad_biases(const Supplies& supplies)
+{
+    std::vector<double> biases;
+    for (int quarter = 0; quarter <= 4; ++quarter)
+        biases.push_back(supplies.iovdd * quarter / 4);
+    return biases;
+}
+
 struct Pad {
     std::string name;
-    std::string circuit;
+    std::string instance;
+    bool enable = false;
 };
 
 const std::vector<Pad> pads = {
     {"sg13g2_IOPadOut4mA", "x1 vss vdd iovss iovdd c2p pad sg13g2_IOPadOut4mA"},
-    {"sg13g2_IOPadInOut30mA",
-     "vc2p_en c2p_en vss 1.2\nx1 vss vdd iovss iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut30mA"},
+    {"sg13g2_IOPadInOut30mA", "x1 vss vdd iovss iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut30mA", true},
 };
+
+// the I/O pad's driver is enabled by c2p_en at vdd
+std::string circuit(const Pad& pad, const Supplies& supplies)
+{
+    if (!pad.enable)
+        return pad.instance;
+    return "vc2p_en c2p_en vss " + dd::spice_number(supplies.vdd) + "\n" + pad.instance;
+}
 
 // a c2p level, named after the level it drives the pad to
 struct State {
     std::string name;
-    std::string c2p;
+    bool high = false;
 };
 
-const std::vector<State> states = {{"low", "0"}, {"high", "1.2"}};
+const std::vector<State> states = {{"low", false}, {"high", true}};
+
+double c2p_level(const State& state, const Supplies& supplies)
+{
+    return state.high ? supplies.vdd : 0;
+}
 
 void require_capacitance(const std::string& what, double value)
 {
@@ -58,7 +83,7 @@ void require_capacitance(const std::string& what, double value)
 }
 
 // the level the driver is set to, from its two gate nets
-std::string driven_level(double ngate, double pgate)
+std::string driven_level(double ngate, double pgate, double iovdd)
 {
     auto at = [](double voltage, double rail) { return std::abs(voltage - rail) <= rail_margin; };
     if (at(ngate, iovdd) && at(pgate, iovdd))
@@ -124,30 +149,27 @@ PadSweep read_pad_sweep(const Result& result, size_t count)
 }
 
 // decks
-std::string kit_models()
-{
-    return dd::kit_dir() + "/libs.tech/ngspice/models";
-}
-
 std::string io_netlist()
 {
     return dd::kit_dir() + "/libs.ref/sg13g2_io/spice/sg13g2_io.spi";
 }
 
-Job pad_job(const std::string& name, const Pad& pad, const State& state, bool zero_transit,
+Job pad_job(const std::string& name, const Pad& pad, const State& state, const Corner& corner, bool zero_transit,
             const std::string& added = "")
 {
     std::ostringstream biases;
-    for (double bias : pad_biases)
-        biases << (biases.tellp() > 0 ? " " : "") << bias;
+    for (double bias : pad_biases(corner.supplies))
+        biases << (biases.tellp() > 0 ? " " : "") << dd::spice_number(bias);
 
-    std::map<std::string, std::string> values = {{"kit_models", kit_models()},
+    std::map<std::string, std::string> values = {{"corner_header", dd::study::corner_header(corner)},
                                                  {"io_netlist", io_netlist()},
-                                                 {"c2p", state.c2p},
-                                                 {"circuit", pad.circuit + added},
+                                                 {"vdd", dd::spice_number(corner.supplies.vdd)},
+                                                 {"iovdd", dd::spice_number(corner.supplies.iovdd)},
+                                                 {"c2p", dd::spice_number(c2p_level(state, corner.supplies))},
+                                                 {"circuit", circuit(pad, corner.supplies) + added},
                                                  {"biases", biases.str()}};
     Job job;
-    job.name = name;
+    job.name = dd::study::corner_job_name(corner, name);
     if (zero_transit) {
         values["antenna_models"] = ".include dantenna_tt0.lib";
         job.inputs["dantenna_tt0.lib"] = dd::read_file(dd::project_root() + "/models/dantenna_tt0.lib");
@@ -234,16 +256,35 @@ TEST(AntennaPadCompare, CapacitanceMustBeFinitePositive)
 
 TEST(AntennaPadCompare, DrivenLevelFromTheGateNets)
 {
-    EXPECT_EQ(driven_level(3.3, 3.3), "low");
-    EXPECT_EQ(driven_level(0, 0), "high");
-    EXPECT_EQ(driven_level(3.21, 3.39), "low");
-    EXPECT_EQ(driven_level(0.09, -0.09), "high");
-    EXPECT_THROW(driven_level(3.19, 3.3), dd::Error);
-    EXPECT_THROW(driven_level(3.3, 3.19), dd::Error);
-    EXPECT_THROW(driven_level(0.11, 0), dd::Error);
-    EXPECT_THROW(driven_level(0, 0.11), dd::Error);
-    EXPECT_THROW(driven_level(0, 3.3), dd::Error);
-    EXPECT_THROW(driven_level(std::numeric_limits<double>::quiet_NaN(), 3.3), dd::Error);
+    EXPECT_EQ(driven_level(3.3, 3.3, 3.3), "low");
+    EXPECT_EQ(driven_level(0, 0, 3.3), "high");
+    EXPECT_EQ(driven_level(3.21, 3.39, 3.3), "low");
+    EXPECT_EQ(driven_level(0.09, -0.09, 3.3), "high");
+    EXPECT_THROW(driven_level(3.19, 3.3, 3.3), dd::Error);
+    EXPECT_THROW(driven_level(3.3, 3.19, 3.3), dd::Error);
+    EXPECT_THROW(driven_level(0.11, 0, 3.3), dd::Error);
+    EXPECT_THROW(driven_level(0, 0.11, 3.3), dd::Error);
+    EXPECT_THROW(driven_level(0, 3.3, 3.3), dd::Error);
+    EXPECT_THROW(driven_level(std::numeric_limits<double>::quiet_NaN(), 3.3, 3.3), dd::Error);
+}
+
+TEST(AntennaPadCompare, DrivenLowFollowsTheCornerIovdd)
+{
+    EXPECT_EQ(driven_level(3.0, 3.0, 3.0), "low");
+    EXPECT_EQ(driven_level(3.59, 3.61, 3.6), "low");
+    EXPECT_THROW(driven_level(3.3, 3.3, 3.0), dd::Error);
+    EXPECT_THROW(driven_level(3.0, 3.0, 3.6), dd::Error);
+}
+
+TEST(AntennaPadCompare, BiasesSpanTheCornerIovdd)
+{
+    Supplies supplies;
+    supplies.iovdd = 3.6;
+    std::vector<double> biases = pad_biases(supplies);
+    ASSERT_EQ(biases.size(), 5u);
+    EXPECT_EQ(biases.front(), 0);
+    EXPECT_DOUBLE_EQ(biases[2], 1.8);
+    EXPECT_DOUBLE_EQ(biases.back(), 3.6);
 }
 
 TEST(AntennaPadCompare, MissingOrExtraSweepPointFails)
@@ -260,8 +301,28 @@ TEST(AntennaPadCompare, MissingOrExtraSweepPointFails)
     EXPECT_THROW(read_pad_sweep(result, 1), dd::Error);
 }
 
+DD_CORNER_TESTS(AntennaPad);
+
+TEST_P(AntennaPad, DeckTakesTheCornerHeaderAndSupplies)
+{
+    Corner corner = this->corner();
+    std::string header = dd::study::corner_header(corner);
+    std::string deck = pad_job("deck", pads.back(), states.back(), corner, true).deck;
+    size_t header_at = deck.find(header);
+    ASSERT_NE(header_at, std::string::npos) << deck;
+    EXPECT_LT(deck.find(".include dantenna_tt0.lib"), header_at);
+    EXPECT_EQ(deck.find(".temp"), deck.find(".temp", header_at)) << deck;
+    EXPECT_EQ(deck.find(".temp", deck.find(".temp") + 1), std::string::npos) << deck;
+
+    std::string vdd = dd::spice_number(corner.supplies.vdd);
+    std::string iovdd = dd::spice_number(corner.supplies.iovdd);
+    for (const std::string& line :
+         {"vvdd vdd vss " + vdd, "viovdd iovdd iovss " + iovdd, "vc2p c2p vss " + vdd, "vc2p_en c2p_en vss " + vdd})
+        EXPECT_NE(deck.find("\n" + line + "\n"), std::string::npos) << line;
+}
+
 // the method on known capacitors
-TEST(AntennaPad, KnownCapacitorsAreRecovered)
+TEST_P(AntennaPad, KnownCapacitorsAreRecovered)
 {
     const double pad_known = 1e-12;
     const double ngate_known = 100e-15;
@@ -270,18 +331,21 @@ TEST(AntennaPad, KnownCapacitorsAreRecovered)
                         "\ncknown_ngate x1.ngate iovss 100f"
                         "\ncknown_pgate x1.pgate iovss 200f";
 
+    Corner corner = this->corner();
+    std::vector<double> biases = pad_biases(corner.supplies);
+    const State& state = states.front();
     std::vector<Job> jobs;
     for (const Pad& pad : pads) {
-        jobs.push_back(pad_job(job_name(pad, states.front(), "kit"), pad, states.front(), false));
-        jobs.push_back(pad_job(job_name(pad, states.front(), "known"), pad, states.front(), false, added));
+        jobs.push_back(pad_job(job_name(pad, state, "kit"), pad, state, corner, false));
+        jobs.push_back(pad_job(job_name(pad, state, "known"), pad, state, corner, false, added));
     }
-    std::vector<Result> results = run_jobs("antenna.pad.known", jobs);
+    std::vector<Result> results = run_jobs("antenna.pad.known." + corner.name, jobs);
 
     for (size_t p = 0; p < pads.size(); ++p) {
-        PadSweep base = read_pad_sweep(results[2 * p], pad_biases.size());
-        PadSweep known = read_pad_sweep(results[2 * p + 1], pad_biases.size());
-        for (size_t i = 0; i < pad_biases.size(); ++i) {
-            std::string where = pads[p].name + " at " + std::to_string(pad_biases[i]) + " V";
+        PadSweep base = read_pad_sweep(results[2 * p], biases.size());
+        PadSweep known = read_pad_sweep(results[2 * p + 1], biases.size());
+        for (size_t i = 0; i < biases.size(); ++i) {
+            std::string where = pads[p].name + " at " + std::to_string(biases[i]) + " V";
             EXPECT_LE(relative_difference(known.pad[i] - base.pad[i], pad_known), 1e-4) << where;
             EXPECT_LE(relative_difference(known.ngate[i] - base.ngate[i], ngate_known), 1e-4) << where;
             EXPECT_LE(relative_difference(known.pgate[i] - base.pgate[i], pgate_known), 1e-4) << where;
@@ -290,29 +354,36 @@ TEST(AntennaPad, KnownCapacitorsAreRecovered)
 }
 
 // the antenna diode file at the pad
-TEST(AntennaPad, PadNodeCapacitance)
+TEST_P(AntennaPad, PadNodeCapacitance)
 {
+    Corner corner = this->corner();
+    const Supplies& supplies = corner.supplies;
+    std::vector<double> biases = pad_biases(supplies);
     std::vector<Job> jobs;
     for (const Pad& pad : pads)
         for (const State& state : states)
             for (bool zero_transit : {false, true})
-                jobs.push_back(pad_job(job_name(pad, state, zero_transit ? "tt0" : "kit"), pad, state, zero_transit));
-    std::vector<Result> results = run_jobs("antenna.pad", jobs);
+                jobs.push_back(
+                    pad_job(job_name(pad, state, zero_transit ? "tt0" : "kit"), pad, state, corner, zero_transit));
+    std::vector<Result> results = run_jobs("antenna.pad." + corner.name, jobs);
 
     std::vector<PadPoint> points;
     size_t next = 0;
     for (const Pad& pad : pads) {
         for (const State& state : states) {
-            PadSweep kit = read_pad_sweep(results[next++], pad_biases.size());
-            PadSweep zero = read_pad_sweep(results[next++], pad_biases.size());
+            PadSweep kit = read_pad_sweep(results[next++], biases.size());
+            PadSweep zero = read_pad_sweep(results[next++], biases.size());
 
-            std::printf("%s, c2p %s, pad driven %s\n", pad.name.c_str(), state.c2p.c_str(), state.name.c_str());
+            std::printf("%s at %s, c2p %g V, pad driven %s\n", pad.name.c_str(), corner_label(corner).c_str(),
+                        c2p_level(state, supplies), state.name.c_str());
             std::printf("  %-6s %9s %10s %10s %10s %9s\n", "net", "at", "kit/fF", "tt=0/fF", "diff/fF", "change/%");
-            for (size_t i = 0; i < pad_biases.size(); ++i) {
-                double bias = pad_biases[i];
+            for (size_t i = 0; i < biases.size(); ++i) {
+                double bias = biases[i];
                 std::string where = pad.name + " driven " + state.name + " at " + std::to_string(bias) + " V";
                 for (const PadSweep* sweep : {&kit, &zero}) {
-                    EXPECT_EQ(driven_level(sweep->ngate_voltages[i], sweep->pgate_voltages[i]), state.name) << where;
+                    EXPECT_EQ(driven_level(sweep->ngate_voltages[i], sweep->pgate_voltages[i], supplies.iovdd),
+                              state.name)
+                        << where;
                     for (double value : {sweep->pad[i], sweep->ngate[i], sweep->pgate[i]})
                         require_capacitance(where, value);
                 }
@@ -331,11 +402,11 @@ TEST(AntennaPad, PadNodeCapacitance)
     }
 
     const PadPoint& worst = largest_difference(points);
-    std::printf("largest pad-node relative difference %.4e (%s driven %s, pad at %g V)\n", worst.difference,
-                worst.pad.c_str(), worst.state.c_str(), worst.bias);
+    std::printf("largest pad-node relative difference at %s %.4e (%s driven %s, pad at %g V)\n",
+                corner_label(corner).c_str(), worst.difference, worst.pad.c_str(), worst.state.c_str(), worst.bias);
 
     // the kit's transit time adds a diffusion capacitance on the pad's dantenna diodes, which the file removes
     std::string miss = pad_capacitance_miss(points);
     if (!miss.empty())
-        DD_LISTED_MISS("antenna_capacitance_pad_node", miss);
+        DD_LISTED_MISS("antenna_capacitance_pad_node", corner_label(corner) + ": " + miss);
 }

@@ -42,6 +42,7 @@ inline ibis::File ibis_file(std::size_t iv_rows = 100, std::size_t waves = 2, st
     model.model_type = "I/O";
     model.c_comp = 1.2345678e-12;
     model.voltage_range = 3.3;
+    model.temperature_range = 25;
     model.vinl = 1.0123456;
     model.vinh = 2.1987654;
 
@@ -76,7 +77,8 @@ inline ibis::File ibis_file(std::size_t iv_rows = 100, std::size_t waves = 2, st
     return file;
 }
 
-// the small model of tests/cases/ibis/pad_small.ibs, an Output model with short tables
+// the small model of tests/cases/ibis/pad_small.ibs, an Output model with short tables and no
+// [Temperature Range], as written before the corners
 inline ibis::File small_file()
 {
     ibis::File file;

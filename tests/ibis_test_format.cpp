@@ -3,6 +3,7 @@
 #include "ibis/check.h"
 #include "ibis/format.h"
 #include "ibis/number.h"
+#include "ibis/rules.h"
 #include "ibis_support.h"
 #include "support.h"
 
@@ -170,6 +171,9 @@ TEST(IbisWriter, LayoutKeepsTheRules)
     EXPECT_NE(text.find("\niovss  iovss            GND\n"), std::string::npos);
     EXPECT_NE(text.find("\nModel_type       I/O\nVinl = 1.01235\nVinh = 2.19877\n"), std::string::npos);
     EXPECT_NE(text.find("\nC_comp           1.23457p        NA              NA\n"), std::string::npos);
+    EXPECT_NE(text.find("\n[Voltage Range]  3.30000         NA              NA\n"
+                        "[Temperature Range] 25.0000         NA              NA\n"),
+              std::string::npos);
     EXPECT_NE(text.find("\ndV/dt_r          1.98765/432.100p           NA              NA\n"), std::string::npos);
     EXPECT_NE(text.find("\nR_load = 50.0000\n"), std::string::npos);
     std::size_t rising = 0;
@@ -242,6 +246,12 @@ TEST(IbisWriter, Refuses)
         {"C_comp NaN", [](File& f) { f.model.c_comp = std::nan(""); }, "C_comp"},
         {"C_comp negative", [](File& f) { f.model.c_comp = -1e-12; }, "C_comp"},
         {"voltage range 0", [](File& f) { f.model.voltage_range = 0; }, "[Voltage Range]"},
+        {"temperature NaN", [](File& f) { f.model.temperature_range = std::nan(""); }, "[Temperature Range]"},
+        {"temperature infinite", [](File& f) { f.model.temperature_range = -INFINITY; }, "not a finite number"},
+        {"temperature below absolute zero", [](File& f) { f.model.temperature_range = -273.151; },
+         "below absolute zero"},
+        {"temperature above 200 C", [](File& f) { f.model.temperature_range = 200.001; }, "above 200 C"},
+        {"temperature in kelvin", [](File& f) { f.model.temperature_range = 298.15; }, "kelvin"},
         {"file name upper case", [](File& f) { f.file_name = "Pad_small.ibs"; }, "not lower case"},
         {"file name not .ibs", [](File& f) { f.file_name = "pad_small.txt"; }, "does not end in .ibs"},
         {"file name .ibs alone", [](File& f) { f.file_name = ".ibs"; }, "does not end in .ibs"},
@@ -361,6 +371,8 @@ TEST(IbisRoundTrip, NumbersAreStrtodOfTheWrittenDecimals)
     const Model& m = read.model;
     expect_written(m.c_comp, file.model.c_comp, "C_comp");
     expect_written(m.voltage_range, file.model.voltage_range, "[Voltage Range]");
+    ASSERT_TRUE(m.temperature_range);
+    expect_written(*m.temperature_range, *file.model.temperature_range, "[Temperature Range]");
     ASSERT_TRUE(m.vinl && m.vinh);
     expect_written(*m.vinl, *file.model.vinl, "Vinl");
     expect_written(*m.vinh, *file.model.vinh, "Vinh");
@@ -407,6 +419,62 @@ TEST(IbisRoundTrip, BlankLinesAfterEnd)
 {
     EXPECT_TRUE(outcome_of(small_text() + "\n  \n\t\n").parsed);
     EXPECT_TRUE(outcome_of(small_text().substr(0, small_text().size() - 1)).parsed);
+}
+
+TEST(IbisRoundTrip, TemperatureRangeOfEachCorner)
+{
+    for (double celsius : {-40.0, 125.0, 25.0}) {
+        SCOPED_TRACE(celsius);
+        File file = test::small_file();
+        file.model.temperature_range = celsius;
+        const std::string text = write_ibis(file);
+        const File read = parse_ibis(text, "pad_small.ibs");
+        ASSERT_TRUE(read.model.temperature_range);
+        EXPECT_TRUE(same_bits(*read.model.temperature_range, celsius));
+        EXPECT_EQ(write_ibis(read), text);
+
+        // the line follows [Voltage Range], and the file is pad_small.ibs with it added
+        const int range = line_of(text, "[Voltage Range]");
+        EXPECT_EQ(lines_of(text).at(static_cast<std::size_t>(range)),
+                  "[Temperature Range] " + ibis_number(celsius) + std::string(16 - ibis_number(celsius).size(), ' ') +
+                      "NA              NA");
+        EXPECT_EQ(without_lines(text, range + 1, range + 1), small_text());
+    }
+}
+
+TEST(IbisRoundTrip, ColdCaseFile)
+{
+    const std::string path = test::case_path("ibis/pad_cold.ibs");
+    const File file = parse_ibis_file(path);
+    ASSERT_TRUE(file.model.temperature_range);
+    EXPECT_EQ(*file.model.temperature_range, -40);
+    EXPECT_EQ(check_ibis_file(path), "");
+
+    File expected = test::small_file();
+    expected.file_name = "pad_cold.ibs";
+    expected.model.temperature_range = -40;
+    EXPECT_EQ(write_ibis(expected), read_file(path));
+}
+
+TEST(IbisRoundTrip, TemperatureLimitsAreTaken)
+{
+    for (double celsius : {min_temperature, max_temperature}) {
+        SCOPED_TRACE(celsius);
+        File file = test::small_file();
+        file.model.temperature_range = celsius;
+        const std::string text = write_ibis(file);
+        const File read = parse_ibis(text, "pad_small.ibs");
+        EXPECT_EQ(read.model.temperature_range, celsius);
+        EXPECT_EQ(write_ibis(read), text);
+    }
+}
+
+TEST(IbisRoundTrip, FileWithoutTemperatureRange)
+{
+    const File file = parse_ibis_file(test::case_path("ibis/pad_small.ibs"));
+    EXPECT_FALSE(file.model.temperature_range);
+    EXPECT_EQ(write_ibis(file).find("[Temperature Range]"), std::string::npos);
+    EXPECT_FALSE(parse_ibis_file(test::case_path("ibis/variants.ibs")).model.temperature_range);
 }
 
 // the parser's refusals
@@ -540,6 +608,50 @@ TEST(IbisParser, MissingRequiredKeywords)
     }
 }
 
+TEST(IbisParser, GarbledTemperatureRange)
+{
+    File file = test::small_file();
+    file.model.temperature_range = -40;
+    const std::string text = write_ibis(file);
+    const int line = line_of(text, "[Temperature Range]");
+    const struct {
+        const char* line;
+        const char* part;
+    } cases[] = {
+        {"[Temperature Range] -4O.0000         NA              NA", "\"-4O.0000\""},
+        {"[Temperature Range] 25C             NA              NA", "\"25C\""},
+        {"[Temperature Range] NA              NA              NA", "typ column needs a number"},
+        {"[Temperature Range] -40.0000         NA", "has 2 values"},
+        {"[Temperature Range] -40.0000  NA  NA  NA", "has 4 values"},
+        {"[Temperature Range]", "has 0 values"},
+        {"[Temperature Range]  50.0000  0.00000  100.000", "min is \"0.00000\""},
+        {"[Temperature Range] 25.0000         NA              125.000", "max is \"125.000\""},
+        {"[Temperature Range] 1e400           NA              NA", "out of the range of a double"},
+        {"[Temperature Range] -273.151        NA              NA", "below absolute zero"},
+        {"[Temperature Range] 200.001         NA              NA", "above 200 C"},
+        {"[Temperature Range] 298.150         NA              NA", "kelvin"},
+        {"[Temperature Range -40.0000         NA              NA", "no closing"},
+        {" [Temperature Range] -40.0000         NA              NA", "column 1"},
+    };
+    for (const auto& c : cases) {
+        SCOPED_TRACE(c.line);
+        expect_refused(replace_line(text, line, c.line), line, c.part);
+    }
+
+    // a second one, and one in the component instead of the model
+    expect_refused(insert_line(text, line + 1, "[Temperature Range] 125.000 NA NA"), line + 1,
+                   "a second [Temperature Range]; the first is on line " + std::to_string(line));
+    const std::string plain = small_text();
+    const int model = line_of(plain, "[Model]");
+    expect_refused(insert_line(plain, model, "[Temperature Range] 25 NA NA"), model,
+                   "no [Model] before [Temperature Range]");
+
+    // the limits themselves and other spellings read
+    EXPECT_TRUE(outcome_of(replace_line(text, line, "[Temperature Range] -273.15 NA NA")).parsed);
+    EXPECT_TRUE(outcome_of(replace_line(text, line, "[Temperature Range] 200 NA NA")).parsed);
+    EXPECT_TRUE(outcome_of(replace_line(text, line, "[temperature_range]\t-40\tna\tNA | a comment")).parsed);
+}
+
 TEST(IbisParser, WrongColumnCounts)
 {
     const std::string text = small_text();
@@ -658,8 +770,7 @@ TEST(IbisParser, UnknownKeywordsAndSubParameters)
 {
     const std::string text = small_text();
     const int range = line_of(text, "[Voltage Range]");
-    expect_refused(insert_line(text, range, "[Temperature Range]  50.0000  0.00000  100.000"), range,
-                   "unknown keyword [Temperature Range]");
+    expect_refused(insert_line(text, range, "[Model Spec]"), range, "unknown keyword [Model Spec]");
     expect_refused(insert_line(text, 2, "[Comment Char] #_char"), 2, "unknown keyword [Comment Char]");
     expect_refused(insert_line(text, range, "[Voltage-Range] 3.3 NA NA"), range, "unknown keyword");
     const int c_comp = line_of(text, "C_comp");

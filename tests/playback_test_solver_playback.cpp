@@ -457,6 +457,55 @@ TEST(SolverClosedForm, ToleranceTellsTheWrongModelsApart)
     }
 }
 
+// an unseen load's playback at a doubled spacing: the deck and the own solver move the fall edge
+// alike, and it starts from the level the pad reached over the whole spacing
+TEST(SolverDoubledSpacing, CapLoadAtThirtyNanoseconds)
+{
+    ibis::Model model = resistor_model(r_up, r_down);
+    Coefficients rise = step(Edge::Rise);
+    Coefficients fall = step(Edge::Fall);
+    study::EdgeTiming doubled = study::edge_timing(1);
+    std::vector<study::SweepPoint> nominal{two_points().front()};
+    playback::Thresholds thresholds = mid_swing(Load::Cap);
+
+    spice::Runner runner(test::pool_options(test::scratch_dir(scratch_name("rc_cap_doubled"))));
+    spice::Result result = runner.run(playback::playback_job(rc_pad, model, rise, fall, Load::Cap, nominal, thresholds, supplies(),
+                                                             study::Sweep::Vddq, doubled));
+    study::SweepResult deck =
+        playback::read_playback(rc_pad, Load::Cap, nominal, thresholds, result, supplies(), study::Sweep::Vddq, doubled);
+    playback::DeckTables tables = playback::deck_tables(model, rise, fall, doubled);
+    playback::SolvedPoint solved = playback::solve_playback_point(rc_pad, tables, Load::Cap, nominal.front(), thresholds, supplies(),
+                                                                  playback::solver_step(model), playback::NewtonLimits{}, doubled);
+    study::SweepResult own = playback::playback_sweep(rc_pad, Load::Cap, thresholds, supplies(), study::Sweep::Vddq, doubled);
+    own.points.push_back(solved.result);
+
+    // 62 ns in steps of at most 0.5 ps
+    EXPECT_GE(solved.steps, 124000u);
+    EXPECT_LT(solved.steps, 124100u);
+    EXPECT_EQ(deck.timing.doublings, 1);
+
+    std::vector<SolverComparison> comparisons = playback::solver_comparisons({deck}, {own}, supplies());
+    EXPECT_EQ(comparisons.size(), 8u);
+    for (const SolverComparison& comparison : comparisons) {
+        EXPECT_FALSE(comparison.lower_bound);
+        EXPECT_LE(comparison.ratio, 1.0);
+    }
+
+    double tau_up = r_up * (c_load + c_comp);
+    double tau_down = r_down * (c_load + c_comp);
+    double high = vddq * (1 - std::exp(-doubled.spacing() / tau_up));
+    const study::MethodDelay& fall_delay = own.points.front().fall.a;
+    ASSERT_TRUE(fall_delay.own && deck.points.front().fall.a.meas);
+    double expected = tau_down * std::log(high / fall_delay.threshold);
+    EXPECT_NEAR(*fall_delay.own - step_after_trigger(), expected, 0.01 * expected);
+    EXPECT_NEAR(*deck.points.front().fall.a.meas - step_after_trigger(), expected, 0.01 * expected);
+
+    // the solver's sweep must carry the playback's timing
+    study::SweepResult first = own;
+    first.timing = {};
+    EXPECT_TRUE(contains(error_of([&] { playback::solver_comparisons({deck}, {first}, supplies()); }), "15 ns"));
+}
+
 TEST(SolverClosedForm, StepsOnTheHalfPicosecondGrid)
 {
     const LoadRun& run = rc_run(Load::Cap);

@@ -19,13 +19,6 @@ using measure::Edge;
 
 namespace {
 
-std::string replace_all(std::string text, const std::string& from, const std::string& to)
-{
-    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-        text.replace(at, from.size(), to);
-    return text;
-}
-
 // a sweep whose delays follow a line in VDDQ, in seconds; every point is usable
 SweepResult linear_sweep(Load load, double slope_measure_ps, double slope_own_ps, int points = 15)
 {
@@ -240,13 +233,6 @@ TEST(Supplies, MissingOrGarbledLibertyFails)
         EXPECT_NE(std::string(error.what()).find("no_iovdd.lib"), std::string::npos);
         EXPECT_NE(std::string(error.what()).find("iovdd"), std::string::npos);
     }
-}
-
-TEST(Header, SameTextAsSignoffWritesForTheTypicalCorner)
-{
-    std::string fixture = read_file(test::case_path("../fixtures/signoff_header_tt.spice"));
-    fixture = replace_all(fixture, "/opt/pdk/", pdk_root() + "/");
-    EXPECT_EQ(typical_header(read_supplies(typical_liberty_path())), fixture);
 }
 
 // pending list

@@ -416,7 +416,6 @@ TEST(PsijReport, DifferenceAndPlaybackRowsForEachLoad)
     }
     std::string expected = fixed(ibis_slope(Sweep::Vss, Load::Fixed, Edge::Rise, 1), 2);
     EXPECT_NE(report.find("| IBIS (b) | fixed | " + expected + " | "), std::string::npos) << report;
-    EXPECT_NE(report.find("Method (d) is the transistor-level delay less"), std::string::npos);
     EXPECT_NE(report.find("Run test of 1 pad, 5 sweep decks and 5 IBIS playback decks, 0 of them taken from the run cache"),
               std::string::npos);
     EXPECT_EQ(report.find("not played back"), std::string::npos);

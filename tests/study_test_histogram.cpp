@@ -23,9 +23,10 @@ std::vector<std::size_t> counts(std::initializer_list<std::size_t> list)
     return std::vector<std::size_t>(list);
 }
 
-TrackingFigure figure_of(const std::string& pad, StudyMethod method, Edge edge, double error)
+TrackingFigure figure_of(const std::string& pad, StudyMethod method, Edge edge, double error, const std::string& corner = "tt")
 {
     TrackingFigure figure;
+    figure.corner = corner;
     figure.pad = pad;
     figure.method = method;
     figure.edge = edge;
@@ -166,10 +167,10 @@ TEST(TrackingHistograms, GnuplotDrawsEveryMethodAndEdge)
         EXPECT_GT(fs::file_size(folder + "/" + image), 0u);
     }
     std::string svg = read_file(folder + "/tracking_a_rise.svg");
-    EXPECT_NE(svg.find("run run-7"), std::string::npos);
+    EXPECT_NE(svg.find("tt, run run-7"), std::string::npos);
     EXPECT_NE(svg.find("under- and overflow counted in the end bins"), std::string::npos);
 
-    std::vector<Bin> bins = read_bins(folder + "/tracking_a_rise.dat");
+    std::vector<Bin> bins = read_bins(folder + "/tracking_tt_a_rise.dat");
     ASSERT_EQ(bins.size(), tracking_bins);
     std::map<double, std::size_t> by_low;
     std::size_t total = 0;
@@ -185,14 +186,14 @@ TEST(TrackingHistograms, GnuplotDrawsEveryMethodAndEdge)
     EXPECT_EQ(by_low[-750], 1u);
     EXPECT_EQ(by_low[725], 1u);
 
-    std::vector<Bin> other = read_bins(folder + "/tracking_d-b_fall.dat");
+    std::vector<Bin> other = read_bins(folder + "/tracking_tt_d-b_fall.dat");
     std::size_t other_total = 0;
     for (const Bin& bin : other)
         other_total += bin.count;
     EXPECT_EQ(other_total, 1u);
 
     std::size_t empty_total = 0;
-    for (const Bin& bin : read_bins(folder + "/tracking_b_rise.dat"))
+    for (const Bin& bin : read_bins(folder + "/tracking_tt_b_rise.dat"))
         empty_total += bin.count;
     EXPECT_EQ(empty_total, 0u);
 }
@@ -210,7 +211,8 @@ TEST(TrackingHistograms, FailingGnuplotFails)
     std::string folder = dd::test::scratch_dir("tracking_failing_gnuplot");
     write_stand_in(folder, "exit 1");
     PathFor path(folder + ":" + std::getenv("PATH"));
-    EXPECT_EQ(error_of([&] { plot_tracking({}, folder, "run"); }), "gnuplot failed on " + folder + "/tracking_a_rise.gp");
+    EXPECT_EQ(error_of([&] { plot_tracking({figure_of("p1", StudyMethod::A, Edge::Rise, 5)}, folder, "run"); }),
+              "gnuplot failed on " + folder + "/tracking_a_rise.gp");
 }
 
 TEST(TrackingHistograms, GnuplotWithoutAnImageFails)
@@ -219,7 +221,78 @@ TEST(TrackingHistograms, GnuplotWithoutAnImageFails)
     write_file(folder + "/tracking_a_rise.svg", "<svg>stale</svg>\n");
     write_stand_in(folder, "exit 0");
     PathFor path(folder + ":" + std::getenv("PATH"));
-    EXPECT_EQ(error_of([&] { plot_tracking({}, folder, "run"); }), "gnuplot left no image from " + folder + "/tracking_a_rise.gp");
+    EXPECT_EQ(error_of([&] { plot_tracking({figure_of("p1", StudyMethod::A, Edge::Rise, 5)}, folder, "run"); }),
+              "gnuplot left no image from " + folder + "/tracking_a_rise.gp");
+}
+
+// the corners as bar series of one image for each method and edge, in the order tt, ss, ff
+// whichever order the figures come in
+TEST(TrackingHistograms, CornersAsBarSeriesOfOneImage)
+{
+    std::vector<TrackingFigure> figures = {figure_of("p1", StudyMethod::A, Edge::Rise, 30, "ff"), figure_of("p2", StudyMethod::A, Edge::Rise, 60, "ff"),
+                                           figure_of("p1", StudyMethod::A, Edge::Rise, -30, "tt"), figure_of("p1", StudyMethod::A, Edge::Rise, 0, "ss"),
+                                           figure_of("p2", StudyMethod::A, Edge::Rise, 5, "ss")};
+    figures.back().applicable = false;
+
+    std::string scripts[2];
+    for (int order = 0; order < 2; ++order) {
+        std::string folder = dd::test::scratch_dir("tracking_corners");
+        std::vector<std::string> images = plot_tracking(figures, folder, "run-8");
+        ASSERT_EQ(images.size(), 8u);
+        EXPECT_EQ(images.front(), "tracking_a_rise.svg");
+
+        auto total = [&](const std::string& corner) {
+            std::size_t sum = 0;
+            for (const Bin& bin : read_bins(folder + "/tracking_" + corner + "_a_rise.dat"))
+                sum += bin.count;
+            return sum;
+        };
+        EXPECT_EQ(total("tt"), 1u);
+        EXPECT_EQ(total("ss"), 1u);
+        EXPECT_EQ(total("ff"), 2u);
+        EXPECT_EQ(read_bins(folder + "/tracking_ff_a_rise.dat")[static_cast<std::size_t>((60 + 750) / 25)].count, 1u);
+        EXPECT_EQ(read_bins(folder + "/tracking_tt_a_rise.dat")[static_cast<std::size_t>((-30 + 750) / 25)].count, 1u);
+
+        std::string script = read_file(folder + "/tracking_a_rise.gp");
+        std::size_t typical = script.find("tracking_tt_a_rise.dat' using ($1+4.16667):3");
+        std::size_t slow = script.find("tracking_ss_a_rise.dat' using ($1+12.5):3");
+        std::size_t fast = script.find("tracking_ff_a_rise.dat' using ($1+20.8333):3");
+        ASSERT_NE(typical, std::string::npos) << script;
+        ASSERT_NE(slow, std::string::npos) << script;
+        ASSERT_NE(fast, std::string::npos) << script;
+        EXPECT_LT(typical, slow);
+        EXPECT_LT(slow, fast);
+        EXPECT_NE(script.find("set boxwidth 8.33333 absolute"), std::string::npos) << script;
+        EXPECT_NE(script.find("'ss: 1 figure, 0 below -750 ps/V, 0 at or above 750 ps/V, 1 not applicable'"), std::string::npos) << script;
+        std::string svg = read_file(folder + "/tracking_a_rise.svg");
+        EXPECT_NE(svg.find("tt, ss and ff, run run-8"), std::string::npos);
+        scripts[order] = script.substr(script.find("set title"));
+        std::reverse(figures.begin(), figures.end());
+    }
+    EXPECT_EQ(scripts[0], scripts[1]);
+}
+
+TEST(TrackingHistograms, FiguresWithoutAKnownCornerFail)
+{
+    std::string folder = dd::test::scratch_dir("tracking_no_corner");
+    EXPECT_EQ(error_of([&] { plot_tracking({}, folder, "run"); }), "no tracking figure was given to draw");
+    EXPECT_EQ(error_of([&] { plot_tracking({figure_of("p1", StudyMethod::A, Edge::Rise, 5, "")}, folder, "run"); }),
+              "tracking figure of p1 at no corner, which is not one of tt, ss and ff");
+    EXPECT_EQ(error_of([&] { plot_tracking({figure_of("p1", StudyMethod::A, Edge::Rise, 5, "nokit")}, folder, "run"); }),
+              "tracking figure of p1 at corner 'nokit', which is not one of tt, ss and ff");
+    EXPECT_FALSE(fs::exists(folder + "/tracking_a_rise.gp"));
+}
+
+TEST(TrackingHistograms, SeriesBinnedApartFail)
+{
+    HistogramSeries typical{"tt", bin_values({1}, tracking_low, tracking_bin_width, tracking_bins), "tt.dat", 0};
+    HistogramSeries fast{"ff", bin_values({1}, tracking_low, 10, tracking_bins), "ff.dat", 0};
+    EXPECT_EQ(error_of([&] { histogram_script({typical, fast}, "x.svg", "title", "x"); }),
+              "the ff series of 'title' is binned apart from the tt series");
+    fast.histogram = bin_values({1}, tracking_low, tracking_bin_width, tracking_bins - 1);
+    EXPECT_EQ(error_of([&] { histogram_script({fast, typical}, "x.svg", "title", "x"); }),
+              "the tt series of 'title' is binned apart from the ff series");
+    EXPECT_EQ(error_of([&] { histogram_script({}, "x.svg", "title", "x"); }), "a histogram needs at least one series");
 }
 
 // the bin counts of a .dat file against a count of the same values by awk, with values on bin

@@ -46,3 +46,13 @@ TEST(UnbuiltSection, MissingListFails)
 {
     EXPECT_THROW(unbuilt_section(read_pending(test::case_path("study/pending_nonexistent")), "signoff/pending"), Error);
 }
+
+TEST(Pending, LeftOutRowOfAPadAndCornerReads)
+{
+    std::vector<PendingRow> rows = read_pending(test::case_path("study/pending_left_out"));
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].key, "delaydroop:left_out:sg13g2_IOPadOut4mA:ss");
+    EXPECT_EQ(rows[1].key, "delaydroop:left_out:corner.ff");
+    EXPECT_TRUE(rows[0].own);
+    EXPECT_TRUE(pending_violations(rows).empty());
+}

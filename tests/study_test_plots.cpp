@@ -125,9 +125,9 @@ TEST(PlaybackPlot, EachPanelDrawsItsOwnRunLoadAndMethod)
         point.fall.a.excluded = "IBIS playback: no crossing within the run";
 
     std::string folder = test::scratch_dir("PlaybackPlot.EachPanelDrawsItsOwnRunLoadAndMethod");
-    std::string script = playback_plot_script(study, Sweep::Vddq, Edge::Fall, data_files(study, Edge::Fall, folder),
+    std::string script = playback_plot_script(study, Sweep::Vddq, "tt", Edge::Fall, data_files(study, Edge::Fall, folder),
                                               folder + "/plot.png", "20261221T101500Z");
-    EXPECT_NE(script.find("set multiplot layout 1,2 title 'pad, VDDQ sweep, pull-down (fall), method (a), run 20261221T101500Z'"),
+    EXPECT_NE(script.find("set multiplot layout 1,2 title 'pad at tt, VDDQ sweep, pull-down (fall), method (a), run 20261221T101500Z'"),
               std::string::npos)
         << script;
     EXPECT_NE(script.find("set yrange ["), std::string::npos) << "both panels share one delay scale";
@@ -163,7 +163,7 @@ TEST(PlaybackPlot, PanelWithoutAPointSaysSo)
         for (PointResult& point : sweep.points)
             point.rise.a.excluded = "IBIS playback: no crossing within the run";
     }
-    std::string script = playback_plot_script(study, Sweep::Vddq, Edge::Rise, {"t.dat", "i.dat", "d.dat", "c.dat"}, "x.svg", "run");
+    std::string script = playback_plot_script(study, Sweep::Vddq, "ss", Edge::Rise, {"t.dat", "i.dat", "d.dat", "c.dat"}, "x.svg", "run");
     EXPECT_EQ(script.find("'i.dat'"), std::string::npos) << script;
     EXPECT_NE(script.find("no point of the playback has a method (a) delay"), std::string::npos) << script;
     EXPECT_NE(script.find("set terminal svg "), std::string::npos);
@@ -178,9 +178,9 @@ TEST(DifferencePlot, EachLoadLessItsPlaybackWithThePreDriver)
         point.rise.a.excluded = "IBIS playback: no crossing within the run";
 
     std::string folder = test::scratch_dir("DifferencePlot.EachLoadLessItsPlaybackWithThePreDriver");
-    std::string script = difference_plot_script(study, Sweep::Vddq, Edge::Rise, data_files(study, Edge::Rise, folder),
+    std::string script = difference_plot_script(study, Sweep::Vddq, "tt", Edge::Rise, data_files(study, Edge::Rise, folder),
                                                 folder + "/plot.png", "20261221T101500Z");
-    EXPECT_NE(script.find("set title 'pad, VDDQ sweep, pull-up (rise), transistor level less IBIS playback, run 20261221T101500Z'"),
+    EXPECT_NE(script.find("set title 'pad at tt, VDDQ sweep, pull-up (rise), transistor level less IBIS playback, run 20261221T101500Z'"),
               std::string::npos)
         << script;
     std::vector<std::vector<Curve>> plots = drawn(script, folder);
@@ -220,7 +220,7 @@ TEST(DifferencePlot, VssSweepHasNoThickOxideMark)
     sweep.pad = "pad";
     sweep.nominal = 3.3;
     study.difference_vss = {sweep};
-    std::string script = difference_plot_script(study, Sweep::Vss, Edge::Fall, {"t.dat", "i.dat", "d.dat", "c.dat"}, "x.png", "run");
+    std::string script = difference_plot_script(study, Sweep::Vss, "ff", Edge::Fall, {"t.dat", "i.dat", "d.dat", "c.dat"}, "x.png", "run");
     EXPECT_NE(script.find("set xlabel 'VSS (V)'"), std::string::npos) << script;
     EXPECT_EQ(script.find("3.6, graph 0"), std::string::npos) << script;
     EXPECT_NE(script.find("no point has a (d-a) or (c) delay"), std::string::npos) << script;
@@ -232,9 +232,9 @@ TEST(DifferencePlot, VssSweepHasNoThickOxideMark)
 TEST(PlotPlayback, GnuplotDrawsBothPlotsOfEachEdge)
 {
     std::string folder = test::scratch_dir("PlotPlayback.GnuplotDrawsBothPlotsOfEachEdge");
-    std::vector<std::string> stems = plot_playback(played_study(), Sweep::Vddq, folder, "20261221T101500Z");
-    EXPECT_EQ(stems, (std::vector<std::string>{"pad_vddq_rise_ibis", "pad_vddq_rise_minus_ibis", "pad_vddq_fall_ibis",
-                                               "pad_vddq_fall_minus_ibis"}));
+    std::vector<std::string> stems = plot_playback(played_study(), Sweep::Vddq, "tt", folder, "20261221T101500Z");
+    EXPECT_EQ(stems, (std::vector<std::string>{"tt_pad_vddq_rise_ibis", "tt_pad_vddq_rise_minus_ibis", "tt_pad_vddq_fall_ibis",
+                                               "tt_pad_vddq_fall_minus_ibis"}));
     for (const std::string& stem : stems) {
         std::string png = read_file(folder + "/" + stem + ".png");
         std::string svg = read_file(folder + "/" + stem + ".svg");
@@ -250,7 +250,7 @@ TEST(PlotPlayback, SweepNotPlayedBackDrawsNothing)
     study.ibis_vddq.clear();
     study.difference_vddq.clear();
     std::string folder = test::scratch_dir("PlotPlayback.SweepNotPlayedBackDrawsNothing");
-    EXPECT_TRUE(plot_playback(study, Sweep::Vddq, folder, "run").empty());
+    EXPECT_TRUE(plot_playback(study, Sweep::Vddq, "tt", folder, "run").empty());
     EXPECT_TRUE(fs::is_empty(folder));
 }
 
@@ -259,8 +259,46 @@ TEST(PlotPlayback, PlaybackPointsThatDoNotRiseFail)
     PadStudy study = played_study();
     study.ibis_vddq[2].points[2].point.swept = study.ibis_vddq[2].points[1].point.swept;
     std::string folder = test::scratch_dir("PlotPlayback.PlaybackPointsThatDoNotRiseFail");
-    std::string message = test::error_of([&] { plot_playback(study, Sweep::Vddq, folder, "run"); });
-    EXPECT_NE(message.find(folder + "/pad_vddq_rise_ibis_a.dat:"), std::string::npos) << message;
+    std::string message = test::error_of([&] { plot_playback(study, Sweep::Vddq, "tt", folder, "run"); });
+    EXPECT_NE(message.find(folder + "/tt_pad_vddq_rise_ibis_a.dat:"), std::string::npos) << message;
     EXPECT_NE(message.find("supply 2.5500 V follows 2.5500 V"), std::string::npos) << message;
-    EXPECT_FALSE(fs::exists(folder + "/pad_vddq_ibis.gp"));
+    EXPECT_FALSE(fs::exists(folder + "/tt_pad_vddq_ibis.gp"));
+}
+
+// the corner in every plot's file name and title
+
+TEST(CornerPlots, TwoCornersInOneFolderEachNameTheirCorner)
+{
+    std::string folder = test::scratch_dir("CornerPlots.TwoCornersInOneFolderEachNameTheirCorner");
+    PadStudy study = played_study();
+    for (const char* corner : {"tt", "ss"}) {
+        EXPECT_EQ(plot_sweep(study, Sweep::Vddq, corner, folder, "20261222T090000Z"), std::string(corner) + "_pad_vddq");
+        std::vector<std::string> stems = plot_playback(study, Sweep::Vddq, corner, folder, "20261222T090000Z");
+        ASSERT_EQ(stems.size(), 4u);
+        EXPECT_EQ(stems[1], std::string(corner) + "_pad_vddq_rise_minus_ibis");
+    }
+    for (const char* corner : {"tt", "ss"}) {
+        SCOPED_TRACE(corner);
+        std::string other = std::string(corner) == "tt" ? "ss" : "tt";
+        std::string sweep_svg = read_file(folder + "/" + corner + "_pad_vddq.svg");
+        EXPECT_NE(sweep_svg.find(std::string("pad at ") + corner + ", VDDQ sweep, run 20261222T090000Z"), std::string::npos);
+        EXPECT_EQ(sweep_svg.find("pad at " + other), std::string::npos);
+        EXPECT_EQ(read_file(folder + "/" + corner + "_pad_vddq.png").rfind("\x89PNG", 0), 0u);
+        EXPECT_TRUE(fs::exists(folder + "/" + corner + "_pad_vddq_fall_c.dat"));
+        std::string playback_svg = read_file(folder + "/" + corner + "_pad_vddq_fall_ibis.svg");
+        EXPECT_NE(playback_svg.find(std::string("pad at ") + corner + ", VDDQ sweep, pull-down (fall), method (a)"), std::string::npos);
+        std::string difference_svg = read_file(folder + "/" + corner + "_pad_vddq_rise_minus_ibis.svg");
+        EXPECT_NE(difference_svg.find(std::string("pad at ") + corner + ", VDDQ sweep, pull-up (rise), transistor level less IBIS"),
+                  std::string::npos);
+    }
+    EXPECT_FALSE(fs::exists(folder + "/pad_vddq.svg"));
+}
+
+TEST(CornerPlots, PlotWithoutACornerFails)
+{
+    std::string folder = test::scratch_dir("CornerPlots.PlotWithoutACornerFails");
+    PadStudy study = played_study();
+    EXPECT_EQ(test::error_of([&] { plot_sweep(study, Sweep::Vddq, "", folder, "run"); }), "the plot of pad names no corner");
+    EXPECT_EQ(test::error_of([&] { plot_playback(study, Sweep::Vddq, "", folder, "run"); }), "the playback plots of pad name no corner");
+    EXPECT_TRUE(fs::is_empty(folder));
 }

@@ -1,10 +1,12 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "study/report.h"
+#include "study/tracking.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -156,9 +158,9 @@ TEST(PlotScript, EveryCurveDrawsItsOwnLoad)
     EXPECT_EQ(script.find("index 'fixed'"), std::string::npos) << script;
     EXPECT_NE(script.find("set title 'pull-up (rise), method (a)'"), std::string::npos) << script;
 
-    std::string whole = plot_script(study, Sweep::Vddq, {{data_file, data_file, data_file}, {data_file, data_file, data_file}},
+    std::string whole = plot_script(study, Sweep::Vddq, "tt", {{data_file, data_file, data_file}, {data_file, data_file, data_file}},
                                     folder + "/plot.png", "test");
-    EXPECT_NE(whole.find("title 'pad, VDDQ sweep, run test'"), std::string::npos) << whole;
+    EXPECT_NE(whole.find("title 'pad at tt, VDDQ sweep, run test'"), std::string::npos) << whole;
     write_file(folder + "/table.gp", "set table '" + folder + "/table.txt'\n" + script);
     ASSERT_EQ(std::system(("gnuplot '" + folder + "/table.gp' >/dev/null 2>&1").c_str()), 0) << "gnuplot is missing or failed";
 
@@ -190,8 +192,8 @@ TEST(PlotScript, TerminalFollowsTheImageFile)
     study.pad.name = "pad";
     study.vss = {sweep_in_deck_order(Load::Vss)};
     std::vector<std::vector<std::string>> files{{"a", "b", "c"}, {"d", "e", "f"}};
-    std::string svg = plot_script(study, Sweep::Vss, files, "out/pad_vss.svg", "test");
-    std::string png = plot_script(study, Sweep::Vss, files, "out/pad_vss.png", "test");
+    std::string svg = plot_script(study, Sweep::Vss, "ss", files, "out/pad_vss.svg", "test");
+    std::string png = plot_script(study, Sweep::Vss, "ss", files, "out/pad_vss.png", "test");
     EXPECT_EQ(svg.rfind("set terminal svg ", 0), 0u) << svg;
     EXPECT_EQ(png.rfind("set terminal pngcairo ", 0), 0u) << png;
     EXPECT_NE(svg.find("set output 'out/pad_vss.svg'"), std::string::npos);
@@ -228,7 +230,7 @@ TEST(PlotScript, EachPanelDrawsItsOwnEdgeAndMethod)
         data_files[i / 3].push_back(panels[i].data_file);
 
     // each plot command joined onto one line
-    std::string script = plot_script(study, Sweep::Vddq, data_files, "pad_vddq.png", "test");
+    std::string script = plot_script(study, Sweep::Vddq, "tt", data_files, "pad_vddq.png", "test");
     std::vector<std::string> titles;
     std::vector<std::string> plots;
     std::istringstream lines(script);
@@ -376,11 +378,24 @@ std::vector<std::string> row_cells(const std::string& text, std::size_t from, co
 
 }
 
-// one tracking figure of each method recomputed by hand from the slopes of a pad's own table in
-// the committed report, for a rising edge of the VDDQ sweep and a falling edge of the VSS sweep
+// one tracking figure of each method recomputed by hand from the slopes of a pad's own table at
+// tt in the committed report, for a rising edge of the VDDQ sweep and a falling edge of the VSS
+// sweep, and the summary's tt column against the same tables
 TEST(CommittedReport, TrackingFiguresByHandFromThePadTables)
 {
     std::string text = read_file((fs::path(project_root()) / "reports" / "psij.md").string());
+    std::size_t summary = text.find("\n## PSIJ across the corners\n");
+    std::size_t tracking = text.find("\n## Tracking against the pre-driver (c)\n");
+    std::size_t corner = text.find("\n## Corner tt (");
+    ASSERT_NE(summary, std::string::npos) << "the committed report has no summary across the corners";
+    ASSERT_NE(tracking, std::string::npos);
+    ASSERT_NE(corner, std::string::npos) << "the committed report has no section of the corner tt";
+    EXPECT_LT(summary, corner);
+    std::size_t corner_end = text.find("\n## Corner ", corner + 1);
+    std::vector<std::string> header = row_cells(text, summary, "| pad | sweep | edge | method |");
+    ASSERT_GE(header.size(), 5u);
+    EXPECT_EQ(header[4], "tt");
+
     struct Case {
         std::string pad;
         std::string sweep;
@@ -389,32 +404,41 @@ TEST(CommittedReport, TrackingFiguresByHandFromThePadTables)
     };
     for (const Case& each : {Case{"sg13g2_IOPadOut4mA", "VDDQ", "rise", "vss"}, Case{"sg13g2_IOPadInOut30mA", "VSS", "fall", "fixed"}}) {
         SCOPED_TRACE(each.pad + " " + each.sweep + " " + each.edge + " " + each.load);
-        std::size_t pad = text.find("\n## " + each.pad + "\n");
+        std::size_t pad = text.find("\n### " + each.pad + "\n", corner);
         ASSERT_NE(pad, std::string::npos);
-        std::size_t sweep = text.find("\n### " + each.sweep + " sweep\n", pad);
+        EXPECT_LT(pad, corner_end);
+        std::size_t sweep = text.find("\n#### " + each.sweep + " sweep\n", pad);
         ASSERT_NE(sweep, std::string::npos);
         std::size_t table = text.find(each.edge == "rise" ? "\nPull-up (rise) edge" : "\nPull-down (fall) edge", sweep);
         ASSERT_NE(table, std::string::npos);
-        auto slope = [&](const std::string& method) {
-            std::vector<std::string> cells = row_cells(text, table, "| " + method + " | " + each.load + " |");
+        auto slope_into = [&](const std::string& method, const std::string& load) {
+            std::vector<std::string> cells = row_cells(text, table, "| " + method + " | " + load + " |");
             EXPECT_GE(cells.size(), 3u) << method;
-            return cells.size() >= 3 ? std::stod(cells[2]) : NAN;
+            return cells.size() >= 3 ? cells[2] : std::string("missing");
+        };
+        auto slope = [&](const std::string& method) {
+            std::string cell = slope_into(method, each.load);
+            return cell == "missing" ? NAN : std::stod(cell);
         };
         double slope_c = slope("(c)");
 
-        std::size_t tracking = text.find("\n## Tracking against the pre-driver (c)\n");
-        ASSERT_NE(tracking, std::string::npos);
+        for (const char* method : {"(a)", "(b)", "(c)", "(d-a)", "(d-b)"}) {
+            std::vector<std::string> row = row_cells(text, summary, "| " + each.pad + " | " + each.sweep + " | " + each.edge + " | " + method + " |");
+            ASSERT_GE(row.size(), 5u) << method;
+            EXPECT_EQ(row[4], slope_into(method, "vss")) << method;
+        }
+
         std::vector<std::string> row =
-            row_cells(text, tracking, "| " + each.pad + " | " + each.sweep + " | " + each.load + " | " + each.edge + " |");
-        ASSERT_EQ(row.size(), 9u);
-        EXPECT_NEAR(std::stod(row[4]), slope_c, 0.006);
+            row_cells(text, tracking, "| tt | " + each.pad + " | " + each.sweep + " | " + each.load + " | " + each.edge + " |");
+        ASSERT_EQ(row.size(), 10u);
+        EXPECT_NEAR(std::stod(row[5]), slope_c, 0.006);
         const char* methods[] = {"(a)", "(b)", "(d-a)", "(d-b)"};
         for (std::size_t i = 0; i < 4; ++i) {
             SCOPED_TRACE(methods[i]);
-            ASSERT_NE(row[5 + i], "n/a");
+            ASSERT_NE(row[6 + i], "n/a");
             double by_hand = slope(methods[i]) - slope_c;
-            double error = std::stod(row[5 + i]);
-            double percent = std::stod(row[5 + i].substr(row[5 + i].find('(') + 1));
+            double error = std::stod(row[6 + i]);
+            double percent = std::stod(row[6 + i].substr(row[6 + i].find('(') + 1));
 
             // each slope is rounded to 0.01 ps/V, so the difference is good to 0.015 and the
             // percentage to what that rounding moves it by, plus its own rounding
@@ -423,4 +447,275 @@ TEST(CommittedReport, TrackingFiguresByHandFromThePadTables)
             EXPECT_NEAR(percent, 100 * by_hand / c, 0.05 + 100 * (0.015 / c + std::fabs(by_hand) * 0.005 / (c * c)));
         }
     }
+}
+
+// corners
+
+namespace {
+
+// the slope of a method in ps/V at a corner, apart for every sweep and edge, so that a cell read
+// from the wrong place shows; the (d) slopes are those of a difference sweep of their own
+double corner_slope(double base, Sweep sweep, Edge edge, StudyMethod method)
+{
+    double slope = base + 3 * static_cast<int>(method) + (edge == Edge::Fall ? 0.5 : 0);
+    return sweep == Sweep::Vddq ? slope : -slope;
+}
+
+SweepResult corner_run(const std::string& pad, Sweep sweep, Load load, double iovdd, double base, bool difference)
+{
+    SweepResult run;
+    run.sweep = sweep;
+    run.pad = pad;
+    run.load = load;
+    run.nominal = iovdd;
+    for (const SweepPoint& grid_point : sweep_points(sweep, iovdd)) {
+        PointResult point;
+        point.point = grid_point;
+        double step = grid_point.swept - nominal_swept(sweep, iovdd);
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            EdgePoint& edge_point = edge == Edge::Rise ? point.rise : point.fall;
+            edge_point.settled = true;
+            for (Method method : methods) {
+                MethodDelay& delay = method == Method::A ? edge_point.a : method == Method::B ? edge_point.b : edge_point.c;
+                StudyMethod study_method = method == Method::A ? (difference ? StudyMethod::DA : StudyMethod::A)
+                                           : method == Method::B ? (difference ? StudyMethod::DB : StudyMethod::B)
+                                                                 : StudyMethod::C;
+                delay.usable = true;
+                delay.meas = (700 + corner_slope(base, sweep, edge, study_method) * step) * 1e-12;
+                delay.own = delay.meas;
+            }
+        }
+        run.points.push_back(point);
+    }
+    return run;
+}
+
+PadStudy corner_study(const std::string& pad, double iovdd, double base)
+{
+    PadStudy study;
+    study.pad.name = pad;
+    for (Sweep sweep : {Sweep::Vddq, Sweep::Vss}) {
+        for (Load load : sweep_loads(sweep)) {
+            (sweep == Sweep::Vddq ? study.vddq : study.vss).push_back(corner_run(pad, sweep, load, iovdd, base, false));
+            (sweep == Sweep::Vddq ? study.difference_vddq : study.difference_vss).push_back(corner_run(pad, sweep, load, iovdd, base, true));
+        }
+    }
+    return study;
+}
+
+CornerReport hand_corner(const std::string& name, double vdd, double iovdd, double temp, std::vector<PadStudy> studies)
+{
+    CornerReport report;
+    report.corner.name = name;
+    report.corner.liberty = "sg13g2_io_" + name;
+    report.corner.mos = "mos_" + name;
+    report.corner.supplies = {vdd, iovdd, temp, report.corner.liberty};
+    report.studies = std::move(studies);
+    return report;
+}
+
+// the three corners with the kit's supplies and slopes apart at every corner and pad
+std::vector<CornerReport> three_corners()
+{
+    return {hand_corner("tt", 1.2, 3.3, 25, {corner_study("one", 3.3, 10), corner_study("two", 3.3, 110)}),
+            hand_corner("ss", 1.08, 3.0, 125, {corner_study("one", 3.0, 20), corner_study("two", 3.0, 120)}),
+            hand_corner("ff", 1.32, 3.6, -40, {corner_study("one", 3.6, 30), corner_study("two", 3.6, 130)})};
+}
+
+}
+
+TEST(CornerSummary, EachCornerInItsOwnColumnInEitherOrder)
+{
+    std::vector<CornerReport> corners = three_corners();
+    std::vector<CornerReport> backwards(corners.rbegin(), corners.rend());
+    std::string summary = corner_summary(corners);
+    EXPECT_EQ(corner_summary(backwards), summary);
+    EXPECT_EQ(summary.rfind("## PSIJ across the corners\n", 0), 0u);
+    EXPECT_NE(summary.find("All three corners were run."), std::string::npos) << summary;
+    EXPECT_NE(summary.find("| pad | sweep | edge | method | tt | ss | ff |\n|---|---|---|---|---|---|---|\n"), std::string::npos) << summary;
+
+    // (a) 10, (b) 13, (c) 16, (d-a) 19, (d-b) 22 ps/V at tt for the first pad, 10 ps/V more at each corner
+    EXPECT_NE(summary.find("| one | VDDQ | rise | (a) | 10.00 | 20.00 | 30.00 |"), std::string::npos) << summary;
+    EXPECT_NE(summary.find("| one | VDDQ | fall | (c) | 16.50 | 26.50 | 36.50 |"), std::string::npos) << summary;
+    EXPECT_NE(summary.find("| one | VSS | rise | (d-b) | -22.00 | -32.00 | -42.00 |"), std::string::npos) << summary;
+    EXPECT_NE(summary.find("| two | VSS | fall | (d-a) | -119.50 | -129.50 | -139.50 |"), std::string::npos) << summary;
+    EXPECT_EQ(std::count(summary.begin(), summary.end(), '\n'), 7 + 2 * 2 * 2 * 5);
+    EXPECT_LT(summary.find("| one | VSS | fall | (d-b) |"), summary.find("| two | VDDQ | rise | (a) |"));
+}
+
+TEST(CornerSummary, CornersNotRunHaveNoColumn)
+{
+    std::vector<CornerReport> corners = three_corners();
+    std::string two = corner_summary({corners[2], corners[0]});
+    EXPECT_NE(two.find("This run covers tt and ff alone, so ss has no column."), std::string::npos) << two;
+    EXPECT_NE(two.find("| pad | sweep | edge | method | tt | ff |\n|---|---|---|---|---|---|\n"), std::string::npos) << two;
+    EXPECT_NE(two.find("| one | VDDQ | rise | (a) | 10.00 | 30.00 |"), std::string::npos) << two;
+
+    std::string one = corner_summary({corners[1]});
+    EXPECT_NE(one.find("This run covers ss alone, so tt and ff have no column."), std::string::npos) << one;
+    EXPECT_NE(one.find("| one | VDDQ | rise | (b) | 23.00 |\n"), std::string::npos) << one;
+}
+
+TEST(CornerSummary, MethodNotApplicableAtOneCorner)
+{
+    std::vector<CornerReport> corners = three_corners();
+
+    // four points of (b) left at ss, one fewer than a fit needs, and no (d) of the VSS sweep at ff
+    for (SweepResult& run : corners[1].studies[0].vddq) {
+        for (std::size_t i = 4; i < run.points.size(); ++i)
+            run.points[i].rise.b.excluded = "threshold outside 20 % to 80 % of the swing";
+    }
+    corners[2].studies[1].difference_vss.clear();
+
+    std::string summary = corner_summary(corners);
+    EXPECT_NE(summary.find("| one | VDDQ | rise | (b) | 13.00 | n/a | 33.00 |"), std::string::npos) << summary;
+    EXPECT_NE(summary.find("| one | VDDQ | fall | (b) | 13.50 | 23.50 | 33.50 |"), std::string::npos) << summary;
+    EXPECT_NE(summary.find("| two | VSS | rise | (d-a) | -119.00 | -129.00 | n/a |"), std::string::npos) << summary;
+    EXPECT_NE(summary.find("| two | VSS | rise | (a) | -110.00 | -120.00 | -130.00 |"), std::string::npos) << summary;
+}
+
+TEST(CornerSummary, GarbledCornersFail)
+{
+    std::vector<CornerReport> corners = three_corners();
+    EXPECT_EQ(test::error_of([] { corner_summary({}); }), "no corner was given");
+
+    std::vector<CornerReport> twice = {corners[0], corners[0]};
+    EXPECT_EQ(test::error_of([&] { corner_summary(twice); }), "corner tt is given twice");
+
+    std::vector<CornerReport> unknown = {corners[0]};
+    unknown[0].corner.name = "nokit";
+    EXPECT_EQ(test::error_of([&] { corner_summary(unknown); }), "corner 'nokit' is not one of tt, ss and ff");
+
+    std::vector<CornerReport> no_supplies = {corners[1]};
+    no_supplies[0].corner.supplies.iovdd = 0;
+    EXPECT_EQ(test::error_of([&] { corner_summary(no_supplies); }), "corner ss has no Liberty file or supplies");
+
+    std::vector<CornerReport> lacking = corners;
+    lacking[2].studies.pop_back();
+    EXPECT_EQ(test::error_of([&] { corner_summary(lacking); }), "two was run at tt but not at ff");
+    std::vector<CornerReport> extra = corners;
+    extra[1].studies.push_back(corner_study("three", 3.0, 0));
+    EXPECT_EQ(test::error_of([&] { corner_summary(extra); }), "three was run at ss but not at tt");
+
+    std::vector<CornerReport> swapped = {corners[0], corners[1]};
+    std::swap(swapped[0].studies, swapped[1].studies);
+    EXPECT_EQ(test::error_of([&] { corner_summary(swapped); }),
+              "one at tt has a VDDQ sweep into the vss load at a nominal of 3 V, where the corner's iovdd is 3.3 V");
+
+    std::vector<CornerReport> repeated = {corners[0]};
+    repeated[0].studies[1].pad.name = "one";
+    EXPECT_EQ(test::error_of([&] { corner_summary(repeated); }), "one is given twice at tt");
+}
+
+// the thick-oxide note at each corner's own grid
+
+TEST(RatingNote, PointsAboveTheRatingAtEachCorner)
+{
+    EXPECT_EQ(rating_note({corner_study("one", 3.3, 10)}, 3.3),
+              "The 3 points at 3.75 V, 3.90 V and 4.05 V exceed the thick-oxide rating of 3.6 V and were simulated as the study did.");
+    EXPECT_EQ(rating_note({corner_study("one", 3.0, 10)}, 3.0),
+              "The point at 3.6818 V exceeds the thick-oxide rating of 3.6 V and was simulated as the study did.");
+    EXPECT_EQ(rating_note({corner_study("one", 3.6, 10), corner_study("two", 3.6, 10)}, 3.6),
+              "The nominal 3.6 V is the thick-oxide rating itself, and the nominal point does not exceed it. The 7 points above it, "
+              "at 3.65 V, 3.70 V, 3.7636 V, 3.9273 V, 4.0909 V, 4.2545 V and 4.4182 V, exceed it and were simulated as the study did.");
+
+    PadStudy lower;
+    lower.pad.name = "one";
+    lower.vddq = {corner_run("one", Sweep::Vddq, Load::Vss, 3.0, 10, false)};
+    lower.vddq[0].points.erase(std::remove_if(lower.vddq[0].points.begin(), lower.vddq[0].points.end(),
+                                              [](const PointResult& point) { return point.point.swept > 3.6; }),
+                               lower.vddq[0].points.end());
+    EXPECT_EQ(rating_note({lower}, 3.0), "No point of the VDDQ sweep exceeds the thick-oxide rating of 3.6 V.");
+    lower.vddq[0].points = {lower.vddq[0].points.front()};
+    EXPECT_EQ(rating_note({lower}, 3.0), "No point of the VDDQ sweep exceeds the thick-oxide rating of 3.6 V.");
+
+    PadStudy no_vddq = corner_study("one", 3.3, 10);
+    no_vddq.vddq.clear();
+    EXPECT_EQ(rating_note({no_vddq}, 3.3), "The VDDQ sweep was not run, so no point was checked against the thick-oxide rating of 3.6 V.");
+}
+
+TEST(RatingNote, JustPastTheRating)
+{
+    PadStudy study;
+    study.pad.name = "one";
+    study.vddq = {corner_run("one", Sweep::Vddq, Load::Vss, 3.6, 10, false)};
+    study.vddq[0].points.resize(1);
+    for (double swept : {3.6001, 3.6, 3.5999}) {
+        PointResult point = study.vddq[0].points.front();
+        point.point.swept = swept;
+        point.point.iovdd = swept;
+        study.vddq[0].points.push_back(point);
+    }
+    EXPECT_EQ(points_above_rating({study}), std::vector<double>{3.6001});
+    EXPECT_EQ(swept_text(3.6001), "3.6001");
+    EXPECT_EQ(swept_text(2.55), "2.55");
+    EXPECT_EQ(swept_text(-0.25), "-0.25");
+}
+
+// a corner's section
+
+TEST(CornerSection, OperatingPointModelsAndNestedParts)
+{
+    Corner fast = load_corner("ff");
+    CornerReport report = hand_corner("ff", fast.supplies.vdd, fast.supplies.iovdd, fast.supplies.temp,
+                                      {corner_study("one", fast.supplies.iovdd, 10)});
+    report.corner = fast;
+    report.plots = {"ff_one_vddq.svg", "tt_one_vddq.svg", "ff_two_vddq.svg"};
+    report.other_parts = "## Drive\n\nThe currents.\n\n### one, rise edge\n\n| a | b |\n";
+    std::string section = corner_section(report, "20261222T090000Z", "plots/");
+
+    EXPECT_EQ(section.rfind("## Corner ff (sg13g2_io_fast_1p32V_3p6V_m40C, vdd 1.32 V, iovdd 3.6 V, -40 °C)\n\n", 0), 0u) << section;
+    EXPECT_NE(section.find("The kit's models are taken at mos_ff, res_bcs, cap_bcs, hbt_bcs and dio_ff."), std::string::npos) << section;
+    EXPECT_NE(section.find("The VDDQ sweep moves iovdd from 2.7818 V to 4.4182 V, and the VSS sweep holds vdd 1.32 V above vss and "
+                           "iovdd at 3.6 V. The nominal 3.6 V is the thick-oxide rating itself"),
+              std::string::npos)
+        << section;
+    EXPECT_NE(section.find("\nRun 20261222T090000Z of 1 pad, 5 sweep decks, 0 of them taken from the run cache"), std::string::npos);
+    EXPECT_NE(section.find("\n### one\n\n#### VDDQ sweep\n"), std::string::npos) << section;
+    EXPECT_NE(section.find("\n#### VSS sweep\n"), std::string::npos);
+    EXPECT_NE(section.find("| band ±100 mV (ps) | band ±327 mV (ps) |"), std::string::npos);
+    EXPECT_NE(section.find("\n### Drive\n\nThe currents.\n\n#### one, rise edge\n\n| a | b |\n"), std::string::npos) << section;
+    EXPECT_NE(section.find("![ff_one_vddq.svg](plots/ff_one_vddq.svg)"), std::string::npos);
+    EXPECT_NE(section.find("![tt_one_vddq.svg](plots/tt_one_vddq.svg)"), std::string::npos) << "the caller hands each corner its plots";
+    EXPECT_EQ(section.find("ff_two_vddq.svg"), std::string::npos);
+    EXPECT_EQ(section.find("\n## "), std::string::npos) << section;
+}
+
+TEST(Nested, HeadingsOneLevelDeeperOutsideCode)
+{
+    EXPECT_EQ(nested("# a\ntext # not a heading\n## b\n```\n# code\n```\n"), "## a\ntext # not a heading\n### b\n```\n# code\n```\n");
+    EXPECT_EQ(nested("## a"), "### a");
+    EXPECT_EQ(nested(""), "");
+}
+
+// the whole report
+
+TEST(CornersReport, SummaryAndStudyBeforeTheCornersAndTheUnbuiltLast)
+{
+    std::vector<CornerReport> corners = three_corners();
+    corners[0].other_parts = "## Drive\n\nat tt\n";
+    corners[1].other_parts = "## Drive\n\nat ss\n";
+    std::vector<CornerReport> run = {corners[1], corners[0]};
+    std::string report = corners_report(run, "20261222T090000Z", {"tracking_a_rise.svg"}, "plots/", "## Not built yet\n\nnone\n");
+
+    EXPECT_EQ(report.rfind("# PSIJ of the sg13g2_io output pads\n\nGenerated by `delaydroop run`. Run 20261222T090000Z of 2 pads at "
+                           "the corners tt and ss.",
+                           0),
+              0u)
+        << report.substr(0, 300);
+    std::vector<std::string> headings;
+    for (const std::string& line : test::lines_of(report)) {
+        if (line.rfind("## ", 0) == 0)
+            headings.push_back(line);
+    }
+    EXPECT_EQ(headings, (std::vector<std::string>{"## PSIJ across the corners", "## Tracking against the pre-driver (c)",
+                                                  "## Linearity within the study's bands",
+                                                  "## Corner tt (sg13g2_io_tt, vdd 1.2 V, iovdd 3.3 V, 25 °C)",
+                                                  "## Corner ss (sg13g2_io_ss, vdd 1.08 V, iovdd 3 V, 125 °C)", "## Not built yet"}));
+    EXPECT_LT(report.find("\n### Drive\n\nat tt\n"), report.find("\n### Drive\n\nat ss\n"));
+    EXPECT_NE(report.find("This run covers tt and ss alone, so ff has no column."), std::string::npos);
+    EXPECT_NE(report.find("![tracking_a_rise.svg](plots/tracking_a_rise.svg)"), std::string::npos);
+    EXPECT_NE(report.find("Method (d) is the transistor-level delay less"), std::string::npos);
+    EXPECT_NE(report.find("| ss | ±273 mV | all |"), std::string::npos);
+    EXPECT_EQ(report.substr(report.size() - 5), "none\n");
 }

@@ -129,3 +129,24 @@ TEST(RecordLevels, GarbledRecordThrows)
     not_finite.pad[4] = std::numeric_limits<double>::quiet_NaN();
     EXPECT_THROW(levels_of(not_finite), Error);
 }
+
+// a doubled timing reads the levels at its own edges and stop
+
+TEST(RecordLevels, DoubledTimingReadsItsOwnEdges)
+{
+    EdgeTiming doubled = edge_timing(1);
+    const double window = Timing::settle_window;
+    Record record;
+    record.t = {doubled.rise() - window, doubled.rise(), doubled.rise() + Timing::ramp, Timing::fall,
+                doubled.fall() - window, doubled.fall(), doubled.fall() + Timing::ramp, doubled.stop() - window, doubled.stop()};
+    record.pad = {low, low, high - 0.5, high - past, high, high, low, low + inside, low};
+
+    RecordLevels levels = record_levels(record.t, record.pad, doubled);
+    EXPECT_DOUBLE_EQ(levels.rise.high, high);
+    EXPECT_DOUBLE_EQ(levels.fall.low, low);
+    EXPECT_TRUE(levels.rise.settled);
+    EXPECT_TRUE(levels.fall.settled);
+
+    // the first timing reads the same record at 16 ns and 32 ns, where the pad is still moving
+    EXPECT_FALSE(record_levels(record.t, record.pad).rise.settled);
+}

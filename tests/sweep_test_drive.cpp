@@ -173,8 +173,8 @@ TEST_F(Drive, EveryFailedRunIsListed)
     std::string message = test::error_of([&] { run_drive(*kit, {out4ma, inout30ma}, scratch_runner, build_dir); });
     std::cout << message << "\n";
     EXPECT_EQ(message.rfind("ngspice runs failed:", 0), 0u) << message;
-    EXPECT_NE(message.find("ngspice run " + out4ma + ".drive failed"), std::string::npos) << message;
-    EXPECT_NE(message.find("ngspice run " + inout30ma + ".drive failed"), std::string::npos) << message;
+    EXPECT_NE(message.find("ngspice run tt:" + out4ma + ".drive failed"), std::string::npos) << message;
+    EXPECT_NE(message.find("ngspice run tt:" + inout30ma + ".drive failed"), std::string::npos) << message;
 }
 
 TEST_F(Drive, UnknownPadFails)

@@ -17,6 +17,16 @@ inline std::string lower(std::string text)
     return text;
 }
 
+// the text without white space at either end
+inline std::string trim_spaces(const std::string& text)
+{
+    std::size_t begin = text.find_first_not_of(" \t\r\n");
+    if (begin == std::string::npos)
+        return "";
+    std::size_t end = text.find_last_not_of(" \t\r\n");
+    return text.substr(begin, end - begin + 1);
+}
+
 // the words of a line, split at white space
 inline std::vector<std::string> split_words(const std::string& line)
 {

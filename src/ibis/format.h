@@ -19,13 +19,15 @@ namespace dd::ibis {
 //   holds white space; a model named POWER, GND, NC or NA; a pad pin or signal named iovdd or
 //   iovss, which the writer gives the supply pins;
 // - Model_type other than Output, 3-state or I/O; an I/O model without Vinl or Vinh; Vinl not
-//   below Vinh; C_comp below 0; [Voltage Range] not above 0;
+//   below Vinh; C_comp below 0; [Voltage Range] not above 0; [Temperature Range], when given,
+//   below -273.15 C or above 200 C;
 // - an I-V table with fewer than 2 or more than 100 rows, or voltages not strictly increasing;
 // - no [Rising Waveform] or no [Falling Waveform], or more than 100 of either; a V-t table with
 //   fewer than 2 or more than 1000 rows, or times not strictly increasing; R_fixture not above 0;
 // - a [Ramp] dV, dt or R_load not above 0 (dV of dV/dt_f is the size of the fall, positive);
 // - any number that is not finite.
-// [Date], [Source] and [Notes] are left out when empty.
+// [Date], [Source] and [Notes] are left out when empty, and [Temperature Range] when the model has
+// none, as in files written before the corners.
 std::string write_ibis(const File& file);
 
 // writes write_ibis(file) to path; throws dd::Error when [File Name] is not the name of path

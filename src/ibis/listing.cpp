@@ -22,6 +22,8 @@ std::string value_listing(const File& file)
     std::ostringstream out;
     out << "c_comp " << exact(model.c_comp) << "\n";
     out << "voltage_range " << exact(model.voltage_range) << "\n";
+    if (model.temperature_range)
+        out << "temperature_range " << exact(*model.temperature_range) << "\n";
     if (model.vinl)
         out << "vinl " << exact(*model.vinl) << "\n";
     if (model.vinh)

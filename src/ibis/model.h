@@ -39,6 +39,7 @@ struct Model {
     std::string model_type;          // Output, 3-state or I/O
     double c_comp = 0;               // F
     double voltage_range = 0;        // V, nominal VDDQ
+    std::optional<double> temperature_range;  // C, absent in files written before the corners
     std::optional<double> vinl;      // V, I/O models only
     std::optional<double> vinh;
     std::vector<IvRow> pulldown;     // voltages from GND

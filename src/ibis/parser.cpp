@@ -39,6 +39,7 @@ enum class Key {
     Pin,
     Model,
     VoltageRange,
+    TemperatureRange,
     Pulldown,
     Pullup,
     GndClamp,
@@ -68,6 +69,7 @@ const KeyInfo keys[] = {
     {Key::Pin, "Pin", Section::Component},
     {Key::Model, "Model", Section::Model},
     {Key::VoltageRange, "Voltage Range", Section::Model},
+    {Key::TemperatureRange, "Temperature Range", Section::Model},
     {Key::Pulldown, "Pulldown", Section::Model},
     {Key::Pullup, "Pullup", Section::Model},
     {Key::GndClamp, "GND Clamp", Section::Model},
@@ -415,6 +417,10 @@ void Parser::start_block(const KeyInfo& info, const std::string& rest, int line)
         model.voltage_range = typ_min_max(split_words(rest), line, name);
         if (!(model.voltage_range > 0))
             fail(line, name + " is " + ibis_number(model.voltage_range) + "; it must be above 0");
+        break;
+    case Key::TemperatureRange:
+        model.temperature_range = typ_min_max(split_words(rest), line, name);
+        refuse(line, temperature_problem(*model.temperature_range));
         break;
     case Key::Pulldown: table(model.pulldown); break;
     case Key::Pullup: table(model.pullup); break;

@@ -197,6 +197,19 @@ std::string note_problem(const std::string& line)
     return "";
 }
 
+std::string temperature_problem(double celsius)
+{
+    if (!std::isfinite(celsius))
+        return "[Temperature Range] is " + figure_number(celsius) + ", not a finite number";
+    if (celsius < min_temperature)
+        return "[Temperature Range] is " + spice_number(celsius) + " C, below absolute zero (" +
+               spice_number(min_temperature) + " C)";
+    if (celsius > max_temperature)
+        return "[Temperature Range] is " + spice_number(celsius) + " C, above " + spice_number(max_temperature) +
+               " C; IBIS gives it in degrees C, not in kelvin";
+    return "";
+}
+
 bool model_type_taken(const std::string& type)
 {
     return type == "Output" || type == "3-state" || type == "I/O";
@@ -244,6 +257,8 @@ void check_writable(const File& file)
     require_finite("[Voltage Range]", model.voltage_range);
     if (!(model.voltage_range > 0))
         throw Error("[Voltage Range] is " + ibis_number(model.voltage_range) + "; it must be above 0");
+    if (model.temperature_range)
+        require(temperature_problem(*model.temperature_range));
 
     check_iv_table("[Pulldown]", model.pulldown);
     check_iv_table("[Pullup]", model.pullup);

@@ -23,6 +23,14 @@ constexpr std::size_t max_pin = 5;
 // not read in the specification's text, and the reference manual says so
 constexpr std::size_t max_waveforms = 100;
 
+// Section 6, [Temperature Range]: an optional keyword of [Model] with typ, min and max in degrees C,
+// where min holds the temperature of the slow corner (the hot one for CMOS). The columns were read
+// in the IBIS 3.2 wording, and the 5.1 text of the keyword was not read. The floor is absolute zero.
+// The ceiling lies above the 150 C of automotive grade 0 and below 233.15, so a corner temperature
+// of -40 C or more given in kelvin is refused
+constexpr double min_temperature = -273.15;
+constexpr double max_temperature = 200;
+
 // the pins and signals of the supplies that the writer lists beside the pad
 constexpr const char* power_pin = "iovdd";
 constexpr const char* ground_pin = "iovss";
@@ -34,6 +42,8 @@ std::string name_problem(const std::string& what, const std::string& name, std::
 std::string text_problem(const std::string& what, const std::string& text);
 // one line of [Notes]
 std::string note_problem(const std::string& line);
+// a [Temperature Range] typ that is not finite or lies outside min_temperature to max_temperature
+std::string temperature_problem(double celsius);
 // true for Output, 3-state and I/O, as written in the specification
 bool model_type_taken(const std::string& type);
 

@@ -14,9 +14,10 @@
 // Header Information) for [IBIS Ver], [File Name], [File Rev], [Date], [Source] and [Notes];
 // Section 5 (Component Description) for [Component], [Manufacturer], [Package] and [Pin]; and
 // Section 6 (Model Statement) for [Model] with Model_type, Vinl, Vinh and C_comp, [Voltage Range],
-// the four I-V tables, [Ramp] with dV/dt_r, dV/dt_f and R_load, and the [Rising Waveform] and
-// [Falling Waveform] tables with R_fixture and V_fixture, whose V_fixture_min and V_fixture_max
-// are optional and left out.
+// [Temperature Range], the four I-V tables, [Ramp] with dV/dt_r, dV/dt_f and R_load, and the
+// [Rising Waveform] and [Falling Waveform] tables with R_fixture and V_fixture, whose V_fixture_min
+// and V_fixture_max are optional and left out. [Temperature Range] is optional too and is written
+// only when the model has a temperature.
 
 namespace dd::ibis {
 
@@ -142,6 +143,8 @@ std::string write_ibis(const File& file)
     w.line(typ_row("C_comp", ibis_number(model.c_comp)));
     w.line("|");
     w.line(typ_row("[Voltage Range]", ibis_number(model.voltage_range)));
+    if (model.temperature_range)
+        w.line(typ_row("[Temperature Range]", ibis_number(*model.temperature_range)));
 
     w.iv_table("[Pulldown]", "voltage", model.pulldown);
     w.iv_table("[Pullup]", "POWER - pad", model.pullup);

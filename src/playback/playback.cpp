@@ -65,10 +65,10 @@ struct Travel {
     double reach = 0;
 };
 
-Travel travel_of(const std::vector<double>& t, const std::vector<double>& pad_v, Edge edge)
+Travel travel_of(const std::vector<double>& t, const std::vector<double>& pad_v, Edge edge, const study::EdgeTiming& timing)
 {
-    double begin = edge_start(edge);
-    double stop = run_end(edge);
+    double begin = edge_start(edge, timing);
+    double stop = run_end(edge, timing);
     bool rise = edge == Edge::Rise;
     Travel travel;
     travel.start = measure::value_at(t, pad_v, begin);
@@ -83,21 +83,24 @@ Travel travel_of(const std::vector<double>& t, const std::vector<double>& pad_v,
 
 // as the deck decides: the pad starts on the near side of the threshold at the edge's start and
 // reaches it within the run
-bool crosses_within_run(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge)
+bool crosses_within_run(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge,
+                        const study::EdgeTiming& timing)
 {
-    Travel travel = travel_of(t, pad_v, edge);
+    Travel travel = travel_of(t, pad_v, edge, timing);
     return edge == Edge::Rise ? travel.start < threshold && travel.reach >= threshold
                               : travel.start > threshold && travel.reach <= threshold;
 }
 
 }
 
-std::string no_crossing_reason(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge)
+std::string no_crossing_reason(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge,
+                               const study::EdgeTiming& timing)
 {
     bool rise = edge == Edge::Rise;
-    auto [start, end, reach] = travel_of(t, pad_v, edge);
+    auto [start, end, reach] = travel_of(t, pad_v, edge, timing);
 
-    std::string reason = "no crossing of " + spice_number(threshold) + " V within the " + fixed(run_length * 1e9, 0) + " ns run: ";
+    std::string reason = "no crossing of " + spice_number(threshold) + " V within the " + fixed(timing.spacing() * 1e9, 0)
+                         + " ns run: ";
     if (rise ? end < start : end > start)
         return reason + "the pad moved " + (rise ? "down" : "up") + " by " + fixed(std::fabs(end - start), 3) + " V within the run; a "
                + measure::edge_name(edge) + " was expected";
@@ -136,10 +139,11 @@ const SweepResult& find_load(const std::vector<SweepResult>& runs, study::Sweep 
 }
 
 SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& thresholds, const study::Supplies& supplies,
-                           study::Sweep swept)
+                           study::Sweep swept, const study::EdgeTiming& timing)
 {
     SweepResult sweep;
     sweep.sweep = swept;
+    sweep.timing = timing;
     sweep.pad = pad;
     sweep.load = load;
     sweep.nominal = supplies.iovdd;
@@ -159,23 +163,24 @@ const SweepResult* run_of(const std::vector<SweepResult>& runs, study::Sweep swe
     return nullptr;
 }
 
-double trigger_time(Edge edge, const SweepPoint& point, const study::Supplies& supplies)
+double trigger_time(Edge edge, const SweepPoint& point, const study::Supplies& supplies, const study::EdgeTiming& timing)
 {
     double low = point.vss;
     double high = point.vss + supplies.vdd;
     double from = edge == Edge::Rise ? low : high;
     double to = edge == Edge::Rise ? high : low;
-    return edge_start(edge) + Timing::ramp * (study::trigger_level(point, supplies.vdd) - from) / (to - from);
+    return edge_start(edge, timing) + Timing::ramp * (study::trigger_level(point, supplies.vdd) - from) / (to - from);
 }
 
-double edge_start(Edge edge)
+double edge_start(Edge edge, const study::EdgeTiming& timing)
 {
-    return edge == Edge::Rise ? Timing::rise : Timing::fall;
+    return timing.start(edge);
 }
 
-double run_end(Edge edge)
+// run_length itself at the first timing, so that those runs end exactly where they did
+double run_end(Edge edge, const study::EdgeTiming& timing)
 {
-    return edge_start(edge) + run_length;
+    return edge_start(edge, timing) + run_length + (timing.spacing() - study::first_spacing);
 }
 
 Thresholds thresholds_of(const SweepResult& transistor)
@@ -183,7 +188,7 @@ Thresholds thresholds_of(const SweepResult& transistor)
     return {transistor.threshold_rise, transistor.threshold_fall, transistor.fraction_rise, transistor.fraction_fall};
 }
 
-Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up)
+Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up, const study::EdgeTiming& timing)
 {
     if (rise.edge != Edge::Rise || fall.edge != Edge::Fall)
         throw Error("Ku and Kd are given for the wrong edges");
@@ -198,10 +203,10 @@ Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pul
     pwl.time.push_back(0);
     pwl.value.push_back(rise_values.front());
     // a rising table that reaches the falling edge is cut there, at its value interpolated
-    double hold_until = Timing::fall - hold_gap;
+    double hold_until = timing.fall() - hold_gap;
     double held = rise_values.back();
     for (std::size_t i = 0; i < rise.time.size(); ++i) {
-        double time = Timing::rise + rise.time[i];
+        double time = timing.rise() + rise.time[i];
         if (time >= hold_until) {
             double before = pwl.time.back();
             held = pwl.value.back() + (rise_values[i] - pwl.value.back()) * (hold_until - before) / (time - before);
@@ -215,7 +220,7 @@ Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pul
     pwl.time.push_back(hold_until);
     pwl.value.push_back(held);
     for (std::size_t i = 0; i < fall.time.size(); ++i) {
-        double time = Timing::fall + fall.time[i];
+        double time = timing.fall() + fall.time[i];
         if (time <= pwl.time.back())
             throw Error("the falling V-t table's times do not increase from the falling edge");
         pwl.time.push_back(time);
@@ -251,7 +256,8 @@ Pwl as_written(const Pwl& pwl)
 
 }
 
-DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const Coefficients& fall)
+DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
+                       const study::EdgeTiming& timing)
 {
     DeckTables tables;
     tables.c_comp = as_written(model.c_comp);
@@ -259,20 +265,32 @@ DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const
     tables.pullup = as_written(model.pullup);
     tables.gnd_clamp = as_written(model.gnd_clamp);
     tables.power_clamp = as_written(model.power_clamp);
-    tables.ku = as_written(coefficient_pwl(rise, fall, true));
-    tables.kd = as_written(coefficient_pwl(rise, fall, false));
+    tables.ku = as_written(coefficient_pwl(rise, fall, true, timing));
+    tables.kd = as_written(coefficient_pwl(rise, fall, false, timing));
+    return tables;
+}
+
+DeckTables deck_tables_at(const PlaybackResult& result, const study::EdgeTiming& timing)
+{
+    if (timing.doublings == 0)
+        return result.tables;
+    DeckTables tables = result.tables;
+    tables.ku = as_written(coefficient_pwl(result.rise, result.fall, true, timing));
+    tables.kd = as_written(coefficient_pwl(result.rise, result.fall, false, timing));
     return tables;
 }
 
 spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
                         Load load, const std::vector<SweepPoint>& points, const Thresholds& thresholds,
-                        const study::Supplies& supplies, study::Sweep sweep)
+                        const study::Supplies& supplies, study::Sweep sweep, const study::EdgeTiming& timing)
 {
     if (points.empty())
         throw Error(pad + " playback into the " + study::load_name(load) + " load has no point");
     if (sweep == study::Sweep::Vss && load == Load::Var)
         throw Error(pad + " playback: the var load is not part of the VSS sweep");
-    DeckTables tables = deck_tables(model, rise, fall);
+    if (timing.doublings != 0 && (sweep != study::Sweep::Vddq || points.size() != 1 || points.front().index != 0))
+        throw Error(pad + " playback: only a nominal point runs at a doubled edge spacing");
+    DeckTables tables = deck_tables(model, rise, fall, timing);
     std::string point_template = spice::deck_template("playback_point.sp");
     std::string delay_template = spice::deck_template("playback_delay.sp");
 
@@ -311,11 +329,11 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
                                 {{"index", index},
                                  {"where", where},
                                  {"alter", alter},
-                                 {"t_rise", seconds(Timing::rise)},
-                                 {"t_fall", seconds(Timing::fall)},
-                                 {"t_stop", seconds(Timing::stop)},
-                                 {"t_rise_run_end", seconds(run_end(Edge::Rise))},
-                                 {"t_fall_run_end", seconds(run_end(Edge::Fall))},
+                                 {"t_rise", seconds(timing.rise())},
+                                 {"t_fall", seconds(timing.fall())},
+                                 {"t_stop", seconds(timing.stop())},
+                                 {"t_rise_run_end", seconds(run_end(Edge::Rise, timing))},
+                                 {"t_fall_run_end", seconds(run_end(Edge::Fall, timing))},
                                  {"vref", vref},
                                  {"delays", delays}},
                                 "playback_point.sp");
@@ -328,7 +346,7 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
         points_text = points.front().index == 0 ? "nominal point"
                                                 : "point " + two_digits(points.front().index) + " of the " + study::sweep_name(sweep)
                                                       + " sweep";
-    std::map<std::string, std::string> values = study::stimulus_values();
+    std::map<std::string, std::string> values = study::stimulus_values(timing);
     values.insert({{"pad", pad},
                    {"load", study::load_name(load)},
                    {"points_text", points_text},
@@ -343,7 +361,7 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
                    {"kd", pwl_pairs(tables.kd)},
                    {"load_element", study::load_element(load, supplies.iovdd)},
                    {"points", blocks}});
-    job.name = playback_job_name(pad, sweep, load);
+    job.name = study::timed_name(playback_job_name(pad, sweep, load), timing);
     // behavioural decks run about 0.2 s a point
     job.cost = 0.2 * static_cast<double>(points.size());
     job.deck = spice::render(spice::deck_template("playback.sp"), values, "playback.sp");
@@ -352,12 +370,12 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
 
 study::PointResult own_point(const std::string& what, const std::vector<double>& t, const std::vector<double>& pad_v,
                              const std::vector<double>& c2p, const SweepPoint& point, const Thresholds& thresholds,
-                             const study::Supplies& supplies)
+                             const study::Supplies& supplies, const study::EdgeTiming& timing)
 {
     std::string index = two_digits(point.index);
     study::PointResult out;
     out.point = point;
-    study::take_levels(out, study::record_levels(t, pad_v));
+    study::take_levels(out, study::record_levels(t, pad_v, timing));
 
     double vref = study::trigger_level(point, supplies.vdd);
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
@@ -370,11 +388,11 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
             study::MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
             delay.threshold = threshold_at(thresholds, method, edge, point);
             auto target = measure::crossing(t, pad_v, delay.threshold, edge, *trigger);
-            if (!crosses_within_run(t, pad_v, delay.threshold, edge)) {
-                delay.excluded = no_crossing_reason(t, pad_v, delay.threshold, edge);
+            if (!crosses_within_run(t, pad_v, delay.threshold, edge, timing)) {
+                delay.excluded = no_crossing_reason(t, pad_v, delay.threshold, edge, timing);
                 continue;
             }
-            if (!(target && *target <= run_end(edge)))
+            if (!(target && *target <= run_end(edge, timing)))
                 throw Error(what + ": point " + index + " method (" + study::method_name(method) + ") " + measure::edge_name(edge)
                             + " reaches its threshold within the run but has no crossing there");
             delay.own = *target - *trigger;
@@ -393,19 +411,20 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
 
 SweepResult read_playback(const std::string& pad, Load load, const std::vector<SweepPoint>& points,
                           const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies,
-                          study::Sweep swept)
+                          study::Sweep swept, const study::EdgeTiming& timing)
 {
-    const std::string job = playback_job_name(pad, swept, load);
+    const std::string job = study::timed_name(playback_job_name(pad, swept, load), timing);
     std::set<std::string> missing = spice::echoed_names(result.log, "no crossing ");
 
-    SweepResult sweep = playback_sweep(pad, load, thresholds, supplies, swept);
+    SweepResult sweep = playback_sweep(pad, load, thresholds, supplies, swept, timing);
     sweep.folder = result.folder;
     sweep.from_cache = result.from_cache;
 
     for (const SweepPoint& point : points) {
         std::string index = two_digits(point.index);
         spice::Waveform wave = spice::read_wrdata(result.output("wave_" + index + ".txt"));
-        study::PointResult out = own_point(job, wave.time(), wave.column("v(pad)"), wave.column("v(c2p)"), point, thresholds, supplies);
+        study::PointResult out =
+            own_point(job, wave.time(), wave.column("v(pad)"), wave.column("v(c2p)"), point, thresholds, supplies, timing);
 
         double vref = study::trigger_level(point, supplies.vdd);
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
@@ -423,7 +442,7 @@ SweepResult read_playback(const std::string& pad, Load load, const std::vector<S
                 if (!own_crosses)
                     continue;
                 delay.meas = result.value(name);
-                if (*delay.meas + trigger > run_end(edge) + 1e-12)
+                if (*delay.meas + trigger > run_end(edge, timing) + 1e-12)
                     throw Error(job + ": " + name + " is " + spice_number(*delay.meas) + " s by .measure, past the run's end");
             }
         }
@@ -444,7 +463,8 @@ double playback_ratio(double transistor, double playback)
     return std::fabs(playback - transistor) / allowed_error(transistor);
 }
 
-Comparison compare(Load load, Edge edge, Route route, double transistor, std::optional<double> playback, double trigger_time)
+Comparison compare(Load load, Edge edge, Route route, double transistor, std::optional<double> playback, double trigger_time,
+                   const study::EdgeTiming& timing)
 {
     Comparison out;
     out.load = load;
@@ -452,7 +472,7 @@ Comparison compare(Load load, Edge edge, Route route, double transistor, std::op
     out.route = route;
     out.transistor = transistor;
     out.playback = playback;
-    double delay = playback ? *playback : run_end(edge) - trigger_time;
+    double delay = playback ? *playback : run_end(edge, timing) - trigger_time;
     out.lower_bound = !playback;
     if (!std::isfinite(transistor) || !std::isfinite(delay))
         throw Error("a delay is not a finite number");
@@ -474,6 +494,12 @@ RowFigure worst_comparison(const std::vector<Comparison>& comparisons)
     return {true, comparisons[worst]};
 }
 
+void fail_unsettled(Comparison& comparison, const std::string& reason)
+{
+    comparison.unsettled = reason;
+    comparison.ratio = INFINITY;
+}
+
 std::vector<Comparison> nominal_comparisons(const std::vector<SweepResult>& transistor, const std::vector<SweepResult>& playback)
 {
     std::vector<Comparison> out;
@@ -484,21 +510,42 @@ std::vector<Comparison> nominal_comparisons(const std::vector<SweepResult>& tran
         if (played.points.empty() || bench.points.empty() || played.points.front().point.index != 0
             || bench.points.front().point.index != 0)
             throw Error(played.pad + " " + study::load_name(played.load) + ": no nominal point to compare");
+        if (played.timing.doublings != bench.timing.doublings)
+            throw Error(played.pad + " " + study::load_name(played.load) + ": the playback's edges are "
+                        + spice_number(played.timing.spacing() * 1e9) + " ns apart and the transistor run's "
+                        + spice_number(bench.timing.spacing() * 1e9) + " ns");
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
             const study::EdgePoint& bench_edge = edge == Edge::Rise ? bench.points.front().rise : bench.points.front().fall;
             const study::EdgePoint& played_edge = edge == Edge::Rise ? played.points.front().rise : played.points.front().fall;
-            double trigger_time = edge_start(edge) + 0.5 * Timing::ramp;
+            double trigger_time = edge_start(edge, played.timing) + 0.5 * Timing::ramp;
+            std::string unsettled;
+            if (bench.settle && !bench.settle->edge(edge).settled)
+                unsettled = std::string("transistor run into the ") + study::load_name(bench.load) + " load: "
+                            + study::unsettled_text(*bench.settle, edge);
             for (Route route : {Route::Measure, Route::Own}) {
                 const std::optional<double>& bench_delay = route == Route::Measure ? bench_edge.a.meas : bench_edge.a.own;
                 const std::optional<double>& played_delay = route == Route::Measure ? played_edge.a.meas : played_edge.a.own;
-                if (!bench_delay || !bench_edge.a.excluded.empty())
+                if (!bench_delay || (!bench_edge.a.excluded.empty() && unsettled.empty()))
                     throw Error(played.pad + " " + study::load_name(played.load) + " " + measure::edge_name(edge)
                                 + ": the transistor run has no usable delay at the nominal point (" + bench_edge.a.excluded + ")");
-                out.push_back(compare(played.load, edge, route, *bench_delay, played_delay, trigger_time));
+                out.push_back(compare(played.load, edge, route, *bench_delay, played_delay, trigger_time, played.timing));
+                if (!unsettled.empty())
+                    fail_unsettled(out.back(), unsettled);
             }
         }
     }
     return out;
+}
+
+void fail_unsettled_fixtures(std::vector<Comparison>& comparisons, const study::IbisResult& model)
+{
+    for (Comparison& comparison : comparisons) {
+        for (const auto& [load, settle] : model.vt_settle) {
+            if (load == comparison.load && !settle.edge(comparison.edge).settled)
+                fail_unsettled(comparison, std::string("V-t fixture ") + study::load_name(load) + " of the model: "
+                                               + study::unsettled_text(settle, comparison.edge));
+        }
+    }
 }
 
 RowFigure row_figure(const std::vector<Comparison>& comparisons, Edge edge, bool unseen)
@@ -515,13 +562,37 @@ RowFigure row_figure(const std::vector<Comparison>& comparisons, Edge edge, bool
 std::vector<spice::Result> run_unseen(const study::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
                                       const std::string& build_dir)
 {
-    std::vector<spice::Job> jobs;
+    struct Unit {
+        const netlist::Pad* pad;
+        std::size_t files;
+        Load load;
+    };
+    std::vector<study::DeckFiles> files;
+    std::vector<Unit> units;
     for (const std::string& name : pads) {
-        study::DeckFiles files = study::deck_files(name, build_dir);
+        files.push_back(study::deck_files(name, build_dir, kit.corner));
         for (Load load : study::unseen_loads)
-            jobs.push_back(study::nominal_job(netlist::find_pad(kit.pads, name), load, files, kit.supplies));
+            units.push_back({&netlist::find_pad(kit.pads, name), files.size() - 1, load});
     }
-    return runner.run_every(jobs);
+
+    auto jobs_of = [&](std::size_t unit, const study::EdgeTiming& timing) {
+        const Unit& run = units[unit];
+        return std::vector<spice::Job>{study::nominal_job(*run.pad, run.load, files[run.files], kit.supplies, timing)};
+    };
+    auto check = [&](std::size_t unit, const std::vector<spice::Result>& results, const study::EdgeTiming&) {
+        const Unit& run = units[unit];
+        return study::read_nominal(*run.pad, run.load, results.front(), kit.supplies).settle->settled();
+    };
+    auto run_round = [&](const std::vector<spice::Job>& jobs) {
+        std::vector<spice::Job> named = jobs;
+        study::name_corner(named, kit.corner);
+        return runner.run_every(named);
+    };
+
+    std::vector<spice::Result> results;
+    for (const study::TimedRun& run : study::run_doubling(units.size(), jobs_of, check, run_round))
+        results.push_back(run.results.front());
+    return results;
 }
 
 std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
@@ -580,22 +651,25 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
                 points.push_back(point.point);
             Thresholds thresholds = thresholds_of(bench);
             jobs.push_back(playback_job(result.pad, model.file.model, result.rise, result.fall, bench.load, points, thresholds,
-                                        kit.supplies, bench.sweep));
+                                        kit.supplies, bench.sweep, bench.timing));
             job_points.push_back(points);
             job_thresholds.push_back(thresholds);
         }
         results.push_back(result);
     }
 
+    study::name_corner(jobs, kit.corner);
     std::vector<spice::Result> outcomes = runner.run_every(jobs);
     std::size_t job = 0;
-    for (PlaybackResult& result : results) {
+    for (std::size_t p = 0; p < results.size(); ++p) {
+        PlaybackResult& result = results[p];
         for (const SweepResult& bench : result.transistor) {
             result.playback.push_back(read_playback(result.pad, bench.load, job_points[job], job_thresholds[job], outcomes[job],
-                                                    kit.supplies, bench.sweep));
+                                                    kit.supplies, bench.sweep, bench.timing));
             ++job;
         }
         result.comparisons = nominal_comparisons(result.transistor, result.playback);
+        fail_unsettled_fixtures(result.comparisons, models[p]);
         result.playback_rise = row_figure(result.comparisons, Edge::Rise, false);
         result.playback_fall = row_figure(result.comparisons, Edge::Fall, false);
         result.unseen_rise = row_figure(result.comparisons, Edge::Rise, true);
@@ -624,6 +698,28 @@ void print_row(std::ostream& out, const std::string& name, const RowFigure& row)
               << ", transistor " << fixed(worst.transistor * 1e12, 1) << " ps, playback "
               << (worst.playback ? fixed(*worst.playback * 1e12, 1) + " ps" : "no crossing within the run") << ", error "
               << (worst.lower_bound ? "at least " : "") << fixed(worst.error * 1e12, 1) << " ps\n";
+    if (!worst.unsettled.empty())
+        std::cerr << name << " fails, because an edge never settled: " << worst.unsettled << "\n";
+}
+
+void print_settle(std::ostream& out, const PlaybackResult& result)
+{
+    for (Load load : study::unseen_loads) {
+        const SweepResult* bench = run_of(result.transistor, study::Sweep::Vddq, load);
+        if (!bench || !bench->settle) {
+            std::cerr << "settle_doublings_" << study::load_name(load) << ": no transistor run into the " << study::load_name(load)
+                      << " load under the doubling rule, so no figure\n";
+            continue;
+        }
+        out << "settle_doublings_" << study::load_name(load) << " = " << bench->timing.doublings << "\n";
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            out << "settle_" << study::load_name(load) << "_" << measure::edge_name(edge)
+                << "_mv = " << figure_number(bench->settle->edge(edge).distance() * 1e3) << "\n";
+        }
+        std::cerr << result.pad << " into the " << study::load_name(load) << " load: edges "
+                  << spice_number(bench->timing.spacing() * 1e9) << " ns apart after " << bench->timing.doublings
+                  << " doublings\n";
+    }
 }
 
 }
@@ -663,6 +759,7 @@ void print_playback_figures(std::ostream& out, const PlaybackResult& result)
     print_row(out, "unseen_fall", result.unseen_fall);
     out << "k_end_rise = " << figure_number(result.k_end_rise) << "\n";
     out << "k_end_fall = " << figure_number(result.k_end_fall) << "\n";
+    print_settle(out, result);
     print_solver_figures(out, result);
 }
 
@@ -693,7 +790,7 @@ std::string playback_report(const std::vector<PlaybackResult>& results,
     out << "## IBIS playback\n\n"
            "Each written model is played back in ngspice: C_comp and the four I-V tables as behavioural sources, the "
            "pull-up and pull-down tables scaled by Ku and Kd solved from the two V-t tables of each edge, which hold their "
-           "last values after the table ends. Each edge runs for 15 ns. The delays are taken at method (a)'s level of the "
+           "last values after the table ends. Each edge runs until the next. The delays are taken at method (a)'s level of the "
            "transistor run of the same load and compared at the nominal point by .measure and by the own crossing code; the "
            "error is a ratio of the larger of 5 % and 2 ps. The loads vss, fixed and var are the V-t fixtures at nominal "
            "supply, so their rows check consistency; half (50 ohm to VDDQ/2) and cap (5 pF) were never used to build a model.\n\n";
@@ -712,6 +809,39 @@ std::string playback_report(const std::vector<PlaybackResult>& results,
     }
     out << "\nThe table gives the .measure delays; the own crossing code's are compared too, and the rows take the worse "
            "of the two.\n\n";
+
+    out << "The sweeps and their playbacks keep the c2p edges " << fixed(study::first_spacing * 1e9, 0)
+        << " ns apart. The transistor runs into the unseen loads start there and run again with the spacing doubled, at "
+           "most "
+        << study::most_doublings
+        << " times, while the pad is not within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level of the "
+           "state an edge ends in when the next edge starts (the stop, after the fall). Their playbacks take the same "
+           "spacing. An edge still short after that fails its row, and so does an edge that a V-t fixture of the model "
+           "never settled.\n\n";
+    out << "| pad | load | edge spacing (ns) | rise short of DC (mV) | fall short of DC (mV) | allowed rise (mV) | allowed fall (mV) |\n"
+           "|---|---|---|---|---|---|---|\n";
+    for (const PlaybackResult& result : results) {
+        for (Load load : study::unseen_loads) {
+            const SweepResult* bench = run_of(result.transistor, study::Sweep::Vddq, load);
+            if (!bench || !bench->settle)
+                continue;
+            const study::RunSettle& settle = *bench->settle;
+            out << "| " << result.pad << " | " << study::load_name(load) << " | " << fixed(settle.timing.spacing() * 1e9, 0)
+                << " | " << fixed(settle.rise.distance() * 1e3, 2) << " | " << fixed(settle.fall.distance() * 1e3, 2) << " | "
+                << fixed(settle.rise.allowed() * 1e3, 2) << " | " << fixed(settle.fall.allowed() * 1e3, 2) << " |\n";
+        }
+    }
+    std::string failing;
+    for (const PlaybackResult& result : results) {
+        for (const Comparison& comparison : result.comparisons) {
+            if (!comparison.unsettled.empty() && comparison.route == Route::Measure)
+                failing += "- " + result.pad + ", " + measure::edge_name(comparison.edge) + " edge into the "
+                           + study::load_name(comparison.load) + " load: " + comparison.unsettled + "\n";
+        }
+    }
+    out << "\n";
+    if (!failing.empty())
+        out << "Rows that fail because an edge never settled:\n\n" << failing << "\n";
     out << "| pad | playback rise | playback fall | unseen rise | unseen fall | k_end rise | k_end fall | worst condition number |\n"
            "|---|---|---|---|---|---|---|---|\n";
     for (const PlaybackResult& result : results) {

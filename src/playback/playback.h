@@ -14,14 +14,16 @@
 
 namespace dd::playback {
 
-// each edge plays back for the transistor bench's half period, Ku and Kd holding their last
-// values once a V-t table ends
+// each edge plays back until the next one, the transistor bench's half period (15 ns at the first
+// timing), Ku and Kd holding their last values once a V-t table ends. A playback of an unseen
+// load takes the timing of its transistor run, so that both fall edges start from the same state
 constexpr double run_length = study::Timing::fall - study::Timing::rise;
-double edge_start(measure::Edge edge);
-double run_end(measure::Edge edge);
+double edge_start(measure::Edge edge, const study::EdgeTiming& timing = {});
+double run_end(measure::Edge edge, const study::EdgeTiming& timing = {});
 
 // where c2p crosses its trigger level on its ramp at a point
-double trigger_time(measure::Edge edge, const study::SweepPoint& point, const study::Supplies& supplies);
+double trigger_time(measure::Edge edge, const study::SweepPoint& point, const study::Supplies& supplies,
+                    const study::EdgeTiming& timing = {});
 
 // the run of a sweep and load, or none
 const study::SweepResult* run_of(const std::vector<study::SweepResult>& runs, study::Sweep sweep, study::Load load);
@@ -44,7 +46,7 @@ struct Pwl {
     std::vector<double> value;
 };
 constexpr double hold_gap = 1e-12;
-Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up);
+Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up, const study::EdgeTiming& timing = {});
 
 // the values of a pad's playback decks as the deck writes them, to twelve significant digits, so
 // that ngspice and the own solver get the very same numbers
@@ -57,30 +59,33 @@ struct DeckTables {
     Pwl ku;
     Pwl kd;
 };
-DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const Coefficients& fall);
+DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
+                       const study::EdgeTiming& timing = {});
 
 // the behavioural deck of one pad and load over the given points of a sweep. In the VSS sweep
 // vss and iovss move together, and iovdd, the loads and the fixed rail stay on board ground, as
 // in the transistor bench; the tables stay on their own rails
 spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
                         study::Load load, const std::vector<study::SweepPoint>& points, const Thresholds& thresholds,
-                        const study::Supplies& supplies, study::Sweep sweep = study::Sweep::Vddq);
+                        const study::Supplies& supplies, study::Sweep sweep = study::Sweep::Vddq,
+                        const study::EdgeTiming& timing = {});
 
-// an empty sweep of one playback load, with its thresholds
+// an empty sweep of one playback load, with its thresholds and timing
 study::SweepResult playback_sweep(const std::string& pad, study::Load load, const Thresholds& thresholds,
-                                  const study::Supplies& supplies, study::Sweep sweep = study::Sweep::Vddq);
+                                  const study::Supplies& supplies, study::Sweep sweep = study::Sweep::Vddq,
+                                  const study::EdgeTiming& timing = {});
 
 // why the pad has no crossing of a threshold within an edge's run: the direction it moved in when
 // that was the wrong one, else how far it went towards the threshold or that it started past it
 std::string no_crossing_reason(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold,
-                               measure::Edge edge);
+                               measure::Edge edge, const study::EdgeTiming& timing = {});
 
 // the levels and the own crossing code's delays of one playback point from its waveform. A delay
 // whose pad does not reach its threshold within the run is absent with its reason; what names the
 // run in errors
 study::PointResult own_point(const std::string& what, const std::vector<double>& t, const std::vector<double>& pad_v,
                              const std::vector<double>& c2p, const study::SweepPoint& point, const Thresholds& thresholds,
-                             const study::Supplies& supplies);
+                             const study::Supplies& supplies, const study::EdgeTiming& timing = {});
 
 // a playback deck's delays by .measure and by the own crossing code, as a sweep of its points.
 // Method (c) has no delay, because the model holds no pre-driver. A delay whose pad does not cross
@@ -88,7 +93,7 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
 // on which delays exist
 study::SweepResult read_playback(const std::string& pad, study::Load load, const std::vector<study::SweepPoint>& points,
                                  const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies,
-                                 study::Sweep sweep = study::Sweep::Vddq);
+                                 study::Sweep sweep = study::Sweep::Vddq, const study::EdgeTiming& timing = {});
 
 // playback against transistor delay: |error| over the larger of 5 % of the transistor delay and 2 ps
 constexpr double playback_error_pct = 5.0;
@@ -97,7 +102,9 @@ double allowed_error(double transistor);
 double playback_ratio(double transistor, double playback);
 
 // one delay of the nominal point compared, for one load, edge and route. Without a playback
-// crossing the error is a lower bound: the crossing comes no earlier than the run's end
+// crossing the error is a lower bound: the crossing comes no earlier than the run's end. An edge
+// that never settled under the doubling rule, in the transistor run or in a V-t fixture of the
+// model, has an infinite ratio and says why
 struct Comparison {
     study::Load load = study::Load::Vss;
     measure::Edge edge = measure::Edge::Rise;
@@ -108,10 +115,14 @@ struct Comparison {
     double error = 0;                  // s, playback less transistor
     double error_pct = 0;              // of the transistor delay, signed as error
     double ratio = 0;
+    std::string unsettled;
 };
 
 Comparison compare(study::Load load, measure::Edge edge, study::Route route, double transistor,
-                   std::optional<double> playback, double trigger_time);
+                   std::optional<double> playback, double trigger_time, const study::EdgeTiming& timing = {});
+
+// the comparison fails whatever its delays: its ratio becomes infinite, with the reason
+void fail_unsettled(Comparison& comparison, const std::string& reason);
 
 // the worst of a row's comparisons by ratio, the first of equal ones; throws on none
 struct RowFigure {
@@ -170,9 +181,16 @@ struct PlaybackResult {
 };
 
 // the comparisons of one pad's transistor and playback runs at the nominal point, method (a)'s
-// level, both routes
+// level, both routes. A transistor edge that never settled gives comparisons that fail
 std::vector<Comparison> nominal_comparisons(const std::vector<study::SweepResult>& transistor,
                                             const std::vector<study::SweepResult>& playback);
+
+// the comparisons into a V-t fixture's load fail on each edge that the fixture never settled
+void fail_unsettled_fixtures(std::vector<Comparison>& comparisons, const study::IbisResult& model);
+
+// the pad's deck tables with Ku and Kd placed at the edges of a timing, as its playback deck at
+// that timing writes them
+DeckTables deck_tables_at(const PlaybackResult& result, const study::EdgeTiming& timing);
 
 // the playback rows of the comparisons: the loads vss, fixed and var, or the unseen half and cap
 RowFigure row_figure(const std::vector<Comparison>& comparisons, measure::Edge edge, bool unseen);
@@ -185,7 +203,8 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
                                          const std::string& build_dir);
 
 // the pads into the unseen loads at nominal supply, half then cap for each pad, which need
-// neither the sweeps nor the models and so can run beside them
+// neither the sweeps nor the models and so can run beside them. A run with an unsettled edge is
+// repeated with its edge spacing doubled, at most four times, and the last run of each is given
 std::vector<spice::Result> run_unseen(const study::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
                                       const std::string& build_dir);
 

@@ -51,11 +51,11 @@ double thread_cpu_seconds()
     return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
 }
 
-std::string edge_at(double time)
+std::string edge_at(double time, const study::EdgeTiming& timing)
 {
-    if (time < Timing::rise)
+    if (time < timing.rise())
         return "before the rising edge";
-    return time < Timing::fall ? "rising edge" : "falling edge";
+    return time < timing.fall() ? "rising edge" : "falling edge";
 }
 
 }
@@ -124,7 +124,8 @@ void add_elements(Circuit& circuit, const std::string& text, const std::string& 
     }
 }
 
-Circuit playback_circuit(const DeckTables& tables, Load load, const SweepPoint& point, const study::Supplies& supplies)
+Circuit playback_circuit(const DeckTables& tables, Load load, const SweepPoint& point, const study::Supplies& supplies,
+                         const study::EdgeTiming& timing)
 {
     Circuit circuit;
     circuit.voltage_source("iovdd", "0", point.iovdd);
@@ -132,7 +133,7 @@ Circuit playback_circuit(const DeckTables& tables, Load load, const SweepPoint& 
     circuit.voltage_source("vss", "0", point.vss);
     circuit.voltage_source("fixed", "0", supplies.iovdd);
     circuit.voltage_source("c2p", "vss",
-                           PwlTable({0, Timing::rise, Timing::rise + Timing::ramp, Timing::fall, Timing::fall + Timing::ramp},
+                           PwlTable({0, timing.rise(), timing.rise() + Timing::ramp, timing.fall(), timing.fall() + Timing::ramp},
                                     {0, 0, supplies.vdd, supplies.vdd, 0}, "c2p"));
 
     circuit.capacitor("pad", "iovss", tables.c_comp);
@@ -150,25 +151,28 @@ Circuit playback_circuit(const DeckTables& tables, Load load, const SweepPoint& 
 
 SolvedPoint solve_playback_point(const std::string& pad, const DeckTables& tables, Load load, const SweepPoint& point,
                                  const Thresholds& thresholds, const study::Supplies& supplies, double step,
-                                 const NewtonLimits& limits)
+                                 const NewtonLimits& limits, const study::EdgeTiming& timing)
 {
     std::string what = pad + " own solver into the " + std::string(study::load_name(load)) + " load, point " + two_digits(point.index);
+    if (timing.doublings != 0)
+        what += ", edges " + spice_number(timing.spacing() * 1e9) + " ns apart";
     double begin = thread_cpu_seconds();
-    Circuit circuit = playback_circuit(tables, load, point, supplies);
-    std::vector<double> grid = time_grid(circuit.breakpoints(), 0, Timing::stop, step);
+    Circuit circuit = playback_circuit(tables, load, point, supplies, timing);
+    std::vector<double> grid = time_grid(circuit.breakpoints(), 0, timing.stop(), step);
     TransientOptions options;
     options.newton = limits;
     TransientResult run;
     try {
         run = transient(circuit, grid, options);
     } catch (const NoConvergence& error) {
-        throw Error(what + ", " + edge_at(error.time()) + ": " + error.what());
+        throw Error(what + ", " + edge_at(error.time(), timing) + ": " + error.what());
     } catch (const Error& error) {
         throw Error(what + ": " + error.what());
     }
 
     SolvedPoint solved;
-    solved.result = own_point(what, run.time, run.node(circuit, "pad"), run.node(circuit, "c2p"), point, thresholds, supplies);
+    solved.result =
+        own_point(what, run.time, run.node(circuit, "pad"), run.node(circuit, "c2p"), point, thresholds, supplies, timing);
     solved.steps = grid.size() - 1;
     solved.most_iterations = run.most_iterations;
     solved.cpu_seconds = thread_cpu_seconds() - begin;
@@ -189,6 +193,9 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
         std::string what = played.pad + " " + study::sweep_name(played.sweep) + " " + study::load_name(played.load);
         if (!own)
             throw Error(what + ": the own solver has no run of this load");
+        if (own->timing.doublings != played.timing.doublings)
+            throw Error(what + ": the own solver ran with the edges " + spice_number(own->timing.spacing() * 1e9)
+                        + " ns apart and ngspice with " + spice_number(played.timing.spacing() * 1e9) + " ns");
         if (own->points.size() != played.points.size())
             throw Error(what + ": the own solver has " + std::to_string(own->points.size()) + " points against ngspice's "
                         + std::to_string(played.points.size()));
@@ -202,7 +209,7 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
                 const study::EdgePoint& deck_edge = edge == Edge::Rise ? deck.rise : deck.fall;
                 const study::EdgePoint& mine_edge = edge == Edge::Rise ? mine.rise : mine.fall;
                 // c2p is the same ramp in both, so its crossing bounds a missing delay alike
-                double bound = run_end(edge) - trigger_time(edge, deck.point, supplies);
+                double bound = run_end(edge, played.timing) - trigger_time(edge, deck.point, supplies, played.timing);
                 for (Method method : {Method::A, Method::B}) {
                     const study::MethodDelay& deck_delay = deck_edge.method(method);
                     const study::MethodDelay& mine_delay = mine_edge.method(method);
@@ -282,7 +289,7 @@ void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& sup
         result.solver.clear();
         for (std::size_t l = 0; l < result.playback.size(); ++l) {
             const SweepResult& played = result.playback[l];
-            SweepResult own = playback_sweep(result.pad, played.load, thresholds_of(played), supplies, played.sweep);
+            SweepResult own = playback_sweep(result.pad, played.load, thresholds_of(played), supplies, played.sweep, played.timing);
             own.points.resize(played.points.size());
             result.solver.push_back(own);
             for (std::size_t p = 0; p < played.points.size(); ++p)
@@ -295,9 +302,16 @@ void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& sup
         result.solver_most_iterations = 0;
     }
     const std::string executable = cache ? own_executable_hash() : "";
-    std::vector<std::string> digests;
-    for (const PlaybackResult& result : results)
-        digests.push_back(cache ? tables_digest(result.tables) : "");
+
+    // the tables and their digest for every played run, which differ between timings in Ku and Kd
+    std::vector<std::vector<DeckTables>> tables(results.size());
+    std::vector<std::vector<std::string>> digests(results.size());
+    for (std::size_t r = 0; r < results.size(); ++r) {
+        for (const SweepResult& played : results[r].playback) {
+            tables[r].push_back(deck_tables_at(results[r], played.timing));
+            digests[r].push_back(cache ? tables_digest(tables[r].back()) : "");
+        }
+    }
 
     std::atomic<std::size_t> next{0};
     std::mutex mutex;
@@ -315,13 +329,14 @@ void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& sup
                 std::string key;
                 std::optional<SolvedPoint> cached;
                 if (cache) {
-                    key = solver_key(executable, result.pad, digests[task.result], played.load, point, thresholds, supplies,
-                                     result.solver_step, NewtonLimits{});
+                    key = solver_key(executable, result.pad, digests[task.result][task.load], played.load, point, thresholds,
+                                     supplies, result.solver_step, NewtonLimits{});
                     cached = cache->find(key);
                 }
                 SolvedPoint solved = cached ? *cached
-                                            : solve_playback_point(result.pad, result.tables, played.load, point, thresholds,
-                                                                   supplies, result.solver_step);
+                                            : solve_playback_point(result.pad, tables[task.result][task.load], played.load, point,
+                                                                   thresholds, supplies, result.solver_step, NewtonLimits{},
+                                                                   played.timing);
                 if (cache && !cached)
                     cache->store(key, solved);
                 if (solved.result.point.index != point.index || solved.result.point.iovdd != point.iovdd
@@ -401,7 +416,7 @@ SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model
         for (const study::PointResult& point : played.points)
             points.push_back(point.point);
         jobs.push_back(playback_job(result.pad, model, result.rise, result.fall, played.load, points, thresholds_of(played), supplies,
-                                    played.sweep));
+                                    played.sweep, played.timing));
         speed.points += points.size();
     }
     speed.decks = jobs.size();
@@ -421,9 +436,10 @@ SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model
     auto wall_begin = std::chrono::steady_clock::now();
     double cpu_begin = thread_cpu_seconds();
     for (const SweepResult& played : result.playback) {
+        DeckTables tables = deck_tables_at(result, played.timing);
         for (const study::PointResult& point : played.points)
-            solve_playback_point(result.pad, result.tables, played.load, point.point, thresholds_of(played), supplies,
-                                 result.solver_step);
+            solve_playback_point(result.pad, tables, played.load, point.point, thresholds_of(played), supplies,
+                                 result.solver_step, NewtonLimits{}, played.timing);
     }
     speed.solver_cpu = thread_cpu_seconds() - cpu_begin;
     speed.solver_wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_begin).count();

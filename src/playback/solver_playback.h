@@ -21,10 +21,11 @@ double spice_value(const std::string& text);
 // lines are skipped, and any other line fails naming what
 void add_elements(Circuit& circuit, const std::string& text, const std::string& what);
 
-// the playback deck's circuit at one point of either sweep: the supplies, c2p, C_comp, the
-// shunt, the four tables (the pull-up and pull-down scaled by Ku and Kd) and the load element
+// the playback deck's circuit at one point of either sweep: the supplies, c2p with its edges at
+// the timing, C_comp, the shunt, the four tables (the pull-up and pull-down scaled by Ku and Kd)
+// and the load element
 Circuit playback_circuit(const DeckTables& tables, study::Load load, const study::SweepPoint& point,
-                         const study::Supplies& supplies);
+                         const study::Supplies& supplies, const study::EdgeTiming& timing = {});
 
 // one point played back by the own solver over the bench's time, measured by the own crossing
 // code. A time point that does not converge throws naming the pad, load, point, edge and time
@@ -36,7 +37,8 @@ struct SolvedPoint {
 };
 SolvedPoint solve_playback_point(const std::string& pad, const DeckTables& tables, study::Load load,
                                  const study::SweepPoint& point, const Thresholds& thresholds,
-                                 const study::Supplies& supplies, double step, const NewtonLimits& limits = {});
+                                 const study::Supplies& supplies, double step, const NewtonLimits& limits = {},
+                                 const study::EdgeTiming& timing = {});
 
 // the own solver against the ngspice playback: error over the larger of 1 % of the ngspice delay
 // and 1 ps
@@ -45,7 +47,7 @@ constexpr double solver_error_ps = 1.0;
 double solver_allowed_error(double ngspice);
 
 // every delay of methods (a) and (b) that either run has, at every point and load, against both
-// ngspice routes; the loads and points of the two lists must match
+// ngspice routes; the loads, points and timings of the two lists must match
 std::vector<SolverComparison> solver_comparisons(const std::vector<study::SweepResult>& ngspice,
                                                  const std::vector<study::SweepResult>& solver, const study::Supplies& supplies);
 
@@ -58,9 +60,11 @@ void solver_rows(PlaybackResult& result);
 class SolverCache;
 
 // the own solver over every load and point of each pad's ngspice playback, on the given number of
-// threads; fills solver, solver_comparisons, solver_rise, solver_fall and the solver's time, and
-// throws listing every point that failed. With a cache, a point solved before on the same inputs
-// by the same executable is taken from it, and every point solved here is stored
+// threads and at each playback's timing; fills solver, solver_comparisons, solver_rise,
+// solver_fall and the solver's time, and throws listing every point that failed. With a cache, a
+// point solved before on the same inputs by the same executable is taken from it, and every point
+// solved here is stored. The timing reaches the cache key through Ku and Kd, whose corners lie on
+// the edges
 void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& supplies, std::size_t threads,
                 const SolverCache* cache = nullptr);
 

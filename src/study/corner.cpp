@@ -5,6 +5,8 @@
 #include "common/text.h"
 #include "netlist/kit_netlist.h"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <regex>
@@ -44,15 +46,56 @@ std::string included_netlist(const std::string& cells_path)
 
 }
 
+namespace {
+
+struct CornerRow {
+    const char* name;
+    const char* liberty;
+    const char* mos;
+    const char* res;
+    const char* cap;
+    const char* hbt;
+    const char* dio;
+};
+
+// the corner table of delaydroop architecture, section "Supplies and corners"
+const CornerRow corner_rows[] = {
+    {"tt", "sg13g2_io_typ_1p2V_3p3V_25C", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"},
+    {"ss", "sg13g2_io_slow_1p08V_3p0V_125C", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"},
+    {"ff", "sg13g2_io_fast_1p32V_3p6V_m40C", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff"},
+};
+
+const CornerRow& corner_row(const std::string& name)
+{
+    for (const CornerRow& row : corner_rows) {
+        if (name == row.name)
+            return row;
+    }
+    throw Error("corner " + name + " is not one of tt, ss and ff");
+}
+
+}
+
+const std::vector<std::string>& corner_names()
+{
+    static const std::vector<std::string> names = {"tt", "ss", "ff"};
+    return names;
+}
+
+std::string corner_liberty_path(const std::string& name)
+{
+    return kit_dir() + "/libs.ref/sg13g2_io/lib/" + corner_row(name).liberty + ".lib";
+}
+
 std::string typical_liberty_path()
 {
-    return kit_dir() + "/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib";
+    return corner_liberty_path("tt");
 }
 
 Supplies read_supplies(const std::string& liberty_path)
 {
     if (!file_exists(liberty_path))
-        throw Error("typical Liberty " + liberty_path + " is missing");
+        throw Error("Liberty file " + liberty_path + " is missing");
     std::string text = read_file(liberty_path);
     Supplies supplies;
     supplies.liberty = liberty_path;
@@ -63,23 +106,111 @@ Supplies read_supplies(const std::string& liberty_path)
     return supplies;
 }
 
-std::string typical_header(const Supplies& supplies)
+Corner load_corner(const std::string& name, const std::string& liberty_path)
+{
+    const CornerRow& row = corner_row(name);
+    Corner corner{row.name, row.liberty, row.mos, row.res, row.cap, row.hbt, row.dio, {}};
+    corner.supplies = read_supplies(liberty_path);
+    return corner;
+}
+
+Corner load_corner(const std::string& name)
+{
+    return load_corner(name, corner_liberty_path(name));
+}
+
+std::vector<std::string> parse_corner_list(const std::string& text)
+{
+    std::vector<std::string> corners;
+    std::string rest = text;
+    while (true) {
+        std::size_t comma = rest.find(',');
+        std::string name = trim_spaces(rest.substr(0, comma));
+        if (name.empty())
+            throw Error("the corner list \"" + text + "\" has an empty name");
+        corner_row(name);
+        if (std::find(corners.begin(), corners.end(), name) != corners.end())
+            throw Error("the corner list \"" + text + "\" names " + name + " twice");
+        corners.push_back(name);
+        if (comma == std::string::npos)
+            break;
+        rest = rest.substr(comma + 1);
+    }
+    return corners;
+}
+
+std::string corner_header(const Corner& corner)
 {
     std::string models = kit_dir() + "/libs.tech/ngspice/models/";
     std::ostringstream text;
-    text << "* tt\n"
-         << ".lib " << models << "cornerMOSlv.lib mos_tt\n"
-         << ".lib " << models << "cornerMOShv.lib mos_tt\n"
-         << ".lib " << models << "cornerRES.lib res_typ\n"
-         << ".lib " << models << "cornerCAP.lib cap_typ\n"
-         << ".lib " << models << "cornerHBT.lib hbt_typ\n"
-         << ".lib " << models << "cornerDIO.lib dio_tt\n"
+    text << "* " << corner.name << "\n"
+         << ".lib " << models << "cornerMOSlv.lib " << corner.mos << "\n"
+         << ".lib " << models << "cornerMOShv.lib " << corner.mos << "\n"
+         << ".lib " << models << "cornerRES.lib " << corner.res << "\n"
+         << ".lib " << models << "cornerCAP.lib " << corner.cap << "\n"
+         << ".lib " << models << "cornerHBT.lib " << corner.hbt << "\n"
+         << ".lib " << models << "cornerDIO.lib " << corner.dio << "\n"
          << ".include " << models << "sg13g2_bondpad.lib\n"
          << ".option seed=1 \n"
-         << ".temp " << format_number(supplies.temp) << "\n"
-         << ".param vdd=" << format_number(supplies.vdd) << "\n"
-         << ".param iovdd=" << format_number(supplies.iovdd) << "\n";
+         << ".temp " << format_number(corner.supplies.temp) << "\n"
+         << ".param vdd=" << format_number(corner.supplies.vdd) << "\n"
+         << ".param iovdd=" << format_number(corner.supplies.iovdd) << "\n";
     return text.str();
+}
+
+std::string typical_header(const Supplies& supplies)
+{
+    Corner corner = load_corner("tt", supplies.liberty.empty() ? typical_liberty_path() : supplies.liberty);
+    corner.supplies = supplies;
+    return corner_header(corner);
+}
+
+void check_signoff_values(const Corner& corner, const std::function<const char*(const char*)>& lookup)
+{
+    struct Value {
+        const char* variable;
+        double expected;
+        const char* unit;
+        const char* liberty_key;
+    };
+    const Value values[] = {
+        {"SIGNOFF_VDD", corner.supplies.vdd, " V", "voltage_map (vdd, ...)"},
+        {"SIGNOFF_IOVDD", corner.supplies.iovdd, " V", "voltage_map (iovdd, ...)"},
+        {"SIGNOFF_TEMP", corner.supplies.temp, " C", "nom_temperature"},
+    };
+    for (const Value& value : values) {
+        const char* given = lookup(value.variable);
+        if (!given || !*given)
+            continue;
+        std::string text = trim_spaces(given);
+        char* end = nullptr;
+        double number = std::strtod(text.c_str(), &end);
+        if (text.empty() || end != text.c_str() + text.size() || !std::isfinite(number))
+            throw Error(std::string(value.variable) + " is \"" + given + "\", which is not a number");
+        if (std::fabs(number - value.expected) > signoff_tolerance)
+            throw Error(std::string(value.variable) + " is " + text + value.unit + " but " + value.liberty_key + " of " +
+                        corner.liberty + ", the Liberty file of corner " + corner.name + ", gives " +
+                        format_number(value.expected) + value.unit);
+    }
+}
+
+Corner signoff_corner()
+{
+    const char* name = std::getenv("SIGNOFF_CORNER");
+    Corner corner = load_corner(name && *name ? name : "tt");
+    check_signoff_values(corner, [](const char* variable) { return std::getenv(variable); });
+    return corner;
+}
+
+std::string corner_job_name(const Corner& corner, const std::string& name)
+{
+    return corner.name + ":" + name;
+}
+
+void name_corner(std::vector<spice::Job>& jobs, const Corner& corner)
+{
+    for (spice::Job& job : jobs)
+        job.name = corner_job_name(corner, job.name);
 }
 
 std::map<std::string, std::string> DeckFiles::inputs() const
@@ -88,6 +219,11 @@ std::map<std::string, std::string> DeckFiles::inputs() const
 }
 
 DeckFiles deck_files(const std::string& pad, const std::string& build_dir)
+{
+    return deck_files(pad, build_dir, load_corner("tt"));
+}
+
+DeckFiles deck_files(const std::string& pad, const std::string& build_dir, const Corner& corner)
 {
     DeckFiles files;
     std::string antenna_path = project_root() + "/models/dantenna_tt0.lib";
@@ -103,8 +239,8 @@ DeckFiles deck_files(const std::string& pad, const std::string& build_dir)
         files.netlist_origin = included_netlist(cells);
         files.netlist = read_file(files.netlist_origin);
     } else {
-        files.header = typical_header(read_supplies(typical_liberty_path()));
-        files.header_origin = "typical corner of the tool";
+        files.header = corner_header(corner);
+        files.header_origin = "the tool's header of corner " + corner.name;
         fs::path netlist = fs::path(build_dir) / "netlists" / (pad + ".sp");
         if (!file_exists(netlist.string())) {
             netlist::Library library = netlist::read_library(netlist::kit_io_netlist());

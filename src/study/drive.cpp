@@ -80,8 +80,9 @@ std::vector<DriveResult> run_drive(const Kit& kit, const std::vector<std::string
     for (const std::string& name : pads) {
         const netlist::Pad& pad = netlist::find_pad(kit.pads, name);
         chosen.push_back(&pad);
-        jobs.push_back(drive_job(pad, deck_files(pad.name, build_dir), kit.supplies));
+        jobs.push_back(drive_job(pad, deck_files(pad.name, build_dir, kit.corner), kit.supplies));
     }
+    name_corner(jobs, kit.corner);
 
     std::vector<spice::Result> outcomes = runner.run_every(jobs);
     std::vector<DriveResult> results;
@@ -104,8 +105,9 @@ std::string drive_report(const std::vector<DriveResult>& results)
     std::ostringstream text;
     text << "## Drive\n\n"
          << "The sink current is taken with the driver low and the pad held at VDDQ, the source current with the "
-            "driver high and the pad held at 0 V, both at a DC operating point of the typical corner. The errors "
-            "are against the rated drive.\n\n"
+            "driver high and the pad held at 0 V, both at a DC operating point of this corner. The errors "
+            "are against the rated drive, which the kit gives at its typical corner, so the limit of 10 % holds at tt "
+            "alone and the other corners' currents are reported without one.\n\n"
          << "| pad | rated drive (mA) | sink (mA) | source (mA) | sink error (%) | source error (%) |\n"
          << "|---|---:|---:|---:|---:|---:|\n";
     for (const DriveResult& result : results) {

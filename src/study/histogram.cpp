@@ -110,14 +110,39 @@ std::string histogram_data(const Histogram& histogram, const std::string& title)
     return data.str();
 }
 
-std::string histogram_script(const Histogram& histogram, const std::string& data_file, const std::string& image_file,
-                             const std::string& title, const std::string& x_label, std::size_t left_out)
+namespace {
+
+// each corner keeps its colour whichever corners a run holds
+std::string corner_colour(const std::string& corner)
 {
-    std::size_t tallest = histogram.counts.empty() ? 0 : *std::max_element(histogram.counts.begin(), histogram.counts.end());
+    if (corner == "ss")
+        return "#c04030";
+    if (corner == "ff")
+        return "#30a050";
+    return "#3060a0";
+}
+
+}
+
+std::string histogram_script(const std::vector<HistogramSeries>& series, const std::string& image_file, const std::string& title,
+                             const std::string& x_label)
+{
+    if (series.empty())
+        throw Error("a histogram needs at least one series");
+    const Histogram& first = series.front().histogram;
+    std::size_t tallest = 0;
+    for (const HistogramSeries& item : series) {
+        const Histogram& histogram = item.histogram;
+        if (histogram.low != first.low || histogram.width != first.width || histogram.counts.size() != first.counts.size())
+            throw Error("the " + item.corner + " series of '" + title + "' is binned apart from the " + series.front().corner + " series");
+        for (std::size_t count : histogram.counts)
+            tallest = std::max(tallest, count);
+    }
 
     // gnuplot drops a key that does not fit, so it is kept short and given room above the boxes
-    std::size_t top = tallest + std::max<std::size_t>(3, (tallest * 6 + 9) / 10);
+    std::size_t top = tallest + std::max<std::size_t>(3, (tallest * (6 + 2 * series.size()) + 9) / 10);
 
+    double share = first.width / static_cast<double>(series.size());
     std::ostringstream script;
     script << "set terminal svg size 900,540 font 'Helvetica,11'\n"
            << "set termoption noenhanced\n"
@@ -125,18 +150,26 @@ std::string histogram_script(const Histogram& histogram, const std::string& data
            << "set title " << quoted(title) << "\n"
            << "set xlabel " << quoted(x_label) << "\n"
            << "set ylabel 'figures'\n"
-           << "set xrange [" << figure_number(histogram.low) << ":" << figure_number(histogram.high()) << "]\n"
+           << "set xrange [" << figure_number(first.low) << ":" << figure_number(first.high()) << "]\n"
            << "set yrange [0:" << top << "]\n"
            << (top <= 10 ? "set ytics 1\n" : "")
            << "set grid ytics\n"
            << "set key top right Left reverse box opaque\n"
            << "set style fill solid 0.5 border\n"
-           << "set boxwidth " << figure_number(histogram.width) << " absolute\n"
-           << "plot " << quoted(data_file) << " using (($1+$2)/2):3 with boxes linecolor rgb '#3060a0' title "
-           << quoted(std::to_string(histogram.total()) + " figures in bins of " + figure_number(histogram.width) + " ps/V") << ", \\\n"
-           << "     keyentry title 'under- and overflow counted in the end bins', \\\n"
-           << "     keyentry title " << quoted(range_note(histogram)) << ", \\\n"
-           << "     keyentry title " << quoted(std::to_string(left_out) + " not applicable, left out") << "\n";
+           << "set boxwidth " << figure_number(share) << " absolute\n"
+           << "plot ";
+    for (std::size_t i = 0; i < series.size(); ++i) {
+        const HistogramSeries& item = series[i];
+        std::string offset = figure_number(share * (static_cast<double>(i) + 0.5));
+        script << quoted(item.data_file) << " using ($1+" << offset << "):3 with boxes linecolor rgb '" << corner_colour(item.corner)
+               << "' title "
+               << quoted(item.corner + ": " + std::to_string(item.histogram.total()) + (item.histogram.total() == 1 ? " figure, " : " figures, ")
+                         + range_note(item.histogram) + ", "
+                         + std::to_string(item.left_out) + " not applicable")
+               << ", \\\n     ";
+    }
+    script << "keyentry title " << quoted("bins of " + figure_number(first.width) + " ps/V, under- and overflow counted in the end bins")
+           << "\n";
     return script.str();
 }
 
@@ -145,20 +178,45 @@ std::vector<std::string> plot_tracking(const std::vector<TrackingFigure>& figure
 {
     if (std::system("command -v gnuplot >/dev/null 2>&1") != 0)
         throw Error("gnuplot is not installed; the tracking histograms need it (apt-get install gnuplot-nox)");
+    if (figures.empty())
+        throw Error("no tracking figure was given to draw");
+
+    std::vector<std::string> corners;
+    for (const std::string& corner : corner_names()) {
+        if (std::any_of(figures.begin(), figures.end(), [&](const TrackingFigure& figure) { return figure.corner == corner; }))
+            corners.push_back(corner);
+    }
+    for (const TrackingFigure& figure : figures) {
+        if (std::find(corners.begin(), corners.end(), figure.corner) == corners.end())
+            throw Error("tracking figure of " + figure.pad + " at "
+                        + (figure.corner.empty() ? std::string("no corner") : "corner '" + figure.corner + "'")
+                        + ", which is not one of tt, ss and ff");
+    }
+    std::string corner_text;
+    for (std::size_t i = 0; i < corners.size(); ++i)
+        corner_text += (i == 0 ? "" : i + 1 == corners.size() ? " and " : ", ") + corners[i];
 
     std::vector<std::string> images;
     for (StudyMethod method : tracking_methods) {
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
-            std::string name = std::string(study_method_name(method));
-            std::string stem = folder + "/tracking_" + name + "_" + measure::edge_name(edge);
-            std::string title = "tracking of (" + name + ") against (c), " + (edge == Edge::Rise ? "pull-up (rise)" : "pull-down (fall)")
-                                + " edge, run " + run_id;
-            Histogram histogram = bin_values(tracking_errors(figures, method, edge), tracking_low, tracking_bin_width, tracking_bins);
-            std::size_t left_out = tracking_summary(figures, method, edge).not_applicable;
+            std::string name = std::string(study_method_name(method)) + "_" + measure::edge_name(edge);
+            std::string stem = folder + "/tracking_" + name;
+            std::string title = std::string("tracking of (") + study_method_name(method) + ") against (c), "
+                                + (edge == Edge::Rise ? "pull-up (rise)" : "pull-down (fall)") + " edge, " + corner_text + ", run " + run_id;
 
-            write_file(stem + ".dat", histogram_data(histogram, title));
-            write_file(stem + ".gp", histogram_script(histogram, stem + ".dat", stem + ".svg", title,
-                                                      "slope of (" + name + ") less slope of (c) (ps/V)", left_out));
+            std::vector<HistogramSeries> series;
+            for (const std::string& corner : corners) {
+                std::vector<TrackingFigure> at_corner = figures_at(figures, corner);
+                HistogramSeries item;
+                item.corner = corner;
+                item.histogram = bin_values(tracking_errors(at_corner, method, edge), tracking_low, tracking_bin_width, tracking_bins);
+                item.data_file = folder + "/tracking_" + corner + "_" + name + ".dat";
+                item.left_out = tracking_summary(at_corner, method, edge).not_applicable;
+                write_file(item.data_file, histogram_data(item.histogram, title + ", corner " + corner));
+                series.push_back(item);
+            }
+            write_file(stem + ".gp", histogram_script(series, stem + ".svg", title,
+                                                      std::string("slope of (") + study_method_name(method) + ") less slope of (c) (ps/V)"));
 
             // a stale image must not pass for a new one
             std::error_code ignored;

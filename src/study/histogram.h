@@ -36,14 +36,24 @@ std::vector<double> tracking_errors(const std::vector<TrackingFigure>& figures, 
 // '#' comment lines, then one line a bin: lower edge, upper edge, count
 std::string histogram_data(const Histogram& histogram, const std::string& title);
 
-// an SVG of the histogram's boxes, with the bin width, the total, the under- and overflow and the
-// figures left out in the legend
-std::string histogram_script(const Histogram& histogram, const std::string& data_file, const std::string& image_file,
-                             const std::string& title, const std::string& x_label, std::size_t left_out);
+// one corner's bars in a histogram of several corners, all binned alike
+struct HistogramSeries {
+    std::string corner;
+    Histogram histogram;
+    std::string data_file;
+    std::size_t left_out = 0;        // figures that are not applicable
+};
 
-// tracking_<method>_<edge>.svg with its .dat and .gp in folder for every tracking method and
-// edge, with the run in each title; returns the SVG file names. Throws when gnuplot is missing,
-// fails or leaves no SVG
+// an SVG with the series' boxes side by side in every bin, each corner in a colour of its own, and
+// in the legend each corner's total, under- and overflow and figures left out, and the bin width.
+// Throws on no series and on series binned differently
+std::string histogram_script(const std::vector<HistogramSeries>& series, const std::string& image_file,
+                             const std::string& title, const std::string& x_label);
+
+// for every tracking method and edge, tracking_<method>_<edge>.svg and its .gp in folder, with a
+// series for each corner of the figures in the order tt, ss, ff and the corners and run in the
+// title, and tracking_<corner>_<method>_<edge>.dat for each series; returns the SVG file names.
+// Throws on no figure, a figure without a corner, and when gnuplot is missing, fails or leaves no SVG
 std::vector<std::string> plot_tracking(const std::vector<TrackingFigure>& figures, const std::string& folder,
                                        const std::string& run_id);
 

@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <iostream>
 #include <map>
 #include <sstream>
 
@@ -55,10 +56,6 @@ double level_before(const VtRecord& record, double time)
     return measure::value_at(record.time, record.pad, time);
 }
 
-double next_edge(measure::Edge edge)
-{
-    return edge == measure::Edge::Rise ? Timing::fall : Timing::stop;
-}
 
 double interpolate_time(const std::vector<ibis::VtRow>& rows, double level, measure::Edge edge)
 {
@@ -159,9 +156,12 @@ spice::Job dc_job(const netlist::Pad& pad, DriverState state, const DeckFiles& f
     }
 
     std::map<std::string, std::string> values = state_values(pad, state, supplies);
+    // the sweep stops half a step past its last row, because ngspice drops a last point that the
+    // printed step's rounding carries past the stop (3.6 V gives 99 rows to 7.2 V)
+    double step = 3 * supplies.iovdd / (iv_rows - 1);
     values.insert({{"v_start", spice_number(voltages.front())},
-                   {"v_stop", spice_number(voltages.back())},
-                   {"v_step", spice_number(3 * supplies.iovdd / (iv_rows - 1))},
+                   {"v_stop", spice_number(voltages.back() + 0.5 * step)},
+                   {"v_step", spice_number(step)},
                    {"bias", spice_number(admittance_bias(state, supplies.iovdd))},
                    {"frequency", spice_number(admittance_frequency)},
                    {"receiver", receiver}});
@@ -295,10 +295,11 @@ ReceiverThresholds receiver_thresholds(const std::vector<double>& pad, const std
     return {*vinl, *vinh};
 }
 
-spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
+spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies, const EdgeTiming& timing)
 {
-    std::map<std::string, std::string> values = stimulus_values();
+    std::map<std::string, std::string> values = stimulus_values(timing);
     values.insert({{"pad", pad.name},
+                   {"levels", dc_high_block(timing, supplies.vdd)},
                    {"load", load_name(load)},
                    {"iovdd", spice_number(supplies.iovdd)},
                    {"vdd", spice_number(supplies.vdd)},
@@ -307,7 +308,7 @@ spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, co
                    {"load_element", load_element(load, supplies.iovdd)}});
 
     spice::Job job;
-    job.name = job_name(pad, std::string("vt_") + load_name(load));
+    job.name = timed_name(job_name(pad, std::string("vt_") + load_name(load)), timing);
     job.deck = spice::render(spice::deck_template("ibis_vt.sp"), values, "ibis_vt.sp");
     job.inputs = files.inputs();
     job.outputs = {"vt.txt"};
@@ -315,10 +316,15 @@ spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, co
     return job;
 }
 
-VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
+VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies,
+                 const EdgeTiming& timing)
 {
     if (load != Load::Vss && load != Load::Fixed)
         throw Error(job_name(pad, "vt") + ": the V-t fixtures are the vss and fixed loads, not " + load_name(load));
+    EdgeTiming echoed = echoed_timing(result.log, result.job);
+    if (echoed.doublings != timing.doublings)
+        throw Error(result.job + ": the run echoed " + std::to_string(echoed.doublings) + " doublings, but is read at "
+                    + std::to_string(timing.doublings));
     spice::Waveform wave = spice::read_wrdata(result.output("vt.txt"));
 
     VtRecord record;
@@ -327,20 +333,26 @@ VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result
     record.v_fixture = load == Load::Vss ? 0 : supplies.iovdd;
     record.time = wave.time();
     record.pad = wave.column("v(pad)");
-    if (record.time.empty() || record.time.back() < Timing::stop * (1 - 1e-9))
-        throw Error(result.job + ": the V-t record ends before " + spice_number(Timing::stop) + " s");
+    record.timing = timing;
+    if (record.time.empty() || record.time.back() < timing.stop() * (1 - 1e-9))
+        throw Error(result.job + ": the V-t record ends before " + spice_number(timing.stop()) + " s");
+    try {
+        record.settle = run_settle(record.time, record.pad, result.finite("dc_high"), timing);
+    } catch (const Error& error) {
+        throw Error(result.job + ": " + error.what());
+    }
     return record;
 }
 
 double edge_start(measure::Edge edge)
 {
-    return edge == measure::Edge::Rise ? Timing::rise : Timing::fall;
+    return EdgeTiming{}.start(edge);
 }
 
 double settle_time(const VtRecord& record, measure::Edge edge)
 {
-    double start = edge_start(edge);
-    double end = next_edge(edge);
+    double start = record.timing.start(edge);
+    double end = record.timing.next(edge);
     double before = level_before(record, start);
     double after = level_before(record, end);
     double swing = std::abs(after - before);
@@ -365,18 +377,29 @@ double table_window(const std::vector<VtRecord>& records, measure::Edge edge)
 {
     if (records.empty())
         throw Error(std::string("no V-t record for the ") + measure::edge_name(edge) + " edge");
+    const EdgeTiming& timing = records.front().timing;
+    for (const VtRecord& record : records) {
+        if (record.timing.doublings != timing.doublings)
+            throw Error("the V-t records of one model were run at different edge spacings");
+    }
+    double longest_allowed = timing.next(edge) - timing.start(edge);
+    for (const VtRecord& record : records) {
+        if (record.settle && !record.settle->edge(edge).settled)
+            return longest_allowed;
+    }
+
     double longest = 0;
     for (const VtRecord& record : records)
         longest = std::max(longest, settle_time(record, edge));
     if (!(longest > 0))
         throw Error(std::string("the pad never leaves its level on the ") + measure::edge_name(edge) + " edge");
     double window = std::ceil(1.5 * longest / 0.1e-9 - 1e-9) * 0.1e-9;
-    return std::min(window, next_edge(edge) - edge_start(edge));
+    return std::min(window, longest_allowed);
 }
 
 std::vector<ibis::VtRow> vt_rows(const VtRecord& record, measure::Edge edge, double window)
 {
-    double start = edge_start(edge);
+    double start = record.timing.start(edge);
     double step = window / (ibis::max_vt_rows - 1);
     std::vector<ibis::VtRow> rows;
     for (std::size_t i = 0; i < ibis::max_vt_rows; ++i) {
@@ -508,16 +531,25 @@ std::string model_type(netlist::Role role)
     return "";
 }
 
-ibis::File ibis_file(const netlist::Pad& pad, const Supplies& supplies, const StateRun& low, const StateRun& high,
+std::string models_dir(const std::string& build_dir, const Corner& corner)
+{
+    return build_dir + "/models/" + corner.name;
+}
+
+ibis::File ibis_file(const netlist::Pad& pad, const Corner& corner, const StateRun& low, const StateRun& high,
                      const StateRun& off, const std::vector<VtRecord>& records)
 {
+    const Supplies& supplies = corner.supplies;
     ibis::File file;
     file.file_name = model_file_name(pad.name);
     file.file_rev = "1.0";
     file.date = "";
-    file.source = "delaydroop, from ngspice runs of the kit netlist at the typical corner";
-    file.notes = {"Typical corner only: mos_tt, res_typ, cap_typ, dio_tt, 25 C, VDDQ " + spice_number(supplies.iovdd) +
-                      " V, core supply " + spice_number(supplies.vdd) + " V.",
+    file.source = "delaydroop, from ngspice runs of the kit netlist at corner " + corner.name;
+    // two lines, because a line of a [Notes] text holds at most 120 characters
+    file.notes = {"Corner " + corner.name + " only, the operating point of " + corner.liberty + ".",
+                  "Models " + corner.mos + ", " + corner.res + ", " + corner.cap + ", " + corner.hbt + ", " + corner.dio + ", " +
+                      spice_number(supplies.temp) + " C, VDDQ " + spice_number(supplies.iovdd) + " V, core supply " +
+                      spice_number(supplies.vdd) + " V.",
                   "The min and max columns are not characterised and are given as NA.",
                   "No package parasitics: the benches have none."};
     file.component = pad.name;
@@ -530,6 +562,7 @@ ibis::File ibis_file(const netlist::Pad& pad, const Supplies& supplies, const St
     model.model_type = model_type(pad.role);
     model.c_comp = c_comp_of(low, high, off);
     model.voltage_range = supplies.iovdd;
+    model.temperature_range = supplies.temp;
     if (pad.has_receiver) {
         ReceiverThresholds thresholds = receiver_thresholds(off.receiver_pad, off.receiver_p2c, supplies.vdd);
         model.vinl = thresholds.vinl;
@@ -554,45 +587,90 @@ ibis::File ibis_file(const netlist::Pad& pad, const Supplies& supplies, const St
     return file;
 }
 
+std::string IbisResult::unsettled(measure::Edge edge) const
+{
+    std::string text;
+    for (const auto& [load, settle] : vt_settle) {
+        if (settle.edge(edge).settled)
+            continue;
+        text += std::string(text.empty() ? "" : "; ") + "V-t fixture " + load_name(load) + ": " + unsettled_text(settle, edge);
+    }
+    return text;
+}
+
 std::vector<IbisResult> run_ibis(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
                                  const std::string& build_dir)
 {
     constexpr Load fixtures[] = {Load::Vss, Load::Fixed};
     std::vector<const netlist::Pad*> chosen;
-    std::vector<spice::Job> jobs;
+    std::vector<DeckFiles> files;
+    std::vector<spice::Job> untimed;
     for (const std::string& name : pads) {
         const netlist::Pad& pad = netlist::find_pad(kit.pads, name);
         chosen.push_back(&pad);
-        DeckFiles files = deck_files(pad.name, build_dir);
+        files.push_back(deck_files(pad.name, build_dir, kit.corner));
         for (DriverState state : driver_states)
-            jobs.push_back(dc_job(pad, state, files, kit.supplies));
-        for (Load load : fixtures)
-            jobs.push_back(vt_job(pad, load, files, kit.supplies));
+            untimed.push_back(dc_job(pad, state, files.back(), kit.supplies));
         for (DriverState state : driver_states)
-            jobs.push_back(direct_job(pad, state, files, kit.supplies));
+            untimed.push_back(direct_job(pad, state, files.back(), kit.supplies));
     }
 
-    for (spice::Job& job : jobs)
-        job.waiting = playback_seconds * static_cast<double>(pads.size());
-    std::vector<spice::Result> outcomes = runner.run_every(jobs);
+    // the DC and AC runs join the first round of the V-t fixtures, so that it is one queue as before
+    std::vector<spice::Result> untimed_outcomes;
+    bool first_round = true;
+    auto run_round = [&](const std::vector<spice::Job>& timed) {
+        std::vector<spice::Job> jobs = timed;
+        if (first_round)
+            jobs.insert(jobs.end(), untimed.begin(), untimed.end());
+        for (spice::Job& job : jobs)
+            job.waiting = playback_seconds * static_cast<double>(pads.size());
+        name_corner(jobs, kit.corner);
+        std::vector<spice::Result> results = runner.run_every(jobs);
+        if (first_round) {
+            untimed_outcomes.assign(results.begin() + static_cast<std::ptrdiff_t>(timed.size()), results.end());
+            results.resize(timed.size());
+            first_round = false;
+        }
+        return results;
+    };
+    std::vector<std::vector<VtRecord>> records(chosen.size());
+    auto jobs_of = [&](std::size_t unit, const EdgeTiming& timing) {
+        std::vector<spice::Job> jobs;
+        for (Load load : fixtures)
+            jobs.push_back(vt_job(*chosen[unit], load, files[unit], kit.supplies, timing));
+        return jobs;
+    };
+    auto check = [&](std::size_t unit, const std::vector<spice::Result>& results, const EdgeTiming& timing) {
+        records[unit].clear();
+        bool settled = true;
+        for (std::size_t i = 0; i < results.size(); ++i) {
+            records[unit].push_back(read_vt(*chosen[unit], fixtures[i], results[i], kit.supplies, timing));
+            settled = settled && records[unit].back().settle->settled();
+        }
+        return settled;
+    };
+    std::vector<TimedRun> timed = run_doubling(chosen.size(), jobs_of, check, run_round);
+
     std::vector<IbisResult> results;
-    fs::create_directories(build_dir + "/models");
+    std::string model_dir = models_dir(build_dir, kit.corner);
+    fs::create_directories(model_dir);
     std::size_t next = 0;
-    for (const netlist::Pad* pad : chosen) {
+    for (std::size_t p = 0; p < chosen.size(); ++p) {
+        const netlist::Pad* pad = chosen[p];
         IbisResult result;
         result.pad = pad->name;
-        result.low = read_dc(*pad, DriverState::Low, outcomes[next++], kit.supplies);
-        result.high = read_dc(*pad, DriverState::High, outcomes[next++], kit.supplies);
-        result.off = read_dc(*pad, DriverState::Off, outcomes[next++], kit.supplies);
-        std::vector<VtRecord> records;
-        for (Load load : fixtures)
-            records.push_back(read_vt(*pad, load, outcomes[next++], kit.supplies));
-        DirectRun direct_low = read_direct(*pad, DriverState::Low, outcomes[next++], kit.supplies);
-        DirectRun direct_high = read_direct(*pad, DriverState::High, outcomes[next++], kit.supplies);
-        DirectRun direct_off = read_direct(*pad, DriverState::Off, outcomes[next++], kit.supplies);
+        result.low = read_dc(*pad, DriverState::Low, untimed_outcomes[next++], kit.supplies);
+        result.high = read_dc(*pad, DriverState::High, untimed_outcomes[next++], kit.supplies);
+        result.off = read_dc(*pad, DriverState::Off, untimed_outcomes[next++], kit.supplies);
+        DirectRun direct_low = read_direct(*pad, DriverState::Low, untimed_outcomes[next++], kit.supplies);
+        DirectRun direct_high = read_direct(*pad, DriverState::High, untimed_outcomes[next++], kit.supplies);
+        DirectRun direct_off = read_direct(*pad, DriverState::Off, untimed_outcomes[next++], kit.supplies);
+        result.vt_timing = timed[p].timing;
+        for (const VtRecord& record : records[p])
+            result.vt_settle.push_back({record.load, *record.settle});
 
-        ibis::File file = ibis_file(*pad, kit.supplies, result.low, result.high, result.off, records);
-        result.path = build_dir + "/models/" + file.file_name;
+        ibis::File file = ibis_file(*pad, kit.corner, result.low, result.high, result.off, records[p]);
+        result.path = model_dir + "/" + file.file_name;
         ibis::write_ibis_file(file, result.path);
 
         // the tables are judged as a reader of the file gets them
@@ -621,6 +699,18 @@ void print_ibis_figures(std::ostream& out, const IbisResult& result)
     out << "ramp_fall_ps = " << figure_number(model.ramp.dt_fall * 1e12) << "\n";
     out << "vt_window_rise_ns = " << figure_number(result.window_rise * 1e9) << "\n";
     out << "vt_window_fall_ns = " << figure_number(result.window_fall * 1e9) << "\n";
+    out << "vt_settle_doublings = " << result.vt_timing.doublings << "\n";
+    for (const auto& [load, settle] : result.vt_settle) {
+        for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall}) {
+            out << "vt_settle_" << load_name(load) << "_" << measure::edge_name(edge)
+                << "_mv = " << figure_number(settle.edge(edge).distance() * 1e3) << "\n";
+        }
+    }
+    for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall}) {
+        std::string unsettled = result.unsettled(edge);
+        if (!unsettled.empty())
+            std::cerr << result.pad << " never settled: " << unsettled << "\n";
+    }
     if (model.vinl && model.vinh) {
         out << "vinl = " << figure_number(*model.vinl) << "\n";
         out << "vinh = " << figure_number(*model.vinh) << "\n";
@@ -631,7 +721,7 @@ std::string ibis_report(const std::vector<IbisResult>& results)
 {
     std::ostringstream text;
     text << "## IBIS models\n\n"
-         << "Each model is extracted at the typical corner and written to `build/models/`. C_comp is the mean of the "
+         << "Each model is extracted at this corner and written to `build/models/<corner>/`, with the corner's VDDQ in [Voltage Range] and its temperature in [Temperature Range]. C_comp is the mean of the "
             "pad's capacitance with the driver low (pad at 0 V), high (pad at VDDQ) and off (pad at VDDQ/2), each from "
             "the imaginary part of the pad admittance at "
          << fixed(admittance_frequency / 1e6, 0)
@@ -648,6 +738,23 @@ std::string ibis_report(const std::vector<IbisResult>& results)
              << fixed(model.ramp.dt_fall * 1e12, 1) << " | " << fixed(result.window_rise * 1e9, 1) << " | "
              << fixed(result.window_fall * 1e9, 1) << " | " << (model.vinl ? fixed(*model.vinl, 3) : "n/a") << " | "
              << (model.vinh ? fixed(*model.vinh, 3) : "n/a") << " |\n";
+    }
+
+    text << "\nThe fixture runs start with the c2p edges " << fixed(first_spacing * 1e9, 0)
+         << " ns apart. While either fixture's pad is not within 1 mV or 0.5 % of the swing, whichever is larger, of "
+            "the DC level of the state an edge ends in when the next edge starts (the stop, after the fall), both run "
+            "again with the spacing doubled, at most "
+         << most_doublings << " times. An edge still short after that is listed, and its playback row fails.\n\n"
+         << "| pad | edge spacing (ns) | never settled |\n|---|---:|---|\n";
+    for (const IbisResult& result : results) {
+        std::string unsettled;
+        for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall}) {
+            std::string text_of_edge = result.unsettled(edge);
+            if (!text_of_edge.empty())
+                unsettled += (unsettled.empty() ? "" : "; ") + text_of_edge;
+        }
+        text << "| " << result.pad << " | " << fixed(result.vt_timing.spacing() * 1e9, 0) << " | "
+             << (unsettled.empty() ? "none" : unsettled) << " |\n";
     }
 
     text << "\nThe written [Pulldown] and [Pullup] tables, read back from the file and interpolated linearly, are "

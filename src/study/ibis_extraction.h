@@ -11,6 +11,7 @@
 #include <optional>
 #include <ostream>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace dd::study {
@@ -89,20 +90,28 @@ struct VtRecord {
     double v_fixture = 0;
     std::vector<double> time;
     std::vector<double> pad;
+    EdgeTiming timing;
+    std::optional<RunSettle> settle;    // by the doubling rule, for a record read from its run
 };
 
-spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies);
-VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies);
+// the two fixtures of a pad run at one timing, so that their tables share a window
+spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies,
+                  const EdgeTiming& timing = {});
 
-// time of the stimulus edge, where the V-t table starts
+// the run must have echoed the timing it is read at
+VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies,
+                 const EdgeTiming& timing = {});
+
+// time of the stimulus edge at the first timing, where the V-t table starts
 double edge_start(measure::Edge edge);
 
 // time from the edge's start until the pad last moved out of the settle band of its level before
-// the next edge; throws when the pad has not settled before the next edge
+// the next edge, at the record's timing; throws when the pad has not settled before the next edge
 double settle_time(const VtRecord& record, measure::Edge edge);
 
 // the table window of an edge: 1.5 times the later settle time of its fixtures, rounded up to
-// 0.1 ns and no longer than the time to the next edge
+// 0.1 ns and no longer than the time to the next edge. A fixture that never settled by the
+// doubling rule gives the whole time to the next edge. The records must share their timing
 double table_window(const std::vector<VtRecord>& records, measure::Edge edge);
 
 // max_vt_rows equally spaced rows over the window, from the stimulus edge, interpolated linearly
@@ -154,6 +163,11 @@ struct IbisResult {
     double ibis_pullup_pct = 0;
     double window_rise = 0;
     double window_fall = 0;
+    EdgeTiming vt_timing;               // of the V-t fixture runs the tables come from
+    std::vector<std::pair<Load, RunSettle>> vt_settle;
+
+    // why the fixtures' edge never settled, or "" when both did
+    std::string unsettled(measure::Edge edge) const;
 };
 
 // lower case, as [File Name] must be
@@ -161,11 +175,16 @@ std::string model_file_name(const std::string& pad);
 std::string model_type(netlist::Role role);
 
 // the model of one pad from its runs
-ibis::File ibis_file(const netlist::Pad& pad, const Supplies& supplies, const StateRun& low, const StateRun& high,
+// build/models/<corner>, where the corner's models are written until the corners are joined
+std::string models_dir(const std::string& build_dir, const Corner& corner);
+
+ibis::File ibis_file(const netlist::Pad& pad, const Corner& corner, const StateRun& low, const StateRun& high,
                      const StateRun& off, const std::vector<VtRecord>& records);
 
 // extracts, writes build/models/<pad>.ibs, reads it back (the bytes written again must equal the
-// file) and judges its tables against direct DC runs; throws listing every failed run
+// file) and judges its tables against direct DC runs; throws listing every failed run. The V-t
+// fixtures of a pad are run again with their edge spacing doubled while either has an unsettled
+// edge, and the DC and AC runs share the first round
 std::vector<IbisResult> run_ibis(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
                                  const std::string& build_dir);
 

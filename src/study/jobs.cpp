@@ -4,32 +4,35 @@
 #include "common/files.h"
 #include "study/costs.h"
 
-#include <cmath>
 #include <cstdlib>
 
 namespace dd::study {
 
-namespace {
-
-void check_signoff_supply(const char* variable, double expected)
-{
-    const char* value = std::getenv(variable);
-    if (!value || !*value)
-        return;
-    double given = std::stod(value);
-    if (std::fabs(given - expected) > 1e-9)
-        throw Error(std::string(variable) + " is " + value + " V but the kit's typical Liberty gives " + std::to_string(expected) + " V");
-}
-
-}
-
 Kit load_kit()
 {
-    Kit kit{netlist::read_library(netlist::kit_io_netlist()), {}, read_supplies(typical_liberty_path())};
+    Kit kit{netlist::read_library(netlist::kit_io_netlist()), {}, {}, signoff_corner()};
+    kit.supplies = kit.corner.supplies;
     kit.pads = netlist::find_pads(kit.library);
-    check_signoff_supply("SIGNOFF_VDD", kit.supplies.vdd);
-    check_signoff_supply("SIGNOFF_IOVDD", kit.supplies.iovdd);
     return kit;
+}
+
+Kit load_kit(const std::string& corner)
+{
+    Kit kit = load_kit();
+    const char* named = std::getenv("SIGNOFF_CORNER");
+    if (named && *named && corner != named)
+        throw Error("corner " + corner + " was asked for, but signoff runs corner " + named);
+    return kit_at_corner(kit, corner);
+}
+
+Kit kit_at_corner(const Kit& kit, const std::string& corner)
+{
+    Kit other = kit;
+    if (other.corner.name != corner) {
+        other.corner = load_corner(corner);
+        other.supplies = other.corner.supplies;
+    }
+    return other;
 }
 
 void write_netlists(const Kit& kit, const std::vector<std::string>& pads, const std::string& build_dir)
@@ -48,7 +51,7 @@ std::vector<PadStudy> run_sweeps(const Kit& kit, const std::vector<std::string>&
     for (const std::string& name : pads) {
         PadStudy study;
         study.pad = netlist::find_pad(kit.pads, name);
-        DeckFiles files = deck_files(name, build_dir);
+        DeckFiles files = deck_files(name, build_dir, kit.corner);
         for (Sweep sweep : sweeps) {
             for (Load load : sweep_loads(sweep))
                 jobs.push_back(sweep_job(sweep, study.pad, load, files, kit.supplies));
@@ -58,6 +61,7 @@ std::vector<PadStudy> run_sweeps(const Kit& kit, const std::vector<std::string>&
 
     for (spice::Job& job : jobs)
         job.waiting = playback_seconds * static_cast<double>(pads.size());
+    name_corner(jobs, kit.corner);
     std::vector<spice::Result> runs = runner.run_every(jobs);
 
     std::size_t next = 0;

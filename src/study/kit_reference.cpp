@@ -572,7 +572,7 @@ KitReference run_kit_pad(const Kit& kit, const std::string& name, spice::Runner&
     auto slot = [](Edge edge) { return edge == Edge::Rise ? 0 : 1; };
     const netlist::Pad& pad = netlist::find_pad(kit.pads, name);
     KitTables tables = read_kit_tables(kit.supplies.liberty, name, build_dir);
-    DeckFiles files = deck_files(name, build_dir);
+    DeckFiles files = deck_files(name, build_dir, kit.corner);
     KitReference reference;
     reference.pad = name;
     reference.liberty = kit.supplies.liberty;
@@ -603,6 +603,7 @@ KitReference run_kit_pad(const Kit& kit, const std::string& name, spice::Runner&
         }
         if (jobs.empty())
             break;
+        name_corner(jobs, kit.corner);
 
         std::vector<spice::Result> results = runner.run_every(jobs);
 
@@ -712,8 +713,8 @@ std::string kit_report(const std::vector<KitReference>& references)
 {
     std::ostringstream out;
     out << "## Kit reference\n\n"
-        << "Each pad drives the load and input transition grid of the c2p to pad tables of the kit's typical "
-           "Liberty, with the library's thresholds. Every edge of every point is a transient of its own, started "
+        << "Each pad drives the load and input transition grid of the c2p to pad tables of this corner's "
+           "Liberty file, with the library's thresholds. Every edge of every point is a transient of its own, started "
            "from the DC level of the opposite state and run until the pad has settled. An error is ours minus the "
            "kit's over the kit's, and an edge's figure is the larger of the medians of |error| over the delay table "
            "and the transition table. The limit is 25 %.\n\n";

@@ -41,7 +41,7 @@ std::vector<PendingRow> read_pending(const std::string& path)
     if (!file_exists(path))
         throw ParseError(path, 0, "pending list is missing");
     std::istringstream text(read_file(path));
-    static const std::regex key_pattern(R"([A-Za-z0-9_*.+-]+:[A-Za-z0-9_*.+-]+(:[A-Za-z0-9_*.+/-]+)?)");
+    static const std::regex key_pattern(R"([A-Za-z0-9_*.+-]+:[A-Za-z0-9_*.+-]+(:[A-Za-z0-9_*.+/:-]+)?)");
     std::vector<PendingRow> rows;
     std::string line;
     int number = 0;

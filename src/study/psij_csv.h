@@ -34,7 +34,7 @@ struct PsijRow {
 // would not have written
 std::vector<PsijRow> read_psij_csv(const std::string& path);
 
-// build/report/<pad>.residuals.csv: for each sweep, load, edge and study method, every point with a
+// build/report/<corner>_<pad>.residuals.csv: for each sweep, load, edge and study method, every point with a
 // .measure delay, its residual from the span fit, or n/a with the reason when that fit is not
 // applicable
 std::string residuals_csv(const PadStudy& study, const std::string& run_id);

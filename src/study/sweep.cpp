@@ -4,6 +4,7 @@
 #include "common/text.h"
 #include "spice/waveform.h"
 #include "study/costs.h"
+#include "study/kit_reference.h"
 
 #include <algorithm>
 #include <cmath>
@@ -172,14 +173,166 @@ std::string load_element(Load load, double nominal_iovdd)
     return element;
 }
 
-std::map<std::string, std::string> stimulus_values()
+double EdgeTiming::spacing() const
 {
-    return {{"t_rise", seconds(Timing::rise)},
-            {"t_rise_end", seconds(Timing::rise + Timing::ramp)},
-            {"t_fall", seconds(Timing::fall)},
-            {"t_fall_end", seconds(Timing::fall + Timing::ramp)},
-            {"t_stop", seconds(Timing::stop)},
+    return first_spacing * std::ldexp(1.0, doublings);
+}
+
+// offsets from Timing's own constants, so that the first timing gives them exactly
+double EdgeTiming::fall() const
+{
+    return Timing::fall + (spacing() - first_spacing);
+}
+
+double EdgeTiming::stop() const
+{
+    return Timing::stop + 2 * (spacing() - first_spacing);
+}
+
+double EdgeTiming::start(Edge edge) const
+{
+    return edge == Edge::Rise ? rise() : fall();
+}
+
+double EdgeTiming::next(Edge edge) const
+{
+    return edge == Edge::Rise ? fall() : stop();
+}
+
+EdgeTiming edge_timing(int doublings)
+{
+    if (doublings < 0 || doublings > most_doublings)
+        throw Error("the edge spacing is doubled 0 to " + std::to_string(most_doublings) + " times, not "
+                    + std::to_string(doublings));
+    return EdgeTiming{doublings};
+}
+
+std::string timed_name(const std::string& name, const EdgeTiming& timing)
+{
+    if (timing.doublings == 0)
+        return name;
+    return name + "." + spice_number(timing.spacing() * 1e9) + "ns";
+}
+
+std::map<std::string, std::string> stimulus_values(const EdgeTiming& timing)
+{
+    return {{"t_rise", seconds(timing.rise())},
+            {"t_rise_end", seconds(timing.rise() + Timing::ramp)},
+            {"t_fall", seconds(timing.fall())},
+            {"t_fall_end", seconds(timing.fall() + Timing::ramp)},
+            {"t_stop", seconds(timing.stop())},
             {"t_max_step", seconds(Timing::max_step)}};
+}
+
+double EdgeSettle::distance() const
+{
+    return std::fabs(at - end);
+}
+
+double EdgeSettle::allowed() const
+{
+    return std::max(1e-3, 0.005 * std::fabs(end - start));
+}
+
+RunSettle run_settle(const std::vector<double>& t, const std::vector<double>& pad, double dc_high, const EdgeTiming& timing)
+{
+    if (t.empty() || t.front() != 0)
+        throw Error("a timed record does not start at 0 s, so it holds no operating point");
+    if (t.back() < timing.stop() * (1 - 1e-9))
+        throw Error("a timed record ends at " + spice_number(t.back()) + " s, before its stop at " + spice_number(timing.stop())
+                    + " s");
+    double dc_low = pad.front();
+    double at_fall = measure::value_at(t, pad, timing.fall());
+    double at_stop = measure::value_at(t, pad, std::min(timing.stop(), t.back()));
+
+    RunSettle settle;
+    settle.timing = timing;
+    settle.rise = {at_fall, dc_low, dc_high, kit_settled(at_fall, dc_low, dc_high)};
+    settle.fall = {at_stop, dc_high, dc_low, kit_settled(at_stop, dc_high, dc_low)};
+    return settle;
+}
+
+std::string unsettled_text(const RunSettle& settle, Edge edge)
+{
+    const EdgeSettle& side = settle.edge(edge);
+    char text[256];
+    std::snprintf(text, sizeof text,
+                  "the %s edge ends %.2f mV from its DC level of %.4f V (%.2f mV allowed) at %s ns, with the edges %s ns "
+                  "apart after %d doublings",
+                  measure::edge_name(edge), side.distance() * 1e3, side.end, side.allowed() * 1e3,
+                  spice_number(settle.timing.next(edge) * 1e9).c_str(), spice_number(settle.timing.spacing() * 1e9).c_str(),
+                  settle.timing.doublings);
+    return text;
+}
+
+std::string dc_high_block(const EdgeTiming& timing, double vdd)
+{
+    std::string level = spice_number(vdd);
+    std::string held = "0 " + level;
+    for (double time : {timing.rise(), timing.rise() + Timing::ramp, timing.fall(), timing.fall() + Timing::ramp})
+        held += " " + spice_number(time) + " " + level;
+    std::string block = spice::render(spice::deck_template("dc_high.sp"),
+                                      {{"held", held}, {"doublings", std::to_string(timing.doublings)}}, "dc_high.sp");
+    while (!block.empty() && block.back() == '\n')
+        block.pop_back();
+    return block;
+}
+
+EdgeTiming echoed_timing(const std::string& log, const std::string& job)
+{
+    std::set<std::string> echoed = spice::echoed_names(log, "doublings ");
+    if (echoed.size() != 1)
+        throw Error(job + ": the run echoed " + std::to_string(echoed.size()) + " doubling counts, not one");
+    const std::string& text = *echoed.begin();
+    if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos || text.size() > 2)
+        throw Error(job + ": the echoed doubling count \"" + text + "\" is not a count");
+    try {
+        return edge_timing(std::stoi(text));
+    } catch (const Error& error) {
+        throw Error(job + ": " + error.what());
+    }
+}
+
+std::vector<TimedRun> run_doubling(std::size_t units, const TimedJobs& jobs_of, const TimedCheck& check,
+                                   const RoundRunner& run_round)
+{
+    std::vector<TimedRun> runs(units);
+    std::vector<std::size_t> pending;
+    for (std::size_t unit = 0; unit < units; ++unit)
+        pending.push_back(unit);
+
+    for (int doublings = 0; doublings <= most_doublings && !pending.empty(); ++doublings) {
+        EdgeTiming timing = edge_timing(doublings);
+        std::vector<spice::Job> jobs;
+        std::vector<std::size_t> counts;
+        for (std::size_t unit : pending) {
+            std::vector<spice::Job> unit_jobs = jobs_of(unit, timing);
+            if (unit_jobs.empty())
+                throw Error("a timed run has no job");
+            counts.push_back(unit_jobs.size());
+            jobs.insert(jobs.end(), unit_jobs.begin(), unit_jobs.end());
+        }
+
+        std::vector<spice::Result> results = run_round(jobs);
+        if (results.size() != jobs.size())
+            throw Error("a round of timed runs gave " + std::to_string(results.size()) + " results for "
+                        + std::to_string(jobs.size()) + " jobs");
+
+        std::vector<std::size_t> still;
+        std::size_t next = 0;
+        for (std::size_t i = 0; i < pending.size(); ++i) {
+            TimedRun& run = runs[pending[i]];
+            run.timing = timing;
+            run.results.assign(results.begin() + static_cast<std::ptrdiff_t>(next),
+                               results.begin() + static_cast<std::ptrdiff_t>(next + counts[i]));
+            next += counts[i];
+            run.settled = check(pending[i], run.results, timing);
+            if (!run.settled)
+                still.push_back(pending[i]);
+        }
+        pending = still;
+    }
+    return runs;
 }
 
 const char* sweep_name(Sweep sweep)
@@ -291,8 +444,10 @@ const char* route_name(Route route)
 namespace {
 
 spice::Job points_job(Sweep sweep, const std::vector<SweepPoint>& points, const std::string& title, const std::string& name,
-                      const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
+                      const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies,
+                      const std::optional<EdgeTiming>& timed = std::nullopt)
 {
+    EdgeTiming timing = timed.value_or(EdgeTiming{});
     std::string point_template = spice::deck_template("sweep_point.sp");
     std::string nominal_template = spice::deck_template("sweep_nominal.sp");
     std::string delay_template = spice::deck_template("sweep_delay.sp");
@@ -342,9 +497,9 @@ spice::Job points_job(Sweep sweep, const std::vector<SweepPoint>& points, const 
                                  {"iovdd", spice_number(point.iovdd)},
                                  {"vss", spice_number(point.vss)},
                                  {"alter", alter_lines(sweep, point)},
-                                 {"t_rise", seconds(Timing::rise)},
-                                 {"t_fall", seconds(Timing::fall)},
-                                 {"t_stop", seconds(Timing::stop)},
+                                 {"t_rise", seconds(timing.rise())},
+                                 {"t_fall", seconds(timing.fall())},
+                                 {"t_stop", seconds(timing.stop())},
                                  {"nominal", nominal},
                                  {"vref", vref},
                                  {"delays", delays},
@@ -354,8 +509,10 @@ spice::Job points_job(Sweep sweep, const std::vector<SweepPoint>& points, const 
         blocks += "\n";
         job.outputs.push_back("wave_" + index + ".txt");
     }
+    if (timed)
+        blocks += dc_high_block(timing, supplies.vdd) + "\n";
 
-    std::map<std::string, std::string> values = stimulus_values();
+    std::map<std::string, std::string> values = stimulus_values(timing);
     values.insert({{"sweep", title},
                    {"pad", pad.name},
                    {"load", load_name(load)},
@@ -384,11 +541,12 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
                       pad.name + "." + sweep_name(sweep) + "." + load_name(load), pad, load, files, supplies);
 }
 
-spice::Job nominal_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies)
+spice::Job nominal_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies,
+                       const EdgeTiming& timing)
 {
     std::vector<SweepPoint> nominal{vddq_points(supplies.iovdd).front()};
-    return points_job(Sweep::Vddq, nominal, "nominal-point", pad.name + ".nominal." + load_name(load), pad, load, files,
-                      supplies);
+    return points_job(Sweep::Vddq, nominal, "nominal-point", timed_name(pad.name + ".nominal." + load_name(load), timing), pad,
+                      load, files, supplies, timing);
 }
 
 std::string level_exclusion(const EdgePoint& edge_point)
@@ -407,31 +565,35 @@ void take_levels(PointResult& point, const RecordLevels& levels)
     point.fall.settled = levels.fall.settled;
 }
 
-RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& node)
+RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& node, const EdgeTiming& timing)
 {
     auto at = [&](double time) { return measure::value_at(t, node, time); };
-    double before_rise = at(Timing::rise);
-    double before_fall = at(Timing::fall);
-    double at_stop = at(Timing::stop);
+    double before_rise = at(timing.rise());
+    double before_fall = at(timing.fall());
+    double at_stop = at(timing.stop());
+    const double window = Timing::settle_window;
 
     RecordLevels levels;
     levels.rise.low = before_rise;
     levels.rise.high = before_fall;
-    levels.rise.settled = measure::settled(at(Timing::rise - Timing::settle_window), before_rise, before_fall - before_rise)
-                          && measure::settled(at(Timing::fall - Timing::settle_window), before_fall, before_fall - before_rise);
+    levels.rise.settled = measure::settled(at(timing.rise() - window), before_rise, before_fall - before_rise)
+                          && measure::settled(at(timing.fall() - window), before_fall, before_fall - before_rise);
     levels.fall.low = at_stop;
     levels.fall.high = before_fall;
-    levels.fall.settled = measure::settled(at(Timing::fall - Timing::settle_window), before_fall, before_fall - at_stop)
-                          && measure::settled(at(Timing::stop - Timing::settle_window), at_stop, before_fall - at_stop);
+    levels.fall.settled = measure::settled(at(timing.fall() - window), before_fall, before_fall - at_stop)
+                          && measure::settled(at(timing.stop() - window), at_stop, before_fall - at_stop);
     return levels;
 }
 
 namespace {
 
+// a timed run's pad levels count as settled by the doubling rule alone
 SweepResult read_points(Sweep sweep_kind, const std::vector<SweepPoint>& points, const std::string& job,
-                        const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
+                        const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies,
+                        const std::optional<EdgeTiming>& timed = std::nullopt)
 {
     std::set<std::string> excluded = spice::echoed_names(result.log, "excluded ");
+    EdgeTiming timing = timed.value_or(EdgeTiming{});
 
     SweepResult sweep;
     sweep.sweep = sweep_kind;
@@ -440,6 +602,9 @@ SweepResult read_points(Sweep sweep_kind, const std::vector<SweepPoint>& points,
     sweep.nominal = supplies.iovdd;
     sweep.folder = result.folder;
     sweep.from_cache = result.from_cache;
+    sweep.timing = timing;
+    if (timed && points.size() != 1)
+        throw Error(job + ": a timed run holds one point, not " + std::to_string(points.size()));
 
     for (const SweepPoint& point : points) {
         std::string index = two_digits(point.index);
@@ -452,13 +617,22 @@ SweepResult read_points(Sweep sweep_kind, const std::vector<SweepPoint>& points,
 
         PointResult out;
         out.point = point;
-        RecordLevels levels = record_levels(t, pad_v);
+        RecordLevels levels = record_levels(t, pad_v, timing);
         check_level(result, "lo_rise_" + index, levels.rise.low, job);
         check_level(result, "hi_" + index, levels.rise.high, job);
         check_level(result, "lo_fall_" + index, levels.fall.low, job);
+        if (timed) {
+            try {
+                sweep.settle = run_settle(t, pad_v, result.finite("dc_high"), timing);
+            } catch (const Error& error) {
+                throw Error(job + ": " + error.what());
+            }
+            levels.rise.settled = sweep.settle->rise.settled;
+            levels.fall.settled = sweep.settle->fall.settled;
+        }
 
-        RecordLevels ngate_levels = record_levels(t, ngate_v);
-        RecordLevels pgate_levels = record_levels(t, pgate_v);
+        RecordLevels ngate_levels = record_levels(t, ngate_v, timing);
+        RecordLevels pgate_levels = record_levels(t, pgate_v, timing);
         for (const auto& [key, gate] : {std::pair<std::string, const RecordLevels*>{"ng", &ngate_levels}, {"pg", &pgate_levels}}) {
             check_level(result, key + "_r_" + index, gate->rise.low, job);
             check_level(result, key + "_f_" + index, gate->rise.high, job);
@@ -527,7 +701,9 @@ SweepResult read_sweep(Sweep sweep_kind, const netlist::Pad& pad, Load load, con
 SweepResult read_nominal(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies)
 {
     std::vector<SweepPoint> nominal{vddq_points(supplies.iovdd).front()};
-    return read_points(Sweep::Vddq, nominal, pad.name + ".nominal." + load_name(load), pad, load, result, supplies);
+    std::string job = pad.name + ".nominal." + load_name(load);
+    EdgeTiming timing = echoed_timing(result.log, job);
+    return read_points(Sweep::Vddq, nominal, timed_name(job, timing), pad, load, result, supplies, timing);
 }
 
 namespace {

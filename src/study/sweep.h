@@ -6,6 +6,7 @@
 #include "spice/runner.h"
 #include "study/corner.h"
 
+#include <functional>
 #include <map>
 #include <optional>
 #include <string>
@@ -22,6 +23,29 @@ struct Timing {
     static constexpr double max_step = 10e-12;
     static constexpr double settle_window = 1e-9;
 };
+
+// the edges of a nominal or V-t run, whose spacing (each edge to the next) starts at Timing's
+// 15 ns and is doubled while an edge has not settled, at most most_doublings times. The first
+// timing is Timing itself, so those decks keep their text
+constexpr double first_spacing = Timing::fall - Timing::rise;
+constexpr int most_doublings = 4;
+
+struct EdgeTiming {
+    int doublings = 0;
+
+    double spacing() const;
+    double rise() const { return Timing::rise; }
+    double fall() const;
+    double stop() const;                          // twice the fall, 32 ns at first
+    double start(measure::Edge edge) const;       // where the edge's ramp starts
+    double next(measure::Edge edge) const;        // the fall after the rise, the stop after the fall
+};
+
+// 0 to most_doublings; any other count throws
+EdgeTiming edge_timing(int doublings);
+
+// the name unchanged at the first timing, else with the spacing after it (pad.nominal.cap.30ns)
+std::string timed_name(const std::string& name, const EdgeTiming& timing);
 
 // VDDQ moves iovdd; VSS moves vss and iovss together, with vdd 1.2 V above them and iovdd,
 // the loads and the fixed rail on board ground
@@ -43,9 +67,9 @@ std::vector<Load> sweep_loads(Sweep sweep);
 // source at nominal VDDQ/2
 std::string load_element(Load load, double nominal_iovdd);
 
-// the c2p edges, stop time and maximum step of Timing as deck values (t_rise, t_rise_end,
-// t_fall, t_fall_end, t_stop, t_max_step)
-std::map<std::string, std::string> stimulus_values();
+// the c2p edges, stop time and maximum step as deck values (t_rise, t_rise_end, t_fall,
+// t_fall_end, t_stop, t_max_step). The step stays at 10 ps at every spacing
+std::map<std::string, std::string> stimulus_values(const EdgeTiming& timing = {});
 
 struct SweepPoint {
     int index = 0;
@@ -126,7 +150,59 @@ struct RecordLevels {
 // against the edge's own swing. For a node that falls first, rise.low is its level before the
 // pad's rise and rise.high its level after it. A record that ends before the stop time or holds
 // a non-finite sample throws dd::Error
-RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& node);
+RecordLevels record_levels(const std::vector<double>& t, const std::vector<double>& node, const EdgeTiming& timing = {});
+
+// one edge of a nominal or V-t run against the DC level of the state it ends in, by kit_settled
+struct EdgeSettle {
+    double at = 0;        // pad at the next edge's start, or at the stop after the fall
+    double start = 0;     // DC level of the state the edge leaves
+    double end = 0;       // DC level of the state it ends in
+    bool settled = false;
+
+    double distance() const;    // |at - end|
+    double allowed() const;     // 1 mV or 0.5 % of the swing, whichever is larger
+};
+
+struct RunSettle {
+    EdgeTiming timing;
+    EdgeSettle rise;
+    EdgeSettle fall;
+
+    bool settled() const { return rise.settled && fall.settled; }
+    const EdgeSettle& edge(measure::Edge which) const { return which == measure::Edge::Rise ? rise : fall; }
+};
+
+// the low state's DC level is the record's first sample at t = 0, the operating point the
+// transient starts from; the high state's comes from an op with c2p held high. A record that
+// does not start at 0, ends before the stop or holds a non-finite sample throws dd::Error
+RunSettle run_settle(const std::vector<double>& t, const std::vector<double>& pad, double dc_high, const EdgeTiming& timing);
+
+// how far an edge ended from its DC level, what was allowed and the spacing it had
+std::string unsettled_text(const RunSettle& settle, measure::Edge edge);
+
+// the deck lines that print the high state's DC level as dc_high and echo the run's doublings
+std::string dc_high_block(const EdgeTiming& timing, double vdd);
+
+// the doublings a run echoed, which must be one count within 0 to most_doublings; job names
+// the run in errors
+EdgeTiming echoed_timing(const std::string& log, const std::string& job);
+
+// one set of runs under the doubling rule, as it ended
+struct TimedRun {
+    EdgeTiming timing;
+    std::vector<spice::Result> results;
+    bool settled = false;
+};
+
+using TimedJobs = std::function<std::vector<spice::Job>(std::size_t unit, const EdgeTiming& timing)>;
+using TimedCheck = std::function<bool(std::size_t unit, const std::vector<spice::Result>& results, const EdgeTiming& timing)>;
+using RoundRunner = std::function<std::vector<spice::Result>(const std::vector<spice::Job>& jobs)>;
+
+// every unit runs its jobs at the first spacing; a unit that check finds unsettled runs again at
+// twice its spacing, and one still unsettled after most_doublings keeps its last runs. Each round
+// is one call of run_round with the jobs of every unit still unsettled
+std::vector<TimedRun> run_doubling(std::size_t units, const TimedJobs& jobs_of, const TimedCheck& check,
+                                   const RoundRunner& run_round);
 
 struct PointResult {
     SweepPoint point;
@@ -155,6 +231,8 @@ struct SweepResult {
     std::vector<PointResult> points;
     std::string folder;          // run folder in the cache
     bool from_cache = false;     // the deck's results were taken from the run cache
+    EdgeTiming timing;           // the sweeps keep the first
+    std::optional<RunSettle> settle;    // nominal runs, by the doubling rule
 };
 
 spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies);
@@ -164,9 +242,12 @@ spice::Job sweep_job(Sweep sweep, const netlist::Pad& pad, Load load, const Deck
 // disagreement is a tool failure and throws.
 SweepResult read_sweep(Sweep sweep, const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies);
 
-// the pad into one load at the nominal point alone, from the sweep templates; the unseen loads are
-// run only this way. The result is a VDDQ sweep of one point
-spice::Job nominal_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies);
+// the pad into one load at the nominal point alone, from the sweep templates with the high
+// state's DC level after the point; the unseen loads are run only this way. The result is a VDDQ
+// sweep of one point at the timing the deck echoed, whose edges count as settled by the doubling
+// rule alone
+spice::Job nominal_job(const netlist::Pad& pad, Load load, const DeckFiles& files, const Supplies& supplies,
+                       const EdgeTiming& timing = {});
 SweepResult read_nominal(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies);
 
 enum class Route { Measure, Own };

@@ -61,8 +61,10 @@ void check_runs(const PadStudy& study, const std::vector<SweepResult>& runs, Swe
     }
 }
 
-void check_studies(const std::vector<PadStudy>& studies)
+void check_studies(const std::vector<PadStudy>& studies, const std::string& corner)
 {
+    if (corner.empty())
+        throw Error("the pad studies name no corner");
     if (studies.empty())
         throw Error("no pad study was given");
     std::set<std::string> names;
@@ -102,9 +104,11 @@ void add_reason(std::string& reasons, const std::string& reason)
     reasons += (reasons.empty() ? "" : "; ") + reason;
 }
 
-TrackingFigure tracking_figure(const PadStudy& study, Sweep sweep, Load load, Edge edge, StudyMethod method)
+TrackingFigure tracking_figure(const PadStudy& study, const std::string& corner, Sweep sweep, Load load, Edge edge,
+                               StudyMethod method)
 {
     TrackingFigure figure;
+    figure.corner = corner;
     figure.pad = study.pad.name;
     figure.sweep = sweep;
     figure.load = load;
@@ -173,23 +177,52 @@ std::string case_name(const LinearityCase& item)
     return place(item.pad, item.sweep, item.load, item.edge) + ", " + method_label(item.method);
 }
 
+// the corners of the figures in the order they first appear
+std::vector<std::string> corners_of(const std::vector<TrackingFigure>& figures)
+{
+    std::vector<std::string> corners;
+    for (const TrackingFigure& figure : figures) {
+        if (std::find(corners.begin(), corners.end(), figure.corner) == corners.end())
+            corners.push_back(figure.corner);
+    }
+    return corners;
 }
 
-std::vector<TrackingFigure> tracking_figures(const std::vector<PadStudy>& studies)
+}
+
+std::vector<TrackingFigure> tracking_figures(const std::vector<PadStudy>& studies, const std::string& corner)
 {
-    check_studies(studies);
+    check_studies(studies, corner);
     std::vector<TrackingFigure> figures;
     for (const PadStudy& study : studies) {
         for (Sweep sweep : sweeps) {
             for (Load load : sweep_loads(sweep)) {
                 for (Edge edge : edges) {
                     for (StudyMethod method : tracking_methods)
-                        figures.push_back(tracking_figure(study, sweep, load, edge, method));
+                        figures.push_back(tracking_figure(study, corner, sweep, load, edge, method));
                 }
             }
         }
     }
     return figures;
+}
+
+std::vector<TrackingFigure> tracking_figures(const std::vector<CornerReport>& corners)
+{
+    std::vector<TrackingFigure> figures;
+    for (const CornerReport* report : corner_order(corners)) {
+        std::vector<TrackingFigure> at_corner = tracking_figures(report->studies, report->corner.name);
+        figures.insert(figures.end(), at_corner.begin(), at_corner.end());
+    }
+    return figures;
+}
+
+std::vector<TrackingFigure> figures_at(const std::vector<TrackingFigure>& figures, const std::string& corner)
+{
+    std::vector<TrackingFigure> at_corner;
+    std::copy_if(figures.begin(), figures.end(), std::back_inserter(at_corner),
+                 [&](const TrackingFigure& figure) { return figure.corner == corner; });
+    return at_corner;
 }
 
 TrackingSummary tracking_summary(const std::vector<TrackingFigure>& figures, StudyMethod method, Edge edge)
@@ -262,50 +295,59 @@ ClosestMethod closest_method(const std::vector<TrackingSummary>& summaries, Edge
 std::string tracking_section(const std::vector<TrackingFigure>& figures, const std::vector<std::string>& histograms,
                              const std::string& histogram_folder)
 {
+    std::vector<std::string> corners = corners_of(figures);
     std::ostringstream md;
     md << "## Tracking against the pre-driver (c)\n\n";
-    md << "The tracking error is the PSIJ slope of a method less the slope of (c) for the same pad, sweep, load and edge. "
+    md << "The tracking error is the PSIJ slope of a method less the slope of (c) for the same corner, pad, sweep, load and edge. "
           "Both slopes are fitted by .measure over the whole span. The percentage is taken of the magnitude of the (c) slope, "
           "so that it has the sign of the error, and there is none when the (c) slope is exactly 0 ps/V. The median and the "
-          "worst are of the magnitude of the error over every pad, load and both sweeps. An even count takes the mean of the "
-          "two middle values. Of equal worsts, the one listed first in the table of figures is named. These figures gate "
-          "nothing.\n\n";
+          "worst are of the magnitude of the error over every pad, load and both sweeps of one corner, so that each corner is "
+          "summed up on its own. An even count takes the mean of the two middle values. Of equal worsts, the one listed first "
+          "in the table of figures is named. These figures gate nothing.\n\n";
 
-    std::vector<TrackingSummary> summaries;
-    md << "| edge | method | figures | not applicable | median (ps/V) | worst (ps/V) | worst at |\n";
-    md << "|---|---|---|---|---|---|---|\n";
-    for (Edge edge : edges) {
-        for (StudyMethod method : tracking_methods) {
-            TrackingSummary summary = tracking_summary(figures, method, edge);
-            summaries.push_back(summary);
-            const TrackingFigure& worst = summary.worst_figure;
-            md << "| " << measure::edge_name(edge) << " | " << method_label(method) << " | " << summary.figures << " | "
-               << summary.not_applicable << " | " << fixed(summary.median, 2) << " | " << fixed(summary.worst, 2) << " | "
-               << (summary.applicable ? place(worst.pad, worst.sweep, worst.load, worst.edge) : "n/a") << " |\n";
+    std::vector<std::vector<TrackingSummary>> summaries;
+    md << "| corner | edge | method | figures | not applicable | median (ps/V) | worst (ps/V) | worst at |\n";
+    md << "|---|---|---|---|---|---|---|---|\n";
+    for (const std::string& corner : corners) {
+        std::vector<TrackingFigure> at_corner = figures_at(figures, corner);
+        summaries.emplace_back();
+        for (Edge edge : edges) {
+            for (StudyMethod method : tracking_methods) {
+                TrackingSummary summary = tracking_summary(at_corner, method, edge);
+                summaries.back().push_back(summary);
+                const TrackingFigure& worst = summary.worst_figure;
+                md << "| " << corner << " | " << measure::edge_name(edge) << " | " << method_label(method) << " | " << summary.figures
+                   << " | " << summary.not_applicable << " | " << fixed(summary.median, 2) << " | " << fixed(summary.worst, 2)
+                   << " | " << (summary.applicable ? place(worst.pad, worst.sweep, worst.load, worst.edge) : "n/a") << " |\n";
+            }
         }
     }
     md << "\n";
 
-    md << "The method with the smallest median tracks (c) most closely. Equal medians go to the smaller worst, and equal "
-          "medians and worsts to the earlier of (a), (b), (d-a) and (d-b).\n\n";
-    md << "| edge | closest method | median (ps/V) | decided by |\n|---|---|---|---|\n";
-    for (Edge edge : edges) {
-        ClosestMethod closest = closest_method(summaries, edge);
-        if (!closest.found) {
-            md << "| " << measure::edge_name(edge) << " | none | n/a | " << cell(closest.decided_by) << " |\n";
-            continue;
+    md << "At each corner, the method with the smallest median tracks (c) most closely. Equal medians go to the smaller worst, "
+          "and equal medians and worsts to the earlier of (a), (b), (d-a) and (d-b).\n\n";
+    md << "| corner | edge | closest method | median (ps/V) | decided by |\n|---|---|---|---|---|\n";
+    for (std::size_t i = 0; i < corners.size(); ++i) {
+        for (Edge edge : edges) {
+            ClosestMethod closest = closest_method(summaries[i], edge);
+            md << "| " << corners[i] << " | " << measure::edge_name(edge) << " | ";
+            if (!closest.found) {
+                md << "none | n/a | " << cell(closest.decided_by) << " |\n";
+                continue;
+            }
+            auto chosen = std::find_if(summaries[i].begin(), summaries[i].end(), [&](const TrackingSummary& summary) {
+                return summary.edge == edge && summary.method == closest.method;
+            });
+            md << method_label(closest.method) << " | " << fixed(chosen->median, 2) << " | " << cell(closest.decided_by) << " |\n";
         }
-        double median = tracking_summary(figures, closest.method, edge).median;
-        md << "| " << measure::edge_name(edge) << " | " << method_label(closest.method) << " | " << fixed(median, 2) << " | "
-           << cell(closest.decided_by) << " |\n";
     }
     md << "\n";
 
     md << "Tracking error of each figure in ps/V, with its percentage of the (c) slope:\n\n";
-    md << "| pad | sweep | load | edge | (c) slope (ps/V) |";
+    md << "| corner | pad | sweep | load | edge | (c) slope (ps/V) |";
     for (StudyMethod method : tracking_methods)
         md << " " << method_label(method) << " |";
-    md << "\n|---|---|---|---|---|";
+    md << "\n|---|---|---|---|---|---|";
     for (std::size_t i = 0; i < std::size(tracking_methods); ++i)
         md << "---|";
     md << "\n";
@@ -313,7 +355,8 @@ std::string tracking_section(const std::vector<TrackingFigure>& figures, const s
     for (const TrackingFigure& figure : figures) {
         auto same_place = [&](const std::vector<const TrackingFigure*>& row) {
             const TrackingFigure& first = *row.front();
-            return first.pad == figure.pad && first.sweep == figure.sweep && first.load == figure.load && first.edge == figure.edge;
+            return first.corner == figure.corner && first.pad == figure.pad && first.sweep == figure.sweep && first.load == figure.load
+                   && first.edge == figure.edge;
         };
         auto row = std::find_if(rows.begin(), rows.end(), same_place);
         if (row == rows.end())
@@ -328,8 +371,8 @@ std::string tracking_section(const std::vector<TrackingFigure>& figures, const s
             if (figure->applicable)
                 slope_c = fixed(figure->slope_c, 2);
         }
-        md << "| " << first.pad << " | " << sweep_label(first.sweep) << " | " << load_name(first.load) << " | "
-           << measure::edge_name(first.edge) << " | " << slope_c << " |";
+        md << "| " << first.corner << " | " << first.pad << " | " << sweep_label(first.sweep) << " | " << load_name(first.load)
+           << " | " << measure::edge_name(first.edge) << " | " << slope_c << " |";
         for (StudyMethod method : tracking_methods) {
             auto figure = std::find_if(row.begin(), row.end(), [method](const TrackingFigure* item) { return item->method == method; });
             md << " " << (figure == row.end() ? std::string("n/a") : error_cell(**figure)) << " |";
@@ -339,8 +382,10 @@ std::string tracking_section(const std::vector<TrackingFigure>& figures, const s
     md << "\n";
 
     if (!histograms.empty())
-        md << "The histograms count the tracking errors in bins of " << figure_number(tracking_bin_width) << " ps/V from "
-           << figure_number(tracking_low) << " ps/V to "
+        md << "Each histogram counts the tracking errors of one method and edge, with the corners as bar series side by side "
+              "in every bin. One image with one count scale and one set of bins shows how the errors move from one corner to "
+              "the next, which three images side by side would leave to the reader's eye. The bins are "
+           << figure_number(tracking_bin_width) << " ps/V wide from " << figure_number(tracking_low) << " ps/V to "
            << figure_number(tracking_low + tracking_bin_width * static_cast<double>(tracking_bins))
            << " ps/V. A value on a bin edge is counted in the bin above it, and values outside the range are counted in the end bins.\n\n";
     for (const std::string& histogram : histograms)
@@ -351,24 +396,25 @@ std::string tracking_section(const std::vector<TrackingFigure>& figures, const s
         if (figure.applicable)
             continue;
         if (!any) {
-            md << "Figures that are not applicable:\n\n| pad | sweep | load | edge | method | reason |\n|---|---|---|---|---|---|\n";
+            md << "Figures that are not applicable:\n\n| corner | pad | sweep | load | edge | method | reason |\n"
+                  "|---|---|---|---|---|---|---|\n";
             any = true;
         }
-        md << "| " << figure.pad << " | " << sweep_label(figure.sweep) << " | " << load_name(figure.load) << " | "
-           << measure::edge_name(figure.edge) << " | " << method_label(figure.method) << " | " << cell(figure.reason) << " |\n";
+        md << "| " << figure.corner << " | " << figure.pad << " | " << sweep_label(figure.sweep) << " | " << load_name(figure.load)
+           << " | " << measure::edge_name(figure.edge) << " | " << method_label(figure.method) << " | " << cell(figure.reason) << " |\n";
     }
     md << (any ? "\n" : "Every figure is applicable.\n\n");
     return md.str();
 }
 
-const char* band_label(Band band)
+std::string band_label(Band band, double nominal_iovdd)
 {
-    return band == Band::Mv100 ? "±100 mV" : "±300 mV";
+    return band == Band::Mv100 ? "±100 mV" : wide_band_label(nominal_iovdd);
 }
 
-std::vector<LinearityCase> linearity_cases(const std::vector<PadStudy>& studies, Band band)
+std::vector<LinearityCase> linearity_cases(const std::vector<PadStudy>& studies, const std::string& corner, Band band)
 {
-    check_studies(studies);
+    check_studies(studies, corner);
     std::vector<LinearityCase> cases;
     for (const PadStudy& study : studies) {
         for (Sweep sweep : sweeps) {
@@ -378,6 +424,7 @@ std::vector<LinearityCase> linearity_cases(const std::vector<PadStudy>& studies,
                 for (Edge edge : edges) {
                     for (StudyMethod method : study_methods) {
                         LinearityCase item;
+                        item.corner = corner;
                         item.pad = study.pad.name;
                         item.sweep = sweep;
                         item.load = load;
@@ -421,48 +468,59 @@ LinearitySummary linearity_summary(const std::vector<LinearityCase>& cases)
     return summary;
 }
 
-std::string linearity_section(const std::vector<PadStudy>& studies)
+std::string linearity_section(const std::vector<CornerReport>& corners)
 {
-    std::vector<LinearityCase> band100 = linearity_cases(studies, Band::Mv100);
-    std::vector<LinearityCase> band300 = linearity_cases(studies, Band::Mv300);
+    std::vector<const CornerReport*> ordered = corner_order(corners);
 
     std::ostringstream md;
     md << "## Linearity within the study's bands\n\n";
     md << "The study finds that PSIJ is not linear across voltage but that the error is below 2 ps across ±100 mV of VDDQ "
           "(\"Output Buffer PSIJ Analysis\", slide \"Conclusions\"). Here the band nonlinearity is the largest residual of a "
           "line fitted by .measure to the points within the band around the nominal point. A case is under 2 ps when its "
-          "nonlinearity is strictly below 2 ps. The ±100 mV band is counted in both sweeps, and the ±300 mV band in the VDDQ "
-          "sweep alone. Every pad, load and edge and methods (a), (b), (c), (d-a) and (d-b) are counted. These figures gate "
-          "nothing.\n\n";
+          "nonlinearity is strictly below 2 ps. The ±100 mV band is counted in both sweeps. The wider band is the study's "
+          "±300 mV scaled to the corner's nominal VDDQ, so that it holds nine points at every corner, and it is counted in "
+          "the VDDQ sweep alone. Every pad, load and edge and methods (a), (b), (c), (d-a) and (d-b) are counted, and each "
+          "corner is counted on its own. These figures gate nothing.\n\n";
 
-    md << "| band | method | applicable | under 2 ps | share (%) | worst (ps) | worst case | not applicable |\n";
-    md << "|---|---|---|---|---|---|---|---|\n";
-    for (const std::vector<LinearityCase>* cases : {&band100, &band300}) {
-        Band band = cases == &band100 ? Band::Mv100 : Band::Mv300;
-        auto row = [&](const std::string& method, const LinearitySummary& summary) {
-            md << "| " << band_label(band) << " | " << method << " | " << summary.applicable << " | " << summary.under << " | "
-               << fixed(summary.share, 1) << " | " << (summary.applicable ? fixed(summary.worst.nonlinearity, 3) : "n/a")
-               << " | " << (summary.applicable ? case_name(summary.worst) : "n/a") << " | " << summary.not_applicable << " |\n";
-        };
-        for (StudyMethod method : study_methods) {
-            std::vector<LinearityCase> of_method;
-            std::copy_if(cases->begin(), cases->end(), std::back_inserter(of_method),
-                         [method](const LinearityCase& item) { return item.method == method; });
-            row(method_label(method), linearity_summary(of_method));
+    md << "| corner | band | method | applicable | under 2 ps | share (%) | worst (ps) | worst case | not applicable |\n";
+    md << "|---|---|---|---|---|---|---|---|---|\n";
+    std::vector<std::pair<std::string, LinearitySummary>> statements;
+    for (const CornerReport* report : ordered) {
+        const std::string& corner = report->corner.name;
+        for (Band band : {Band::Mv100, Band::Mv300}) {
+            std::vector<LinearityCase> cases = linearity_cases(report->studies, corner, band);
+            auto row = [&](const std::string& method, const LinearitySummary& summary) {
+                md << "| " << corner << " | " << band_label(band, report->corner.supplies.iovdd) << " | " << method << " | "
+                   << summary.applicable << " | " << summary.under << " | " << fixed(summary.share, 1) << " | "
+                   << (summary.applicable ? fixed(summary.worst.nonlinearity, 3) : "n/a") << " | "
+                   << (summary.applicable ? case_name(summary.worst) : "n/a") << " | " << summary.not_applicable << " |\n";
+            };
+            for (StudyMethod method : study_methods) {
+                std::vector<LinearityCase> of_method;
+                std::copy_if(cases.begin(), cases.end(), std::back_inserter(of_method),
+                             [method](const LinearityCase& item) { return item.method == method; });
+                row(method_label(method), linearity_summary(of_method));
+            }
+            LinearitySummary all = linearity_summary(cases);
+            row("all", all);
+            if (band == Band::Mv100)
+                statements.push_back({corner, all});
         }
-        row("all", linearity_summary(*cases));
     }
     md << "\n";
 
-    LinearitySummary all100 = linearity_summary(band100);
-    if (all100.applicable == 0) {
-        md << "No case within ±100 mV is applicable, so the study's statement was not checked.\n\n";
-    } else if (all100.under == all100.applicable) {
-        md << "Every one of the " << all100.applicable << " applicable cases within ±100 mV is under 2 ps, as the study states.\n\n";
-    } else {
-        md << all100.under << " of the " << all100.applicable << " applicable cases within ±100 mV are under 2 ps, and "
-           << all100.applicable - all100.under << " are not, the worst being " << fixed(all100.worst.nonlinearity, 3) << " ps ("
-           << case_name(all100.worst) << ").\n\n";
+    for (const auto& [corner, all100] : statements) {
+        if (all100.applicable == 0) {
+            md << "At " << corner << ", no case within ±100 mV is applicable, so the study's statement was not checked there.\n\n";
+        } else if (all100.under == all100.applicable) {
+            md << "At " << corner << ", every one of the " << all100.applicable
+               << " applicable cases within ±100 mV is under 2 ps, as the study states.\n\n";
+        } else {
+            md << "At " << corner << ", " << all100.under << " of the " << all100.applicable
+               << " applicable cases within ±100 mV are under 2 ps, and " << all100.applicable - all100.under
+               << " are not, the worst being " << fixed(all100.worst.nonlinearity, 3) << " ps (" << case_name(all100.worst)
+               << ").\n\n";
+        }
     }
     return md.str();
 }

@@ -10,9 +10,10 @@
 
 namespace dd::study {
 
-// the PSIJ slope of one tracking method less that of (c) for one pad, sweep, load and edge, both
-// fitted over the span by .measure
+// the PSIJ slope of one tracking method less that of (c) for one corner, pad, sweep, load and
+// edge, both fitted over the span by .measure
 struct TrackingFigure {
+    std::string corner;
     std::string pad;
     Sweep sweep = Sweep::Vddq;
     Load load = Load::Vss;
@@ -28,11 +29,17 @@ struct TrackingFigure {
     std::string no_percent;       // why there is no percentage
 };
 
-// every pad in the order given, then VDDQ and VSS, the loads of sweep_loads, rise and fall, and
-// tracking_methods. A load or method that the pad study lacks gives a figure that is not
-// applicable. Throws on no pad, on a pad named twice, and on a sweep filed under the wrong pad,
-// sweep or load or given twice
-std::vector<TrackingFigure> tracking_figures(const std::vector<PadStudy>& studies);
+// the figures of one corner's studies: every pad in the order given, then VDDQ and VSS, the loads
+// of sweep_loads, rise and fall, and tracking_methods. A load or method that the pad study lacks
+// gives a figure that is not applicable. Throws on no corner, no pad, a pad named twice, and a
+// sweep filed under the wrong pad, sweep or load or given twice
+std::vector<TrackingFigure> tracking_figures(const std::vector<PadStudy>& studies, const std::string& corner);
+
+// the figures of every corner in the order tt, ss, ff; throws as corner_order does
+std::vector<TrackingFigure> tracking_figures(const std::vector<CornerReport>& corners);
+
+// the figures of one corner, in their order
+std::vector<TrackingFigure> figures_at(const std::vector<TrackingFigure>& figures, const std::string& corner);
 
 struct TrackingSummary {
     StudyMethod method = StudyMethod::A;
@@ -58,8 +65,9 @@ struct ClosestMethod {
 
 ClosestMethod closest_method(const std::vector<TrackingSummary>& summaries, measure::Edge edge);
 
-// "## Tracking against the pre-driver (c)": the summary of each method and edge, the closest
-// method, each figure, the histograms and the figures that are not applicable with their reasons
+// "## Tracking against the pre-driver (c)": for each corner in the order the figures first name
+// it, the summary of each method and edge and the closest method; then each figure, the histograms
+// and the figures that are not applicable with their reasons
 std::string tracking_section(const std::vector<TrackingFigure>& figures, const std::vector<std::string>& histograms = {},
                              const std::string& histogram_folder = "");
 
@@ -67,10 +75,13 @@ std::string tracking_section(const std::vector<TrackingFigure>& figures, const s
 constexpr double study_linearity_ps = 2.0;
 
 enum class Band { Mv100, Mv300 };
-const char* band_label(Band band);
 
-// the band nonlinearity of one pad, sweep, load, edge and study method, by .measure
+// "±100 mV", or the wider band scaled to the corner's nominal VDDQ
+std::string band_label(Band band, double nominal_iovdd);
+
+// the band nonlinearity of one corner, pad, sweep, load, edge and study method, by .measure
 struct LinearityCase {
+    std::string corner;
     std::string pad;
     Sweep sweep = Sweep::Vddq;
     Load load = Load::Vss;
@@ -82,9 +93,9 @@ struct LinearityCase {
     double nonlinearity = 0;      // ps
 };
 
-// the cases of one band in the order of tracking_figures, over study_methods; the +-300 mV band
-// covers the VDDQ sweep alone. Throws as tracking_figures does
-std::vector<LinearityCase> linearity_cases(const std::vector<PadStudy>& studies, Band band);
+// the cases of one corner and band in the order of tracking_figures, over study_methods; the wider
+// band covers the VDDQ sweep alone. Throws as tracking_figures does
+std::vector<LinearityCase> linearity_cases(const std::vector<PadStudy>& studies, const std::string& corner, Band band);
 
 struct LinearitySummary {
     std::size_t applicable = 0;
@@ -96,8 +107,8 @@ struct LinearitySummary {
 
 LinearitySummary linearity_summary(const std::vector<LinearityCase>& cases);
 
-// "## Linearity within the study's bands": each band's counts per method and over all methods,
-// beside the study's statement
-std::string linearity_section(const std::vector<PadStudy>& studies);
+// "## Linearity within the study's bands": for each corner in the order tt, ss, ff, each band's
+// counts per method and over all methods, and the study's statement checked at that corner
+std::string linearity_section(const std::vector<CornerReport>& corners);
 
 }

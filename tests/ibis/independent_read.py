@@ -52,6 +52,12 @@ def read(path):
     lines.append(f"c_comp {typ(model, 'C_comp')!r}")
     voltage_range = node(one_block(model, "Voltage Range"), "value")
     lines.append(f"voltage_range {voltage_range.get(['typ'], as_number=True)['typ']!r}")
+    temperatures = model.get_blocks("Temperature Range", quiet=True)
+    if len(temperatures) > 1:
+        raise Missing("[Temperature Range] is given more than once")
+    if temperatures:
+        temperature = node(temperatures[0], "value")
+        lines.append(f"temperature_range {temperature.get(['typ'], as_number=True)['typ']!r}")
     for name in ("Vinl", "Vinh"):
         threshold = model.get_node(name)
         if threshold is not None:

@@ -1,7 +1,6 @@
 antenna diode current and capacitance in reverse bias
 {{antenna_models}}
-.lib {{kit_models}}/cornerDIO.lib dio_tt
-.temp 25
+{{corner_header}}
 
 {{device}}
 vbias cathode 0 dc 0 ac 1

@@ -1,12 +1,7 @@
 output pad capacitance at the pad node and the gate nets, pad held at dc bias
 {{antenna_models}}
-.lib {{kit_models}}/cornerMOSlv.lib mos_tt
-.lib {{kit_models}}/cornerMOShv.lib mos_tt
-.lib {{kit_models}}/cornerRES.lib res_typ
-.lib {{kit_models}}/cornerCAP.lib cap_typ
-.lib {{kit_models}}/cornerDIO.lib dio_tt
+{{corner_header}}
 .include {{io_netlist}}
-.temp 25
 
 * the receiver's rppd has a third terminal on sub!, which the kit netlist leaves open
 .global sub!
@@ -14,8 +9,8 @@ vsub sub! iovss 0
 
 vvss vss 0 0
 viovss iovss 0 0
-vvdd vdd vss 1.2
-viovdd iovdd iovss 3.3
+vvdd vdd vss {{vdd}}
+viovdd iovdd iovss {{iovdd}}
 vc2p c2p vss {{c2p}}
 {{circuit}}
 

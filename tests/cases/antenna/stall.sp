@@ -1,6 +1,6 @@
 antenna diode with its reverse bias pulled to zero through a resistor
 {{antenna_models}}
-.lib {{kit_models}}/cornerDIO.lib dio_tt
+{{corner_header}}
 
 xdiode 0 cathode dantenna l=0.64um w=0.48um
 rsource source cathode 1k

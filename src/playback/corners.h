@@ -1,0 +1,56 @@
+#pragma once
+
+#include "playback/playback.h"
+#include "study/drive.h"
+#include "study/ibis_extraction.h"
+#include "study/jobs.h"
+#include "study/kit_reference.h"
+#include "study/report.h"
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace dd::playback {
+
+// a pad's model left out at a corner, with each figure it misses and its value
+struct LeftOut {
+    std::string pad;
+    std::vector<std::string> misses;
+};
+
+// every part of the chosen pads at one corner
+struct CornerRun {
+    study::Kit kit;                                  // the pads at the corner, with its supplies
+    std::vector<study::PadStudy> studies;            // sweeps, with the playback and method (d)
+    std::vector<study::DriveResult> drive;
+    std::vector<study::KitReference> references;
+    std::vector<study::IbisResult> models;
+    std::vector<PlaybackResult> playbacks;
+    std::vector<LeftOut> left_out;                   // models removed from build/models/<corner>
+
+    const study::Corner& corner() const { return kit.corner; }
+};
+
+// the key of a left-out model in the pending list's terms, delaydroop:left_out:<pad>:<corner>
+std::string left_out_key(const std::string& pad, const std::string& corner);
+
+// the pads whose IBIS part misses a limit at the run's corner: their model and .psij.csv are
+// removed from build/models/<corner>, and each is returned with its misses
+std::vector<LeftOut> leave_out_missing_models(const CornerRun& run, const std::string& build_dir);
+
+// "## Models left out at <corner>": each pad left out with its pending key and misses, or a
+// sentence that every model was kept
+std::string left_out_section(const CornerRun& run);
+
+// the report sections of a corner's parts other than the sweeps, in this order: drive, kit
+// reference, IBIS models, playback with the pads left out, own solver, and left_out_section
+std::string other_parts_report(const CornerRun& run);
+
+// the corner's report files: <pad>.psij.csv beside every model kept in build/models/<corner>, read
+// back as a tool reads it, and in report_dir <corner>_<pad>.residuals.csv and the plots of every pad
+// and sweep as PNG and SVG. Returns the corner's share of the report with the PNG plots
+study::CornerReport write_corner_report(const CornerRun& run, const std::string& build_dir, const std::string& report_dir,
+                                        const std::string& run_id);
+
+}

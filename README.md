@@ -2,15 +2,23 @@
 
 delaydroop measures the power supply induced jitter (PSIJ) of the output and bidirectional pads of the IHP SG13G2 I/O library (sg13g2_io) and extracts an IBIS model for each pad. It reproduces the output buffer PSIJ study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021) on the kit's own netlists and device models. Every number comes from the project's ngspice runs.
 
-The pads are found by reading the kit's `sg13g2_io.spi`. For each pad the tool writes a self-contained netlist and runs six parts at the typical corner:
+The pads are found by reading the kit's `sg13g2_io.spi`. For each pad the tool writes a self-contained netlist and runs six parts at each of three corners, the operating points of the kit's three sg13g2_io Liberty files with the 1.2 V core:
+
+| corner | Liberty file | models | temperature | vdd | iovdd |
+|---|---|---|---|---|---|
+| `tt` | sg13g2_io_typ_1p2V_3p3V_25C | mos_tt, res_typ, cap_typ, hbt_typ, dio_tt | 25 °C | 1.2 V | 3.3 V |
+| `ss` | sg13g2_io_slow_1p08V_3p0V_125C | mos_ss, res_wcs, cap_wcs, hbt_wcs, dio_ss | 125 °C | 1.08 V | 3.0 V |
+| `ff` | sg13g2_io_fast_1p32V_3p6V_m40C | mos_ff, res_bcs, cap_bcs, hbt_bcs, dio_ff | −40 °C | 1.32 V | 3.6 V |
+
+The supplies and temperature are read from each file's `voltage_map` lines and `nom_temperature`. The parts are:
 
 | part | what it measures |
 |---|---|
-| `vddq` | a VDDQ sweep deck for each of three 50 Ω loads (`vss`, `fixed`, `var`), 2.55 V to 4.05 V |
+| `vddq` | a VDDQ sweep deck for each of three 50 Ω loads (`vss`, `fixed`, `var`), 0.85/1.1 to 1.35/1.1 of the corner's nominal (2.55 V to 4.05 V at tt) |
 | `vss` | a VSS sweep deck for the `vss` and `fixed` loads, `vss` and `iovss` moved together from −0.25 V to +0.25 V |
-| `drive` | the sink and source current at DC against the rated drive |
-| `kit` | the pad in the input-slew and load grid of the kit's typical Liberty, against its delay and transition tables |
-| `ibis` | the IBIS model: I-V tables, C_comp, V-t tables and [Ramp], written to `build/models/`, read back, and its [Pulldown] and [Pullup] tables against direct DC runs |
+| `drive` | the sink and source current at DC, against the rated drive at tt and reported at ss and ff |
+| `kit` | the pad in the input-slew and load grid of the corner's Liberty file, against its delay and transition tables |
+| `ibis` | the IBIS model: I-V tables, C_comp, V-t tables and [Ramp], written to `build/models/<corner>/`, read back, and its [Pulldown] and [Pullup] tables against direct DC runs |
 | `playback` | the written model played back in ngspice with Ku and Kd solved from its V-t tables, against the pad itself into the three sweep loads at nominal supply and into two loads no model was built from, 50 Ω to VDDQ/2 (`half`) and 5 pF (`cap`), and the same playback by the tool's own transient solver against ngspice |
 
 In both sweeps each delay is measured by three threshold methods, (a) the nominal mid-swing level, (b) a fixed percentage of the I/O rails and (c) the pre-driver gates `ngate` and `pgate`, and twice, by ngspice `.measure` and by the tool's own crossing code on the `wrdata` waveforms. The PSIJ slope, band nonlinearity and span curvature are fitted from those delays. The pull-up edge (pad rising) is called `rise` and the pull-down edge (pad falling) `fall`.
@@ -37,12 +45,12 @@ The project needs the sign-off command `signoff` (version 1.6c was used), which 
 
 | configuration | pads | where it runs |
 |---|---|---|
-| `signoff/psij.toml` | sg13g2_IOPadOut4mA, sg13g2_IOPadInOut30mA | CI (`make test`) |
-| `signoff/psij_all.toml` | all nine | `make signoff-all`, and before a release |
+| `signoff/psij.toml` | sg13g2_IOPadOut4mA, sg13g2_IOPadInOut30mA | CI (`make test`), at tt, ss and ff |
+| `signoff/psij_all.toml` | all nine | `make signoff-all`, and before a release, at tt, ss and ff |
 
-The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. The lock holds every row of the six parts built so far, the `playback` part included (54 rows of the CI pads and 189 of the other seven), so these files hold the benches alone; the rows of a part built later stay in them until the lock takes them. `signoff/psij_common.toml` holds `[models] no_liberty`, and `signoff/psij_faults.toml` the planted faults whose rows are not locked yet (today `pulldown_length_doubled` on `sg13g2_IOPadOut4mA.sink_ma`, `pullup_pulldown_swapped` on `sg13g2_IOPadOut4mA.ibis_pulldown_pct` and `vt_time_axis_x1000` on `sg13g2_IOPadOut4mA.playback_rise`). `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, pads left out of the models under `delaydroop:left_out:…`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
+The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. The lock holds every row of the six parts built so far, the `playback` part included (54 rows of the CI pads and 189 of the other seven), so these files hold the benches alone; the rows of a part built later stay in them until the lock takes them. `signoff/psij_corners.toml` holds the corners `ss` and `ff` until the lock takes them, with their numbers written as the tool prints them, so that signoff's header equals the tool's and both share the run cache. The lock's drive rows hold at `tt` alone. `signoff/psij_common.toml` holds `[models] no_liberty`, and `signoff/psij_faults.toml` the planted faults whose rows are not locked yet (today `pulldown_length_doubled` on `sg13g2_IOPadOut4mA.sink_ma`, `pullup_pulldown_swapped` on `sg13g2_IOPadOut4mA.ibis_pulldown_pct` and `vt_time_axis_x1000` on `sg13g2_IOPadOut4mA.playback_rise`). `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, pads left out of the models at a corner under `delaydroop:left_out:<pad>:<corner>`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
 
-`make signoff-all` runs `signoff/psij_all.toml` and then `signoff/release_rule.py`, which reads the sign-off's `report.json`, removes the model files of every pad with an accuracy row that did not pass and lists that pad in `signoff/pending` as `delaydroop:left_out:<pad>` with the failing rows. A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit. `make release-check` runs both.
+`make signoff-all` runs `signoff/psij_all.toml` and then `signoff/release_rule.py`, which reads the sign-off's `report.json`, removes the model files of every pad with an accuracy row that did not pass, at the corner that the row's worst value names, and lists that pad in `signoff/pending` as `delaydroop:left_out:<pad>:<corner>` with the failing rows. signoff reports each row's worst corner alone, so a row that misses at two corners leaves the model out at the worse one only. A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit. `make release-check` runs both.
 
 ## Commands
 
@@ -50,8 +58,8 @@ The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corne
 |---|---|
 | `delaydroop pads` | lists the pads found in the kit with role, rated drive, gate nets, pre-driver and driver device counts |
 | `delaydroop netlist [--pads …]` | writes `build/netlists/<pad>.sp` |
-| `delaydroop run [--pads …] [-j N]` | the main job: sweeps, drive, kit reference, IBIS models and their playback, PSIJ tables, report and plots |
-| `delaydroop bench --part PART --pad P` | one part (`vddq`, `vss`, `drive`, `kit`, `ibis`, `playback`) of the sign-off bench of one pad, `name = value` figures on standard output |
+| `delaydroop run [--pads …] [--corners tt,ss,ff] [-j N]` | the main job at the chosen corners (all three by default): sweeps, drive, kit reference, IBIS models and their playback, PSIJ tables, report and plots |
+| `delaydroop bench --part PART --pad P` | one part (`vddq`, `vss`, `drive`, `kit`, `ibis`, `playback`) of the sign-off bench of one pad at the corner that `SIGNOFF_CORNER` names (tt when unset), `name = value` figures on standard output; a `SIGNOFF_VDD`, `SIGNOFF_IOVDD` or `SIGNOFF_TEMP` that differs from the corner's Liberty file is an error |
 | `delaydroop benchmark --pad P` | times ngspice (cache passed by) and the own solver on every playback point of one pad, on one thread each, and writes `reports/benchmark.md` |
 | `delaydroop ibis check FILE` | reads an IBIS file, writes it again and reports the first error or difference |
 | `delaydroop ibis tables FILE` | prints every value of an IBIS file's model, one a line |
@@ -72,12 +80,12 @@ Every deck also declares `.global sub!` and ties `sub!` to `iovss`, because the 
 | file | content |
 |---|---|
 | `build/netlists/<pad>.sp` | the pad's subcircuit and every subcircuit below it, as the kit wrote them |
-| `build/models/<pad>.ibs` | the IBIS 5.1 model of the pad, with the pad's name in lower case, written only when its playback, unseen, `k_end` and table figures meet their limits |
-| `build/models/<pad>.psij.csv` | beside each written `.ibs`: PSIJ slope, intercept, worst residual of the span fit, band nonlinearity within ±100 mV and ±300 mV, points used and the run, for each sweep, edge, load and method (a), (b), (c), (d-a) and (d-b), by `.measure` |
-| `build/report/<pad>.residuals.csv` | each point's delay and its residual from the span fit, for the same sweeps, edges, loads and methods |
-| `build/report/psij.md` | tables per pad and sweep with methods (a) to (d), the points without a delay and why, the plots, the tracking of (a), (b) and (d) against (c) with its histograms, the linearity counts against the study's 2 ps, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, the pads left out, the own solver's worst error of every pad and edge, and the parts not built yet as `signoff/pending` lists them |
+| `build/models/<corner>/<pad>.ibs` | the IBIS 5.1 model of the pad at one corner, with the pad's name in lower case, its `typ` column filled and its own [Voltage Range] and [Temperature Range], written only when its playback, unseen, `k_end` and table figures meet their limits at that corner |
+| `build/models/<corner>/<pad>.psij.csv` | beside each written `.ibs`: PSIJ slope, intercept, worst residual of the span fit, band nonlinearity within ±100 mV and ±300 mV, points used and the run, for each sweep, edge, load and method (a), (b), (c), (d-a) and (d-b), by `.measure` |
+| `build/report/<corner>_<pad>.residuals.csv` | each point's delay and its residual from the span fit, for the same sweeps, edges, loads and methods |
+| `build/report/psij.md` | PSIJ per pad, edge and method across the corners, then one section a corner with tables per pad and sweep with methods (a) to (d), the points without a delay and why, the plots, the tracking of (a), (b) and (d) against (c) with its histograms, the linearity counts against the study's 2 ps, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, the pads left out, the own solver's worst error of every pad and edge, and the parts not built yet as `signoff/pending` lists them |
 | `reports/benchmark.md` | the own solver's speed against ngspice on one pad, written by `delaydroop benchmark` |
-| `build/report/*.png`, `*.svg` | delay against the swept voltage per pad and sweep, both edges and methods (a), (b) and (c); per pad, sweep and edge, transistor-level against IBIS playback and their difference (d) beside the pre-driver delay (c); the tracking histograms |
-| `reports/psij.md`, `reports/plots/*.svg` | the last full run's report and its plots, committed, naming the run that made them |
+| `build/report/*.png`, `*.svg` | named and titled with their corner: delay against the swept voltage per pad and sweep, both edges and methods (a), (b) and (c); per pad, sweep and edge, transistor-level against IBIS playback and their difference (d) beside the pre-driver delay (c); the tracking histograms, with the corners as bar series |
+| `reports/psij.md`, `reports/plots/*.svg` | the last full run's report (all nine pads at tt, ss and ff) and its plots, committed, naming the run that made them |
 
 Waveforms and run folders stay in `build/` and are never committed. The design is described in `doc/`.
