@@ -4,7 +4,6 @@ reset
 run
 meas tran lo_rise_{{index}} find v(pad) at={{t_rise}}
 meas tran hi_{{index}} find v(pad) at={{t_fall}}
-meas tran lo_fall_{{index}} find v(pad) at={{t_stop}}
 
 * how far the pad gets within each edge's run
 meas tran reach_rise_{{index}} max v(pad) from={{t_rise}} to={{t_rise_run_end}}

@@ -331,7 +331,6 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
                                  {"alter", alter},
                                  {"t_rise", seconds(timing.rise())},
                                  {"t_fall", seconds(timing.fall())},
-                                 {"t_stop", seconds(timing.stop())},
                                  {"t_rise_run_end", seconds(run_end(Edge::Rise, timing))},
                                  {"t_fall_run_end", seconds(run_end(Edge::Fall, timing))},
                                  {"vref", vref},
