@@ -107,12 +107,17 @@ bool threshold_usable(double threshold, double low, double high)
     return fraction >= min_swing_fraction && fraction <= max_swing_fraction;
 }
 
+double settle_band(double swing)
+{
+    return std::max(1e-3, 0.005 * std::abs(swing));
+}
+
 bool settled(double earlier, double later, double swing)
 {
     check_finite(earlier, "earlier level");
     check_finite(later, "later level");
     check_finite(swing, "swing");
-    return std::abs(later - earlier) <= std::max(1e-3, 0.005 * std::abs(swing));
+    return std::abs(later - earlier) <= settle_band(swing);
 }
 
 }

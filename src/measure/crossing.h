@@ -29,6 +29,7 @@ constexpr double max_swing_fraction = 0.8;
 bool threshold_usable(double threshold, double low, double high);
 
 // the pad has settled when it moved no more than 1 mV or 0.5 % of the swing, whichever is larger
+double settle_band(double swing);
 bool settled(double earlier, double later, double swing);
 
 }

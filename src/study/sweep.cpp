@@ -231,7 +231,7 @@ double EdgeSettle::distance() const
 
 double EdgeSettle::allowed() const
 {
-    return std::max(1e-3, 0.005 * std::fabs(end - start));
+    return measure::settle_band(end - start);
 }
 
 RunSettle run_settle(const std::vector<double>& t, const std::vector<double>& pad, double dc_high, const EdgeTiming& timing)
