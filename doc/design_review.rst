@@ -105,7 +105,7 @@ Found while building
 Review of the corners plan
 --------------------------
 
-Two reviews of the plan for the slow and fast corners worked cases through the corners and the playback that they touch. Finding C1 holds at the typical corner and changed the playback design. The others belong to the corners, which are built, except C6, which belongs to the joined IBIS file of the next release. The figures are those of run 20261220T181440Z of the nine pads at the three corners.
+Two reviews of the plan for the slow and fast corners worked cases through the corners and the playback that they touch. Finding C1 holds at the typical corner and changed the playback design. The others belong to the corners, which are built, except C6, which belongs to the joined IBIS file of the next release. The figures are those of run 20261220T190748Z of the nine pads at the three corners.
 
 .. list-table::
    :header-rows: 1

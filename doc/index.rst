@@ -44,7 +44,7 @@ ff      sg13g2_io_fast_1p32V_3p6V_m40C  mos_ff, res_bcs, cap_bcs, hbt_bcs, dio_f
 
 The header of a corner holds the six ``.lib`` lines, the bondpad include, ``.option seed=1``, ``.temp`` and the ``vdd`` and ``iovdd`` parameters. Outside signoff the tool writes exactly the text that signoff writes into ``$SIGNOFF_HEADER`` for that corner, so both share the run cache. This holds only while the configuration writes each number as the tool prints it: ``params = {iovdd = 3.0}`` makes signoff write ``.param iovdd=3.0`` where the tool writes ``3``, and every slow deck would be simulated twice. ``signoff/psij_corners.toml`` therefore writes ``iovdd = 3``, and a test compares the tool's header of each corner with a ``header.spice`` that signoff wrote, byte for byte. Under signoff the corner is the one ``SIGNOFF_CORNER`` names, and a ``SIGNOFF_VDD``, ``SIGNOFF_IOVDD`` or ``SIGNOFF_TEMP`` more than 1e-6 from the corner's Liberty file is an error that names both values.
 
-``delaydroop run --corners tt,ss,ff`` runs the chosen corners at once on one queue, and each job's name begins with its corner (``ss:sg13g2_IOPadOut4mA.vddq.vss``), so the progress lines, cost records and failed runs name it. The VDDQ sweep spans the study's relative span of each corner's nominal, so the slow sweep runs from 2.318 V to 3.682 V and the fast one from 2.782 V to 4.418 V. The drive rows hold at tt alone, because the kit rates the drive at its typical corner. The other corners' currents are printed and reported. Out4mA sinks 2.366 mA at ss and 6.066 mA at ff against its rated 4 mA in run 20261220T181440Z.
+``delaydroop run --corners tt,ss,ff`` runs the chosen corners at once on one queue, and each job's name begins with its corner (``ss:sg13g2_IOPadOut4mA.vddq.vss``), so the progress lines, cost records and failed runs name it. The VDDQ sweep spans the study's relative span of each corner's nominal, so the slow sweep runs from 2.318 V to 3.682 V and the fast one from 2.782 V to 4.418 V. The drive rows hold at tt alone, because the kit rates the drive at its typical corner. The other corners' currents are printed and reported. Out4mA sinks 2.366 mA at ss and 6.066 mA at ff against its rated 4 mA in run 20261220T190748Z.
 
 Sweeps
 ------
@@ -168,13 +168,13 @@ Settling of the edges
 
 Every transient of the ``ibis`` and ``playback`` parts, the V-t fixtures and the pad into the unseen loads, is timed by the kit reference's rule. Its ``c2p`` edges start 15 ns apart, and an edge has settled when the pad, at the start of the next edge (or at the stop, after the fall), lies within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level of the state the edge ends in. The low level is the run's first point, which is the DC operating point with ``c2p`` low, and the high level comes from an operating point with ``c2p`` held high that the deck takes after the transient (``decks/dc_high.sp``). While an edge has not settled, the run is repeated with the spacing doubled, at most four times (30, 60, 120 and 240 ns), and the two V-t fixtures of a pad are repeated together, so that their tables share one window. An edge still short after the fourth doubling prints its ``unseen_<edge>`` or ``playback_<edge>`` row as ``inf``, and the report names the edge and its distance from the DC level. The playback of an unseen load, in ngspice and in the own solver, takes the spacing of its transistor run, so both fall edges start from the same settled state. The sweeps and their playbacks keep the first spacing and their deck text. The ``ibis`` bench prints ``vt_settle_doublings`` and ``vt_settle_<load>_<edge>_mv``, and the ``playback`` bench ``settle_doublings_<load>`` and ``settle_<load>_<edge>_mv``.
 
-At ss the three 4 mA pads into ``cap`` are 23.4 mV short of the 3.0 V rail when the falling edge starts at 16 ns, where 15 mV is allowed, and settle to within 0.02 mV at a spacing of 30 ns. Every other transient of the two parts settles at the first spacing at every corner in run 20261220T181440Z.
+At ss the three 4 mA pads into ``cap`` are 23.4 mV short of the 3.0 V rail when the falling edge starts at 16 ns, where 15 mV is allowed, and settle to within 0.02 mV at a spacing of 30 ns. Every other transient of the two parts settles at the first spacing at every corner in run 20261220T190748Z.
 
 The playback delays are taken at the transistor run's own thresholds of the same load, method (a)'s level and method (b)'s fraction of the point's rails, by ``.measure`` and by the own crossing code. A delay is measured only when the pad starts on the near side of its threshold at the edge and reaches it within the edge's 15 ns (``decks/playback_delay.sp``). The own code applies the same rule and must agree with the deck on which delays exist. A delay that does not come within the run is reported as missing with its reason, which says how the pad moved: in the wrong direction ("the pad moved up by 0.150 V within the run; a fall was expected"), short of the threshold, or from a start already past it. Its row takes the run's end as a lower bound of the playback delay, so a planted fault that stops the pad fails a row and does not crash the bench. Method (d) is taken from these delays (see "Method (d)" below).
 
 At nominal supply the ``vss``, ``fixed`` and ``var`` loads are the V-t fixtures themselves, so their rows check that the coefficients and the deck reproduce the tables. The accuracy of a model rests on the unseen loads. Two cross-checks tie the part to hand calculations. A hand solution of the 2×2 system at one row of a trimmed Out4mA model is compared with the solve. A playback of linear pull-up and pull-down tables into the ``cap`` load is compared with the closed-form RC charge and discharge (R (C_load + C_comp) ln 2), within 1 %, which tells twice the resistance, a missing C_comp and the other edge's resistance apart. The same circuit with tables that end 0.5 ns after the edge crosses about 2 ns after it, in agreement with the closed form.
 
-In run 20261220T181440Z of the nine pads at the three corners, the worst unseen-load ratio was that of Out30mA's falling edge at every corner: 0.690 at tt, 0.649 at ss and 0.843 at ff. No ``k_end`` figure exceeded 0.00072, and no pad was left out at any corner. The report of that run gives every pad, edge, load and corner.
+In run 20261220T190748Z of the nine pads at the three corners, the worst unseen-load ratio was that of Out30mA's falling edge at every corner: 0.690 at tt, 0.649 at ss and 0.843 at ff. No ``k_end`` figure exceeded 0.00072, and no pad was left out at any corner. The report of that run gives every pad, edge, load and corner.
 
 Own solver
 ----------
@@ -187,7 +187,7 @@ The step is fixed at half the smallest row spacing of the model's V-t tables (1.
 
 Each delay of methods (a) and (b) is taken by the own crossing code at the thresholds of the ngspice playback, with the same rule for a crossing that does not come within the run. It is compared with the ngspice delay by ``.measure`` and by the own crossing code. The error is a ratio of the larger of 1 % of the ngspice delay and 1 ps, worst over every point, load, method and both measurements. A delay that only one of the two finds takes the run's end as a lower bound of the other's. The ``playback`` bench prints ``solver_<edge>`` with the raw error ``solver_<edge>_ps``.
 
-In run 20261220T181440Z of the nine pads at the three corners the worst ratio was 0.0036 at tt, TriOut4mA's falling edge into ``var`` at point 09 (1428.30 ps against 1428.35 ps), 0.0011 at ss and 0.0008 at ff, and no worst case of a pad and edge differed from ngspice by more than 0.051 ps. Newton took at most six solves at any time point. The report of that run gives the worst case of every pad and edge.
+In run 20261220T190748Z of the nine pads at the three corners the worst ratio was 0.0036 at tt, TriOut4mA's falling edge into ``var`` at point 09 (1428.30 ps against 1428.35 ps), 0.0011 at ss and 0.0008 at ff, and no worst case of a pad and edge differed from ngspice by more than 0.051 ps. Newton took at most six solves at any time point. The report of that run gives the worst case of every pad and edge.
 
 ``delaydroop benchmark --pad P`` times both simulators on every playback point of one pad: ngspice runs the pad's five decks one after another with its cache passed by, and the solver runs the same 47 points on one thread. It prints the times as ``name = value`` lines and writes them to ``reports/benchmark.md`` with its run and processor. In run 20261220T122120Z the own solver took 2.18 s of CPU time for Out4mA against 8.44 s of ngspice, 3.9 times less. ngspice's time includes its start, reading the deck, its ``.measure`` lines and writing the waveforms. It is a benchmark, not a test, and gates nothing, and ``delaydroop run`` does not run it.
 
@@ -273,6 +273,6 @@ Method (d) is the transistor-level delay less the IBIS playback delay at the sam
 
 Tracking is each slope of (a), (b), (d-a) and (d-b) less the slope of (c) for the same pad, sweep, load and edge, in ps/V and as a percentage of the (c) slope (``src/study/tracking.*``). A slope that is not applicable makes its tracking figure not applicable, with the reason. The report gives, per method and edge, the median and the worst absolute error over the nine pads, their loads and both sweeps, names the method with the smallest median, and draws one histogram per method and edge in bins of 25 ps/V from −750 ps/V to +750 ps/V, the outside values counted in the end bins. A value on a bin edge is counted in the bin above it. One test counts the bins of a data file again with awk, and one recomputes a tracking figure of each method from the slopes in the pad tables of the committed report.
 
-In run 20261220T181440Z of the nine pads at the three corners, method (b) tracks (c) most closely on both edges at every corner. Its median errors are 111.45 ps/V (rise) and 73.99 ps/V (fall) at tt, 238.98 ps/V and 194.56 ps/V at ss, and 55.04 ps/V and 22.52 ps/V at ff, so the slow corner doubles the spread between the methods and the fast corner narrows it. Method (d) does not take the final stage's part out as the study expected. At tt the medians of (d-a) are 185.39 ps/V for the rise and 109.94 ps/V for the fall, against 184.85 ps/V and 164.18 ps/V for (a), so (d) gains on the falling edge alone, and the same holds at ss (204.89 ps/V against 254.03 ps/V for the fall) and at ff (92.14 ps/V against 104.52 ps/V). The IBIS playback's own slopes are small (for Out4mA into ``vss`` at tt, −3.33 ps/V for the rise against −173.24 ps/V at transistor level), because the tables are taken at nominal supply and hold no gate modulation, so most of the final stage's PSIJ stays in (d). The design states this limit of an IBIS model (section "Playback"), and these figures measure it. The sign of a slope can change between corners: Out4mA's rising edge into ``vss`` in the VDDQ sweep has −173.24 ps/V at tt and −124.10 ps/V at ff, but +162.31 ps/V at ss, where its pre-driver (c) has +270.84 ps/V. The report's first table gives every pad, edge and method at the three corners side by side, and its histograms draw the corners as bar series of one image.
+In run 20261220T190748Z of the nine pads at the three corners, method (b) tracks (c) most closely on both edges at every corner. Its median errors are 111.45 ps/V (rise) and 73.99 ps/V (fall) at tt, 238.98 ps/V and 194.56 ps/V at ss, and 55.04 ps/V and 22.52 ps/V at ff, so the slow corner doubles the spread between the methods and the fast corner narrows it. Method (d) does not take the final stage's part out as the study expected. At tt the medians of (d-a) are 185.39 ps/V for the rise and 109.94 ps/V for the fall, against 184.85 ps/V and 164.18 ps/V for (a), so (d) gains on the falling edge alone, and the same holds at ss (204.89 ps/V against 254.03 ps/V for the fall) and at ff (92.14 ps/V against 104.52 ps/V). The IBIS playback's own slopes are small (for Out4mA into ``vss`` at tt, −3.33 ps/V for the rise against −173.24 ps/V at transistor level), because the tables are taken at nominal supply and hold no gate modulation, so most of the final stage's PSIJ stays in (d). The design states this limit of an IBIS model (section "Playback"), and these figures measure it. The sign of a slope can change between corners: Out4mA's rising edge into ``vss`` in the VDDQ sweep has −173.24 ps/V at tt and −124.10 ps/V at ff, but +162.31 ps/V at ss, where its pre-driver (c) has +270.84 ps/V. The report's first table gives every pad, edge and method at the three corners side by side, and its histograms draw the corners as bar series of one image.
 
 The study states that the delay is linear within 2 ps over ±100 mV of VDDQ (slide "Conclusions"). Counted over every pad, edge, load, sweep and method of one corner, 361 of the 414 applicable cases within ±100 mV have a band nonlinearity under 2 ps at tt (87.2 %), 164 of 414 at ss (39.6 %) and 399 of 414 at ff (96.4 %). The worst case is Out16mA's falling edge into ``fixed`` in the VDDQ sweep by method (b) at every corner: 10.736 ps at tt, 39.209 ps at ss and 3.998 ps at ff. The claim therefore holds best at the fast corner and worst at the slow one. The wider band is ±300 mV at tt, ±273 mV at ss and ±327 mV at ff, nine points at each, and it is counted in the VDDQ sweep only. The report lists every case and the counts per corner and method. Tracking and linearity gate nothing.

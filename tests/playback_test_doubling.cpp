@@ -284,7 +284,7 @@ TEST(UnsettledEdges, FiguresPrintTheFailureAndTheTiming)
     ASSERT_EQ(misses.size(), 1u);
     EXPECT_EQ(misses.front(), "unseen_rise = inf (at most 1)");
 
-    std::string report = playback_report({result}, {});
+    std::string report = playback_report({result});
     EXPECT_NE(report.find("| " + pad_name + " | cap | 240 | 23.50 | 0.10 | 15.00 | 15.00 |"), std::string::npos) << report;
     EXPECT_NE(report.find("- " + pad_name + ", rise edge into the cap load: transistor run into the cap load: the rise edge"),
               std::string::npos)

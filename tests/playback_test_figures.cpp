@@ -1,3 +1,4 @@
+#include "playback/corners.h"
 #include "playback/playback.h"
 
 #include "common/error.h"
@@ -475,14 +476,20 @@ TEST(IbisPartMisses, ModelOfAnotherPadThrows)
     EXPECT_NE(error_of([&] { ibis_part_misses(pad.model, pad.result); }).find("sg13g2_IOPadInOut30mA"), std::string::npos);
 }
 
-TEST(PlaybackReport, NamesThePadsLeftOut)
+TEST(LeftOutSection, NamesThePadsLeftOutAtTheCorner)
 {
-    PassingPad pad = passing_pad();
-    std::string kept = playback_report({pad.result}, {});
-    EXPECT_NE(kept.find("No pad was left out"), std::string::npos);
-    std::string left = playback_report({pad.result}, {{pad_name, {"unseen_fall = 1.2 (at most 1)"}}});
-    EXPECT_NE(left.find("- " + pad_name + ": unseen_fall = 1.2 (at most 1)"), std::string::npos) << left;
-    EXPECT_EQ(left.find("No pad was left out"), std::string::npos);
+    CornerRun run;
+    run.kit.corner.name = "ss";
+    std::string kept = left_out_section(run);
+    EXPECT_NE(kept.find("Every pad's model at ss was kept"), std::string::npos) << kept;
+
+    run.left_out = {{pad_name, {"unseen_fall = 1.2 (at most 1)", "k_end_rise = 0.06 (at most 0.05)"}}};
+    std::string left = left_out_section(run);
+    EXPECT_NE(left.find("| " + pad_name + " | delaydroop:left_out:" + pad_name + ":ss | unseen_fall = 1.2 (at most 1); "
+                        "k_end_rise = 0.06 (at most 0.05) |"),
+              std::string::npos)
+        << left;
+    EXPECT_EQ(left.find("was kept"), std::string::npos);
 }
 
 // the reason of a missing playback crossing names the way the pad moved

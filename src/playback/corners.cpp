@@ -60,11 +60,8 @@ std::string left_out_section(const CornerRun& run)
 
 std::string other_parts_report(const CornerRun& run)
 {
-    std::vector<std::pair<std::string, std::vector<std::string>>> left_out;
-    for (const LeftOut& out : run.left_out)
-        left_out.push_back({out.pad, out.misses});
     return study::drive_report(run.drive) + "\n" + study::kit_report(run.references) + "\n" + study::ibis_report(run.models) + "\n"
-           + playback_report(run.playbacks, left_out) + "\n" + solver_report(run.playbacks, "reports/benchmark.md") + "\n"
+           + playback_report(run.playbacks) + "\n" + solver_report(run.playbacks, "reports/benchmark.md") + "\n"
            + left_out_section(run);
 }
 

@@ -44,7 +44,7 @@ std::vector<LeftOut> leave_out_missing_models(const CornerRun& run, const std::s
 std::string left_out_section(const CornerRun& run);
 
 // the report sections of a corner's parts other than the sweeps, in this order: drive, kit
-// reference, IBIS models, playback with the pads left out, own solver, and left_out_section
+// reference, IBIS models, playback, own solver, and left_out_section
 std::string other_parts_report(const CornerRun& run);
 
 // the corner's report files: <pad>.psij.csv beside every model kept in build/models/<corner>, read

@@ -782,8 +782,7 @@ std::vector<std::string> ibis_part_misses(const study::IbisResult& model, const 
     return misses;
 }
 
-std::string playback_report(const std::vector<PlaybackResult>& results,
-                            const std::vector<std::pair<std::string, std::vector<std::string>>>& left_out)
+std::string playback_report(const std::vector<PlaybackResult>& results)
 {
     std::ostringstream out;
     out << "## IBIS playback\n\n"
@@ -851,20 +850,6 @@ std::string playback_report(const std::vector<PlaybackResult>& results,
             << fixed(std::max(result.rise.worst_condition, result.fall.worst_condition), 2) << " |\n";
     }
     out << "\n";
-
-    if (left_out.empty()) {
-        out << "No pad was left out of the written models: every pad's playback, unseen, k_end and table figures are "
-               "within their limits in this run.\n\n";
-    } else {
-        out << "Pads left out of the written models, with the figures that miss their limits:\n\n";
-        for (const auto& [pad, misses] : left_out) {
-            out << "- " << pad << ":";
-            for (std::size_t i = 0; i < misses.size(); ++i)
-                out << (i ? "; " : " ") << misses[i];
-            out << "\n";
-        }
-        out << "\n";
-    }
 
     // the IBIS PSIJ slopes over the VDDQ sweep, for method (d)
     out << "IBIS PSIJ slopes of the playback over the VDDQ sweep (ps/V, by .measure), fitted as the transistor slopes are:\n\n"

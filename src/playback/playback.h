@@ -228,8 +228,7 @@ constexpr double ibis_table_limit_pct = 1.0;
 // with any is left out of the written models
 std::vector<std::string> ibis_part_misses(const study::IbisResult& model, const PlaybackResult& result);
 
-// the playback section of the report, with the pads left out and their misses
-std::string playback_report(const std::vector<PlaybackResult>& results,
-                            const std::vector<std::pair<std::string, std::vector<std::string>>>& left_out);
+// the playback section of the report; the pads left out are in the corner's own section
+std::string playback_report(const std::vector<PlaybackResult>& results);
 
 }
