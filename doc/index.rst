@@ -195,7 +195,7 @@ The solver's results are cached in ``build/solver_cache/``, one file a point, ke
 
 The solver's tests compare an RC ramp response with its closed form (twice the resistance falls outside the bound), the operating point of a two-segment table resistor with a Newton iteration worked by hand, and a step into a capacitor with a step a hundred times its time constant, where the trapezoidal rule alone overshoots to 1.96 V and rings while the backward Euler start keeps every sample within 1 % of the final value. A run of the hand-made RC model of the playback tests by ngspice and by the solver agrees within the specification's limit.
 
-A pad whose playback, unseen, ``k_end``, ``ibis_pulldown_pct`` or ``ibis_pullup_pct`` figure misses its limit at a corner in ``delaydroop run`` keeps no ``.ibs`` or ``.psij.csv`` in ``build/models/<corner>/``, and the report's section of that corner names it as ``delaydroop:left_out:<pad>:<corner>`` with the figures that miss. After ``make signoff-all``, ``signoff/release_rule.py`` applies the release rule to the sign-off's ``report.json``: a pad with any accuracy row that did not pass (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) loses its model files at the corner that the row's text names and stands in ``signoff/pending`` as ``delaydroop:left_out:<pad>:<corner>`` with each failing row and its value, and the row is removed by the first run in which the pad passes. The rule fails without changing anything when the report is missing, unreadable or truncated, or lacks an accuracy row that the configuration holds. signoff reports the worst corner of a row alone, so a row that misses at two corners leaves the model out at the worse one, and a row whose text names no corner leaves it out at every corner.
+A pad whose playback, unseen, ``k_end``, ``ibis_pulldown_pct`` or ``ibis_pullup_pct`` figure misses its limit at a corner in ``delaydroop run`` keeps no ``.ibs`` or ``.psij.csv`` in ``build/models/<corner>/``, and the report's section of that corner names it as ``delaydroop:left_out:<pad>:<corner>`` with the figures that miss. After ``make signoff-all``, ``signoff/release_rule.py`` applies the release rule to the sign-off's ``report.json``: a pad with any accuracy row that did not pass (``solver``, ``playback``, ``unseen``, ``slope``, ``kit_median``, ``ibis_pull``, ``k_end``) loses its model files at the corner that the row's text names and stands in ``signoff/pending`` as ``delaydroop:left_out:<pad>:<corner>`` with each failing row and its value, and the row is removed by the first run in which the pad passes. The rule fails without changing anything when the report is missing, unreadable or truncated, or lacks an accuracy row that the configuration holds. signoff reports the worst corner of a row alone, so a row that misses at two corners leaves the model out at the worse one, and a row whose text names no corner leaves it out at every corner. The first falls short of the design, which leaves a pad out at every corner where it misses, and stands in ``signoff/pending`` as ``delaydroop:unbuilt:release.left_out_at_each_missed_corner`` with a reason that begins ``tool:``. signoff's per-corner values are not judged against the limits here, because that would repeat its check.
 
 Sign-off benches
 ----------------
