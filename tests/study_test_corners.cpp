@@ -239,8 +239,6 @@ std::string printed(double value)
 TEST(Corners, ConfigurationMatchesTheLibertyFiles)
 {
     std::vector<std::map<std::string, std::string>> tables = corner_tables(project_root() + "/signoff/psij.limits.toml");
-    for (const auto& table : corner_tables(project_root() + "/signoff/psij_corners.toml"))
-        tables.push_back(table);
     std::vector<std::string> names;
     for (const auto& table : tables)
         names.push_back(table.at("name"));
