@@ -7,6 +7,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <iostream>
 
@@ -213,6 +214,73 @@ TEST(Runner, BadNamesFail)
     options.ngspice = "/nonexistent/ngspice";
     std::string message = error_of([&] { Runner missing(options); });
     EXPECT_TRUE(contains(message, "ngspice not found")) << message;
+}
+
+// PATH entries that are not the program: a folder named ngspice and a file without its run bit
+struct Decoys {
+    std::string folder_dir;
+    std::string plain_dir;
+};
+
+Decoys make_decoys(const std::string& scratch)
+{
+    Decoys decoys{scratch + "/folder", scratch + "/plain"};
+    fs::create_directories(decoys.folder_dir + "/ngspice");
+    fs::create_directories(decoys.plain_dir);
+    write_file(decoys.plain_dir + "/ngspice", "#!/bin/sh\necho ngspice-45\n");
+    fs::permissions(decoys.plain_dir + "/ngspice", fs::perms::owner_read | fs::perms::owner_write);
+    return decoys;
+}
+
+// sets PATH for the life of the object
+class PathSetting {
+public:
+    explicit PathSetting(const std::string& value)
+    {
+        const char* old = std::getenv("PATH");
+        had_ = old != nullptr;
+        old_ = old ? old : "";
+        setenv("PATH", value.c_str(), 1);
+    }
+    ~PathSetting()
+    {
+        if (had_)
+            setenv("PATH", old_.c_str(), 1);
+        else
+            unsetenv("PATH");
+    }
+
+private:
+    bool had_ = false;
+    std::string old_;
+};
+
+TEST(Runner, PathDecoysAreSkipped)
+{
+    std::string build = test::scratch_dir("spice_runner_decoys");
+    Decoys decoys = make_decoys(build + "/bin");
+    const char* path = std::getenv("PATH");
+    ASSERT_NE(path, nullptr);
+
+    for (const std::string& first : {decoys.folder_dir, decoys.plain_dir}) {
+        PathSetting setting(first + ":" + path);
+        Options options = quiet(build);
+        options.use_cache = false;
+        Runner runner(options);
+        Result result = runner.run(rc_job("rc_decoy", "1k"));
+        EXPECT_GT(result.value("delay"), 0) << first;
+    }
+}
+
+TEST(Runner, PathOfDecoysAloneFails)
+{
+    std::string build = test::scratch_dir("spice_runner_decoys_alone");
+    Decoys decoys = make_decoys(build + "/bin");
+    for (const std::string& path : {decoys.folder_dir, decoys.plain_dir, decoys.folder_dir + ":" + decoys.plain_dir}) {
+        PathSetting setting(path);
+        std::string message = error_of([&] { Runner runner(quiet(build)); });
+        EXPECT_TRUE(contains(message, "ngspice not found")) << path << ": " << message;
+    }
 }
 
 // a transient of the kit's 4 mA pad; ngspice must use one core
