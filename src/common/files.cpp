@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 
+#include <atomic>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -27,13 +28,22 @@ void write_file(const std::string& path, const std::string& text)
     fs::path target(path);
     if (target.has_parent_path())
         fs::create_directories(target.parent_path());
+    // a part name of its own for each write, because benches and tests may write the same
+    // file at once, and a reader must never see half of it
+    static std::atomic<unsigned long> writes{0};
     fs::path partial = target;
-    partial += ".part";
+    partial += "." + std::to_string(getpid()) + "." + std::to_string(writes++) + ".part";
+    bool written = false;
     {
         std::ofstream out(partial, std::ios::binary);
         out << text;
-        if (!out)
-            throw Error("cannot write " + path);
+        out.close();
+        written = bool(out);
+    }
+    if (!written) {
+        std::error_code ignored;
+        fs::remove(partial, ignored);
+        throw Error("cannot write " + path);
     }
     fs::rename(partial, target);
 }
