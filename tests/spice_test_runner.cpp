@@ -9,6 +9,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <future>
 #include <iostream>
 
 namespace fs = std::filesystem;
@@ -92,6 +93,44 @@ TEST(Runner, SecondRunComesFromCache)
         EXPECT_EQ(second.measures[i].value, first.measures[i].value);
     }
     EXPECT_TRUE(fs::is_empty(fs::path(build) / "runs"));
+}
+
+// two runners on one build folder start the same job together; the run lock lets one of them
+// simulate and the other read its cache entry
+TEST(Runner, SameKeyAtOnceRunsOnce)
+{
+    std::string build = test::scratch_dir("spice_runner_same_key");
+    Job job = rc_job("rc.slow", "1k");
+    job.deck = job.deck.replace(job.deck.find(".tran 10p 10n"), 13, ".tran 0.05p 10n");
+    Runner first(quiet(build));
+    Runner second(quiet(build));
+
+    std::promise<void> go;
+    std::shared_future<void> start = go.get_future().share();
+    std::vector<std::future<Result>> results;
+    for (Runner* runner : {&first, &second})
+        results.push_back(std::async(std::launch::async, [&, runner] {
+            start.wait();
+            return runner->run(job);
+        }));
+    go.set_value();
+    Result one = results[0].get();
+    Result other = results[1].get();
+
+    EXPECT_NE(one.from_cache, other.from_cache);
+    EXPECT_EQ(one.folder, other.folder);
+    EXPECT_EQ(one.value("delay"), other.value("delay"));
+    EXPECT_EQ(first.cpu_seconds() == 0, second.cpu_seconds() > 0);
+    EXPECT_TRUE(fs::is_regular_file(fs::path(build) / "locks" / first.key(job)));
+}
+
+TEST(Runner, RunLockThatCannotBeOpenedFails)
+{
+    std::string build = test::scratch_dir("spice_runner_lock");
+    write_file(build + "/locks", "a file where the lock folder belongs\n");
+    Runner runner(quiet(build));
+    std::string message = error_of([&] { runner.run(rc_job("rc.1k", "1k")); });
+    EXPECT_TRUE(contains(message, "cannot open the run lock")) << message;
 }
 
 TEST(Runner, CachePassedByRunsAfreshAndReplacesTheEntry)

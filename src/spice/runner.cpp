@@ -22,6 +22,7 @@
 #include <queue>
 #include <spawn.h>
 #include <sstream>
+#include <sys/file.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <thread>
@@ -47,6 +48,7 @@ namespace {
 const char* const log_name = "ngspice.log";
 const char* const marker_name = "complete";
 const char* const costs_name = "costs";
+const char* const locks_name = "locks";
 
 // a failed run, with the short reason that the progress line shows
 class RunFailed : public Error {
@@ -313,6 +315,33 @@ bool usable(const fs::path& folder, const Job& job)
     return complete(folder, job) && log_problems(read_file((folder / log_name).string())).empty();
 }
 
+// an exclusive flock on build/locks/<hash>, held while the key's run is made and published, so
+// that two processes or workers never simulate the same key at once
+class KeyLock {
+public:
+    explicit KeyLock(const fs::path& path)
+    {
+        std::error_code code;
+        fs::create_directories(path.parent_path(), code);
+        fd_ = open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+        if (fd_ < 0)
+            throw Error("cannot open the run lock " + path.string() + ": " + std::strerror(errno));
+        while (flock(fd_, LOCK_EX) != 0) {
+            if (errno != EINTR) {
+                int error = errno;
+                close(fd_);
+                throw Error("cannot take the run lock " + path.string() + ": " + std::strerror(error));
+            }
+        }
+    }
+    ~KeyLock() { close(fd_); }
+    KeyLock(const KeyLock&) = delete;
+    KeyLock& operator=(const KeyLock&) = delete;
+
+private:
+    int fd_ = -1;
+};
+
 fs::path cost_record_path(const std::string& build_dir, const std::string& job_name)
 {
     return fs::absolute(build_dir) / costs_name / folder_name(job_name);
@@ -505,6 +534,13 @@ Result Runner::run_keyed(const Job& job, const std::string& hash)
 {
     fs::path build = fs::absolute(options_.build_dir);
     fs::path cached = build / "cache" / hash;
+    if (options_.use_cache) {
+        if (std::optional<Result> result = cached_result(cached, job))
+            return *result;
+    }
+
+    // a run of the same key elsewhere is waited for and its result read
+    KeyLock key_lock(build / locks_name / hash);
     if (options_.use_cache) {
         if (std::optional<Result> result = cached_result(cached, job))
             return *result;
