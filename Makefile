@@ -1,13 +1,21 @@
 BUILD ?= build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build venv netlists run test signoff-all release-check
+.PHONY: all build fault-tool venv netlists run test signoff-all release-check
 
 all: build
 
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build $(BUILD) -j $(JOBS)
+
+# a planted fault's tool, in a copy of the tree whose build folder's CMake cache names the
+# original tree. It is built in a fresh folder at the same depth, so that ccache finds every
+# object that the patch left alone, and put where the benches call it
+fault-tool:
+	cmake -S . -B build-fault -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build build-fault --target delaydroop -j $(JOBS) >/dev/null
+	cp build-fault/delaydroop $(BUILD)/delaydroop
 
 # the Liberty reader's packages, pinned with hashes. liberty-parser comes as a source
 # distribution, so its build backend is installed first from the same list and the build runs

@@ -154,10 +154,50 @@ Two reviews of the plan for the slow and fast corners worked cases through the c
    * - C8
      - signoff writes ``.param iovdd=3.0`` for ``params = {iovdd = 3.0}`` while the tool prints ``3``, so every ss deck would be simulated twice.
      - medium
-     - Built. ``signoff/psij_corners.toml`` writes each number as the tool prints it, and the tool's header is compared with the ``header.spice`` that signoff wrote at each corner.
+     - Built. The locked ``signoff/psij.limits.toml`` writes each number as the tool prints it, and the tool's header is compared with the ``header.spice`` that signoff wrote at each corner.
      - ``Corners.HeaderIsTheTextSignoffWritesAtEveryCorner``, ``Corners.SlowHeaderWritesTheWholeVolt``, ``Corners.ConfigurationMatchesTheLibertyFiles``
    * - C9
      - The ff grid step is 163.6 mV, so nominal ±300 mV held seven points and the wider band was not applicable at ff.
      - medium
      - Built. The wider band is ±300 mV × VDDQ/3.3 V with 0.05 mV for the grid's rounding, nine points at every corner.
      - ``FitEdge.WiderBandScalesWithTheNominal``; the linearity section of the report at each corner
+
+Review of the receiver, join and annotation plan
+------------------------------------------------
+
+One review of the plan for the receiver thresholds at each corner, the joined IBIS file and the PSIJ annotation worked cases through those parts and the CI budget, with small ngspice decks of InOut30mA with the driver disabled at tt, ss and ff. R4 belongs to the CI budget and is built. The others belong to parts of the next release and stay open with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - A receiver check that ramps the pad from 0 V to VDDQ in 1 µs and asks for the ``p2c`` crossing within 5 mV of the DC threshold fails on a correct model. The thick-oxide inverter is barely on near its threshold and lags about 12.6 ns, so the crossings lie 48.8 mV (tt), 58.4 mV (ss) and 23.5 mV (ff) from Vth.
+     - high
+     - Open, for the issue of the joined IBIS file and the receiver thresholds. Vth is to be confirmed by DC operating points alone, bisected between the two fine-sweep points that bracket half of ``vdd`` to 0.01 mV, within 1 mV of the swept Vth (``receiver_vth_mv``).
+     - ``receiver_vth_mv`` of sg13g2_IOPadInOut30mA at tt, ss and ff, and a test just inside and just past 1 mV, when built; ``delaydroop:unbuilt:ibis.receiver_thresholds_by_corner``
+   * - R2
+     - The two unity-gain points lie 8 mV to 11 mV apart, less than the 10 mV step of the receiver sweep, so the committed Vinl and Vinh (0.575 V and 0.603 V at tt) are points of the grid. With 0.5 mV steps they are 0.585 V and 0.593 V.
+     - medium
+     - Open, for the same issue. A second sweep in 0.1 mV steps across the 10 mV step that brackets half of ``vdd``.
+     - a test that halving the fine step moves Vinl, Vinh and Vth by less than 0.5 mV, when built; ``delaydroop:unbuilt:ibis.receiver_thresholds_by_corner``
+   * - R3
+     - Writing the ss and ff thresholds as Vth_min and Vth_max counts the supply twice, because Threshold_sensitivity carries it already (0.509 V where the transistor level gives 0.561 V at ss), and puts them in the wrong order.
+     - medium
+     - Open, for the same issue. Vth_min and Vth_max hold what the IBIS specification's section [Receiver Thresholds] defines, and the corner values go in [Model Spec].
+     - the receiver table of the report against a plain deck at ss, and the section cited in the reference manual, when built; ``delaydroop:unbuilt:ibis.receiver_thresholds_by_corner``
+   * - R4
+     - CI took 39 to 49 minutes on two cores, and the ``half`` sweeps and the receiver ramps would have taken it past the 60-minute limit.
+     - high
+     - Built. CI is held to 45 minutes on two cores. The receiver ramp is gone (R1), and the annotated playback with its ``half`` sweeps stays out of the sign-off benches until it gates. Where the time went was measured stage by stage, and what was repeated was cut: test code is compiled unoptimised with shared precompiled headers, a planted fault's tool compiles only what its patch changed, and a run lock for each cache key lets the sweep tests run side by side without simulating a run twice.
+     - the section "CI time" of the reference manual, with both stage tables
+   * - R5
+     - The annotation lines were to equal ``psij.csv``, which holds the full span's slope alone, no recovered share and no figure of ``d-b``. A band fit that needs five points covering half of the span is never applicable, because each band is narrower than half of its span.
+     - medium
+     - Open, for the issue of the PSIJ annotation. ``psij.csv`` gains the band's slope, intercept, largest residual and the recovered share, and a band fit needs five points covering half of its band.
+     - the test that compares the annotation lines with ``psij.csv`` number by number, when built; ``delaydroop:unbuilt:ibis.predriver_psij_annotation``

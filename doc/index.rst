@@ -42,7 +42,7 @@ ss      sg13g2_io_slow_1p08V_3p0V_125C  mos_ss, res_wcs, cap_wcs, hbt_wcs, dio_s
 ff      sg13g2_io_fast_1p32V_3p6V_m40C  mos_ff, res_bcs, cap_bcs, hbt_bcs, dio_ff   −40 °C  1.32 V  3.6 V
 ======  ==============================  =========================================  ======  ======  =======
 
-The header of a corner holds the six ``.lib`` lines, the bondpad include, ``.option seed=1``, ``.temp`` and the ``vdd`` and ``iovdd`` parameters. Outside signoff the tool writes exactly the text that signoff writes into ``$SIGNOFF_HEADER`` for that corner, so both share the run cache. This holds only while the configuration writes each number as the tool prints it: ``params = {iovdd = 3.0}`` makes signoff write ``.param iovdd=3.0`` where the tool writes ``3``, and every slow deck would be simulated twice. ``signoff/psij_corners.toml`` therefore writes ``iovdd = 3``, and a test compares the tool's header of each corner with a ``header.spice`` that signoff wrote, byte for byte. Under signoff the corner is the one ``SIGNOFF_CORNER`` names, and a ``SIGNOFF_VDD``, ``SIGNOFF_IOVDD`` or ``SIGNOFF_TEMP`` more than 1e-6 from the corner's Liberty file is an error that names both values.
+The header of a corner holds the six ``.lib`` lines, the bondpad include, ``.option seed=1``, ``.temp`` and the ``vdd`` and ``iovdd`` parameters. Outside signoff the tool writes exactly the text that signoff writes into ``$SIGNOFF_HEADER`` for that corner, so both share the run cache. This holds only while the configuration writes each number as the tool prints it: ``params = {iovdd = 3.0}`` makes signoff write ``.param iovdd=3.0`` where the tool writes ``3``, and every slow deck would be simulated twice. The locked ``signoff/psij.limits.toml``, which holds the three corners, therefore writes ``iovdd = 3``, and a test compares the tool's header of each corner with a ``header.spice`` that signoff wrote, byte for byte. Under signoff the corner is the one ``SIGNOFF_CORNER`` names, and a ``SIGNOFF_VDD``, ``SIGNOFF_IOVDD`` or ``SIGNOFF_TEMP`` more than 1e-6 from the corner's Liberty file is an error that names both values.
 
 ``delaydroop run --corners tt,ss,ff`` runs the chosen corners at once on one queue, and each job's name begins with its corner (``ss:sg13g2_IOPadOut4mA.vddq.vss``), so the progress lines, cost records and failed runs name it. The VDDQ sweep spans the study's relative span of each corner's nominal, so the slow sweep runs from 2.318 V to 3.682 V and the fast one from 2.782 V to 4.418 V. The drive rows hold at tt alone, because the kit rates the drive at its typical corner. The other corners' currents are printed and reported. Out4mA sinks 2.366 mA at ss and 6.066 mA at ff against its rated 4 mA in run 20261220T190748Z.
 
@@ -227,7 +227,7 @@ figure                                                            definition    
 ``slope_d_<edge>_error``, ``psij_d<a|b>_<edge>_<load>_*``         the raw difference of the worst case, and each load's two (d) slopes at each threshold                                                         none
 ================================================================  =============================================================================================================================================  ==============
 
-The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds every row of the six parts except the four (d) slope rows of the ``playback`` part, so the pad files hold the benches and those four rows until the lock takes them. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
+The limits, the corner and the planted faults are the specification's and are locked. ``signoff/psij.limits.toml`` holds those of the two CI pads and ``signoff/psij_all.limits.toml`` the rows of the other seven. Both are equal copies of the locked files, which ``signoff run`` compares in its ``lock`` check. ``signoff/make_pad_rows.py`` writes the benches of each pad to ``signoff/pads/``, with a row only for a figure that the lock does not hold yet, and fails when a locked row names a figure that none of its benches prints. The lock holds the three corners and every row of the six parts, the four (d) slope rows of the ``playback`` part included, so the pad files hold the benches alone. The writer's tests run on small limits files of their own in ``tests/cases/signoff/``, and one test checks that the committed pad files equal what the writer makes from the committed limits files. A row of the VSS sweep is named ``<pad>.vss_<figure>``, because the VDDQ sweep prints the same figure names. Faults whose rows are not locked yet are in ``signoff/psij_faults.toml``.
 
 The faults planted by signoff are patches or build steps in ``tests/faults/`` whose first lines say that they are deliberate test bugs.
 
@@ -250,7 +250,7 @@ The build steps of the swap and time-axis faults build the patched tool in a fre
 Runner
 ------
 
-Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. One queue serves every part of a run, with one worker a core, or as many as ``-j`` gives. ``delaydroop run`` starts the sweeps, the drive runs, the kit reference, the IBIS extraction and the unseen-load runs at once, each on its own thread, and the playback once the sweeps, the models and the unseen-load runs are in. The kit reference moves each pad through its doubling rounds on its own, so a pad's doubled edges enter the queue as soon as its previous round is in. The queue takes the job with the largest cost first. The cost is the user time of the job's last fresh run, kept in ``build/costs/<job>``, or else an estimate from its part and pad (points times a per-point time that grows linearly with the rated drive, with an intercept for each role, fitted to a cold run of the nine pads). The IBIS and sweep jobs also carry the time of the playback that waits for them, because the models' DC runs are the cheapest jobs of a run and would otherwise run last. A job whose result is in the cache is read at once by its caller and takes no worker. A cost record that is missing or does not read falls back to the estimate, because it only orders the queue. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 (OpenSSL's EVP interface) of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached. With the own solver's cache and the kept Liberty tables beside it, a rerun of an unchanged tool does no simulation: on eight cores the cold run 20261220T150943Z of the nine pads took 560.4 s and the warm rerun 20261220T151552Z took 13.6 s, 2.4 % of it, most of which goes to reading the cached waveforms and drawing the plots. ``delaydroop run`` ends with two lines: its wall and CPU time, and the wall time against the ideal, which is the user time of its fresh ngspice runs over the cores used. The cold run 20261220T150943Z gave 1.05 (4260.9 s of ngspice CPU time on eight cores). Before the parts shared one queue, a cold run on six cores took 806.6 s for 4088.7 s of CPU time in its child processes, 1.18 times the ideal.
+Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. One queue serves every part of a run, with one worker a core, or as many as ``-j`` gives. ``delaydroop run`` starts the sweeps, the drive runs, the kit reference, the IBIS extraction and the unseen-load runs at once, each on its own thread, and the playback once the sweeps, the models and the unseen-load runs are in. The kit reference moves each pad through its doubling rounds on its own, so a pad's doubled edges enter the queue as soon as its previous round is in. The queue takes the job with the largest cost first. The cost is the user time of the job's last fresh run, kept in ``build/costs/<job>``, or else an estimate from its part and pad (points times a per-point time that grows linearly with the rated drive, with an intercept for each role, fitted to a cold run of the nine pads). The IBIS and sweep jobs also carry the time of the playback that waits for them, because the models' DC runs are the cheapest jobs of a run and would otherwise run last. A job whose result is in the cache is read at once by its caller and takes no worker. A cost record that is missing or does not read falls back to the estimate, because it only orders the queue. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 (OpenSSL's EVP interface) of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A job that is not in the cache takes an exclusive lock on ``build/locks/<hash>`` before it runs and looks in the cache again once it holds it, so that two processes or workers that need the same key at once (two sign-off benches of one pad, two tests) simulate it once, and the second reads the first one's entry. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached. With the own solver's cache and the kept Liberty tables beside it, a rerun of an unchanged tool does no simulation: on eight cores the cold run 20261220T150943Z of the nine pads took 560.4 s and the warm rerun 20261220T151552Z took 13.6 s, 2.4 % of it, most of which goes to reading the cached waveforms and drawing the plots. ``delaydroop run`` ends with two lines: its wall and CPU time, and the wall time against the ideal, which is the user time of its fresh ngspice runs over the cores used. The cold run 20261220T150943Z gave 1.05 (4260.9 s of ngspice CPU time on eight cores). Before the parts shared one queue, a cold run on six cores took 806.6 s for 4088.7 s of CPU time in its child processes, 1.18 times the ideal.
 
 Pending list
 ------------
@@ -269,7 +269,7 @@ For each pad, sweep and edge two more plots follow the study's slides "PSIJ Plot
 The study
 ---------
 
-Method (d) is the transistor-level delay less the IBIS playback delay at the same threshold, point by point, at the thresholds of (a) and of (b) (``src/study/difference.*``). A point where either delay is missing or left out gets no (d) delay, and the report lists it with the reason of the run that lacks it. The (d) slopes are fitted as the others are, by ``.measure`` and by the own crossing code, and the ``playback`` bench prints ``slope_d_<edge>`` and ``vss_slope_d_<edge>``, the two routes' difference worst over the loads and both thresholds, as a ratio of the larger of 5 % and 2 ps/V. These four rows are accuracy rows in the pad files until the lock takes them. On the two CI pads the worst of them is 0.00036 (Out4mA, ``vss_slope_d_rise``). A cross-check recomputes (d) of Out4mA into ``vss`` from two plain transistor runs and two single-point playbacks at 3.2 V and 3.4 V and compares it with the ±100 mV band slope of (d): −180.21 ps/V by hand against −180.39 ps/V for the rise and 243.37 ps/V against 243.34 ps/V for the fall, within the 0.2 ps/V bound, with a factor of two and the other edge far outside.
+Method (d) is the transistor-level delay less the IBIS playback delay at the same threshold, point by point, at the thresholds of (a) and of (b) (``src/study/difference.*``). A point where either delay is missing or left out gets no (d) delay, and the report lists it with the reason of the run that lacks it. The (d) slopes are fitted as the others are, by ``.measure`` and by the own crossing code, and the ``playback`` bench prints ``slope_d_<edge>`` and ``vss_slope_d_<edge>``, the two routes' difference worst over the loads and both thresholds, as a ratio of the larger of 5 % and 2 ps/V. These four rows are accuracy rows, and the lock holds them. On the two CI pads the worst of them is 0.00036 (Out4mA, ``vss_slope_d_rise``). A cross-check recomputes (d) of Out4mA into ``vss`` from two plain transistor runs and two single-point playbacks at 3.2 V and 3.4 V and compares it with the ±100 mV band slope of (d): −180.21 ps/V by hand against −180.39 ps/V for the rise and 243.37 ps/V against 243.34 ps/V for the fall, within the 0.2 ps/V bound, with a factor of two and the other edge far outside.
 
 Tracking is each slope of (a), (b), (d-a) and (d-b) less the slope of (c) for the same pad, sweep, load and edge, in ps/V and as a percentage of the (c) slope (``src/study/tracking.*``). A slope that is not applicable makes its tracking figure not applicable, with the reason. The report gives, per method and edge, the median and the worst absolute error over the nine pads, their loads and both sweeps, names the method with the smallest median, and draws one histogram per method and edge in bins of 25 ps/V from −750 ps/V to +750 ps/V, the outside values counted in the end bins. A value on a bin edge is counted in the bin above it. One test counts the bins of a data file again with awk, and one recomputes a tracking figure of each method from the slopes in the pad tables of the committed report.
 

@@ -29,11 +29,11 @@ The machine must have ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (with `sg
 
 Main job, all nine pads, with the report and its plots in `build/report/`:
 
-    apt-get install -y cmake g++ make python3 python3-venv libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make run
+    apt-get install -y cmake g++ make ccache python3 python3-venv libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make run
 
 Tests, as CI runs them:
 
-    apt-get install -y cmake g++ make patch python3 python3-venv libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make venv && make test
+    apt-get install -y cmake g++ make patch ccache python3 python3-venv libssl-dev libeigen3-dev libcli11-dev libgtest-dev googletest gnuplot-nox && make venv && make test
 
 `make venv` installs the project's Python packages into `build/venv` from `requirements.txt`, where each is pinned to a version and its hashes: liberty-parser and its dependencies, which read the kit's Liberty for the kit reference, and eda-ibis-parser, the independent IBIS reader of the tests. `make run` does the same first.
 
@@ -48,7 +48,7 @@ The project needs the sign-off command `signoff` (version 1.6c was used), which 
 | `signoff/psij.toml` | sg13g2_IOPadOut4mA, sg13g2_IOPadInOut30mA | CI (`make test`), at tt, ss and ff |
 | `signoff/psij_all.toml` | all nine | `make signoff-all`, and before a release, at tt, ss and ff |
 
-The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. The lock holds every row of the six parts built so far, the `playback` part included (54 rows of the CI pads and 189 of the other seven), so these files hold the benches alone; the rows of a part built later stay in them until the lock takes them. `signoff/psij_corners.toml` holds the corners `ss` and `ff` until the lock takes them, with their numbers written as the tool prints them, so that signoff's header equals the tool's and both share the run cache. The lock's drive rows hold at `tt` alone. `signoff/psij_common.toml` holds `[models] no_liberty`, and `signoff/psij_faults.toml` the planted faults whose rows are not locked yet (today `pulldown_length_doubled` on `sg13g2_IOPadOut4mA.sink_ma`, `pullup_pulldown_swapped` on `sg13g2_IOPadOut4mA.ibis_pulldown_pct` and `vt_time_axis_x1000` on `sg13g2_IOPadOut4mA.playback_rise`). `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, pads left out of the models at a corner under `delaydroop:left_out:<pad>:<corner>`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
+The specification's part is locked. `signoff/psij.limits.toml` (kind, kit, corner, planted faults and the rows of the two CI pads) and `signoff/psij_all.limits.toml` (the rows of the other seven pads) are equal copies of the locked files and are never edited here. When `signoff run` fails its `lock` check, the lock has moved and the copies are taken again. `signoff/psij.toml` includes `signoff/psij.limits.toml`, and `signoff/psij_all.toml` includes both. The benches of each pad, and its rows that the lock does not hold yet, are in `signoff/pads/`, written by `signoff/make_pad_rows.py`. The lock holds every row of the six parts built so far, the four (d) slope rows of the `playback` part included (62 rows of the CI pads and 217 of the other seven), so these files hold the benches alone; the rows of a part built later stay in them until the lock takes them. The lock also holds the three corners `tt`, `ss` and `ff` in `signoff/psij.limits.toml`, with their numbers written as the tool prints them, so that signoff's header equals the tool's and both share the run cache. The lock's drive rows hold at `tt` alone. `signoff/psij_common.toml` holds `[models] no_liberty`, and `signoff/psij_faults.toml` the planted faults whose rows are not locked yet (today `pulldown_length_doubled` on `sg13g2_IOPadOut4mA.sink_ma`, `pullup_pulldown_swapped` on `sg13g2_IOPadOut4mA.ibis_pulldown_pct` and `vt_time_axis_x1000` on `sg13g2_IOPadOut4mA.playback_rise`). `signoff/pending` holds the rows of the design that are not built yet under the key `delaydroop:unbuilt:…`, cases that fail and stay in the tests under `delaydroop:listed_miss:…`, pads left out of the models at a corner under `delaydroop:left_out:<pad>:<corner>`, and failing built items under signoff's own keys. An accuracy row (`solver`, `playback`, `unseen`, `slope`, `kit_median`, `ibis_pull*`, `k_end`) never stands there, and `delaydroop pending` fails CI when one does.
 
 `make signoff-all` runs `signoff/psij_all.toml` and then `signoff/release_rule.py`, which reads the sign-off's `report.json`, removes the model files of every pad with an accuracy row that did not pass, at the corner that the row's worst value names, and lists that pad in `signoff/pending` as `delaydroop:left_out:<pad>:<corner>` with the failing rows. signoff reports each row's worst corner alone, so a row that misses at two corners leaves the model out at the worse one only. That falls short of the design, which leaves a pad out at every corner where it misses, and stands in `signoff/pending` as `delaydroop:unbuilt:release.left_out_at_each_missed_corner` with a reason that begins `tool:`; `delaydroop run` leaves a pad out at every corner where its own playback, unseen, `k_end` or `ibis_pull` figures miss. A release needs an empty `signoff/pending` and `SIGNOFF PASS` from `signoff run signoff/psij_all.toml --release` on the release commit. `make release-check` runs both.
 
