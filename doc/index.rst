@@ -245,7 +245,7 @@ vt_time_axis_x1000           a patch to ``src/ibis/writer.cpp`` that multiplies 
 
 Under the time-axis fault no playback delay comes within its run, and ``playback_rise`` of Out4mA is a lower bound of 443.6 (14.3 ns against an allowed 32 ps), measured by the patched tool on the cached runs.
 
-The build steps of the swap and time-axis faults build the patched tool in a fresh folder of the copy (``build/fault-tool``) and put it at ``build/delaydroop``, because the copied build folder's CMake cache names the original source tree.
+The build steps of the swap and time-axis faults run ``make fault-tool``, which builds the patched tool in a fresh folder of the copy (``build-fault``) and puts it at ``build/delaydroop``, because the copied build folder's CMake cache names the original source tree. The tool's objects are compiled through ccache, whose cache lies in ``build/ccache`` and is copied with the tree. Its paths are taken relative to the tree, and ``build-fault`` lies at the same depth as ``build``, so the fault's build finds every object that its patch left alone and compiles one file. Test code is compiled without optimisation and outside ccache, because the work of a test is done in the tool's libraries.
 
 Runner
 ------
