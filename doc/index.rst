@@ -34,13 +34,13 @@ Corners
 
 Every part runs at three corners, the operating points for which the kit ships an sg13g2_io Liberty file with the 1.2 V core. The supplies and the temperature of a corner are read from its file's ``voltage_map (iovdd, …)``, ``voltage_map (vdd, …)`` and ``nom_temperature`` lines, and a file that lacks one or holds a garbled number is an error naming the file.
 
-======  ==============================  =========================================  ======  ======  =======
+======  ==============================  ==========================================  ======  ======  =====
 corner  Liberty file                    models (MOS lv and hv, RES, CAP, HBT, DIO)  temp    vdd     iovdd
-======  ==============================  =========================================  ======  ======  =======
+======  ==============================  ==========================================  ======  ======  =====
 tt      sg13g2_io_typ_1p2V_3p3V_25C     mos_tt, res_typ, cap_typ, hbt_typ, dio_tt   25 °C   1.2 V   3.3 V
 ss      sg13g2_io_slow_1p08V_3p0V_125C  mos_ss, res_wcs, cap_wcs, hbt_wcs, dio_ss   125 °C  1.08 V  3.0 V
 ff      sg13g2_io_fast_1p32V_3p6V_m40C  mos_ff, res_bcs, cap_bcs, hbt_bcs, dio_ff   −40 °C  1.32 V  3.6 V
-======  ==============================  =========================================  ======  ======  =======
+======  ==============================  ==========================================  ======  ======  =====
 
 The header of a corner holds the six ``.lib`` lines, the bondpad include, ``.option seed=1``, ``.temp`` and the ``vdd`` and ``iovdd`` parameters. Outside signoff the tool writes exactly the text that signoff writes into ``$SIGNOFF_HEADER`` for that corner, so both share the run cache. This holds only while the configuration writes each number as the tool prints it: ``params = {iovdd = 3.0}`` makes signoff write ``.param iovdd=3.0`` where the tool writes ``3``, and every slow deck would be simulated twice. The locked ``signoff/psij.limits.toml``, which holds the three corners, therefore writes ``iovdd = 3``, and a test compares the tool's header of each corner with a ``header.spice`` that signoff wrote, byte for byte. Under signoff the corner is the one ``SIGNOFF_CORNER`` names, and a ``SIGNOFF_VDD``, ``SIGNOFF_IOVDD`` or ``SIGNOFF_TEMP`` more than 1e-6 from the corner's Liberty file is an error that names both values.
 
@@ -245,12 +245,39 @@ vt_time_axis_x1000           a patch to ``src/ibis/writer.cpp`` that multiplies 
 
 Under the time-axis fault no playback delay comes within its run, and ``playback_rise`` of Out4mA is a lower bound of 443.6 (14.3 ns against an allowed 32 ps), measured by the patched tool on the cached runs.
 
-The build steps of the swap and time-axis faults run ``make fault-tool``, which builds the patched tool in a fresh folder of the copy (``build-fault``) and puts it at ``build/delaydroop``, because the copied build folder's CMake cache names the original source tree. The tool's objects are compiled through ccache, whose cache lies in ``build/ccache`` and is copied with the tree. Its paths are taken relative to the tree, and ``build-fault`` lies at the same depth as ``build``, so the fault's build finds every object that its patch left alone and compiles one file. Test code is compiled without optimisation and outside ccache, because the work of a test is done in the tool's libraries.
+The build steps of the swap and time-axis faults run ``make fault-tool``, which builds the patched tool in a fresh folder of the copy (``build-fault``) and puts it at ``build/delaydroop``, because the copied build folder's CMake cache names the original source tree. The tool's objects are compiled through ccache, whose cache lies in ``build/ccache`` and is copied with the tree. Its paths are taken relative to the tree, and ``build-fault`` lies at the same depth as ``build``, so the fault's build finds every object that its patch left alone and compiles one file. ccache keys on the locale variables, and signoff's Python sets ``LC_CTYPE`` where the caller had none, so the compiler runs with them unset. Test code is compiled without optimisation and outside ccache, because the work of a test is done in the tool's libraries.
 
 Runner
 ------
 
 Each ngspice run has its own folder, with the deck, the header, the pad netlist and the antenna model file under fixed names and the kit's ``.spiceinit`` beside them. ngspice runs as ``ngspice -b`` with ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. One queue serves every part of a run, with one worker a core, or as many as ``-j`` gives. ``delaydroop run`` starts the sweeps, the drive runs, the kit reference, the IBIS extraction and the unseen-load runs at once, each on its own thread, and the playback once the sweeps, the models and the unseen-load runs are in. The kit reference moves each pad through its doubling rounds on its own, so a pad's doubled edges enter the queue as soon as its previous round is in. The queue takes the job with the largest cost first. The cost is the user time of the job's last fresh run, kept in ``build/costs/<job>``, or else an estimate from its part and pad (points times a per-point time that grows linearly with the rated drive, with an intercept for each role, fitted to a cold run of the nine pads). The IBIS and sweep jobs also carry the time of the playback that waits for them, because the models' DC runs are the cheapest jobs of a run and would otherwise run last. A job whose result is in the cache is read at once by its caller and takes no worker. A cost record that is missing or does not read falls back to the estimate, because it only orders the queue. Results are cached in ``build/cache/<hash>/``, keyed by the SHA-256 (OpenSSL's EVP interface) of the deck, its input files, the files they name by absolute path, the kit's ``.spiceinit`` and the ngspice version line. A job that is not in the cache takes an exclusive lock on ``build/locks/<hash>`` before it runs and looks in the cache again once it holds it, so that two processes or workers that need the same key at once (two sign-off benches of one pad, two tests) simulate it once, and the second reads the first one's entry. A run whose log holds an ngspice error, a singular-matrix warning, a failed measure, a time step too small or an aborted analysis, or that lacks a waveform file, is failed, kept in ``build/failed/<job>/`` and never cached. With the own solver's cache and the kept Liberty tables beside it, a rerun of an unchanged tool does no simulation: on eight cores the cold run 20261220T150943Z of the nine pads took 560.4 s and the warm rerun 20261220T151552Z took 13.6 s, 2.4 % of it, most of which goes to reading the cached waveforms and drawing the plots. ``delaydroop run`` ends with two lines: its wall and CPU time, and the wall time against the ideal, which is the user time of its fresh ngspice runs over the cores used. The cold run 20261220T150943Z gave 1.05 (4260.9 s of ngspice CPU time on eight cores). Before the parts shared one queue, a cold run on six cores took 806.6 s for 4088.7 s of CPU time in its child processes, 1.18 times the ideal.
+
+CI time
+-------
+
+CI must end within 60 minutes on a two-core machine and is held to 45. ``.ci/run`` prints the seconds of each of its stages, ctest prints its own time and each test's, and signoff prints the time of each check. The table gives two runs of ``.ci/run`` on a clean clone with an empty home folder, pinned to two cores of an eight-core machine (``taskset -c 6,7``). The first ran on eac892b, whose build and tests equal those of the corners release. During its build and its faults stage the other six cores compiled and tested the project, which may have slowed those two stages. The second ran on f3c8928 with the other cores idle.
+
+=====================================  ======================  ======================
+stage                                  eac892b                 f3c8928
+=====================================  ======================  ======================
+apt                                    5 s                     4 s
+venv                                   27 s                    282 s, side by side
+build                                  533 s                   with the venv
+ctest (788 tests)                      573 s                   491 s
+pad rows and pending list              1 s                     1 s
+signoff ``spec`` (62 rows)             1694 s                  1566 s
+signoff ``faults`` (4 entries)         588 s                   86 s
+total                                  3421 s (57.0 minutes)   2433 s (40.6 minutes)
+=====================================  ======================  ======================
+
+Nearly all of the rest is ngspice, and none of it is repeated. The fresh runs of the first run's sign-off benches took 3263 s of ngspice CPU time, those of ctest another 718 s for the benches' own runs of Out4mA (which the sign-off then reads from the cache) and about 100 s for the tests' own decks (cross-checks, antenna decks). Every sign-off bench of that run read from the cache what ctest or another bench had simulated, and no key ran twice, so the ngspice work alone takes about 34 minutes on two cores. The maximum step of 10 ps stays, because 20 ps moves the Out4mA fall delay at ss by 0.74 ps.
+
+The cuts were made where the time was spent twice or for nothing:
+
+* Test code is compiled with ``-O0`` and without debug information, as the work of a test is done in the tool's libraries, and every test target shares one set of precompiled headers. The tool is compiled with line tables (``-g1``) in place of full debug information. A build of the whole tree on four cores took 1014 s of CPU time before these two changes and 470 s after them.
+* Each fault's build compiled the whole tool afresh in signoff's copy, 7 minutes a fault with two of them side by side. Through ccache it compiles the one changed file and links (14 s and 8 s).
+* The sweep tests ran one at a time behind a ctest resource lock, because two of them could simulate the same run at once. The run lock of each cache key prevents that, so they run side by side, and ctest starts them first.
+* The venv's downloads wait on the network, so it is installed while the tool compiles.
 
 Pending list
 ------------

@@ -37,7 +37,7 @@ Tests, as CI runs them:
 
 `make venv` installs the project's Python packages into `build/venv` from `requirements.txt`, where each is pinned to a version and its hashes: liberty-parser and its dependencies, which read the kit's Liberty for the kit reference, and eda-ibis-parser, the independent IBIS reader of the tests. `make run` does the same first.
 
-`make test` installs nothing. It builds, runs ctest, checks that the generated sign-off rows are current, prints `signoff/pending` and fails when an accuracy row stands on it, and then runs `signoff run signoff/psij.toml`. `.ci/run` installs the packages itself, fails with a clear message when ngspice, signoff or the kit is missing, and calls `make test` with an empty home folder.
+`make test` installs nothing. It builds, runs ctest, checks that the generated sign-off rows are current, prints `signoff/pending` and fails when an accuracy row stands on it, and then runs `signoff run signoff/psij.toml`. `.ci/run` installs the packages itself, fails with a clear message when ngspice, signoff or the kit is missing, installs the venv while the tool compiles, calls `make test` with an empty home folder, and prints the seconds of each stage. The tool's objects are compiled through ccache into `build/ccache`, so that the build of a planted fault in signoff's copy of the tree compiles only the file that its patch changed (`make fault-tool`).
 
 ## Sign-off
 
