@@ -103,7 +103,7 @@ Drive
 Kit reference
 -------------
 
-The kit reference runs the pad into the input-slew and load grid of the ``c2p`` to ``pad`` combinational arc of the corner's Liberty file, 7 input transitions (0.02 ns to 2.5 ns) by 6 loads (1 pF to 10 pF), and compares its delay and transition with the Liberty's ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. The Liberty is read by ``src/study/liberty_tables.py`` with the PyPI package liberty-parser, pinned in ``requirements.txt`` and installed by ``make venv``. Its output for each cell is kept in ``build/kit/cache/`` under the SHA-256 of the Liberty text, the reader, the pinned packages and the cell, because parsing the file takes the reader about a second a cell; a kept file that does not read back is read again. The library's own thresholds are used: delays from 50 % of ``c2p`` to 50 % of ``pad``, transitions between 10 % and 90 %, each against the rails of its pin (``vss`` to ``vdd`` at ``c2p``, ``iovss`` to ``iovdd`` at ``pad``). The input is a straight ramp whose time between the slew thresholds equals the grid's input transition times ``slew_derate_from_library``.
+The kit reference runs the pad into the input-slew and load grid of the ``c2p`` to ``pad`` combinational arc of the corner's Liberty file, 7 input transitions (0.02 ns to 2.5 ns) by 6 loads (1 pF to 10 pF), and compares its delay and transition with the Liberty's ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. The Liberty is read by ``src/bench/liberty_tables.py`` with the PyPI package liberty-parser, pinned in ``requirements.txt`` and installed by ``make venv``. Its output for each cell is kept in ``build/kit/cache/`` under the SHA-256 of the Liberty text, the reader, the pinned packages and the cell, because parsing the file takes the reader about a second a cell; a kept file that does not read back is read again. The library's own thresholds are used: delays from 50 % of ``c2p`` to 50 % of ``pad``, transitions between 10 % and 90 %, each against the rails of its pin (``vss`` to ``vdd`` at ``c2p``, ``iovss`` to ``iovdd`` at ``pad``). The input is a straight ramp whose time between the slew thresholds equals the grid's input transition times ``slew_derate_from_library``.
 
 Each edge of each grid point is its own transient into a capacitor from ``pad`` to ground (``decks/kit_edge.sp`` with a block of ``decks/kit_point.sp`` for each point), started from the DC operating point of the opposite state. The pad has settled when it lies within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level that the opposite edge's run starts from. The first stop time is 20 ns with a maximum step of the stop time over 2000. A point that has not settled goes into a second deck with the stop time doubled, at most four times (up to 320 ns). A point that never settles leaves its edge's figure at ``inf``, which fails the row. The delay and transition are measured by ``.measure`` and by the own crossing code, which must agree to 1e-6 of the value.
 
@@ -112,7 +112,7 @@ For each edge the median of the absolute percentage errors is taken over the 42 
 IBIS models
 -----------
 
-One IBIS model is extracted for each pad at each corner and written to ``build/models/<corner>/<pad>.ibs`` with the pad's name in lower case, which is also its ``[File Name]``. The file is IBIS version 5.1 with one ``[Component]`` (the ``pad`` pin and one POWER and one GND pin) and one ``[Model]`` whose ``typ`` columns are filled and whose ``min`` and ``max`` columns are ``NA``. ``Model_type`` is Output, 3-state or I/O from the pad's role, ``[Voltage Range]`` is the corner's nominal VDDQ, ``[Temperature Range]`` its temperature, and ``[Package]`` is zero because the benches have no package. The format code (model, number syntax, writer and parser) is in ``src/ibis/``. The extraction is in ``src/study/ibis_extraction.cpp`` beside the other benches, whose corner and deck files it shares.
+One IBIS model is extracted for each pad at each corner and written to ``build/models/<corner>/<pad>.ibs`` with the pad's name in lower case, which is also its ``[File Name]``. The file is IBIS version 5.1 with one ``[Component]`` (the ``pad`` pin and one POWER and one GND pin) and one ``[Model]`` whose ``typ`` columns are filled and whose ``min`` and ``max`` columns are ``NA``. ``Model_type`` is Output, 3-state or I/O from the pad's role, ``[Voltage Range]`` is the corner's nominal VDDQ, ``[Temperature Range]`` its temperature, and ``[Package]`` is zero because the benches have no package. The format code (model, number syntax, writer and parser) is in ``src/ibis/``. The extraction is in ``src/bench/ibis_extraction.cpp`` beside the other benches, whose corner and deck files it shares.
 
 =============================================  ================================================================================================================================================
 keyword                                        how it is obtained
@@ -237,7 +237,7 @@ fault                        planted by                                         
 variable_load_on_fixed_rail  ``decks/load_var.sp`` tied to the fixed rail                                                       ``sg13g2_IOPadOut4mA.var_level_mv``
 pulldown_length_doubled      ``tests/faults/pulldown_length_doubled.py`` doubles ``l`` of the pull-down driver devices in the   ``sg13g2_IOPadOut4mA.sink_ma``
                              pad's built netlist
-pullup_pulldown_swapped      a patch to ``src/study/ibis_extraction.cpp`` that writes the pull-up currents into ``[Pulldown]``  ``sg13g2_IOPadOut4mA.ibis_pulldown_pct``
+pullup_pulldown_swapped      a patch to ``src/bench/ibis_extraction.cpp`` that writes the pull-up currents into ``[Pulldown]``  ``sg13g2_IOPadOut4mA.ibis_pulldown_pct``
                              and the pull-down currents into ``[Pullup]``
 vt_time_axis_x1000           a patch to ``src/ibis/writer.cpp`` that multiplies every V-t table time by 1000 as the file is     ``sg13g2_IOPadOut4mA.playback_rise``
                              written
@@ -246,6 +246,27 @@ vt_time_axis_x1000           a patch to ``src/ibis/writer.cpp`` that multiplies 
 Under the time-axis fault no playback delay comes within its run, and ``playback_rise`` of Out4mA is a lower bound of 443.6 (14.3 ns against an allowed 32 ps), measured by the patched tool on the cached runs.
 
 The build steps of the swap and time-axis faults run ``make fault-tool``, which builds the patched tool in a fresh folder of the copy (``build-fault``) and puts it at ``build/delaydroop``, because the copied build folder's CMake cache names the original source tree. The tool's objects are compiled through ccache, whose cache lies in ``build/ccache`` and is copied with the tree. Its paths are taken relative to the tree, and ``build-fault`` lies at the same depth as ``build``, so the fault's build finds every object that its patch left alone and compiles one file. ccache keys on the locale variables, and signoff's Python sets ``LC_CTYPE`` where the caller had none, so the compiler runs with them unset. Test code is compiled without optimisation and outside ccache, because the work of a test is done in the tool's libraries.
+
+Source layout
+-------------
+
+The source folders follow the data flow, and each is one library.
+
+==================  ==============================================================================================
+folder              content
+==================  ==============================================================================================
+``src/main.cpp``    the command line
+``src/study/``      method (d), tracking, linearity, the ``.psij.csv`` files, the corner report and the report
+``src/playback/``   switching coefficients, the behavioural deck, the own solver and the playback runs
+``src/bench/``      the transistor-level parts at one corner: corners, sweeps, drive, kit reference, IBIS extraction, job costs
+``src/ibis/``       the IBIS model, its writer and parser
+``src/spice/``      deck rendering, the ngspice runner, its cache and the waveform reader
+``src/netlist/``    the kit netlist reader, pad discovery and the per-pad netlist writer
+``src/measure/``    crossings, thresholds and fits
+``src/common/``     errors, files and number text
+==================  ==============================================================================================
+
+A file includes headers of its own folder and of folders lower in the table. ``ibis``, ``spice``, ``netlist`` and ``measure`` stand side by side and do not include each other. The ctest ``source_layers`` runs ``tests/layers/check_layers.py`` on ``src/`` and fails on an include that runs upwards or sideways, an include that names no known folder, a folder or file outside the table, and a line it cannot read. The tests of a folder are ``tests/<folder>_test*.cpp`` and link its library. The ``sweep`` tests (``tests/sweep_test*.cpp``) are the ones that simulate the two CI pads' benches and playback, and they link everything.
 
 Runner
 ------

@@ -1,20 +1,20 @@
+#include "bench/drive.h"
+#include "bench/ibis_extraction.h"
+#include "bench/jobs.h"
+#include "bench/kit_reference.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "common/text.h"
 #include "ibis/check.h"
 #include "ibis/format.h"
 #include "ibis/listing.h"
-#include "playback/corners.h"
 #include "playback/playback.h"
 #include "playback/solver_playback.h"
-#include "study/difference.h"
-#include "study/drive.h"
-#include "study/histogram.h"
-#include "study/ibis_extraction.h"
-#include "study/kit_reference.h"
 #include "spice/runner.h"
+#include "study/corners.h"
+#include "study/difference.h"
 #include "study/figures.h"
-#include "study/jobs.h"
+#include "study/histogram.h"
 #include "study/pending.h"
 #include "study/psij_csv.h"
 #include "study/report.h"
@@ -39,7 +39,7 @@ using namespace dd;
 
 namespace {
 
-std::vector<std::string> all_pads(const study::Kit& kit)
+std::vector<std::string> all_pads(const bench::Kit& kit)
 {
     std::vector<std::string> names;
     for (const netlist::Pad& pad : kit.pads)
@@ -148,17 +148,17 @@ std::string processor_name()
 
 int command_pads()
 {
-    study::Kit kit = study::load_kit();
+    bench::Kit kit = bench::load_kit();
     std::cout << netlist::pads_table(kit.pads);
     return 0;
 }
 
 int command_netlist(std::vector<std::string> pads, const std::string& build_dir)
 {
-    study::Kit kit = study::load_kit();
+    bench::Kit kit = bench::load_kit();
     if (pads.empty())
         pads = all_pads(kit);
-    study::write_netlists(kit, pads, build_dir);
+    bench::write_netlists(kit, pads, build_dir);
     for (const std::string& pad : pads)
         std::cerr << "wrote " << build_dir << "/netlists/" << pad << ".sp\n";
     return 0;
@@ -166,17 +166,17 @@ int command_netlist(std::vector<std::string> pads, const std::string& build_dir)
 
 // every part of the pads at one corner, all on the runner's queue at once, and the playback once
 // the sweeps and models are in; the first failure gives the corner's error, naming the corner
-playback::CornerRun run_corner(const study::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+study::CornerRun run_corner(const bench::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
                                const std::string& build_dir)
 {
-    playback::CornerRun run{kit, {}, {}, {}, {}, {}, {}};
+    study::CornerRun run{kit, {}, {}, {}, {}, {}, {}};
     try {
         Parts parts;
         auto sweeps_part = parts.start(
-            [&] { return study::run_sweeps(kit, pads, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir); });
-        auto drive_part = parts.start([&] { return study::run_drive(kit, pads, runner, build_dir); });
-        auto kit_part = parts.start([&] { return study::run_kit(kit, pads, runner, build_dir); });
-        auto ibis_part = parts.start([&] { return study::run_ibis(kit, pads, runner, build_dir); });
+            [&] { return bench::run_sweeps(kit, pads, {bench::Sweep::Vddq, bench::Sweep::Vss}, runner, build_dir); });
+        auto drive_part = parts.start([&] { return bench::run_drive(kit, pads, runner, build_dir); });
+        auto kit_part = parts.start([&] { return bench::run_kit(kit, pads, runner, build_dir); });
+        auto ibis_part = parts.start([&] { return bench::run_ibis(kit, pads, runner, build_dir); });
         auto unseen_part = parts.start([&] { return playback::run_unseen(kit, pads, runner, build_dir); });
         sweeps_part.wait();
         ibis_part.wait();
@@ -187,8 +187,10 @@ playback::CornerRun run_corner(const study::Kit& kit, const std::vector<std::str
             std::vector<spice::Result> unseen = unseen_part.get();
             try {
                 run.playbacks = playback::run_playback(kit, run.studies, run.models, unseen, runner, build_dir);
-                for (std::size_t i = 0; i < run.playbacks.size(); ++i)
+                for (std::size_t i = 0; i < run.playbacks.size(); ++i) {
                     playback::add_playback(run.studies[i], run.playbacks[i]);
+                    study::add_difference(run.studies[i]);
+                }
             } catch (...) {
                 parts.note(std::current_exception());
             }
@@ -212,12 +214,12 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
     // the list is read first, so that a run never ends on a missing one
     std::string pending_path = (fs::path(project_root()) / "signoff" / "pending").string();
     std::vector<study::PendingRow> pending = study::read_pending(pending_path);
-    std::vector<std::string> corners = study::parse_corner_list(corner_list);
+    std::vector<std::string> corners = bench::parse_corner_list(corner_list);
 
-    study::Kit kit = study::load_kit();
+    bench::Kit kit = bench::load_kit();
     if (pads.empty())
         pads = all_pads(kit);
-    study::write_netlists(kit, pads, build_dir);
+    bench::write_netlists(kit, pads, build_dir);
 
     spice::Options options;
     options.build_dir = build_dir;
@@ -226,9 +228,9 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
 
     // the corners at once on the runner's queue
     Parts parts;
-    std::vector<std::future<playback::CornerRun>> started;
+    std::vector<std::future<study::CornerRun>> started;
     for (const std::string& corner : corners) {
-        study::Kit at_corner = study::kit_at_corner(kit, corner);
+        bench::Kit at_corner = bench::kit_at_corner(kit, corner);
         std::cerr << "corner " << corner << ": " << at_corner.corner.liberty << ", vdd " << figure_number(at_corner.supplies.vdd)
                   << " V, iovdd " << figure_number(at_corner.supplies.iovdd) << " V, " << figure_number(at_corner.supplies.temp)
                   << " C\n";
@@ -239,15 +241,15 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
     for (auto& corner_run : started)
         corner_run.wait();
     parts.throw_first();
-    std::vector<playback::CornerRun> runs;
+    std::vector<study::CornerRun> runs;
     for (auto& corner_run : started)
         runs.push_back(corner_run.get());
 
     // a pad that misses a limit of the IBIS part at a corner keeps no model at that corner
-    for (playback::CornerRun& run : runs) {
-        run.left_out = playback::leave_out_missing_models(run, build_dir);
-        for (const playback::LeftOut& out : run.left_out)
-            std::cerr << out.pad << " left out of " << study::models_dir(build_dir, run.corner()) << ": "
+    for (study::CornerRun& run : runs) {
+        run.left_out = study::leave_out_missing_models(run, build_dir);
+        for (const study::LeftOut& out : run.left_out)
+            std::cerr << out.pad << " left out of " << bench::models_dir(build_dir, run.corner()) << ": "
                       << out.misses.front() << (out.misses.size() > 1 ? " and more" : "") << "\n";
     }
 
@@ -256,8 +258,8 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
     fs::create_directories(report_dir);
     std::vector<study::CornerReport> reports;
     std::size_t plot_count = 0;
-    for (const playback::CornerRun& run : runs) {
-        reports.push_back(playback::write_corner_report(run, build_dir, report_dir, id));
+    for (const study::CornerRun& run : runs) {
+        reports.push_back(study::write_corner_report(run, build_dir, report_dir, id));
         plot_count += reports.back().plots.size();
     }
 
@@ -271,7 +273,7 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
     std::set<std::string> chosen(pads.begin(), pads.end());
     std::vector<std::string> every = all_pads(kit);
     std::set<std::string> corners_run(corners.begin(), corners.end());
-    const std::vector<std::string>& every_corner = study::corner_names();
+    const std::vector<std::string>& every_corner = bench::corner_names();
     if (chosen == std::set<std::string>(every.begin(), every.end())
         && corners_run == std::set<std::string>(every_corner.begin(), every_corner.end())) {
         fs::path committed = fs::path(project_root()) / "reports";
@@ -301,35 +303,36 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
 {
     if (part != "vddq" && part != "vss" && part != "drive" && part != "kit" && part != "ibis" && part != "playback")
         throw Error("part " + part + " is not built yet (built: vddq, vss, drive, kit, ibis, playback)");
-    study::Kit kit = study::load_kit();
+    bench::Kit kit = bench::load_kit();
     spice::Options options;
     options.build_dir = build_dir;
     options.workers = workers;
     spice::Runner runner(options);
     if (part == "drive") {
-        study::print_drive_figures(std::cout, study::run_drive(kit, {pad}, runner, build_dir).front());
+        bench::print_drive_figures(std::cout, bench::run_drive(kit, {pad}, runner, build_dir).front());
         return 0;
     }
     if (part == "kit") {
-        study::print_kit_figures(std::cout, study::run_kit(kit, {pad}, runner, build_dir).front());
+        bench::print_kit_figures(std::cout, bench::run_kit(kit, {pad}, runner, build_dir).front());
         return 0;
     }
     if (part == "ibis") {
-        study::print_ibis_figures(std::cout, study::run_ibis(kit, {pad}, runner, build_dir).front());
+        bench::print_ibis_figures(std::cout, bench::run_ibis(kit, {pad}, runner, build_dir).front());
         return 0;
     }
     if (part == "playback") {
-        std::vector<study::PadStudy> studies =
-            study::run_sweeps(kit, {pad}, {study::Sweep::Vddq, study::Sweep::Vss}, runner, build_dir);
-        std::vector<study::IbisResult> models = study::run_ibis(kit, {pad}, runner, build_dir);
+        std::vector<bench::PadStudy> studies =
+            bench::run_sweeps(kit, {pad}, {bench::Sweep::Vddq, bench::Sweep::Vss}, runner, build_dir);
+        std::vector<bench::IbisResult> models = bench::run_ibis(kit, {pad}, runner, build_dir);
         playback::PlaybackResult result = playback::run_playback(kit, studies, models, runner, build_dir).front();
         playback::add_playback(studies.front(), result);
+        study::add_difference(studies.front());
         playback::print_playback_figures(std::cout, result);
         study::print_difference_figures(std::cout, studies.front());
         return 0;
     }
-    study::Sweep sweep = part == "vddq" ? study::Sweep::Vddq : study::Sweep::Vss;
-    std::vector<study::PadStudy> studies = study::run_sweeps(kit, {pad}, {sweep}, runner, build_dir);
+    bench::Sweep sweep = part == "vddq" ? bench::Sweep::Vddq : bench::Sweep::Vss;
+    std::vector<bench::PadStudy> studies = bench::run_sweeps(kit, {pad}, {sweep}, runner, build_dir);
     study::print_sweep_figures(std::cout, studies.front().sweeps(sweep));
     return 0;
 }
@@ -337,12 +340,12 @@ int command_bench(const std::string& part, const std::string& pad, int workers, 
 int command_benchmark(const std::string& pad, const std::string& build_dir)
 {
     std::string id = run_id();
-    study::Kit kit = study::load_kit();
+    bench::Kit kit = bench::load_kit();
     spice::Options options;
     options.build_dir = build_dir;
     spice::Runner runner(options);
-    std::vector<study::PadStudy> studies = study::run_sweeps(kit, {pad}, {study::Sweep::Vddq}, runner, build_dir);
-    std::vector<study::IbisResult> models = study::run_ibis(kit, {pad}, runner, build_dir);
+    std::vector<bench::PadStudy> studies = bench::run_sweeps(kit, {pad}, {bench::Sweep::Vddq}, runner, build_dir);
+    std::vector<bench::IbisResult> models = bench::run_ibis(kit, {pad}, runner, build_dir);
     std::vector<playback::PlaybackResult> playbacks = playback::run_playback(kit, studies, models, runner, build_dir);
     playback::SolverSpeed speed = playback::measure_speed(playbacks.front(), models.front().file.model, kit.supplies, build_dir);
     std::cout << "points = " << speed.points << "\n"

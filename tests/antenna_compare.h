@@ -1,7 +1,7 @@
 #pragma once
 
+#include "bench/corner.h"
 #include "common/error.h"
-#include "study/corner.h"
 
 #include <gtest/gtest.h>
 
@@ -43,7 +43,7 @@ const Point& largest_difference(const std::vector<Point>& points)
 // a test that runs once a corner, named by the corner
 class CornerTest : public testing::TestWithParam<std::string> {
 protected:
-    dd::study::Corner corner() const { return dd::study::load_corner(GetParam()); }
+    dd::bench::Corner corner() const { return dd::bench::load_corner(GetParam()); }
 };
 
 inline std::string corner_test_name(const testing::TestParamInfo<std::string>& info)
@@ -52,7 +52,7 @@ inline std::string corner_test_name(const testing::TestParamInfo<std::string>& i
 }
 
 // "ss (125 C)", ahead of a miss
-inline std::string corner_label(const dd::study::Corner& corner)
+inline std::string corner_label(const dd::bench::Corner& corner)
 {
     std::ostringstream label;
     label << corner.name << " (" << corner.supplies.temp << " C)";
@@ -63,4 +63,4 @@ inline std::string corner_label(const dd::study::Corner& corner)
 
 #define DD_CORNER_TESTS(suite)                                                                                       \
     class suite : public dd::test::CornerTest {};                                                                    \
-    INSTANTIATE_TEST_SUITE_P(, suite, testing::ValuesIn(dd::study::corner_names()), dd::test::corner_test_name)
+    INSTANTIATE_TEST_SUITE_P(, suite, testing::ValuesIn(dd::bench::corner_names()), dd::test::corner_test_name)

@@ -1,8 +1,8 @@
+#include "antenna_compare.h"
+#include "bench/corner.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
-#include "study/corner.h"
-#include "antenna_compare.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -18,7 +18,7 @@
 #include <string>
 #include <vector>
 
-using dd::study::Corner;
+using dd::bench::Corner;
 using dd::test::agrees;
 using dd::test::corner_label;
 using dd::test::largest_difference;
@@ -217,8 +217,8 @@ Job antenna_job(const std::string& name, const std::string& case_name, const Cor
                 std::map<std::string, std::string> values, bool zero_transit)
 {
     Job job;
-    job.name = dd::study::corner_job_name(corner, name);
-    values["corner_header"] = dd::study::corner_header(corner);
+    job.name = dd::bench::corner_job_name(corner, name);
+    values["corner_header"] = dd::bench::corner_header(corner);
     if (zero_transit) {
         values["antenna_models"] = ".include dantenna_tt0.lib";
         job.inputs["dantenna_tt0.lib"] = dd::read_file(antenna_file());
@@ -528,7 +528,7 @@ TEST_P(AntennaBias, KnownResistorAndCapacitorAreRecovered)
 TEST_P(AntennaBias, DecksPlaceTheFileAheadOfTheCornerHeader)
 {
     Corner corner = this->corner();
-    std::string header = dd::study::corner_header(corner);
+    std::string header = dd::bench::corner_header(corner);
     for (const Job& job : {bias_job("deck", corner, "rknown cathode 0 1g", true),
                            antenna_job("deck", "stall.sp", corner, {}, true)}) {
         size_t file = job.deck.find(".include dantenna_tt0.lib");

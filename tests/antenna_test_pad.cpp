@@ -1,9 +1,9 @@
+#include "antenna_compare.h"
+#include "bench/corner.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "common/text.h"
 #include "spice/runner.h"
-#include "study/corner.h"
-#include "antenna_compare.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -17,8 +17,8 @@
 #include <string>
 #include <vector>
 
-using dd::study::Corner;
-using dd::study::Supplies;
+using dd::bench::Corner;
+using dd::bench::Supplies;
 using dd::test::agrees;
 using dd::test::corner_label;
 using dd::test::largest_difference;
@@ -161,7 +161,7 @@ Job pad_job(const std::string& name, const Pad& pad, const State& state, const C
     for (double bias : pad_biases(corner.supplies))
         biases << (biases.tellp() > 0 ? " " : "") << dd::spice_number(bias);
 
-    std::map<std::string, std::string> values = {{"corner_header", dd::study::corner_header(corner)},
+    std::map<std::string, std::string> values = {{"corner_header", dd::bench::corner_header(corner)},
                                                  {"io_netlist", io_netlist()},
                                                  {"vdd", dd::spice_number(corner.supplies.vdd)},
                                                  {"iovdd", dd::spice_number(corner.supplies.iovdd)},
@@ -169,7 +169,7 @@ Job pad_job(const std::string& name, const Pad& pad, const State& state, const C
                                                  {"circuit", circuit(pad, corner.supplies) + added},
                                                  {"biases", biases.str()}};
     Job job;
-    job.name = dd::study::corner_job_name(corner, name);
+    job.name = dd::bench::corner_job_name(corner, name);
     if (zero_transit) {
         values["antenna_models"] = ".include dantenna_tt0.lib";
         job.inputs["dantenna_tt0.lib"] = dd::read_file(dd::project_root() + "/models/dantenna_tt0.lib");
@@ -306,7 +306,7 @@ DD_CORNER_TESTS(AntennaPad);
 TEST_P(AntennaPad, DeckTakesTheCornerHeaderAndSupplies)
 {
     Corner corner = this->corner();
-    std::string header = dd::study::corner_header(corner);
+    std::string header = dd::bench::corner_header(corner);
     std::string deck = pad_job("deck", pads.back(), states.back(), corner, true).deck;
     size_t header_at = deck.find(header);
     ASSERT_NE(header_at, std::string::npos) << deck;

@@ -1,9 +1,9 @@
 #pragma once
 
+#include "bench/corner.h"
 #include "ibis/model.h"
 #include "measure/crossing.h"
 #include "playback/coefficients.h"
-#include "study/corner.h"
 
 #include <string>
 #include <vector>
@@ -11,9 +11,9 @@
 namespace dd::test {
 
 // the typical corner's rails as the playback tests use them
-inline study::Supplies typical_supplies()
+inline bench::Supplies typical_supplies()
 {
-    study::Supplies out;
+    bench::Supplies out;
     out.vdd = 1.2;
     out.iovdd = 3.3;
     out.temp = 25;

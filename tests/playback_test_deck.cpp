@@ -15,8 +15,8 @@
 using namespace dd;
 using measure::Edge;
 using playback::Coefficients;
-using study::Load;
-using study::Timing;
+using bench::Load;
+using bench::Timing;
 
 namespace {
 
@@ -39,14 +39,14 @@ constexpr double leak = 1e-12;
 
 const std::string pad = "rc_model";
 
-study::Supplies supplies()
+bench::Supplies supplies()
 {
     return test::typical_supplies();
 }
 
-std::vector<study::SweepPoint> nominal_point()
+std::vector<bench::SweepPoint> nominal_point()
 {
-    return {study::vddq_points(vddq).front()};
+    return {bench::vddq_points(vddq).front()};
 }
 
 playback::Thresholds half_swing()
@@ -133,34 +133,34 @@ spice::Job cap_job(const ibis::Model& model, const Coefficients& rise, const Coe
 
 // ctest runs each test in a process of its own, and scratch_dir empties its folder, so the tests
 // that share one run each get a folder named after the test
-study::PointResult play(const std::string& folder, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall)
+bench::PointResult play(const std::string& folder, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall)
 {
     const ::testing::TestInfo* info = ::testing::UnitTest::GetInstance()->current_test_info();
     std::string name = folder + (info ? std::string("_") + info->test_suite_name() + "_" + info->name() : "");
     spice::Runner runner(test::pool_options(test::scratch_dir(name)));
     spice::Result result = runner.run(cap_job(model, rise, fall));
-    study::SweepResult sweep = playback::read_playback(pad, Load::Cap, nominal_point(), half_swing(), result, supplies());
+    bench::SweepResult sweep = playback::read_playback(pad, Load::Cap, nominal_point(), half_swing(), result, supplies());
     if (sweep.points.size() != 1)
         throw Error(folder + ": expected one point, read " + std::to_string(sweep.points.size()));
     return sweep.points.front();
 }
 
-const study::EdgePoint& edge_of(const study::PointResult& point, Edge edge)
+const bench::EdgePoint& edge_of(const bench::PointResult& point, Edge edge)
 {
     return edge == Edge::Rise ? point.rise : point.fall;
 }
 
 // one run of the resistor model, shared by the tests that read it
-const study::PointResult& rc_playback()
+const bench::PointResult& rc_playback()
 {
-    static const study::PointResult point =
+    static const bench::PointResult point =
         play("playback_deck_rc", resistor_model(r_up, r_down), step(Edge::Rise, 1e-9), step(Edge::Fall, 1e-9));
     return point;
 }
 
-void expect_closed_form(const study::PointResult& point, Edge edge, double expected)
+void expect_closed_form(const bench::PointResult& point, Edge edge, double expected)
 {
-    const study::MethodDelay& delay = edge_of(point, edge).a;
+    const bench::MethodDelay& delay = edge_of(point, edge).a;
     ASSERT_TRUE(delay.meas) << delay.excluded;
     ASSERT_TRUE(delay.own);
     EXPECT_EQ(delay.excluded, "");
@@ -208,7 +208,7 @@ TEST(PlaybackDeckRc, FallIsTheClosedFormDischarge)
 // than the 1 % the playback is held to
 TEST(PlaybackDeckRc, ToleranceTellsTheWrongModelsApart)
 {
-    const study::PointResult& point = rc_playback();
+    const bench::PointResult& point = rc_playback();
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
         ASSERT_TRUE(edge_of(point, edge).a.meas);
         double played = after_step(*edge_of(point, edge).a.meas, edge);
@@ -222,9 +222,9 @@ TEST(PlaybackDeckRc, ToleranceTellsTheWrongModelsApart)
 
 TEST(PlaybackDeckRoutes, MeasureAndOwnCrossingAgree)
 {
-    const study::PointResult& point = rc_playback();
+    const bench::PointResult& point = rc_playback();
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
-        const study::MethodDelay& delay = edge_of(point, edge).a;
+        const bench::MethodDelay& delay = edge_of(point, edge).a;
         ASSERT_TRUE(delay.meas && delay.own) << delay.excluded;
         std::cout << measure::edge_name(edge) << ": .measure less own " << fixed((*delay.meas - *delay.own) * 1e15, 3)
                   << " fs\n";
@@ -237,7 +237,7 @@ TEST(PlaybackDeckPastTableEnd, CrossingAfterTheTableEnds)
 {
     constexpr double slow_up = 600;
     constexpr double slow_down = 500;
-    study::PointResult point =
+    bench::PointResult point =
         play("playback_deck_past_end", resistor_model(slow_up, slow_down), step(Edge::Rise, 0.5e-9), step(Edge::Fall, 0.5e-9));
     ClosedForm form = closed_form(slow_up, slow_down, c_comp);
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
@@ -253,7 +253,7 @@ TEST(PlaybackDeckPastTableEnd, CrossingAfterTheRunIsALowerBound)
     ClosedForm form = closed_form(slow_up, r_down, c_comp);
     ASSERT_GT(step_time(Edge::Rise) + form.rise, playback::run_end(Edge::Rise) + 5e-9);
 
-    study::PointResult point;
+    bench::PointResult point;
     ASSERT_NO_THROW(point = play("playback_deck_past_run", resistor_model(slow_up, r_down), step(Edge::Rise, 0.5e-9),
                                  step(Edge::Fall, 0.5e-9)));
     EXPECT_FALSE(point.rise.a.meas);
@@ -269,7 +269,7 @@ TEST(PlaybackDeckPastTableEnd, CrossingAfterTheRunIsALowerBound)
 
     constexpr double transistor = 1e-9;
     playback::Comparison comparison =
-        playback::compare(Load::Cap, Edge::Rise, study::Route::Measure, transistor, point.rise.a.meas, trigger_time(Edge::Rise));
+        playback::compare(Load::Cap, Edge::Rise, bench::Route::Measure, transistor, point.rise.a.meas, trigger_time(Edge::Rise));
     EXPECT_TRUE(comparison.lower_bound);
     EXPECT_FALSE(comparison.playback);
     EXPECT_NEAR(comparison.error, playback::run_end(Edge::Rise) - trigger_time(Edge::Rise) - transistor, 1e-15);
@@ -284,18 +284,18 @@ TEST(PlaybackDeckTimeAxis, ThousandfoldSlowTablesGiveALowerBound)
     Coefficients fall = coefficients(Edge::Fall, {0, 200e-12, 1e-9}, {0, 1, 1});
     ibis::Model model = resistor_model(r_up, r_down);
 
-    study::PointResult working = play("playback_deck_time_axis", model, rise, fall);
+    bench::PointResult working = play("playback_deck_time_axis", model, rise, fall);
     ASSERT_TRUE(working.rise.a.meas) << working.rise.a.excluded;
     EXPECT_EQ(working.rise.a.excluded, "");
 
-    study::PointResult slow;
+    bench::PointResult slow;
     ASSERT_NO_THROW(slow = play("playback_deck_time_axis_x1000", model, scaled(rise, 1000), scaled(fall, 1000)));
     EXPECT_FALSE(slow.rise.a.meas);
     EXPECT_FALSE(slow.rise.a.own);
     EXPECT_EQ(slow.rise.a.excluded.rfind("no crossing of 1.65 V within the 15 ns run: the pad rose by ", 0), 0u) << slow.rise.a.excluded;
     EXPECT_FALSE(slow.fall.a.meas);
 
-    playback::Comparison comparison = playback::compare(Load::Cap, Edge::Rise, study::Route::Measure, *working.rise.a.meas,
+    playback::Comparison comparison = playback::compare(Load::Cap, Edge::Rise, bench::Route::Measure, *working.rise.a.meas,
                                                         slow.rise.a.meas, trigger_time(Edge::Rise));
     std::cout << "rise: unscaled " << fixed(*working.rise.a.meas * 1e12, 2) << " ps, scaled by 1000 at least "
               << fixed((comparison.transistor + comparison.error) * 1e12, 2) << " ps, ratio " << fixed(comparison.ratio, 1) << "\n";

@@ -15,8 +15,8 @@
 using namespace dd;
 using namespace dd::playback;
 using dd::measure::Edge;
-using dd::study::Load;
-using dd::study::Route;
+using dd::bench::Load;
+using dd::bench::Route;
 using dd::test::error_of;
 
 namespace {
@@ -35,9 +35,9 @@ Coefficients plain(Edge edge)
 }
 
 // an edge of a timed run, settled or short of its DC level by the given amount
-study::EdgeSettle edge_settle(double start, double end, double short_by)
+bench::EdgeSettle edge_settle(double start, double end, double short_by)
 {
-    study::EdgeSettle settle;
+    bench::EdgeSettle settle;
     settle.start = start;
     settle.end = end;
     settle.at = end - (end > start ? short_by : -short_by);
@@ -45,19 +45,19 @@ study::EdgeSettle edge_settle(double start, double end, double short_by)
     return settle;
 }
 
-study::RunSettle run_settle_of(int doublings, double rise_short, double fall_short)
+bench::RunSettle run_settle_of(int doublings, double rise_short, double fall_short)
 {
-    study::RunSettle settle;
-    settle.timing = study::edge_timing(doublings);
+    bench::RunSettle settle;
+    settle.timing = bench::edge_timing(doublings);
     settle.rise = edge_settle(0, 3, rise_short);
     settle.fall = edge_settle(3, 0, fall_short);
     return settle;
 }
 
 // the nominal point alone with method (a) delays; a timed run carries its settle check
-study::SweepResult nominal_run(Load load, double rise, double fall, const std::optional<study::RunSettle>& settle = {})
+bench::SweepResult nominal_run(Load load, double rise, double fall, const std::optional<bench::RunSettle>& settle = {})
 {
-    study::PointResult point;
+    bench::PointResult point;
     point.point.index = 0;
     point.point.iovdd = 3.0;
     point.rise.a.meas = rise;
@@ -65,7 +65,7 @@ study::SweepResult nominal_run(Load load, double rise, double fall, const std::o
     point.fall.a.meas = fall;
     point.fall.a.own = fall;
 
-    study::SweepResult sweep;
+    bench::SweepResult sweep;
     sweep.pad = pad_name;
     sweep.load = load;
     sweep.nominal = 3.0;
@@ -81,10 +81,10 @@ study::SweepResult nominal_run(Load load, double rise, double fall, const std::o
     return sweep;
 }
 
-study::SweepResult played_run(Load load, double rise, double fall, int doublings)
+bench::SweepResult played_run(Load load, double rise, double fall, int doublings)
 {
-    study::SweepResult sweep = nominal_run(load, rise, fall);
-    sweep.timing = study::edge_timing(doublings);
+    bench::SweepResult sweep = nominal_run(load, rise, fall);
+    sweep.timing = bench::edge_timing(doublings);
     return sweep;
 }
 
@@ -110,18 +110,18 @@ TEST(PlaybackTiming, FirstTimingKeepsTheRunEnds)
 
 TEST(PlaybackTiming, DoubledRunEndsAtTheNextEdge)
 {
-    study::EdgeTiming doubled = study::edge_timing(1);
+    bench::EdgeTiming doubled = bench::edge_timing(1);
     EXPECT_NEAR(edge_start(Edge::Fall, doubled), 31 * ns, 1e-21);
     EXPECT_NEAR(run_end(Edge::Rise, doubled), 31 * ns, 1e-21);
     EXPECT_NEAR(run_end(Edge::Fall, doubled), 61 * ns, 1e-21);
-    study::SweepPoint nominal = study::vddq_points(3.0).front();
+    bench::SweepPoint nominal = bench::vddq_points(3.0).front();
     EXPECT_NEAR(trigger_time(Edge::Fall, nominal, test::typical_supplies(), doubled) - trigger_time(Edge::Fall, nominal, test::typical_supplies()),
                 15 * ns, 1e-21);
 }
 
 TEST(PlaybackTiming, MissingDelayRunsToTheDoubledRunEnd)
 {
-    Comparison missing = compare(Load::Cap, Edge::Fall, Route::Measure, 300e-12, std::nullopt, 31.05e-9, study::edge_timing(1));
+    Comparison missing = compare(Load::Cap, Edge::Fall, Route::Measure, 300e-12, std::nullopt, 31.05e-9, bench::edge_timing(1));
     EXPECT_TRUE(missing.lower_bound);
     EXPECT_NEAR(missing.error, 61e-9 - 31.05e-9 - 300e-12, 1e-20);
 }
@@ -129,7 +129,7 @@ TEST(PlaybackTiming, MissingDelayRunsToTheDoubledRunEnd)
 // Ku and Kd hold until the doubled fall edge and follow it from there
 TEST(PlaybackTiming, CoefficientsFollowTheFallEdge)
 {
-    study::EdgeTiming doubled = study::edge_timing(2);
+    bench::EdgeTiming doubled = bench::edge_timing(2);
     Pwl ku = coefficient_pwl(plain(Edge::Rise), plain(Edge::Fall), true, doubled);
     ASSERT_EQ(ku.time.size(), 8u);
     EXPECT_NEAR(ku.time[3], 1e-9 + 1e-9, 1e-21);
@@ -150,8 +150,8 @@ TEST(PlaybackTiming, DeckTablesAtATiming)
 
     DeckTables first = deck_tables_at(result, {});
     EXPECT_EQ(first.kd.time, result.tables.kd.time);
-    DeckTables doubled = deck_tables_at(result, study::edge_timing(1));
-    EXPECT_EQ(doubled.kd.time, deck_tables(model, result.rise, result.fall, study::edge_timing(1)).kd.time);
+    DeckTables doubled = deck_tables_at(result, bench::edge_timing(1));
+    EXPECT_EQ(doubled.kd.time, deck_tables(model, result.rise, result.fall, bench::edge_timing(1)).kd.time);
     EXPECT_EQ(doubled.pullup.size(), result.tables.pullup.size());
     EXPECT_NE(doubled.kd.time, result.tables.kd.time);
 }
@@ -159,19 +159,19 @@ TEST(PlaybackTiming, DeckTablesAtATiming)
 TEST(PlaybackTiming, DoubledDeckRunsLonger)
 {
     ibis::Model model = test::resistor_model(pad_name, 300, 200, 0.5e-12, 1e-12);
-    std::vector<study::SweepPoint> nominal{study::vddq_points(3.3).front()};
+    std::vector<bench::SweepPoint> nominal{bench::vddq_points(3.3).front()};
     Thresholds thresholds{1.65, 1.65, 0.5, 0.5};
     spice::Job job = playback_job(pad_name, model, plain(Edge::Rise), plain(Edge::Fall), Load::Cap, nominal, thresholds,
-                                  test::typical_supplies(), study::Sweep::Vddq, study::edge_timing(1));
+                                  test::typical_supplies(), bench::Sweep::Vddq, bench::edge_timing(1));
     EXPECT_EQ(job.name, pad_name + ".playback.cap.30ns");
     EXPECT_NE(job.deck.find(".tran 1p 62000p 0 10p\n"), std::string::npos);
     EXPECT_NE(job.deck.find("meas tran reach_fall_00 min v(pad) from=31000p to=61000p\n"), std::string::npos);
 
     // the sweeps keep the first timing
-    std::vector<study::SweepPoint> sweep = study::vddq_points(3.3);
+    std::vector<bench::SweepPoint> sweep = bench::vddq_points(3.3);
     EXPECT_NE(error_of([&] {
                   playback_job(pad_name, model, plain(Edge::Rise), plain(Edge::Fall), Load::Vss, sweep, thresholds,
-                               test::typical_supplies(), study::Sweep::Vddq, study::edge_timing(1));
+                               test::typical_supplies(), bench::Sweep::Vddq, bench::edge_timing(1));
               }).find("only a nominal point"),
               std::string::npos);
 }
@@ -180,8 +180,8 @@ TEST(PlaybackTiming, DoubledDeckRunsLonger)
 
 TEST(UnsettledEdges, RiseShortFailsTheRiseRows)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(4, 23.5e-3, 0))};
-    std::vector<study::SweepResult> playback{played_run(Load::Cap, 301e-12, 251e-12, 4)};
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(4, 23.5e-3, 0))};
+    std::vector<bench::SweepResult> playback{played_run(Load::Cap, 301e-12, 251e-12, 4)};
     std::vector<Comparison> comparisons = nominal_comparisons(transistor, playback);
     ASSERT_EQ(comparisons.size(), 4u);
     for (Route route : {Route::Measure, Route::Own}) {
@@ -200,8 +200,8 @@ TEST(UnsettledEdges, RiseShortFailsTheRiseRows)
 
 TEST(UnsettledEdges, FallShortFailsTheFallRows)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Half, 300e-12, 250e-12, run_settle_of(4, 0, 16e-3))};
-    std::vector<study::SweepResult> playback{played_run(Load::Half, 301e-12, 251e-12, 4)};
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Half, 300e-12, 250e-12, run_settle_of(4, 0, 16e-3))};
+    std::vector<bench::SweepResult> playback{played_run(Load::Half, 301e-12, 251e-12, 4)};
     std::vector<Comparison> comparisons = nominal_comparisons(transistor, playback);
     EXPECT_TRUE(std::isinf(find(comparisons, Load::Half, Edge::Fall, Route::Own).ratio));
     EXPECT_FALSE(std::isinf(find(comparisons, Load::Half, Edge::Rise, Route::Own).ratio));
@@ -210,8 +210,8 @@ TEST(UnsettledEdges, FallShortFailsTheFallRows)
 // just inside the band the rows keep their delay ratio
 TEST(UnsettledEdges, SettledRunKeepsItsRatios)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(1, 14.9e-3, 14.9e-3))};
-    std::vector<study::SweepResult> playback{played_run(Load::Cap, 301e-12, 251e-12, 1)};
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(1, 14.9e-3, 14.9e-3))};
+    std::vector<bench::SweepResult> playback{played_run(Load::Cap, 301e-12, 251e-12, 1)};
     for (const Comparison& comparison : nominal_comparisons(transistor, playback)) {
         EXPECT_TRUE(comparison.unsettled.empty());
         EXPECT_LT(comparison.ratio, 1);
@@ -221,16 +221,16 @@ TEST(UnsettledEdges, SettledRunKeepsItsRatios)
 // a delay left out for another reason is still a tool failure
 TEST(UnsettledEdges, ExcludedDelayOfASettledRunThrows)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(0, 0, 0))};
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(0, 0, 0))};
     transistor.front().points.front().fall.a.excluded = "threshold outside 20 % to 80 % of the swing";
-    std::vector<study::SweepResult> playback{played_run(Load::Cap, 301e-12, 251e-12, 0)};
+    std::vector<bench::SweepResult> playback{played_run(Load::Cap, 301e-12, 251e-12, 0)};
     EXPECT_NE(error_of([&] { nominal_comparisons(transistor, playback); }).find("threshold outside"), std::string::npos);
 }
 
 TEST(UnsettledEdges, PlaybackAtAnotherTimingThrows)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(1, 0, 0))};
-    std::vector<study::SweepResult> playback{played_run(Load::Cap, 301e-12, 251e-12, 0)};
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(1, 0, 0))};
+    std::vector<bench::SweepResult> playback{played_run(Load::Cap, 301e-12, 251e-12, 0)};
     EXPECT_NE(error_of([&] { nominal_comparisons(transistor, playback); }).find("the playback's edges are 15 ns apart"),
               std::string::npos);
 }
@@ -242,7 +242,7 @@ TEST(UnsettledEdges, FixtureEdgeFailsItsLoad)
         for (Edge edge : {Edge::Rise, Edge::Fall})
             comparisons.push_back(compare(load, edge, Route::Measure, 100e-12, 100.5e-12, 1.05e-9));
     }
-    study::IbisResult model;
+    bench::IbisResult model;
     model.vt_settle = {{Load::Vss, run_settle_of(4, 0, 0)}, {Load::Fixed, run_settle_of(4, 0, 40e-3)}};
     fail_unsettled_fixtures(comparisons, model);
     EXPECT_TRUE(std::isinf(find(comparisons, Load::Fixed, Edge::Fall, Route::Measure).ratio));
@@ -261,7 +261,7 @@ TEST(UnsettledEdges, FiguresPrintTheFailureAndTheTiming)
     result.pad = pad_name;
     result.transistor = {nominal_run(Load::Half, 300e-12, 250e-12, run_settle_of(0, 0.5e-3, 0.2e-3)),
                          nominal_run(Load::Cap, 300e-12, 250e-12, run_settle_of(4, 23.5e-3, 0.1e-3))};
-    std::vector<study::SweepResult> playback{played_run(Load::Half, 301e-12, 251e-12, 0),
+    std::vector<bench::SweepResult> playback{played_run(Load::Half, 301e-12, 251e-12, 0),
                                              played_run(Load::Cap, 301e-12, 251e-12, 4)};
     result.comparisons = nominal_comparisons(result.transistor, playback);
     result.unseen_rise = row_figure(result.comparisons, Edge::Rise, true);
@@ -278,7 +278,7 @@ TEST(UnsettledEdges, FiguresPrintTheFailureAndTheTiming)
     EXPECT_NE(text.find("settle_doublings_cap = 4\n"), std::string::npos) << text;
     EXPECT_NE(text.find("settle_cap_rise_mv = 23.5\n"), std::string::npos) << text;
 
-    study::IbisResult model;
+    bench::IbisResult model;
     model.pad = pad_name;
     std::vector<std::string> misses = ibis_part_misses(model, result);
     ASSERT_EQ(misses.size(), 1u);

@@ -1,4 +1,3 @@
-#include "playback/corners.h"
 #include "playback/playback.h"
 
 #include "common/error.h"
@@ -16,8 +15,8 @@
 using namespace dd;
 using namespace dd::playback;
 using dd::measure::Edge;
-using dd::study::Load;
-using dd::study::Route;
+using dd::bench::Load;
+using dd::bench::Route;
 using dd::test::error_of;
 
 namespace {
@@ -76,9 +75,9 @@ struct EdgeDelays {
 };
 
 // one sweep holding the nominal point alone, method (a) delays only
-study::SweepResult nominal_run(Load load, EdgeDelays rise, EdgeDelays fall)
+bench::SweepResult nominal_run(Load load, EdgeDelays rise, EdgeDelays fall)
 {
-    study::PointResult point;
+    bench::PointResult point;
     point.point.index = 0;
     point.point.iovdd = 3.3;
     point.rise.a.meas = rise.meas;
@@ -86,7 +85,7 @@ study::SweepResult nominal_run(Load load, EdgeDelays rise, EdgeDelays fall)
     point.fall.a.meas = fall.meas;
     point.fall.a.own = fall.own;
 
-    study::SweepResult sweep;
+    bench::SweepResult sweep;
     sweep.pad = pad_name;
     sweep.load = load;
     sweep.nominal = 3.3;
@@ -312,9 +311,9 @@ TEST(CoefficientPwl, EmptyCoefficientsThrow)
 
 TEST(NominalComparisons, BothRoutesOfEveryLoad)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Vss, {300e-12, 301e-12}, {250e-12, 251e-12}),
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Vss, {300e-12, 301e-12}, {250e-12, 251e-12}),
                                                nominal_run(Load::Half, {400e-12, 402e-12}, {350e-12, 349e-12})};
-    std::vector<study::SweepResult> playback{nominal_run(Load::Vss, {310e-12, 305e-12}, {std::nullopt, 240e-12}),
+    std::vector<bench::SweepResult> playback{nominal_run(Load::Vss, {310e-12, 305e-12}, {std::nullopt, 240e-12}),
                                              nominal_run(Load::Half, {390e-12, 404e-12}, {360e-12, 351e-12})};
     std::vector<Comparison> comparisons = nominal_comparisons(transistor, playback);
     ASSERT_EQ(comparisons.size(), 8u);
@@ -348,8 +347,8 @@ TEST(NominalComparisons, BothRoutesOfEveryLoad)
 
 TEST(NominalComparisons, MissingRiseCrossingRunsToRiseRunEnd)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Cap, {300e-12, 300e-12}, {250e-12, 250e-12})};
-    std::vector<study::SweepResult> playback{nominal_run(Load::Cap, {std::nullopt, 310e-12}, {260e-12, 260e-12})};
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Cap, {300e-12, 300e-12}, {250e-12, 250e-12})};
+    std::vector<bench::SweepResult> playback{nominal_run(Load::Cap, {std::nullopt, 310e-12}, {260e-12, 260e-12})};
     std::vector<Comparison> comparisons = nominal_comparisons(transistor, playback);
     const Comparison* rise_measure = find_comparison(comparisons, Load::Cap, Edge::Rise, Route::Measure);
     ASSERT_TRUE(rise_measure);
@@ -359,9 +358,9 @@ TEST(NominalComparisons, MissingRiseCrossingRunsToRiseRunEnd)
 
 TEST(NominalComparisons, TransistorWithoutNominalDelayThrowsWithReason)
 {
-    study::SweepResult bench = nominal_run(Load::Var, {300e-12, 300e-12}, {std::nullopt, std::nullopt});
+    bench::SweepResult bench = nominal_run(Load::Var, {300e-12, 300e-12}, {std::nullopt, std::nullopt});
     bench.points.front().fall.a.excluded = "pad not settled before the edge";
-    std::vector<study::SweepResult> playback{nominal_run(Load::Var, {300e-12, 300e-12}, {250e-12, 250e-12})};
+    std::vector<bench::SweepResult> playback{nominal_run(Load::Var, {300e-12, 300e-12}, {250e-12, 250e-12})};
     std::string message = error_of([&] { nominal_comparisons({bench}, playback); });
     EXPECT_NE(message.find(pad_name + " var fall"), std::string::npos) << message;
     EXPECT_NE(message.find("pad not settled before the edge"), std::string::npos) << message;
@@ -369,9 +368,9 @@ TEST(NominalComparisons, TransistorWithoutNominalDelayThrowsWithReason)
 
 TEST(NominalComparisons, TransistorDelayMarkedUnsettledThrows)
 {
-    study::SweepResult bench = nominal_run(Load::Cap, {300e-12, 300e-12}, {310e-12, 310e-12});
+    bench::SweepResult bench = nominal_run(Load::Cap, {300e-12, 300e-12}, {310e-12, 310e-12});
     bench.points.front().rise.a.excluded = "pad not settled before the edge";
-    std::vector<study::SweepResult> playback{nominal_run(Load::Cap, {300e-12, 300e-12}, {310e-12, 310e-12})};
+    std::vector<bench::SweepResult> playback{nominal_run(Load::Cap, {300e-12, 300e-12}, {310e-12, 310e-12})};
     std::string message = error_of([&] { nominal_comparisons({bench}, playback); });
     EXPECT_NE(message.find(pad_name + " cap rise"), std::string::npos) << message;
     EXPECT_NE(message.find("pad not settled before the edge"), std::string::npos) << message;
@@ -382,16 +381,16 @@ TEST(NominalComparisons, TransistorDelayMarkedUnsettledThrows)
 
 TEST(NominalComparisons, LoadMissingFromTransistorRunsThrows)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Vss, {300e-12, 300e-12}, {250e-12, 250e-12})};
-    std::vector<study::SweepResult> playback{nominal_run(Load::Cap, {300e-12, 300e-12}, {250e-12, 250e-12})};
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Vss, {300e-12, 300e-12}, {250e-12, 250e-12})};
+    std::vector<bench::SweepResult> playback{nominal_run(Load::Cap, {300e-12, 300e-12}, {250e-12, 250e-12})};
     std::string message = error_of([&] { nominal_comparisons(transistor, playback); });
     EXPECT_NE(message.find("no cap load"), std::string::npos) << message;
 }
 
 TEST(NominalComparisons, FirstPointNotNominalThrows)
 {
-    std::vector<study::SweepResult> transistor{nominal_run(Load::Vss, {300e-12, 300e-12}, {250e-12, 250e-12})};
-    std::vector<study::SweepResult> playback{nominal_run(Load::Vss, {300e-12, 300e-12}, {250e-12, 250e-12})};
+    std::vector<bench::SweepResult> transistor{nominal_run(Load::Vss, {300e-12, 300e-12}, {250e-12, 250e-12})};
+    std::vector<bench::SweepResult> playback{nominal_run(Load::Vss, {300e-12, 300e-12}, {250e-12, 250e-12})};
     playback.front().points.front().point.index = 3;
     std::string message = error_of([&] { nominal_comparisons(transistor, playback); });
     EXPECT_NE(message.find("no nominal point"), std::string::npos) << message;
@@ -402,7 +401,7 @@ TEST(NominalComparisons, FirstPointNotNominalThrows)
 namespace {
 
 struct PassingPad {
-    study::IbisResult model;
+    bench::IbisResult model;
     PlaybackResult result;
 };
 
@@ -476,22 +475,6 @@ TEST(IbisPartMisses, ModelOfAnotherPadThrows)
     EXPECT_NE(error_of([&] { ibis_part_misses(pad.model, pad.result); }).find("sg13g2_IOPadInOut30mA"), std::string::npos);
 }
 
-TEST(LeftOutSection, NamesThePadsLeftOutAtTheCorner)
-{
-    CornerRun run;
-    run.kit.corner.name = "ss";
-    std::string kept = left_out_section(run);
-    EXPECT_NE(kept.find("Every pad's model at ss was kept"), std::string::npos) << kept;
-
-    run.left_out = {{pad_name, {"unseen_fall = 1.2 (at most 1)", "k_end_rise = 0.06 (at most 0.05)"}}};
-    std::string left = left_out_section(run);
-    EXPECT_NE(left.find("| " + pad_name + " | delaydroop:left_out:" + pad_name + ":ss | unseen_fall = 1.2 (at most 1); "
-                        "k_end_rise = 0.06 (at most 0.05) |"),
-              std::string::npos)
-        << left;
-    EXPECT_EQ(left.find("was kept"), std::string::npos);
-}
-
 // the reason of a missing playback crossing names the way the pad moved
 
 namespace {
@@ -502,7 +485,7 @@ std::vector<double> record_time()
     std::vector<double> t;
     for (int i = 0; i < 3200; ++i)
         t.push_back(i * 10e-12);
-    t.push_back(study::Timing::stop);
+    t.push_back(bench::Timing::stop);
     return t;
 }
 
@@ -566,16 +549,16 @@ TEST(NoCrossingReason, OwnPointGivesTheWrongWayOfEachEdge)
 {
     std::vector<double> t = record_time();
     std::vector<double> pad = record_of(t, {{0, 0.2}, {1e-9, 0.2}, {16e-9, 0.05}, {31e-9, 0.5}, {32e-9, 0.5}});
-    study::Supplies supplies;
+    bench::Supplies supplies;
     supplies.vdd = 1.2;
     supplies.iovdd = 3.3;
-    study::SweepPoint point;
+    bench::SweepPoint point;
     point.iovdd = 3.3;
     point.swept = 3.3;
     Thresholds thresholds{1.65, 1.65, 0.5, 0.5};
 
-    study::PointResult result = own_point("hand record", t, pad, c2p_record(t), point, thresholds, supplies);
-    for (study::Method method : {study::Method::A, study::Method::B}) {
+    bench::PointResult result = own_point("hand record", t, pad, c2p_record(t), point, thresholds, supplies);
+    for (bench::Method method : {bench::Method::A, bench::Method::B}) {
         EXPECT_FALSE(result.rise.method(method).own);
         EXPECT_EQ(result.rise.method(method).excluded,
                   "no crossing of 1.65 V within the 15 ns run: the pad moved down by 0.150 V within the run; a rise was expected");
@@ -588,18 +571,18 @@ TEST(NoCrossingReason, OwnPointGivesTheWrongWayOfEachEdge)
 // a point built without levels has not settled, so its delays are left out with the reason
 TEST(LevelExclusion, PointWithoutLevelsIsLeftOut)
 {
-    study::PointResult unread;
+    bench::PointResult unread;
     unread.rise.a.own = 300e-12;
     unread.fall.a.own = 250e-12;
     EXPECT_FALSE(unread.rise.settled);
     EXPECT_FALSE(unread.fall.ngate.settled);
-    EXPECT_EQ(study::level_exclusion(unread.rise), "pad not settled before the edge");
-    EXPECT_EQ(study::level_exclusion(unread.fall), "pad not settled before the edge");
+    EXPECT_EQ(bench::level_exclusion(unread.rise), "pad not settled before the edge");
+    EXPECT_EQ(bench::level_exclusion(unread.fall), "pad not settled before the edge");
 
-    study::RecordLevels levels;
+    bench::RecordLevels levels;
     levels.rise = {0.0, 3.3, true};
     levels.fall = {0.0, 3.3, false};
-    study::take_levels(unread, levels);
-    EXPECT_EQ(study::level_exclusion(unread.rise), "");
-    EXPECT_EQ(study::level_exclusion(unread.fall), "pad not settled before the edge");
+    bench::take_levels(unread, levels);
+    EXPECT_EQ(bench::level_exclusion(unread.rise), "");
+    EXPECT_EQ(bench::level_exclusion(unread.fall), "pad not settled before the edge");
 }

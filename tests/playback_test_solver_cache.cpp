@@ -17,13 +17,13 @@
 using namespace dd;
 using measure::Edge;
 using playback::SolvedPoint;
-using study::Load;
+using bench::Load;
 
 namespace {
 
 constexpr double vddq = 3.3;
 
-study::Supplies supplies()
+bench::Supplies supplies()
 {
     return test::typical_supplies();
 }
@@ -32,15 +32,15 @@ study::Supplies supplies()
 SolvedPoint sample_point()
 {
     SolvedPoint solved;
-    study::PointResult& point = solved.result;
+    bench::PointResult& point = solved.result;
     point.point = {7, 3.15, -0.05, 3.15};
     point.high_level = 3.2999999999999998;
     double value = 0.1;
-    for (study::EdgePoint* edge : {&point.rise, &point.fall}) {
+    for (bench::EdgePoint* edge : {&point.rise, &point.fall}) {
         edge->low = value += 0.1 + 0.2;
         edge->high = value += 1.0 / 3.0;
         edge->settled = edge == &point.rise;
-        for (study::MethodDelay* delay : {&edge->a, &edge->b, &edge->c, &edge->ngate.delay, &edge->pgate.delay}) {
+        for (bench::MethodDelay* delay : {&edge->a, &edge->b, &edge->c, &edge->ngate.delay, &edge->pgate.delay}) {
             delay->threshold = value += 0.7;
             delay->usable = delay != &edge->b;
             delay->meas = (value += 1e-12) * 1e-10;
@@ -165,9 +165,9 @@ struct KeyInputs {
     std::string pad = "rc_model";
     playback::DeckTables tables;
     Load load = Load::Cap;
-    study::SweepPoint point = study::vddq_points(vddq).front();
+    bench::SweepPoint point = bench::vddq_points(vddq).front();
     playback::Thresholds thresholds{1.65, 1.6, 0.5, 0.48};
-    study::Supplies supply = supplies();
+    bench::Supplies supply = supplies();
     double step = 0.5e-12;
     playback::NewtonLimits limits;
 
@@ -311,13 +311,13 @@ playback::PlaybackResult hand_playback()
 
     // the solver's own delays stand in for the ngspice run, so that the comparisons hold
     playback::Thresholds thresholds{1.4, 1.4, 1.4 / vddq, 1.4 / vddq};
-    study::SweepResult played = playback::playback_sweep(result.pad, Load::Cap, thresholds, supplies());
-    std::vector<study::SweepPoint> points = study::vddq_points(vddq);
-    for (const study::SweepPoint& point : {points[0], points[1]}) {
-        study::PointResult solved = playback::solve_playback_point(result.pad, result.tables, Load::Cap, point, thresholds,
+    bench::SweepResult played = playback::playback_sweep(result.pad, Load::Cap, thresholds, supplies());
+    std::vector<bench::SweepPoint> points = bench::vddq_points(vddq);
+    for (const bench::SweepPoint& point : {points[0], points[1]}) {
+        bench::PointResult solved = playback::solve_playback_point(result.pad, result.tables, Load::Cap, point, thresholds,
                                                                    supplies(), result.solver_step)
                                         .result;
-        for (study::EdgePoint* edge : {&solved.rise, &solved.fall}) {
+        for (bench::EdgePoint* edge : {&solved.rise, &solved.fall}) {
             edge->a.meas = edge->a.own;
             edge->b.meas = edge->b.own;
         }
@@ -330,8 +330,8 @@ playback::PlaybackResult hand_playback()
 std::vector<std::string> solved_texts(const playback::PlaybackResult& result)
 {
     std::vector<std::string> texts;
-    for (const study::SweepResult& run : result.solver) {
-        for (const study::PointResult& point : run.points) {
+    for (const bench::SweepResult& run : result.solver) {
+        for (const bench::PointResult& point : run.points) {
             SolvedPoint solved;
             solved.result = point;
             texts.push_back(playback::solved_text(solved));

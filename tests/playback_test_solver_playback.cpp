@@ -26,10 +26,10 @@ using measure::Edge;
 using playback::Circuit;
 using playback::Coefficients;
 using playback::SolverComparison;
-using study::Load;
-using study::Method;
-using study::Route;
-using study::Timing;
+using bench::Load;
+using bench::Method;
+using bench::Route;
+using bench::Timing;
 using test::error_of;
 
 namespace {
@@ -37,7 +37,7 @@ namespace {
 constexpr double vddq = 3.3;
 constexpr Load every_load[] = {Load::Vss, Load::Fixed, Load::Var, Load::Half, Load::Cap};
 
-study::Supplies supplies()
+bench::Supplies supplies()
 {
     return test::typical_supplies();
 }
@@ -276,13 +276,13 @@ playback::Thresholds mid_swing(Load load)
 }
 
 // the nominal point and the lowest of the sweep, so that a supply left at nominal shows
-std::vector<study::SweepPoint> two_points()
+std::vector<bench::SweepPoint> two_points()
 {
-    std::vector<study::SweepPoint> points = study::vddq_points(vddq);
+    std::vector<bench::SweepPoint> points = bench::vddq_points(vddq);
     return {points[0], points[1]};
 }
 
-const study::EdgePoint& edge_of(const study::PointResult& point, Edge edge)
+const bench::EdgePoint& edge_of(const bench::PointResult& point, Edge edge)
 {
     return edge == Edge::Rise ? point.rise : point.fall;
 }
@@ -301,8 +301,8 @@ std::string scratch_name(const std::string& run)
 
 // both runs of one load
 struct LoadRun {
-    study::SweepResult ngspice;
-    study::SweepResult solver;
+    bench::SweepResult ngspice;
+    bench::SweepResult solver;
     std::vector<playback::SolvedPoint> solved;
 };
 
@@ -316,10 +316,10 @@ const LoadRun& rc_run(Load load)
     ibis::Model model = resistor_model(r_up, r_down);
     Coefficients rise = step(Edge::Rise);
     Coefficients fall = step(Edge::Fall);
-    std::vector<study::SweepPoint> points = two_points();
+    std::vector<bench::SweepPoint> points = two_points();
     playback::Thresholds thresholds = mid_swing(load);
 
-    spice::Runner runner(test::pool_options(test::scratch_dir(scratch_name(std::string("rc_") + study::load_name(load)))));
+    spice::Runner runner(test::pool_options(test::scratch_dir(scratch_name(std::string("rc_") + bench::load_name(load)))));
     spice::Result result =
         runner.run(playback::playback_job(rc_pad, model, rise, fall, load, points, thresholds, supplies()));
 
@@ -328,7 +328,7 @@ const LoadRun& rc_run(Load load)
     run.solver = playback::playback_sweep(rc_pad, load, thresholds, supplies());
     playback::DeckTables tables = playback::deck_tables(model, rise, fall);
     double solver_step = playback::solver_step(model);
-    for (const study::SweepPoint& point : points) {
+    for (const bench::SweepPoint& point : points) {
         run.solved.push_back(
             playback::solve_playback_point(rc_pad, tables, load, point, thresholds, supplies(), solver_step));
         run.solver.points.push_back(run.solved.back().result);
@@ -372,16 +372,16 @@ TEST_P(SolverAgainstDeck, DelaysWithinTheSolverLimit)
 
     int compared = 0;
     for (std::size_t p = 0; p < run.ngspice.points.size(); ++p) {
-        const study::PointResult& deck = run.ngspice.points[p];
-        const study::PointResult& own = run.solver.points[p];
+        const bench::PointResult& deck = run.ngspice.points[p];
+        const bench::PointResult& own = run.solver.points[p];
         EXPECT_EQ(own.point.index, deck.point.index);
         EXPECT_EQ(own.point.iovdd, deck.point.iovdd);
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
             for (Method method : {Method::A, Method::B}) {
-                const study::MethodDelay& deck_delay = edge_of(deck, edge).method(method);
-                const study::MethodDelay& own_delay = edge_of(own, edge).method(method);
-                std::string what = std::string(study::load_name(load)) + " point " + two_digits(deck.point.index) + " "
-                                   + measure::edge_name(edge) + " (" + study::method_name(method) + ")";
+                const bench::MethodDelay& deck_delay = edge_of(deck, edge).method(method);
+                const bench::MethodDelay& own_delay = edge_of(own, edge).method(method);
+                std::string what = std::string(bench::load_name(load)) + " point " + two_digits(deck.point.index) + " "
+                                   + measure::edge_name(edge) + " (" + bench::method_name(method) + ")";
                 EXPECT_EQ(own_delay.threshold, deck_delay.threshold) << what;
                 ASSERT_EQ(own_delay.own.has_value(), deck_delay.meas.has_value()) << what << ": " << deck_delay.excluded;
                 if (!deck_delay.meas)
@@ -411,25 +411,25 @@ TEST_P(SolverAgainstDeck, DelaysWithinTheSolverLimit)
 }
 
 INSTANTIATE_TEST_SUITE_P(EveryLoad, SolverAgainstDeck, ::testing::ValuesIn(every_load),
-                         [](const ::testing::TestParamInfo<Load>& info) { return std::string(study::load_name(info.param)); });
+                         [](const ::testing::TestParamInfo<Load>& info) { return std::string(bench::load_name(info.param)); });
 
 TEST(SolverClosedForm, CapLoad)
 {
     const LoadRun& run = rc_run(Load::Cap);
     for (std::size_t p = 0; p < run.ngspice.points.size(); ++p) {
-        const study::PointResult& deck = run.ngspice.points[p];
-        const study::PointResult& own = run.solver.points[p];
+        const bench::PointResult& deck = run.ngspice.points[p];
+        const bench::PointResult& own = run.solver.points[p];
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
             for (Method method : {Method::A, Method::B}) {
-                const study::MethodDelay& deck_delay = edge_of(deck, edge).method(method);
-                const study::MethodDelay& own_delay = edge_of(own, edge).method(method);
+                const bench::MethodDelay& deck_delay = edge_of(deck, edge).method(method);
+                const bench::MethodDelay& own_delay = edge_of(own, edge).method(method);
                 ASSERT_TRUE(deck_delay.meas && own_delay.own) << deck_delay.excluded;
                 double expected =
                     of_edge(closed_form(r_up, r_down, c_comp, deck.point.iovdd, own_delay.threshold), edge);
                 double solver = *own_delay.own - step_after_trigger();
                 double ngspice = *deck_delay.meas - step_after_trigger();
                 std::cout << "point " << two_digits(deck.point.index) << " " << measure::edge_name(edge) << " ("
-                          << study::method_name(method) << "): closed form " << fixed(expected * 1e12, 2)
+                          << bench::method_name(method) << "): closed form " << fixed(expected * 1e12, 2)
                           << " ps after the step, ngspice " << fixed(ngspice * 1e12, 2) << " ps, own solver "
                           << fixed(solver * 1e12, 2) << " ps\n";
                 EXPECT_NEAR(solver, expected, 0.01 * expected);
@@ -443,9 +443,9 @@ TEST(SolverClosedForm, CapLoad)
 // than the 1 % the solver is held to
 TEST(SolverClosedForm, ToleranceTellsTheWrongModelsApart)
 {
-    const study::PointResult& own = rc_run(Load::Cap).solver.points.front();
+    const bench::PointResult& own = rc_run(Load::Cap).solver.points.front();
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
-        const study::MethodDelay& delay = edge_of(own, edge).a;
+        const bench::MethodDelay& delay = edge_of(own, edge).a;
         ASSERT_TRUE(delay.own);
         double solved = *delay.own - step_after_trigger();
         for (ClosedForm wrong : {closed_form(2 * r_up, 2 * r_down, c_comp, vddq, delay.threshold),
@@ -464,19 +464,19 @@ TEST(SolverDoubledSpacing, CapLoadAtThirtyNanoseconds)
     ibis::Model model = resistor_model(r_up, r_down);
     Coefficients rise = step(Edge::Rise);
     Coefficients fall = step(Edge::Fall);
-    study::EdgeTiming doubled = study::edge_timing(1);
-    std::vector<study::SweepPoint> nominal{two_points().front()};
+    bench::EdgeTiming doubled = bench::edge_timing(1);
+    std::vector<bench::SweepPoint> nominal{two_points().front()};
     playback::Thresholds thresholds = mid_swing(Load::Cap);
 
     spice::Runner runner(test::pool_options(test::scratch_dir(scratch_name("rc_cap_doubled"))));
     spice::Result result = runner.run(playback::playback_job(rc_pad, model, rise, fall, Load::Cap, nominal, thresholds, supplies(),
-                                                             study::Sweep::Vddq, doubled));
-    study::SweepResult deck =
-        playback::read_playback(rc_pad, Load::Cap, nominal, thresholds, result, supplies(), study::Sweep::Vddq, doubled);
+                                                             bench::Sweep::Vddq, doubled));
+    bench::SweepResult deck =
+        playback::read_playback(rc_pad, Load::Cap, nominal, thresholds, result, supplies(), bench::Sweep::Vddq, doubled);
     playback::DeckTables tables = playback::deck_tables(model, rise, fall, doubled);
     playback::SolvedPoint solved = playback::solve_playback_point(rc_pad, tables, Load::Cap, nominal.front(), thresholds, supplies(),
                                                                   playback::solver_step(model), playback::NewtonLimits{}, doubled);
-    study::SweepResult own = playback::playback_sweep(rc_pad, Load::Cap, thresholds, supplies(), study::Sweep::Vddq, doubled);
+    bench::SweepResult own = playback::playback_sweep(rc_pad, Load::Cap, thresholds, supplies(), bench::Sweep::Vddq, doubled);
     own.points.push_back(solved.result);
 
     // 62 ns in steps of at most 0.5 ps
@@ -494,14 +494,14 @@ TEST(SolverDoubledSpacing, CapLoadAtThirtyNanoseconds)
     double tau_up = r_up * (c_load + c_comp);
     double tau_down = r_down * (c_load + c_comp);
     double high = vddq * (1 - std::exp(-doubled.spacing() / tau_up));
-    const study::MethodDelay& fall_delay = own.points.front().fall.a;
+    const bench::MethodDelay& fall_delay = own.points.front().fall.a;
     ASSERT_TRUE(fall_delay.own && deck.points.front().fall.a.meas);
     double expected = tau_down * std::log(high / fall_delay.threshold);
     EXPECT_NEAR(*fall_delay.own - step_after_trigger(), expected, 0.01 * expected);
     EXPECT_NEAR(*deck.points.front().fall.a.meas - step_after_trigger(), expected, 0.01 * expected);
 
     // the solver's sweep must carry the playback's timing
-    study::SweepResult first = own;
+    bench::SweepResult first = own;
     first.timing = {};
     EXPECT_TRUE(contains(error_of([&] { playback::solver_comparisons({deck}, {first}, supplies()); }), "15 ns"));
 }
@@ -528,7 +528,7 @@ TEST(SolverCornerOnRampEnd, DeckTestModelIntoTheCapLoad)
     Coefficients rise = step(Edge::Rise, ramp_end_step);
     Coefficients fall = step(Edge::Fall, ramp_end_step);
     playback::DeckTables tables = playback::deck_tables(model, rise, fall);
-    std::vector<study::SweepPoint> points{two_points().front()};
+    std::vector<bench::SweepPoint> points{two_points().front()};
     playback::Thresholds thresholds = mid_swing(Load::Cap);
     double solver_step = playback::solver_step(model);
 
@@ -553,11 +553,11 @@ TEST(SolverCornerOnRampEnd, DeckTestModelIntoTheCapLoad)
     spice::Runner runner(test::pool_options(test::scratch_dir(scratch_name("corner"))));
     spice::Result result =
         runner.run(playback::playback_job(rc_pad, model, rise, fall, Load::Cap, points, thresholds, supplies()));
-    study::SweepResult deck = playback::read_playback(rc_pad, Load::Cap, points, thresholds, result, supplies());
+    bench::SweepResult deck = playback::read_playback(rc_pad, Load::Cap, points, thresholds, result, supplies());
     ASSERT_EQ(deck.points.size(), 1u);
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
-        const study::MethodDelay& deck_delay = edge_of(deck.points.front(), edge).a;
-        const study::MethodDelay& own_delay = edge_of(solved->result, edge).a;
+        const bench::MethodDelay& deck_delay = edge_of(deck.points.front(), edge).a;
+        const bench::MethodDelay& own_delay = edge_of(solved->result, edge).a;
         ASSERT_TRUE(deck_delay.meas && own_delay.own) << measure::edge_name(edge);
         EXPECT_LE(std::fabs(*own_delay.own - *deck_delay.meas), playback::solver_allowed_error(*deck_delay.meas))
             << measure::edge_name(edge);
@@ -719,8 +719,8 @@ TEST_P(PlaybackCircuit, SameNumbersAsTheDeck)
 {
     Load load = GetParam();
     const Trimmed& model = trimmed();
-    std::vector<study::SweepPoint> points = study::vddq_points(vddq);
-    const study::SweepPoint& point = points[3];
+    std::vector<bench::SweepPoint> points = bench::vddq_points(vddq);
+    const bench::SweepPoint& point = points[3];
     ASSERT_NE(point.iovdd, vddq);
 
     std::string deck = playback::playback_job(trimmed_pad, model.model, model.rise, model.fall, load, {points[0], point},
@@ -810,7 +810,7 @@ TEST_P(PlaybackCircuit, SameNumbersAsTheDeck)
     }
 
     // the load's element from decks/load_<load>.sp
-    std::string name = std::string("load_") + study::load_name(load) + ".sp";
+    std::string name = std::string("load_") + bench::load_name(load) + ".sp";
     std::string element = read_file(project_root() + "/decks/" + name);
     std::size_t half = element.find("{{half}}");
     if (half != std::string::npos)
@@ -850,12 +850,12 @@ TEST_P(PlaybackCircuit, SameNumbersAsTheDeck)
 }
 
 INSTANTIATE_TEST_SUITE_P(EveryLoad, PlaybackCircuit, ::testing::ValuesIn(every_load),
-                         [](const ::testing::TestParamInfo<Load>& info) { return std::string(study::load_name(info.param)); });
+                         [](const ::testing::TestParamInfo<Load>& info) { return std::string(bench::load_name(info.param)); });
 
 TEST(PlaybackCircuitLoads, ElementsByHand)
 {
     const playback::DeckTables& tables = trimmed().tables;
-    study::SweepPoint point = study::vddq_points(vddq)[1];
+    bench::SweepPoint point = bench::vddq_points(vddq)[1];
 
     Circuit cap = playback::playback_circuit(tables, Load::Cap, point, supplies());
     EXPECT_EQ(count_capacitors(cap, "pad", "0", playback::spice_value("5p")), 1);
@@ -882,7 +882,7 @@ TEST(PlaybackCircuitLoads, ElementsByHand)
 TEST(PlaybackCircuitLoads, TablesExtendAndCoefficientsHold)
 {
     const Trimmed& model = trimmed();
-    Circuit circuit = playback::playback_circuit(model.tables, Load::Cap, study::vddq_points(vddq).front(), supplies());
+    Circuit circuit = playback::playback_circuit(model.tables, Load::Cap, bench::vddq_points(vddq).front(), supplies());
     const Circuit::TableCurrent* pulldown = find_current(circuit, "pad", "iovss", "pad", "iovss", true);
     ASSERT_NE(pulldown, nullptr);
     const std::vector<double>& x = pulldown->table.x();
@@ -904,31 +904,31 @@ TEST(PlaybackCircuitLoads, TablesExtendAndCoefficientsHold)
 TEST(PlaybackCircuitLoads, VssSweepPointIsBuilt)
 {
     const playback::DeckTables& tables = trimmed().tables;
-    std::vector<study::SweepPoint> points = study::vss_points(vddq);
+    std::vector<bench::SweepPoint> points = bench::vss_points(vddq);
     ASSERT_NE(points[1].vss, 0.0);
     for (Load load : every_load)
-        EXPECT_NO_THROW(playback::playback_circuit(tables, load, points[1], supplies())) << study::load_name(load);
+        EXPECT_NO_THROW(playback::playback_circuit(tables, load, points[1], supplies())) << bench::load_name(load);
 }
 
 // solver_comparisons and worst_solver
 
 constexpr double ps = 1e-12;
 
-study::MethodDelay& delay_of(study::PointResult& point, Edge edge, Method method)
+bench::MethodDelay& delay_of(bench::PointResult& point, Edge edge, Method method)
 {
-    study::EdgePoint& edge_point = edge == Edge::Rise ? point.rise : point.fall;
+    bench::EdgePoint& edge_point = edge == Edge::Rise ? point.rise : point.fall;
     return method == Method::A ? edge_point.a : edge_point.b;
 }
 
-study::PointResult hand_point(int index, double iovdd, double ngspice, double solver, bool is_solver)
+bench::PointResult hand_point(int index, double iovdd, double ngspice, double solver, bool is_solver)
 {
-    study::PointResult point;
+    bench::PointResult point;
     point.point.index = index;
     point.point.iovdd = iovdd;
     point.point.swept = iovdd;
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
         for (Method method : {Method::A, Method::B}) {
-            study::MethodDelay& delay = delay_of(point, edge, method);
+            bench::MethodDelay& delay = delay_of(point, edge, method);
             delay.threshold = method == Method::A ? 1.65 : 0.5 * iovdd;
             if (is_solver) {
                 delay.own = solver;
@@ -942,11 +942,11 @@ study::PointResult hand_point(int index, double iovdd, double ngspice, double so
 }
 
 // two loads of two points, every delay 100 ps in both
-std::vector<study::SweepResult> hand_runs(bool is_solver)
+std::vector<bench::SweepResult> hand_runs(bool is_solver)
 {
-    std::vector<study::SweepResult> runs;
+    std::vector<bench::SweepResult> runs;
     for (Load load : {Load::Vss, Load::Cap}) {
-        study::SweepResult run;
+        bench::SweepResult run;
         run.pad = "hand_pad";
         run.load = load;
         run.nominal = vddq;
@@ -956,7 +956,7 @@ std::vector<study::SweepResult> hand_runs(bool is_solver)
     return runs;
 }
 
-study::MethodDelay& hand_delay(std::vector<study::SweepResult>& runs, std::size_t run, std::size_t point, Edge edge,
+bench::MethodDelay& hand_delay(std::vector<bench::SweepResult>& runs, std::size_t run, std::size_t point, Edge edge,
                                Method method)
 {
     return delay_of(runs.at(run).points.at(point), edge, method);
@@ -1003,8 +1003,8 @@ TEST(SolverComparisons, EveryDelayOfBothRoutes)
 
 TEST(SolverComparisons, ErrorIsSolverLessNgspice)
 {
-    std::vector<study::SweepResult> ngspice = hand_runs(false);
-    std::vector<study::SweepResult> solver = hand_runs(true);
+    std::vector<bench::SweepResult> ngspice = hand_runs(false);
+    std::vector<bench::SweepResult> solver = hand_runs(true);
     hand_delay(ngspice, 1, 1, Edge::Fall, Method::B).meas = 200 * ps;
     hand_delay(ngspice, 1, 1, Edge::Fall, Method::B).own = 200.25 * ps;
     hand_delay(solver, 1, 1, Edge::Fall, Method::B).own = 200.5 * ps;
@@ -1027,8 +1027,8 @@ TEST(SolverComparisons, ErrorIsSolverLessNgspice)
 // one delay of the cap load at point 1, falling, method (a), by .measure
 double ratio_of(double ngspice, double solver)
 {
-    std::vector<study::SweepResult> deck = hand_runs(false);
-    std::vector<study::SweepResult> own = hand_runs(true);
+    std::vector<bench::SweepResult> deck = hand_runs(false);
+    std::vector<bench::SweepResult> own = hand_runs(true);
     hand_delay(deck, 1, 1, Edge::Fall, Method::A).meas = ngspice;
     hand_delay(own, 1, 1, Edge::Fall, Method::A).own = solver;
     std::vector<SolverComparison> comparisons = playback::solver_comparisons(deck, own, supplies());
@@ -1064,9 +1064,9 @@ TEST(SolverComparisons, OnePercentRuleAt500ps)
 TEST(SolverComparisons, OneSidedDelayIsALowerBoundAtTheRunEnd)
 {
     constexpr double bound = 14.95e-9;
-    std::vector<study::SweepResult> ngspice = hand_runs(false);
-    std::vector<study::SweepResult> solver = hand_runs(true);
-    study::MethodDelay& no_deck = hand_delay(ngspice, 0, 1, Edge::Rise, Method::A);
+    std::vector<bench::SweepResult> ngspice = hand_runs(false);
+    std::vector<bench::SweepResult> solver = hand_runs(true);
+    bench::MethodDelay& no_deck = hand_delay(ngspice, 0, 1, Edge::Rise, Method::A);
     no_deck.meas.reset();
     no_deck.own.reset();
     hand_delay(solver, 0, 1, Edge::Rise, Method::A).own = 1e-9;
@@ -1097,8 +1097,8 @@ TEST(SolverComparisons, OneSidedDelayIsALowerBoundAtTheRunEnd)
 
 TEST(SolverComparisons, NoDelayInEitherGivesNoComparison)
 {
-    std::vector<study::SweepResult> ngspice = hand_runs(false);
-    std::vector<study::SweepResult> solver = hand_runs(true);
+    std::vector<bench::SweepResult> ngspice = hand_runs(false);
+    std::vector<bench::SweepResult> solver = hand_runs(true);
     hand_delay(ngspice, 1, 1, Edge::Rise, Method::B).meas.reset();
     hand_delay(ngspice, 1, 1, Edge::Rise, Method::B).own.reset();
     hand_delay(solver, 1, 1, Edge::Rise, Method::B).own.reset();
@@ -1112,8 +1112,8 @@ TEST(SolverComparisons, NoDelayInEitherGivesNoComparison)
 
 TEST(SolverComparisons, LoadsMatchedByNameInAnyOrder)
 {
-    std::vector<study::SweepResult> ngspice = hand_runs(false);
-    std::vector<study::SweepResult> solver = hand_runs(true);
+    std::vector<bench::SweepResult> ngspice = hand_runs(false);
+    std::vector<bench::SweepResult> solver = hand_runs(true);
     hand_delay(solver, 1, 0, Edge::Rise, Method::A).own = 103 * ps;
     std::reverse(solver.begin(), solver.end());
     std::vector<SolverComparison> comparisons = playback::solver_comparisons(ngspice, solver, supplies());
@@ -1124,39 +1124,39 @@ TEST(SolverComparisons, LoadsMatchedByNameInAnyOrder)
 
 TEST(SolverComparisons, MismatchesThrow)
 {
-    std::vector<study::SweepResult> ngspice = hand_runs(false);
+    std::vector<bench::SweepResult> ngspice = hand_runs(false);
 
-    std::vector<study::SweepResult> missing_load = hand_runs(true);
+    std::vector<bench::SweepResult> missing_load = hand_runs(true);
     missing_load[1].load = Load::Fixed;
     EXPECT_TRUE(contains(error_of([&] { playback::solver_comparisons(ngspice, missing_load, supplies()); }), "cap"));
 
-    std::vector<study::SweepResult> fewer_points = hand_runs(true);
+    std::vector<bench::SweepResult> fewer_points = hand_runs(true);
     fewer_points[0].points.pop_back();
     EXPECT_THROW(playback::solver_comparisons(ngspice, fewer_points, supplies()), Error);
 
-    std::vector<study::SweepResult> more_points = hand_runs(true);
+    std::vector<bench::SweepResult> more_points = hand_runs(true);
     more_points[1].points.push_back(more_points[1].points.back());
     more_points[1].points.back().point.index = 2;
     EXPECT_THROW(playback::solver_comparisons(ngspice, more_points, supplies()), Error);
 
-    std::vector<study::SweepResult> other_index = hand_runs(true);
+    std::vector<bench::SweepResult> other_index = hand_runs(true);
     other_index[1].points[1].point.index = 2;
     EXPECT_THROW(playback::solver_comparisons(ngspice, other_index, supplies()), Error);
 
-    std::vector<study::SweepResult> swapped_points = hand_runs(true);
+    std::vector<bench::SweepResult> swapped_points = hand_runs(true);
     std::swap(swapped_points[0].points[0], swapped_points[0].points[1]);
     EXPECT_THROW(playback::solver_comparisons(ngspice, swapped_points, supplies()), Error);
 
-    std::vector<study::SweepResult> other_supply = hand_runs(true);
+    std::vector<bench::SweepResult> other_supply = hand_runs(true);
     other_supply[0].points[1].point.iovdd = 2.6;
     EXPECT_THROW(playback::solver_comparisons(ngspice, other_supply, supplies()), Error);
 
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
         for (Method method : {Method::A, Method::B}) {
-            std::vector<study::SweepResult> other_threshold = hand_runs(true);
+            std::vector<bench::SweepResult> other_threshold = hand_runs(true);
             hand_delay(other_threshold, 1, 1, edge, method).threshold += 0.1;
             EXPECT_THROW(playback::solver_comparisons(ngspice, other_threshold, supplies()), Error)
-                << measure::edge_name(edge) << " (" << study::method_name(method) << ")";
+                << measure::edge_name(edge) << " (" << bench::method_name(method) << ")";
         }
     }
 }
@@ -1164,7 +1164,7 @@ TEST(SolverComparisons, MismatchesThrow)
 // c2p ramps 100 ps from vss to vss + vdd, so its midpoint comes 50 ps into the ramp at any vss
 TEST(TriggerTime, MidRampOnEitherEdgeAndAnyVss)
 {
-    study::SweepPoint point;
+    bench::SweepPoint point;
     point.iovdd = 3.3;
     for (double vss : {0.0, -0.25, 0.25}) {
         point.vss = vss;
@@ -1176,8 +1176,8 @@ TEST(TriggerTime, MidRampOnEitherEdgeAndAnyVss)
 // the loads must match both ways, or a solver run would go uncompared
 TEST(SolverComparisons, ExtraSolverLoadThrows)
 {
-    std::vector<study::SweepResult> ngspice = hand_runs(false);
-    std::vector<study::SweepResult> solver = hand_runs(true);
+    std::vector<bench::SweepResult> ngspice = hand_runs(false);
+    std::vector<bench::SweepResult> solver = hand_runs(true);
     solver.push_back(solver.front());
     solver.back().load = Load::Half;
     std::string message = error_of([&] { playback::solver_comparisons(ngspice, solver, supplies()); });
@@ -1224,8 +1224,8 @@ TEST(WorstSolver, NoComparisonOfTheEdgeThrows)
 
 TEST(WorstSolver, OfRealComparisons)
 {
-    std::vector<study::SweepResult> ngspice = hand_runs(false);
-    std::vector<study::SweepResult> solver = hand_runs(true);
+    std::vector<bench::SweepResult> ngspice = hand_runs(false);
+    std::vector<bench::SweepResult> solver = hand_runs(true);
     hand_delay(solver, 0, 1, Edge::Fall, Method::B).own = 100.6 * ps;
     hand_delay(solver, 1, 0, Edge::Fall, Method::A).own = 99.2 * ps;
     hand_delay(solver, 1, 1, Edge::Rise, Method::A).own = 100.1 * ps;
@@ -1290,7 +1290,7 @@ TEST(SolvePlaybackPoint, PointOtherThanNominalIsNamed)
 {
     ibis::Model model = resistor_model(r_up, r_down);
     playback::DeckTables tables = playback::deck_tables(model, step(Edge::Rise), step(Edge::Fall));
-    study::SweepPoint point = two_points().back();
+    bench::SweepPoint point = two_points().back();
     std::string message = error_of([&] {
         playback::solve_playback_point(rc_pad, tables, Load::Half, point, mid_swing(Load::Half), supplies(),
                                        playback::solver_step(model), playback::NewtonLimits{1, 1e-9, 1e-12});
@@ -1305,7 +1305,7 @@ TEST(SolvePlaybackPoint, TrimmedModelFailsLaterOnTheRisingEdge)
     const Trimmed& model = trimmed();
     double step_size = playback::solver_step(model.model);
     auto solve = [&](int limit) {
-        playback::solve_playback_point(trimmed_pad, model.tables, Load::Vss, study::vddq_points(vddq).front(),
+        playback::solve_playback_point(trimmed_pad, model.tables, Load::Vss, bench::vddq_points(vddq).front(),
                                        trimmed_thresholds(), supplies(), step_size, playback::NewtonLimits{limit, 1e-9, 1e-12});
     };
     std::string message = error_of([&] { solve(2); });

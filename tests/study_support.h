@@ -1,26 +1,26 @@
 #pragma once
 
-#include "study/sweep.h"
+#include "bench/sweep.h"
 
 namespace dd::test {
 
 // method (d) by hand, apart from the product's difference_sweep: (a) and (b) of the transistor
 // run less those of the playback by both routes, and no (c)
-inline study::SweepResult hand_difference(const study::SweepResult& transistor, const study::SweepResult& ibis)
+inline bench::SweepResult hand_difference(const bench::SweepResult& transistor, const bench::SweepResult& ibis)
 {
-    study::SweepResult out = transistor;
+    bench::SweepResult out = transistor;
     for (std::size_t i = 0; i < out.points.size(); ++i) {
         for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall}) {
             bool rise = edge == measure::Edge::Rise;
-            study::EdgePoint& edge_point = rise ? out.points[i].rise : out.points[i].fall;
-            const study::EdgePoint& played = rise ? ibis.points[i].rise : ibis.points[i].fall;
-            for (study::Method method : {study::Method::A, study::Method::B}) {
-                study::MethodDelay& delay = method == study::Method::A ? edge_point.a : edge_point.b;
-                const study::MethodDelay& other = played.method(method);
+            bench::EdgePoint& edge_point = rise ? out.points[i].rise : out.points[i].fall;
+            const bench::EdgePoint& played = rise ? ibis.points[i].rise : ibis.points[i].fall;
+            for (bench::Method method : {bench::Method::A, bench::Method::B}) {
+                bench::MethodDelay& delay = method == bench::Method::A ? edge_point.a : edge_point.b;
+                const bench::MethodDelay& other = played.method(method);
                 delay.meas = *delay.meas - *other.meas;
                 delay.own = *delay.own - *other.own;
             }
-            edge_point.c = study::MethodDelay();
+            edge_point.c = bench::MethodDelay();
             edge_point.c.excluded = "method (d) is taken at the pad thresholds of (a) and (b) alone";
         }
     }

@@ -1,10 +1,10 @@
+#include "bench/corner.h"
+#include "bench/sweep.h"
 #include "common/error.h"
 #include "common/files.h"
-#include "study/corner.h"
 #include "study/figures.h"
 #include "study/pending.h"
 #include "study/report.h"
-#include "study/sweep.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -14,6 +14,7 @@
 #include <sstream>
 
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 

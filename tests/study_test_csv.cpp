@@ -16,6 +16,7 @@
 #include <tuple>
 
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 

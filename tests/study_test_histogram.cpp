@@ -12,6 +12,7 @@
 
 namespace fs = std::filesystem;
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 using dd::test::error_of;

@@ -1,7 +1,7 @@
 #include "common/error.h"
 #include "common/files.h"
-#include "study/report.h"
 #include "common/text.h"
+#include "study/report.h"
 #include "study_support.h"
 #include "support.h"
 
@@ -13,6 +13,7 @@
 
 namespace fs = std::filesystem;
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 

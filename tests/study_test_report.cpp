@@ -16,6 +16,7 @@
 
 namespace fs = std::filesystem;
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 

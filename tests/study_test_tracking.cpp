@@ -7,6 +7,7 @@
 #include <cmath>
 
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 using dd::test::error_of;

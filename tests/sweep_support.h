@@ -1,10 +1,10 @@
 #pragma once
 
+#include "bench/jobs.h"
+#include "bench/sweep.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
-#include "study/jobs.h"
-#include "study/sweep.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -31,20 +31,20 @@ protected:
     {
         if (kit)
             return;
-        kit = new study::Kit(study::load_kit());
+        kit = new bench::Kit(bench::load_kit());
         runner = new spice::Runner(pool_options());
-        files = new study::DeckFiles(study::deck_files(out4ma, shared_build_dir()));
+        files = new bench::DeckFiles(bench::deck_files(out4ma, shared_build_dir()));
         pad = &netlist::find_pad(kit->pads, out4ma);
     }
 
-    static spice::Result run(study::Sweep sweep, study::Load load)
+    static spice::Result run(bench::Sweep sweep, bench::Load load)
     {
-        return runner->run(study::sweep_job(sweep, *pad, load, *files, kit->supplies));
+        return runner->run(bench::sweep_job(sweep, *pad, load, *files, kit->supplies));
     }
 
-    static study::SweepResult sweep(study::Sweep sweep, study::Load load)
+    static bench::SweepResult sweep(bench::Sweep sweep, bench::Load load)
     {
-        return study::read_sweep(sweep, *pad, load, run(sweep, load), kit->supplies);
+        return bench::read_sweep(sweep, *pad, load, run(sweep, load), kit->supplies);
     }
 
     // a copy of a cached run that a test may damage
@@ -56,9 +56,9 @@ protected:
         return copy;
     }
 
-    inline static study::Kit* kit = nullptr;
+    inline static bench::Kit* kit = nullptr;
     inline static spice::Runner* runner = nullptr;
-    inline static study::DeckFiles* files = nullptr;
+    inline static bench::DeckFiles* files = nullptr;
     inline static const netlist::Pad* pad = nullptr;
 };
 
@@ -84,9 +84,9 @@ inline std::map<std::string, int> bench_figure_counts(const std::string& part, i
     return counts;
 }
 
-inline const study::PointResult& point_at(const study::SweepResult& sweep, double swept)
+inline const bench::PointResult& point_at(const bench::SweepResult& sweep, double swept)
 {
-    for (const study::PointResult& point : sweep.points) {
+    for (const bench::PointResult& point : sweep.points) {
         if (std::fabs(point.point.swept - swept) < 1e-9)
             return point;
     }

@@ -1,9 +1,9 @@
+#include "bench/jobs.h"
+#include "bench/sweep.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
 #include "study/figures.h"
-#include "study/jobs.h"
-#include "study/sweep.h"
 #include "support.h"
 #include "sweep_support.h"
 
@@ -18,6 +18,7 @@
 
 namespace fs = std::filesystem;
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 

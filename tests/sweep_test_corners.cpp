@@ -1,10 +1,10 @@
+#include "bench/corner.h"
+#include "bench/ibis_extraction.h"
+#include "bench/kit_reference.h"
 #include "common/files.h"
 #include "common/text.h"
 #include "ibis/format.h"
 #include "playback/playback.h"
-#include "study/corner.h"
-#include "study/ibis_extraction.h"
-#include "study/kit_reference.h"
 #include "sweep_support.h"
 
 #include <cmath>
@@ -12,7 +12,7 @@
 #include <map>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 using measure::Edge;
 using test::point_at;
 

@@ -1,8 +1,8 @@
+#include "bench/ibis_extraction.h"
 #include "common/files.h"
 #include "common/text.h"
 #include "playback/playback.h"
 #include "study/difference.h"
-#include "study/ibis_extraction.h"
 #include "sweep_support.h"
 
 #include <cmath>
@@ -11,6 +11,7 @@
 #include <sstream>
 
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 using test::number;
@@ -37,6 +38,7 @@ protected:
             playback::run_playback(*kit, studies, models, *runner, test::shared_build_dir()).front());
         study = new PadStudy(studies.front());
         playback::add_playback(*study, *result);
+        study::add_difference(*study);
     }
 
     static const SweepResult& transistor(Sweep sweep, Load load)

@@ -1,10 +1,10 @@
-#include "study/sweep.h"
+#include "bench/sweep.h"
 #include "sweep_support.h"
 
 #include <iostream>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 using measure::Edge;
 
 namespace {

@@ -1,8 +1,8 @@
+#include "bench/drive.h"
+#include "bench/jobs.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
-#include "study/drive.h"
-#include "study/jobs.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -16,7 +16,7 @@
 
 namespace fs = std::filesystem;
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 
 namespace {
 

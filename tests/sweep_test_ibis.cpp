@@ -1,10 +1,10 @@
+#include "bench/ibis_extraction.h"
+#include "bench/jobs.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "ibis/format.h"
 #include "ibis/table.h"
 #include "spice/runner.h"
-#include "study/ibis_extraction.h"
-#include "study/jobs.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -19,7 +19,7 @@
 
 namespace fs = std::filesystem;
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 
 namespace {
 

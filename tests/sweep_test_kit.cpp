@@ -1,7 +1,7 @@
+#include "bench/kit_reference.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
-#include "study/kit_reference.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -14,7 +14,7 @@
 
 namespace fs = std::filesystem;
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 using measure::Edge;
 
 namespace {

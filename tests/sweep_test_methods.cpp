@@ -8,6 +8,7 @@
 #include <iostream>
 
 using namespace dd;
+using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
 

@@ -1,12 +1,12 @@
+#include "bench/ibis_extraction.h"
 #include "playback/playback.h"
-#include "study/ibis_extraction.h"
 #include "sweep_support.h"
 
 #include <iostream>
 #include <map>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 using measure::Edge;
 
 namespace {

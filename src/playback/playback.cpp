@@ -6,7 +6,6 @@
 #include "common/text.h"
 #include "measure/crossing.h"
 #include "playback/solver_playback.h"
-#include "study/difference.h"
 #include "spice/waveform.h"
 
 #include <algorithm>
@@ -22,12 +21,12 @@ namespace dd::playback {
 namespace {
 
 using measure::Edge;
-using study::Load;
-using study::Method;
-using study::Route;
-using study::SweepPoint;
-using study::SweepResult;
-using study::Timing;
+using bench::Load;
+using bench::Method;
+using bench::Route;
+using bench::SweepPoint;
+using bench::SweepResult;
+using bench::Timing;
 
 std::string seconds(double value)
 {
@@ -65,7 +64,7 @@ struct Travel {
     double reach = 0;
 };
 
-Travel travel_of(const std::vector<double>& t, const std::vector<double>& pad_v, Edge edge, const study::EdgeTiming& timing)
+Travel travel_of(const std::vector<double>& t, const std::vector<double>& pad_v, Edge edge, const bench::EdgeTiming& timing)
 {
     double begin = edge_start(edge, timing);
     double stop = run_end(edge, timing);
@@ -84,7 +83,7 @@ Travel travel_of(const std::vector<double>& t, const std::vector<double>& pad_v,
 // as the deck decides: the pad starts on the near side of the threshold at the edge's start and
 // reaches it within the run
 bool crosses_within_run(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge,
-                        const study::EdgeTiming& timing)
+                        const bench::EdgeTiming& timing)
 {
     Travel travel = travel_of(t, pad_v, edge, timing);
     return edge == Edge::Rise ? travel.start < threshold && travel.reach >= threshold
@@ -94,7 +93,7 @@ bool crosses_within_run(const std::vector<double>& t, const std::vector<double>&
 }
 
 std::string no_crossing_reason(const std::vector<double>& t, const std::vector<double>& pad_v, double threshold, Edge edge,
-                               const study::EdgeTiming& timing)
+                               const bench::EdgeTiming& timing)
 {
     bool rise = edge == Edge::Rise;
     auto [start, end, reach] = travel_of(t, pad_v, edge, timing);
@@ -113,10 +112,10 @@ std::string no_crossing_reason(const std::vector<double>& t, const std::vector<d
 namespace {
 
 // the VDDQ decks keep their earlier names, so that their folders and messages read as before
-std::string playback_job_name(const std::string& pad, study::Sweep sweep, Load load)
+std::string playback_job_name(const std::string& pad, bench::Sweep sweep, Load load)
 {
-    std::string part = sweep == study::Sweep::Vddq ? ".playback." : ".playback_vss.";
-    return pad + part + study::load_name(load);
+    std::string part = sweep == bench::Sweep::Vddq ? ".playback." : ".playback_vss.";
+    return pad + part + bench::load_name(load);
 }
 
 double threshold_at(const Thresholds& thresholds, Method method, Edge edge, const SweepPoint& point)
@@ -128,18 +127,18 @@ double threshold_at(const Thresholds& thresholds, Method method, Edge edge, cons
     return point.vss + fraction * (point.iovdd - point.vss);
 }
 
-const SweepResult& find_load(const std::vector<SweepResult>& runs, study::Sweep sweep, Load load, const std::string& what)
+const SweepResult& find_load(const std::vector<SweepResult>& runs, bench::Sweep sweep, Load load, const std::string& what)
 {
     const SweepResult* run = run_of(runs, sweep, load);
     if (!run)
-        throw Error(what + " has no " + study::load_name(load) + " load in the " + study::sweep_name(sweep) + " sweep");
+        throw Error(what + " has no " + bench::load_name(load) + " load in the " + bench::sweep_name(sweep) + " sweep");
     return *run;
 }
 
 }
 
-SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& thresholds, const study::Supplies& supplies,
-                           study::Sweep swept, const study::EdgeTiming& timing)
+SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& thresholds, const bench::Supplies& supplies,
+                           bench::Sweep swept, const bench::EdgeTiming& timing)
 {
     SweepResult sweep;
     sweep.sweep = swept;
@@ -154,7 +153,7 @@ SweepResult playback_sweep(const std::string& pad, Load load, const Thresholds& 
     return sweep;
 }
 
-const SweepResult* run_of(const std::vector<SweepResult>& runs, study::Sweep sweep, Load load)
+const SweepResult* run_of(const std::vector<SweepResult>& runs, bench::Sweep sweep, Load load)
 {
     for (const SweepResult& run : runs) {
         if (run.sweep == sweep && run.load == load)
@@ -163,24 +162,24 @@ const SweepResult* run_of(const std::vector<SweepResult>& runs, study::Sweep swe
     return nullptr;
 }
 
-double trigger_time(Edge edge, const SweepPoint& point, const study::Supplies& supplies, const study::EdgeTiming& timing)
+double trigger_time(Edge edge, const SweepPoint& point, const bench::Supplies& supplies, const bench::EdgeTiming& timing)
 {
     double low = point.vss;
     double high = point.vss + supplies.vdd;
     double from = edge == Edge::Rise ? low : high;
     double to = edge == Edge::Rise ? high : low;
-    return edge_start(edge, timing) + Timing::ramp * (study::trigger_level(point, supplies.vdd) - from) / (to - from);
+    return edge_start(edge, timing) + Timing::ramp * (bench::trigger_level(point, supplies.vdd) - from) / (to - from);
 }
 
-double edge_start(Edge edge, const study::EdgeTiming& timing)
+double edge_start(Edge edge, const bench::EdgeTiming& timing)
 {
     return timing.start(edge);
 }
 
 // run_length itself at the first timing, so that those runs end exactly where they did
-double run_end(Edge edge, const study::EdgeTiming& timing)
+double run_end(Edge edge, const bench::EdgeTiming& timing)
 {
-    return edge_start(edge, timing) + run_length + (timing.spacing() - study::first_spacing);
+    return edge_start(edge, timing) + run_length + (timing.spacing() - bench::first_spacing);
 }
 
 Thresholds thresholds_of(const SweepResult& transistor)
@@ -188,7 +187,7 @@ Thresholds thresholds_of(const SweepResult& transistor)
     return {transistor.threshold_rise, transistor.threshold_fall, transistor.fraction_rise, transistor.fraction_fall};
 }
 
-Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up, const study::EdgeTiming& timing)
+Pwl coefficient_pwl(const Coefficients& rise, const Coefficients& fall, bool pull_up, const bench::EdgeTiming& timing)
 {
     if (rise.edge != Edge::Rise || fall.edge != Edge::Fall)
         throw Error("Ku and Kd are given for the wrong edges");
@@ -257,7 +256,7 @@ Pwl as_written(const Pwl& pwl)
 }
 
 DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
-                       const study::EdgeTiming& timing)
+                       const bench::EdgeTiming& timing)
 {
     DeckTables tables;
     tables.c_comp = as_written(model.c_comp);
@@ -270,7 +269,7 @@ DeckTables deck_tables(const ibis::Model& model, const Coefficients& rise, const
     return tables;
 }
 
-DeckTables deck_tables_at(const PlaybackResult& result, const study::EdgeTiming& timing)
+DeckTables deck_tables_at(const PlaybackResult& result, const bench::EdgeTiming& timing)
 {
     if (timing.doublings == 0)
         return result.tables;
@@ -282,13 +281,13 @@ DeckTables deck_tables_at(const PlaybackResult& result, const study::EdgeTiming&
 
 spice::Job playback_job(const std::string& pad, const ibis::Model& model, const Coefficients& rise, const Coefficients& fall,
                         Load load, const std::vector<SweepPoint>& points, const Thresholds& thresholds,
-                        const study::Supplies& supplies, study::Sweep sweep, const study::EdgeTiming& timing)
+                        const bench::Supplies& supplies, bench::Sweep sweep, const bench::EdgeTiming& timing)
 {
     if (points.empty())
-        throw Error(pad + " playback into the " + study::load_name(load) + " load has no point");
-    if (sweep == study::Sweep::Vss && load == Load::Var)
+        throw Error(pad + " playback into the " + bench::load_name(load) + " load has no point");
+    if (sweep == bench::Sweep::Vss && load == Load::Var)
         throw Error(pad + " playback: the var load is not part of the VSS sweep");
-    if (timing.doublings != 0 && (sweep != study::Sweep::Vddq || points.size() != 1 || points.front().index != 0))
+    if (timing.doublings != 0 && (sweep != bench::Sweep::Vddq || points.size() != 1 || points.front().index != 0))
         throw Error(pad + " playback: only a nominal point runs at a doubled edge spacing");
     DeckTables tables = deck_tables(model, rise, fall, timing);
     std::string point_template = spice::deck_template("playback_point.sp");
@@ -297,19 +296,19 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
     spice::Job job;
     std::string blocks;
     for (const SweepPoint& point : points) {
-        bool on_sweep = sweep == study::Sweep::Vddq ? point.vss == 0 : point.iovdd == supplies.iovdd;
+        bool on_sweep = sweep == bench::Sweep::Vddq ? point.vss == 0 : point.iovdd == supplies.iovdd;
         if (!on_sweep)
-            throw Error(pad + " playback: point " + two_digits(point.index) + " is not a point of the " + study::sweep_name(sweep)
+            throw Error(pad + " playback: point " + two_digits(point.index) + " is not a point of the " + bench::sweep_name(sweep)
                         + " sweep");
         std::string index = two_digits(point.index);
-        std::string vref = spice_number(study::trigger_level(point, supplies.vdd));
+        std::string vref = spice_number(bench::trigger_level(point, supplies.vdd));
         std::string delays;
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
             bool rise = edge == Edge::Rise;
             for (Method method : {Method::A, Method::B}) {
-                delays += "\n* method (" + std::string(study::method_name(method)) + "), " + measure::edge_name(edge) + "\n";
+                delays += "\n* method (" + std::string(bench::method_name(method)) + "), " + measure::edge_name(edge) + "\n";
                 delays += spice::render(delay_template,
-                                        {{"method", study::method_name(method)},
+                                        {{"method", bench::method_name(method)},
                                          {"edge", measure::edge_name(edge)},
                                          {"index", index},
                                          {"vref", vref},
@@ -320,9 +319,9 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
                                         "playback_delay.sp");
             }
         }
-        std::string where = sweep == study::Sweep::Vddq ? "iovdd " + spice_number(point.iovdd) + " V"
+        std::string where = sweep == bench::Sweep::Vddq ? "iovdd " + spice_number(point.iovdd) + " V"
                                                         : "vss and iovss " + spice_number(point.vss) + " V";
-        std::string alter = sweep == study::Sweep::Vddq
+        std::string alter = sweep == bench::Sweep::Vddq
                                 ? "alter viovdd dc=" + spice_number(point.iovdd)
                                 : "alter vvss dc=" + spice_number(point.vss) + "\nalter viovss dc=" + spice_number(point.vss);
         blocks += spice::render(point_template,
@@ -340,14 +339,14 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
         job.outputs.push_back("wave_" + index + ".txt");
     }
 
-    std::string points_text = std::to_string(points.size()) + " points of the " + study::sweep_name(sweep) + " sweep";
+    std::string points_text = std::to_string(points.size()) + " points of the " + bench::sweep_name(sweep) + " sweep";
     if (points.size() == 1)
         points_text = points.front().index == 0 ? "nominal point"
-                                                : "point " + two_digits(points.front().index) + " of the " + study::sweep_name(sweep)
+                                                : "point " + two_digits(points.front().index) + " of the " + bench::sweep_name(sweep)
                                                       + " sweep";
-    std::map<std::string, std::string> values = study::stimulus_values(timing);
+    std::map<std::string, std::string> values = bench::stimulus_values(timing);
     values.insert({{"pad", pad},
-                   {"load", study::load_name(load)},
+                   {"load", bench::load_name(load)},
                    {"points_text", points_text},
                    {"iovdd", spice_number(supplies.iovdd)},
                    {"vdd", spice_number(supplies.vdd)},
@@ -358,33 +357,33 @@ spice::Job playback_job(const std::string& pad, const ibis::Model& model, const 
                    {"power_clamp", table_pairs(tables.power_clamp)},
                    {"ku", pwl_pairs(tables.ku)},
                    {"kd", pwl_pairs(tables.kd)},
-                   {"load_element", study::load_element(load, supplies.iovdd)},
+                   {"load_element", bench::load_element(load, supplies.iovdd)},
                    {"points", blocks}});
-    job.name = study::timed_name(playback_job_name(pad, sweep, load), timing);
+    job.name = bench::timed_name(playback_job_name(pad, sweep, load), timing);
     // behavioural decks run about 0.2 s a point
     job.cost = 0.2 * static_cast<double>(points.size());
     job.deck = spice::render(spice::deck_template("playback.sp"), values, "playback.sp");
     return job;
 }
 
-study::PointResult own_point(const std::string& what, const std::vector<double>& t, const std::vector<double>& pad_v,
+bench::PointResult own_point(const std::string& what, const std::vector<double>& t, const std::vector<double>& pad_v,
                              const std::vector<double>& c2p, const SweepPoint& point, const Thresholds& thresholds,
-                             const study::Supplies& supplies, const study::EdgeTiming& timing)
+                             const bench::Supplies& supplies, const bench::EdgeTiming& timing)
 {
     std::string index = two_digits(point.index);
-    study::PointResult out;
+    bench::PointResult out;
     out.point = point;
-    study::take_levels(out, study::record_levels(t, pad_v, timing));
+    bench::take_levels(out, bench::record_levels(t, pad_v, timing));
 
-    double vref = study::trigger_level(point, supplies.vdd);
+    double vref = bench::trigger_level(point, supplies.vdd);
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
-        study::EdgePoint& edge_point = edge == Edge::Rise ? out.rise : out.fall;
+        bench::EdgePoint& edge_point = edge == Edge::Rise ? out.rise : out.fall;
         auto trigger = measure::crossing(t, c2p, vref, edge, 0.0);
         if (!trigger)
             throw Error(what + ": c2p never crosses " + spice_number(vref) + " V at point " + index);
 
         for (Method method : {Method::A, Method::B}) {
-            study::MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
+            bench::MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
             delay.threshold = threshold_at(thresholds, method, edge, point);
             auto target = measure::crossing(t, pad_v, delay.threshold, edge, *trigger);
             if (!crosses_within_run(t, pad_v, delay.threshold, edge, timing)) {
@@ -392,14 +391,14 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
                 continue;
             }
             if (!(target && *target <= run_end(edge, timing)))
-                throw Error(what + ": point " + index + " method (" + study::method_name(method) + ") " + measure::edge_name(edge)
+                throw Error(what + ": point " + index + " method (" + bench::method_name(method) + ") " + measure::edge_name(edge)
                             + " reaches its threshold within the run but has no crossing there");
             delay.own = *target - *trigger;
             delay.usable = measure::threshold_usable(delay.threshold, edge_point.low, edge_point.high);
             if (!delay.usable)
                 delay.excluded = "threshold outside 20 % to 80 % of the playback's swing";
             else
-                delay.excluded = study::level_exclusion(edge_point);
+                delay.excluded = bench::level_exclusion(edge_point);
         }
         edge_point.c.excluded = "an IBIS model holds no pre-driver";
         edge_point.ngate.delay.excluded = edge_point.c.excluded;
@@ -409,10 +408,10 @@ study::PointResult own_point(const std::string& what, const std::vector<double>&
 }
 
 SweepResult read_playback(const std::string& pad, Load load, const std::vector<SweepPoint>& points,
-                          const Thresholds& thresholds, const spice::Result& result, const study::Supplies& supplies,
-                          study::Sweep swept, const study::EdgeTiming& timing)
+                          const Thresholds& thresholds, const spice::Result& result, const bench::Supplies& supplies,
+                          bench::Sweep swept, const bench::EdgeTiming& timing)
 {
-    const std::string job = study::timed_name(playback_job_name(pad, swept, load), timing);
+    const std::string job = bench::timed_name(playback_job_name(pad, swept, load), timing);
     std::set<std::string> missing = spice::echoed_names(result.log, "no crossing ");
 
     SweepResult sweep = playback_sweep(pad, load, thresholds, supplies, swept, timing);
@@ -422,20 +421,20 @@ SweepResult read_playback(const std::string& pad, Load load, const std::vector<S
     for (const SweepPoint& point : points) {
         std::string index = two_digits(point.index);
         spice::Waveform wave = spice::read_wrdata(result.output("wave_" + index + ".txt"));
-        study::PointResult out =
+        bench::PointResult out =
             own_point(job, wave.time(), wave.column("v(pad)"), wave.column("v(c2p)"), point, thresholds, supplies, timing);
 
-        double vref = study::trigger_level(point, supplies.vdd);
+        double vref = bench::trigger_level(point, supplies.vdd);
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
-            study::EdgePoint& edge_point = edge == Edge::Rise ? out.rise : out.fall;
+            bench::EdgePoint& edge_point = edge == Edge::Rise ? out.rise : out.fall;
             double trigger = *measure::crossing(wave.time(), wave.column("v(c2p)"), vref, edge, 0.0);
             for (Method method : {Method::A, Method::B}) {
-                study::MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
-                std::string name = "d" + std::string(study::method_name(method)) + "_" + measure::edge_name(edge) + "_" + index;
+                bench::MethodDelay& delay = method == Method::A ? edge_point.a : edge_point.b;
+                std::string name = "d" + std::string(bench::method_name(method)) + "_" + measure::edge_name(edge) + "_" + index;
                 bool own_crosses = delay.own.has_value();
                 bool deck_crosses = missing.count(name) == 0;
                 if (own_crosses != deck_crosses)
-                    throw Error(job + ": point " + index + " method (" + study::method_name(method) + ") " + measure::edge_name(edge)
+                    throw Error(job + ": point " + index + " method (" + bench::method_name(method) + ") " + measure::edge_name(edge)
                                 + (deck_crosses ? " crosses" : " does not cross") + " its threshold within the run by the deck, but"
                                 + (own_crosses ? " crosses" : " not") + " by the own crossing code");
                 if (!own_crosses)
@@ -463,7 +462,7 @@ double playback_ratio(double transistor, double playback)
 }
 
 Comparison compare(Load load, Edge edge, Route route, double transistor, std::optional<double> playback, double trigger_time,
-                   const study::EdgeTiming& timing)
+                   const bench::EdgeTiming& timing)
 {
     Comparison out;
     out.load = load;
@@ -503,29 +502,29 @@ std::vector<Comparison> nominal_comparisons(const std::vector<SweepResult>& tran
 {
     std::vector<Comparison> out;
     for (const SweepResult& played : playback) {
-        if (played.sweep != study::Sweep::Vddq)
+        if (played.sweep != bench::Sweep::Vddq)
             continue;
         const SweepResult& bench = find_load(transistor, played.sweep, played.load, played.pad + " transistor runs");
         if (played.points.empty() || bench.points.empty() || played.points.front().point.index != 0
             || bench.points.front().point.index != 0)
-            throw Error(played.pad + " " + study::load_name(played.load) + ": no nominal point to compare");
+            throw Error(played.pad + " " + bench::load_name(played.load) + ": no nominal point to compare");
         if (played.timing.doublings != bench.timing.doublings)
-            throw Error(played.pad + " " + study::load_name(played.load) + ": the playback's edges are "
+            throw Error(played.pad + " " + bench::load_name(played.load) + ": the playback's edges are "
                         + spice_number(played.timing.spacing() * 1e9) + " ns apart and the transistor run's "
                         + spice_number(bench.timing.spacing() * 1e9) + " ns");
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
-            const study::EdgePoint& bench_edge = edge == Edge::Rise ? bench.points.front().rise : bench.points.front().fall;
-            const study::EdgePoint& played_edge = edge == Edge::Rise ? played.points.front().rise : played.points.front().fall;
+            const bench::EdgePoint& bench_edge = edge == Edge::Rise ? bench.points.front().rise : bench.points.front().fall;
+            const bench::EdgePoint& played_edge = edge == Edge::Rise ? played.points.front().rise : played.points.front().fall;
             double trigger_time = edge_start(edge, played.timing) + 0.5 * Timing::ramp;
             std::string unsettled;
             if (bench.settle && !bench.settle->edge(edge).settled)
-                unsettled = std::string("transistor run into the ") + study::load_name(bench.load) + " load: "
-                            + study::unsettled_text(*bench.settle, edge);
+                unsettled = std::string("transistor run into the ") + bench::load_name(bench.load) + " load: "
+                            + bench::unsettled_text(*bench.settle, edge);
             for (Route route : {Route::Measure, Route::Own}) {
                 const std::optional<double>& bench_delay = route == Route::Measure ? bench_edge.a.meas : bench_edge.a.own;
                 const std::optional<double>& played_delay = route == Route::Measure ? played_edge.a.meas : played_edge.a.own;
                 if (!bench_delay || (!bench_edge.a.excluded.empty() && unsettled.empty()))
-                    throw Error(played.pad + " " + study::load_name(played.load) + " " + measure::edge_name(edge)
+                    throw Error(played.pad + " " + bench::load_name(played.load) + " " + measure::edge_name(edge)
                                 + ": the transistor run has no usable delay at the nominal point (" + bench_edge.a.excluded + ")");
                 out.push_back(compare(played.load, edge, route, *bench_delay, played_delay, trigger_time, played.timing));
                 if (!unsettled.empty())
@@ -536,13 +535,13 @@ std::vector<Comparison> nominal_comparisons(const std::vector<SweepResult>& tran
     return out;
 }
 
-void fail_unsettled_fixtures(std::vector<Comparison>& comparisons, const study::IbisResult& model)
+void fail_unsettled_fixtures(std::vector<Comparison>& comparisons, const bench::IbisResult& model)
 {
     for (Comparison& comparison : comparisons) {
         for (const auto& [load, settle] : model.vt_settle) {
             if (load == comparison.load && !settle.edge(comparison.edge).settled)
-                fail_unsettled(comparison, std::string("V-t fixture ") + study::load_name(load) + " of the model: "
-                                               + study::unsettled_text(settle, comparison.edge));
+                fail_unsettled(comparison, std::string("V-t fixture ") + bench::load_name(load) + " of the model: "
+                                               + bench::unsettled_text(settle, comparison.edge));
         }
     }
 }
@@ -558,7 +557,7 @@ RowFigure row_figure(const std::vector<Comparison>& comparisons, Edge edge, bool
     return worst_comparison(chosen);
 }
 
-std::vector<spice::Result> run_unseen(const study::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
+std::vector<spice::Result> run_unseen(const bench::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
                                       const std::string& build_dir)
 {
     struct Unit {
@@ -566,52 +565,52 @@ std::vector<spice::Result> run_unseen(const study::Kit& kit, const std::vector<s
         std::size_t files;
         Load load;
     };
-    std::vector<study::DeckFiles> files;
+    std::vector<bench::DeckFiles> files;
     std::vector<Unit> units;
     for (const std::string& name : pads) {
-        files.push_back(study::deck_files(name, build_dir, kit.corner));
-        for (Load load : study::unseen_loads)
+        files.push_back(bench::deck_files(name, build_dir, kit.corner));
+        for (Load load : bench::unseen_loads)
             units.push_back({&netlist::find_pad(kit.pads, name), files.size() - 1, load});
     }
 
-    auto jobs_of = [&](std::size_t unit, const study::EdgeTiming& timing) {
+    auto jobs_of = [&](std::size_t unit, const bench::EdgeTiming& timing) {
         const Unit& run = units[unit];
-        return std::vector<spice::Job>{study::nominal_job(*run.pad, run.load, files[run.files], kit.supplies, timing)};
+        return std::vector<spice::Job>{bench::nominal_job(*run.pad, run.load, files[run.files], kit.supplies, timing)};
     };
-    auto check = [&](std::size_t unit, const std::vector<spice::Result>& results, const study::EdgeTiming&) {
+    auto check = [&](std::size_t unit, const std::vector<spice::Result>& results, const bench::EdgeTiming&) {
         const Unit& run = units[unit];
-        return study::read_nominal(*run.pad, run.load, results.front(), kit.supplies).settle->settled();
+        return bench::read_nominal(*run.pad, run.load, results.front(), kit.supplies).settle->settled();
     };
     auto run_round = [&](const std::vector<spice::Job>& jobs) {
         std::vector<spice::Job> named = jobs;
-        study::name_corner(named, kit.corner);
+        bench::name_corner(named, kit.corner);
         return runner.run_every(named);
     };
 
     std::vector<spice::Result> results;
-    for (const study::TimedRun& run : study::run_doubling(units.size(), jobs_of, check, run_round))
+    for (const bench::TimedRun& run : bench::run_doubling(units.size(), jobs_of, check, run_round))
         results.push_back(run.results.front());
     return results;
 }
 
-std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
-                                         const std::vector<study::IbisResult>& models, spice::Runner& runner,
+std::vector<PlaybackResult> run_playback(const bench::Kit& kit, const std::vector<bench::PadStudy>& studies,
+                                         const std::vector<bench::IbisResult>& models, spice::Runner& runner,
                                          const std::string& build_dir)
 {
     std::vector<std::string> pads;
-    for (const study::PadStudy& pad_study : studies)
+    for (const bench::PadStudy& pad_study : studies)
         pads.push_back(pad_study.pad.name);
     return run_playback(kit, studies, models, run_unseen(kit, pads, runner, build_dir), runner, build_dir);
 }
 
-std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vector<study::PadStudy>& studies,
-                                         const std::vector<study::IbisResult>& models,
+std::vector<PlaybackResult> run_playback(const bench::Kit& kit, const std::vector<bench::PadStudy>& studies,
+                                         const std::vector<bench::IbisResult>& models,
                                          const std::vector<spice::Result>& bench_results, spice::Runner& runner,
                                          const std::string& build_dir)
 {
     if (studies.size() != models.size())
         throw Error("playback needs the sweeps and the model of each pad");
-    std::size_t unseen_count = sizeof study::unseen_loads / sizeof study::unseen_loads[0];
+    std::size_t unseen_count = sizeof bench::unseen_loads / sizeof bench::unseen_loads[0];
     if (bench_results.size() != studies.size() * unseen_count)
         throw Error("playback needs the unseen-load runs of each pad");
 
@@ -621,8 +620,8 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
     std::vector<Thresholds> job_thresholds;
     std::size_t next = 0;
     for (std::size_t p = 0; p < studies.size(); ++p) {
-        const study::PadStudy& pad_study = studies[p];
-        const study::IbisResult& model = models[p];
+        const bench::PadStudy& pad_study = studies[p];
+        const bench::IbisResult& model = models[p];
         if (model.pad != pad_study.pad.name)
             throw Error("playback of " + pad_study.pad.name + " was given the model of " + model.pad);
 
@@ -635,18 +634,18 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
         result.k_end_fall = k_end(result.fall);
         result.tables = deck_tables(model.file.model, result.rise, result.fall);
         result.solver_step = solver_step(model.file.model);
-        for (Load load : study::vddq_loads)
-            result.transistor.push_back(find_load(pad_study.vddq, study::Sweep::Vddq, load, result.pad + " VDDQ sweeps"));
-        for (Load load : study::unseen_loads)
-            result.transistor.push_back(study::read_nominal(pad_study.pad, load, bench_results[next++], kit.supplies));
+        for (Load load : bench::vddq_loads)
+            result.transistor.push_back(find_load(pad_study.vddq, bench::Sweep::Vddq, load, result.pad + " VDDQ sweeps"));
+        for (Load load : bench::unseen_loads)
+            result.transistor.push_back(bench::read_nominal(pad_study.pad, load, bench_results[next++], kit.supplies));
         if (!pad_study.vss.empty()) {
-            for (Load load : study::sweep_loads(study::Sweep::Vss))
-                result.transistor.push_back(find_load(pad_study.vss, study::Sweep::Vss, load, result.pad + " VSS sweeps"));
+            for (Load load : bench::sweep_loads(bench::Sweep::Vss))
+                result.transistor.push_back(find_load(pad_study.vss, bench::Sweep::Vss, load, result.pad + " VSS sweeps"));
         }
 
         for (const SweepResult& bench : result.transistor) {
             std::vector<SweepPoint> points;
-            for (const study::PointResult& point : bench.points)
+            for (const bench::PointResult& point : bench.points)
                 points.push_back(point.point);
             Thresholds thresholds = thresholds_of(bench);
             jobs.push_back(playback_job(result.pad, model.file.model, result.rise, result.fall, bench.load, points, thresholds,
@@ -657,7 +656,7 @@ std::vector<PlaybackResult> run_playback(const study::Kit& kit, const std::vecto
         results.push_back(result);
     }
 
-    study::name_corner(jobs, kit.corner);
+    bench::name_corner(jobs, kit.corner);
     std::vector<spice::Result> outcomes = runner.run_every(jobs);
     std::size_t job = 0;
     for (std::size_t p = 0; p < results.size(); ++p) {
@@ -693,7 +692,7 @@ void print_row(std::ostream& out, const std::string& name, const RowFigure& row)
     out << name << " = " << figure_number(worst.ratio) << "\n";
     out << name << "_ps = " << figure_number(worst.error * 1e12) << "\n";
     out << name << "_pct = " << figure_number(worst.error_pct) << "\n";
-    std::cerr << name << ": worst into the " << study::load_name(worst.load) << " load by " << study::route_name(worst.route)
+    std::cerr << name << ": worst into the " << bench::load_name(worst.load) << " load by " << bench::route_name(worst.route)
               << ", transistor " << fixed(worst.transistor * 1e12, 1) << " ps, playback "
               << (worst.playback ? fixed(*worst.playback * 1e12, 1) + " ps" : "no crossing within the run") << ", error "
               << (worst.lower_bound ? "at least " : "") << fixed(worst.error * 1e12, 1) << " ps\n";
@@ -703,19 +702,19 @@ void print_row(std::ostream& out, const std::string& name, const RowFigure& row)
 
 void print_settle(std::ostream& out, const PlaybackResult& result)
 {
-    for (Load load : study::unseen_loads) {
-        const SweepResult* bench = run_of(result.transistor, study::Sweep::Vddq, load);
+    for (Load load : bench::unseen_loads) {
+        const SweepResult* bench = run_of(result.transistor, bench::Sweep::Vddq, load);
         if (!bench || !bench->settle) {
-            std::cerr << "settle_doublings_" << study::load_name(load) << ": no transistor run into the " << study::load_name(load)
+            std::cerr << "settle_doublings_" << bench::load_name(load) << ": no transistor run into the " << bench::load_name(load)
                       << " load under the doubling rule, so no figure\n";
             continue;
         }
-        out << "settle_doublings_" << study::load_name(load) << " = " << bench->timing.doublings << "\n";
+        out << "settle_doublings_" << bench::load_name(load) << " = " << bench->timing.doublings << "\n";
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
-            out << "settle_" << study::load_name(load) << "_" << measure::edge_name(edge)
+            out << "settle_" << bench::load_name(load) << "_" << measure::edge_name(edge)
                 << "_mv = " << figure_number(bench->settle->edge(edge).distance() * 1e3) << "\n";
         }
-        std::cerr << result.pad << " into the " << study::load_name(load) << " load: edges "
+        std::cerr << result.pad << " into the " << bench::load_name(load) << " load: edges "
                   << spice_number(bench->timing.spacing() * 1e9) << " ns apart after " << bench->timing.doublings
                   << " doublings\n";
     }
@@ -723,7 +722,7 @@ void print_settle(std::ostream& out, const PlaybackResult& result)
 
 }
 
-void add_playback(study::PadStudy& study, const PlaybackResult& result)
+void add_playback(bench::PadStudy& study, const PlaybackResult& result)
 {
     if (study.pad.name != result.pad)
         throw Error("the playback of " + result.pad + " was given to the study of " + study.pad.name);
@@ -731,21 +730,19 @@ void add_playback(study::PadStudy& study, const PlaybackResult& result)
     study.ibis_vss.clear();
     study.difference_vddq.clear();
     study.difference_vss.clear();
-    for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss}) {
-        std::vector<SweepResult>& ibis = sweep == study::Sweep::Vddq ? study.ibis_vddq : study.ibis_vss;
-        std::vector<SweepResult>& difference = sweep == study::Sweep::Vddq ? study.difference_vddq : study.difference_vss;
+    for (bench::Sweep sweep : {bench::Sweep::Vddq, bench::Sweep::Vss}) {
+        std::vector<SweepResult>& ibis = sweep == bench::Sweep::Vddq ? study.ibis_vddq : study.ibis_vss;
         bool played_back = false;
         for (const SweepResult& played : result.playback)
             played_back = played_back || played.sweep == sweep;
         if (!played_back)
             continue;
-        for (const SweepResult& bench : study.sweeps(sweep)) {
-            const SweepResult* played = run_of(result.playback, sweep, bench.load);
+        for (const SweepResult& transistor : study.sweeps(sweep)) {
+            const SweepResult* played = run_of(result.playback, sweep, transistor.load);
             if (!played)
-                throw Error(result.pad + ": the " + study::sweep_name(sweep) + " sweep into the " + study::load_name(bench.load)
+                throw Error(result.pad + ": the " + bench::sweep_name(sweep) + " sweep into the " + bench::load_name(transistor.load)
                             + " load was not played back");
             ibis.push_back(*played);
-            difference.push_back(study::difference_sweep(bench, *played));
         }
     }
 }
@@ -762,7 +759,7 @@ void print_playback_figures(std::ostream& out, const PlaybackResult& result)
     print_solver_figures(out, result);
 }
 
-std::vector<std::string> ibis_part_misses(const study::IbisResult& model, const PlaybackResult& result)
+std::vector<std::string> ibis_part_misses(const bench::IbisResult& model, const PlaybackResult& result)
 {
     if (model.pad != result.pad)
         throw Error("the IBIS figures of " + model.pad + " were given with the playback of " + result.pad);
@@ -799,7 +796,7 @@ std::string playback_report(const std::vector<PlaybackResult>& results)
             if (comparison.route != Route::Measure)
                 continue;
             out << "| " << result.pad << " | " << measure::edge_name(comparison.edge) << " | "
-                << study::load_name(comparison.load) << " | " << fixed(comparison.transistor * 1e12, 1) << " | "
+                << bench::load_name(comparison.load) << " | " << fixed(comparison.transistor * 1e12, 1) << " | "
                 << (comparison.playback ? fixed(*comparison.playback * 1e12, 1) : "no crossing") << " | "
                 << (comparison.lower_bound ? "at least " : "") << fixed(comparison.error * 1e12, 1) << " | "
                 << fixed(comparison.error_pct, 2) << " | " << fixed(comparison.ratio, 3) << " |\n";
@@ -808,10 +805,10 @@ std::string playback_report(const std::vector<PlaybackResult>& results)
     out << "\nThe table gives the .measure delays; the own crossing code's are compared too, and the rows take the worse "
            "of the two.\n\n";
 
-    out << "The sweeps and their playbacks keep the c2p edges " << fixed(study::first_spacing * 1e9, 0)
+    out << "The sweeps and their playbacks keep the c2p edges " << fixed(bench::first_spacing * 1e9, 0)
         << " ns apart. The transistor runs into the unseen loads start there and run again with the spacing doubled, at "
            "most "
-        << study::most_doublings
+        << bench::most_doublings
         << " times, while the pad is not within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level of the "
            "state an edge ends in when the next edge starts (the stop, after the fall). Their playbacks take the same "
            "spacing. An edge still short after that fails its row, and so does an edge that a V-t fixture of the model "
@@ -819,12 +816,12 @@ std::string playback_report(const std::vector<PlaybackResult>& results)
     out << "| pad | load | edge spacing (ns) | rise short of DC (mV) | fall short of DC (mV) | allowed rise (mV) | allowed fall (mV) |\n"
            "|---|---|---|---|---|---|---|\n";
     for (const PlaybackResult& result : results) {
-        for (Load load : study::unseen_loads) {
-            const SweepResult* bench = run_of(result.transistor, study::Sweep::Vddq, load);
+        for (Load load : bench::unseen_loads) {
+            const SweepResult* bench = run_of(result.transistor, bench::Sweep::Vddq, load);
             if (!bench || !bench->settle)
                 continue;
-            const study::RunSettle& settle = *bench->settle;
-            out << "| " << result.pad << " | " << study::load_name(load) << " | " << fixed(settle.timing.spacing() * 1e9, 0)
+            const bench::RunSettle& settle = *bench->settle;
+            out << "| " << result.pad << " | " << bench::load_name(load) << " | " << fixed(settle.timing.spacing() * 1e9, 0)
                 << " | " << fixed(settle.rise.distance() * 1e3, 2) << " | " << fixed(settle.fall.distance() * 1e3, 2) << " | "
                 << fixed(settle.rise.allowed() * 1e3, 2) << " | " << fixed(settle.fall.allowed() * 1e3, 2) << " |\n";
         }
@@ -834,7 +831,7 @@ std::string playback_report(const std::vector<PlaybackResult>& results)
         for (const Comparison& comparison : result.comparisons) {
             if (!comparison.unsettled.empty() && comparison.route == Route::Measure)
                 failing += "- " + result.pad + ", " + measure::edge_name(comparison.edge) + " edge into the "
-                           + study::load_name(comparison.load) + " load: " + comparison.unsettled + "\n";
+                           + bench::load_name(comparison.load) + " load: " + comparison.unsettled + "\n";
         }
     }
     out << "\n";
@@ -858,10 +855,10 @@ std::string playback_report(const std::vector<PlaybackResult>& results)
         for (const SweepResult& played : result.playback) {
             if (played.points.size() < 2)
                 continue;
-            out << "| " << result.pad << " | " << study::load_name(played.load);
+            out << "| " << result.pad << " | " << bench::load_name(played.load);
             for (Method method : {Method::A, Method::B}) {
                 for (Edge edge : {Edge::Rise, Edge::Fall}) {
-                    measure::Fit fit = study::fit_edge(played, edge, method, Route::Measure).span;
+                    measure::Fit fit = bench::fit_edge(played, edge, method, Route::Measure).span;
                     out << " | " << (fit.applicable ? fixed(fit.slope, 2) : "n/a (" + fit.reason + ")");
                 }
             }

@@ -137,7 +137,7 @@ struct Reader {
 };
 
 template <typename Visitor>
-void visit_delay(Visitor& visitor, const std::string& name, study::MethodDelay& delay)
+void visit_delay(Visitor& visitor, const std::string& name, bench::MethodDelay& delay)
 {
     visitor.number(name + ".threshold", delay.threshold);
     visitor.flag(name + ".usable", delay.usable);
@@ -147,7 +147,7 @@ void visit_delay(Visitor& visitor, const std::string& name, study::MethodDelay& 
 }
 
 template <typename Visitor>
-void visit_gate(Visitor& visitor, const std::string& name, study::GateEdge& gate)
+void visit_gate(Visitor& visitor, const std::string& name, bench::GateEdge& gate)
 {
     visitor.number(name + ".before", gate.before);
     visitor.number(name + ".after", gate.after);
@@ -156,7 +156,7 @@ void visit_gate(Visitor& visitor, const std::string& name, study::GateEdge& gate
 }
 
 template <typename Visitor>
-void visit_edge(Visitor& visitor, const std::string& name, study::EdgePoint& edge)
+void visit_edge(Visitor& visitor, const std::string& name, bench::EdgePoint& edge)
 {
     visitor.number(name + ".low", edge.low);
     visitor.number(name + ".high", edge.high);
@@ -171,7 +171,7 @@ void visit_edge(Visitor& visitor, const std::string& name, study::EdgePoint& edg
 template <typename Visitor>
 void visit_solved(Visitor& visitor, SolvedPoint& solved)
 {
-    study::PointResult& result = solved.result;
+    bench::PointResult& result = solved.result;
     visitor.integer("point.index", result.point.index);
     visitor.number("point.iovdd", result.point.iovdd);
     visitor.number("point.vss", result.point.vss);
@@ -215,14 +215,14 @@ std::string tables_digest(const DeckTables& tables)
 }
 
 std::string solver_key(const std::string& executable_hash, const std::string& pad, const std::string& tables_digest,
-                       study::Load load, const study::SweepPoint& point, const Thresholds& thresholds,
-                       const study::Supplies& supplies, double step, const NewtonLimits& limits)
+                       bench::Load load, const bench::SweepPoint& point, const Thresholds& thresholds,
+                       const bench::Supplies& supplies, double step, const NewtonLimits& limits)
 {
     std::string framed = std::string(format_line) + "\nexecutable=" + executable_hash + "\npad=" + pad + "\ntables="
                          + tables_digest + "\n";
 
-    std::string element = study::load_element(load, supplies.iovdd);
-    framed += std::string("load=") + study::load_name(load) + " " + std::to_string(element.size()) + "\n" + element + "\n";
+    std::string element = bench::load_element(load, supplies.iovdd);
+    framed += std::string("load=") + bench::load_name(load) + " " + std::to_string(element.size()) + "\n" + element + "\n";
     framed += "point.index=" + std::to_string(point.index) + "\n";
     add_number(framed, "point.iovdd", point.iovdd);
     add_number(framed, "point.vss", point.vss);

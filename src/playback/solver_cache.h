@@ -16,8 +16,8 @@ std::string tables_digest(const DeckTables& tables);
 // the key of one solved point: the executable, the tables' digest, the load element as its deck
 // file gives it, the point, the thresholds, the supplies, the step and the Newton limits
 std::string solver_key(const std::string& executable_hash, const std::string& pad, const std::string& tables_digest,
-                       study::Load load, const study::SweepPoint& point, const Thresholds& thresholds,
-                       const study::Supplies& supplies, double step, const NewtonLimits& limits);
+                       bench::Load load, const bench::SweepPoint& point, const Thresholds& thresholds,
+                       const bench::Supplies& supplies, double step, const NewtonLimits& limits);
 
 // a solved point as text, one field a line with every number to 17 significant digits, and its
 // reader, which fails on a missing, garbled, reordered or extra line

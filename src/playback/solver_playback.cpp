@@ -21,12 +21,12 @@ namespace dd::playback {
 namespace {
 
 using measure::Edge;
-using study::Load;
-using study::Method;
-using study::Route;
-using study::SweepPoint;
-using study::SweepResult;
-using study::Timing;
+using bench::Load;
+using bench::Method;
+using bench::Route;
+using bench::SweepPoint;
+using bench::SweepResult;
+using bench::Timing;
 
 PwlTable iv_table(const std::vector<ibis::IvRow>& rows, const std::string& what)
 {
@@ -51,7 +51,7 @@ double thread_cpu_seconds()
     return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
 }
 
-std::string edge_at(double time, const study::EdgeTiming& timing)
+std::string edge_at(double time, const bench::EdgeTiming& timing)
 {
     if (time < timing.rise())
         return "before the rising edge";
@@ -124,8 +124,8 @@ void add_elements(Circuit& circuit, const std::string& text, const std::string& 
     }
 }
 
-Circuit playback_circuit(const DeckTables& tables, Load load, const SweepPoint& point, const study::Supplies& supplies,
-                         const study::EdgeTiming& timing)
+Circuit playback_circuit(const DeckTables& tables, Load load, const SweepPoint& point, const bench::Supplies& supplies,
+                         const bench::EdgeTiming& timing)
 {
     Circuit circuit;
     circuit.voltage_source("iovdd", "0", point.iovdd);
@@ -144,16 +144,16 @@ Circuit playback_circuit(const DeckTables& tables, Load load, const SweepPoint& 
     circuit.table_current("pad", "iovss", "pad", "iovss", iv_table(tables.gnd_clamp, "[GND Clamp]"));
     circuit.table_current("pad", "iovdd", "iovdd", "pad", iv_table(tables.power_clamp, "[POWER Clamp]"));
 
-    std::string name = std::string("load_") + study::load_name(load) + ".sp";
-    add_elements(circuit, study::load_element(load, supplies.iovdd), name);
+    std::string name = std::string("load_") + bench::load_name(load) + ".sp";
+    add_elements(circuit, bench::load_element(load, supplies.iovdd), name);
     return circuit;
 }
 
 SolvedPoint solve_playback_point(const std::string& pad, const DeckTables& tables, Load load, const SweepPoint& point,
-                                 const Thresholds& thresholds, const study::Supplies& supplies, double step,
-                                 const NewtonLimits& limits, const study::EdgeTiming& timing)
+                                 const Thresholds& thresholds, const bench::Supplies& supplies, double step,
+                                 const NewtonLimits& limits, const bench::EdgeTiming& timing)
 {
-    std::string what = pad + " own solver into the " + std::string(study::load_name(load)) + " load, point " + two_digits(point.index);
+    std::string what = pad + " own solver into the " + std::string(bench::load_name(load)) + " load, point " + two_digits(point.index);
     if (timing.doublings != 0)
         what += ", edges " + spice_number(timing.spacing() * 1e9) + " ns apart";
     double begin = thread_cpu_seconds();
@@ -185,12 +185,12 @@ double solver_allowed_error(double ngspice)
 }
 
 std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>& ngspice, const std::vector<SweepResult>& solver,
-                                                 const study::Supplies& supplies)
+                                                 const bench::Supplies& supplies)
 {
     std::vector<SolverComparison> out;
     for (const SweepResult& played : ngspice) {
         const SweepResult* own = run_of(solver, played.sweep, played.load);
-        std::string what = played.pad + " " + study::sweep_name(played.sweep) + " " + study::load_name(played.load);
+        std::string what = played.pad + " " + bench::sweep_name(played.sweep) + " " + bench::load_name(played.load);
         if (!own)
             throw Error(what + ": the own solver has no run of this load");
         if (own->timing.doublings != played.timing.doublings)
@@ -200,19 +200,19 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
             throw Error(what + ": the own solver has " + std::to_string(own->points.size()) + " points against ngspice's "
                         + std::to_string(played.points.size()));
         for (std::size_t i = 0; i < played.points.size(); ++i) {
-            const study::PointResult& deck = played.points[i];
-            const study::PointResult& mine = own->points[i];
+            const bench::PointResult& deck = played.points[i];
+            const bench::PointResult& mine = own->points[i];
             if (deck.point.index != mine.point.index || deck.point.iovdd != mine.point.iovdd || deck.point.vss != mine.point.vss)
                 throw Error(what + ": point " + two_digits(deck.point.index) + " of ngspice meets point "
                             + two_digits(mine.point.index) + " of the own solver");
             for (Edge edge : {Edge::Rise, Edge::Fall}) {
-                const study::EdgePoint& deck_edge = edge == Edge::Rise ? deck.rise : deck.fall;
-                const study::EdgePoint& mine_edge = edge == Edge::Rise ? mine.rise : mine.fall;
+                const bench::EdgePoint& deck_edge = edge == Edge::Rise ? deck.rise : deck.fall;
+                const bench::EdgePoint& mine_edge = edge == Edge::Rise ? mine.rise : mine.fall;
                 // c2p is the same ramp in both, so its crossing bounds a missing delay alike
                 double bound = run_end(edge, played.timing) - trigger_time(edge, deck.point, supplies, played.timing);
                 for (Method method : {Method::A, Method::B}) {
-                    const study::MethodDelay& deck_delay = deck_edge.method(method);
-                    const study::MethodDelay& mine_delay = mine_edge.method(method);
+                    const bench::MethodDelay& deck_delay = deck_edge.method(method);
+                    const bench::MethodDelay& mine_delay = mine_edge.method(method);
                     if (deck_delay.threshold != mine_delay.threshold)
                         throw Error(what + ": point " + two_digits(deck.point.index) + " is measured at different thresholds");
                     for (Route route : {Route::Measure, Route::Own}) {
@@ -243,7 +243,7 @@ std::vector<SolverComparison> solver_comparisons(const std::vector<SweepResult>&
     }
     for (const SweepResult& own : solver) {
         if (!run_of(ngspice, own.sweep, own.load))
-            throw Error(own.pad + " " + study::sweep_name(own.sweep) + " " + study::load_name(own.load)
+            throw Error(own.pad + " " + bench::sweep_name(own.sweep) + " " + bench::load_name(own.load)
                         + ": the ngspice playback has no run of this load");
     }
     if (solver.size() != ngspice.size())
@@ -275,7 +275,7 @@ void solver_rows(PlaybackResult& result)
     }
 }
 
-void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& supplies, std::size_t threads,
+void run_solver(std::vector<PlaybackResult>& results, const bench::Supplies& supplies, std::size_t threads,
                 const SolverCache* cache)
 {
     struct Task {
@@ -341,7 +341,7 @@ void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& sup
                     cache->store(key, solved);
                 if (solved.result.point.index != point.index || solved.result.point.iovdd != point.iovdd
                     || solved.result.point.vss != point.vss)
-                    throw Error(result.pad + " " + study::load_name(played.load) + ": the solved point "
+                    throw Error(result.pad + " " + bench::load_name(played.load) + ": the solved point "
                                 + two_digits(solved.result.point.index) + " is not the asked point " + two_digits(point.index));
                 std::lock_guard<std::mutex> lock(mutex);
                 result.solver_points += 1;
@@ -394,17 +394,17 @@ void print_solver_figures(std::ostream& out, const PlaybackResult& result)
         const SolverComparison* worst = &*row;
         out << name << " = " << figure_number(worst->ratio) << "\n";
         out << name << "_ps = " << figure_number(worst->error * 1e12) << "\n";
-        std::cerr << name << ": worst into the " << study::load_name(worst->load) << " load of the " << study::sweep_name(worst->sweep)
+        std::cerr << name << ": worst into the " << bench::load_name(worst->load) << " load of the " << bench::sweep_name(worst->sweep)
                   << " sweep at point " << two_digits(worst->point)
-                  << ", method (" << study::method_name(worst->method) << ") against ngspice by "
-                  << study::route_name(worst->route) << ": ngspice "
+                  << ", method (" << bench::method_name(worst->method) << ") against ngspice by "
+                  << bench::route_name(worst->route) << ": ngspice "
                   << (worst->ngspice ? fixed(*worst->ngspice * 1e12, 2) + " ps" : "no crossing within the run") << ", own solver "
                   << (worst->solver ? fixed(*worst->solver * 1e12, 2) + " ps" : "no crossing within the run") << ", error "
                   << (worst->lower_bound ? "at least " : "") << fixed(worst->error * 1e12, 3) << " ps\n";
     }
 }
 
-SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model, const study::Supplies& supplies,
+SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model, const bench::Supplies& supplies,
                           const std::string& build_dir)
 {
     SolverSpeed speed;
@@ -413,7 +413,7 @@ SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model
     std::vector<spice::Job> jobs;
     for (const SweepResult& played : result.playback) {
         std::vector<SweepPoint> points;
-        for (const study::PointResult& point : played.points)
+        for (const bench::PointResult& point : played.points)
             points.push_back(point.point);
         jobs.push_back(playback_job(result.pad, model, result.rise, result.fall, played.load, points, thresholds_of(played), supplies,
                                     played.sweep, played.timing));
@@ -437,7 +437,7 @@ SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model
     double cpu_begin = thread_cpu_seconds();
     for (const SweepResult& played : result.playback) {
         DeckTables tables = deck_tables_at(result, played.timing);
-        for (const study::PointResult& point : played.points)
+        for (const bench::PointResult& point : played.points)
             solve_playback_point(result.pad, tables, played.load, point.point, thresholds_of(played), supplies,
                                  result.solver_step, NewtonLimits{}, played.timing);
     }
@@ -472,9 +472,9 @@ std::string solver_report(const std::vector<PlaybackResult>& results, const std:
                 continue;
             }
             const SolverComparison* worst = &*row;
-            out << "| " << result.pad << " | " << measure::edge_name(worst->edge) << " | " << study::sweep_name(worst->sweep) << " | "
-                << study::load_name(worst->load) << " | "
-                << two_digits(worst->point) << " | (" << study::method_name(worst->method) << ") | "
+            out << "| " << result.pad << " | " << measure::edge_name(worst->edge) << " | " << bench::sweep_name(worst->sweep) << " | "
+                << bench::load_name(worst->load) << " | "
+                << two_digits(worst->point) << " | (" << bench::method_name(worst->method) << ") | "
                 << (worst->ngspice ? fixed(*worst->ngspice * 1e12, 2) : "no crossing") << " | "
                 << (worst->solver ? fixed(*worst->solver * 1e12, 2) : "no crossing") << " | "
                 << (worst->lower_bound ? "at least " : "") << fixed(worst->error * 1e12, 3) << " | " << fixed(worst->ratio, 4)

@@ -24,21 +24,21 @@ void add_elements(Circuit& circuit, const std::string& text, const std::string& 
 // the playback deck's circuit at one point of either sweep: the supplies, c2p with its edges at
 // the timing, C_comp, the shunt, the four tables (the pull-up and pull-down scaled by Ku and Kd)
 // and the load element
-Circuit playback_circuit(const DeckTables& tables, study::Load load, const study::SweepPoint& point,
-                         const study::Supplies& supplies, const study::EdgeTiming& timing = {});
+Circuit playback_circuit(const DeckTables& tables, bench::Load load, const bench::SweepPoint& point,
+                         const bench::Supplies& supplies, const bench::EdgeTiming& timing = {});
 
 // one point played back by the own solver over the bench's time, measured by the own crossing
 // code. A time point that does not converge throws naming the pad, load, point, edge and time
 struct SolvedPoint {
-    study::PointResult result;
+    bench::PointResult result;
     std::size_t steps = 0;
     int most_iterations = 0;
     double cpu_seconds = 0;
 };
-SolvedPoint solve_playback_point(const std::string& pad, const DeckTables& tables, study::Load load,
-                                 const study::SweepPoint& point, const Thresholds& thresholds,
-                                 const study::Supplies& supplies, double step, const NewtonLimits& limits = {},
-                                 const study::EdgeTiming& timing = {});
+SolvedPoint solve_playback_point(const std::string& pad, const DeckTables& tables, bench::Load load,
+                                 const bench::SweepPoint& point, const Thresholds& thresholds,
+                                 const bench::Supplies& supplies, double step, const NewtonLimits& limits = {},
+                                 const bench::EdgeTiming& timing = {});
 
 // the own solver against the ngspice playback: error over the larger of 1 % of the ngspice delay
 // and 1 ps
@@ -48,8 +48,8 @@ double solver_allowed_error(double ngspice);
 
 // every delay of methods (a) and (b) that either run has, at every point and load, against both
 // ngspice routes; the loads, points and timings of the two lists must match
-std::vector<SolverComparison> solver_comparisons(const std::vector<study::SweepResult>& ngspice,
-                                                 const std::vector<study::SweepResult>& solver, const study::Supplies& supplies);
+std::vector<SolverComparison> solver_comparisons(const std::vector<bench::SweepResult>& ngspice,
+                                                 const std::vector<bench::SweepResult>& solver, const bench::Supplies& supplies);
 
 // the worst comparison of an edge by ratio, the first of equal ones; throws on none
 SolverComparison worst_solver(const std::vector<SolverComparison>& comparisons, measure::Edge edge);
@@ -65,7 +65,7 @@ class SolverCache;
 // point solved before on the same inputs by the same executable is taken from it, and every point
 // solved here is stored. The timing reaches the cache key through Ku and Kd, whose corners lie on
 // the edges
-void run_solver(std::vector<PlaybackResult>& results, const study::Supplies& supplies, std::size_t threads,
+void run_solver(std::vector<PlaybackResult>& results, const bench::Supplies& supplies, std::size_t threads,
                 const SolverCache* cache = nullptr);
 
 void print_solver_figures(std::ostream& out, const PlaybackResult& result);
@@ -83,7 +83,7 @@ struct SolverSpeed {
     double solver_wall = 0;     // s
     double ratio() const { return ngspice_cpu / solver_cpu; }
 };
-SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model, const study::Supplies& supplies,
+SolverSpeed measure_speed(const PlaybackResult& result, const ibis::Model& model, const bench::Supplies& supplies,
                           const std::string& build_dir);
 
 // the solver section of the report: the worst error of every pad and edge. The speed is measured

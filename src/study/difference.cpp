@@ -10,6 +10,15 @@
 
 namespace dd::study {
 
+using bench::EdgePoint;
+using bench::GateEdge;
+using bench::MethodDelay;
+using bench::PointResult;
+using bench::fit_edge;
+using bench::load_name;
+using bench::method_name;
+using bench::sweep_name;
+
 namespace {
 
 using measure::Edge;
@@ -81,6 +90,26 @@ SweepResult difference_sweep(const SweepResult& transistor, const SweepResult& i
         }
     }
     return out;
+}
+
+void add_difference(PadStudy& study)
+{
+    study.difference_vddq.clear();
+    study.difference_vss.clear();
+    for (Sweep sweep : {Sweep::Vddq, Sweep::Vss}) {
+        const std::vector<SweepResult>& played = study.ibis(sweep);
+        if (played.empty())
+            continue;
+        std::vector<SweepResult>& difference = sweep == Sweep::Vddq ? study.difference_vddq : study.difference_vss;
+        for (const SweepResult& transistor : study.sweeps(sweep)) {
+            auto match = std::find_if(played.begin(), played.end(),
+                                      [&](const SweepResult& run) { return run.load == transistor.load; });
+            if (match == played.end())
+                throw Error(study.pad.name + ": the " + sweep_name(sweep) + " sweep into the " + load_name(transistor.load)
+                            + " load has no IBIS playback");
+            difference.push_back(difference_sweep(transistor, *match));
+        }
+    }
 }
 
 const char* study_method_name(StudyMethod method)

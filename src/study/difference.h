@@ -1,8 +1,8 @@
 #pragma once
 
+#include "bench/jobs.h"
+#include "bench/sweep.h"
 #include "study/figures.h"
-#include "study/report.h"
-#include "study/sweep.h"
 
 #include <ostream>
 #include <string>
@@ -10,11 +10,23 @@
 
 namespace dd::study {
 
+using bench::EdgeFits;
+using bench::Load;
+using bench::Method;
+using bench::PadStudy;
+using bench::Route;
+using bench::Sweep;
+using bench::SweepResult;
+
 // method (d): the transistor-level delay less the IBIS playback delay at the same threshold, point
 // by point, as a sweep whose method (a) and (b) delays are (d-a) and (d-b). Method (c) has no (d)
 // figure. A point where either delay is missing or left out gets no (d) delay, with the reason of
 // the run that lacks it. The two sweeps must be of the same pad, sweep, load, points and thresholds
 SweepResult difference_sweep(const SweepResult& transistor, const SweepResult& ibis);
+
+// method (d) of every sweep of the pad study that was played back, one difference sweep a load in
+// the order of the transistor sweeps; throws when a played sweep lacks a load
+void add_difference(PadStudy& study);
 
 // the five PSIJ methods of the study: (a), (b), (c), and (d) at the thresholds of (a) and of (b)
 enum class StudyMethod { A, B, C, DA, DB };

@@ -9,6 +9,15 @@
 
 namespace dd::study {
 
+using bench::PointResult;
+using bench::Route;
+using bench::Sweep;
+using bench::fit_edge;
+using bench::load_name;
+using bench::method_name;
+using bench::methods;
+using bench::sweep_name;
+
 std::size_t worst_index(const std::vector<double>& values)
 {
     if (values.empty())

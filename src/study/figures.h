@@ -1,13 +1,17 @@
 #pragma once
 
+#include "bench/sweep.h"
 #include "measure/crossing.h"
-#include "study/sweep.h"
 
 #include <ostream>
 #include <string>
 #include <vector>
 
 namespace dd::study {
+
+using bench::Load;
+using bench::Method;
+using bench::SweepResult;
 
 // index of the greatest value, the first of equal ones; throws on an empty list
 std::size_t worst_index(const std::vector<double>& values);

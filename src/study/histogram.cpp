@@ -12,6 +12,8 @@
 
 namespace dd::study {
 
+using bench::corner_names;
+
 namespace {
 
 using measure::Edge;

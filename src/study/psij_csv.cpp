@@ -13,6 +13,15 @@
 
 namespace dd::study {
 
+using bench::EdgeFits;
+using bench::MethodDelay;
+using bench::PointResult;
+using bench::Route;
+using bench::SweepResult;
+using bench::load_name;
+using bench::sweep_loads;
+using bench::sweep_name;
+
 namespace {
 
 using measure::Edge;

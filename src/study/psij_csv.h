@@ -1,13 +1,17 @@
 #pragma once
 
+#include "bench/jobs.h"
 #include "study/difference.h"
-#include "study/report.h"
 
 #include <optional>
 #include <string>
 #include <vector>
 
 namespace dd::study {
+
+using bench::Load;
+using bench::PadStudy;
+using bench::Sweep;
 
 // build/models/<pad>.psij.csv: one row for each sweep, load, edge and study method, from the
 // .measure delays. A figure that is not applicable is written as n/a, and the last column gives

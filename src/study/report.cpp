@@ -16,6 +16,24 @@
 
 namespace dd::study {
 
+using bench::EdgePoint;
+using bench::Gate;
+using bench::MethodDelay;
+using bench::PointResult;
+using bench::Supplies;
+using bench::SweepPoint;
+using bench::corner_names;
+using bench::fit_edge;
+using bench::fit_gate;
+using bench::load_name;
+using bench::method_name;
+using bench::methods;
+using bench::nominal_swept;
+using bench::span_high;
+using bench::span_low;
+using bench::sweep_name;
+using bench::vddq_points;
+
 namespace {
 
 using measure::Edge;

@@ -1,30 +1,19 @@
 #pragma once
 
-#include "study/sweep.h"
+#include "bench/jobs.h"
+#include "bench/sweep.h"
 
 #include <string>
 #include <vector>
 
 namespace dd::study {
 
-// the transistor-level sweeps of one pad and, once the pad has been played back, the IBIS
-// playback of the same loads and points and method (d) from the two
-struct PadStudy {
-    netlist::Pad pad;
-    std::vector<SweepResult> vddq;   // one a load
-    std::vector<SweepResult> vss;
-    std::vector<SweepResult> ibis_vddq;         // methods (a) and (b) of the IBIS playback, vss, fixed and var loads
-    std::vector<SweepResult> ibis_vss;          // vss and fixed loads
-    std::vector<SweepResult> difference_vddq;   // method (d), see difference_sweep
-    std::vector<SweepResult> difference_vss;
-
-    const std::vector<SweepResult>& sweeps(Sweep sweep) const { return sweep == Sweep::Vddq ? vddq : vss; }
-    const std::vector<SweepResult>& ibis(Sweep sweep) const { return sweep == Sweep::Vddq ? ibis_vddq : ibis_vss; }
-    const std::vector<SweepResult>& difference(Sweep sweep) const
-    {
-        return sweep == Sweep::Vddq ? difference_vddq : difference_vss;
-    }
-};
+using bench::Corner;
+using bench::Load;
+using bench::Method;
+using bench::PadStudy;
+using bench::Sweep;
+using bench::SweepResult;
 
 // the thick-oxide drivers are rated to this VDDQ; the points above it are simulated as the study did
 constexpr double thick_oxide_rating = 3.6;

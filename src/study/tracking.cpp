@@ -12,6 +12,13 @@
 
 namespace dd::study {
 
+using bench::EdgeFits;
+using bench::Route;
+using bench::SweepResult;
+using bench::load_name;
+using bench::methods;
+using bench::sweep_loads;
+
 namespace {
 
 using measure::Edge;

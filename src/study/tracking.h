@@ -1,14 +1,18 @@
 #pragma once
 
+#include "bench/sweep.h"
 #include "measure/crossing.h"
 #include "study/difference.h"
 #include "study/report.h"
-#include "study/sweep.h"
 
 #include <string>
 #include <vector>
 
 namespace dd::study {
+
+using bench::Load;
+using bench::PadStudy;
+using bench::Sweep;
 
 // the PSIJ slope of one tracking method less that of (c) for one corner, pad, sweep, load and
 // edge, both fitted over the span by .measure

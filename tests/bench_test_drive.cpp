@@ -1,7 +1,7 @@
+#include "bench/drive.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/runner.h"
-#include "study/drive.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -13,7 +13,7 @@
 #include <sstream>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 
 namespace {
 

@@ -2,7 +2,7 @@
 
 #include "netlist/kit_netlist.h"
 
-namespace dd::study {
+namespace dd::bench {
 
 // core seconds of the pad's runs at the typical corner, which place its jobs in the runner's queue
 // until the runner keeps a record of their own

@@ -1,4 +1,4 @@
-#include "study/ibis_extraction.h"
+#include "bench/ibis_extraction.h"
 
 #include "common/error.h"
 #include "ibis/table.h"
@@ -12,7 +12,7 @@
 #include <sstream>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 using dd::measure::Edge;
 using dd::test::error_of;
 

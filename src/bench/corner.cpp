@@ -1,4 +1,4 @@
-#include "study/corner.h"
+#include "bench/corner.h"
 
 #include "common/error.h"
 #include "common/files.h"
@@ -14,7 +14,7 @@
 
 namespace fs = std::filesystem;
 
-namespace dd::study {
+namespace dd::bench {
 
 namespace {
 

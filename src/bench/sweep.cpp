@@ -1,10 +1,10 @@
-#include "study/sweep.h"
+#include "bench/sweep.h"
 
+#include "bench/costs.h"
+#include "bench/kit_reference.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "spice/waveform.h"
-#include "study/costs.h"
-#include "study/kit_reference.h"
 
 #include <algorithm>
 #include <cmath>
@@ -13,7 +13,7 @@
 #include <set>
 #include <sstream>
 
-namespace dd::study {
+namespace dd::bench {
 
 namespace {
 

@@ -1,17 +1,17 @@
 #pragma once
 
+#include "bench/drive.h"
+#include "bench/ibis_extraction.h"
+#include "bench/jobs.h"
+#include "bench/kit_reference.h"
 #include "playback/playback.h"
-#include "study/drive.h"
-#include "study/ibis_extraction.h"
-#include "study/jobs.h"
-#include "study/kit_reference.h"
 #include "study/report.h"
 
 #include <string>
 #include <utility>
 #include <vector>
 
-namespace dd::playback {
+namespace dd::study {
 
 // a pad's model left out at a corner, with each figure it misses and its value
 struct LeftOut {
@@ -21,15 +21,15 @@ struct LeftOut {
 
 // every part of the chosen pads at one corner
 struct CornerRun {
-    study::Kit kit;                                  // the pads at the corner, with its supplies
-    std::vector<study::PadStudy> studies;            // sweeps, with the playback and method (d)
-    std::vector<study::DriveResult> drive;
-    std::vector<study::KitReference> references;
-    std::vector<study::IbisResult> models;
-    std::vector<PlaybackResult> playbacks;
+    bench::Kit kit;                                  // the pads at the corner, with its supplies
+    std::vector<bench::PadStudy> studies;            // sweeps, with the playback and method (d)
+    std::vector<bench::DriveResult> drive;
+    std::vector<bench::KitReference> references;
+    std::vector<bench::IbisResult> models;
+    std::vector<playback::PlaybackResult> playbacks;
     std::vector<LeftOut> left_out;                   // models removed from build/models/<corner>
 
-    const study::Corner& corner() const { return kit.corner; }
+    const bench::Corner& corner() const { return kit.corner; }
 };
 
 // the key of a left-out model in the pending list's terms, delaydroop:left_out:<pad>:<corner>
@@ -50,7 +50,7 @@ std::string other_parts_report(const CornerRun& run);
 // the corner's report files: <pad>.psij.csv beside every model kept in build/models/<corner>, read
 // back as a tool reads it, and in report_dir <corner>_<pad>.residuals.csv and the plots of every pad
 // and sweep as PNG and SVG. Returns the corner's share of the report with the PNG plots
-study::CornerReport write_corner_report(const CornerRun& run, const std::string& build_dir, const std::string& report_dir,
+CornerReport write_corner_report(const CornerRun& run, const std::string& build_dir, const std::string& report_dir,
                                         const std::string& run_id);
 
 }

@@ -1,13 +1,33 @@
 #pragma once
 
+#include "bench/corner.h"
+#include "bench/sweep.h"
 #include "netlist/kit_netlist.h"
 #include "spice/runner.h"
-#include "study/report.h"
 
 #include <string>
 #include <vector>
 
-namespace dd::study {
+namespace dd::bench {
+
+// the transistor-level sweeps of one pad and, once the pad has been played back, the IBIS
+// playback of the same loads and points and method (d) from the two
+struct PadStudy {
+    netlist::Pad pad;
+    std::vector<SweepResult> vddq;   // one a load
+    std::vector<SweepResult> vss;
+    std::vector<SweepResult> ibis_vddq;         // methods (a) and (b) of the IBIS playback, vss, fixed and var loads
+    std::vector<SweepResult> ibis_vss;          // vss and fixed loads
+    std::vector<SweepResult> difference_vddq;   // method (d), written by the study from the two
+    std::vector<SweepResult> difference_vss;
+
+    const std::vector<SweepResult>& sweeps(Sweep sweep) const { return sweep == Sweep::Vddq ? vddq : vss; }
+    const std::vector<SweepResult>& ibis(Sweep sweep) const { return sweep == Sweep::Vddq ? ibis_vddq : ibis_vss; }
+    const std::vector<SweepResult>& difference(Sweep sweep) const
+    {
+        return sweep == Sweep::Vddq ? difference_vddq : difference_vss;
+    }
+};
 
 // the kit's pads at one corner; supplies are the corner's, read from its Liberty file
 struct Kit {

@@ -1,4 +1,4 @@
-#include "playback/corners.h"
+#include "study/corners.h"
 
 #include "common/error.h"
 #include "common/files.h"
@@ -11,7 +11,7 @@
 
 namespace fs = std::filesystem;
 
-namespace dd::playback {
+namespace dd::study {
 
 std::string left_out_key(const std::string& pad, const std::string& corner)
 {
@@ -24,10 +24,10 @@ std::vector<LeftOut> leave_out_missing_models(const CornerRun& run, const std::s
     if (run.models.size() != run.playbacks.size())
         throw Error("corner " + run.corner().name + ": the models and playbacks of the pads differ in number");
     for (std::size_t i = 0; i < run.playbacks.size(); ++i) {
-        std::vector<std::string> misses = ibis_part_misses(run.models[i], run.playbacks[i]);
+        std::vector<std::string> misses = playback::ibis_part_misses(run.models[i], run.playbacks[i]);
         if (misses.empty())
             continue;
-        std::string folder = study::models_dir(build_dir, run.corner());
+        std::string folder = bench::models_dir(build_dir, run.corner());
         fs::remove(run.models[i].path);
         fs::remove(folder + "/" + run.playbacks[i].pad + ".psij.csv");
         left_out.push_back({run.playbacks[i].pad, misses});
@@ -60,12 +60,12 @@ std::string left_out_section(const CornerRun& run)
 
 std::string other_parts_report(const CornerRun& run)
 {
-    return study::drive_report(run.drive) + "\n" + study::kit_report(run.references) + "\n" + study::ibis_report(run.models) + "\n"
-           + playback_report(run.playbacks) + "\n" + solver_report(run.playbacks, "reports/benchmark.md") + "\n"
+    return bench::drive_report(run.drive) + "\n" + bench::kit_report(run.references) + "\n" + bench::ibis_report(run.models) + "\n"
+           + playback::playback_report(run.playbacks) + "\n" + playback::solver_report(run.playbacks, "reports/benchmark.md") + "\n"
            + left_out_section(run);
 }
 
-study::CornerReport write_corner_report(const CornerRun& run, const std::string& build_dir, const std::string& report_dir,
+CornerReport write_corner_report(const CornerRun& run, const std::string& build_dir, const std::string& report_dir,
                                         const std::string& run_id)
 {
     const std::string& corner = run.corner().name;
@@ -73,16 +73,16 @@ study::CornerReport write_corner_report(const CornerRun& run, const std::string&
     for (const LeftOut& out : run.left_out)
         left_out.insert(out.pad);
 
-    study::CornerReport report{run.corner(), run.studies, {}, other_parts_report(run)};
-    for (const study::PadStudy& pad_study : run.studies) {
+    CornerReport report{run.corner(), run.studies, {}, other_parts_report(run)};
+    for (const bench::PadStudy& pad_study : run.studies) {
         // the model's PSIJ is read back as a tool reads it, so a file that does not read is never left
         if (!left_out.count(pad_study.pad.name)) {
-            std::string csv = study::models_dir(build_dir, run.corner()) + "/" + pad_study.pad.name + ".psij.csv";
+            std::string csv = bench::models_dir(build_dir, run.corner()) + "/" + pad_study.pad.name + ".psij.csv";
             write_file(csv, study::psij_csv(pad_study, run_id));
             study::read_psij_csv(csv);
         }
         write_file(report_dir + "/" + corner + "_" + pad_study.pad.name + ".residuals.csv", study::residuals_csv(pad_study, run_id));
-        for (study::Sweep sweep : {study::Sweep::Vddq, study::Sweep::Vss}) {
+        for (bench::Sweep sweep : {bench::Sweep::Vddq, bench::Sweep::Vss}) {
             report.plots.push_back(study::plot_sweep(pad_study, sweep, corner, report_dir, run_id) + ".png");
             for (const std::string& stem : study::plot_playback(pad_study, sweep, corner, report_dir, run_id))
                 report.plots.push_back(stem + ".png");

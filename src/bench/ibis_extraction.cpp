@@ -1,12 +1,12 @@
-#include "study/ibis_extraction.h"
+#include "bench/ibis_extraction.h"
 
+#include "bench/costs.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "common/text.h"
 #include "ibis/format.h"
 #include "ibis/table.h"
 #include "spice/waveform.h"
-#include "study/costs.h"
 
 #include <algorithm>
 #include <cmath>
@@ -15,7 +15,7 @@
 #include <map>
 #include <sstream>
 
-namespace dd::study {
+namespace dd::bench {
 
 namespace fs = std::filesystem;
 

@@ -1,15 +1,15 @@
 #pragma once
 
+#include "bench/jobs.h"
 #include "measure/crossing.h"
 #include "spice/runner.h"
-#include "study/jobs.h"
 
 #include <optional>
 #include <ostream>
 #include <string>
 #include <vector>
 
-namespace dd::study {
+namespace dd::bench {
 
 // one table of the c2p to pad arc, values[i][j] at index_1[i] and index_2[j], in library units
 struct LibertyTable {
@@ -50,7 +50,7 @@ struct KitTables {
 // naming origin and the line
 KitTables parse_kit_tables(const std::string& text, const std::string& origin);
 
-// runs <build_dir>/venv/bin/python on src/study/liberty_tables.py, keeps its output in
+// runs <build_dir>/venv/bin/python on src/bench/liberty_tables.py, keeps its output in
 // <build_dir>/kit/<cell>.tables and parses it; throws when the venv is missing or the script fails
 KitTables read_kit_tables(const std::string& liberty, const std::string& cell, const std::string& build_dir);
 

@@ -1,11 +1,11 @@
-#include "study/kit_reference.h"
+#include "bench/kit_reference.h"
 
+#include "bench/costs.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "common/text.h"
 #include "spice/runner.h"
 #include "spice/waveform.h"
-#include "study/costs.h"
 
 #include <algorithm>
 #include <atomic>
@@ -26,7 +26,7 @@
 
 namespace fs = std::filesystem;
 
-namespace dd::study {
+namespace dd::bench {
 
 using measure::Edge;
 
@@ -305,7 +305,7 @@ KitTables read_kit_tables(const std::string& liberty, const std::string& cell, c
     if (!file_exists(python))
         throw Error("the Liberty reader needs " + python + ", which is missing; run make venv"
                     + (build_dir == "build" ? std::string() : " BUILD=" + build_dir));
-    std::string script = project_root() + "/src/study/liberty_tables.py";
+    std::string script = project_root() + "/src/bench/liberty_tables.py";
     if (!file_exists(script))
         throw Error("the Liberty reader " + script + " is missing");
 

@@ -1,7 +1,7 @@
+#include "bench/corner.h"
+#include "bench/kit_reference.h"
 #include "common/error.h"
 #include "common/files.h"
-#include "study/corner.h"
-#include "study/kit_reference.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -15,7 +15,7 @@
 #include <sstream>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 using measure::Edge;
 
 namespace {

@@ -1,12 +1,12 @@
-#include "study/jobs.h"
+#include "bench/jobs.h"
 
+#include "bench/costs.h"
 #include "common/error.h"
 #include "common/files.h"
-#include "study/costs.h"
 
 #include <cstdlib>
 
-namespace dd::study {
+namespace dd::bench {
 
 Kit load_kit()
 {

@@ -1,15 +1,15 @@
 #pragma once
 
+#include "bench/corner.h"
+#include "bench/jobs.h"
 #include "netlist/kit_netlist.h"
 #include "spice/runner.h"
-#include "study/corner.h"
-#include "study/jobs.h"
 
 #include <ostream>
 #include <string>
 #include <vector>
 
-namespace dd::study {
+namespace dd::bench {
 
 // currents in mA, positive for a working driver. The sink current is taken with the driver low
 // and the pad held at VDDQ, the source current with the driver high and the pad held at 0 V

@@ -1,15 +1,15 @@
-#include "study/costs.h"
-#include "study/drive.h"
-#include "study/ibis_extraction.h"
-#include "study/jobs.h"
-#include "study/kit_reference.h"
-#include "study/sweep.h"
+#include "bench/costs.h"
+#include "bench/drive.h"
+#include "bench/ibis_extraction.h"
+#include "bench/jobs.h"
+#include "bench/kit_reference.h"
+#include "bench/sweep.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 using measure::Edge;
 
 namespace {

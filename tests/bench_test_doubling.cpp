@@ -1,6 +1,6 @@
+#include "bench/ibis_extraction.h"
+#include "bench/sweep.h"
 #include "common/error.h"
-#include "study/ibis_extraction.h"
-#include "study/sweep.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -12,7 +12,7 @@
 #include <vector>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 using measure::Edge;
 using test::error_of;
 

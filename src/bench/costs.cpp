@@ -1,6 +1,6 @@
-#include "study/costs.h"
+#include "bench/costs.h"
 
-namespace dd::study {
+namespace dd::bench {
 
 PadCosts pad_costs(const netlist::Pad& pad)
 {

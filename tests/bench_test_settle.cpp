@@ -1,5 +1,5 @@
+#include "bench/sweep.h"
 #include "common/error.h"
-#include "study/sweep.h"
 
 #include <gtest/gtest.h>
 
@@ -7,7 +7,7 @@
 #include <vector>
 
 using namespace dd;
-using namespace dd::study;
+using namespace dd::bench;
 
 namespace {
 

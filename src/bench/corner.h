@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-namespace dd::study {
+namespace dd::bench {
 
 // the operating point of one of the kit's sg13g2_io Liberty files with the 1.2 V core
 struct Supplies {

@@ -1,14 +1,14 @@
-#include "study/drive.h"
+#include "bench/drive.h"
 
+#include "bench/costs.h"
 #include "common/error.h"
 #include "common/text.h"
-#include "study/costs.h"
 
 #include <cmath>
 #include <cstdio>
 #include <sstream>
 
-namespace dd::study {
+namespace dd::bench {
 
 namespace {
 

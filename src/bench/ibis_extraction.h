@@ -1,12 +1,12 @@
 #pragma once
 
+#include "bench/corner.h"
+#include "bench/jobs.h"
+#include "bench/sweep.h"
 #include "ibis/model.h"
 #include "measure/crossing.h"
 #include "netlist/kit_netlist.h"
 #include "spice/runner.h"
-#include "study/corner.h"
-#include "study/jobs.h"
-#include "study/sweep.h"
 
 #include <optional>
 #include <ostream>
@@ -14,7 +14,7 @@
 #include <utility>
 #include <vector>
 
-namespace dd::study {
+namespace dd::bench {
 
 enum class DriverState { Low, High, Off };
 constexpr DriverState driver_states[] = {DriverState::Low, DriverState::High, DriverState::Off};

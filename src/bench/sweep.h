@@ -1,10 +1,10 @@
 #pragma once
 
+#include "bench/corner.h"
 #include "measure/crossing.h"
 #include "measure/fit.h"
 #include "netlist/kit_netlist.h"
 #include "spice/runner.h"
-#include "study/corner.h"
 
 #include <functional>
 #include <map>
@@ -12,7 +12,7 @@
 #include <string>
 #include <vector>
 
-namespace dd::study {
+namespace dd::bench {
 
 // stimulus of every transient bench: c2p rises at 1 ns and falls at 16 ns with 100 ps ramps
 struct Timing {
