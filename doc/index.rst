@@ -308,7 +308,9 @@ Pending list
 Report and plots
 ----------------
 
-``delaydroop run`` writes ``build/report/psij.md``: a table of the ``vss`` load's PSIJ per pad, sweep, edge and method with one column a corner, the tracking and linearity sections per corner, and one section a corner, headed by its Liberty file and supplies, with the tables below and the points above the 3.6 V thick-oxide rating of that corner. For each corner, pad and sweep it draws one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot is drawn as PNG and as SVG, its file name begins with the corner (``ss_sg13g2_IOPadOut4mA_vddq.svg``), and its title names the corner and the run that made it. A run of all nine pads at the three corners also writes ``reports/psij.md`` and copies the SVG plots to ``reports/plots/``, replacing those of the previous full run, so the committed report links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress.
+``delaydroop run`` writes ``build/report/psij.md``: a table of the ``vss`` load's PSIJ per pad, sweep, edge and method with one column a corner, the tracking and linearity sections per corner, the drive currents and kit reference figures of every pad and corner, the worst figure of each pad's IBIS model and playback at each corner with where it lies, the models left out, and one section a corner, headed by its Liberty file and supplies, with the tables below and the points above the 3.6 V thick-oxide rating of that corner. For each corner, pad and sweep it draws one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot is drawn as PNG and as SVG, its file name begins with the corner (``ss_sg13g2_IOPadOut4mA_vddq.svg``), and its title names the corner and the run that made it.
+
+A run of all nine pads at the three corners also writes the summary ``reports/psij.md``, which is committed. It holds the sections of the full report that sum up the run: the PSIJ across the corners, the tracking summary with its histograms (without the table of every figure), the linearity counts, the drive and kit reference figures, the IBIS model and playback figures and the models left out, followed by the sweep plots of the two CI pads at the three corners and the parts not built yet. It holds no per-point table, and every table row of it is a row of the full report of the same run. The 20 plots it links (12 sweep plots and 8 histograms) are copied to ``reports/plots/`` as SVG, and every other plot there is removed, so the summary links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress. Run 20261221T051549Z, a cold run of the tool before the summary was split off, gave the same figures as run 20261220T190748Z, whose full report was the committed one until then.
 
 For each pad, sweep and edge two more plots follow the study's slides "PSIJ Plots, VDDQ Sweep" and "PSIJ Plots, VDDQ Sweep, Subtracting IBIS Sim Jitter". The first draws the method (a) delay of every load of the sweep, transistor level and IBIS playback side by side on one delay scale. The second draws (d-a) of every load with the pre-driver delay (c) of the ``vss`` load and its span fit. (c) is drawn less its fit's value at the nominal point, as the legend states, because (d) is near zero there (the V-t tables hold the nominal delay) and the slopes are then read on one scale. The tracking histograms are drawn as SVG beside them.
 
@@ -319,7 +321,11 @@ The study
 
 Method (d) is the transistor-level delay less the IBIS playback delay at the same threshold, point by point, at the thresholds of (a) and of (b) (``src/study/difference.*``). A point where either delay is missing or left out gets no (d) delay, and the report lists it with the reason of the run that lacks it. The (d) slopes are fitted as the others are, by ``.measure`` and by the own crossing code, and the ``playback`` bench prints ``slope_d_<edge>`` and ``vss_slope_d_<edge>``, the two routes' difference worst over the loads and both thresholds, as a ratio of the larger of 5 % and 2 ps/V. These four rows are accuracy rows, and the lock holds them. On the two CI pads the worst of them is 0.00036 (Out4mA, ``vss_slope_d_rise``). A cross-check recomputes (d) of Out4mA into ``vss`` from two plain transistor runs and two single-point playbacks at 3.2 V and 3.4 V and compares it with the ±100 mV band slope of (d): −180.21 ps/V by hand against −180.39 ps/V for the rise and 243.37 ps/V against 243.34 ps/V for the fall, within the 0.2 ps/V bound, with a factor of two and the other edge far outside.
 
-Tracking is each slope of (a), (b), (d-a) and (d-b) less the slope of (c) for the same pad, sweep, load and edge, in ps/V and as a percentage of the (c) slope (``src/study/tracking.*``). A slope that is not applicable makes its tracking figure not applicable, with the reason. The report gives, per method and edge, the median and the worst absolute error over the nine pads, their loads and both sweeps, names the method with the smallest median, and draws one histogram per method and edge in bins of 25 ps/V from −750 ps/V to +750 ps/V, the outside values counted in the end bins. A value on a bin edge is counted in the bin above it. One test counts the bins of a data file again with awk, and one recomputes a tracking figure of each method from the slopes in the pad tables of the committed report.
+Tracking is each slope of (a), (b), (d-a) and (d-b) less the slope of (c) for the same pad, sweep, load and edge, in ps/V and as a percentage of the (c) slope (``src/study/tracking.*``). A slope that is not applicable makes its tracking figure not applicable, with the reason. The report gives, per method and edge, the median and the worst absolute error over the nine pads, their loads and both sweeps, names the method with the smallest median, and draws one histogram per method and edge in bins of 25 ps/V from −750 ps/V to +750 ps/V, the outside values counted in the end bins. A value on a bin edge is counted in the bin above it. One test counts the bins of a data file again with awk. Another recomputes, from the ``vss`` load's slopes in the committed summary, every worst tracking error of the summary that lies at the ``vss`` load (at least one of each method), and checks that no ``vss``-load error of that table exceeds the worst of its corner, method and edge.
+
+.. figure:: ../reports/plots/tracking_b_rise.svg
+
+   Tracking error of method (b) on the rising edge, the corners side by side, from the committed summary's run.
 
 In run 20261220T190748Z of the nine pads at the three corners, method (b) tracks (c) most closely on both edges at every corner. Its median errors are 111.45 ps/V (rise) and 73.99 ps/V (fall) at tt, 238.98 ps/V and 194.56 ps/V at ss, and 55.04 ps/V and 22.52 ps/V at ff, so the slow corner doubles the spread between the methods and the fast corner narrows it. Method (d) does not take the final stage's part out as the study expected. At tt the medians of (d-a) are 185.39 ps/V for the rise and 109.94 ps/V for the fall, against 184.85 ps/V and 164.18 ps/V for (a), so (d) gains on the falling edge alone, and the same holds at ss (204.89 ps/V against 254.03 ps/V for the fall) and at ff (92.14 ps/V against 104.52 ps/V). The IBIS playback's own slopes are small (for Out4mA into ``vss`` at tt, −3.33 ps/V for the rise against −173.24 ps/V at transistor level), because the tables are taken at nominal supply and hold no gate modulation, so most of the final stage's PSIJ stays in (d). The design states this limit of an IBIS model (section "Playback"), and these figures measure it. The sign of a slope can change between corners: Out4mA's rising edge into ``vss`` in the VDDQ sweep has −173.24 ps/V at tt and −124.10 ps/V at ff, but +162.31 ps/V at ss, where its pre-driver (c) has +270.84 ps/V. The report's first table gives every pad, edge and method at the three corners side by side, and its histograms draw the corners as bar series of one image.
 

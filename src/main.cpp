@@ -269,7 +269,7 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
     write_file(report_dir + "/psij.md", study::corners_report(reports, id, histograms, "", closing));
     std::cerr << "wrote " << report_dir << "/psij.md, " << plot_count << " plots and " << histograms.size() << " histograms\n";
 
-    // a run of every pad at every corner is the full run whose report is committed, with its SVG plots beside it
+    // a run of every pad at every corner is the full run, whose summary is committed with the SVG plots it links
     std::set<std::string> chosen(pads.begin(), pads.end());
     std::vector<std::string> every = all_pads(kit);
     std::set<std::string> corners_run(corners.begin(), corners.end());
@@ -284,15 +284,16 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
                 fs::remove(entry.path());
         }
         for (study::CornerReport& report : reports) {
-            for (std::string& plot : report.plots) {
+            for (std::string& plot : report.plots)
                 plot = fs::path(plot).replace_extension(".svg").string();
-                fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
-            }
         }
-        for (const std::string& histogram : histograms)
-            fs::copy_file(fs::path(report_dir) / histogram, plot_folder / histogram, fs::copy_options::overwrite_existing);
-        write_file((committed / "psij.md").string(), study::corners_report(reports, id, histograms, "plots/", closing));
-        std::cerr << "wrote " << (committed / "psij.md").string() << " and its plots in " << plot_folder.string() << "\n";
+        std::vector<std::string> linked = study::summary_plots(reports);
+        linked.insert(linked.end(), histograms.begin(), histograms.end());
+        for (const std::string& plot : linked)
+            fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
+        write_file((committed / "psij.md").string(), study::summary_report(reports, id, histograms, "plots/", closing));
+        std::cerr << "wrote the summary " << (committed / "psij.md").string() << " and its " << linked.size() << " plots in "
+                  << plot_folder.string() << "\n";
     }
     print_run_time(std::cerr, "run " + id, wall_begin, cpu_begin);
     print_queue_figures(std::cerr, "run " + id, wall_begin, runner);

@@ -172,3 +172,22 @@ TEST(VssPlaybackCircuit, PlaybackSweepCarriesItsSweep)
     EXPECT_TRUE(empty.points.empty());
     EXPECT_EQ(playback::playback_sweep(model_name, Load::Fixed, half_swing(), test::typical_supplies()).sweep, Sweep::Vddq);
 }
+
+TEST(PlaybackReport, SlopeTableNamesTheSweepOfEachRow)
+{
+    playback::PlaybackResult result;
+    result.pad = model_name;
+    for (Sweep sweep : {Sweep::Vddq, Sweep::Vss}) {
+        SweepResult played = playback::playback_sweep(model_name, Load::Vss, half_swing(), test::typical_supplies(), sweep);
+        for (const SweepPoint& point : sweep_points(sweep, nominal)) {
+            PointResult result_point;
+            result_point.point = point;
+            played.points.push_back(result_point);
+        }
+        result.playback.push_back(played);
+    }
+    std::string report = playback::playback_report({result});
+    EXPECT_NE(report.find("| pad | sweep | load | (a) rise |"), std::string::npos) << report;
+    EXPECT_NE(report.find("\n| " + model_name + " | VDDQ | vss | "), std::string::npos) << report;
+    EXPECT_NE(report.find("\n| " + model_name + " | VSS | vss | "), std::string::npos) << report;
+}

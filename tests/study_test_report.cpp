@@ -10,6 +10,8 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <map>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -377,77 +379,106 @@ std::vector<std::string> row_cells(const std::string& text, std::size_t from, co
     return std::vector<std::string>(cells.begin() + 1, cells.end());
 }
 
+// the pads of the table of slopes across the corners, in their order
+std::vector<std::string> all_pad_names(const std::string& text, std::size_t summary)
+{
+    std::vector<std::string> pads;
+    std::size_t end = text.find("\n## ", summary + 1);
+    std::istringstream lines(text.substr(summary, end - summary));
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("| sg13g2_", 0) != 0)
+            continue;
+        std::string pad = line.substr(2, line.find(' ', 2) - 2);
+        if (std::find(pads.begin(), pads.end(), pad) == pads.end())
+            pads.push_back(pad);
+    }
+    return pads;
 }
 
-// one tracking figure of each method recomputed by hand from the slopes of a pad's own table at
-// tt in the committed report, for a rising edge of the VDDQ sweep and a falling edge of the VSS
-// sweep, and the summary's tt column against the same tables
-TEST(CommittedReport, TrackingFiguresByHandFromThePadTables)
+}
+
+// the summary's worst tracking errors by hand from its own table of vss-load slopes: every worst
+// that lies at the vss load is |slope - (c) slope| of that pad, sweep and edge, and no vss-load
+// error of the table exceeds the worst of its corner, method and edge
+TEST(CommittedReport, TrackingWorstByHandFromThePsijTable)
 {
     std::string text = read_file((fs::path(project_root()) / "reports" / "psij.md").string());
     std::size_t summary = text.find("\n## PSIJ across the corners\n");
     std::size_t tracking = text.find("\n## Tracking against the pre-driver (c)\n");
-    std::size_t corner = text.find("\n## Corner tt (");
     ASSERT_NE(summary, std::string::npos) << "the committed report has no summary across the corners";
-    ASSERT_NE(tracking, std::string::npos);
-    ASSERT_NE(corner, std::string::npos) << "the committed report has no section of the corner tt";
-    EXPECT_LT(summary, corner);
-    std::size_t corner_end = text.find("\n## Corner ", corner + 1);
+    ASSERT_NE(tracking, std::string::npos) << "the committed report has no tracking section";
     std::vector<std::string> header = row_cells(text, summary, "| pad | sweep | edge | method |");
-    ASSERT_GE(header.size(), 5u);
-    EXPECT_EQ(header[4], "tt");
+    ASSERT_EQ(header.size(), 7u);
+    std::map<std::string, std::size_t> column;
+    for (std::size_t i = 4; i < header.size(); ++i)
+        column[header[i]] = i;
 
-    struct Case {
-        std::string pad;
-        std::string sweep;
-        std::string edge;
-        std::string load;
+    auto slope = [&](const std::string& pad, const std::string& sweep, const std::string& edge, const std::string& method,
+                     const std::string& corner) {
+        std::vector<std::string> row = row_cells(text, summary, "| " + pad + " | " + sweep + " | " + edge + " | " + method + " |");
+        EXPECT_EQ(row.size(), 7u) << pad << " " << sweep << " " << edge << " " << method;
+        if (row.size() != 7u || row[column.at(corner)] == "n/a")
+            return std::optional<double>();
+        return std::optional<double>(std::stod(row[column.at(corner)]));
     };
-    for (const Case& each : {Case{"sg13g2_IOPadOut4mA", "VDDQ", "rise", "vss"}, Case{"sg13g2_IOPadInOut30mA", "VSS", "fall", "fixed"}}) {
-        SCOPED_TRACE(each.pad + " " + each.sweep + " " + each.edge + " " + each.load);
-        std::size_t pad = text.find("\n### " + each.pad + "\n", corner);
-        ASSERT_NE(pad, std::string::npos);
-        EXPECT_LT(pad, corner_end);
-        std::size_t sweep = text.find("\n#### " + each.sweep + " sweep\n", pad);
-        ASSERT_NE(sweep, std::string::npos);
-        std::size_t table = text.find(each.edge == "rise" ? "\nPull-up (rise) edge" : "\nPull-down (fall) edge", sweep);
-        ASSERT_NE(table, std::string::npos);
-        auto slope_into = [&](const std::string& method, const std::string& load) {
-            std::vector<std::string> cells = row_cells(text, table, "| " + method + " | " + load + " |");
-            EXPECT_GE(cells.size(), 3u) << method;
-            return cells.size() >= 3 ? cells[2] : std::string("missing");
-        };
-        auto slope = [&](const std::string& method) {
-            std::string cell = slope_into(method, each.load);
-            return cell == "missing" ? NAN : std::stod(cell);
-        };
-        double slope_c = slope("(c)");
 
-        for (const char* method : {"(a)", "(b)", "(c)", "(d-a)", "(d-b)"}) {
-            std::vector<std::string> row = row_cells(text, summary, "| " + each.pad + " | " + each.sweep + " | " + each.edge + " | " + method + " |");
-            ASSERT_GE(row.size(), 5u) << method;
-            EXPECT_EQ(row[4], slope_into(method, "vss")) << method;
-        }
+    std::set<std::string> checked;
+    int rows = 0;
+    for (const std::string& corner : corner_names()) {
+        for (const char* edge : {"rise", "fall"}) {
+            for (const char* method : {"(a)", "(b)", "(d-a)", "(d-b)"}) {
+                SCOPED_TRACE(corner + " " + edge + " " + method);
+                std::vector<std::string> row = row_cells(text, tracking, "| " + corner + " | " + edge + " | " + method + " |");
+                ASSERT_EQ(row.size(), 8u);
+                ++rows;
+                double worst = std::stod(row[6]);
 
-        std::vector<std::string> row =
-            row_cells(text, tracking, "| tt | " + each.pad + " | " + each.sweep + " | " + each.load + " | " + each.edge + " |");
-        ASSERT_EQ(row.size(), 10u);
-        EXPECT_NEAR(std::stod(row[5]), slope_c, 0.006);
-        const char* methods[] = {"(a)", "(b)", "(d-a)", "(d-b)"};
-        for (std::size_t i = 0; i < 4; ++i) {
-            SCOPED_TRACE(methods[i]);
-            ASSERT_NE(row[6 + i], "n/a");
-            double by_hand = slope(methods[i]) - slope_c;
-            double error = std::stod(row[6 + i]);
-            double percent = std::stod(row[6 + i].substr(row[6 + i].find('(') + 1));
+                // the worst at the vss load, by hand
+                static const std::regex place(R"((\S+), (VDDQ|VSS) sweep, (\w+) load, (rise|fall))");
+                std::smatch where;
+                ASSERT_TRUE(std::regex_match(row[7], where, place)) << row[7];
+                if (where[3] == "vss") {
+                    std::optional<double> of_method = slope(where[1], where[2], edge, method, corner);
+                    std::optional<double> of_c = slope(where[1], where[2], edge, "(c)", corner);
+                    ASSERT_TRUE(of_method && of_c);
+                    EXPECT_NEAR(std::fabs(*of_method - *of_c), worst, 0.015);
+                    checked.insert(method);
+                }
 
-            // each slope is rounded to 0.01 ps/V, so the difference is good to 0.015 and the
-            // percentage to what that rounding moves it by, plus its own rounding
-            EXPECT_NEAR(error, by_hand, 0.015);
-            double c = std::fabs(slope_c);
-            EXPECT_NEAR(percent, 100 * by_hand / c, 0.05 + 100 * (0.015 / c + std::fabs(by_hand) * 0.005 / (c * c)));
+                // no vss-load error above the worst
+                for (const std::string& pad : all_pad_names(text, summary)) {
+                    for (const char* sweep : {"VDDQ", "VSS"}) {
+                        std::optional<double> of_method = slope(pad, sweep, edge, method, corner);
+                        std::optional<double> of_c = slope(pad, sweep, edge, "(c)", corner);
+                        if (of_method && of_c)
+                            EXPECT_LE(std::fabs(*of_method - *of_c), worst + 0.015) << pad << " " << sweep;
+                    }
+                }
+            }
         }
     }
+    EXPECT_EQ(rows, 24);
+    EXPECT_EQ(checked, (std::set<std::string>{"(a)", "(b)", "(d-a)", "(d-b)"})) << "a method has no worst at the vss load to check";
+}
+
+TEST(CommittedReport, IsAShortSummaryThatNamesItsRun)
+{
+    std::string text = read_file((fs::path(project_root()) / "reports" / "psij.md").string());
+    std::vector<std::string> lines = test::lines_of(text);
+    EXPECT_LT(lines.size(), 1000u);
+    static const std::regex run(R"(Generated by `delaydroop run`\. Run \d{8}T\d{6}Z of 9 pads at the corners tt, ss and ff\.)");
+    EXPECT_TRUE(std::regex_search(text, run));
+
+    std::size_t images = 0;
+    for (const std::string& line : lines) {
+        images += line.rfind("![", 0) == 0 ? 1 : 0;
+        if (line.rfind("| ", 0) != 0)
+            continue;
+        for (const char* column : {"| point |", "| VDDQ (V) |", "| VSS (V) |", "| input transition (ns) |", "| pad voltage (V) |"})
+            EXPECT_EQ(line.find(column), std::string::npos) << "a per-point table: " << line;
+    }
+    EXPECT_GT(images, 0u);
+    EXPECT_LE(images, 24u);
 }
 
 // corners
@@ -512,6 +543,11 @@ CornerReport hand_corner(const std::string& name, double vdd, double iovdd, doub
     report.corner.mos = "mos_" + name;
     report.corner.supplies = {vdd, iovdd, temp, report.corner.liberty};
     report.studies = std::move(studies);
+    for (const PadStudy& study : report.studies) {
+        PadFigures figures;
+        figures.pad = study.pad.name;
+        report.parts.push_back(figures);
+    }
     return report;
 }
 
@@ -710,7 +746,8 @@ TEST(CornersReport, SummaryAndStudyBeforeTheCornersAndTheUnbuiltLast)
             headings.push_back(line);
     }
     EXPECT_EQ(headings, (std::vector<std::string>{"## PSIJ across the corners", "## Tracking against the pre-driver (c)",
-                                                  "## Linearity within the study's bands",
+                                                  "## Linearity within the study's bands", "## Drive and kit reference",
+                                                  "## IBIS models and playback", "## Models left out",
                                                   "## Corner tt (sg13g2_io_tt, vdd 1.2 V, iovdd 3.3 V, 25 °C)",
                                                   "## Corner ss (sg13g2_io_ss, vdd 1.08 V, iovdd 3 V, 125 °C)", "## Not built yet"}));
     EXPECT_LT(report.find("\n### Drive\n\nat tt\n"), report.find("\n### Drive\n\nat ss\n"));

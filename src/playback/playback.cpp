@@ -848,14 +848,15 @@ std::string playback_report(const std::vector<PlaybackResult>& results)
     }
     out << "\n";
 
-    // the IBIS PSIJ slopes over the VDDQ sweep, for method (d)
-    out << "IBIS PSIJ slopes of the playback over the VDDQ sweep (ps/V, by .measure), fitted as the transistor slopes are:\n\n"
-           "| pad | load | (a) rise | (a) fall | (b) rise | (b) fall |\n|---|---|---|---|---|---|\n";
+    // the IBIS PSIJ slopes of both sweeps, for method (d)
+    out << "IBIS PSIJ slopes of the playback over each sweep (ps/V, by .measure), fitted as the transistor slopes are:\n\n"
+           "| pad | sweep | load | (a) rise | (a) fall | (b) rise | (b) fall |\n|---|---|---|---|---|---|---|\n";
     for (const PlaybackResult& result : results) {
         for (const SweepResult& played : result.playback) {
             if (played.points.size() < 2)
                 continue;
-            out << "| " << result.pad << " | " << bench::load_name(played.load);
+            out << "| " << result.pad << " | " << (played.sweep == bench::Sweep::Vddq ? "VDDQ" : "VSS") << " | "
+                << bench::load_name(played.load);
             for (Method method : {Method::A, Method::B}) {
                 for (Edge edge : {Edge::Rise, Edge::Fall}) {
                     measure::Fit fit = bench::fit_edge(played, edge, method, Route::Measure).span;

@@ -7,6 +7,7 @@
 #include "playback/playback.h"
 #include "study/report.h"
 
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -42,6 +43,17 @@ std::vector<LeftOut> leave_out_missing_models(const CornerRun& run, const std::s
 // "## Models left out at <corner>": each pad left out with its pending key and misses, or a
 // sentence that every model was kept
 std::string left_out_section(const CornerRun& run);
+
+// the worse of a pad's two playback rows (rise first), with the edge and load where it lies
+WorstFigure row_worst(const playback::RowFigure& rise, const playback::RowFigure& fall);
+
+// the worse of the own solver's two rows (rise first), with the edge, sweep, load and point
+WorstFigure solver_worst(const std::optional<playback::SolverComparison>& rise,
+                         const std::optional<playback::SolverComparison>& fall);
+
+// the summary's figures of every pad of the run, in the order of its studies, with the misses of
+// the pads left out; throws naming the pad when a part has no result for it or two
+std::vector<PadFigures> pad_figures(const CornerRun& run);
 
 // the report sections of a corner's parts other than the sweeps, in this order: drive, kit
 // reference, IBIS models, playback, own solver, and left_out_section

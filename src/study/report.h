@@ -33,12 +33,41 @@ std::string psij_report(const std::vector<PadStudy>& studies, const std::string&
                         const std::vector<std::string>& plots, const std::string& plot_folder = "",
                         const std::string& other_parts = "");
 
+// the worst of several figures and where it lies, or no figure with the reason
+struct WorstFigure {
+    bool measured = false;
+    double value = 0;
+    std::string where;      // e.g. "fall, half", or why there is no figure
+};
+
+// the larger of two figures, the first of equal ones. A figure that is missing is worse than any
+// other, so that the summary never shows a number where a row has none
+WorstFigure worse_of(const WorstFigure& first, const WorstFigure& second);
+
+// one pad's figures of the other parts at a corner, as the summary gives them
+struct PadFigures {
+    std::string pad;
+    double rated_ma = 0;
+    double sink_ma = 0;
+    double source_ma = 0;
+    double kit_rise_pct = 0;              // kit_median_<edge>_pct
+    double kit_fall_pct = 0;
+    double pulldown_pct = 0;              // ibis_pulldown_pct
+    double pullup_pct = 0;
+    WorstFigure playback;                 // ratio, both edges, loads vss, fixed and var
+    WorstFigure unseen;                   // ratio, both edges, loads half and cap
+    WorstFigure k_end;                    // both edges
+    WorstFigure solver;                   // own solver against ngspice, ratio, both edges
+    std::vector<std::string> misses;      // why the model was left out at the corner; none when kept
+};
+
 // one corner's share of the whole report
 struct CornerReport {
     Corner corner;                      // name, Liberty file and supplies
     std::vector<PadStudy> studies;
     std::vector<std::string> plots;     // image files drawn of the studies, in the plot folder
     std::string other_parts;            // drive, kit reference, IBIS, playback, solver, models left out
+    std::vector<PadFigures> parts;      // the same parts' figures of each pad, for the summary
 };
 
 // the corners in the order tt, ss, ff. Throws on no corner, a corner that is not one of the three
@@ -66,10 +95,39 @@ std::string corner_summary(const std::vector<CornerReport>& corners);
 // spans and points above the rating, then its psij_report with the headings one level down
 std::string corner_section(const CornerReport& corner, const std::string& run_id, const std::string& plot_folder);
 
+// the parts' figures of each pad of a corner, in the order of its studies; throws naming the corner
+// and pad when a study has no figures or two, or figures have no study
+std::vector<const PadFigures*> parts_in_order(const CornerReport& corner);
+
+// "## Drive and kit reference": the drive currents and the kit medians of every pad and corner
+std::string drive_kit_summary(const std::vector<CornerReport>& corners);
+
+// "## IBIS models and playback": the table errors and the worst playback, unseen-load, k_end and
+// own solver figure of every pad and corner, each with where it lies, and whether the model was kept
+std::string model_summary(const std::vector<CornerReport>& corners);
+
+// "## Models left out": every pad left out at a corner with its pending key and misses, or a
+// sentence that every model was kept
+std::string left_out_summary(const std::vector<CornerReport>& corners);
+
 // build/report/psij.md of a run: the methods, the summary across corners, tracking and linearity
-// per corner, the histograms, one section for each corner, and the closing part (the pending
-// list's unbuilt rows) at the end
+// per corner, the histograms, the parts' figures by corner, one section for each corner, and the
+// closing part (the pending list's unbuilt rows) at the end
 std::string corners_report(const std::vector<CornerReport>& corners, const std::string& run_id,
+                           const std::vector<std::string>& histograms, const std::string& plot_folder,
+                           const std::string& closing);
+
+// the pads whose sweep plots the summary shows, the two that CI signs off
+const std::vector<std::string>& summary_pads();
+
+// the sweep plots that the summary links: each corner's VDDQ and VSS plot of each summary pad, as
+// named in its plots; throws naming the plot when one is missing
+std::vector<std::string> summary_plots(const std::vector<CornerReport>& corners);
+
+// reports/psij.md of a full run: the sections of corners_report that sum up the run, with the
+// tracking summary but not its table of every figure, and the sweep plots of summary_plots in place
+// of the corner sections; every table row of it is also in corners_report of the same run
+std::string summary_report(const std::vector<CornerReport>& corners, const std::string& run_id,
                            const std::vector<std::string>& histograms, const std::string& plot_folder,
                            const std::string& closing);
 

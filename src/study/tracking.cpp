@@ -299,8 +299,74 @@ ClosestMethod closest_method(const std::vector<TrackingSummary>& summaries, Edge
     return closest;
 }
 
+namespace {
+
+std::string figure_table(const std::vector<TrackingFigure>& figures)
+{
+    std::ostringstream md;
+    md << "Tracking error of each figure in ps/V, with its percentage of the (c) slope:\n\n";
+    md << "| corner | pad | sweep | load | edge | (c) slope (ps/V) |";
+    for (StudyMethod method : tracking_methods)
+        md << " " << method_label(method) << " |";
+    md << "\n|---|---|---|---|---|---|";
+    for (std::size_t i = 0; i < std::size(tracking_methods); ++i)
+        md << "---|";
+    md << "\n";
+    std::vector<std::vector<const TrackingFigure*>> rows;
+    for (const TrackingFigure& figure : figures) {
+        auto same_place = [&](const std::vector<const TrackingFigure*>& row) {
+            const TrackingFigure& first = *row.front();
+            return first.corner == figure.corner && first.pad == figure.pad && first.sweep == figure.sweep && first.load == figure.load
+                   && first.edge == figure.edge;
+        };
+        auto row = std::find_if(rows.begin(), rows.end(), same_place);
+        if (row == rows.end())
+            rows.push_back({&figure});
+        else
+            row->push_back(&figure);
+    }
+    for (const std::vector<const TrackingFigure*>& row : rows) {
+        const TrackingFigure& first = *row.front();
+        std::string slope_c = "n/a";
+        for (const TrackingFigure* figure : row) {
+            if (figure->applicable)
+                slope_c = fixed(figure->slope_c, 2);
+        }
+        md << "| " << first.corner << " | " << first.pad << " | " << sweep_label(first.sweep) << " | " << load_name(first.load)
+           << " | " << measure::edge_name(first.edge) << " | " << slope_c << " |";
+        for (StudyMethod method : tracking_methods) {
+            auto figure = std::find_if(row.begin(), row.end(), [method](const TrackingFigure* item) { return item->method == method; });
+            md << " " << (figure == row.end() ? std::string("n/a") : error_cell(**figure)) << " |";
+        }
+        md << "\n";
+    }
+    md << "\n";
+    return md.str();
+}
+
+std::string not_applicable_table(const std::vector<TrackingFigure>& figures)
+{
+    std::ostringstream md;
+    bool any = false;
+    for (const TrackingFigure& figure : figures) {
+        if (figure.applicable)
+            continue;
+        if (!any) {
+            md << "Figures that are not applicable:\n\n| corner | pad | sweep | load | edge | method | reason |\n"
+                  "|---|---|---|---|---|---|---|\n";
+            any = true;
+        }
+        md << "| " << figure.corner << " | " << figure.pad << " | " << sweep_label(figure.sweep) << " | " << load_name(figure.load)
+           << " | " << measure::edge_name(figure.edge) << " | " << method_label(figure.method) << " | " << cell(figure.reason) << " |\n";
+    }
+    md << (any ? "\n" : "Every figure is applicable.\n\n");
+    return md.str();
+}
+
+}
+
 std::string tracking_section(const std::vector<TrackingFigure>& figures, const std::vector<std::string>& histograms,
-                             const std::string& histogram_folder)
+                             const std::string& histogram_folder, bool each_figure)
 {
     std::vector<std::string> corners = corners_of(figures);
     std::ostringstream md;
@@ -310,7 +376,8 @@ std::string tracking_section(const std::vector<TrackingFigure>& figures, const s
           "so that it has the sign of the error, and there is none when the (c) slope is exactly 0 ps/V. The median and the "
           "worst are of the magnitude of the error over every pad, load and both sweeps of one corner, so that each corner is "
           "summed up on its own. An even count takes the mean of the two middle values. Of equal worsts, the one listed first "
-          "in the table of figures is named. These figures gate nothing.\n\n";
+          "in the table of figures is named. These figures gate nothing.";
+    md << (each_figure ? "\n\n" : " The table of every figure and the figures that are not applicable are in the full report.\n\n");
 
     std::vector<std::vector<TrackingSummary>> summaries;
     md << "| corner | edge | method | figures | not applicable | median (ps/V) | worst (ps/V) | worst at |\n";
@@ -350,43 +417,8 @@ std::string tracking_section(const std::vector<TrackingFigure>& figures, const s
     }
     md << "\n";
 
-    md << "Tracking error of each figure in ps/V, with its percentage of the (c) slope:\n\n";
-    md << "| corner | pad | sweep | load | edge | (c) slope (ps/V) |";
-    for (StudyMethod method : tracking_methods)
-        md << " " << method_label(method) << " |";
-    md << "\n|---|---|---|---|---|---|";
-    for (std::size_t i = 0; i < std::size(tracking_methods); ++i)
-        md << "---|";
-    md << "\n";
-    std::vector<std::vector<const TrackingFigure*>> rows;
-    for (const TrackingFigure& figure : figures) {
-        auto same_place = [&](const std::vector<const TrackingFigure*>& row) {
-            const TrackingFigure& first = *row.front();
-            return first.corner == figure.corner && first.pad == figure.pad && first.sweep == figure.sweep && first.load == figure.load
-                   && first.edge == figure.edge;
-        };
-        auto row = std::find_if(rows.begin(), rows.end(), same_place);
-        if (row == rows.end())
-            rows.push_back({&figure});
-        else
-            row->push_back(&figure);
-    }
-    for (const std::vector<const TrackingFigure*>& row : rows) {
-        const TrackingFigure& first = *row.front();
-        std::string slope_c = "n/a";
-        for (const TrackingFigure* figure : row) {
-            if (figure->applicable)
-                slope_c = fixed(figure->slope_c, 2);
-        }
-        md << "| " << first.corner << " | " << first.pad << " | " << sweep_label(first.sweep) << " | " << load_name(first.load)
-           << " | " << measure::edge_name(first.edge) << " | " << slope_c << " |";
-        for (StudyMethod method : tracking_methods) {
-            auto figure = std::find_if(row.begin(), row.end(), [method](const TrackingFigure* item) { return item->method == method; });
-            md << " " << (figure == row.end() ? std::string("n/a") : error_cell(**figure)) << " |";
-        }
-        md << "\n";
-    }
-    md << "\n";
+    if (each_figure)
+        md << figure_table(figures);
 
     if (!histograms.empty())
         md << "Each histogram counts the tracking errors of one method and edge, with the corners as bar series side by side "
@@ -398,19 +430,8 @@ std::string tracking_section(const std::vector<TrackingFigure>& figures, const s
     for (const std::string& histogram : histograms)
         md << "![" << histogram << "](" << histogram_folder << histogram << ")\n\n";
 
-    bool any = false;
-    for (const TrackingFigure& figure : figures) {
-        if (figure.applicable)
-            continue;
-        if (!any) {
-            md << "Figures that are not applicable:\n\n| corner | pad | sweep | load | edge | method | reason |\n"
-                  "|---|---|---|---|---|---|---|\n";
-            any = true;
-        }
-        md << "| " << figure.corner << " | " << figure.pad << " | " << sweep_label(figure.sweep) << " | " << load_name(figure.load)
-           << " | " << measure::edge_name(figure.edge) << " | " << method_label(figure.method) << " | " << cell(figure.reason) << " |\n";
-    }
-    md << (any ? "\n" : "Every figure is applicable.\n\n");
+    if (each_figure)
+        md << not_applicable_table(figures);
     return md.str();
 }
 

@@ -71,9 +71,10 @@ ClosestMethod closest_method(const std::vector<TrackingSummary>& summaries, meas
 
 // "## Tracking against the pre-driver (c)": for each corner in the order the figures first name
 // it, the summary of each method and edge and the closest method; then each figure, the histograms
-// and the figures that are not applicable with their reasons
+// and the figures that are not applicable with their reasons. Without each_figure, the table of
+// every figure and the list of those not applicable are left out
 std::string tracking_section(const std::vector<TrackingFigure>& figures, const std::vector<std::string>& histograms = {},
-                             const std::string& histogram_folder = "");
+                             const std::string& histogram_folder = "", bool each_figure = true);
 
 // the study's linearity bound within nominal +-100 mV
 constexpr double study_linearity_ps = 2.0;
