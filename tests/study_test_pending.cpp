@@ -35,6 +35,13 @@ TEST(UnbuiltSection, ListsEachUnbuiltRowByNameAndReasonInOrder)
               "| report.linearity_claim | the band nonlinearity against 2 ps \\| 10 ps; the study issue builds it |\n");
 }
 
+TEST(UnbuiltSection, OneUnbuiltRowInTheSingular)
+{
+    std::string section = unbuilt_section(read_pending(test::case_path("study/pending_one_unbuilt")), "signoff/pending");
+    EXPECT_NE(section.find("This row of signoff/pending names the parts of the design"), std::string::npos) << section;
+    EXPECT_EQ(section.find("These"), std::string::npos) << section;
+}
+
 TEST(UnbuiltSection, ListWithoutUnbuiltRowSaysSo)
 {
     std::string section = unbuilt_section(read_pending(test::case_path("study/pending_none_unbuilt")), "signoff/pending");

@@ -450,8 +450,9 @@ TEST(CommittedReport, TrackingWorstByHandFromThePsijTable)
                     for (const char* sweep : {"VDDQ", "VSS"}) {
                         std::optional<double> of_method = slope(pad, sweep, edge, method, corner);
                         std::optional<double> of_c = slope(pad, sweep, edge, "(c)", corner);
-                        if (of_method && of_c)
+                        if (of_method && of_c) {
                             EXPECT_LE(std::fabs(*of_method - *of_c), worst + 0.015) << pad << " " << sweep;
+                        }
                     }
                 }
             }

@@ -110,6 +110,24 @@ WorstFigure solver_worst(const std::optional<playback::SolverComparison>& rise,
 std::vector<PadFigures> pad_figures(const CornerRun& run)
 {
     const std::string& corner = run.corner().name;
+    std::set<std::string> studied;
+    for (const bench::PadStudy& study : run.studies)
+        studied.insert(study.pad.name);
+    auto check_studied = [&](const std::string& pad, const std::string& part) {
+        if (!studied.count(pad))
+            throw Error("corner " + corner + " has a " + part + " result of " + pad + ", which it did not run");
+    };
+    for (const bench::DriveResult& result : run.drive)
+        check_studied(result.pad, "drive");
+    for (const bench::KitReference& result : run.references)
+        check_studied(result.pad, "kit reference");
+    for (const bench::IbisResult& result : run.models)
+        check_studied(result.pad, "IBIS");
+    for (const playback::PlaybackResult& result : run.playbacks)
+        check_studied(result.pad, "playback");
+    for (const LeftOut& out : run.left_out)
+        check_studied(out.pad, "left-out");
+
     std::vector<PadFigures> figures;
     for (const bench::PadStudy& study : run.studies) {
         const std::string& pad = study.pad.name;

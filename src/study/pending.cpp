@@ -100,8 +100,8 @@ std::string unbuilt_section(const std::vector<PendingRow>& rows, const std::stri
         md << list_name << " holds no row of a part that is not built.\n";
         return md.str();
     }
-    md << "These " << count << (count == 1 ? " row" : " rows") << " of " << list_name
-       << " name the parts of the design that this run did not measure because they are not built yet, each with what will build it.\n\n"
+    md << (count == 1 ? "This row of " + list_name + " names" : "These " + std::to_string(count) + " rows of " + list_name + " name")
+       << " the parts of the design that this run did not measure because they are not built yet, each with what will build it.\n\n"
           "| row | reason |\n|---|---|\n";
     for (const PendingRow& row : rows) {
         if (row.key.rfind(prefix, 0) != 0)

@@ -511,9 +511,9 @@ std::string worst_cell(const WorstFigure& figure, int decimals)
 
 WorstFigure worse_of(const WorstFigure& first, const WorstFigure& second)
 {
-    if (!first.measured)
+    if (!first.measured || std::isnan(first.value))
         return first;
-    if (!second.measured)
+    if (!second.measured || std::isnan(second.value))
         return second;
     return second.value > first.value ? second : first;
 }

@@ -40,8 +40,8 @@ struct WorstFigure {
     std::string where;      // e.g. "fall, half", or why there is no figure
 };
 
-// the larger of two figures, the first of equal ones. A figure that is missing is worse than any
-// other, so that the summary never shows a number where a row has none
+// the larger of two figures, the first of equal ones. A figure that is missing or not a number is
+// worse than any other, so that the summary never shows a number where a row has none
 WorstFigure worse_of(const WorstFigure& first, const WorstFigure& second);
 
 // one pad's figures of the other parts at a corner, as the summary gives them
