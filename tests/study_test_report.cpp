@@ -2,6 +2,7 @@
 #include "common/files.h"
 #include "study/report.h"
 #include "study/tracking.h"
+#include "study_support.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -21,6 +22,10 @@ using namespace dd;
 using namespace dd::bench;
 using namespace dd::study;
 using measure::Edge;
+using test::corner_run;
+using test::corner_slope;
+using test::corner_study;
+using test::hand_corner;
 
 namespace {
 
@@ -485,72 +490,6 @@ TEST(CommittedReport, IsAShortSummaryThatNamesItsRun)
 // corners
 
 namespace {
-
-// the slope of a method in ps/V at a corner, apart for every sweep and edge, so that a cell read
-// from the wrong place shows; the (d) slopes are those of a difference sweep of their own
-double corner_slope(double base, Sweep sweep, Edge edge, StudyMethod method)
-{
-    double slope = base + 3 * static_cast<int>(method) + (edge == Edge::Fall ? 0.5 : 0);
-    return sweep == Sweep::Vddq ? slope : -slope;
-}
-
-SweepResult corner_run(const std::string& pad, Sweep sweep, Load load, double iovdd, double base, bool difference)
-{
-    SweepResult run;
-    run.sweep = sweep;
-    run.pad = pad;
-    run.load = load;
-    run.nominal = iovdd;
-    for (const SweepPoint& grid_point : sweep_points(sweep, iovdd)) {
-        PointResult point;
-        point.point = grid_point;
-        double step = grid_point.swept - nominal_swept(sweep, iovdd);
-        for (Edge edge : {Edge::Rise, Edge::Fall}) {
-            EdgePoint& edge_point = edge == Edge::Rise ? point.rise : point.fall;
-            edge_point.settled = true;
-            for (Method method : methods) {
-                MethodDelay& delay = method == Method::A ? edge_point.a : method == Method::B ? edge_point.b : edge_point.c;
-                StudyMethod study_method = method == Method::A ? (difference ? StudyMethod::DA : StudyMethod::A)
-                                           : method == Method::B ? (difference ? StudyMethod::DB : StudyMethod::B)
-                                                                 : StudyMethod::C;
-                delay.usable = true;
-                delay.meas = (700 + corner_slope(base, sweep, edge, study_method) * step) * 1e-12;
-                delay.own = delay.meas;
-            }
-        }
-        run.points.push_back(point);
-    }
-    return run;
-}
-
-PadStudy corner_study(const std::string& pad, double iovdd, double base)
-{
-    PadStudy study;
-    study.pad.name = pad;
-    for (Sweep sweep : {Sweep::Vddq, Sweep::Vss}) {
-        for (Load load : sweep_loads(sweep)) {
-            (sweep == Sweep::Vddq ? study.vddq : study.vss).push_back(corner_run(pad, sweep, load, iovdd, base, false));
-            (sweep == Sweep::Vddq ? study.difference_vddq : study.difference_vss).push_back(corner_run(pad, sweep, load, iovdd, base, true));
-        }
-    }
-    return study;
-}
-
-CornerReport hand_corner(const std::string& name, double vdd, double iovdd, double temp, std::vector<PadStudy> studies)
-{
-    CornerReport report;
-    report.corner.name = name;
-    report.corner.liberty = "sg13g2_io_" + name;
-    report.corner.mos = "mos_" + name;
-    report.corner.supplies = {vdd, iovdd, temp, report.corner.liberty};
-    report.studies = std::move(studies);
-    for (const PadStudy& study : report.studies) {
-        PadFigures figures;
-        figures.pad = study.pad.name;
-        report.parts.push_back(figures);
-    }
-    return report;
-}
 
 // the three corners with the kit's supplies and slopes apart at every corner and pad
 std::vector<CornerReport> three_corners()
