@@ -14,11 +14,6 @@ namespace fs = std::filesystem;
 
 namespace dd::study {
 
-std::string left_out_key(const std::string& pad, const std::string& corner)
-{
-    return "delaydroop:left_out:" + pad + ":" + corner;
-}
-
 std::vector<LeftOut> leave_out_missing_models(const CornerRun& run, const std::string& build_dir)
 {
     std::vector<LeftOut> left_out;
@@ -34,29 +29,6 @@ std::vector<LeftOut> leave_out_missing_models(const CornerRun& run, const std::s
         left_out.push_back({run.playbacks[i].pad, misses});
     }
     return left_out;
-}
-
-std::string left_out_section(const CornerRun& run)
-{
-    const std::string& corner = run.corner().name;
-    std::ostringstream md;
-    md << "## Models left out at " << corner << "\n\n";
-    if (run.left_out.empty()) {
-        md << "Every pad's model at " << corner << " was kept in build/models/" << corner << ".\n";
-        return md.str();
-    }
-    md << "These pads miss a limit of the IBIS part at " << corner << ", so their model and .psij.csv were removed from build/models/"
-       << corner << ". Each must stand in signoff/pending under the key given here, with its misses.\n\n"
-       << "| pad | key | misses |\n|---|---|---|\n";
-    for (const LeftOut& out : run.left_out) {
-        std::string misses;
-        for (const std::string& miss : out.misses)
-            misses += (misses.empty() ? "" : "; ") + miss;
-        for (std::size_t at = misses.find('|'); at != std::string::npos; at = misses.find('|', at + 2))
-            misses.replace(at, 1, "\\|");
-        md << "| " << out.pad << " | " << left_out_key(out.pad, corner) << " | " << misses << " |\n";
-    }
-    return md.str();
 }
 
 namespace {
@@ -161,12 +133,11 @@ std::vector<PadFigures> pad_figures(const CornerRun& run)
 std::string other_parts_report(const CornerRun& run)
 {
     return bench::drive_report(run.drive) + "\n" + bench::kit_report(run.references) + "\n" + bench::ibis_report(run.models) + "\n"
-           + playback::playback_report(run.playbacks) + "\n" + playback::solver_report(run.playbacks, "reports/benchmark.md") + "\n"
-           + left_out_section(run);
+           + playback::playback_report(run.playbacks) + "\n" + playback::solver_report(run.playbacks, "reports/benchmark.md");
 }
 
 CornerReport write_corner_report(const CornerRun& run, const std::string& build_dir, const std::string& report_dir,
-                                        const std::string& run_id)
+                                 const std::string& run_id)
 {
     const std::string& corner = run.corner().name;
     std::set<std::string> left_out;

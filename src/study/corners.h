@@ -33,16 +33,9 @@ struct CornerRun {
     const bench::Corner& corner() const { return kit.corner; }
 };
 
-// the key of a left-out model in the pending list's terms, delaydroop:left_out:<pad>:<corner>
-std::string left_out_key(const std::string& pad, const std::string& corner);
-
 // the pads whose IBIS part misses a limit at the run's corner: their model and .psij.csv are
 // removed from build/models/<corner>, and each is returned with its misses
 std::vector<LeftOut> leave_out_missing_models(const CornerRun& run, const std::string& build_dir);
-
-// "## Models left out at <corner>": each pad left out with its pending key and misses, or a
-// sentence that every model was kept
-std::string left_out_section(const CornerRun& run);
 
 // the worse of a pad's two playback rows (rise first), with the edge and load where it lies
 WorstFigure row_worst(const playback::RowFigure& rise, const playback::RowFigure& fall);
@@ -56,13 +49,14 @@ WorstFigure solver_worst(const std::optional<playback::SolverComparison>& rise,
 std::vector<PadFigures> pad_figures(const CornerRun& run);
 
 // the report sections of a corner's parts other than the sweeps, in this order: drive, kit
-// reference, IBIS models, playback, own solver, and left_out_section
+// reference, IBIS models, playback and own solver; the models left out are in the summary's
+// section across the corners
 std::string other_parts_report(const CornerRun& run);
 
 // the corner's report files: <pad>.psij.csv beside every model kept in build/models/<corner>, read
 // back as a tool reads it, and in report_dir <corner>_<pad>.residuals.csv and the plots of every pad
 // and sweep as PNG and SVG. Returns the corner's share of the report with the PNG plots
 CornerReport write_corner_report(const CornerRun& run, const std::string& build_dir, const std::string& report_dir,
-                                        const std::string& run_id);
+                                 const std::string& run_id);
 
 }

@@ -588,6 +588,11 @@ std::string model_summary(const std::vector<CornerReport>& corners)
     return md.str();
 }
 
+std::string left_out_key(const std::string& pad, const std::string& corner)
+{
+    return "delaydroop:left_out:" + pad + ":" + corner;
+}
+
 std::string left_out_summary(const std::vector<CornerReport>& corners)
 {
     std::vector<const CornerReport*> ordered = corner_order(corners);
@@ -601,8 +606,8 @@ std::string left_out_summary(const std::vector<CornerReport>& corners)
             std::string misses;
             for (const std::string& miss : pad->misses)
                 misses += (misses.empty() ? "" : "; ") + miss;
-            rows << "| " << corner->corner.name << " | " << pad->pad << " | delaydroop:left_out:" << pad->pad << ":"
-                 << corner->corner.name << " | " << escape_cell(misses) << " |\n";
+            rows << "| " << corner->corner.name << " | " << pad->pad << " | " << left_out_key(pad->pad, corner->corner.name) << " | "
+                 << escape_cell(misses) << " |\n";
         }
     }
     if (rows.str().empty()) {

@@ -66,7 +66,7 @@ struct CornerReport {
     Corner corner;                      // name, Liberty file and supplies
     std::vector<PadStudy> studies;
     std::vector<std::string> plots;     // image files drawn of the studies, in the plot folder
-    std::string other_parts;            // drive, kit reference, IBIS, playback, solver, models left out
+    std::string other_parts;            // drive, kit reference, IBIS, playback and solver sections
     std::vector<PadFigures> parts;      // the same parts' figures of each pad, for the summary
 };
 
@@ -105,6 +105,9 @@ std::string drive_kit_summary(const std::vector<CornerReport>& corners);
 // "## IBIS models and playback": the table errors and the worst playback, unseen-load, k_end and
 // own solver figure of every pad and corner, each with where it lies, and whether the model was kept
 std::string model_summary(const std::vector<CornerReport>& corners);
+
+// the key of a left-out model in the pending list's terms, delaydroop:left_out:<pad>:<corner>
+std::string left_out_key(const std::string& pad, const std::string& corner);
 
 // "## Models left out": every pad left out at a corner with its pending key and misses, or a
 // sentence that every model was kept

@@ -83,7 +83,7 @@ Every deck also declares `.global sub!` and ties `sub!` to `iovss`, because the 
 | `build/models/<corner>/<pad>.ibs` | the IBIS 5.1 model of the pad at one corner, with the pad's name in lower case, its `typ` column filled and its own [Voltage Range] and [Temperature Range], written only when its playback, unseen, `k_end` and table figures meet their limits at that corner |
 | `build/models/<corner>/<pad>.psij.csv` | beside each written `.ibs`: PSIJ slope, intercept, worst residual of the span fit, band nonlinearity within ±100 mV and ±300 mV, points used and the run, for each sweep, edge, load and method (a), (b), (c), (d-a) and (d-b), by `.measure` |
 | `build/report/<corner>_<pad>.residuals.csv` | each point's delay and its residual from the span fit, for the same sweeps, edges, loads and methods |
-| `build/report/psij.md` | the full report: PSIJ per pad, edge and method across the corners, the drive, kit reference, IBIS and playback figures per pad and corner, then one section a corner with tables per pad and sweep with methods (a) to (d), the points without a delay and why, the plots, the tracking of (a), (b) and (d) against (c) with its histograms, the linearity counts against the study's 2 ps, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load, the pads left out, the own solver's worst error of every pad and edge, and the parts not built yet as `signoff/pending` lists them |
+| `build/report/psij.md` | the full report: PSIJ per pad, edge and method across the corners, the tracking of (a), (b) and (d) against (c) with every figure and its histograms, the linearity counts against the study's 2 ps, the drive, kit reference, IBIS and playback figures per pad and corner, the models left out, then one section a corner with tables per pad and sweep with methods (a) to (d), the points without a delay and why, the plots, the drive currents, every kit reference grid point, the playback errors of every pad, edge and load and the own solver's worst error of every pad and edge, and the parts not built yet as `signoff/pending` lists them |
 | `reports/benchmark.md` | the own solver's speed against ngspice on one pad, written by `delaydroop benchmark` |
 | `build/report/*.png`, `*.svg` | named and titled with their corner: delay against the swept voltage per pad and sweep, both edges and methods (a), (b) and (c); per pad, sweep and edge, transistor-level against IBIS playback and their difference (d) beside the pre-driver delay (c); the tracking histograms, with the corners as bar series |
 | `reports/psij.md`, `reports/plots/*.svg` | the summary of the last full run (all nine pads at tt, ss and ff), committed and naming the run that made it: PSIJ across the corners, tracking with its histograms, linearity, drive and kit reference, IBIS and playback figures per pad and corner, the models left out, and the sweep plots of the two CI pads. The full report stays in `build/report/psij.md` |
