@@ -310,7 +310,7 @@ Report and plots
 
 ``delaydroop run`` writes ``build/report/psij.md``: a table of the ``vss`` load's PSIJ per pad, sweep, edge and method with one column a corner, the tracking and linearity sections per corner, the drive currents and kit reference figures of every pad and corner, the worst figure of each pad's IBIS model and playback at each corner with where it lies, the models left out, and one section a corner, headed by its Liberty file and supplies, with the tables below and the points above the 3.6 V thick-oxide rating of that corner. For each corner, pad and sweep it draws one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot is drawn as PNG and as SVG, its file name begins with the corner (``ss_sg13g2_IOPadOut4mA_vddq.svg``), and its title names the corner and the run that made it.
 
-A run of all nine pads at the three corners also writes the summary ``reports/psij.md``, which is committed. It holds the sections of the full report that sum up the run: the PSIJ across the corners, the tracking summary with its histograms (without the table of every figure), the linearity counts, the drive and kit reference figures, the IBIS model and playback figures and the models left out, followed by the sweep plots of the two CI pads at the three corners and the parts not built yet. It holds no per-point table, and every table row of it is a row of the full report of the same run. The 20 plots it links (12 sweep plots and 8 histograms) are copied to ``reports/plots/`` as SVG, and every other plot there is removed, so the summary links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress. The committed summary is that of run 20261221T052242Z, which took every deck from the cache of the cold run 20261221T051549Z. The cold run, made by the tool as it stood before the summary, gave every figure of run 20261220T190748Z, whose full report was committed until then, apart from the cache counts. The 603 figures of the summary were compared with that full report by a script outside the repository, each with the table it is drawn from (the worst of a pad's rows, and the load or point it names), and all agree.
+A run of all nine pads at the three corners also writes the summary ``reports/psij.md``, which is committed. It holds the sections of the full report that sum up the run: the PSIJ across the corners, the tracking summary with its histograms (without the table of every figure), the linearity counts, the drive and kit reference figures, the IBIS model and playback figures and the models left out, followed by the sweep plots of the two CI pads at the three corners and the parts not built yet. It holds no per-point table, and every table row of it is a row of the full report of the same run. The 20 plots it links (12 sweep plots and 8 histograms) are copied to ``reports/plots/`` as SVG, and every other plot there is removed, so the summary links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress. The committed summary is that of run 20261221T052242Z, which took every deck from the cache of the cold run 20261221T051549Z. The cold run, made by the tool as it stood before the summary, gave every figure of run 20261220T190748Z, whose full report was committed until then, apart from the cache counts. A script outside the repository compared the summary with that full report: the rows of the PSIJ, tracking and linearity tables line by line, and each drive, kit reference, IBIS table, playback, unseen-load, k_end and own solver figure with the table it is drawn from (the worst of a pad's rows, and the load or point it names). All 603 comparisons agree. Where a playback worst lies on the own crossings' route, the load it names shows the .measure ratio, which differed by one step of the last decimal in one case (Out30mA into half at ff, 0.843 against 0.842).
 
 For each pad, sweep and edge two more plots follow the study's slides "PSIJ Plots, VDDQ Sweep" and "PSIJ Plots, VDDQ Sweep, Subtracting IBIS Sim Jitter". The first draws the method (a) delay of every load of the sweep, transistor level and IBIS playback side by side on one delay scale. The second draws (d-a) of every load with the pre-driver delay (c) of the ``vss`` load and its span fit. (c) is drawn less its fit's value at the nominal point, as the legend states, because (d) is near zero there (the V-t tables hold the nominal delay) and the slopes are then read on one scale. The tracking histograms are drawn as SVG beside them.
 
