@@ -276,6 +276,15 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
     const std::vector<std::string>& every_corner = bench::corner_names();
     if (chosen == std::set<std::string>(every.begin(), every.end())
         && corners_run == std::set<std::string>(every_corner.begin(), every_corner.end())) {
+        for (study::CornerReport& report : reports) {
+            for (std::string& plot : report.plots)
+                plot = fs::path(plot).replace_extension(".svg").string();
+        }
+        std::string summary = study::summary_report(reports, id, histograms, "plots/", closing);
+        std::vector<std::string> linked = study::summary_plots(reports);
+        linked.insert(linked.end(), histograms.begin(), histograms.end());
+
+        // the committed plots are replaced once the summary is made, so that a failure leaves them
         fs::path committed = fs::path(project_root()) / "reports";
         fs::path plot_folder = committed / "plots";
         fs::create_directories(plot_folder);
@@ -283,15 +292,9 @@ int command_run(std::vector<std::string> pads, const std::string& corner_list, i
             if (entry.path().extension() == ".png" || entry.path().extension() == ".svg")
                 fs::remove(entry.path());
         }
-        for (study::CornerReport& report : reports) {
-            for (std::string& plot : report.plots)
-                plot = fs::path(plot).replace_extension(".svg").string();
-        }
-        std::vector<std::string> linked = study::summary_plots(reports);
-        linked.insert(linked.end(), histograms.begin(), histograms.end());
         for (const std::string& plot : linked)
             fs::copy_file(fs::path(report_dir) / plot, plot_folder / plot, fs::copy_options::overwrite_existing);
-        write_file((committed / "psij.md").string(), study::summary_report(reports, id, histograms, "plots/", closing));
+        write_file((committed / "psij.md").string(), summary);
         std::cerr << "wrote the summary " << (committed / "psij.md").string() << " and its " << linked.size() << " plots in "
                   << plot_folder.string() << "\n";
     }
