@@ -235,21 +235,23 @@ TEST(UnsettledEdges, PlaybackAtAnotherTimingThrows)
               std::string::npos);
 }
 
-TEST(UnsettledEdges, FixtureEdgeFailsItsLoad)
+TEST(UnsettledEdges, FixtureEdgeFailsEveryLoadOfThatEdge)
 {
     std::vector<Comparison> comparisons;
-    for (Load load : {Load::Vss, Load::Fixed}) {
+    for (Load load : {Load::Vss, Load::Fixed, Load::Cap1p}) {
         for (Edge edge : {Edge::Rise, Edge::Fall})
             comparisons.push_back(compare(load, edge, Route::Measure, 100e-12, 100.5e-12, 1.05e-9));
     }
     bench::IbisResult model;
-    model.vt_settle = {{Load::Vss, run_settle_of(4, 0, 0)}, {Load::Fixed, run_settle_of(4, 0, 40e-3)}};
+    model.vt_settle = {{Load::Vss, run_settle_of(4, 0, 0)}, {Load::Upper, run_settle_of(4, 0, 40e-3)}};
     fail_unsettled_fixtures(comparisons, model);
-    EXPECT_TRUE(std::isinf(find(comparisons, Load::Fixed, Edge::Fall, Route::Measure).ratio));
-    EXPECT_NE(find(comparisons, Load::Fixed, Edge::Fall, Route::Measure).unsettled.find("V-t fixture fixed"), std::string::npos);
-    EXPECT_FALSE(std::isinf(find(comparisons, Load::Fixed, Edge::Rise, Route::Measure).ratio));
-    EXPECT_FALSE(std::isinf(find(comparisons, Load::Vss, Edge::Fall, Route::Measure).ratio));
-    EXPECT_NE(model.unsettled(Edge::Fall).find("fixed: the fall edge ends 40.00 mV"), std::string::npos);
+    for (Load load : {Load::Vss, Load::Fixed, Load::Cap1p}) {
+        const Comparison& fall = find(comparisons, load, Edge::Fall, Route::Measure);
+        EXPECT_TRUE(std::isinf(fall.ratio)) << bench::load_name(load);
+        EXPECT_NE(fall.unsettled.find("V-t fixture upper"), std::string::npos) << fall.unsettled;
+        EXPECT_FALSE(std::isinf(find(comparisons, load, Edge::Rise, Route::Measure).ratio)) << bench::load_name(load);
+    }
+    EXPECT_NE(model.unsettled(Edge::Fall).find("upper: the fall edge ends 40.00 mV"), std::string::npos);
     EXPECT_TRUE(model.unsettled(Edge::Rise).empty());
 }
 

@@ -249,6 +249,26 @@ TEST(RowFigure, TakesAskedEdgeAndGroupOnly)
     EXPECT_EQ(unseen_fall.worst.ratio, 0.2);
 }
 
+TEST(RowFigure, GridEndsCountAsUnseenInBothOrders)
+{
+    std::vector<Comparison> forward{rated(Load::Half, Edge::Fall, 0.2), rated(Load::Cap, Edge::Fall, 0.3),
+                                    rated(Load::Cap1p, Edge::Fall, 1.4), rated(Load::Cap10p, Edge::Fall, 0.6),
+                                    rated(Load::Fixed, Edge::Fall, 0.9)};
+    RowFigure unseen = row_figure(forward, Edge::Fall, true);
+    EXPECT_EQ(unseen.worst.load, Load::Cap1p);
+    EXPECT_EQ(unseen.worst.ratio, 1.4);
+    EXPECT_EQ(row_figure(forward, Edge::Fall, false).worst.load, Load::Fixed);
+
+    std::vector<Comparison> backward(forward.rbegin(), forward.rend());
+    EXPECT_EQ(row_figure(backward, Edge::Fall, true).worst.load, Load::Cap1p);
+
+    std::vector<Comparison> heavy{rated(Load::Cap1p, Edge::Rise, 0.2), rated(Load::Cap10p, Edge::Rise, 0.7),
+                                  rated(Load::Half, Edge::Rise, 0.5)};
+    EXPECT_EQ(row_figure(heavy, Edge::Rise, true).worst.load, Load::Cap10p);
+    std::vector<Comparison> heavy_backward(heavy.rbegin(), heavy.rend());
+    EXPECT_EQ(row_figure(heavy_backward, Edge::Rise, true).worst.load, Load::Cap10p);
+}
+
 TEST(RowFigure, EmptyGroupThrows)
 {
     std::vector<Comparison> fixture_only{rated(Load::Vss, Edge::Rise, 0.3), rated(Load::Fixed, Edge::Fall, 0.4)};

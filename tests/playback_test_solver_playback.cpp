@@ -35,7 +35,7 @@ using test::error_of;
 namespace {
 
 constexpr double vddq = 3.3;
-constexpr Load every_load[] = {Load::Vss, Load::Fixed, Load::Var, Load::Half, Load::Cap};
+constexpr Load every_load[] = {Load::Vss, Load::Fixed, Load::Var, Load::Half, Load::Cap, Load::Cap1p, Load::Cap10p};
 
 bench::Supplies supplies()
 {

@@ -102,9 +102,55 @@ TEST(Loads, VssSweepHasNoVarLoad)
 
 TEST(Loads, NamesRoundTripAndUnknownFails)
 {
-    for (Load load : vddq_loads)
+    for (Load load : {Load::Vss, Load::Fixed, Load::Var, Load::Half, Load::Cap, Load::Cap1p, Load::Cap10p, Load::Upper})
         EXPECT_EQ(parse_load(load_name(load)), load);
     EXPECT_THROW(parse_load("quarter"), Error);
+    EXPECT_THROW(parse_load("cap2p"), Error);
+    EXPECT_THROW(parse_load(""), Error);
+}
+
+TEST(Loads, UnseenLoadsAreTheGridEndsBesideHalfAndCap)
+{
+    EXPECT_EQ(std::vector<Load>(std::begin(unseen_loads), std::end(unseen_loads)),
+              (std::vector<Load>{Load::Half, Load::Cap, Load::Cap1p, Load::Cap10p}));
+    for (Load load : {Load::Half, Load::Cap, Load::Cap1p, Load::Cap10p})
+        EXPECT_TRUE(is_unseen(load)) << load_name(load);
+    for (Load load : {Load::Vss, Load::Fixed, Load::Var, Load::Upper})
+        EXPECT_FALSE(is_unseen(load)) << load_name(load);
+}
+
+TEST(Loads, FixturesAreVssAndUpperAndNeverUnseen)
+{
+    EXPECT_EQ(std::vector<Load>(std::begin(vt_fixtures), std::end(vt_fixtures)), (std::vector<Load>{Load::Vss, Load::Upper}));
+    for (Load load : {Load::Vss, Load::Upper}) {
+        EXPECT_TRUE(is_vt_fixture(load)) << load_name(load);
+        EXPECT_FALSE(is_unseen(load)) << load_name(load);
+    }
+    for (Load load : {Load::Fixed, Load::Var, Load::Half, Load::Cap, Load::Cap1p, Load::Cap10p})
+        EXPECT_FALSE(is_vt_fixture(load)) << load_name(load);
+}
+
+TEST(Loads, RailOfEachLoadAtEachCornerSupply)
+{
+    for (double iovdd : {3.3, 3.0, 3.6}) {
+        EXPECT_EQ(fixture_voltage(Load::Vss, iovdd), 0);
+        EXPECT_EQ(fixture_voltage(Load::Fixed, iovdd), iovdd);
+        EXPECT_EQ(fixture_voltage(Load::Var, iovdd), iovdd);
+        EXPECT_DOUBLE_EQ(fixture_voltage(Load::Half, iovdd), iovdd / 2);
+        EXPECT_DOUBLE_EQ(fixture_voltage(Load::Upper, iovdd), 0.7 * iovdd);
+        for (Load load : {Load::Cap, Load::Cap1p, Load::Cap10p})
+            EXPECT_EQ(fixture_voltage(load, iovdd), 0) << load_name(load);
+    }
+    EXPECT_DOUBLE_EQ(fixture_voltage(Load::Upper, 3.3), 2.31);
+}
+
+TEST(Loads, ElementsOfTheNewLoads)
+{
+    EXPECT_EQ(load_element(Load::Cap1p, 3.3), "cload pad 0 1p");
+    EXPECT_EQ(load_element(Load::Cap10p, 3.3), "cload pad 0 10p");
+    EXPECT_EQ(load_element(Load::Upper, 3.3), "rload pad upper 50\nvupper upper 0 2.31");
+    EXPECT_EQ(load_element(Load::Upper, 3.0), "rload pad upper 50\nvupper upper 0 2.1");
+    EXPECT_EQ(load_element(Load::Upper, 3.6), "rload pad upper 50\nvupper upper 0 2.52");
 }
 
 // worst-of picks

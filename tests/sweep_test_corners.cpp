@@ -5,6 +5,7 @@
 #include "common/text.h"
 #include "ibis/format.h"
 #include "playback/playback.h"
+#include "playback_rows.h"
 #include "sweep_support.h"
 
 #include <cmath>
@@ -14,7 +15,9 @@
 using namespace dd;
 using namespace dd::bench;
 using measure::Edge;
+using test::coefficient_rows;
 using test::point_at;
+using test::table_rows;
 
 namespace {
 
@@ -111,33 +114,6 @@ Edge other(Edge edge)
     return edge == Edge::Rise ? Edge::Fall : Edge::Rise;
 }
 
-// pwl() pairs of an I-V table, a row a line
-std::string table_rows(const std::vector<ibis::IvRow>& rows)
-{
-    std::string text;
-    for (std::size_t i = 0; i < rows.size(); ++i)
-        text += "+ " + spice_number(rows[i].voltage) + ", " + spice_number(rows[i].current) + (i + 1 < rows.size() ? ",\n" : "");
-    return text;
-}
-
-// Ku or Kd in the bench's time. The rising table starts with the ramp at 1 ns and its last value
-// is held until 1 ps before the falling table starts at 16 ns
-std::string coefficient_rows(const playback::Coefficients& rise, const playback::Coefficients& fall, bool pull_up)
-{
-    const std::vector<double>& rising = pull_up ? rise.ku : rise.kd;
-    const std::vector<double>& falling = pull_up ? fall.ku : fall.kd;
-    std::vector<std::pair<double, double>> rows = {{0, rising.front()}};
-    for (std::size_t i = 0; i < rise.time.size(); ++i)
-        rows.push_back({Timing::rise + rise.time[i], rising[i]});
-    rows.push_back({Timing::fall - 1e-12, rising.back()});
-    for (std::size_t i = 0; i < fall.time.size(); ++i)
-        rows.push_back({Timing::fall + fall.time[i], falling[i]});
-
-    std::string text;
-    for (std::size_t i = 0; i < rows.size(); ++i)
-        text += "+ " + spice_number(rows[i].first) + " " + spice_number(rows[i].second) + (i + 1 < rows.size() ? "\n" : "");
-    return text;
-}
 
 }
 
@@ -259,7 +235,10 @@ TEST_F(CornerOut4mA, PlaybackDelayAtSsAgainstPlainDeck)
     ASSERT_EQ(nominal.point.iovdd, slow.iovdd);
 
     std::map<std::string, std::string> values = {
+        {"pad", test::out4ma},
         {"corner", slow.name},
+        {"load_text", "50 ohm to ground"},
+        {"load", "rterm pad 0 50"},
         {"iovdd", spice_number(slow.iovdd)},
         {"vdd", spice_number(slow.vdd)},
         {"vref", spice_number(0.5 * slow.vdd)},
@@ -273,7 +252,7 @@ TEST_F(CornerOut4mA, PlaybackDelayAtSsAgainstPlainDeck)
         {"threshold_rise", spice_number(transistor->threshold_rise)},
         {"threshold_fall", spice_number(transistor->threshold_fall)},
     };
-    spice::Result plain = run_case("crosscheck.playback.ss.vss", "playback_vss.sp", values, {});
+    spice::Result plain = run_case("crosscheck.playback.ss.vss", "playback_plain.sp", values, {});
 
     std::map<Edge, double> looped;
     std::map<Edge, double> by_hand;

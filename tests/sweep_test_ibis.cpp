@@ -72,7 +72,7 @@ TEST_F(WrittenModels, TableSizesAndFixtures)
         ASSERT_EQ(model.falling.size(), 2u);
         for (const auto* waveforms : {&model.rising, &model.falling}) {
             EXPECT_EQ((*waveforms)[0].v_fixture, 0);
-            EXPECT_DOUBLE_EQ((*waveforms)[1].v_fixture, kit->supplies.iovdd);
+            EXPECT_DOUBLE_EQ((*waveforms)[1].v_fixture, upper_fraction * kit->supplies.iovdd);
             for (const ibis::Waveform& waveform : *waveforms) {
                 EXPECT_EQ(waveform.rows.size(), 1000u);
                 EXPECT_EQ(waveform.r_fixture, 50);

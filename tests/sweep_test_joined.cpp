@@ -109,17 +109,19 @@ TEST_F(JoinedCiPads, PassTheJoinCheck)
     }
 }
 
-// C6 of the design review: the fixed fixture of Out4mA falling ends at about 2.88 V at ss, so a
-// 3.3 V fixture in the min column would make a simulator solve Kd near 3.5
-TEST_F(JoinedCiPads, FixedFixtureFollowsVddq)
+// C6 of the design review: the upper fixture follows VDDQ, so the min and max columns name their own
+// fixture voltage, 0.7 of 3.0 V and of 3.6 V. Out4mA falling into it ends at 1.99 V at ss, which
+// against a fixture at the typical 2.31 V would take 2.9 times the pad's sink current, so a
+// simulator would solve Kd near 2.9
+TEST_F(JoinedCiPads, UpperFixtureFollowsVddq)
 {
     const ibis::Model& model = model_of(out4ma);
-    const ibis::Waveform& fixed = model.falling[1];
-    EXPECT_DOUBLE_EQ(fixed.v_fixture, 3.3);
-    ASSERT_TRUE(fixed.v_fixture_min && fixed.v_fixture_max);
-    EXPECT_DOUBLE_EQ(*fixed.v_fixture_min, 3.0);
-    EXPECT_DOUBLE_EQ(*fixed.v_fixture_max, 3.6);
-    EXPECT_NEAR(*fixed.rows.back().voltage_min, 2.88, 0.02);
+    const ibis::Waveform& upper = model.falling[1];
+    EXPECT_DOUBLE_EQ(upper.v_fixture, 2.31);
+    ASSERT_TRUE(upper.v_fixture_min && upper.v_fixture_max);
+    EXPECT_DOUBLE_EQ(*upper.v_fixture_min, 2.1);
+    EXPECT_DOUBLE_EQ(*upper.v_fixture_max, 2.52);
+    EXPECT_NEAR(*upper.rows.back().voltage_min, 1.99, 0.02);
 }
 
 TEST_F(JoinedCiPads, IndependentReaderAgrees)

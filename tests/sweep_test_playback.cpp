@@ -110,17 +110,17 @@ TEST_F(Out4mAPlayback, DeckAndOwnCodeMustAgreeOnACrossing)
 
 // coefficients solved from the fixtures give the fixtures back, so the nominal rows check consistency
 
-TEST_F(Out4mAPlayback, FixtureLoadsReproduceTheTransistorDelay)
+TEST_F(Out4mAPlayback, FixtureLoadReproducesTheTransistorDelay)
 {
     int compared = 0;
     for (const playback::Comparison& comparison : result->comparisons) {
-        if (comparison.load == Load::Half || comparison.load == Load::Cap)
+        if (!is_vt_fixture(comparison.load))
             continue;
         ASSERT_TRUE(comparison.playback) << load_name(comparison.load);
         EXPECT_LT(std::fabs(comparison.error), 0.5e-12) << load_name(comparison.load) << " " << measure::edge_name(comparison.edge);
         ++compared;
     }
-    EXPECT_EQ(compared, 3 * 2 * 2);
+    EXPECT_EQ(compared, 2 * 2);
 }
 
 TEST_F(Out4mAPlayback, RowsWithinTheirLimits)
@@ -158,10 +158,13 @@ TEST_F(Out4mAPlayback, UnseenDecksHoldTheirLoads)
     std::string half = nominal_job(*pad, Load::Half, *files, kit->supplies).deck;
     EXPECT_NE(cap.find("\ncload pad 0 5p\n"), std::string::npos);
     EXPECT_NE(half.find("\nrload pad half 50\nvhalf half 0 1.65\n"), std::string::npos);
+    EXPECT_NE(nominal_job(*pad, Load::Cap1p, *files, kit->supplies).deck.find("\ncload pad 0 1p\n"), std::string::npos);
+    EXPECT_NE(nominal_job(*pad, Load::Cap10p, *files, kit->supplies).deck.find("\ncload pad 0 10p\n"), std::string::npos);
     EXPECT_EQ(cap.find("* point 01"), std::string::npos);
 
+    std::size_t next = 3;
     for (Load load : unseen_loads) {
-        const SweepResult& bench = result->transistor.at(load == Load::Half ? 3 : 4);
+        const SweepResult& bench = result->transistor.at(next++);
         ASSERT_EQ(bench.load, load);
         ASSERT_EQ(bench.points.size(), 1u);
         EXPECT_EQ(bench.points.front().point.index, 0);

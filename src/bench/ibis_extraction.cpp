@@ -329,8 +329,8 @@ spice::Job vt_job(const netlist::Pad& pad, Load load, const DeckFiles& files, co
 VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result, const Supplies& supplies,
                  const EdgeTiming& timing)
 {
-    if (load != Load::Vss && load != Load::Fixed)
-        throw Error(job_name(pad, "vt") + ": the V-t fixtures are the vss and fixed loads, not " + load_name(load));
+    if (!is_vt_fixture(load))
+        throw Error(job_name(pad, "vt") + ": the V-t fixtures are the vss and upper loads, not " + load_name(load));
     EdgeTiming echoed = echoed_timing(result.log, result.job);
     if (echoed.doublings != timing.doublings)
         throw Error(result.job + ": the run echoed " + std::to_string(echoed.doublings) + " doublings, but is read at "
@@ -340,7 +340,7 @@ VtRecord read_vt(const netlist::Pad& pad, Load load, const spice::Result& result
     VtRecord record;
     record.load = load;
     record.r_fixture = 50;
-    record.v_fixture = load == Load::Vss ? 0 : supplies.iovdd;
+    record.v_fixture = fixture_voltage(load, supplies.iovdd);
     record.time = wave.time();
     record.pad = wave.column("v(pad)");
     record.timing = timing;
@@ -627,7 +627,6 @@ std::string IbisResult::unsettled(measure::Edge edge) const
 std::vector<IbisResult> run_ibis(const Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,
                                  const std::string& build_dir)
 {
-    constexpr Load fixtures[] = {Load::Vss, Load::Fixed};
     const double span = highest_iovdd();
     std::vector<const netlist::Pad*> chosen;
     std::vector<DeckFiles> files;
@@ -673,7 +672,7 @@ std::vector<IbisResult> run_ibis(const Kit& kit, const std::vector<std::string>&
     std::vector<std::vector<VtRecord>> records(chosen.size());
     auto jobs_of = [&](std::size_t unit, const EdgeTiming& timing) {
         std::vector<spice::Job> jobs;
-        for (Load load : fixtures)
+        for (Load load : vt_fixtures)
             jobs.push_back(vt_job(*chosen[unit], load, files[unit], kit.supplies, timing));
         return jobs;
     };
@@ -681,7 +680,7 @@ std::vector<IbisResult> run_ibis(const Kit& kit, const std::vector<std::string>&
         records[unit].clear();
         bool settled = true;
         for (std::size_t i = 0; i < results.size(); ++i) {
-            records[unit].push_back(read_vt(*chosen[unit], fixtures[i], results[i], kit.supplies, timing));
+            records[unit].push_back(read_vt(*chosen[unit], vt_fixtures[i], results[i], kit.supplies, timing));
             settled = settled && records[unit].back().settle->settled();
         }
         return settled;
@@ -772,8 +771,9 @@ std::string ibis_report(const std::vector<IbisResult>& results)
             "pad's capacitance with the driver low (pad at 0 V), high (pad at VDDQ) and off (pad at VDDQ/2), each from "
             "the imaginary part of the pad admittance at "
          << fixed(admittance_frequency / 1e6, 0)
-         << " MHz. [Ramp] is the 20 % to 80 % slew into the `vss` load. The V-t tables start at the stimulus edge and "
-            "hold 1000 rows over their window.\n\n"
+         << " MHz. [Ramp] is the 20 % to 80 % slew into the `vss` load. The V-t tables are taken into the `vss` fixture (50 ohm to "
+            "ground) and the `upper` fixture (50 ohm to 0.7 of VDDQ), start at the stimulus edge and hold 1000 rows over "
+            "their window.\n\n"
          << "| pad | model type | C_comp (pF) | low (pF) | high (pF) | off (pF) | ramp rise (ps) | ramp fall (ps) | "
             "window rise (ns) | window fall (ns) | Vinl (V) | Vinh (V) |\n"
          << "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n";

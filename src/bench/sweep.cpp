@@ -167,6 +167,8 @@ std::string load_element(Load load, double nominal_iovdd)
     std::map<std::string, std::string> values;
     if (load == Load::Half)
         values["half"] = spice_number(nominal_iovdd / 2);
+    if (load == Load::Upper)
+        values["upper"] = spice_number(fixture_voltage(Load::Upper, nominal_iovdd));
     std::string element = spice::render(spice::deck_template(name), values, name);
     while (!element.empty() && element.back() == '\n')
         element.pop_back();
@@ -348,17 +350,41 @@ const char* load_name(Load load)
     case Load::Var: return "var";
     case Load::Half: return "half";
     case Load::Cap: return "cap";
+    case Load::Cap1p: return "cap1p";
+    case Load::Cap10p: return "cap10p";
+    case Load::Upper: return "upper";
     }
     return "?";
 }
 
 Load parse_load(const std::string& name)
 {
-    for (Load load : {Load::Vss, Load::Fixed, Load::Var, Load::Half, Load::Cap}) {
+    for (Load load : {Load::Vss, Load::Fixed, Load::Var, Load::Half, Load::Cap, Load::Cap1p, Load::Cap10p, Load::Upper}) {
         if (name == load_name(load))
             return load;
     }
-    throw Error("unknown load " + name + " (vss, fixed, var, half or cap)");
+    throw Error("unknown load " + name + " (vss, fixed, var, half, cap, cap1p, cap10p or upper)");
+}
+
+bool is_unseen(Load load)
+{
+    return std::find(std::begin(unseen_loads), std::end(unseen_loads), load) != std::end(unseen_loads);
+}
+
+bool is_vt_fixture(Load load)
+{
+    return std::find(std::begin(vt_fixtures), std::end(vt_fixtures), load) != std::end(vt_fixtures);
+}
+
+double fixture_voltage(Load load, double nominal_iovdd)
+{
+    switch (load) {
+    case Load::Fixed: return nominal_iovdd;
+    case Load::Var: return nominal_iovdd;
+    case Load::Half: return nominal_iovdd / 2;
+    case Load::Upper: return upper_fraction * nominal_iovdd;
+    default: return 0;
+    }
 }
 
 std::vector<Load> sweep_loads(Sweep sweep)

@@ -52,19 +52,31 @@ std::string timed_name(const std::string& name, const EdgeTiming& timing);
 enum class Sweep { Vddq, Vss };
 const char* sweep_name(Sweep sweep);
 
-// half (50 ohm to nominal VDDQ/2) and cap (5 pF to board ground) are the unseen loads, run at the
-// nominal point alone and never used to build a model
-enum class Load { Vss, Fixed, Var, Half, Cap };
+// half (50 ohm to nominal VDDQ/2), cap (5 pF), cap1p and cap10p (1 pF and 10 pF, the ends of the
+// kit's Liberty load grid) are the unseen loads, run at the nominal point alone and never used to
+// build a model. upper (50 ohm to 0.7 of nominal VDDQ) is the second V-t fixture beside vss
+enum class Load { Vss, Fixed, Var, Half, Cap, Cap1p, Cap10p, Upper };
 const char* load_name(Load load);
 Load parse_load(const std::string& name);
 constexpr Load vddq_loads[] = {Load::Vss, Load::Fixed, Load::Var};
-constexpr Load unseen_loads[] = {Load::Half, Load::Cap};
+constexpr Load unseen_loads[] = {Load::Half, Load::Cap, Load::Cap1p, Load::Cap10p};
+bool is_unseen(Load load);
+
+// the V-t fixtures of every model, 50 ohm to board ground and to upper_fraction of nominal VDDQ.
+// A fixture at VDDQ fits Ku and Kd where the falling pad is still near the rail, and the 30 mA
+// pads then fall about 100 ps early into 1 pF
+constexpr Load vt_fixtures[] = {Load::Vss, Load::Upper};
+constexpr double upper_fraction = 0.7;
+bool is_vt_fixture(Load load);
+
+// the load's rail against board ground at nominal supply: 0 for vss and the capacitive loads
+double fixture_voltage(Load load, double nominal_iovdd);
 
 // var equals fixed when iovdd does not move
 std::vector<Load> sweep_loads(Sweep sweep);
 
-// the load's element from pad to its rail, from decks/load_<load>.sp, with the half load's own
-// source at nominal VDDQ/2
+// the load's element from pad to its rail, from decks/load_<load>.sp, with the half and upper
+// loads' own sources at nominal VDDQ/2 and 0.7 of nominal VDDQ
 std::string load_element(Load load, double nominal_iovdd);
 
 // the c2p edges, stop time and maximum step as deck values (t_rise, t_rise_end, t_fall,

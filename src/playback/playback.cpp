@@ -539,7 +539,7 @@ void fail_unsettled_fixtures(std::vector<Comparison>& comparisons, const bench::
 {
     for (Comparison& comparison : comparisons) {
         for (const auto& [load, settle] : model.vt_settle) {
-            if (load == comparison.load && !settle.edge(comparison.edge).settled)
+            if (!settle.edge(comparison.edge).settled)
                 fail_unsettled(comparison, std::string("V-t fixture ") + bench::load_name(load) + " of the model: "
                                                + bench::unsettled_text(settle, comparison.edge));
         }
@@ -550,8 +550,7 @@ RowFigure row_figure(const std::vector<Comparison>& comparisons, Edge edge, bool
 {
     std::vector<Comparison> chosen;
     for (const Comparison& comparison : comparisons) {
-        bool is_unseen = comparison.load == Load::Half || comparison.load == Load::Cap;
-        if (comparison.edge == edge && is_unseen == unseen)
+        if (comparison.edge == edge && bench::is_unseen(comparison.load) == unseen)
             chosen.push_back(comparison);
     }
     return worst_comparison(chosen);
@@ -792,8 +791,10 @@ std::string playback_report(const std::vector<PlaybackResult>& results)
            "pull-up and pull-down tables scaled by Ku and Kd solved from the two V-t tables of each edge, which hold their "
            "last values after the table ends. Each edge runs until the next. The delays are taken at method (a)'s level of the "
            "transistor run of the same load and compared at the nominal point by .measure and by the own crossing code; the "
-           "error is a ratio of the larger of 5 % and 2 ps. The loads vss, fixed and var are the V-t fixtures at nominal "
-           "supply, so their rows check consistency; half (50 ohm to VDDQ/2) and cap (5 pF) were never used to build a model.\n\n";
+           "error is a ratio of the larger of 5 % and 2 ps. The model's V-t fixtures are vss (50 ohm to ground) and upper "
+           "(50 ohm to 0.7 of VDDQ). The playback rows take the sweep loads vss, fixed and var at nominal supply, of which "
+           "vss is a fixture; the unseen rows take half (50 ohm to VDDQ/2), cap (5 pF), cap1p (1 pF) and cap10p (10 pF), "
+           "which were never used to build a model.\n\n";
     out << "| pad | edge | load | transistor (ps) | playback (ps) | error (ps) | error (%) | ratio |\n"
            "|---|---|---|---|---|---|---|---|\n";
     for (const PlaybackResult& result : results) {

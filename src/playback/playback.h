@@ -154,8 +154,8 @@ struct PlaybackResult {
     Coefficients fall;
     double k_end_rise = 0;
     double k_end_fall = 0;
-    // vss, fixed and var over the VDDQ sweep, half and cap at nominal, then vss and fixed over the
-    // VSS sweep when the pad's VSS sweeps were given
+    // vss, fixed and var over the VDDQ sweep, the unseen loads at nominal, then vss and fixed over
+    // the VSS sweep when the pad's VSS sweeps were given
     std::vector<bench::SweepResult> transistor;
     std::vector<bench::SweepResult> playback;     // the same sweeps, loads and points
     std::vector<Comparison> comparisons;
@@ -185,14 +185,15 @@ struct PlaybackResult {
 std::vector<Comparison> nominal_comparisons(const std::vector<bench::SweepResult>& transistor,
                                             const std::vector<bench::SweepResult>& playback);
 
-// the comparisons into a V-t fixture's load fail on each edge that the fixture never settled
+// every comparison of an edge fails when a V-t fixture of the model never settled on that edge,
+// because both fixtures give the edge's Ku and Kd
 void fail_unsettled_fixtures(std::vector<Comparison>& comparisons, const bench::IbisResult& model);
 
 // the pad's deck tables with Ku and Kd placed at the edges of a timing, as its playback deck at
 // that timing writes them
 DeckTables deck_tables_at(const PlaybackResult& result, const bench::EdgeTiming& timing);
 
-// the playback rows of the comparisons: the loads vss, fixed and var, or the unseen half and cap
+// the playback rows of the comparisons: the loads vss, fixed and var, or the unseen loads
 RowFigure row_figure(const std::vector<Comparison>& comparisons, measure::Edge edge, bool unseen);
 
 // the transistor runs on the unseen loads and every playback deck of the pads, on one pool, from
@@ -202,7 +203,7 @@ std::vector<PlaybackResult> run_playback(const bench::Kit& kit, const std::vecto
                                          const std::vector<bench::IbisResult>& models, spice::Runner& runner,
                                          const std::string& build_dir);
 
-// the pads into the unseen loads at nominal supply, half then cap for each pad, which need
+// the pads into the unseen loads at nominal supply, in the order of unseen_loads for each pad, which need
 // neither the sweeps nor the models and so can run beside them. A run with an unsettled edge is
 // repeated with its edge spacing doubled, at most four times, and the last run of each is given
 std::vector<spice::Result> run_unseen(const bench::Kit& kit, const std::vector<std::string>& pads, spice::Runner& runner,

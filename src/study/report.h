@@ -55,7 +55,7 @@ struct PadFigures {
     double pulldown_pct = 0;              // ibis_pulldown_pct
     double pullup_pct = 0;
     WorstFigure playback;                 // ratio, both edges, loads vss, fixed and var
-    WorstFigure unseen;                   // ratio, both edges, loads half and cap
+    WorstFigure unseen;                   // ratio, both edges, the unseen loads
     WorstFigure k_end;                    // both edges
     WorstFigure solver;                   // own solver against ngspice, ratio, both edges
     std::vector<std::string> misses;      // why the model was left out at the corner; none when kept

@@ -1,4 +1,4 @@
-* IBIS model of sg13g2_IOPadOut4mA at corner {{corner}} into 50 ohm to ground, iovdd {{iovdd}} V
+* IBIS model of {{pad}} at corner {{corner}} into {{load_text}}, iovdd {{iovdd}} V
 * Ku and Kd scale the pull-up and pull-down tables in time; c2p only triggers the delays
 viovdd iovdd 0 {{iovdd}}
 viovss iovss 0 0
@@ -20,7 +20,7 @@ vku ku 0 pwl(
 vkd kd 0 pwl(
 {{kd}})
 
-rterm pad 0 50
+{{load}}
 .tran 1p 32n 0 10p
 .control
 set num_threads=1

@@ -1,0 +1,1 @@
+cload pad 0 1p

@@ -1,0 +1,2 @@
+rload pad upper 50
+vupper upper 0 {{upper}}
