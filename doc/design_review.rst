@@ -101,6 +101,11 @@ Found while building
      - medium
      - Open. The two diode-level cases stay in as listed misses. The effect on the pads is measured and discussed in the antenna section.
      - ``AntennaEquivalence.PadGeometry``, ``AntennaEquivalence.SecondaryProtectionGeometry``; ``delaydroop:listed_miss:antenna_capacitance_*``
+   * - 13
+     - The 30 mA models fell about 100 ps early into 1 pF at every corner; no unseen load was that light.
+     - high
+     - Built. Unseen loads add 1 pF and 10 pF; second V-t fixture is 50 Ω to 0.7 of VDDQ.
+     - ``UnseenCap1p.InOut30mAAgainstPlainDecks``
 
 Review of the corners plan
 --------------------------
@@ -124,7 +129,7 @@ Two reviews of the plan for the slow and fast corners worked cases through the c
    * - C2
      - At ss the 4 mA pad into 5 pF is 23.5 mV short of the 3.0 V rail when the 16 ns falling edge starts, where 15 mV is allowed. The old settle test, the change over the last nanosecond, did not see it.
      - medium
-     - Built. Every transient of the ``ibis`` and ``playback`` parts is timed by the kit reference's doubling rule against the DC level of the state its edge ends in, and an edge that never settles prints its row as ``inf``. At ss the three 4 mA pads into ``cap`` settle at a spacing of 30 ns (0.02 mV short); every other edge settles at 15 ns.
+     - Built. Every transient of the ``ibis`` and ``playback`` parts is timed by the kit reference's doubling rule against the DC level of the state its edge ends in, and an edge that never settles prints its row as ``inf``. At ss the three 4 mA pads into ``cap`` settle at a spacing of 30 ns (0.02 mV short). Into ``cap10p``, an unseen load added later, they settle at 30 ns at tt and ss (run 20261221T172141Z); every other edge settles at 15 ns.
      - ``RunDoubling.*``, ``RunSettle.*``, ``EdgeTiming.*``, ``Out4mADoubling.*``, ``UnsettledEdges.*``, ``SolverDoubledSpacing.CapLoadAtThirtyNanoseconds``; the ss ``ibis`` and ``playback`` benches of sg13g2_IOPadOut4mA (``settle_doublings_cap = 1``)
    * - C3
      - C_comp of Out4mA is larger at ss than at tt and smaller at ff (137 fF, 129 fF and 124 fF in the run), so a joined file with ss in ``min`` and ff in ``max`` would put min above typ above max.
@@ -142,10 +147,10 @@ Two reviews of the plan for the slow and fast corners worked cases through the c
      - Built in the lock: ``sink_ma`` and ``source_ma`` hold at tt alone, with the reason, and the other corners' currents are printed and reported.
      - ``report.json`` of ``signoff run signoff/psij.toml``; fault ``pulldown_length_doubled`` caught with three corners
    * - C6
-     - The joined IBIS file would write one V_fixture of 3.3 V for the ``fixed`` fixture in every column, and its ``min`` and ``max`` columns would be published without being judged.
+     - The joined IBIS file would write one V_fixture, the typical one, for the fixture that follows VDDQ in every column, and its ``min`` and ``max`` columns would be published without being judged.
      - high
-     - Built. The joined file writes V_fixture_min and V_fixture_max (3.0 V and 3.6 V) wherever a corner's fixture voltage differs from the typical one, and the join check compares each column with its corner's file (0.2 % of the range) and solves Ku and Kd from each column with its own C_comp and fixtures (0.05). ``make test`` joins and checks the CI pads after the sign-off run, and ``delaydroop run`` every pad. Out4mA's ``fixed`` fixture falling ends at 2.88 V in the ``min`` column.
-     - ``LinearJoin.FixedFixtureAtTypicalVddqInEveryColumnFails``, ``LinearJoin.ColumnOfTheWrongCornerFails``, ``LinearJoin.TimeColumnEndingBeforeTheSlowestCornerFails``, ``CornerFiles.MissingOrGarbledFails``, ``JoinedCiPads.FixedFixtureFollowsVddq``, ``JoinedCiPads.PassTheJoinCheck``; the ``delaydroop join`` step of ``make test``
+     - Built. The joined file writes V_fixture_min and V_fixture_max (2.1 V and 2.52 V for the ``upper`` fixture, 0.7 of VDDQ) wherever a corner's fixture voltage differs from the typical one, and the join check compares each column with its corner's file (0.2 % of the range) and solves Ku and Kd from each column with its own C_comp and fixtures (0.05). ``make test`` joins and checks the CI pads after the sign-off run, and ``delaydroop run`` every pad. Out4mA's ``upper`` fixture falling ends at 1.99 V in the ``min`` column.
+     - ``LinearJoin.FixedFixtureAtTypicalVddqInEveryColumnFails``, ``LinearJoin.ColumnOfTheWrongCornerFails``, ``LinearJoin.TimeColumnEndingBeforeTheSlowestCornerFails``, ``CornerFiles.MissingOrGarbledFails``, ``JoinedCiPads.UpperFixtureFollowsVddq``, ``JoinedCiPads.PassTheJoinCheck``; the ``delaydroop join`` step of ``make test``
    * - C7
      - The antenna diode file removes more capacitance at 125 °C than at 25 °C, so listed misses taken at tt understate the slow corner's deviation threefold.
      - medium

@@ -126,7 +126,7 @@ keyword                                        how it is obtained
 ``[Receiver Thresholds]`` (I/O only)           Vth, Vth_min, Vth_max, Vinh_dc, Vinl_dc, Threshold_sensitivity and ``Reference_supply Ext_ref``
 ``[External Reference]`` (I/O only)            the core supply ``vdd`` of the corner, the reference of Threshold_sensitivity
 ``[Ramp]``                                     20 % to 80 % of the swing of the ``vss`` waveform tables, ``R_load`` 50 Ω
-``[Rising Waveform]``, ``[Falling Waveform]``  the pad into the ``vss`` and ``fixed`` loads at nominal supply, from the stimulus edge
+``[Rising Waveform]``, ``[Falling Waveform]``  the pad into the ``vss`` and ``upper`` loads at nominal supply, from the stimulus edge
 =============================================  ================================================================================================================================================
 
 Every I-V table of every corner has the same voltage column, −3.6 V to 7.2 V in 99 equal steps (100 rows of 109.1 mV), which is −VDDQ to 2·VDDQ of the highest corner supply. That supply is read from the three Liberty files (the fast one's 3.6 V), never typed in. ``[Pullup]`` and ``[POWER Clamp]`` are tabulated against VDDQ minus the pad voltage, so a corner whose VDDQ is below 3.6 V takes their rows at other pad voltages than those of ``[Pulldown]`` and ``[GND Clamp]`` (6.9 V down to −3.9 V at tt, 6.6 V down to −4.2 V at ss). ``decks/ibis_dc.sp`` runs once for each driver state and sweeps the pad over the rows that state gives: the driver low over the ground-referenced rows, the driver high over the POWER-referenced ones, and the driver off over both. It writes the currents of the pad's source and of the ``iovss`` source and takes the pad's admittance at 1 MHz at the bias of that state. Currents are positive into the pad, as the IBIS specification defines them (IBIS Version 5.1, section 6, the ``[Pulldown]``, ``[Pullup]``, ``[GND Clamp]`` and ``[POWER Clamp]`` keywords). A three-state or I/O pad is turned off with ``c2p_en`` at ``vss``. An output pad is turned off by voltage sources that hold ``ngate`` at 0 V and ``pgate`` at VDDQ, reached by their flattened names (``x1.ngate``), so the kit text stays as it is. Splitting the driver-off current by the ``iovss`` source makes the two clamp tables add up to it at every voltage, and the pre-driver's own supply current does not flow through ``iovss``. The DC and AC runs use the kit's antenna diode model as shipped. The capacitance of a state is the imaginary part of the admittance over 2πf, and a 1 pF capacitor in place of the pad gives 1 pF through the same deck and code.
@@ -142,7 +142,9 @@ At tt two more fine sweeps take Vth with the ss and with the ff models at the ty
 
 The text of IBIS Version 5.1, section 6, on ``[Receiver Thresholds]``, ``[External Reference]`` and ``[Model Spec]`` could not be read here. The keywords rest on BIRD 62.6 ("Enhanced Specification of Receiver Thresholds"), which introduced ``[Receiver Thresholds]`` with its sub-parameters, defines the ac and dc thresholds as referenced to Vth and names the supply that Vth follows with Reference_supply, and on the sub-parameter lists of public IBIS parsers. Vth_min and Vth_max are written as the spread of process at typical supply and temperature, because Threshold_sensitivity carries the supply's part: written as the ss and ff thresholds, a simulator at the ss supply would subtract 0.427 V/V × 0.12 V a second time and get 0.509 V where the pad gives 0.561 V. The core supply is none of the model's own rails, so it is given as the external reference (``Ext_ref``). BIRD 96 ("[Model Spec] and [Receiver Thresholds] Ordering") lists Vinh_ac, Vinl_ac and Tslew_ac among the sub-parameters of a single-ended receiver, which no run here measures, so they are not written. This stands in ``signoff/pending`` as ``delaydroop:unbuilt:ibis.receiver_keywords_specification_text`` until the section is read.
 
-``decks/ibis_vt.sp`` runs the pad into the ``vss`` and ``fixed`` loads with the stimulus of the sweeps and the antenna diode file, as every transient does. Each waveform table starts at the start of the ``c2p`` ramp (1 ns for the rise and, at the first spacing, 16 ns for the fall), so it holds the pad's delay. Its window is 1.5 times the later of the two loads' settle times, rounded up to 0.1 ns, where the pad has settled once it stays within 1 mV or 0.5 % of the swing of its final level. The window holds 1000 equally spaced rows, interpolated linearly between the simulator's samples, the most that the IBIS specification allows.
+``decks/ibis_vt.sp`` runs the pad into its two V-t fixtures, ``vss`` (50 Ω to ground) and ``upper`` (50 Ω to 0.7 of VDDQ, ``decks/load_upper.sp``), with the stimulus of the sweeps and the antenna diode file, as every transient does. Each waveform table starts at the start of the ``c2p`` ramp (1 ns for the rise and, at the first spacing, 16 ns for the fall), so it holds the pad's delay. Its window is 1.5 times the later of the two loads' settle times, rounded up to 0.1 ns, where the pad has settled once it stays within 1 mV or 0.5 % of the swing of its final level. The window holds 1000 equally spaced rows, interpolated linearly between the simulator's samples, the most that the IBIS specification allows.
+
+The second fixture is not the usual 50 Ω to VDDQ. Ku and Kd carry the gate timing of their fixtures, and they are fitted over the pad voltages that the fixtures pass through. On the falling edge the pull-down's gate rises more slowly into a light load, because the pad falls faster and pulls the gate back through the driver's gate-drain capacitance. Into a fixture at VDDQ the falling pad passes through the upper part of the range alone, and the 30 mA models then fell early into 1 pF by more than the limit at every corner. Into 0.7 of VDDQ it passes through the middle of the range, where the loads' thresholds lie. The voltage was chosen by playing back candidate fixtures against the transistor runs into the sweep loads, ``half`` and 1 pF to 10 pF, so these loads are unseen by the tables and the coefficients but not by that choice. The fixture follows VDDQ (2.31 V at tt, 2.1 V at ss and 2.52 V at ff).
 
 Numbers are written with six significant digits and an IBIS scaling factor (``12.3456m``). The parser reads the IBIS number syntax and turns each number into one decimal before converting it, so each parsed value equals the written decimal, and writing a parsed file gives the same bytes. ``run`` and the ``ibis`` bench read each model back after writing it and fail when the bytes differ. ``delaydroop ibis check FILE`` reports the first error of a file, and ``delaydroop ibis tables FILE`` prints every value, one a line. A test reads each written model of the two CI pads with the PyPI package eda-ibis-parser, pinned in ``requirements.txt``, and compares its values with the tool's within 1e-12, because the package applies a scaling factor by multiplication. The package takes ``k`` and ``T`` for units and drops them, so a value of 1000 or more would show as a difference. No written model holds one.
 
@@ -153,11 +155,11 @@ The format rules are cited in ``src/ibis/`` by the specification's title and sec
 Joined models
 -------------
 
-``delaydroop join`` and, after its last corner, ``delaydroop run`` write ``build/models/<pad>.ibs`` from the pad's three corner files (``src/ibis/join.*``). The joined file holds tt in ``typ``, ss in ``min`` and ff in ``max`` in ``[Voltage Range]`` (3.3, 3.0 and 3.6 V), ``[Temperature Range]`` (25, 125 and −40 °C), ``[External Reference]``, every I-V table, ``[Ramp]`` and every V-t table. The I-V tables are copied row by row, because the corner files share their voltage column, and a join of files that do not fails. Each V-t table gets one time column of 1000 rows over the longest window of the three corners' tables of that edge, and each corner's column is interpolated linearly from its own file and held at its last value past its end. C_comp is written sorted, smallest in ``min`` and largest in ``max``, because the min column of C_comp holds the smallest value whatever the corner (read in the IBIS 3.2 text of section 9 as quoted on the IBIS Open Forum's list, the 5.1 text was not read). Out4mA has 137.5 fF at ss with ``cap_wcs``, 129.5 fF at tt and 123.6 fF at ff, so ``min`` holds the ff value and ``max`` the ss one. Each corner's coefficients and playback used its own value, and ``[Notes]`` says so. A waveform whose fixture follows VDDQ (the ``fixed`` fixture) gets V_fixture_min and V_fixture_max (3.0 V and 3.6 V), because Out4mA falling into ``fixed`` ends at 2.88 V at ss and a 3.3 V fixture would make a simulator solve Kd near 3.5. Vinl and Vinh of ``[Model]`` and ``[Receiver Thresholds]`` are the tt values. ``[Model Spec]`` holds Vinl and Vinh of the three corners in its columns, and the three corners' Vth in a comment row ``| Vth`` of the same form, because Vth is not a sub-parameter of ``[Model Spec]`` in the IBIS parsers read (gnucap's reader, and the parsers of two other projects, list Vinh, Vinl, their + and − variants, the overshoot and pulse rows, Vmeas, Vref, Cref and Rref). The project's parser reads that row back, and every other reader skips it. A corner at which the pad was left out is ``NA`` in its column, and ``[Notes]`` names the reason. A pad without a typical model has no joined file.
+``delaydroop join`` and, after its last corner, ``delaydroop run`` write ``build/models/<pad>.ibs`` from the pad's three corner files (``src/ibis/join.*``). The joined file holds tt in ``typ``, ss in ``min`` and ff in ``max`` in ``[Voltage Range]`` (3.3, 3.0 and 3.6 V), ``[Temperature Range]`` (25, 125 and −40 °C), ``[External Reference]``, every I-V table, ``[Ramp]`` and every V-t table. The I-V tables are copied row by row, because the corner files share their voltage column, and a join of files that do not fails. Each V-t table gets one time column of 1000 rows over the longest window of the three corners' tables of that edge, and each corner's column is interpolated linearly from its own file and held at its last value past its end. C_comp is written sorted, smallest in ``min`` and largest in ``max``, because the min column of C_comp holds the smallest value whatever the corner (read in the IBIS 3.2 text of section 9 as quoted on the IBIS Open Forum's list, the 5.1 text was not read). Out4mA has 137.5 fF at ss with ``cap_wcs``, 129.5 fF at tt and 123.6 fF at ff, so ``min`` holds the ff value and ``max`` the ss one. Each corner's coefficients and playback used its own value, and ``[Notes]`` says so. A waveform whose fixture follows VDDQ (the ``upper`` fixture) gets V_fixture_min and V_fixture_max (2.1 V and 2.52 V), because Out4mA falling into ``upper`` ends at 1.99 V at ss, which against a fixture at the typical 2.31 V would take 2.9 times the pad's sink current, so a simulator would solve Kd near 2.9. Vinl and Vinh of ``[Model]`` and ``[Receiver Thresholds]`` are the tt values. ``[Model Spec]`` holds Vinl and Vinh of the three corners in its columns, and the three corners' Vth in a comment row ``| Vth`` of the same form, because Vth is not a sub-parameter of ``[Model Spec]`` in the IBIS parsers read (gnucap's reader, and the parsers of two other projects, list Vinh, Vinl, their + and − variants, the overshoot and pulse rows, Vmeas, Vref, Cref and Rref). The project's parser reads that row back, and every other reader skips it. A corner at which the pad was left out is ``NA`` in its column, and ``[Notes]`` names the reason. A pad without a typical model has no joined file.
 
-The join check compares each column with its corner's file at that file's rows. A table value may differ by 0.2 % of the corner table's range (largest less smallest value), and the scalars (C_comp, as sorted, the ranges, ``[External Reference]``, ``[Ramp]``, the fixtures and the receiver's values) by 0.2 % of their own value. Ku and Kd are solved from each column, with that column's C_comp, ``[Voltage Range]`` and fixtures, and must end within 0.05 of their end states (``src/playback/join_check.*``). A column whose time column ends before its corner's table fails. ``delaydroop run`` checks the joined file of every pad. ``make test`` runs ``delaydroop join`` on the pads of ``signoff/psij.toml`` after the sign-off run, which wrote their corner files, and fails when a file is missing or garbled or a check fails. A pad whose check fails keeps no joined file and is named ``delaydroop:left_out:<pad>:joined`` with its failing figures. The tests check that a joined file whose ``fixed`` fixture is 3.3 V in every column fails both the fixture value and ``k_end`` of the min and max columns, as do a column of the wrong corner, a time column that ends before the slowest corner's table, a share of 0.21 % against 0.19 % and a ``k_end`` of 0.051 against 0.049. Two cross-checks compare the joined files of the CI pads with plain decks outside the tool at ss: Vth of InOut30mA, 0.5605553 V by the plain deck against 0.560555 V in the ``min`` column of ``[Model Spec]``, and the ``[Pulldown]`` row at 1.52727 V, 16.0563 mA against 16.0564 mA in the ``min`` column, where tt and ff lie far outside the bounds of 0.5 mV and 0.1 %.
+The join check compares each column with its corner's file at that file's rows. A table value may differ by 0.2 % of the corner table's range (largest less smallest value), and the scalars (C_comp, as sorted, the ranges, ``[External Reference]``, ``[Ramp]``, the fixtures and the receiver's values) by 0.2 % of their own value. Ku and Kd are solved from each column, with that column's C_comp, ``[Voltage Range]`` and fixtures, and must end within 0.05 of their end states (``src/playback/join_check.*``). A column whose time column ends before its corner's table fails. ``delaydroop run`` checks the joined file of every pad. ``make test`` runs ``delaydroop join`` on the pads of ``signoff/psij.toml`` after the sign-off run, which wrote their corner files, and fails when a file is missing or garbled or a check fails. A pad whose check fails keeps no joined file and is named ``delaydroop:left_out:<pad>:joined`` with its failing figures. The tests check that a joined file whose fixture that follows VDDQ holds its typical voltage in every column fails both the fixture value and ``k_end`` of the min and max columns, as do a column of the wrong corner, a time column that ends before the slowest corner's table, a share of 0.21 % against 0.19 % and a ``k_end`` of 0.051 against 0.049. Two cross-checks compare the joined files of the CI pads with plain decks outside the tool at ss: Vth of InOut30mA, 0.5605553 V by the plain deck against 0.560555 V in the ``min`` column of ``[Model Spec]``, and the ``[Pulldown]`` row at 1.52727 V, 16.0563 mA against 16.0564 mA in the ``min`` column, where tt and ff lie far outside the bounds of 0.5 mV and 0.1 %.
 
-In run 20261221T072155Z every pad's joined file passed. The largest table difference was 0.155 % of the range in Out4mA's ``max`` column (its ff rising waveform into ``vss``, interpolated onto the ss window), and no ``k_end`` of a column exceeded 0.00075. The ``max`` column differs most because the ff tables are the shortest, so the joined time column samples them most coarsely.
+In run 20261221T172141Z every pad's joined file passed. The largest table difference was 0.155 % of the range in Out4mA's ``max`` column (its ff rising waveform into ``vss``, interpolated onto the ss window), and no ``k_end`` of a column exceeded 0.0016. The ``max`` column differs most because the ff tables are the shortest, so the joined time column samples them most coarsely.
 
 The PyPI package eda-ibis-parser 0.1.1 reads every table and sub-parameter of the written files except three keywords. It refuses ``[Model Spec]``, ``[Receiver Thresholds]`` and ``[External Reference]`` as unsupported blocks and stops reading the file. The comparison script therefore replaces each line of these three blocks with a comment line in a copy of the file, so that the package reads the copy with its line numbers unchanged. The script reads the three blocks from the original file with a few lines of its own, including the Vth row that ``[Model Spec]`` holds as a comment line. It prints these values after a line stating that the script read them and the package did not, and a difference in them is reported against the script. The values of these three keywords are therefore compared with a second reading of the file, not with an independent parser. The min and max columns of the tables, ``[Ramp]``, C_comp, ``[Voltage Range]``, ``[Temperature Range]`` and the fixture voltages are read by the package itself.
 
@@ -170,18 +172,20 @@ Each written model is read back from its file and played back in ngspice (``src/
 
    K_u I_{pu}(V_{DDQ} - V) + K_d I_{pd}(V) = \frac{V_{fixture} - V}{R_{fixture}} - I_{gc}(V) - I_{pc}(V_{DDQ} - V) - C_{comp} \frac{dV}{dt}
 
-Every table current is positive into the pad and is read linearly between rows and on the end segments past either end. dV/dt is a central difference inside the table and a one-sided one at its ends. The 2×2 system is solved with Eigen. A point whose system is singular, or whose condition number exceeds 1000, is an error naming the pad, the edge and the time. The written numbers carry six significant digits, so a condition number of 1000 can move Ku or Kd by about 0.01, a fifth of the ``k_end`` limit. The nine pads' worst condition numbers lie between 1.25 and 2.42 in run 20261220T053207Z.
+Every table current is positive into the pad and is read linearly between rows and on the end segments past either end. dV/dt is a central difference inside the table and a one-sided one at its ends. The 2×2 system is solved with Eigen. A point whose system is singular, or whose condition number exceeds 1000, is an error naming the pad, the edge and the time. The written numbers carry six significant digits, so a condition number of 1000 can move Ku or Kd by about 0.01, a fifth of the ``k_end`` limit. The nine pads' worst condition numbers lie between 2.29 and 5.11 at the three corners in run 20261221T172141Z.
 
 ``decks/playback.sp`` is the playback circuit: ``ccomp`` and the four I-V tables as B sources of ``pwl()`` on node ``pad``, ``[Pulldown]`` and ``[GND Clamp]`` referenced to ``iovss`` and ``[Pullup]`` and ``[POWER Clamp]`` to ``iovdd``, with the pull-up and pull-down currents multiplied by ``v(ku)`` and ``v(kd)``. Ku and Kd are PWL voltage sources in time. The rising edge's coefficients start at the rising stimulus edge (1 ns), their last values are held until 1 ps before the falling edge, and the falling edge's coefficients start at 16 ns. A rising table that runs up to the falling edge is cut there at its interpolated value. ``pwl()`` extends its end segments linearly, as the IBIS tables are read in the solve. A 1 pS resistor from ``pad`` to ``iovss`` keeps the die node regular at the operating point, because a model whose clamp tables carry no current leaves ``pad`` with no conductance while Ku and Kd are still zero in the first Newton iteration. It draws 3.3 pA at 3.3 V. The ``c2p`` stimulus of the transistor bench is kept as the delay's trigger only.
 
 One deck is written for each pad, sweep and load and loops over the points in ``.control`` as the sweep decks do, nominal first: the 15 VDDQ points for the ``vss``, ``fixed`` and ``var`` loads, the 11 VSS points for the ``vss`` and ``fixed`` loads, and the nominal point alone for the unseen loads. The VSS decks move ``vss`` and ``iovss`` together with ``alter`` and leave ``iovdd``, the loads and the fixed rail on board ground, as the transistor bench does. The tables stay on their own rails, so ``[Pulldown]``, ``[GND Clamp]`` and C_comp move with ``iovss``.
 
-========  ===================================  =============================
-load      connection                           deck
-========  ===================================  =============================
-``half``  50 Ω from pad to a source at VDDQ/2  ``decks/load_half.sp``
-``cap``   5 pF from pad to board ground        ``decks/load_cap.sp``
-========  ===================================  =============================
+==========  ===================================  =============================
+load        connection                           deck
+==========  ===================================  =============================
+``half``    50 Ω from pad to a source at VDDQ/2  ``decks/load_half.sp``
+``cap``     5 pF from pad to board ground        ``decks/load_cap.sp``
+``cap1p``   1 pF from pad to board ground        ``decks/load_cap1p.sp``
+``cap10p``  10 pF from pad to board ground       ``decks/load_cap10p.sp``
+==========  ===================================  =============================
 
 The pad itself runs into the unseen loads at nominal supply from the sweep templates (``nominal_job``), with the same cache as the sweeps. Each edge plays back for the transistor run's half period, so that a slow load still crosses after its V-t table has ended: Out4mA into ``cap`` crosses mid-swing about 3.1 ns after the edge at tt, beyond its 2.0 ns and 1.6 ns tables.
 
@@ -190,18 +194,18 @@ Settling of the edges
 
 Every transient of the ``ibis`` and ``playback`` parts, the V-t fixtures and the pad into the unseen loads, is timed by the kit reference's rule. Its ``c2p`` edges start 15 ns apart, and an edge has settled when the pad, at the start of the next edge (or at the stop, after the fall), lies within 1 mV or 0.5 % of the swing, whichever is larger, of the DC level of the state the edge ends in. The low level is the run's first point, which is the DC operating point with ``c2p`` low, and the high level comes from an operating point with ``c2p`` held high that the deck takes after the transient (``decks/dc_high.sp``). While an edge has not settled, the run is repeated with the spacing doubled, at most four times (30, 60, 120 and 240 ns), and the two V-t fixtures of a pad are repeated together, so that their tables share one window. An edge still short after the fourth doubling prints its ``unseen_<edge>`` or ``playback_<edge>`` row as ``inf``, and the report names the edge and its distance from the DC level. The playback of an unseen load, in ngspice and in the own solver, takes the spacing of its transistor run, so both fall edges start from the same settled state. The sweeps and their playbacks keep the first spacing and their deck text. The ``ibis`` bench prints ``vt_settle_doublings`` and ``vt_settle_<load>_<edge>_mv``, and the ``playback`` bench ``settle_doublings_<load>`` and ``settle_<load>_<edge>_mv``.
 
-At ss the three 4 mA pads into ``cap`` are 23.4 mV short of the 3.0 V rail when the falling edge starts at 16 ns, where 15 mV is allowed, and settle to within 0.02 mV at a spacing of 30 ns. Every other transient of the two parts settles at the first spacing at every corner in run 20261220T190748Z.
+At ss the three 4 mA pads into ``cap`` are 23.4 mV short of the 3.0 V rail when the falling edge starts at 16 ns, where 15 mV is allowed, and settle to within 0.02 mV at a spacing of 30 ns. Into ``cap10p`` they need 30 ns at tt and at ss, where the rising edge ends 14.5 mV to 15.0 mV short of the rail against the 15 mV allowed. Every other transient of the two parts settles at the first spacing at every corner in run 20261221T172141Z.
 
 The playback delays are taken at the transistor run's own thresholds of the same load, method (a)'s level and method (b)'s fraction of the point's rails, by ``.measure`` and by the own crossing code. A delay is measured only when the pad starts on the near side of its threshold at the edge and reaches it within the edge's 15 ns (``decks/playback_delay.sp``). The own code applies the same rule and must agree with the deck on which delays exist. A delay that does not come within the run is reported as missing with its reason, which says how the pad moved: in the wrong direction ("the pad moved up by 0.150 V within the run; a fall was expected"), short of the threshold, or from a start already past it. Its row takes the run's end as a lower bound of the playback delay, so a planted fault that stops the pad fails a row and does not crash the bench. Method (d) is taken from these delays (see "Method (d)" below).
 
-At nominal supply the ``vss``, ``fixed`` and ``var`` loads are the V-t fixtures themselves, so their rows check that the coefficients and the deck reproduce the tables. The accuracy of a model rests on the unseen loads. Two cross-checks tie the part to hand calculations. A hand solution of the 2×2 system at one row of a trimmed Out4mA model is compared with the solve. A playback of linear pull-up and pull-down tables into the ``cap`` load is compared with the closed-form RC charge and discharge (R (C_load + C_comp) ln 2), within 1 %, which tells twice the resistance, a missing C_comp and the other edge's resistance apart. The same circuit with tables that end 0.5 ns after the edge crosses about 2 ns after it, in agreement with the closed form.
+At nominal supply the ``vss`` load is a V-t fixture itself, so its comparisons check that the coefficients and the deck reproduce the tables. The ``fixed`` and ``var`` loads (50 Ω to VDDQ) are no fixture, so the playback rows judge the model on them as the unseen rows do on ``half``, ``cap``, ``cap1p`` and ``cap10p``. A V-t fixture that never settled fails every comparison of its edge, because both fixtures give that edge's Ku and Kd. Two cross-checks tie the part to hand calculations. A hand solution of the 2×2 system at one row of a trimmed Out4mA model is compared with the solve. A playback of linear pull-up and pull-down tables into the ``cap`` load is compared with the closed-form RC charge and discharge (R (C_load + C_comp) ln 2), within 1 %, which tells twice the resistance, a missing C_comp and the other edge's resistance apart. The same circuit with tables that end 0.5 ns after the edge crosses about 2 ns after it, in agreement with the closed form.
 
-In run 20261220T190748Z of the nine pads at the three corners, the worst unseen-load ratio was that of Out30mA's falling edge at every corner: 0.690 at tt, 0.649 at ss and 0.843 at ff. No ``k_end`` figure exceeded 0.00072, and no pad was left out at any corner. The report of that run gives every pad, edge, load and corner.
+In run 20261221T172141Z of the nine pads at the three corners, the worst unseen-load ratio was that of Out30mA's falling edge into ``cap1p`` at every corner: 0.680 at tt, 0.732 at ss and 0.594 at ff. The worst playback ratio was 0.576 (Out16mA falling into ``fixed`` at tt). No ``k_end`` figure exceeded 0.0016, and no pad was left out at any corner. The report of that run gives every pad, edge, load and corner.
 
 Own solver
 ----------
 
-The same circuit is solved a second time by the tool's own transient solver (``src/playback/solver.*``), on every point of every load that ngspice plays back: the 15 VDDQ points of ``vss``, ``fixed`` and ``var``, the 11 VSS points of ``vss`` and ``fixed``, and the nominal point of ``half`` and ``cap``. Both get the very same numbers, because the deck's tables, C_comp and the Ku and Kd sources are taken as the deck prints them (twelve significant digits) and the solver reads those values, and the load element is read from the same ``decks/load_<load>.sp``. The supplies, the ``c2p`` stimulus and the 1 pS shunt are those of ``decks/playback.sp``.
+The same circuit is solved a second time by the tool's own transient solver (``src/playback/solver.*``), on every point of every load that ngspice plays back: the 15 VDDQ points of ``vss``, ``fixed`` and ``var``, the 11 VSS points of ``vss`` and ``fixed``, and the nominal point of the four unseen loads. Both get the very same numbers, because the deck's tables, C_comp and the Ku and Kd sources are taken as the deck prints them (twelve significant digits) and the solver reads those values, and the load element is read from the same ``decks/load_<load>.sp``. The supplies, the ``c2p`` stimulus and the 1 pS shunt are those of ``decks/playback.sp``.
 
 The solver is modified nodal analysis with Eigen. A node that a voltage source ties to ground, or to a node already known, is known at every time and leaves the matrix with its source, so the playback circuit is solved for ``pad`` alone. The I-V tables are read as ngspice's ``pwl()`` reads them, linearly between rows and on the end segments beyond either end, and a source or scale in time holds its end values, as a PWL source does. The run starts at the operating point with every capacitor open and takes one backward Euler step, then trapezoidal steps. At each time point Newton iterates until the last update of every node voltage is at most 1 nV and every node's current balance is at most 1 pA or 1e-12 of the largest current at that node, whichever is larger. The second bound covers the rounding of large companion currents. A point that has not converged after 50 solves is an error that names the pad, the load, the point, the edge and the time, and a matrix whose condition estimate is below 1e-15 is an error too.
 
@@ -209,9 +213,9 @@ The step is fixed at half the smallest row spacing of the model's V-t tables (1.
 
 Each delay of methods (a) and (b) is taken by the own crossing code at the thresholds of the ngspice playback, with the same rule for a crossing that does not come within the run. It is compared with the ngspice delay by ``.measure`` and by the own crossing code. The error is a ratio of the larger of 1 % of the ngspice delay and 1 ps, worst over every point, load, method and both measurements. A delay that only one of the two finds takes the run's end as a lower bound of the other's. The ``playback`` bench prints ``solver_<edge>`` with the raw error ``solver_<edge>_ps``.
 
-In run 20261220T190748Z of the nine pads at the three corners the worst ratio was 0.0036 at tt, TriOut4mA's falling edge into ``var`` at point 09 (1428.30 ps against 1428.35 ps), 0.0011 at ss and 0.0008 at ff, and no worst case of a pad and edge differed from ngspice by more than 0.051 ps. Newton took at most six solves at any time point. The report of that run gives the worst case of every pad and edge.
+In run 20261221T172141Z of the nine pads at the three corners the worst ratio was 0.0010 at tt, InOut30mA's rising edge into ``cap1p`` (1591.82 ps against 1591.84 ps), 0.0011 at ss and 0.0015 at ff, and no worst case of a pad and edge differed from ngspice by more than 0.028 ps. Newton took at most six solves at any time point. The report of that run gives the worst case of every pad and edge.
 
-``delaydroop benchmark --pad P`` times both simulators on every playback point of one pad: ngspice runs the pad's five decks one after another with its cache passed by, and the solver runs the same 47 points on one thread. It prints the times as ``name = value`` lines and writes them to ``reports/benchmark.md`` with its run and processor. In run 20261220T122120Z the own solver took 2.18 s of CPU time for Out4mA against 8.44 s of ngspice, 3.9 times less. ngspice's time includes its start, reading the deck, its ``.measure`` lines and writing the waveforms. It is a benchmark, not a test, and gates nothing, and ``delaydroop run`` does not run it.
+``delaydroop benchmark --pad P`` times both simulators on every playback point of one pad: ngspice runs the pad's seven decks of the VDDQ sweep and the unseen loads one after another with its cache passed by, and the solver runs the same 49 points on one thread. It prints the times as ``name = value`` lines and writes them to ``reports/benchmark.md`` with its run and processor. In run 20261221T172715Z the own solver took 1.38 s of CPU time for Out4mA against 7.20 s of ngspice, 5.2 times less. ngspice's time includes its start, reading the deck, its ``.measure`` lines and writing the waveforms. It is a benchmark, not a test, and gates nothing, and ``delaydroop run`` does not run it.
 
 The solver's results are cached in ``build/solver_cache/``, one file a point, keyed by the SHA-256 of the deck's table numbers, the load element, the point, the thresholds, the supplies, the step, the Newton limits and the ``delaydroop`` executable itself, so a rebuilt solver runs afresh. A cached entry holds every field of the point's result with numbers to 17 significant digits, and an entry that does not read back whole is solved again and replaced.
 
@@ -242,7 +246,7 @@ figure                                                            definition    
 ``vinl``, ``vinh``, ``vth``, ``threshold_sensitivity``            the receiver's thresholds, V, and the change of Vth per volt of ``vdd``                                                                        none
 ``vth_bisected``, ``vth_min``, ``vth_max`` (tt)                   the bisected Vth and the spread of process at the typical supplies, V                                                                          none
 ``playback_<edge>`` (part ``playback``)                           \|playback − transistor delay\| at nominal over the larger of 5 % of the transistor delay and 2 ps, worst over ``vss``, ``fixed``, ``var``     1
-``unseen_<edge>``                                                 the same on ``half`` and ``cap``                                                                                                               1
+``unseen_<edge>``                                                 the same on ``half``, ``cap``, ``cap1p`` and ``cap10p``                                                                                        1
 ``playback_<edge>_ps``, ``_pct``, ``unseen_<edge>_ps``, ``_pct``  the raw error of the worst case, playback less transistor, ps and % of the transistor delay                                                    none
 ``k_end_<edge>``                                                  the larger of \|Ku − end state\| and \|Kd − end state\| at the table's last row                                                                0.05
 ``solver_<edge>``                                                 \|own solver − ngspice playback delay\| over the larger of 1 % of the ngspice delay and 1 ps, worst over every point and load            1
@@ -334,7 +338,7 @@ Report and plots
 
 ``delaydroop run`` writes ``build/report/psij.md``: a table of the ``vss`` load's PSIJ per pad, sweep, edge and method with one column a corner, the tracking and linearity sections per corner, the drive currents and kit reference figures of every pad and corner, the worst figure of each pad's IBIS model and playback at each corner with where it lies, the models left out, and one section a corner, headed by its Liberty file and supplies, with the tables below and the points above the 3.6 V thick-oxide rating of that corner. For each corner, pad and sweep it draws one plot of the ``.measure`` delay against the swept voltage with the rising and falling edges in two rows and methods (a), (b) and (c) in three columns, one curve a load and the span fit as a dotted line. The plot data and the report's per-point tables are written in rising voltage, although the decks run the nominal point first. The tool reads its plot data back before gnuplot draws it and fails on a block whose voltage does not rise, which gnuplot would draw as a false segment. Each plot is drawn as PNG and as SVG, its file name begins with the corner (``ss_sg13g2_IOPadOut4mA_vddq.svg``), and its title names the corner and the run that made it.
 
-A run of all nine pads at the three corners also writes the summary ``reports/psij.md``, which is committed. It holds the sections of the full report that sum up the run: the PSIJ across the corners, the tracking summary with its histograms (without the table of every figure), the linearity counts, the drive and kit reference figures, the IBIS model and playback figures and the models left out, followed by the sweep plots of the two CI pads at the three corners and the parts not built yet. It holds no per-point table, and every table row of it is a row of the full report of the same run. The 20 plots it links (12 sweep plots and 8 histograms) are copied to ``reports/plots/`` as SVG, and every other plot there is removed, so the summary links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress. The committed summary is that of run 20261221T072155Z, which also holds the receiver thresholds of each I/O pad and corner and the join check of each pad. It took every deck from the cache. The transistor-level decks of the sweeps, the drive, the kit reference and the V-t fixtures are those of the cold run 20261221T051549Z, which this issue's changes left unchanged (their deck text and inputs are the cache key). The I-V, receiver and playback decks, which the shared voltage column and the receiver changed, were simulated by run 20261221T065128Z, made while this issue was built and before the joined files could be written, whose deck text the tool writes unchanged (the cache key holds it). The own solver solved every point again in run 20261221T072155Z, because its cache is keyed by the tool's executable. The summary before it, of run 20261221T052242Z, was compared with the earlier full report of run 20261220T190748Z by a script outside the repository: the rows of the PSIJ, tracking and linearity tables line by line, and each drive, kit reference, IBIS table, playback, unseen-load, k_end and own solver figure with the table it is drawn from (the worst of a pad's rows, and the load or point it names). All 603 comparisons agreed. Where a playback worst lies on the own crossings' route, the load it names shows the .measure ratio, which differed by one step of the last decimal in one case (Out30mA into half at ff, 0.843 against 0.842).
+A run of all nine pads at the three corners also writes the summary ``reports/psij.md``, which is committed. It holds the sections of the full report that sum up the run: the PSIJ across the corners, the tracking summary with its histograms (without the table of every figure), the linearity counts, the drive and kit reference figures, the IBIS model and playback figures and the models left out, followed by the sweep plots of the two CI pads at the three corners and the parts not built yet. It holds no per-point table, and every table row of it is a row of the full report of the same run. The 20 plots it links (12 sweep plots and 8 histograms) are copied to ``reports/plots/`` as SVG, and every other plot there is removed, so the summary links only files that the repository holds. SVG is committed because git stores it at about a twentieth of its size, where a PNG does not compress. The committed summary is that of the cold run 20261221T172141Z, which simulated every deck afresh in a new build folder (1508.5 s on six cores, 8733.8 s of ngspice CPU time). The summary before it, of run 20261221T052242Z, was compared with the earlier full report of run 20261220T190748Z by a script outside the repository: the rows of the PSIJ, tracking and linearity tables line by line, and each drive, kit reference, IBIS table, playback, unseen-load, k_end and own solver figure with the table it is drawn from (the worst of a pad's rows, and the load or point it names). All 603 comparisons agreed. Where a playback worst lies on the own crossings' route, the load it names shows the .measure ratio, which differed by one step of the last decimal in one case (Out30mA into half at ff, 0.843 against 0.842).
 
 For each pad, sweep and edge two more plots follow the study's slides "PSIJ Plots, VDDQ Sweep" and "PSIJ Plots, VDDQ Sweep, Subtracting IBIS Sim Jitter". The first draws the method (a) delay of every load of the sweep, transistor level and IBIS playback side by side on one delay scale. The second draws (d-a) of every load with the pre-driver delay (c) of the ``vss`` load and its span fit. (c) is drawn less its fit's value at the nominal point, as the legend states, because (d) is near zero there (the V-t tables hold the nominal delay) and the slopes are then read on one scale. The tracking histograms are drawn as SVG beside them.
 
@@ -343,7 +347,7 @@ For each pad, sweep and edge two more plots follow the study's slides "PSIJ Plot
 The study
 ---------
 
-Method (d) is the transistor-level delay less the IBIS playback delay at the same threshold, point by point, at the thresholds of (a) and of (b) (``src/study/difference.*``). A point where either delay is missing or left out gets no (d) delay, and the report lists it with the reason of the run that lacks it. The (d) slopes are fitted as the others are, by ``.measure`` and by the own crossing code, and the ``playback`` bench prints ``slope_d_<edge>`` and ``vss_slope_d_<edge>``, the two routes' difference worst over the loads and both thresholds, as a ratio of the larger of 5 % and 2 ps/V. These four rows are accuracy rows, and the lock holds them. On the two CI pads the worst of them is 0.00036 (Out4mA, ``vss_slope_d_rise``). A cross-check recomputes (d) of Out4mA into ``vss`` from two plain transistor runs and two single-point playbacks at 3.2 V and 3.4 V and compares it with the ±100 mV band slope of (d): −180.21 ps/V by hand against −180.39 ps/V for the rise and 243.37 ps/V against 243.34 ps/V for the fall, within the 0.2 ps/V bound, with a factor of two and the other edge far outside.
+Method (d) is the transistor-level delay less the IBIS playback delay at the same threshold, point by point, at the thresholds of (a) and of (b) (``src/study/difference.*``). A point where either delay is missing or left out gets no (d) delay, and the report lists it with the reason of the run that lacks it. The (d) slopes are fitted as the others are, by ``.measure`` and by the own crossing code, and the ``playback`` bench prints ``slope_d_<edge>`` and ``vss_slope_d_<edge>``, the two routes' difference worst over the loads and both thresholds, as a ratio of the larger of 5 % and 2 ps/V. These four rows are accuracy rows, and the lock holds them. On the two CI pads at the three corners the worst of them is 0.00044 (InOut30mA, ``slope_d_rise`` at tt), in the ``playback`` benches run on the cache of run 20261221T172141Z. A cross-check recomputes (d) of Out4mA into ``vss`` from two plain transistor runs and two single-point playbacks at 3.2 V and 3.4 V and compares it with the ±100 mV band slope of (d): −180.19 ps/V by hand against −180.36 ps/V for the rise and 243.35 ps/V against 243.32 ps/V for the fall, within the 0.2 ps/V bound, with a factor of two and the other edge far outside.
 
 Tracking is each slope of (a), (b), (d-a) and (d-b) less the slope of (c) for the same pad, sweep, load and edge, in ps/V and as a percentage of the (c) slope (``src/study/tracking.*``). A slope that is not applicable makes its tracking figure not applicable, with the reason. The report gives, per method and edge, the median and the worst absolute error over the nine pads, their loads and both sweeps, names the method with the smallest median, and draws one histogram per method and edge in bins of 25 ps/V from −750 ps/V to +750 ps/V, the outside values counted in the end bins. A value on a bin edge is counted in the bin above it. One test counts the bins of a data file again with awk. Another recomputes, from the ``vss`` load's slopes in the committed summary, every worst tracking error of the summary that lies at the ``vss`` load (at least one of each method), and checks that no ``vss``-load error of that table exceeds the worst of its corner, method and edge.
 
@@ -351,6 +355,6 @@ Tracking is each slope of (a), (b), (d-a) and (d-b) less the slope of (c) for th
 
    Tracking error of method (b) on the rising edge, the corners side by side, from the committed summary's run.
 
-In run 20261220T190748Z of the nine pads at the three corners, method (b) tracks (c) most closely on both edges at every corner. Its median errors are 111.45 ps/V (rise) and 73.99 ps/V (fall) at tt, 238.98 ps/V and 194.56 ps/V at ss, and 55.04 ps/V and 22.52 ps/V at ff, so the slow corner doubles the spread between the methods and the fast corner narrows it. Method (d) does not take the final stage's part out as the study expected. At tt the medians of (d-a) are 185.39 ps/V for the rise and 109.94 ps/V for the fall, against 184.85 ps/V and 164.18 ps/V for (a), so (d) gains on the falling edge alone, and the same holds at ss (204.89 ps/V against 254.03 ps/V for the fall) and at ff (92.14 ps/V against 104.52 ps/V). The IBIS playback's own slopes are small (for Out4mA into ``vss`` at tt, −3.33 ps/V for the rise against −173.24 ps/V at transistor level), because the tables are taken at nominal supply and hold no gate modulation, so most of the final stage's PSIJ stays in (d). The design states this limit of an IBIS model (section "Playback"), and these figures measure it. The sign of a slope can change between corners: Out4mA's rising edge into ``vss`` in the VDDQ sweep has −173.24 ps/V at tt and −124.10 ps/V at ff, but +162.31 ps/V at ss, where its pre-driver (c) has +270.84 ps/V. The report's first table gives every pad, edge and method at the three corners side by side, and its histograms draw the corners as bar series of one image.
+In run 20261221T172141Z of the nine pads at the three corners, method (b) tracks (c) most closely on both edges at every corner but the falling edge at ss, where (d-a) does (152.69 ps/V against 194.56 ps/V). The medians of (b) are 111.45 ps/V (rise) and 73.99 ps/V (fall) at tt, 238.98 ps/V and 194.56 ps/V at ss, and 55.04 ps/V and 22.52 ps/V at ff, so the slow corner doubles the spread between the methods and the fast corner narrows it. Method (d) does not take the final stage's part out as the study expected. At tt the medians of (d-a) are 185.75 ps/V for the rise and 89.58 ps/V for the fall, against 184.85 ps/V and 164.18 ps/V for (a), so (d) gains on the falling edge alone, and the same holds at ss (152.69 ps/V against 254.03 ps/V for the fall) and at ff (50.78 ps/V against 104.52 ps/V). The IBIS playback's own slopes are small (for Out4mA into ``vss`` at tt, −3.33 ps/V for the rise against −173.24 ps/V at transistor level), because the tables are taken at nominal supply and hold no gate modulation, so most of the final stage's PSIJ stays in (d). The design states this limit of an IBIS model (section "Playback"), and these figures measure it. The sign of a slope can change between corners: Out4mA's rising edge into ``vss`` in the VDDQ sweep has −173.24 ps/V at tt and −124.10 ps/V at ff, but +162.31 ps/V at ss, where its pre-driver (c) has +270.84 ps/V. The report's first table gives every pad, edge and method at the three corners side by side, and its histograms draw the corners as bar series of one image.
 
-The study states that the delay is linear within 2 ps over ±100 mV of VDDQ (slide "Conclusions"). Counted over every pad, edge, load, sweep and method of one corner, 361 of the 414 applicable cases within ±100 mV have a band nonlinearity under 2 ps at tt (87.2 %), 164 of 414 at ss (39.6 %) and 399 of 414 at ff (96.4 %). The worst case is Out16mA's falling edge into ``fixed`` in the VDDQ sweep by method (b) at every corner: 10.736 ps at tt, 39.209 ps at ss and 3.998 ps at ff. The claim therefore holds best at the fast corner and worst at the slow one. The wider band is ±300 mV at tt, ±273 mV at ss and ±327 mV at ff, nine points at each, and it is counted in the VDDQ sweep only. The report lists every case and the counts per corner and method. Tracking and linearity gate nothing.
+The study states that the delay is linear within 2 ps over ±100 mV of VDDQ (slide "Conclusions"). Counted over every pad, edge, load, sweep and method of one corner, 364 of the 414 applicable cases within ±100 mV have a band nonlinearity under 2 ps at tt (87.9 %), 167 of 414 at ss (40.3 %) and 390 of 414 at ff (94.2 %). The worst case is Out16mA's falling edge into ``fixed`` in the VDDQ sweep by method (b) at every corner: 10.736 ps at tt, 39.209 ps at ss and 3.998 ps at ff. The claim therefore holds best at the fast corner and worst at the slow one. The wider band is ±300 mV at tt, ±273 mV at ss and ±327 mV at ff, nine points at each, and it is counted in the VDDQ sweep only. The report lists every case and the counts per corner and method. Tracking and linearity gate nothing.

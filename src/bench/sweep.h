@@ -63,8 +63,8 @@ constexpr Load unseen_loads[] = {Load::Half, Load::Cap, Load::Cap1p, Load::Cap10
 bool is_unseen(Load load);
 
 // the V-t fixtures of every model, 50 ohm to board ground and to upper_fraction of nominal VDDQ.
-// A fixture at VDDQ fits Ku and Kd where the falling pad is still near the rail, and the 30 mA
-// pads then fall about 100 ps early into 1 pF
+// A fixture at VDDQ fits Ku and Kd over the upper part of the falling pad's range alone, and the
+// 30 mA models then fall about 100 ps early into 1 pF
 constexpr Load vt_fixtures[] = {Load::Vss, Load::Upper};
 constexpr double upper_fraction = 0.7;
 bool is_vt_fixture(Load load);

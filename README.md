@@ -18,8 +18,8 @@ The supplies and temperature are read from each file's `voltage_map` lines and `
 | `vss` | a VSS sweep deck for the `vss` and `fixed` loads, `vss` and `iovss` moved together from −0.25 V to +0.25 V |
 | `drive` | the sink and source current at DC, against the rated drive at tt and reported at ss and ff |
 | `kit` | the pad in the input-slew and load grid of the corner's Liberty file, against its delay and transition tables |
-| `ibis` | the IBIS model: I-V tables on one voltage column shared by the corners, C_comp, V-t tables, [Ramp] and, for the I/O pads, the receiver's thresholds from DC sweeps in 0.1 mV steps, written to `build/models/<corner>/`, read back, its [Pulldown] and [Pullup] tables against direct DC runs and its Vth against a bisection of DC operating points |
-| `playback` | the written model played back in ngspice with Ku and Kd solved from its V-t tables, against the pad itself into the three sweep loads at nominal supply and into two loads no model was built from, 50 Ω to VDDQ/2 (`half`) and 5 pF (`cap`), and the same playback by the tool's own transient solver against ngspice |
+| `ibis` | the IBIS model: I-V tables on one voltage column shared by the corners, C_comp, V-t tables into 50 Ω to ground and 50 Ω to 0.7 of VDDQ, [Ramp] and, for the I/O pads, the receiver's thresholds from DC sweeps in 0.1 mV steps, written to `build/models/<corner>/`, read back, its [Pulldown] and [Pullup] tables against direct DC runs and its Vth against a bisection of DC operating points |
+| `playback` | the written model played back in ngspice with Ku and Kd solved from its V-t tables, against the pad itself into the three sweep loads at nominal supply and into four loads no model was built from, 50 Ω to VDDQ/2 (`half`), 5 pF (`cap`), and 1 pF and 10 pF (`cap1p`, `cap10p`), the ends of the kit's Liberty load grid, and the same playback by the tool's own transient solver against ngspice |
 
 In both sweeps each delay is measured by three threshold methods, (a) the nominal mid-swing level, (b) a fixed percentage of the I/O rails and (c) the pre-driver gates `ngate` and `pgate`, and twice, by ngspice `.measure` and by the tool's own crossing code on the `wrdata` waveforms. The PSIJ slope, band nonlinearity and span curvature are fitted from those delays. The pull-up edge (pad rising) is called `rise` and the pull-down edge (pad falling) `fall`.
 
