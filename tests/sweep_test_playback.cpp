@@ -1,4 +1,5 @@
 #include "bench/ibis_extraction.h"
+#include "ibis/format.h"
 #include "playback/playback.h"
 #include "sweep_support.h"
 
@@ -108,7 +109,8 @@ TEST_F(Out4mAPlayback, DeckAndOwnCodeMustAgreeOnACrossing)
         << message;
 }
 
-// coefficients solved from the fixtures give the fixtures back, so the nominal rows check consistency
+// coefficients solved from the fixtures give the fixtures back: the vss comparisons of the
+// playback part, and the upper fixture played back here, where no row looks
 
 TEST_F(Out4mAPlayback, FixtureLoadReproducesTheTransistorDelay)
 {
@@ -121,6 +123,27 @@ TEST_F(Out4mAPlayback, FixtureLoadReproducesTheTransistorDelay)
         ++compared;
     }
     EXPECT_EQ(compared, 2 * 2);
+}
+
+TEST_F(Out4mAPlayback, UpperFixtureReproducesTheTransistorDelay)
+{
+    SweepResult transistor = read_nominal(*pad, Load::Upper, runner->run(nominal_job(*pad, Load::Upper, *files, kit->supplies)),
+                                          kit->supplies);
+    std::vector<SweepPoint> nominal = {transistor.points.front().point};
+    playback::Thresholds thresholds = playback::thresholds_of(transistor);
+    ibis::Model model = ibis::parse_ibis_file(result->model_path).model;
+    ASSERT_DOUBLE_EQ(model.falling.at(1).v_fixture, upper_fraction * kit->supplies.iovdd);
+    spice::Result run = runner->run(
+        playback::playback_job(test::out4ma, model, result->rise, result->fall, Load::Upper, nominal, thresholds, kit->supplies));
+    SweepResult played = playback::read_playback(test::out4ma, Load::Upper, nominal, thresholds, run, kit->supplies);
+
+    std::vector<playback::Comparison> comparisons = playback::nominal_comparisons({transistor}, {played});
+    EXPECT_EQ(comparisons.size(), 2u * 2u);
+    for (const playback::Comparison& comparison : comparisons) {
+        ASSERT_TRUE(comparison.playback) << measure::edge_name(comparison.edge);
+        EXPECT_LT(std::fabs(comparison.error), 0.5e-12) << measure::edge_name(comparison.edge) << " "
+                                                         << route_name(comparison.route);
+    }
 }
 
 TEST_F(Out4mAPlayback, RowsWithinTheirLimits)
