@@ -62,6 +62,18 @@ protected:
     inline static const netlist::Pad* pad = nullptr;
 };
 
+// a deck of tests/cases/crosscheck written with the values given and run on the runner
+inline spice::Result run_crosscheck(spice::Runner& runner, const std::string& job_name, const std::string& deck,
+                                    const std::map<std::string, std::string>& values,
+                                    const std::map<std::string, std::string>& inputs)
+{
+    spice::Job job;
+    job.name = job_name;
+    job.deck = spice::render(read_file(case_path("crosscheck/" + deck)), values, deck);
+    job.inputs = inputs;
+    return runner.run(job);
+}
+
 // how often each figure name is printed by one part of the bench of Out4mA; the exit status of the
 // bench goes to status
 inline std::map<std::string, int> bench_figure_counts(const std::string& part, int& status)

@@ -67,11 +67,7 @@ protected:
     static spice::Result run_case(const std::string& job_name, const std::string& deck,
                                   const std::map<std::string, std::string>& values, const std::map<std::string, std::string>& inputs)
     {
-        spice::Job job;
-        job.name = job_name;
-        job.deck = spice::render(read_file(test::case_path("crosscheck/" + deck)), values, deck);
-        job.inputs = inputs;
-        return runner->run(job);
+        return test::run_crosscheck(*runner, job_name, deck, values, inputs);
     }
 
     inline static Kit* typical = nullptr;

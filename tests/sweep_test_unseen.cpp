@@ -16,21 +16,6 @@ namespace {
 
 const std::string inout30ma = "sg13g2_IOPadInOut30mA";
 
-const EdgePoint& edge_of(const PointResult& point, Edge edge)
-{
-    return edge == Edge::Rise ? point.rise : point.fall;
-}
-
-spice::Result run_case(spice::Runner& runner, const std::string& name, const std::string& deck,
-                       const std::map<std::string, std::string>& values, const std::map<std::string, std::string>& inputs)
-{
-    spice::Job job;
-    job.name = name;
-    job.deck = spice::render(read_file(test::case_path("crosscheck/" + deck)), values, deck);
-    job.inputs = inputs;
-    return runner.run(job);
-}
-
 }
 
 // the unseen comparison of InOut30mA into 1 pF at tt, the load where the 30 mA models missed, each
@@ -64,7 +49,7 @@ TEST(UnseenCap1p, InOut30mAAgainstPlainDecks)
     std::map<std::string, std::string> values = {{"iovdd", spice_number(kit.supplies.iovdd)},
                                                  {"vdd", spice_number(kit.supplies.vdd)},
                                                  {"vref", spice_number(0.5 * kit.supplies.vdd)}};
-    spice::Result pad_run = run_case(runner, "crosscheck.unseen.cap1p.pad", "plain_cap1p.sp", values, files.inputs());
+    spice::Result pad_run = test::run_crosscheck(runner, "crosscheck.unseen.cap1p.pad", "plain_cap1p.sp", values, files.inputs());
 
     const ibis::Model& written = model.file.model;
     values.insert({{"pad", inout30ma},
@@ -80,7 +65,7 @@ TEST(UnseenCap1p, InOut30mAAgainstPlainDecks)
                    {"kd", test::coefficient_rows(rise, fall, false)},
                    {"threshold_rise", spice_number(pad_run.value("mid_rise"))},
                    {"threshold_fall", spice_number(pad_run.value("mid_fall"))}});
-    spice::Result model_run = run_case(runner, "crosscheck.unseen.cap1p.model", "playback_plain.sp", values, {});
+    spice::Result model_run = test::run_crosscheck(runner, "crosscheck.unseen.cap1p.model", "playback_plain.sp", values, {});
 
     // the plain run's mid-swing levels are the bench's method (a) levels into the same load
     EXPECT_NEAR(pad_run.value("mid_rise"), transistor.threshold_rise, 1e-6);
@@ -110,7 +95,8 @@ TEST(UnseenCap1p, InOut30mAAgainstPlainDecks)
         EXPECT_NEAR(*bench->playback, model_delay, 5e-15) << measure::edge_name(edge);
         EXPECT_NEAR(bench->ratio, ratio_by_hand[edge], 1e-4) << measure::edge_name(edge);
         EXPECT_EQ(bench->error > 0, error > 0) << measure::edge_name(edge);
-        EXPECT_NEAR(*edge_of(played.points.front(), edge).a.own, model_delay, 0.5e-12) << measure::edge_name(edge);
+        const PointResult& own = played.points.front();
+        EXPECT_NEAR(*(edge == Edge::Rise ? own.rise : own.fall).a.own, model_delay, 0.5e-12) << measure::edge_name(edge);
     }
 
     // the edges differ by far more than the tolerances above, so a swapped edge fails

@@ -379,12 +379,16 @@ bool is_vt_fixture(Load load)
 double fixture_voltage(Load load, double nominal_iovdd)
 {
     switch (load) {
-    case Load::Fixed: return nominal_iovdd;
+    case Load::Vss:
+    case Load::Cap:
+    case Load::Cap1p:
+    case Load::Cap10p: return 0;
+    case Load::Fixed:
     case Load::Var: return nominal_iovdd;
     case Load::Half: return nominal_iovdd / 2;
     case Load::Upper: return upper_fraction * nominal_iovdd;
-    default: return 0;
     }
+    throw Error("no rail for load " + std::to_string(static_cast<int>(load)));
 }
 
 std::vector<Load> sweep_loads(Sweep sweep)
