@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was worked through by three reviewers, who ran small ngspice decks on the kit where a number settled a question. A second review of the plan, made by reading alone, added three cases, and building the antenna model file added one more. Each row gives the failing case, the fix or the reason it stays open, and the test or run that covers it. A part that is not built yet stands in ``signoff/pending`` under ``delaydroop:unbuilt:``.
+The first plan was worked through in three reviews, with small ngspice decks run on the kit where a number settled a question. A second review of the plan, made by reading alone, added three cases, and building the antenna model file added one more. Each row gives the failing case, the fix or the reason it stays open, and the test or run that covers it. A part that is not built yet stands in ``signoff/pending`` under ``delaydroop:unbuilt:``.
 
 First review
 ------------
@@ -106,6 +106,11 @@ Found while building
      - high
      - Built. Unseen loads add 1 pF and 10 pF; second V-t fixture is 50 Ω to 0.7 of VDDQ.
      - ``UnseenCap1p.InOut30mAAgainstPlainDecks``
+   * - 14
+     - The documents called the models the pad's without saying that they describe the kit's schematic netlist and not the laid-out pad.
+     - medium
+     - Stated in the README and manual. No extracted pad was run.
+     - none; documents only
 
 Review of the corners plan
 --------------------------

@@ -2,7 +2,7 @@
 
 delaydroop measures the power supply induced jitter (PSIJ) of the output and bidirectional pads of the IHP SG13G2 I/O library (sg13g2_io) and extracts an IBIS model for each pad. It reproduces the output buffer PSIJ study "Output Buffer PSIJ Analysis: Can we put a BIRD on it?" (IBIS ATM task group, 26 October 2021) on the kit's own netlists and device models. Every number comes from the project's ngspice runs.
 
-The pads are found by reading the kit's `sg13g2_io.spi`. For each pad the tool writes a self-contained netlist and runs six parts at each of three corners, the operating points of the kit's three sg13g2_io Liberty files with the 1.2 V core:
+The pads are found by reading the kit's `sg13g2_io.spi`. For each pad the tool writes a self-contained netlist. It is the kit's schematic netlist, without the wiring and junction capacitance of the layout, so the models and PSIJ figures describe that netlist and not the laid-out pad. Played back against a netlist extracted from the kit's layout, the models miss the playback limit. On that netlist the tool runs six parts at each of three corners, the operating points of the kit's three sg13g2_io Liberty files with the 1.2 V core:
 
 | corner | Liberty file | models | temperature | vdd | iovdd |
 |---|---|---|---|---|---|
