@@ -112,7 +112,7 @@ For each edge the median of the absolute percentage errors is taken over the 42 
 IBIS models
 -----------
 
-One IBIS model is extracted for each pad at each corner and written to ``build/models/<corner>/<pad>.ibs`` with the pad's name in lower case, which is also its ``[File Name]``. It is extracted from the pad's subcircuits as the kit's schematic netlist ``sg13g2_io.spi`` holds them, copied unchanged. That netlist has none of the layout's wiring, and its transistors give no source and drain areas, which the device models then estimate from each width and gate count; so the models, like the PSIJ figures, describe the schematic netlist and not the laid-out pad. Played back against a netlist extracted from the kit's layout, the models miss the playback limit. The project has run no such playback, so this manual gives no figure of it. The file is IBIS version 5.1 with one ``[Component]`` (the ``pad`` pin and one POWER and one GND pin) and one ``[Model]`` whose ``typ`` columns are filled and whose ``min`` and ``max`` columns are ``NA``. The three corner files of a pad are then joined in one file (see "Joined models" below). ``Model_type`` is Output, 3-state or I/O from the pad's role, ``[Voltage Range]`` is the corner's nominal VDDQ, ``[Temperature Range]`` its temperature, and ``[Package]`` is zero because the benches have no package. The format code (model, number syntax, writer and parser) is in ``src/ibis/``. The extraction is in ``src/bench/ibis_extraction.cpp`` beside the other benches, whose corner and deck files it shares.
+One IBIS model is extracted for each pad at each corner and written to ``build/models/<corner>/<pad>.ibs`` with the pad's name in lower case, which is also its ``[File Name]``. It is extracted from the pad's netlist of section "Pads", which is the kit's schematic netlist. That netlist has none of the layout's wiring, and its transistors give no source and drain areas, which the device models then estimate from each width and gate count; so the models, like the PSIJ figures, describe the schematic netlist and not the laid-out pad. Played back against a netlist extracted from the kit's layout, the models miss the playback limit. The project has run no such playback, so this manual gives no figure of it. The file is IBIS version 5.1 with one ``[Component]`` (the ``pad`` pin and one POWER and one GND pin) and one ``[Model]`` whose ``typ`` columns are filled and whose ``min`` and ``max`` columns are ``NA``. The three corner files of a pad are then joined in one file (see "Joined models" below). ``Model_type`` is Output, 3-state or I/O from the pad's role, ``[Voltage Range]`` is the corner's nominal VDDQ, ``[Temperature Range]`` its temperature, and ``[Package]`` is zero because the benches have no package. The format code (model, number syntax, writer and parser) is in ``src/ibis/``. The extraction is in ``src/bench/ibis_extraction.cpp`` beside the other benches, whose corner and deck files it shares.
 
 =============================================  ================================================================================================================================================
 keyword                                        how it is obtained
